@@ -1,0 +1,31 @@
+clk_rx pad load and coupling corner
+* ----------------------------------------------------------------------------
+* clk_rx_cin.sp    Clock receiver pad load and coupling corner
+* ----------------------------------------------------------------------------
+
+.param vcm = 0.52
+
+vsup    vdd    0      {vdd}
+vpad    drive  0      dc {vcm} ac 1
+vprobe  drive  pad    0
+
+xrx     pad  ck  vdd  0  clk_rx
+cload   ck   0   '1.5f*cspread'
+
+.control
+
+* pad load
+ac lin 1 4g 4g
+let cin_full = abs(imag(i(vprobe))) / (2 * pi * 4e9) * 1e15
+echo "cin_ff_4g = $&cin_full"
+ac lin 1 2g 2g
+let cin_half = abs(imag(i(vprobe))) / (2 * pi * 2e9) * 1e15
+echo "cin_ff_2g = $&cin_half"
+
+* coupling high-pass and first stage roll-off
+ac dec 20 1meg 100g
+meas ac gain_db max vdb(xrx.amp)
+let corner_db = gain_db - 3
+meas ac f_low  when vdb(xrx.amp)=$&corner_db rise=1
+meas ac f_high when vdb(xrx.amp)=$&corner_db fall=1
+.endc

@@ -1,0 +1,73 @@
+clk_rx smallest input swing
+* ----------------------------------------------------------------------------
+* clk_rx_swing.sp    Clock receiver against falling pad swing
+* ----------------------------------------------------------------------------
+
+.param freq  = 4g
+.param per   = '1/freq'
+.param vcm   = 0.52
+.param swing = 0.2
+
+* ----------------------------------------------------------------------------
+* Bench inverter
+* ----------------------------------------------------------------------------
+
+* Same fins as the kit's INVx2 (3 fins, two fingers). The kit's cell netlist names its
+* devices M, which the OSDI models refuse, so the bench keeps its own copy.
+.subckt bench_inv a y vdd vss fins=6
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+.ends
+
+* ----------------------------------------------------------------------------
+* Supplies, pad, receiver and load
+* ----------------------------------------------------------------------------
+
+vsup    vdd     0    {vdd}
+vsrc    src     0    sin('2*vcm-vdd' {swing} {freq} 0 0 0)
+rsrc    src     pad  '50*rspread'
+cpad    pad     0    '150f*cspread'
+rterm   pad     vdd  '50*rspread'
+
+xrx     pad  ck  vdd  0  clk_rx
+
+cwire   ck   0   'wire_clk*cspread'
+xload   ck   t0   vdd 0  bench_inv
+xnext   t0   t0b  vdd 0  bench_inv
+
+.tran 0.5p 42n
+
+* ----------------------------------------------------------------------------
+* Swing sweep, pad peak to peak in volts
+* ----------------------------------------------------------------------------
+
+.control
+let swings = vector(6)
+let swings[0] = 0.2
+let swings[1] = 0.1
+let swings[2] = 0.06
+let swings[3] = 0.04
+let swings[4] = 0.03
+let swings[5] = 0.02
+let half = 0.35
+let k = 0
+while k < 6
+  let value = swings[k]
+  alterparam swing = $&value
+  reset
+  tran 0.5p 42n
+  let half = v(vdd)[0] / 2
+  meas tran period   trig v(ck) val=$&half td=40n rise=1 targ v(ck) val=$&half td=40n rise=2
+  meas tran high_raw trig v(ck) val=$&half td=40n rise=1 targ v(ck) val=$&half td=40n fall=1
+  meas tran ck_max   max v(ck) from=40n to=42n
+  meas tran ck_min   min v(ck) from=40n to=42n
+  let high_time = high_raw + period * (high_raw lt 0)
+  let error_ps = (high_time - period / 2) * 1e12
+  let mv = value * 1000
+  echo "swing_mv_$&k = $&mv"
+  echo "duty_err_ps_$&k = $&error_ps"
+  echo "ck_max_$&k = $&ck_max"
+  echo "ck_min_$&k = $&ck_min"
+  let k = k + 1
+end
+.endc

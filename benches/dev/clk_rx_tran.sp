@@ -1,0 +1,65 @@
+clk_rx duty cycle, delay and supply current
+* ----------------------------------------------------------------------------
+* clk_rx_tran.sp    Clock receiver duty cycle, delay and current
+* ----------------------------------------------------------------------------
+
+.param freq  = 4g
+.param per   = '1/freq'
+.param vcm   = 0.52
+.param swing = 0.2
+
+* ----------------------------------------------------------------------------
+* Bench inverter
+* ----------------------------------------------------------------------------
+
+* Same fins as the kit's INVx2 (3 fins, two fingers). The kit's cell netlist names its
+* devices M, which the OSDI models refuse, so the bench keeps its own copy.
+.subckt bench_inv a y vdd vss fins=6
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+.ends
+
+* ----------------------------------------------------------------------------
+* Supplies and pad
+* ----------------------------------------------------------------------------
+
+vsup    vdd     0    {vdd}
+vrx     vdd_rx  0    {vdd}
+
+* channel stand-in, pad capacitance and termination
+vsrc    src     0    sin('2*vcm-vdd' {swing} {freq} 0 0 0)
+rsrc    src     pad  '50*rspread'
+cpad    pad     0    '150f*cspread'
+rterm   pad     vdd  '50*rspread'
+
+* ----------------------------------------------------------------------------
+* Receiver and its load
+* ----------------------------------------------------------------------------
+
+xrx     pad  ck  vdd_rx  0  clk_rx
+
+* first delay stage stand-in
+cwire   ck   0   'wire_clk*cspread'
+xload   ck   t0   vdd 0  bench_inv
+xnext   t0   t0b  vdd 0  bench_inv
+
+.tran 0.5p 42n
+
+* ----------------------------------------------------------------------------
+* Measurements after 40 ns
+* ----------------------------------------------------------------------------
+
+* The input bias drifts for about 30 ns after the operating point, because the
+* first stage clips unevenly and its output average moves. Measure after that.
+
+.meas tran period    trig v(ck)  val='vdd/2' td=40n rise=1 targ v(ck)  val='vdd/2' td=40n rise=2
+.meas tran high_raw  trig v(ck)  val='vdd/2' td=40n rise=1 targ v(ck)  val='vdd/2' td=40n fall=1
+.meas tran delay_raw trig v(pad) val=vcm     td=40n rise=1 targ v(ck)  val='vdd/2' td=40n rise=1
+.meas tran ck_max    max  v(ck)  from=40n to=42n
+.meas tran ck_min    min  v(ck)  from=40n to=42n
+.meas tran pad_pp    pp   v(pad) from=40n to=42n
+.meas tran rx_avg    avg  i(vrx) from=40n to='40n+8*per'
+.meas tran high      param='high_raw + period*(high_raw < 0)'
+.meas tran duty_err  param='high - period/2'
+.meas tran delay     param='delay_raw + period*(delay_raw < 0)'
+.meas tran supply    param='-rx_avg'

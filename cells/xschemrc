@@ -1,0 +1,8 @@
+# knitphase xschemrc — project symbols ahead of xschem's devices library
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/sym
+append XSCHEM_LIBRARY_PATH :$XSCHEM_SHAREDIR/xschem_library/devices
+set netlist_type spice
+set top_is_subckt 1
+set undo_type memory

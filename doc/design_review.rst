@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+The plan was reviewed before design work from the requirements and the plan alone, and again later by a second
+reading of the plan. Each finding below gives the failing case, its severity, the fix, the test or run that covers
+it, and its status in this tree. Status "open" means the covering test or run does not exist yet. Every open item
+also stands in ``signoff/pending``.
+
+1. First review
+---------------
+
+The first review's findings are R1 to R10. Their fixes are in the plan and in the blocks as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - An open-loop line with a 27 ps step at ss runs the wrap 7 to 8 backwards (64 ps earlier), so the loop
+       dithers between positions 0 and 1 and times out.
+     - high
+     - 5-bit load trim in dl_stage; 7.5 stages (t0 to mid8) trimmed to T/2 at every corner, so the ring is
+       uniform with a forward wrap of half a step.
+     - Blocks figures sch_ring_step_min_ps and sch_ring_step_max_ps (every step of the 16-position ring, wrap
+       included) at every corner. Logic bench with the corner tap tables and a skew sweep.
+     - ring figures run at tt (see the README); corners and the logic bench open
+   * - R2
+     - Four demux4 dividers released by one reset start on unrelated edges, so nibbles interleave out of order.
+     - high
+     - One divider chain (clkdiv) on the rising data clock clocks stage 2 of all four demux4; its reset is
+       released by a flop on the falling data clock.
+     - clkdiv reset release swept in 25 ps steps over one period (development bench ``clkdiv_reset``), and the
+       transistor lane, whose bits are read at all four demux4.
+     - release sweep at tt; the ss and ff sweeps open
+   * - R3
+     - Lock needs an eye three steps wide when early and late are one step from D.
+     - high
+     - Coarse lock accepts a data position within two adjacent positions; centring walks early and late out.
+     - Logic bench with an 80 ps eye at the ss tap table.
+     - open (logic not built)
+   * - R4
+     - The falling-edge data sampler loses the duty-cycle error on top of a first-clean-pair pick.
+     - high
+     - Centred pick; duty-cycle error at the data mux outputs budgeted at 4 ps and measured.
+     - Blocks figure sch_duty_error_max_ps over all 16 positions; lane margins of both data samplers.
+     - tt run; ss and ss_cold lanes in CI
+   * - R5
+     - A switched ideal half-speed capacitor scales with cspread while the stage does not, so the half-speed
+       span falls short at ff.
+     - high
+     - Half-speed load is device gate capacitance, trimmed to T/15 at half speed.
+     - Blocks figures half_tap_step and half_tap_span at the slow and fast corners.
+     - open (half-speed blocks run not built)
+   * - R6
+     - A second bit-order swap at the wrap corrupts every later word.
+     - high
+     - The logic changes only the position code at a wrap.
+     - Logic bench case forcing a wrap while tracking; transistor run of the clock and sampler path stepped
+       7 to 8 and back.
+     - open (logic not built); the blocks position sweep steps 7 to 8 and 15 to 0 on transistors
+   * - R7
+     - No single retiming instant switches the slow-corner wrap cleanly in both directions.
+     - high
+     - Trimmed ring, and select retiming on the falling edge of the selected clock.
+     - Blocks run stepping every position at ss and ff with clkdiv attached: no mux output pulse under 100 ps.
+     - forward steps at tt (sch_shortest_mux_pulse_ps); backward steps and corners open
+   * - R8
+     - Eye height budgeted at the eye peak, not at the picked instant.
+     - medium
+     - Centred pick; vertical budget stated at the picked instant.
+     - Model skew sweep at ss, then the ss and ss_cold lane at the worst skew.
+     - open (model skew sweep not built)
+   * - R9
+     - A 24-fin input pair gives 22.5 mV at 3 sigma alone.
+     - medium
+     - Input pair of 48 fins a side; budget as the root-sum-square of every pair.
+     - Blocks figure sampler_offset over 40 seeds at every corner, and a run with mismatch on the input pair only.
+     - open (40-seed run not built); the sampler's sensitivity run gives 21.4 mV at ss, an estimate
+   * - R10
+     - The training budget undercounted slips and moves.
+     - medium
+     - Budget recounted (197 word clocks) with a loop latency of 3 word clocks.
+     - Logic bench printing the word clocks of each stage for the worst start and skew.
+     - open (logic not built)
+
+2. Second review
+----------------
+
+The second reading of the plan found the cases N1 to N5. Nothing had been simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - N1
+     - Acquisition starting on the data crossing: E and L fall in neighbouring bits, the repeated preamble
+       gives a fixed pattern of opposite votes, the counter never reaches four, coarse lock is declared on the
+       crossing and word alignment times out.
+     - high
+     - Count towards coarse lock only transitions with E = D = L; after 32 transitions of mixed votes, step
+       later one position at a time until they stop.
+     - Logic bench case starting on the crossing at every corner's tap table.
+     - open (logic not built)
+   * - N2
+     - The wrap 7 to 8 flips the polarity select while tap 7 is low and raw tap 0 is high; a 15 ps path
+       mismatch puts a runt on the data clock, and clkdiv counting it shifts every later word by two bits.
+     - high
+     - Move the select only inside the common low window, and keep the mux output low while select and
+       polarity change.
+     - Transistor run of moves 7 to 8 and 15 to 0 in both directions with clkdiv attached.
+     - forward moves run at tt in the blocks position sweep; backward moves and clkdiv count open
+   * - N3
+     - Select flops clocked by the clock they select can capture a cleared old bit and not yet the new one,
+       leaving no tap selected and the clock stopped forever; power-up with all flops at zero does the same.
+     - high
+     - Asynchronous reset of the select flops to tap 0, non-inverted.
+     - The lane and the blocks runs start from that reset; a run that moves the select at the falling edge is
+       open.
+     - reset fixed in tap_mux; the single-enable load is open
+   * - N4
+     - Retraining sets position 4 from position 12, the inverse clock, with no common low window, so the data
+       clock gets a runt while the logic runs on it.
+     - high
+     - Retrain from the held position, and move the data position in single steps separated by the loop
+       latency.
+     - Logic bench case retraining from position 12.
+     - open (logic not built)
+   * - N5
+     - Tracking at D = 8 keeps early 25 ps away, and after drift the margin falls under 19 ps; wake can fail.
+     - medium
+     - Place early or late three positions from D where its offset spans the wrap's half step; run margin and
+       wake cases from the worst resting position.
+     - Model wake case from the worst resting position; lane at the corresponding codes.
+     - open (logic and model not built)

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runs at one corner, with checked logs
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "knitphase.limits.toml"
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+WIRE = {"wire": "0.15f", "wire_clk": "0.15f"}
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt|could not find", re.I | re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def corner(name=None):
+    """The corner signoff set in the environment, or a locked corner by name for runs outside signoff."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        env = os.environ
+        return {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"], "vdd": float(env["SIGNOFF_VDD"]),
+                "temp": float(env["SIGNOFF_TEMP"]), "rspread": float(env["SIGNOFF_RSPREAD"]),
+                "cspread": float(env["SIGNOFF_CSPREAD"])}
+    name = name or "tt"
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return {"name": name, "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"], **entry["params"]}
+    raise SimulationError(f"no corner named {name}")
+
+
+def header(point):
+    """Models, temperature and corner parameters: signoff's header where signoff runs us, else our own."""
+    if "SIGNOFF_HEADER" in os.environ and point["name"] == os.environ.get("SIGNOFF_CORNER"):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_{point['process'].upper()}.pm",
+                      f".temp {point['temp']}", f".param vdd={point['vdd']}",
+                      f".param rspread={point['rspread']} cspread={point['cspread']}", ""])
+
+
+def netlist():
+    """The cells: signoff's netlist where signoff runs us, else the build's own."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [Path(os.environ["SIGNOFF_NETLIST"])]
+    found = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not found:
+        raise SimulationError("no netlists in build/cells: run make build")
+    return found
+
+
+KIT_CELLS = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp"
+KIT_NAME = re.compile(r"\b\w+_ASAP7_75t_L\b")
+
+
+def kit_cells(names, folder):
+    """The kit's standard cells that a bench uses as drivers and loads, written to folder/kit_cells.sp.
+
+    The kit's netlists name transistors M... and give them a W, and ngspice binds neither to the
+    OSDI model, so each device line is renamed N... and loses its W here, in a copy outside the project."""
+    text = Path(os.path.expandvars(KIT_CELLS)).read_text(errors="replace")
+    parts = {}
+    for part in re.split(r"(?im)^\.subckt\s+", text)[1:]:
+        body = re.sub(r"\s\$.*", "", part.split("\n.ends", 1)[0])
+        body = re.sub(r"(?m)^M(\w+)(.*?) [Ww]=\S+", r"NM\1\2", body.replace("\n+", " "))
+        parts[part.split(None, 1)[0]] = body
+    wanted, out = list(dict.fromkeys(names)), {}
+    while wanted:
+        name = wanted.pop()
+        if name in out:
+            continue
+        if name not in parts:
+            raise SimulationError(f"the kit has no cell {name}")
+        out[name] = f".subckt {parts[name]}\n.ends {name}\n"
+        wanted += [line.split()[-1] for line in parts[name].split("\n") if line.startswith(("x", "X")) and line.split()[-1] not in out]
+    path = Path(folder) / "kit_cells.sp"
+    path.write_text("* kit cells, device names made ngspice-ready\n" + "".join(out.values()))
+    return path
+
+
+def includes(*levels):
+    """Include lines for the cells and the hand-written levels above them."""
+    lines = [f".include {path}" for path in netlist()]
+    lines += [f".include {ROOT / level}" for level in levels]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(body, folder, name, point, params=None, minutes=30):
+    """Run header + cells + body + parameters in folder with ngspice, and return the measured values.
+
+    Parameters come last, so they win over a deck's own defaults. Any error line, failed measure,
+    abort or non-zero exit raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hs\nosdi {os.path.expandvars(OSDI)}\n")
+    values = dict(WIRE) | (params or {})
+    body = body.replace("$ROOT", str(ROOT))
+    levels = [Path(path).read_text() for path in re.findall(r"(?im)^\.include\s+(\S+)", body) if Path(path).is_absolute() and Path(path).exists()]
+    used = KIT_NAME.findall("\n".join([body, *levels]))
+    kit = f".include {kit_cells(used, folder)}\n" if used else ""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* knitphase {name} at {point['name']}\n{header(point)}{includes()}{kit}{body}\n"
+                    + "".join(f".param {key}={value}\n" for key, value in values.items()) + ".end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    return check(text, name, done.returncode)
+
+
+def body(path):
+    """A deck file without its title line and .end, for run()."""
+    lines = Path(path).read_text().split("\n")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def check(text, name, returncode=0):
+    """Values printed as 'name = number'. Raises on anything that makes the run worthless."""
+    if errors := [line.strip() for line in text.split("\n") if ERROR.search(line)]:
+        raise SimulationError(f"{name}: {errors[0][:200]}")
+    if failed := [match[1] or match[2] for match in FAILED.finditer(text)]:
+        raise SimulationError(f"{name}: measure {failed[0]} failed")
+    if returncode:
+        raise SimulationError(f"{name}: ngspice exit code {returncode}")
+    if "Doing analysis" not in text and "No. of Data Rows" not in text:
+        raise SimulationError(f"{name}: ngspice ran no analysis")
+    values = {}
+    for key, number in VALUE.findall(text):
+        values[key.lower()] = float(number)
+    if bad := [key for key, value in values.items() if not math.isfinite(value)]:
+        raise SimulationError(f"{name}: {bad[0]} is not a number")
+    return values
+
+
+def read_wrdata(path, columns, single_scale=False):
+    """Time and value columns of an ngspice wrdata file, written with or without wr_singlescale."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"{path.name}: no waveform written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: unreadable waveform ({error})") from None
+    width = columns + 1 if single_scale else 2 * columns
+    if data.shape[1] != width or len(data) < 2:
+        raise SimulationError(f"{path.name}: expected {width} columns, found {data.shape[1]} in {len(data)} rows")
+    # ngspice repeats a time point at breakpoints; keep the last value written there
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    if single_scale:
+        return data[:, 0], [data[:, index + 1] for index in range(columns)]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+# ----------------------------------------------------------------------------
+# Command line: one deck at one corner, outside signoff
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="run a deck with the corner's models and the built cells")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
+    args = parser.parse_args(argv)
+    point = corner(args.corner)
+    name = Path(args.deck).stem
+    folder = Path(args.dir or ROOT / "build" / "dev" / f"{name}.{point['name']}")
+    params = dict(item.split("=", 1) for item in args.param)
+    try:
+        values = run(body(args.deck), folder, name, point, params)
+    except SimulationError as error:
+        print(f"failed: {error}")
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
