@@ -98,5 +98,6 @@ cw_ck ck 0 'wire_clk*cspread'
 
 * The coupling capacitor starts charged to its working voltage; the run starts from zero elsewhere.
 .ic v(crx)={0.75*vdd} v(xclk.bias)={biasic}
-.options rshunt=1e12
+* Gear integration: with the trapezoidal rule the step collapsed on the pad nodes at ff.
+.options rshunt=1e12 method=gear
 .tran 1p {tstop} 0 4p uic

@@ -92,5 +92,7 @@ xload qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3 clk2g clk1
 * The clock receiver's coupling capacitor starts charged to its working voltage (the
 * self-bias settles with a 25 ns time constant from anywhere else).
 .ic v(crx)={0.75*vdd} v(xrx.xclk.bias)={biasic}
-.options rshunt=1e12
+* Gear integration: with the trapezoidal rule the step collapsed at 13 ns on a node of the
+* channel ladder, whose skin-effect branches have picosecond time constants.
+.options rshunt=1e12 method=gear
 .tran 1p {tstop} 0 4p uic

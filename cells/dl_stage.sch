@@ -163,8 +163,8 @@ C {lab_pin.sym} 500 670 0 0 {name=l87 lab=mid}
 C {lab_pin.sym} 460 700 0 0 {name=l88 lab=trim2}
 C {lab_pin.sym} 500 730 0 0 {name=l89 lab=mid_trim2}
 C {lab_pin.sym} 500 700 0 0 {name=l90 lab=vss}
-C {pfet.sym} 720 700 0 0 {name=NCA2M model=pmos_lvt L=20n nfin=6}
-T {6 fins: four LSB with wire} 700 740 0 0 0.2 0.2 {}
+C {pfet.sym} 720 700 0 0 {name=NCA2M model=pmos_lvt L=20n nfin=5}
+T {5 fins: four LSB with wire} 700 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 670 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 700 700 0 0 {name=l92 lab=mid_trim2}
 C {lab_pin.sym} 740 730 0 0 {name=l93 lab=vdd}
@@ -203,8 +203,8 @@ C {lab_pin.sym} 1460 670 0 0 {name=l113 lab=mid}
 C {lab_pin.sym} 1420 700 0 0 {name=l114 lab=trim4}
 C {lab_pin.sym} 1460 730 0 0 {name=l115 lab=mid_trim4}
 C {lab_pin.sym} 1460 700 0 0 {name=l116 lab=vss}
-C {pfet.sym} 1680 700 0 0 {name=NCA4M model=pmos_lvt L=20n nfin=27}
-T {27 fins: sixteen LSB with wire} 1660 740 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 700 0 0 {name=NCA4M model=pmos_lvt L=20n nfin=25}
+T {25 fins: sixteen LSB with wire} 1660 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 670 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1660 700 0 0 {name=l118 lab=mid_trim4}
 C {lab_pin.sym} 1700 730 0 0 {name=l119 lab=vdd}
@@ -264,8 +264,8 @@ C {lab_pin.sym} 500 1220 0 0 {name=l151 lab=mid_half}
 C {lab_pin.sym} 460 1250 0 0 {name=l152 lab=trim2}
 C {lab_pin.sym} 500 1280 0 0 {name=l153 lab=mid_half_trim2}
 C {lab_pin.sym} 500 1250 0 0 {name=l154 lab=vss}
-C {pfet.sym} 720 1250 0 0 {name=NCB2M model=pmos_lvt L=20n nfin=6}
-T {6 fins: four LSB with wire} 700 1290 0 0 0.2 0.2 {}
+C {pfet.sym} 720 1250 0 0 {name=NCB2M model=pmos_lvt L=20n nfin=5}
+T {5 fins: four LSB with wire} 700 1290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1220 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 700 1250 0 0 {name=l156 lab=mid_half_trim2}
 C {lab_pin.sym} 740 1280 0 0 {name=l157 lab=vdd}
@@ -304,8 +304,8 @@ C {lab_pin.sym} 1460 1220 0 0 {name=l177 lab=mid_half}
 C {lab_pin.sym} 1420 1250 0 0 {name=l178 lab=trim4}
 C {lab_pin.sym} 1460 1280 0 0 {name=l179 lab=mid_half_trim4}
 C {lab_pin.sym} 1460 1250 0 0 {name=l180 lab=vss}
-C {pfet.sym} 1680 1250 0 0 {name=NCB4M model=pmos_lvt L=20n nfin=27}
-T {27 fins: sixteen LSB with wire} 1660 1290 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 1250 0 0 {name=NCB4M model=pmos_lvt L=20n nfin=25}
+T {25 fins: sixteen LSB with wire} 1660 1290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 1220 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 1660 1250 0 0 {name=l182 lab=mid_half_trim4}
 C {lab_pin.sym} 1700 1280 0 0 {name=l183 lab=vdd}
@@ -338,8 +338,8 @@ C {lab_pin.sym} 500 1670 0 0 {name=l198 lab=out}
 C {lab_pin.sym} 460 1700 0 0 {name=l199 lab=trim2}
 C {lab_pin.sym} 500 1730 0 0 {name=l200 lab=out_trim2}
 C {lab_pin.sym} 500 1700 0 0 {name=l201 lab=vss}
-C {pfet.sym} 720 1700 0 0 {name=NCA2O model=pmos_lvt L=20n nfin=6}
-T {6 fins: four LSB with wire} 700 1740 0 0 0.2 0.2 {}
+C {pfet.sym} 720 1700 0 0 {name=NCA2O model=pmos_lvt L=20n nfin=5}
+T {5 fins: four LSB with wire} 700 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1670 0 0 {name=l202 lab=vdd}
 C {lab_pin.sym} 700 1700 0 0 {name=l203 lab=out_trim2}
 C {lab_pin.sym} 740 1730 0 0 {name=l204 lab=vdd}
@@ -378,8 +378,8 @@ C {lab_pin.sym} 1460 1670 0 0 {name=l224 lab=out}
 C {lab_pin.sym} 1420 1700 0 0 {name=l225 lab=trim4}
 C {lab_pin.sym} 1460 1730 0 0 {name=l226 lab=out_trim4}
 C {lab_pin.sym} 1460 1700 0 0 {name=l227 lab=vss}
-C {pfet.sym} 1680 1700 0 0 {name=NCA4O model=pmos_lvt L=20n nfin=27}
-T {27 fins: sixteen LSB with wire} 1660 1740 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 1700 0 0 {name=NCA4O model=pmos_lvt L=20n nfin=25}
+T {25 fins: sixteen LSB with wire} 1660 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 1670 0 0 {name=l228 lab=vdd}
 C {lab_pin.sym} 1660 1700 0 0 {name=l229 lab=out_trim4}
 C {lab_pin.sym} 1700 1730 0 0 {name=l230 lab=vdd}
@@ -438,8 +438,8 @@ C {lab_pin.sym} 500 2220 0 0 {name=l262 lab=out_half}
 C {lab_pin.sym} 460 2250 0 0 {name=l263 lab=trim2}
 C {lab_pin.sym} 500 2280 0 0 {name=l264 lab=out_half_trim2}
 C {lab_pin.sym} 500 2250 0 0 {name=l265 lab=vss}
-C {pfet.sym} 720 2250 0 0 {name=NCB2O model=pmos_lvt L=20n nfin=6}
-T {6 fins: four LSB with wire} 700 2290 0 0 0.2 0.2 {}
+C {pfet.sym} 720 2250 0 0 {name=NCB2O model=pmos_lvt L=20n nfin=5}
+T {5 fins: four LSB with wire} 700 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 2220 0 0 {name=l266 lab=vdd}
 C {lab_pin.sym} 700 2250 0 0 {name=l267 lab=out_half_trim2}
 C {lab_pin.sym} 740 2280 0 0 {name=l268 lab=vdd}
@@ -478,8 +478,8 @@ C {lab_pin.sym} 1460 2220 0 0 {name=l288 lab=out_half}
 C {lab_pin.sym} 1420 2250 0 0 {name=l289 lab=trim4}
 C {lab_pin.sym} 1460 2280 0 0 {name=l290 lab=out_half_trim4}
 C {lab_pin.sym} 1460 2250 0 0 {name=l291 lab=vss}
-C {pfet.sym} 1680 2250 0 0 {name=NCB4O model=pmos_lvt L=20n nfin=27}
-T {27 fins: sixteen LSB with wire} 1660 2290 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 2250 0 0 {name=NCB4O model=pmos_lvt L=20n nfin=25}
+T {25 fins: sixteen LSB with wire} 1660 2290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 2220 0 0 {name=l292 lab=vdd}
 C {lab_pin.sym} 1660 2250 0 0 {name=l293 lab=out_half_trim4}
 C {lab_pin.sym} 1700 2280 0 0 {name=l294 lab=vdd}

@@ -39,3 +39,86 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    4 GHz. A transition-shaped skin model left an external delay of 4.2 ps/mm, which no organic dielectric gives.
    Fix: a 20 mm trace, sqrt(f) fitted above 1 GHz only, and ideal L and C set so that Z0 and the delay hold at
    4 GHz.
+
+3. Transmitter
+--------------
+
+3.1 Serialiser delay depended on the previous bit
+   With the data device at the rail, the floating inner nodes of a stack shared charge onto ``merge`` and
+   delayed an edge by 2.6 ps when the slice's previous bit differed. Fix: the data device sits next to
+   ``merge`` and the clock devices below it, so the closing device resets the node between them every cycle.
+   The dependence is now under 0.1 ps (``tx_link``, tt).
+
+3.2 Duty-cycle distortion of the clock lane
+   The pad swings between vdd/2 and vdd, so the NMOS leg must turn on further than the PMOS leg to cross
+   mid-swing, and the first cut stayed high 4.3 ps longer than it stayed low at tt. Skewing the last
+   pre-driver (72P/32N) and the serialiser output inverter (10P/6N) centred it at tt but left 7.7 ps at ss.
+   A stronger pre-driver and a re-centred output inverter give -0.8, +5.0 and -3.2 ps at tt, ss and ff
+   (``tx_link``). The spread over corners is still open; the clock and data lanes share it.
+
+3.3 Ideal line in the development bench stalled the time step
+   A lossless T line gave "Timestep too small" 3 to 7 ns into the run. Fix: ``rel=10`` on the line.
+
+4. Clock receiver and trim detector
+-----------------------------------
+
+4.1 Coupling corner too high
+   200 kohm with 50 fF gave a 250 MHz corner, because the input sees R/(1+A). Changed to 250 kohm with
+   100 fF, which gives 80 to 163 MHz over the corners (``clk_rx_cin``).
+
+4.2 Duty trim held at one swing only
+   A 5-fin NMOS in stage 2 centred the duty cycle at 200 mV but reached -8 ps at 20 mV at ss, because the
+   trip points of stages 1 and 2 no longer matched. The two stages now keep equal ratios.
+
+4.3 Self-bias settles in 25 ns
+   The feedback resistor averages the clipped output of stage 1 onto the coupling capacitor, a 25 ns time
+   constant. Started from zero, the lane's clock had 26 to 50 ps high pulses for the first 6 ns and the data
+   mux lost its clock. Fix in the benches: the coupling capacitor starts at its working voltage (``.ic`` on the
+   pad and on the receiver's bias node, from an operating-point run of clk_rx with the pad at its mean level),
+   and the clock then runs from 0.6 ns. The receiver itself is unchanged; its start-up time in a system is an
+   open point.
+
+4.4 StrongARM trim detector offset too large
+   A StrongARM comparing t0 with a vdd/2 divider sampled at least 7 ps after mid8 crossed vdd/2 (tail turn-on
+   and integration), far outside the ±3 ps trim budget. Replaced by a symmetric edge race with an SR latch,
+   which flips at +0.58 ps of skew with 0.9 ps of hysteresis at tt (``dl_pd_offset``).
+
+5. Tap multiplexer
+------------------
+
+5.1 Operating point failed
+   Deselected tap nodes and stack nodes float at DC, and the OSDI devices add no gmin. Fix: every bench with a
+   tap_mux sets ``rshunt=1e12`` (under 1 pA a node), and the large decks start from zero (``uic``).
+
+5.2 Bus fight
+   Cross-coupled keepers on the bus splitters fought the weak 2-fin tap drivers, the bus sat near 0.35 V and
+   ck stayed high 141 ps. The keepers were removed.
+
+5.3 Duty error in the inverted path
+   The merge NAND received a slow edge from the pass gate (-7 ps). The paths were reordered (two inverters on
+   ``bus_true``, pass gate then inverter on ``bus_inverted``) with a 6-fin NAND PMOS. +4.1 ps remains at
+   inv = 1 (``tap_mux_sweep``, tt) and is open.
+
+5.4 Moves too late with the flops clocked from ck
+   From the stage delays, a move landed about 95 ps after the old tap's falling edge at tt, against a window
+   that ends at 108 ps. The flops are clocked from ``merged``, 20 ps ahead of ck.
+
+6. Sampler
+----------
+
+6.1 Wrong decision at ±10 mV with a 32-fin tail
+   The inner nodes fell 0.7 V in about 4 ps, which left no integration time, and common-mode kickback decided
+   the result. A 4-fin tail fixed it.
+
+6.2 12 mV of hysteresis
+   The SR-latch NAND had the StrongARM outputs on its top NMOS, whose gate capacitance depends on the latch
+   state. Moving them to the NMOS next to vss gives 0.2 to 0.7 mV.
+
+7. Demultiplexer and divider
+----------------------------
+
+7.1 Hold race on the falling-edge data demux4
+   This instance captures on the ckd falling edge, the same instant at which its sampler launches the next
+   bit, so it takes the previous bit with a hold slack of the sampler's clock-to-output plus 9 ps, not in the
+   middle of the valid window. Its flops keep a negative hold time (buffered input, gates driven from the
+   clock pin through one local inverter), checked with data 35 ps after the edge (``demux4_stream``, tt).
