@@ -58,3 +58,11 @@ deps:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Longer sweeps, run by hand and recorded in the README
+# ----------------------------------------------------------------------------
+
+.PHONY: ring
+ring: build
+	$(PYTHON) -m knitphase.bench ring --corner $(CORNER)

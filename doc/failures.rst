@@ -83,6 +83,32 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    and integration), far outside the ±3 ps trim budget. Replaced by a symmetric edge race with an SR latch,
    which flips at +0.58 ps of skew with 0.9 ps of hysteresis at tt (``dl_pd_offset``).
 
+4.5 Delay line: varactor-only trim had too little range
+   In the off state the gate-to-source and drain fringe is about half the on-state capacitance, so the delay
+   ratio stayed under 2. Trim bits 2 to 4 became switched gate capacitors.
+
+4.6 Delay line: a wire load upset the binary weights
+   A 0.15 fF wire on each switched node is about 3 fins of gate, so doubled wire loads would turn the code
+   step 15 to 16 negative. Bits 0 and 1 became varactors with no inner node, and the cap sizes count the wire.
+
+4.7 Delay line: floating switched nodes
+   The operating point failed with switched-off nodes floating. Every switched node has a 1-fin keeper to vss.
+
+4.8 Delay line: uneven and non-monotonic code steps, open
+   With a 6-fin bit-2 cap the step 7 to 8 was +0.3 ps against a 2.4 ps LSB. The bit-4 cap of 25 fins as
+   committed gives a code step 15 to 16 of -0.1 ps on the rising edge at tt (``dl_trim``); 27 fins restores a
+   positive step and is the next change. The falling-to-rising t0 to mid8 delay is also 3.5 ps longer than the
+   rising-to-falling one at the trimmed tt code, because NMOS pass switches load a rising node more than a
+   falling one. Transmission-gate switches are the remaining fix.
+
+4.9 Ring wraps backwards at ss
+   At ss the duty-cycle error at the data mux output reaches 16 ps over the sixteen positions (blocks bench,
+   ss, first full sign-off run), which moves every inverted position earlier and turns the wrap 7 to 8 into a
+   step of -5 ps (sch_ring_step_max_ps = 245 ps). The rows on taps 0 to 7 hold, but the ring is not uniform.
+   The duty error adds the clock lane's distortion at ss (+5 ps from tx_sst), clk_rx and the inverted mux
+   path (+4 ps at tt). Open: each of the three must be centred at ss, or the logic must correct the
+   duty-cycle error.
+
 5. Tap multiplexer
 ------------------
 

@@ -86,7 +86,7 @@ def run_deck(deck, folder, name, point, params, probes, stimulus=None, codes=Non
     (folder / "codes.sp").write_text(codes or "* no codes\n")
     control = "\n".join([".control", "set wr_singlescale", "run",
                          f"wrdata {name}.wave " + " ".join(probes), "quit", ".endc"])
-    spice.run(spice.body(BENCHES / deck) + "\n" + control, folder, name, point, params, minutes=50)
+    spice.run(spice.body(BENCHES / deck) + "\n" + control, folder, name, point, params, minutes=100)
     time, columns = spice.read_wrdata(folder / f"{name}.wave", len(probes), single_scale=True)
     return time, dict(zip(probes, columns))
 
@@ -124,12 +124,12 @@ def trim_sweep(point, folder, params=None):
     return rows
 
 
-def position_sweep(point, folder, code, params=None):
-    """Delay from the TX phase to the data mux output for all sixteen positions, stepped one at a time."""
-    order = list(range(16)) + [0]
-    steps = [(SETTLE + index * HOLD, trim_codes(code) | mux_codes("d", position) | mux_codes("e", 14) | mux_codes("l", 2))
+def position_sweep(point, folder, code, params=None, order=None, early=14, late=2):
+    """Delay from the TX phase to the data mux output at each position of order, stepped one at a time."""
+    order = order or list(range(16)) + [0]
+    steps = [(SETTLE + index * HOLD, trim_codes(code) | mux_codes("d", position) | mux_codes("e", early) | mux_codes("l", late))
              for index, position in enumerate(order)]
-    probes = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)"]
+    probes = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.cke)", "v(xrx.ckl)"]
     stop = SETTLE + len(order) * HOLD
     time, wave = run_deck("clock.sp", folder, "position_sweep", point, {"tstop": f"{stop:.4e}"} | (params or {}), probes,
                           codes=code_sources(steps, point["vdd"]))
@@ -145,8 +145,13 @@ def position_sweep(point, folder, code, params=None):
         high = measure.delays(rise, fall)
         if len(high) == 0:
             raise measure.MeasureError(f"no full high phase of ckd at position {position}")
+        early_fall = _edges(time, wave["v(xrx.cke)"], level, "fall", window)
+        late_rise = _edges(time, wave["v(xrx.ckl)"], level, "rise", window)
         rows.append({"position": position, "delay": float(_circular_mean(phase, PERIOD)),
+                     "fall_delay": float(_circular_mean(np.mod(fall - ph0[0], PERIOD), PERIOD)),
                      "bar_delay": float(_circular_mean(np.mod(bar_rise - ph0[0], PERIOD), PERIOD)),
+                     "early_fall": float(_circular_mean(np.mod(early_fall - ph0[0], PERIOD), PERIOD)),
+                     "late_rise": float(_circular_mean(np.mod(late_rise - ph0[0], PERIOD), PERIOD)),
                      "duty_error": float(np.max(np.abs(high - PERIOD / 2)))})
     pulses = _shortest_pulses(time, wave["v(xrx.ckd)"], level, (SETTLE, stop))
     return rows, pulses
@@ -227,7 +232,10 @@ def _shortest_pulses(time, values, level, window):
 # ----------------------------------------------------------------------------
 
 def blocks(point, folder, params=None):
-    """Block figures at the corner and the first-cut pick of trim code and positions."""
+    """Block figures at the corner and the first-cut pick of trim code and positions.
+
+    The data mux is measured at positions 0 and 8 only. The other positions add the tap offsets of the
+    trim sweep at the picked code; the full ring is the longer sweep of ring()."""
     figures, table = {}, {}
     params = (params or {}) | receiver_bias(point, folder / "bias")
     table["params"] = params
@@ -235,16 +243,20 @@ def blocks(point, folder, params=None):
     code = pick.trim_code(table["trim"], PERIOD / 2)
     figures["sch_trim_code"] = code
     figures["sch_half_period_error_ps"] = (table["trim"][code]["half_period"] - PERIOD / 2) * 1e12
+    taps = table["trim"][code]["taps"]
+    steps = np.diff(taps)
+    figures["sch_tap_step_max_ps"] = float(np.max(steps)) * 1e12
+    figures["sch_tap_span_ps"] = float(taps[7] - taps[0]) * 1e12
 
-    table["positions"], shortest = position_sweep(point, folder / "positions", code, params)
-    delays = [row["delay"] for row in table["positions"]]
-    steps = pick.ring_steps(delays, PERIOD)
-    figures["sch_tap_step_max_ps"] = max(steps[:7]) * 1e12
-    figures["sch_tap_span_ps"] = sum(steps[:7]) * 1e12
-    figures["sch_ring_step_min_ps"] = min(steps) * 1e12
-    figures["sch_ring_step_max_ps"] = max(steps) * 1e12
-    figures["sch_duty_error_max_ps"] = max(row["duty_error"] for row in table["positions"]) * 1e12
-    figures["sch_shortest_mux_pulse_ps"] = shortest * 1e12
+    # the early and late muxes, equally loaded, hold positions 0 and 8 for the polarity skew
+    zero = position_sweep(point, folder / "positions", code, params, order=[0, 0], early=0, late=8)[0][0]
+    skew = pick.wrap(zero["late_rise"] - zero["early_fall"], PERIOD)
+    inverted = {"delay": zero["fall_delay"] + skew, "bar_delay": zero["delay"] + skew}
+    table["positions"] = [{"position": position,
+                           "delay": (inverted if position >= 8 else zero)["delay"] + taps[position % 8],
+                           "bar_delay": (inverted if position >= 8 else zero)["bar_delay"] + taps[position % 8]}
+                          for position in range(16)]
+    figures["sch_mux_polarity_skew_ps"] = skew * 1e12
 
     table["pulse"] = pulse_response(point, folder / "pulse")
     table["aperture"], rising, falling = aperture(point, folder / "aperture")
@@ -252,12 +264,29 @@ def blocks(point, folder, params=None):
     figures["sch_sampler_aperture_spread_ps"] = abs(rising - falling) * 1e12
 
     choice = pick.positions(table, point["vdd"], UI, PERIOD)
+    choice["code"] = code
     table["choice"] = choice
     figures["sch_data_position"] = choice["data"]
     figures["sch_early_position"] = choice["early"]
     figures["sch_late_position"] = choice["late"]
     figures["model_eye_height_mv"] = choice["eye_height"] * 1e3
     return figures, table
+
+
+def ring(point, folder, params=None):
+    """Every position of the ring stepped forward at the trimmed code: steps, wrap, duty cycle, runts."""
+    params = (params or {}) | receiver_bias(point, folder / "bias")
+    code = pick.trim_code(trim_sweep(point, folder / "trim", params), PERIOD / 2)
+    rows, shortest = position_sweep(point, folder / "positions", code, params)
+    steps = pick.ring_steps([row["delay"] for row in rows], PERIOD)
+    return {"sch_trim_code": code,
+            "sch_ring_tap_step_max_ps": max(steps[:7] + steps[8:15]) * 1e12,
+            "sch_ring_step_min_ps": min(steps) * 1e12,
+            "sch_ring_step_max_ps": max(steps) * 1e12,
+            "sch_ring_wrap_7_8_ps": steps[7] * 1e12,
+            "sch_ring_wrap_15_0_ps": steps[15] * 1e12,
+            "sch_duty_error_max_ps": max(row["duty_error"] for row in rows) * 1e12,
+            "sch_shortest_mux_pulse_ps": shortest * 1e12}
 
 
 # ----------------------------------------------------------------------------
@@ -342,13 +371,16 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="knitphase command benches")
-    parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x"])
+    parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x", "ring"])
     parser.add_argument("--corner", default=None, help="a locked corner, outside signoff")
     args = parser.parse_args(argv)
     point = spice.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}")
     params = {"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}
     try:
+        if args.bench == "ring":
+            _print(ring(point, folder / "ring", params))
+            return 0
         figures, table = blocks(point, folder / "blocks", params)
         _print(figures)
         if args.bench != "blocks":

@@ -104,6 +104,19 @@ def includes(*levels):
 # ----------------------------------------------------------------------------
 
 def run(body, folder, name, point, params=None, minutes=30):
+    """As attempt(), but a run whose time step collapsed is run once more with the trapezoidal rule.
+
+    The OSDI BSIM-CMG leaves a device's thermal node singular now and then, and the step then collapses
+    at a point that depends on the integration method; the second run is said so in its log name."""
+    try:
+        return attempt(body, folder, name, point, params, minutes)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower() or "method=gear" not in body:
+            raise
+        return attempt(body.replace("method=gear", "method=trap"), folder, f"{name}_trap", point, params, minutes)
+
+
+def attempt(body, folder, name, point, params=None, minutes=30):
     """Run header + cells + body + parameters in folder with ngspice, and return the measured values.
 
     Parameters come last, so they win over a deck's own defaults. Any error line, failed measure,

@@ -39,18 +39,8 @@ xdeme se cke clk2g qe0 qe1 qe2 qe3 vdd vss demux4
 xdeml sl ckl clk2g ql0 ql1 ql2 ql3 vdd vss demux4
 xdiv ckd rst_n clk2g clk1g vdd vss clkdiv
 
-* wire loads between blocks
+* wire loads between blocks (the taps and mid8 carry theirs in delay_line)
 cw_ck   ck   vss 'wire_clk*cspread'
-cw_t0   t0   vss 'wire_clk*cspread'
-cw_t1   t1   vss 'wire_clk*cspread'
-cw_t2   t2   vss 'wire_clk*cspread'
-cw_t3   t3   vss 'wire_clk*cspread'
-cw_t4   t4   vss 'wire_clk*cspread'
-cw_t5   t5   vss 'wire_clk*cspread'
-cw_t6   t6   vss 'wire_clk*cspread'
-cw_t7   t7   vss 'wire_clk*cspread'
-cw_t8   t8   vss 'wire_clk*cspread'
-cw_mid8 mid8 vss 'wire_clk*cspread'
 cw_ckd  ckd  vss 'wire_clk*cspread'
 cw_ckdb ckdb vss 'wire_clk*cspread'
 cw_cke  cke  vss 'wire_clk*cspread'

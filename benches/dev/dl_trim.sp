@@ -51,6 +51,7 @@ rtrim4  trim4_src  trim4  '1k*rspread'
 
 xline  ck t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 vdd 0  delay_line
 
+* three tap_mux inputs
 .subckt tap_inputs a vdd vss
 Nmux0n  vss  a  vss  vss  nmos_lvt  L=20n  nfin=2
 Nmux0p  vdd  a  vdd  vdd  pmos_lvt  L=20n  nfin=2
