@@ -27,9 +27,10 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - 5-bit load trim in dl_stage; 7.5 stages (t0 to mid8) trimmed to T/2 at every corner, so the ring is
        uniform with a forward wrap of half a step.
-     - Blocks figures sch_ring_step_min_ps and sch_ring_step_max_ps (every step of the 16-position ring, wrap
-       included) at every corner. Logic bench with the corner tap tables and a skew sweep.
-     - ring figures run at tt (see the README); corners and the logic bench open
+     - ``make ring`` (every step of the 16-position ring, wrap included) at every corner. Logic bench with the
+       corner tap tables and a skew sweep.
+     - fails at ss: the wrap 7 to 8 steps 5 ps backwards (doc/failures.rst 4.9); ff, ff_hot and the logic
+       bench open
    * - R2
      - Four demux4 dividers released by one reset start on unrelated edges, so nibbles interleave out of order.
      - high
@@ -48,8 +49,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - The falling-edge data sampler loses the duty-cycle error on top of a first-clean-pair pick.
      - high
      - Centred pick; duty-cycle error at the data mux outputs budgeted at 4 ps and measured.
-     - Blocks figure sch_duty_error_max_ps over all 16 positions; lane margins of both data samplers.
-     - tt run; ss and ss_cold lanes in CI
+     - ``make ring`` figure sch_duty_error_max_ps over all 16 positions; lane margins of both data samplers.
+     - open: 3.2 ps at tt but 16.4 ps at ss and 6.1 ps at ss_cold, over the 4 ps budget
    * - R5
      - A switched ideal half-speed capacitor scales with cspread while the stage does not, so the half-speed
        span falls short at ff.
@@ -69,7 +70,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - Trimmed ring, and select retiming on the falling edge of the selected clock.
      - Blocks run stepping every position at ss and ff with clkdiv attached: no mux output pulse under 100 ps.
-     - forward steps at tt (sch_shortest_mux_pulse_ps); backward steps and corners open
+     - forward steps pass at tt, ss and ss_cold (shortest pulse 111 ps at ss, ``make ring``); backward steps
+       and ff open
    * - R8
      - Eye height budgeted at the eye peak, not at the picked instant.
      - medium
@@ -120,7 +122,8 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
      - Move the select only inside the common low window, and keep the mux output low while select and
        polarity change.
      - Transistor run of moves 7 to 8 and 15 to 0 in both directions with clkdiv attached.
-     - forward moves run at tt in the blocks position sweep; backward moves and clkdiv count open
+     - forward moves 7 to 8 and 15 to 0 run on transistors with clkdiv attached (``make ring``); backward moves
+       and the clkdiv count open
    * - N3
      - Select flops clocked by the clock they select can capture a cleared old bit and not yet the new one,
        leaving no tap selected and the clock stopped forever; power-up with all flops at zero does the same.

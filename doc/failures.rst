@@ -22,6 +22,26 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    In batch mode ngspice runs the deck's ``.tran`` again after a ``.control`` block's ``run``, which doubled the
    channel check's run time. Every control block now ends with ``quit``.
 
+1.4 Operating point of the whole receiver
+   The operating point of the receiver took 3000 Newton iterations (130 s, gmin and source stepping) and
+   failed outright without gmin stepping. The clock and lane decks now start from zero on every node
+   (``uic``) with a 1 Tohm shunt on every node. The clock receiver's coupling capacitor is then given its
+   working voltage by ``.ic`` (4.3 below).
+
+1.5 Time step collapses in the large decks, open
+   The clock, delay-line and lane decks stop now and then with "Timestep too small", on a node of the channel
+   ladder, the data pad or a driver gate, and ngspice reports a singular matrix at an OSDI device's internal
+   thermal node just before. The point of failure moves with the integration method and with small netlist
+   changes (the tt lane failed at 13.2 ns with the trapezoidal rule and passed with Gear on an earlier netlist).
+   The decks use Gear and are run once more with the trapezoidal rule when the step collapses. In the sign-off
+   run on this commit both methods still failed for the ff position run and the ff_hot lane. Open: the thermal
+   node needs a fix in the device set-up, or a smaller maximum step.
+
+1.6 Clock path slower to start at ss_cold
+   The blocks bench waits 1.5 ns before its position run measures the data mux. At ss_cold the first data-mux
+   clock edge came later, so the run found none and the blocks and lane benches stopped there. Open: a longer
+   settling time for that run.
+
 2. Channel
 ----------
 
