@@ -2,23 +2,53 @@
 # Makefile    knitphase build, lane runs and tests
 # ----------------------------------------------------------------------------
 
-CORNER  ?= tt
-PYTHON  ?= python3
-CONFIG  := signoff/knitphase.toml
-CELLS   := $(wildcard cells/*.sch)
-NETLIST := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS))
-PACKAGES := numpy scipy scikit-rf matplotlib pytest
+CORNER   ?= tt
+CONFIG   := signoff/knitphase.toml
+CELLS    := $(wildcard cells/*.sch)
+NETLIST  := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS))
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
-.PHONY: all build cells channel lane blocks test deps plots clean
+.DELETE_ON_ERROR:
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet
 
 all: build
+
+help:
+	@echo "make lane CORNER=tt     build, then run the transistor lane at one corner (tt ss ss_cold ff ff_hot)"
+	@echo "make blocks CORNER=ss   build, then run the block bench alone"
+	@echo "make test               build, then run the tests"
+	@echo "make build              Python environment, cell netlists and the channel"
+	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
+	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
+	@echo "make plots              channel loss plot"
+	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+# Debian's own Python refuses a bare pip install, so the packages live in a venv
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+tools:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not on PATH: knitphase needs ngspice 45, xschem and signoff"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-build: deps cells channel
+build: deps tools cells channel
 
 cells: $(NETLIST)
 
@@ -52,17 +82,13 @@ plots: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-deps:
-	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, pytest" 2>/dev/null || \
-	    $(PYTHON) -m pip install -q $(PACKAGES)
-
 clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Longer sweeps, run by hand and recorded in the README
+# Not built yet
 # ----------------------------------------------------------------------------
 
-.PHONY: ring
-ring: build
-	$(PYTHON) -m knitphase.bench ring --corner $(CORNER)
+train eye datasheet:
+	@echo "make $@: not built yet, see signoff/pending"
+	@exit 1
