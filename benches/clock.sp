@@ -1,84 +1,313 @@
-* knitphase clock path: forwarded clock through pad, channel, receiver, delay line and tap muxes
+knitphase clock path: trim searches and the position run in one transient
+* ----------------------------------------------------------------------------
+* clock.sp    duty and delay searches, then every data mux position
+* ----------------------------------------------------------------------------
 
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/spice/delay_line.sp
-.include $ROOT/spice/rx_lane.sp
+.include $ROOT/spice/rx_clock.sp
 .include $ROOT/spice/rx_loads.sp
 .include $ROOT/channel/channel.sp
 
 * ----------------------------------------------------------------------------
-* Defaults (the lane script sets every one)
+* Schedule
 * ----------------------------------------------------------------------------
-.param tstop=26n tphase=100p
-.param half=0 biasic=0.35
+
+* A duty step is one word clock (8 periods) of dump and 16 periods of
+* integration. dclk runs at the word clock, so duty_step must stay a multiple
+* of 8 periods.
+.param period     = 250p
+.param tphase     = 100p
+.param half       = 0
+.param search     = 5n
+.param duty_step  = {24*period}
+.param delay_step = {4*period}
+.param hold       = {3*period}
+.param tstop      = {search + 4*duty_step + 10*delay_step + 17*hold + 2*period}
+
+.csparam search_start    = {search}
+.csparam duty_step_time  = {duty_step}
+.csparam delay_step_time = {delay_step}
+.csparam hold_time       = {hold}
+.csparam supply          = {vdd}
+.csparam stop_time       = {tstop}
 
 * ----------------------------------------------------------------------------
-* Supplies: data lane, clock lane, bench drivers
+* Supplies: data lane, RX clock path, clock lane, bench
 * ----------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vddc  vddc  0 {vdd}
-vbench vbench 0 {vdd}
+
+vdd     vdd     0  {vdd}
+vddr    vddr    0  {vdd}
+vddc    vddc    0  {vdd}
+vbench  vbench  0  {vdd}
 
 * ----------------------------------------------------------------------------
-* TX phases, 2 GHz, 15 ps edges behind 100 ohm
+* TX phases, 15 ps edges behind 100 ohm
 * ----------------------------------------------------------------------------
-vph0   ph0s   0 pulse(0 {vdd} {tphase}      15p 15p 235p 500p)
-vph90  ph90s  0 pulse(0 {vdd} {tphase+125p} 15p 15p 235p 500p)
-vph180 ph180s 0 pulse(0 {vdd} {tphase+250p} 15p 15p 235p 500p)
-vph270 ph270s 0 pulse(0 {vdd} {tphase+375p} 15p 15p 235p 500p)
-rph0 ph0s ph0 100
-rph90 ph90s ph90 100
-rph180 ph180s ph180 100
-rph270 ph270s ph270 100
 
-
-* ----------------------------------------------------------------------------
-* TX: clock lane (1010)
-* ----------------------------------------------------------------------------
-rhi vddc one 1k
-rlo zero 0 1k
-xtxc one zero one zero ph0 ph90 ph180 ph270 zero ctx vddc 0 tx_lane
+vph0    ph0s    0  pulse(0 {vdd} {tphase}            15p 15p {period-15p} {2*period})
+vph90   ph90s   0  pulse(0 {vdd} {tphase+period/2}   15p 15p {period-15p} {2*period})
+vph180  ph180s  0  pulse(0 {vdd} {tphase+period}     15p 15p {period-15p} {2*period})
+vph270  ph270s  0  pulse(0 {vdd} {tphase+3*period/2} 15p 15p {period-15p} {2*period})
+rph0    ph0s    ph0    100
+rph90   ph90s   ph90   100
+rph180  ph180s  ph180  100
+rph270  ph270s  ph270  100
 
 * ----------------------------------------------------------------------------
-* Channel: clock between quiet lines; the data pad idles at its termination
+* Clock lane TX (1010) and channel; the data pad idles at its termination
 * ----------------------------------------------------------------------------
-xchc cq1tx ctx cq2tx cq1rx crx cq2rx channel
-cdpad drx 0 150f
-rcq1t cq1tx vbench 50
-rcq2t cq2tx vbench 50
-xtcq1 cq1rx vbench 0 rx_term
-xtcq2 cq2rx vbench 0 rx_term
+
+rhi    vddc  one   1k
+rlo    zero  0     1k
+xtxc   one zero one zero  ph0 ph90 ph180 ph270  zero  ctx  vddc 0  tx_lane
+xchc   cq1tx ctx cq2tx  cq1rx crx cq2rx  channel
+rcq1t  cq1tx  vbench  50
+rcq2t  cq2tx  vbench  50
+xtcq1  cq1rx  vbench 0  rx_term
+xtcq2  cq2rx  vbench 0  rx_term
+cdpad  drx    0  150f
 
 * ----------------------------------------------------------------------------
-* RX boundary: vref, reset, enable and codes through source impedance
+* RX boundary: vref, reset, enable, mode behind 1 kohm
 * ----------------------------------------------------------------------------
-vvref vrefs 0 {0.75*vdd}
-rvref vrefs vref 1k
-cvref vref 0 200f
-vrst rstns 0 pwl(0 0 1n 0 1.015n {vdd})
-rrst rstns rst_n 1k
-ven    ens    0 {vdd}
-ren    ens    en 1k
-vhalf  halfs  0 {vdd*half}
-rhalf  halfs  half_in 1k
-.include codes.sp
+
+vvref  vrefs  0  {0.75*vdd}
+rvref  vrefs  vref  1k
+cvref  vref   0  200f
+vrst   rstns  0  pwl(0 0 1n 0 1.015n {vdd})
+rrst   rstns  rst_n  1k
+ven    ens    0  {vdd}
+ren    ens    en  1k
+vhalf  halfs  0  {vdd*half}
+rhalf  halfs  half_in  1k
+
+* ----------------------------------------------------------------------------
+* Word logic: duty_det dump and clock, trim and position codes behind 1 kohm
+* ----------------------------------------------------------------------------
+
+* Each duty step starts with a code change while dump is high. Integration
+* runs from 6 to 22 periods into the step, dclk decides at 22, and dump stays
+* high from there into the next step, where dup is read after 2 periods.
+vdump  dumps  0  pulse({vdd} 0 {search+6*period} 15p 15p {duty_step-8*period-15p} {duty_step})
+rdump  dumps  dump  1k
+vdclk  dclks  0  pulse(0 {vdd} {search+6*period} 15p 15p {4*period-15p} {8*period})
+rdclk  dclks  dclk  1k
+
+* Codes start at mid-scale; the control block alters them between steps.
+vtrim0  trim0s  0  0
+vtrim1  trim1s  0  0
+vtrim2  trim2s  0  0
+vtrim3  trim3s  0  0
+vtrim4  trim4s  0  {vdd}
+vduty0  duty0s  0  0
+vduty1  duty1s  0  0
+vduty2  duty2s  0  0
+vduty3  duty3s  0  {vdd}
+vpd0    pd0s    0  0
+vpd1    pd1s    0  0
+vpd2    pd2s    0  0
+vpd3    pd3s    0  0
+rtrim0  trim0s  trim0  1k
+rtrim1  trim1s  trim1  1k
+rtrim2  trim2s  trim2  1k
+rtrim3  trim3s  trim3  1k
+rtrim4  trim4s  trim4  1k
+rduty0  duty0s  duty0  1k
+rduty1  duty1s  duty1  1k
+rduty2  duty2s  duty2  1k
+rduty3  duty3s  duty3  1k
+rpd0    pd0s    pd0    1k
+rpd1    pd1s    pd1    1k
+rpd2    pd2s    pd2    1k
+rpd3    pd3s    pd3    1k
 
 * ----------------------------------------------------------------------------
 * Receiver and its logic-side loads
 * ----------------------------------------------------------------------------
-xrx drx crx vref rst_n en half_in trim_0 trim_1 trim_2 trim_3 trim_4
-+ sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 id
-+ se0 se1 se2 se3 se4 se5 se6 se7 ie
-+ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 il
-+ qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
-+ clk2g clk1g up vddc vdd 0 rx_lane
-xload qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3 clk2g clk1g up vdd 0 rx_loads
 
-* The run starts from zero on every node (uic) and powers up: the operating point of this
-* many flops took 3000 iterations with gmin stepping and failed without it.
-* The clock receiver's coupling capacitor starts charged to its working voltage (the
-* self-bias settles with a 25 ns time constant from anywhere else).
-.ic v(crx)={0.75*vdd} v(xrx.xclk.bias)={biasic}
-* Gear integration: with the trapezoidal rule the step collapsed on the pad nodes at ff.
-.options rshunt=1e12 method=gear
-.tran 1p {tstop} 0 4p uic
+xrx  drx crx vref rst_n en half_in
++ trim0 trim1 trim2 trim3 trim4 duty0 duty1 duty2 duty3 dump dclk
++ pd0 pd1 pd2 pd3 qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3
++ clk2g clk1g up_rise up_fall dup vddc vddr vdd 0  rx_clock
+xload  qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 0 0 0 0 0 0 0 0
++ clk2g clk1g up_rise up_fall dup vbench 0  rx_loads
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+* Operating point hints for the storage nodes, written by the bench script.
+.include start.sp
+
+* A 100 Mohm shunt on every node gives the dynamic flops and switched loads a DC path (7 nA at vdd).
+* The trapezoidal rule at a 1 ps maximum step is the setting the convergence check chose.
+.options rshunt=1e8 method=trap
+.tran 1p {tstop} 0 1p
+
+.control
+* operating point by a pseudo-transient from zero with the sources at their t = 0 values
+optran 0 0 0 2p 0.5n 0
+let high      = supply
+let moment    = search_start
+let duty_step = duty_step_time
+let dl_step   = delay_step_time
+let hold      = hold_time
+echo "schedule_search = $&moment"
+echo "schedule_duty_step = $&duty_step"
+echo "schedule_delay_step = $&dl_step"
+echo "schedule_hold = $&hold"
+let stop_at = stop_time
+echo "schedule_stop = $&stop_at"
+
+* duty code: binary search on dup, read just before each step ends
+let code = 0
+let bit  = 8
+let step = 0
+stop when time > $&moment
+save v(ph0) v(xrx.ckd) v(xrx.ckdb) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
+run
+while step < 5
+  delete all
+  let last = length(time) - 1
+  if step > 0
+    let decision = v(dup)[last] gt high / 2
+    echo "duty_dup_$&step = $&decision"
+    if decision = 0
+      let code = code - 2 * bit
+    end
+  end
+  if step < 4
+    let code = code + bit
+    echo "duty_trial_$&step = $&code"
+  end
+  let level = high * floor(code / 8)
+  alter vduty3 dc = $&level
+  let level = high * (floor(code / 4) - 2 * floor(code / 8))
+  alter vduty2 dc = $&level
+  let level = high * (floor(code / 2) - 2 * floor(code / 4))
+  alter vduty1 dc = $&level
+  let level = high * (code - 2 * floor(code / 2))
+  alter vduty0 dc = $&level
+  if step < 4
+    let moment = moment + duty_step
+    stop when time > $&moment
+    resume
+  end
+  let bit = bit / 2
+  let step = step + 1
+end
+echo "duty_code = $&code"
+
+* delay code: one binary search on up_rise, then one on up_fall
+let race = 0
+while race < 2
+  let code = 0
+  let bit  = 16
+  let step = 0
+  while step < 6
+    delete all
+    let last = length(time) - 1
+    if step > 0
+      if race = 0
+        let decision = v(up_rise)[last] gt high / 2
+        echo "rise_up_$&step = $&decision"
+      else
+        let decision = v(up_fall)[last] gt high / 2
+        echo "fall_up_$&step = $&decision"
+      end
+      if decision = 0
+        let code = code - 2 * bit
+      end
+    end
+    if step < 5
+      let code = code + bit
+      if race = 0
+        echo "rise_trial_$&step = $&code"
+      else
+        echo "fall_trial_$&step = $&code"
+      end
+    end
+    let level = high * floor(code / 16)
+    alter vtrim4 dc = $&level
+    let level = high * (floor(code / 8) - 2 * floor(code / 16))
+    alter vtrim3 dc = $&level
+    let level = high * (floor(code / 4) - 2 * floor(code / 8))
+    alter vtrim2 dc = $&level
+    let level = high * (floor(code / 2) - 2 * floor(code / 4))
+    alter vtrim1 dc = $&level
+    let level = high * (code - 2 * floor(code / 2))
+    alter vtrim0 dc = $&level
+    if step < 5
+      let moment = moment + dl_step
+      stop when time > $&moment
+      resume
+    end
+    let bit  = bit / 2
+    let step = step + 1
+  end
+  if race = 0
+    let rise_code = code
+  else
+    let fall_code = code
+  end
+  let race = race + 1
+end
+
+* the logic rounds the mean of the two races up
+let code = floor((rise_code + fall_code + 1) / 2)
+echo "delay_rise_code = $&rise_code"
+echo "delay_fall_code = $&fall_code"
+echo "delay_code = $&code"
+let level = high * floor(code / 16)
+alter vtrim4 dc = $&level
+let level = high * (floor(code / 8) - 2 * floor(code / 16))
+alter vtrim3 dc = $&level
+let level = high * (floor(code / 4) - 2 * floor(code / 8))
+alter vtrim2 dc = $&level
+let level = high * (floor(code / 2) - 2 * floor(code / 4))
+alter vtrim1 dc = $&level
+let level = high * (code - 2 * floor(code / 2))
+alter vtrim0 dc = $&level
+echo "schedule_positions = $&moment"
+
+* data mux: one position a step through 1..15 and back to 0, in Gray code
+let position = 1
+while position < 17
+  let moment = moment + hold
+  stop when time > $&moment
+  resume
+  delete all
+  let n  = position - 16 * floor(position / 16)
+  let b0 = n - 2 * floor(n / 2)
+  let b1 = floor(n / 2) - 2 * floor(n / 4)
+  let b2 = floor(n / 4) - 2 * floor(n / 8)
+  let b3 = floor(n / 8)
+  let level = high * (b0 + b1 - 2 * b0 * b1)
+  alter vpd0 dc = $&level
+  let level = high * (b1 + b2 - 2 * b1 * b2)
+  alter vpd1 dc = $&level
+  let level = high * (b2 + b3 - 2 * b2 * b3)
+  alter vpd2 dc = $&level
+  let level = high * b3
+  alter vpd3 dc = $&level
+  let position = position + 1
+end
+resume
+
+* half period of the line at the picked code, from the last position's hold
+let after = moment + hold / 2
+let middle = high / 2
+meas tran t0_rise  when v(xrx.t0)=$&middle rise=1 td=$&after
+meas tran t0_fall  when v(xrx.t0)=$&middle fall=1 td=$&after
+meas tran mid_fall when v(xrx.mid8)=$&middle fall=1 td=$&t0_rise
+meas tran mid_rise when v(xrx.mid8)=$&middle rise=1 td=$&t0_fall
+let half_period_rise = mid_fall - t0_rise
+let half_period_fall = mid_rise - t0_fall
+echo "half_period_rise = $&half_period_rise"
+echo "half_period_fall = $&half_period_fall"
+
+set wr_singlescale
+wrdata clock.wave v(ph0) v(xrx.ckd) v(xrx.ckdb) v(xrx.t0) v(xrx.t4) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
+quit
+.endc

@@ -1,4 +1,7 @@
-* knitphase lane: PRBS7 through pads and channel, every data path block as transistors
+knitphase lane: PRBS7 through pads and channel, every data path block as transistors
+* ----------------------------------------------------------------------------
+* lane.sp    one data bit with its clock path at the picked codes
+* ----------------------------------------------------------------------------
 
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/spice/delay_line.sp
@@ -7,92 +10,130 @@
 .include $ROOT/channel/channel.sp
 
 * ----------------------------------------------------------------------------
-* Defaults (the lane script sets every one)
+* Defaults (the bench script sets tstop)
 * ----------------------------------------------------------------------------
-.param tstop=26n tphase=100p
-.param half=0 biasic=0.35
+
+.param tstop  = 27.6n
+.param period = 250p
+.param tphase = 100p
+.param half   = 0
+
+.csparam supply = {vdd}
 
 * ----------------------------------------------------------------------------
-* Supplies: data lane, clock lane, bench drivers
+* Supplies: data lane, RX clock path, clock lane, bench
 * ----------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vddc  vddc  0 {vdd}
-vbench vbench 0 {vdd}
+
+vdd     vdd     0  {vdd}
+vddr    vddr    0  {vdd}
+vddc    vddc    0  {vdd}
+vbench  vbench  0  {vdd}
 
 * ----------------------------------------------------------------------------
-* TX phases, 2 GHz, 15 ps edges behind 100 ohm
+* TX phases, 15 ps edges behind 100 ohm
 * ----------------------------------------------------------------------------
-vph0   ph0s   0 pulse(0 {vdd} {tphase}      15p 15p 235p 500p)
-vph90  ph90s  0 pulse(0 {vdd} {tphase+125p} 15p 15p 235p 500p)
-vph180 ph180s 0 pulse(0 {vdd} {tphase+250p} 15p 15p 235p 500p)
-vph270 ph270s 0 pulse(0 {vdd} {tphase+375p} 15p 15p 235p 500p)
-rph0 ph0s ph0 100
-rph90 ph90s ph90 100
-rph180 ph180s ph180 100
-rph270 ph270s ph270 100
+
+vph0    ph0s    0  pulse(0 {vdd} {tphase}            15p 15p {period-15p} {2*period})
+vph90   ph90s   0  pulse(0 {vdd} {tphase+period/2}   15p 15p {period-15p} {2*period})
+vph180  ph180s  0  pulse(0 {vdd} {tphase+period}     15p 15p {period-15p} {2*period})
+vph270  ph270s  0  pulse(0 {vdd} {tphase+3*period/2} 15p 15p {period-15p} {2*period})
+rph0    ph0s    ph0    100
+rph90   ph90s   ph90   100
+rph180  ph180s  ph180  100
+rph270  ph270s  ph270  100
 
 * ----------------------------------------------------------------------------
-* Stimulus: data lanes d0..d3 behind 100 ohm, and aggressors
+* Stimulus: data lanes d0..d3 behind 100 ohm, aggressors behind 50 ohm
 * ----------------------------------------------------------------------------
+
 .include stimulus.sp
-rd0 ds0 d0 100
-rd1 ds1 d1 100
-rd2 ds2 d2 100
-rd3 ds3 d3 100
-rag1 ag1s ag1tx 50
-rag2 ag2s ag2tx 50
+rd0   ds0   d0     100
+rd1   ds1   d1     100
+rd2   ds2   d2     100
+rd3   ds3   d3     100
+rag1  ag1s  ag1tx  50
+rag2  ag2s  ag2tx  50
 
 * ----------------------------------------------------------------------------
 * TX: data lane and clock lane (1010)
 * ----------------------------------------------------------------------------
-rhi vddc one 1k
-rlo zero 0 1k
-xtxd d0 d1 d2 d3 ph0 ph90 ph180 ph270 zero dtx vdd 0 tx_lane
-xtxc one zero one zero ph0 ph90 ph180 ph270 zero ctx vddc 0 tx_lane
+
+rhi   vddc  one   1k
+rlo   zero  0     1k
+xtxd  d0 d1 d2 d3    ph0 ph90 ph180 ph270  zero  dtx  vdd  0  tx_lane
+xtxc  one zero one zero  ph0 ph90 ph180 ph270  zero  ctx  vddc 0  tx_lane
 
 * ----------------------------------------------------------------------------
-* Channels: data between two PRBS aggressors, clock between quiet lines
+* Channels: data between two aggressors, clock between quiet lines
 * ----------------------------------------------------------------------------
-xchd ag1tx dtx ag2tx ag1rx drx ag2rx channel
-xchc cq1tx ctx cq2tx cq1rx crx cq2rx channel
-xtag1 ag1rx vbench 0 rx_term
-xtag2 ag2rx vbench 0 rx_term
-rcq1t cq1tx vbench 50
-rcq2t cq2tx vbench 50
-xtcq1 cq1rx vbench 0 rx_term
-xtcq2 cq2rx vbench 0 rx_term
+
+xchd   ag1tx dtx ag2tx  ag1rx drx ag2rx  channel
+xchc   cq1tx ctx cq2tx  cq1rx crx cq2rx  channel
+xtag1  ag1rx  vbench 0  rx_term
+xtag2  ag2rx  vbench 0  rx_term
+rcq1t  cq1tx  vbench  50
+rcq2t  cq2tx  vbench  50
+xtcq1  cq1rx  vbench 0  rx_term
+xtcq2  cq2rx  vbench 0  rx_term
 
 * ----------------------------------------------------------------------------
-* RX boundary: vref, reset, enable and codes through source impedance
+* RX boundary: vref, reset, enable, mode behind 1 kohm
 * ----------------------------------------------------------------------------
-vvref vrefs 0 {0.75*vdd}
-rvref vrefs vref 1k
-cvref vref 0 200f
-vrst rstns 0 pwl(0 0 1n 0 1.015n {vdd})
-rrst rstns rst_n 1k
-ven    ens    0 {vdd}
-ren    ens    en 1k
-vhalf  halfs  0 {vdd*half}
-rhalf  halfs  half_in 1k
+
+vvref  vrefs  0  {0.75*vdd}
+rvref  vrefs  vref  1k
+cvref  vref   0  200f
+vrst   rstns  0  pwl(0 0 1n 0 1.015n {vdd})
+rrst   rstns  rst_n  1k
+ven    ens    0  {vdd}
+ren    ens    en  1k
+vhalf  halfs  0  {vdd*half}
+rhalf  halfs  half_in  1k
+
+* ----------------------------------------------------------------------------
+* Word logic: duty_det keeps tracking, codes and mux moves from codes.sp
+* ----------------------------------------------------------------------------
+
+vdump  dumps  0  pulse({vdd} 0 {6*period} 15p 15p {16*period-15p} {24*period})
+rdump  dumps  dump  1k
+vdclk  dclks  0  pulse(0 {vdd} {6*period} 15p 15p {4*period-15p} {8*period})
+rdclk  dclks  dclk  1k
 .include codes.sp
 
 * ----------------------------------------------------------------------------
 * Receiver and its logic-side loads
 * ----------------------------------------------------------------------------
-xrx drx crx vref rst_n en half_in trim_0 trim_1 trim_2 trim_3 trim_4
-+ sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 id
-+ se0 se1 se2 se3 se4 se5 se6 se7 ie
-+ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 il
-+ qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
-+ clk2g clk1g up vddc vdd 0 rx_lane
-xload qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3 clk2g clk1g up vdd 0 rx_loads
 
-* The run starts from zero on every node (uic) and powers up: the operating point of this
-* many flops took 3000 iterations with gmin stepping and failed without it.
-* The clock receiver's coupling capacitor starts charged to its working voltage (the
-* self-bias settles with a 25 ns time constant from anywhere else).
-.ic v(crx)={0.75*vdd} v(xrx.xclk.bias)={biasic}
-* Gear integration: with the trapezoidal rule the step collapsed at 13 ns on a node of the
-* channel ladder, whose skin-effect branches have picosecond time constants.
-.options rshunt=1e12 method=gear
-.tran 1p {tstop} 0 4p uic
+xrx  drx crx vref rst_n en half_in
++ trim0 trim1 trim2 trim3 trim4 duty0 duty1 duty2 duty3 dump dclk
++ pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
++ qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
++ clk2g clk1g up_rise up_fall dup vddc vddr vdd 0  rx_lane
+xload  qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
++ clk2g clk1g up_rise up_fall dup vbench 0  rx_loads
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+* Operating point hints for the storage nodes, written by the bench script.
+.include start.sp
+
+* A 100 Mohm shunt on every node gives the dynamic flops and switched loads a DC path (7 nA at vdd).
+* The trapezoidal rule at a 1 ps maximum step is the setting the convergence check chose.
+.options rshunt=1e8 method=trap
+.tran 1p {tstop} 0 1p
+
+.control
+* operating point by a pseudo-transient from zero with the sources at their t = 0 values
+optran 0 0 0 2p 0.5n 0
+* Only the probes are saved. Saving every node took 1.5 GB by 10 ns of the lane.
+save v(drx) v(vref) v(xrx.ckd) v(xrx.ckdb) v(clk2g) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3) v(qe0) v(qe1) v(qe2) v(qe3) v(ql0) v(ql1) v(ql2) v(ql3) i(vdd) i(vddr) i(vddc)
+run
+let middle = supply / 2
+meas tran ckd_first when v(xrx.ckd)=$&middle rise=1
+meas tran clk2g_first when v(clk2g)=$&middle rise=1
+set wr_singlescale
+wrdata lane.wave v(drx) v(vref) v(xrx.ckd) v(xrx.ckdb) v(clk2g) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3) v(qe0) v(qe1) v(qe2) v(qe3) v(ql0) v(ql1) v(ql2) v(ql3) i(vdd) i(vddr) i(vddc)
+quit
+.endc

@@ -1,4 +1,7 @@
-* knitphase pulse response: driver, channel, pads and termination
+knitphase pulse response: driver, channel, pads and termination
+* ----------------------------------------------------------------------------
+* pulse.sp    isolated ones on the victim and each aggressor
+* ----------------------------------------------------------------------------
 
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/channel/channel.sp
@@ -60,6 +63,16 @@ xsampf drx vref idle idle sf vdd 0 sampler
 xsampe drx vref idle idle se vdd 0 sampler
 xsampl drx vref idle idle sl vdd 0 sampler
 
-* a 1 Tohm shunt on every node keeps floating gates out of a singular operating point
-.options rshunt=1e12
-.tran 1p {tstop} 0 4p
+* A 100 Mohm shunt on every node gives the dynamic flops and switched loads a DC path (7 nA at vdd).
+* The trapezoidal rule at a 1 ps maximum step is the setting the convergence check chose.
+.options rshunt=1e8 method=trap
+.tran 1p {tstop} 0 1p
+
+.control
+* operating point by a pseudo-transient from zero with the sources at their t = 0 values
+optran 0 0 0 2p 0.5n 0
+run
+set wr_singlescale
+wrdata pulse.wave v(ph0) v(drx)
+quit
+.endc

@@ -5,163 +5,325 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-dl_pd    delay line trim phase detector
-------------------------------------------------------------} -700 -360 0 0 0.3 0.3 {}
-C {ipin.sym} -700 -220 0 0 {name=p1 lab=t0}
-C {ipin.sym} -700 -180 0 0 {name=p2 lab=mid8}
-C {opin.sym} 1300 -220 0 0 {name=p3 lab=up}
-C {iopin.sym} 1300 -270 0 0 {name=p4 lab=vdd}
-C {iopin.sym} 1300 -320 0 0 {name=p5 lab=vss}
-
-T {The race stage is symmetric in t0 and mid8, so the decision skew does not depend
-on a sampling aperture. Precharge needs both inputs low.} -420 -220 0 0 0.2 0.2 {}
-
-T {---- edge race ----} -420 -140 0 0 0.25 0.25 {}
-
-C {pfet.sym} -400 0 0 0 {name=NP3 model=pmos_lvt L=20n nfin=1}
-T {1 fin: mid8 load} -370 -45 0 0 0.2 0.2 {}
-C {lab_pin.sym} -380 -30 0 0 {name=l1 lab=pre_t0}
-C {lab_pin.sym} -420 0 0 0 {name=l2 lab=mid8}
-C {lab_pin.sym} -380 30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} -380 0 0 0 {name=l4 lab=vdd}
-
-C {pfet.sym} -400 100 0 0 {name=NP4 model=pmos_lvt L=20n nfin=1}
-T {1 fin: t0 load} -370 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} -380 70 0 0 {name=l5 lab=out_t0}
-C {lab_pin.sym} -420 100 0 0 {name=l6 lab=t0}
-C {lab_pin.sym} -380 130 0 0 {name=l7 lab=pre_t0}
-C {lab_pin.sym} -380 100 0 0 {name=l8 lab=vdd}
-
-C {pfet.sym} -200 100 0 0 {name=NP1 model=pmos_lvt L=20n nfin=2}
-T {2 fins: regeneration} -170 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 70 0 0 {name=l9 lab=out_t0}
-C {lab_pin.sym} -220 100 0 0 {name=l10 lab=out_mid8}
-C {lab_pin.sym} -180 130 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -180 100 0 0 {name=l12 lab=vdd}
-
-C {pfet.sym} 200 100 0 0 {name=NP2 model=pmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NP1} 230 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 70 0 0 {name=l13 lab=out_mid8}
-C {lab_pin.sym} 180 100 0 0 {name=l14 lab=out_t0}
-C {lab_pin.sym} 220 130 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 220 100 0 0 {name=l16 lab=vdd}
-
-C {pfet.sym} 400 0 0 0 {name=NP5 model=pmos_lvt L=20n nfin=1}
-T {1 fin: mirrors NP3} 430 -45 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=pre_mid8}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=t0}
-C {lab_pin.sym} 420 30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
-
-C {pfet.sym} 400 100 0 0 {name=NP6 model=pmos_lvt L=20n nfin=1}
-T {1 fin: mirrors NP4} 430 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 70 0 0 {name=l21 lab=out_mid8}
-C {lab_pin.sym} 380 100 0 0 {name=l22 lab=mid8}
-C {lab_pin.sym} 420 130 0 0 {name=l23 lab=pre_mid8}
-C {lab_pin.sym} 420 100 0 0 {name=l24 lab=vdd}
-
-C {nfet.sym} -200 200 0 0 {name=NM3 model=nmos_lvt L=20n nfin=2}
-T {2 fins: regeneration} -170 155 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 170 0 0 {name=l25 lab=out_t0}
-C {lab_pin.sym} -220 200 0 0 {name=l26 lab=out_mid8}
-C {lab_pin.sym} -180 230 0 0 {name=l27 lab=low_t0}
-C {lab_pin.sym} -180 200 0 0 {name=l28 lab=vss}
-
-C {nfet.sym} 200 200 0 0 {name=NM4 model=nmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NM3} 230 155 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 170 0 0 {name=l29 lab=out_mid8}
-C {lab_pin.sym} 180 200 0 0 {name=l30 lab=out_t0}
-C {lab_pin.sym} 220 230 0 0 {name=l31 lab=low_mid8}
-C {lab_pin.sym} 220 200 0 0 {name=l32 lab=vss}
-
-C {nfet.sym} -200 300 0 0 {name=NM1 model=nmos_lvt L=20n nfin=2}
-T {2 fins: t0 load} -170 255 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 270 0 0 {name=l33 lab=low_t0}
-C {lab_pin.sym} -220 300 0 0 {name=l34 lab=t0}
-C {lab_pin.sym} -180 330 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} -180 300 0 0 {name=l36 lab=vss}
-
-C {nfet.sym} 200 300 0 0 {name=NM2 model=nmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NM1} 230 255 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 270 0 0 {name=l37 lab=low_mid8}
-C {lab_pin.sym} 180 300 0 0 {name=l38 lab=mid8}
-C {lab_pin.sym} 220 330 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 220 300 0 0 {name=l40 lab=vss}
-
-T {---- SR latch ----} 680 -140 0 0 0.25 0.25 {}
-
-C {pfet.sym} 700 100 0 0 {name=NP7 model=pmos_lvt L=20n nfin=2}
-T {2 fins: drives up} 730 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 70 0 0 {name=l41 lab=up}
-C {lab_pin.sym} 680 100 0 0 {name=l42 lab=out_t0}
-C {lab_pin.sym} 720 130 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 720 100 0 0 {name=l44 lab=vdd}
-
-C {pfet.sym} 850 100 0 0 {name=NP8 model=pmos_lvt L=20n nfin=2}
-T {2 fins: drives up} 880 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 870 70 0 0 {name=l45 lab=up}
-C {lab_pin.sym} 830 100 0 0 {name=l46 lab=upb}
-C {lab_pin.sym} 870 130 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 870 100 0 0 {name=l48 lab=vdd}
-
-C {nfet.sym} 700 200 0 0 {name=NM5 model=nmos_lvt L=20n nfin=2}
-T {2 fins: drives up} 730 155 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 170 0 0 {name=l49 lab=up}
-C {lab_pin.sym} 680 200 0 0 {name=l50 lab=out_t0}
-C {lab_pin.sym} 720 230 0 0 {name=l51 lab=stack_up}
-C {lab_pin.sym} 720 200 0 0 {name=l52 lab=vss}
-
-C {nfet.sym} 700 300 0 0 {name=NM6 model=nmos_lvt L=20n nfin=2}
-T {2 fins: drives up} 730 255 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 270 0 0 {name=l53 lab=stack_up}
-C {lab_pin.sym} 680 300 0 0 {name=l54 lab=upb}
-C {lab_pin.sym} 720 330 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 720 300 0 0 {name=l56 lab=vss}
-
-C {pfet.sym} 1000 100 0 0 {name=NP9 model=pmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NP7} 1030 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 70 0 0 {name=l57 lab=upb}
-C {lab_pin.sym} 980 100 0 0 {name=l58 lab=out_mid8}
-C {lab_pin.sym} 1020 130 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1020 100 0 0 {name=l60 lab=vdd}
-
-C {pfet.sym} 1150 100 0 0 {name=NP10 model=pmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NP8} 1180 55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1170 70 0 0 {name=l61 lab=upb}
-C {lab_pin.sym} 1130 100 0 0 {name=l62 lab=up}
-C {lab_pin.sym} 1170 130 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1170 100 0 0 {name=l64 lab=vdd}
-
-C {nfet.sym} 1000 200 0 0 {name=NM7 model=nmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NM5} 1030 155 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 170 0 0 {name=l65 lab=upb}
-C {lab_pin.sym} 980 200 0 0 {name=l66 lab=out_mid8}
-C {lab_pin.sym} 1020 230 0 0 {name=l67 lab=stack_upb}
-C {lab_pin.sym} 1020 200 0 0 {name=l68 lab=vss}
-
-C {nfet.sym} 1000 300 0 0 {name=NM8 model=nmos_lvt L=20n nfin=2}
-T {2 fins: mirrors NM6} 1030 255 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 270 0 0 {name=l69 lab=stack_upb}
-C {lab_pin.sym} 980 300 0 0 {name=l70 lab=up}
-C {lab_pin.sym} 1020 330 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1020 300 0 0 {name=l72 lab=vss}
-
-T {---- wire loads ----} -420 420 0 0 0.25 0.25 {}
-C {wire.sym} -400 520 0 0 {name=CW1}
-C {lab_pin.sym} -400 500 0 0 {name=w1 lab=pre_t0}
-C {wire.sym} -300 520 0 0 {name=CW2}
-C {lab_pin.sym} -300 500 0 0 {name=w2 lab=pre_mid8}
-C {wire.sym} -200 520 0 0 {name=CW3}
-C {lab_pin.sym} -200 500 0 0 {name=w3 lab=low_t0}
-C {wire.sym} -100 520 0 0 {name=CW4}
-C {lab_pin.sym} -100 500 0 0 {name=w4 lab=low_mid8}
-C {wire.sym} 0 520 0 0 {name=CW5}
-C {lab_pin.sym} 0 500 0 0 {name=w5 lab=out_t0}
-C {wire.sym} 100 520 0 0 {name=CW6}
-C {lab_pin.sym} 100 500 0 0 {name=w6 lab=out_mid8}
-C {wire.sym} 200 520 0 0 {name=CW7}
-C {lab_pin.sym} 200 500 0 0 {name=w7 lab=upb}
-C {wire.sym} 300 520 0 0 {name=CW8}
-C {lab_pin.sym} 300 500 0 0 {name=w8 lab=stack_up}
-C {wire.sym} 400 520 0 0 {name=CW9}
-C {lab_pin.sym} 400 500 0 0 {name=w9 lab=stack_upb}
+dl_pd.sch    two edge races of t0 against mid8
+------------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -460 0 0 {name=p1 lab=t0}
+C {ipin.sym} -400 -430 0 0 {name=p2 lab=mid8}
+C {opin.sym} -400 -400 0 0 {name=p3 lab=up_rise}
+C {opin.sym} -400 -370 0 0 {name=p4 lab=up_fall}
+C {iopin.sym} -400 -340 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -310 0 0 {name=p6 lab=vss}
+T {The drawing is written by cells/gen/dl_pd.py. Each race is a mutex that is reset while both of} 0 -160 0 0 0.2 0.2 {}
+T {its inputs are low, so it decides once a clock period, and a NAND latch holds the vote until} 0 -130 0 0 0.2 0.2 {}
+T {the next race. The t0 and mid8 paths are mirror images, so neither input is favoured.} 0 -100 0 0 0.2 0.2 {}
+T {---- Input buffers ----} 0 -10 0 0 0.3 0.3 {}
+C {pfet.sym} 0 90 0 0 {name=NPB1 model=pmos_lvt L=20n nfin=1}
+T {1 fin: t0 load equals duty_det} -20 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 60 0 0 {name=l1 lab=t0_b}
+C {lab_pin.sym} -20 90 0 0 {name=l2 lab=t0}
+C {lab_pin.sym} 20 120 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 90 0 0 {name=l4 lab=vdd}
+C {nfet.sym} 240 90 0 0 {name=NMB1 model=nmos_lvt L=20n nfin=1}
+T {1 fin: t0 load equals duty_det} 220 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 60 0 0 {name=l5 lab=t0_b}
+C {lab_pin.sym} 220 90 0 0 {name=l6 lab=t0}
+C {lab_pin.sym} 260 120 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 260 90 0 0 {name=l8 lab=vss}
+C {pfet.sym} 480 90 0 0 {name=NPB2 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPB1} 460 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 60 0 0 {name=l9 lab=mid8_b}
+C {lab_pin.sym} 460 90 0 0 {name=l10 lab=mid8}
+C {lab_pin.sym} 500 120 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 500 90 0 0 {name=l12 lab=vdd}
+C {nfet.sym} 720 90 0 0 {name=NMB2 model=nmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NMB1} 700 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 60 0 0 {name=l13 lab=mid8_b}
+C {lab_pin.sym} 700 90 0 0 {name=l14 lab=mid8}
+C {lab_pin.sym} 740 120 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 740 90 0 0 {name=l16 lab=vss}
+C {pfet.sym} 0 230 0 0 {name=NPB3 model=pmos_lvt L=20n nfin=1}
+T {1 fin: rising race input} -20 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 200 0 0 {name=l17 lab=t0_d}
+C {lab_pin.sym} -20 230 0 0 {name=l18 lab=t0_b}
+C {lab_pin.sym} 20 260 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 230 0 0 {name=l20 lab=vdd}
+C {nfet.sym} 240 230 0 0 {name=NMB3 model=nmos_lvt L=20n nfin=1}
+T {1 fin: rising race input} 220 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 200 0 0 {name=l21 lab=t0_d}
+C {lab_pin.sym} 220 230 0 0 {name=l22 lab=t0_b}
+C {lab_pin.sym} 260 260 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 260 230 0 0 {name=l24 lab=vss}
+C {pfet.sym} 480 230 0 0 {name=NPB4 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPB3} 460 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 200 0 0 {name=l25 lab=mid8_d}
+C {lab_pin.sym} 460 230 0 0 {name=l26 lab=mid8_b}
+C {lab_pin.sym} 500 260 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 500 230 0 0 {name=l28 lab=vdd}
+C {nfet.sym} 720 230 0 0 {name=NMB4 model=nmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NMB3} 700 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 200 0 0 {name=l29 lab=mid8_d}
+C {lab_pin.sym} 700 230 0 0 {name=l30 lab=mid8_b}
+C {lab_pin.sym} 740 260 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 740 230 0 0 {name=l32 lab=vss}
+C {wire.sym} 0 350 0 0 {name=CW1}
+C {lab_pin.sym} 0 330 0 0 {name=l33 lab=t0_b}
+C {wire.sym} 240 350 0 0 {name=CW2}
+C {lab_pin.sym} 240 330 0 0 {name=l34 lab=mid8_b}
+C {wire.sym} 480 350 0 0 {name=CW3}
+C {lab_pin.sym} 480 330 0 0 {name=l35 lab=t0_d}
+C {wire.sym} 720 350 0 0 {name=CW4}
+C {lab_pin.sym} 720 330 0 0 {name=l36 lab=mid8_d}
+T {---- Rise edge race ----} 0 450 0 0 0.3 0.3 {}
+C {pfet.sym} 0 550 0 0 {name=NPSR1 model=pmos_lvt L=20n nfin=1}
+T {1 fin: reset when both inputs low} -20 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 520 0 0 {name=l37 lab=pre_win_rise}
+C {lab_pin.sym} -20 550 0 0 {name=l38 lab=t0_d}
+C {lab_pin.sym} 20 580 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 20 550 0 0 {name=l40 lab=vdd}
+C {pfet.sym} 240 550 0 0 {name=NPSR2 model=pmos_lvt L=20n nfin=1}
+T {1 fin: reset when both inputs low} 220 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 520 0 0 {name=l41 lab=win_rise}
+C {lab_pin.sym} 220 550 0 0 {name=l42 lab=mid8_d}
+C {lab_pin.sym} 260 580 0 0 {name=l43 lab=pre_win_rise}
+C {lab_pin.sym} 260 550 0 0 {name=l44 lab=vdd}
+C {pfet.sym} 480 550 0 0 {name=NPXR1 model=pmos_lvt L=20n nfin=2}
+T {2 fins: regeneration} 460 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 520 0 0 {name=l45 lab=win_rise}
+C {lab_pin.sym} 460 550 0 0 {name=l46 lab=lose_rise}
+C {lab_pin.sym} 500 580 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 500 550 0 0 {name=l48 lab=vdd}
+C {nfet.sym} 720 550 0 0 {name=NMXR1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: regeneration} 700 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 520 0 0 {name=l49 lab=win_rise}
+C {lab_pin.sym} 700 550 0 0 {name=l50 lab=lose_rise}
+C {lab_pin.sym} 740 580 0 0 {name=l51 lab=low_win_rise}
+C {lab_pin.sym} 740 550 0 0 {name=l52 lab=vss}
+C {nfet.sym} 960 550 0 0 {name=NMIR1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: first edge pulls down} 940 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 520 0 0 {name=l53 lab=low_win_rise}
+C {lab_pin.sym} 940 550 0 0 {name=l54 lab=mid8_d}
+C {lab_pin.sym} 980 580 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 980 550 0 0 {name=l56 lab=vss}
+C {pfet.sym} 0 690 0 0 {name=NPSR3 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPSR1} -20 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 660 0 0 {name=l57 lab=pre_lose_rise}
+C {lab_pin.sym} -20 690 0 0 {name=l58 lab=mid8_d}
+C {lab_pin.sym} 20 720 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 20 690 0 0 {name=l60 lab=vdd}
+C {pfet.sym} 240 690 0 0 {name=NPSR4 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPSR2} 220 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 660 0 0 {name=l61 lab=lose_rise}
+C {lab_pin.sym} 220 690 0 0 {name=l62 lab=t0_d}
+C {lab_pin.sym} 260 720 0 0 {name=l63 lab=pre_lose_rise}
+C {lab_pin.sym} 260 690 0 0 {name=l64 lab=vdd}
+C {pfet.sym} 480 690 0 0 {name=NPXR2 model=pmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NPXR1} 460 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 660 0 0 {name=l65 lab=lose_rise}
+C {lab_pin.sym} 460 690 0 0 {name=l66 lab=win_rise}
+C {lab_pin.sym} 500 720 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 500 690 0 0 {name=l68 lab=vdd}
+C {nfet.sym} 720 690 0 0 {name=NMXR2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NMXR1} 700 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 660 0 0 {name=l69 lab=lose_rise}
+C {lab_pin.sym} 700 690 0 0 {name=l70 lab=win_rise}
+C {lab_pin.sym} 740 720 0 0 {name=l71 lab=low_lose_rise}
+C {lab_pin.sym} 740 690 0 0 {name=l72 lab=vss}
+C {nfet.sym} 960 690 0 0 {name=NMIR2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NMIR1} 940 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 660 0 0 {name=l73 lab=low_lose_rise}
+C {lab_pin.sym} 940 690 0 0 {name=l74 lab=t0_d}
+C {lab_pin.sym} 980 720 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 980 690 0 0 {name=l76 lab=vss}
+C {wire.sym} 0 810 0 0 {name=CW5}
+C {lab_pin.sym} 0 790 0 0 {name=l77 lab=pre_win_rise}
+C {wire.sym} 240 810 0 0 {name=CW6}
+C {lab_pin.sym} 240 790 0 0 {name=l78 lab=pre_lose_rise}
+C {wire.sym} 480 810 0 0 {name=CW7}
+C {lab_pin.sym} 480 790 0 0 {name=l79 lab=low_win_rise}
+C {wire.sym} 720 810 0 0 {name=CW8}
+C {lab_pin.sym} 720 790 0 0 {name=l80 lab=low_lose_rise}
+C {wire.sym} 960 810 0 0 {name=CW9}
+C {lab_pin.sym} 960 790 0 0 {name=l81 lab=win_rise}
+C {wire.sym} 1200 810 0 0 {name=CW10}
+C {lab_pin.sym} 1200 790 0 0 {name=l82 lab=lose_rise}
+C {pfet.sym} 0 910 0 0 {name=NPLR1 model=pmos_lvt L=20n nfin=2}
+T {2 fins: sets up_rise when early wins} -20 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 880 0 0 {name=l83 lab=up_rise}
+C {lab_pin.sym} -20 910 0 0 {name=l84 lab=win_rise}
+C {lab_pin.sym} 20 940 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 20 910 0 0 {name=l86 lab=vdd}
+C {pfet.sym} 240 910 0 0 {name=NPLR2 model=pmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 220 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 880 0 0 {name=l87 lab=up_rise}
+C {lab_pin.sym} 220 910 0 0 {name=l88 lab=up_rise_b}
+C {lab_pin.sym} 260 940 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 260 910 0 0 {name=l90 lab=vdd}
+C {nfet.sym} 480 910 0 0 {name=NMLR1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 460 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 880 0 0 {name=l91 lab=up_rise}
+C {lab_pin.sym} 460 910 0 0 {name=l92 lab=win_rise}
+C {lab_pin.sym} 500 940 0 0 {name=l93 lab=stack_up_rise}
+C {lab_pin.sym} 500 910 0 0 {name=l94 lab=vss}
+C {nfet.sym} 720 910 0 0 {name=NMLR2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 700 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 880 0 0 {name=l95 lab=stack_up_rise}
+C {lab_pin.sym} 700 910 0 0 {name=l96 lab=up_rise_b}
+C {lab_pin.sym} 740 940 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 740 910 0 0 {name=l98 lab=vss}
+C {pfet.sym} 0 1050 0 0 {name=NPLR3 model=pmos_lvt L=20n nfin=2}
+T {2 fins: clears up_rise when late wins} -20 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1020 0 0 {name=l99 lab=up_rise_b}
+C {lab_pin.sym} -20 1050 0 0 {name=l100 lab=lose_rise}
+C {lab_pin.sym} 20 1080 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 20 1050 0 0 {name=l102 lab=vdd}
+C {pfet.sym} 240 1050 0 0 {name=NPLR4 model=pmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 220 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1020 0 0 {name=l103 lab=up_rise_b}
+C {lab_pin.sym} 220 1050 0 0 {name=l104 lab=up_rise}
+C {lab_pin.sym} 260 1080 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 260 1050 0 0 {name=l106 lab=vdd}
+C {nfet.sym} 480 1050 0 0 {name=NMLR3 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 460 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1020 0 0 {name=l107 lab=up_rise_b}
+C {lab_pin.sym} 460 1050 0 0 {name=l108 lab=lose_rise}
+C {lab_pin.sym} 500 1080 0 0 {name=l109 lab=stack_up_rise_b}
+C {lab_pin.sym} 500 1050 0 0 {name=l110 lab=vss}
+C {nfet.sym} 720 1050 0 0 {name=NMLR4 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 700 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1020 0 0 {name=l111 lab=stack_up_rise_b}
+C {lab_pin.sym} 700 1050 0 0 {name=l112 lab=up_rise}
+C {lab_pin.sym} 740 1080 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 740 1050 0 0 {name=l114 lab=vss}
+C {wire.sym} 0 1170 0 0 {name=CW11}
+C {lab_pin.sym} 0 1150 0 0 {name=l115 lab=up_rise_b}
+C {wire.sym} 240 1170 0 0 {name=CW12}
+C {lab_pin.sym} 240 1150 0 0 {name=l116 lab=stack_up_rise}
+C {wire.sym} 480 1170 0 0 {name=CW13}
+C {lab_pin.sym} 480 1150 0 0 {name=l117 lab=stack_up_rise_b}
+T {---- Fall edge race ----} 0 1270 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1370 0 0 {name=NPSF1 model=pmos_lvt L=20n nfin=1}
+T {1 fin: reset when both inputs low} -20 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1340 0 0 {name=l118 lab=pre_win_fall}
+C {lab_pin.sym} -20 1370 0 0 {name=l119 lab=t0_b}
+C {lab_pin.sym} 20 1400 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 20 1370 0 0 {name=l121 lab=vdd}
+C {pfet.sym} 240 1370 0 0 {name=NPSF2 model=pmos_lvt L=20n nfin=1}
+T {1 fin: reset when both inputs low} 220 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1340 0 0 {name=l122 lab=win_fall}
+C {lab_pin.sym} 220 1370 0 0 {name=l123 lab=mid8_b}
+C {lab_pin.sym} 260 1400 0 0 {name=l124 lab=pre_win_fall}
+C {lab_pin.sym} 260 1370 0 0 {name=l125 lab=vdd}
+C {pfet.sym} 480 1370 0 0 {name=NPXF1 model=pmos_lvt L=20n nfin=2}
+T {2 fins: regeneration} 460 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1340 0 0 {name=l126 lab=win_fall}
+C {lab_pin.sym} 460 1370 0 0 {name=l127 lab=lose_fall}
+C {lab_pin.sym} 500 1400 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 500 1370 0 0 {name=l129 lab=vdd}
+C {nfet.sym} 720 1370 0 0 {name=NMXF1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: regeneration} 700 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1340 0 0 {name=l130 lab=win_fall}
+C {lab_pin.sym} 700 1370 0 0 {name=l131 lab=lose_fall}
+C {lab_pin.sym} 740 1400 0 0 {name=l132 lab=low_win_fall}
+C {lab_pin.sym} 740 1370 0 0 {name=l133 lab=vss}
+C {nfet.sym} 960 1370 0 0 {name=NMIF1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: first edge pulls down} 940 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1340 0 0 {name=l134 lab=low_win_fall}
+C {lab_pin.sym} 940 1370 0 0 {name=l135 lab=mid8_b}
+C {lab_pin.sym} 980 1400 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 980 1370 0 0 {name=l137 lab=vss}
+C {pfet.sym} 0 1510 0 0 {name=NPSF3 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPSF1} -20 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1480 0 0 {name=l138 lab=pre_lose_fall}
+C {lab_pin.sym} -20 1510 0 0 {name=l139 lab=mid8_b}
+C {lab_pin.sym} 20 1540 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 20 1510 0 0 {name=l141 lab=vdd}
+C {pfet.sym} 240 1510 0 0 {name=NPSF4 model=pmos_lvt L=20n nfin=1}
+T {1 fin: mirrors NPSF2} 220 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1480 0 0 {name=l142 lab=lose_fall}
+C {lab_pin.sym} 220 1510 0 0 {name=l143 lab=t0_b}
+C {lab_pin.sym} 260 1540 0 0 {name=l144 lab=pre_lose_fall}
+C {lab_pin.sym} 260 1510 0 0 {name=l145 lab=vdd}
+C {pfet.sym} 480 1510 0 0 {name=NPXF2 model=pmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NPXF1} 460 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1480 0 0 {name=l146 lab=lose_fall}
+C {lab_pin.sym} 460 1510 0 0 {name=l147 lab=win_fall}
+C {lab_pin.sym} 500 1540 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 500 1510 0 0 {name=l149 lab=vdd}
+C {nfet.sym} 720 1510 0 0 {name=NMXF2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NMXF1} 700 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1480 0 0 {name=l150 lab=lose_fall}
+C {lab_pin.sym} 700 1510 0 0 {name=l151 lab=win_fall}
+C {lab_pin.sym} 740 1540 0 0 {name=l152 lab=low_lose_fall}
+C {lab_pin.sym} 740 1510 0 0 {name=l153 lab=vss}
+C {nfet.sym} 960 1510 0 0 {name=NMIF2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: mirrors NMIF1} 940 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1480 0 0 {name=l154 lab=low_lose_fall}
+C {lab_pin.sym} 940 1510 0 0 {name=l155 lab=t0_b}
+C {lab_pin.sym} 980 1540 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 980 1510 0 0 {name=l157 lab=vss}
+C {wire.sym} 0 1630 0 0 {name=CW14}
+C {lab_pin.sym} 0 1610 0 0 {name=l158 lab=pre_win_fall}
+C {wire.sym} 240 1630 0 0 {name=CW15}
+C {lab_pin.sym} 240 1610 0 0 {name=l159 lab=pre_lose_fall}
+C {wire.sym} 480 1630 0 0 {name=CW16}
+C {lab_pin.sym} 480 1610 0 0 {name=l160 lab=low_win_fall}
+C {wire.sym} 720 1630 0 0 {name=CW17}
+C {lab_pin.sym} 720 1610 0 0 {name=l161 lab=low_lose_fall}
+C {wire.sym} 960 1630 0 0 {name=CW18}
+C {lab_pin.sym} 960 1610 0 0 {name=l162 lab=win_fall}
+C {wire.sym} 1200 1630 0 0 {name=CW19}
+C {lab_pin.sym} 1200 1610 0 0 {name=l163 lab=lose_fall}
+C {pfet.sym} 0 1730 0 0 {name=NPLF1 model=pmos_lvt L=20n nfin=2}
+T {2 fins: sets up_fall when early wins} -20 1770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1700 0 0 {name=l164 lab=up_fall}
+C {lab_pin.sym} -20 1730 0 0 {name=l165 lab=win_fall}
+C {lab_pin.sym} 20 1760 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 20 1730 0 0 {name=l167 lab=vdd}
+C {pfet.sym} 240 1730 0 0 {name=NPLF2 model=pmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 220 1770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1700 0 0 {name=l168 lab=up_fall}
+C {lab_pin.sym} 220 1730 0 0 {name=l169 lab=up_fall_b}
+C {lab_pin.sym} 260 1760 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 260 1730 0 0 {name=l171 lab=vdd}
+C {nfet.sym} 480 1730 0 0 {name=NMLF1 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 460 1770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1700 0 0 {name=l172 lab=up_fall}
+C {lab_pin.sym} 460 1730 0 0 {name=l173 lab=win_fall}
+C {lab_pin.sym} 500 1760 0 0 {name=l174 lab=stack_up_fall}
+C {lab_pin.sym} 500 1730 0 0 {name=l175 lab=vss}
+C {nfet.sym} 720 1730 0 0 {name=NMLF2 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 700 1770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1700 0 0 {name=l176 lab=stack_up_fall}
+C {lab_pin.sym} 700 1730 0 0 {name=l177 lab=up_fall_b}
+C {lab_pin.sym} 740 1760 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 740 1730 0 0 {name=l179 lab=vss}
+C {pfet.sym} 0 1870 0 0 {name=NPLF3 model=pmos_lvt L=20n nfin=2}
+T {2 fins: clears up_fall when late wins} -20 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1840 0 0 {name=l180 lab=up_fall_b}
+C {lab_pin.sym} -20 1870 0 0 {name=l181 lab=lose_fall}
+C {lab_pin.sym} 20 1900 0 0 {name=l182 lab=vdd}
+C {lab_pin.sym} 20 1870 0 0 {name=l183 lab=vdd}
+C {pfet.sym} 240 1870 0 0 {name=NPLF4 model=pmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 220 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1840 0 0 {name=l184 lab=up_fall_b}
+C {lab_pin.sym} 220 1870 0 0 {name=l185 lab=up_fall}
+C {lab_pin.sym} 260 1900 0 0 {name=l186 lab=vdd}
+C {lab_pin.sym} 260 1870 0 0 {name=l187 lab=vdd}
+C {nfet.sym} 480 1870 0 0 {name=NMLF3 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 460 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1840 0 0 {name=l188 lab=up_fall_b}
+C {lab_pin.sym} 460 1870 0 0 {name=l189 lab=lose_fall}
+C {lab_pin.sym} 500 1900 0 0 {name=l190 lab=stack_up_fall_b}
+C {lab_pin.sym} 500 1870 0 0 {name=l191 lab=vss}
+C {nfet.sym} 720 1870 0 0 {name=NMLF4 model=nmos_lvt L=20n nfin=2}
+T {2 fins: holds between races} 700 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1840 0 0 {name=l192 lab=stack_up_fall_b}
+C {lab_pin.sym} 700 1870 0 0 {name=l193 lab=up_fall}
+C {lab_pin.sym} 740 1900 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 740 1870 0 0 {name=l195 lab=vss}
+C {wire.sym} 0 1990 0 0 {name=CW20}
+C {lab_pin.sym} 0 1970 0 0 {name=l196 lab=up_fall_b}
+C {wire.sym} 240 1990 0 0 {name=CW21}
+C {lab_pin.sym} 240 1970 0 0 {name=l197 lab=stack_up_fall}
+C {wire.sym} 480 1990 0 0 {name=CW22}
+C {lab_pin.sym} 480 1970 0 0 {name=l198 lab=stack_up_fall_b}

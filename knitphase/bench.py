@@ -4,21 +4,72 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 from . import measure, pick, prbs, spice
 
-UI = 125e-12
-PERIOD = 2 * UI
+UI        = 125e-12
+PERIOD    = 2 * UI
 TX_PERIOD = 4 * UI
-TPHASE = 100e-12
-SETTLE = 1.5e-9
-HOLD = 0.5e-9
-SEEDS = {"victim": 0x7F, "aggressor1": 0x2A, "aggressor2": 0x55}
-BENCHES = spice.ROOT / "benches"
+TPHASE    = 100e-12
+BENCHES   = spice.ROOT / "benches"
+
+# PRBS order and seed of each line; the aggressors use other polynomials than the victim
+SEQUENCES = {"victim": (7, 0x7F), "aggressor1": (9, 0x0A5), "aggressor2": (11, 0x2C3)}
+
+# bounds on the time from a bit's launch (TPHASE + k UI) to its sampling instant and to its demux4 read
+FLIGHT  = (0.1e-9, 0.6e-9)
+LATENCY = (0.4e-9, 2.4e-9)
+
+# lane schedule
+LANE_BITS   = 220
+LANE_SETTLE = 10e-9
+MOVE_START  = 2e-9
+MOVE_STEP   = 0.5e-9
+
+# port orders the decks and spice/rx_lane.sp are written for
+PORTS = {
+    "clk_rx":   "pad ck duty0 duty1 duty2 duty3 rst_n vdd vss",
+    "duty_det": "t4 dump clk dup vdd vss",
+    "dl_pd":    "t0 mid8 up_rise up_fall vdd vss",
+    "dl_stage": "in out mid half halfb trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd vss",
+    "tap_mux":  "t0 t1 t2 t3 t4 t5 t6 t7 p0 p1 p2 p3 rst_n ck ckb vdd vss",
+    "sampler":  "in vref clk en q vdd vss",
+    "demux4":   "d clk clk2g q0 q1 q2 q3 vdd vss",
+    "clkdiv":   "ck rst_n clk2g clk1g vdd vss",
+    "tx_ser4":  "d0 d1 d2 d3 ph0 ph90 ph180 ph270 out vdd vss",
+    "tx_sst":   "in idle pad vdd vss",
+    "rx_term":  "pad vdd vss",
+}
+
+_START = monotonic()
+
+
+def progress(stage):
+    """A progress line with the elapsed time, on stderr."""
+    print(f"[{monotonic() - _START:8.1f} s] {stage}", file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+def check_ports(paths=None):
+    """Every leaf cell the decks use, with the port order they are written for."""
+    found = {}
+    for path in paths or spice.netlist():
+        for match in re.finditer(r"(?im)^\.subckt\s+(\w+)\s+([^\n]*)", Path(path).read_text()):
+            found[match[1].lower()] = " ".join(word for word in match[2].split() if "=" not in word)
+    for cell, ports in PORTS.items():
+        if cell not in found:
+            raise spice.SimulationError(f"no netlist defines {cell}")
+        if found[cell] != ports:
+            raise spice.SimulationError(f"{cell} has ports '{found[cell]}', the decks expect '{ports}'")
 
 
 # ----------------------------------------------------------------------------
@@ -42,8 +93,13 @@ def serial_source(name, node, bits, vdd, skew=25e-12):
     return prbs.pwl_source(name, node, prbs.pwl(bits, UI, vdd, edge=15e-12, start=TPHASE + skew))
 
 
+def sequence(name, count):
+    order, seed = SEQUENCES[name]
+    return prbs.prbs(order, count, seed)
+
+
 def code_sources(steps, vdd):
-    """Sources behind 1 kohm for the trim and select codes.
+    """Sources behind 1 kohm for the trim, duty and position codes.
 
     steps is a list of (time, codes) with codes a dict of node -> 0 or 1; a node held at one value is a
     DC source, one that changes is a PWL with 10 ps edges."""
@@ -63,102 +119,153 @@ def code_sources(steps, vdd):
     return "\n".join(lines) + "\n"
 
 
-def mux_codes(prefix, position):
-    """Select and polarity bits of one tap_mux for a position of the ring (0..15)."""
-    codes = {f"s{prefix}{tap}": int(tap == position % 8) for tap in range(8)}
-    codes[f"i{prefix}"] = int(position >= 8)
-    return codes
+def gray(position):
+    return position ^ (position >> 1)
 
 
-def trim_codes(code):
-    return {f"trim_{bit}": (code >> bit) & 1 for bit in range(5)}
+def position_codes(prefix, position):
+    """The four Gray code bits of one tap_mux (p3 is the polarity)."""
+    code = gray(position % 16)
+    return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def binary_codes(prefix, code, bits):
+    return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(bits)}
+
+
+def moves(target):
+    """Positions from 0 to target, one step at a time the shorter way round the ring."""
+    forward = target % 16
+    direction = 1 if forward <= 8 else -1
+    count = forward if direction == 1 else 16 - forward
+    return [(direction * step) % 16 for step in range(count + 1)]
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_deck(deck, folder, name, point, params, probes, stimulus=None, codes=None):
-    """Run a bench deck with its stimulus and code files, and return time and probed waveforms."""
+def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=None, start=None):
+    """Run a bench deck with its stimulus and code files; return values, time and probed waveforms.
+
+    The deck's control block writes DECK.wave with exactly the probes given. The waveform must reach
+    stop, or the schedule_stop the deck prints when stop is None."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    name = Path(deck).stem
     (folder / "stimulus.sp").write_text(stimulus or "* no stimulus\n")
     (folder / "codes.sp").write_text(codes or "* no codes\n")
-    control = "\n".join([".control", "set wr_singlescale", "run",
-                         f"wrdata {name}.wave " + " ".join(probes), "quit", ".endc"])
-    spice.run(spice.body(BENCHES / deck) + "\n" + control, folder, name, point, params, minutes=100)
-    time, columns = spice.read_wrdata(folder / f"{name}.wave", len(probes), single_scale=True)
-    return time, dict(zip(probes, columns))
+    (folder / "start.sp").write_text(start or "* no operating point hints\n")
+    text = spice.body(BENCHES / deck)
+    written = re.search(rf"(?im)^\s*wrdata\s+{name}\.wave\s+(.*)$", text)
+    if not written or written[1].split() != list(probes):
+        raise spice.SimulationError(f"{deck} does not write {name}.wave with the probes {' '.join(probes)}")
+    values = spice.run(text, folder, name, point, params, minutes=150)
+    if stop is None:
+        if "schedule_stop" not in values:
+            raise spice.SimulationError(f"{deck} printed no schedule_stop")
+        stop = values["schedule_stop"]
+    time, columns = spice.read_wrdata(folder / f"{name}.wave", len(probes), single_scale=True, stop=stop)
+    wave = dict(zip(probes, columns))
+    for probe, values_of in wave.items():
+        if not np.all(np.isfinite(values_of)):
+            raise measure.MeasureError(f"{probe}: the waveform holds a value that is not a number")
+    return values, time, wave
 
 
-def receiver_bias(point, folder):
-    """Operating point of the clock receiver's self-biased input with the pad at its mean level."""
-    deck = "\n".join(["vdd vdd 0 {vdd}", "vpad pad 0 {0.75*vdd}", "xrx pad ck vdd 0 clk_rx", ".op",
-                      ".control", "op", "let bias = v(xrx.bias)", 'echo "receiver_bias = $&bias"', "quit", ".endc"])
-    values = spice.run(deck, Path(folder), "receiver_bias", point, {}, minutes=5)
-    if "receiver_bias" not in values:
-        raise spice.SimulationError("the receiver bias run printed no value")
-    return {"biasic": f"{values['receiver_bias']:.4f}"}
+# ----------------------------------------------------------------------------
+# Clock path: trim searches and the position run
+# ----------------------------------------------------------------------------
+
+CLOCK_PROBES = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.t0)", "v(xrx.t4)",
+                "v(up_rise)", "v(up_fall)", "v(dup)", "v(dump)", "v(dclk)"]
 
 
-def trim_sweep(point, folder, params=None):
-    """Taps t0..t7 and mid8 at every trim code, the codes stepped in one run of the clock path.
+def searches(values):
+    """Trials, decisions and results of the three binary searches the clock deck printed.
 
-    Each tap is loaded by the input stages of the three tap_mux it drives."""
-    steps = [(SETTLE + code * HOLD, trim_codes(code)) for code in range(32)]
-    probes = ["v(ph0)"] + [f"v(t{tap})" for tap in range(8)] + ["v(mid8)", "v(up)"]
-    stop = SETTLE + 32 * HOLD
-    time, wave = run_deck("delay_line.sp", folder, "trim_sweep", point, {"tstop": f"{stop:.4e}"} | (params or {}), probes,
-                          codes=code_sources(steps, point["vdd"]))
-    level = point["vdd"] / 2
-    rows = []
-    for code in range(32):
-        window = (SETTLE + code * HOLD + 0.2e-9, SETTLE + (code + 1) * HOLD)
-        t0_rise = _edges(time, wave["v(t0)"], level, "rise", window)
-        t0_fall = _edges(time, wave["v(t0)"], level, "fall", window)
-        half_fall = measure.delays(t0_rise, _edges(time, wave["v(mid8)"], level, "fall", (window[0], window[1] + PERIOD)))
-        half_rise = measure.delays(t0_fall, _edges(time, wave["v(mid8)"], level, "rise", (window[0], window[1] + PERIOD)))
-        taps = [float(np.mean(measure.delays(t0_rise, _edges(time, wave[f"v(t{tap})"], level, "rise", (window[0], window[1] + PERIOD)))))
-                for tap in range(1, 8)]
-        rows.append({"code": code, "half_period": float(np.mean(np.concatenate([half_fall, half_rise]))), "taps": [0.0] + taps})
-    return rows
+    Each result is worked out again from the printed decisions, so a slip in the deck's control
+    block shows as an error rather than as a code."""
+    found = {}
+    for name, detector, bits in (("duty", "dup", 4), ("rise", "up", 5), ("fall", "up", 5)):
+        trials = [values.get(f"{name}_trial_{step}") for step in range(bits)]
+        decisions = [values.get(f"{name}_{detector}_{step + 1}") for step in range(bits)]
+        if any(value is None for value in trials + decisions):
+            raise spice.SimulationError(f"the clock deck printed an incomplete {name} search")
+        code = 0
+        for step, decision in enumerate(decisions):
+            bit = 1 << (bits - 1 - step)
+            if int(trials[step]) != code | bit:
+                raise spice.SimulationError(f"{name} search: trial {step} is {trials[step]:g}, expected {code | bit}")
+            code |= bit if decision > 0.5 else 0
+        found[name] = {"trials": [int(value) for value in trials], "decisions": [int(value) for value in decisions], "code": code}
+    found["delay"] = (found["rise"]["code"] + found["fall"]["code"] + 1) // 2
+    printed = {"duty": values.get("duty_code"), "rise": values.get("delay_rise_code"), "fall": values.get("delay_fall_code")}
+    for name, value in printed.items():
+        if value is None or int(value) != found[name]["code"]:
+            raise spice.SimulationError(f"the clock deck's {name} code {value} disagrees with its decisions")
+    if int(values.get("delay_code", -1)) != found["delay"]:
+        raise spice.SimulationError("the clock deck's delay code is not the mean of its two searches")
+    return found
 
 
-def position_sweep(point, folder, code, params=None, order=None, early=14, late=2):
-    """Delay from the TX phase to the data mux output at each position of order, stepped one at a time."""
-    order = order or list(range(16)) + [0]
-    steps = [(SETTLE + index * HOLD, trim_codes(code) | mux_codes("d", position) | mux_codes("e", early) | mux_codes("l", late))
-             for index, position in enumerate(order)]
-    probes = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.cke)", "v(xrx.ckl)"]
-    stop = SETTLE + len(order) * HOLD
-    time, wave = run_deck("clock.sp", folder, "position_sweep", point, {"tstop": f"{stop:.4e}"} | (params or {}), probes,
-                          codes=code_sources(steps, point["vdd"]))
-    level = point["vdd"] / 2
-    ph0 = measure.crossings(time, wave["v(ph0)"], level, "rise")
-    rows = []
-    for index, position in enumerate(order[:-1]):
-        window = (SETTLE + index * HOLD + 0.2e-9, SETTLE + (index + 1) * HOLD)
-        rise = _edges(time, wave["v(xrx.ckd)"], level, "rise", window)
-        fall = _edges(time, wave["v(xrx.ckd)"], level, "fall", (window[0], window[1] + PERIOD))
-        bar_rise = _edges(time, wave["v(xrx.ckdb)"], level, "rise", window)
-        phase = np.mod(rise - ph0[0], PERIOD)
-        high = measure.delays(rise, fall)
-        if len(high) == 0:
-            raise measure.MeasureError(f"no full high phase of ckd at position {position}")
-        early_fall = _edges(time, wave["v(xrx.cke)"], level, "fall", window)
-        late_rise = _edges(time, wave["v(xrx.ckl)"], level, "rise", window)
-        rows.append({"position": position, "delay": float(_circular_mean(phase, PERIOD)),
-                     "fall_delay": float(_circular_mean(np.mod(fall - ph0[0], PERIOD), PERIOD)),
-                     "bar_delay": float(_circular_mean(np.mod(bar_rise - ph0[0], PERIOD), PERIOD)),
-                     "early_fall": float(_circular_mean(np.mod(early_fall - ph0[0], PERIOD), PERIOD)),
-                     "late_rise": float(_circular_mean(np.mod(late_rise - ph0[0], PERIOD), PERIOD)),
-                     "duty_error": float(np.max(np.abs(high - PERIOD / 2)))})
-    pulses = _shortest_pulses(time, wave["v(xrx.ckd)"], level, (SETTLE, stop))
-    return rows, pulses
+def clock_path(point, folder, params=None):
+    """Trim searches and the position run of the data mux, in one transient of the clock path."""
+    progress(f"clock path at {point['name']}: trim searches and position run")
+    values, time, wave = run_deck("clock.sp", folder, point, params, CLOCK_PROBES, stop=None)
+    for key in ("schedule_positions", "schedule_hold", "half_period_rise", "half_period_fall"):
+        if key not in values:
+            raise spice.SimulationError(f"the clock deck printed no {key}")
+    found = searches(values)
+    rows = position_run(time, wave, point["vdd"], values["schedule_positions"], values["schedule_hold"], values["schedule_stop"])
+    figures = ring_figures(rows["rise"], rows["bar_rise"])
+    figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
+    figures["sch_half_period_error_rise_ps"] = (values["half_period_rise"] - PERIOD / 2) * 1e12
+    figures["sch_half_period_error_fall_ps"] = (values["half_period_fall"] - PERIOD / 2) * 1e12
+    figures["sch_duty_code"] = found["duty"]["code"]
+    figures["sch_trim_code"] = found["delay"]
+    figures["sch_trim_code_rise"] = found["rise"]["code"]
+    figures["sch_trim_code_fall"] = found["fall"]["code"]
+    return figures, found, rows
 
+
+def position_run(time, wave, vdd, start, hold, stop):
+    """Phase of ckd and ckdb rising against the TX phase ph0, for positions 0..15 and 0 again.
+
+    Position k is held from start + k * hold; each is measured over the second half of its hold."""
+    level = vdd / 2
+    reference = measure.window_edges(time, wave["v(ph0)"], level, "rise", (0.0, stop), "v(ph0)")[0]
+    rise, bar_rise = [], []
+    for index, position in enumerate(list(range(16)) + [0]):
+        window = (start + index * hold + hold / 2, start + (index + 1) * hold)
+        if window[1] > stop - PERIOD:
+            raise measure.MeasureError(f"position {position}: its window ends within a period of the run's end")
+        ckd = measure.window_edges(time, wave["v(xrx.ckd)"], level, "rise", window, f"v(xrx.ckd) at position {position}")
+        ckdb = measure.window_edges(time, wave["v(xrx.ckdb)"], level, "rise", window, f"v(xrx.ckdb) at position {position}")
+        rise.append(measure.circular_mean(ckd - reference, PERIOD))
+        bar_rise.append(measure.circular_mean(ckdb - reference, PERIOD))
+    shortest = measure.shortest_pulse(time, wave["v(xrx.ckd)"], level, (start, start + 17 * hold), "v(xrx.ckd)")
+    return {"rise": rise, "bar_rise": bar_rise, "shortest": shortest, "reference": reference}
+
+
+def ring_figures(rise, bar_rise):
+    ring = measure.ring(rise, bar_rise, PERIOD)
+    return {"sch_tap_step_max_ps": ring["tap_step_max"] * 1e12,
+            "sch_tap_span_ps": ring["tap_span"] * 1e12,
+            "sch_duty_error_max_ps": ring["duty_error_max"] * 1e12,
+            "sch_ring_step_min_ps": ring["ring_step_min"] * 1e12,
+            "sch_ring_step_max_ps": ring["ring_step_max"] * 1e12,
+            "sch_ring_wrap_7_8_ps": ring["ring_wrap_7_8"] * 1e12,
+            "sch_ring_wrap_15_0_ps": ring["ring_wrap_15_0"] * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Pulse response and sampler aperture
+# ----------------------------------------------------------------------------
 
 def pulse_response(point, folder):
     """Pad waveform for an isolated one on the victim, then on each aggressor, then a run of ones."""
+    progress(f"pulse response at {point['name']}")
     count = 112
     victim, first, second = (np.zeros(count, dtype=np.int8) for _ in range(3))
     victim[24] = 1
@@ -168,63 +275,30 @@ def pulse_response(point, folder):
     stimulus = "\n".join(data_lanes(victim, point["vdd"])
                          + [serial_source("vag1", "ag1s", first, point["vdd"]), serial_source("vag2", "ag2s", second, point["vdd"])])
     stop = TPHASE + count * UI
-    time, wave = run_deck("pulse.sp", folder, "pulse", point, {"tstop": f"{stop:.4e}"}, ["v(ph0)", "v(drx)"], stimulus=stimulus)
-    reference = measure.crossings(time, wave["v(ph0)"], point["vdd"] / 2, "rise")[0]
+    _, time, wave = run_deck("pulse.sp", folder, point, {"tstop": f"{stop:.4e}"}, ["v(ph0)", "v(drx)"], stop, stimulus=stimulus)
+    reference = measure.window_edges(time, wave["v(ph0)"], point["vdd"] / 2, "rise", (0.0, stop), "v(ph0)")[0]
     return {"time": time - reference, "pad": wave["v(drx)"], "bits": {"victim": 24, "aggressor1": 48, "aggressor2": 72, "ones": 90}}
 
 
-def aperture(point, folder, span=40e-12, step=2e-12):
-    """Sampling instant of the sampler against its clock edge: the input step is moved across the second
-    clock edge, for both step directions, and the offset where the decision turns is found."""
-    half = point["vdd"] / 2
-    vref = 0.75 * point["vdd"]
-    count = int(round(2 * span / step)) + 1
-    lines = [".control", "let index = 0", f"while index < {count}", f"let offset = {-span:g} + index * {step:g}"]
-    for name, direction in (("rise", 1), ("fall", -1)):
-        lines += [f"alterparam direction = {direction}", "alterparam toff = $&offset", "reset", "run",
-                  f"meas tran tclk when v(clk)={half:g} rise=2", f"meas tran tin when v(in)={vref:g} cross=1",
-                  "meas tran qend find v(q) at=640p", "let actual = tin - tclk",
-                  f'echo "off_{name}_$&index = $&actual"', f'echo "q_{name}_$&index = $&qend"']
-    lines += ["let index = index + 1", "end", "quit", ".endc"]
-    values = spice.run(spice.body(BENCHES / "aperture.sp") + "\n" + "\n".join(lines), Path(folder), "aperture", point, {}, minutes=20)
-    rising = _flip(values, "rise")
-    falling = _flip(values, "fall")
+def aperture(point, folder):
+    """Sampling instant of the sampler after its clock edge, from both input step directions."""
+    progress(f"sampler aperture at {point['name']}")
+    values = spice.run(spice.body(BENCHES / "aperture.sp"), Path(folder), "aperture", point, {}, minutes=30)
+    found = aperture_decisions(values, point["vdd"])
+    rising = measure.aperture_flip(found["rise"], "rise")
+    falling = measure.aperture_flip(found["fall"], "fall")
     return (rising + falling) / 2, rising, falling
 
 
-def _flip(values, direction):
-    """The step offset at which the decision changes from the new level to the old one."""
-    offsets = sorted({key.split("_")[2] for key in values if key.startswith(f"q_{direction}_")})
-    pairs = sorted((float(values[f"off_{direction}_{name}"]), values[f"q_{direction}_{name}"]) for name in offsets)
-    if len(pairs) < 3:
-        raise measure.MeasureError(f"the aperture run printed {len(pairs)} {direction} samplers")
-    seen_new = [value > 0.5 if direction == "rise" else value < 0.5 for _, value in pairs]
-    if not seen_new[0] or seen_new[-1]:
-        raise measure.MeasureError(f"the {direction} aperture lies outside the swept offsets")
-    change = seen_new.index(False)
-    if any(seen_new[change:]):
-        raise measure.MeasureError(f"the {direction} decisions change more than once across the offsets")
-    return (pairs[change - 1][0] + pairs[change][0]) / 2
-
-
-def _edges(time, values, level, edge, window):
-    found = measure.crossings(time, values, level, edge)
-    found = found[(found >= window[0]) & (found < window[1])]
-    if len(found) == 0:
-        raise measure.MeasureError(f"no {edge} edge in {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+def aperture_decisions(values, vdd):
+    """(offset, decided high) pairs of each step direction from the aperture deck's printout."""
+    found = {}
+    for direction in ("rise", "fall"):
+        names = sorted({key.split("_")[2] for key in values if key.startswith(f"q_{direction}_")}, key=int)
+        if any(f"off_{direction}_{name}" not in values for name in names):
+            raise measure.MeasureError(f"the aperture run printed a {direction} decision without its offset")
+        found[direction] = [(values[f"off_{direction}_{name}"], values[f"q_{direction}_{name}"] > vdd / 2) for name in names]
     return found
-
-
-def _circular_mean(phases, period):
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases) / period)))
-    return np.mod(angle / (2 * np.pi) * period, period)
-
-
-def _shortest_pulses(time, values, level, window):
-    edges = measure.crossings(time, values, level)
-    edges = edges[(edges >= window[0]) & (edges < window[1])]
-    widths = np.diff(edges)
-    return float(widths.min()) if len(widths) else float("nan")
 
 
 # ----------------------------------------------------------------------------
@@ -232,39 +306,25 @@ def _shortest_pulses(time, values, level, window):
 # ----------------------------------------------------------------------------
 
 def blocks(point, folder, params=None):
-    """Block figures at the corner and the first-cut pick of trim code and positions.
-
-    The data mux is measured at positions 0 and 8 only. The other positions add the tap offsets of the
-    trim sweep at the picked code; the full ring is the longer sweep of ring()."""
-    figures, table = {}, {}
-    params = (params or {}) | receiver_bias(point, folder / "bias")
-    table["params"] = params
-    table["trim"] = trim_sweep(point, folder / "trim", params)
-    code = pick.trim_code(table["trim"], PERIOD / 2)
-    figures["sch_trim_code"] = code
-    figures["sch_half_period_error_ps"] = (table["trim"][code]["half_period"] - PERIOD / 2) * 1e12
-    taps = table["trim"][code]["taps"]
-    steps = np.diff(taps)
-    figures["sch_tap_step_max_ps"] = float(np.max(steps)) * 1e12
-    figures["sch_tap_span_ps"] = float(taps[7] - taps[0]) * 1e12
-
-    # the early and late muxes, equally loaded, hold positions 0 and 8 for the polarity skew
-    zero = position_sweep(point, folder / "positions", code, params, order=[0, 0], early=0, late=8)[0][0]
-    skew = pick.wrap(zero["late_rise"] - zero["early_fall"], PERIOD)
-    inverted = {"delay": zero["fall_delay"] + skew, "bar_delay": zero["delay"] + skew}
-    table["positions"] = [{"position": position,
-                           "delay": (inverted if position >= 8 else zero)["delay"] + taps[position % 8],
-                           "bar_delay": (inverted if position >= 8 else zero)["bar_delay"] + taps[position % 8]}
+    """Block figures at the corner and the first-cut pick of the data, early and late positions."""
+    check_ports()
+    figures, table = {}, {"params": params or {}}
+    clock_figures, found, rows = clock_path(point, folder / "clock", params)
+    figures |= clock_figures
+    table["searches"] = found
+    table["positions"] = [{"position": position, "delay": rows["rise"][position], "bar_delay": rows["bar_rise"][position]}
                           for position in range(16)]
-    figures["sch_mux_polarity_skew_ps"] = skew * 1e12
+    _print_searches(found)
 
     table["pulse"] = pulse_response(point, folder / "pulse")
     table["aperture"], rising, falling = aperture(point, folder / "aperture")
     figures["sch_sampler_aperture_ps"] = table["aperture"] * 1e12
     figures["sch_sampler_aperture_spread_ps"] = abs(rising - falling) * 1e12
 
+    progress("first-cut pick of the positions (model)")
     choice = pick.positions(table, point["vdd"], UI, PERIOD)
-    choice["code"] = code
+    choice["code"] = found["delay"]
+    choice["duty"] = found["duty"]["code"]
     table["choice"] = choice
     figures["sch_data_position"] = choice["data"]
     figures["sch_early_position"] = choice["early"]
@@ -273,61 +333,99 @@ def blocks(point, folder, params=None):
     return figures, table
 
 
-def ring(point, folder, params=None):
-    """Every position of the ring stepped forward at the trimmed code: steps, wrap, duty cycle, runts."""
-    params = (params or {}) | receiver_bias(point, folder / "bias")
-    code = pick.trim_code(trim_sweep(point, folder / "trim", params), PERIOD / 2)
-    rows, shortest = position_sweep(point, folder / "positions", code, params)
-    steps = pick.ring_steps([row["delay"] for row in rows], PERIOD)
-    return {"sch_trim_code": code,
-            "sch_ring_tap_step_max_ps": max(steps[:7] + steps[8:15]) * 1e12,
-            "sch_ring_step_min_ps": min(steps) * 1e12,
-            "sch_ring_step_max_ps": max(steps) * 1e12,
-            "sch_ring_wrap_7_8_ps": steps[7] * 1e12,
-            "sch_ring_wrap_15_0_ps": steps[15] * 1e12,
-            "sch_duty_error_max_ps": max(row["duty_error"] for row in rows) * 1e12,
-            "sch_shortest_mux_pulse_ps": shortest * 1e12}
+def _print_searches(found):
+    for name in ("duty", "rise", "fall"):
+        steps = " ".join(f"{trial}:{decision}" for trial, decision in zip(found[name]["trials"], found[name]["decisions"]))
+        print(f"# {name} search (trial:decision) {steps} -> {found[name]['code']}", flush=True)
+    print(f"# delay code {found['delay']} (mean of {found['rise']['code']} and {found['fall']['code']}, rounded up)", flush=True)
 
 
 # ----------------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------------
 
+LANE_PROBES = (["v(drx)", "v(vref)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(clk2g)"]
+               + [f"v({name}{bit})" for name in ("qr", "qf", "qe", "ql") for bit in range(4)]
+               + ["i(vdd)", "i(vddr)", "i(vddc)"])
+
+
+def lane_codes(choice, vdd):
+    """Trim and duty codes held from the start, and each mux moved from reset position 0 to its own."""
+    paths = {prefix: moves(choice[name]) for prefix, name in (("pd", "data"), ("pe", "early"), ("pl", "late"))}
+    count = max(len(path) for path in paths.values())
+    steps = []
+    for index in range(count):
+        codes = binary_codes("trim", choice["code"], 5) | binary_codes("duty", choice["duty"], 4)
+        for prefix, path in paths.items():
+            codes |= position_codes(prefix, path[min(index, len(path) - 1)])
+        steps.append((0.0 if index == 0 else MOVE_START + (index - 1) * MOVE_STEP, codes))
+    if steps[-1][0] + MOVE_STEP > LANE_SETTLE:
+        raise spice.SimulationError("the mux moves do not end before the lane's measurement window")
+    return code_sources(steps, vdd)
+
+
 def lane(point, folder, table, params=None):
-    """The whole transistor lane at the picked codes: PRBS7 compared bit for bit, eye and margins."""
+    """The whole transistor lane at the picked codes: PRBS7 compared bit for bit, eye, margins, energy."""
     vdd = point["vdd"]
-    choice = table["choice"]
-    count = 160
-    victim = prbs.prbs7(count, SEEDS["victim"])
+    stop = TPHASE + LANE_BITS * UI
+    progress(f"lane at {point['name']}: {stop * 1e9:.1f} ns")
+    victim = sequence("victim", LANE_BITS)
     stimulus = "\n".join(data_lanes(victim, vdd)
-                         + [serial_source("vag1", "ag1s", prbs.prbs7(count, SEEDS["aggressor1"]), vdd),
-                            serial_source("vag2", "ag2s", prbs.prbs7(count, SEEDS["aggressor2"]), vdd)])
-    codes = trim_codes(choice["code"]) | mux_codes("d", choice["data"]) | mux_codes("e", choice["early"]) | mux_codes("l", choice["late"])
-    stop = TPHASE + count * UI
-    probes = ["v(drx)", "v(vref)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(clk2g)",
-              *[f"v(qr{bit})" for bit in range(4)], *[f"v(qf{bit})" for bit in range(4)], "i(vdd)", "i(vddc)"]
-    time, wave = run_deck("lane.sp", folder, "lane", point, {"tstop": f"{stop:.4e}"} | (params or {}), probes,
-                          stimulus=stimulus, codes=code_sources([(0.0, codes)], vdd))
-    return analyse_lane(time, wave, vdd, table["aperture"], prbs.prbs7(127, SEEDS["victim"]), (2.5e-9, stop - 0.6e-9))
+                         + [serial_source("vag1", "ag1s", sequence("aggressor1", LANE_BITS), vdd),
+                            serial_source("vag2", "ag2s", sequence("aggressor2", LANE_BITS), vdd)])
+    codes = lane_codes(table["choice"], vdd)
+    _, time, wave = run_deck("lane.sp", folder, point, {"tstop": f"{stop:.4e}"} | (params or {}), LANE_PROBES, stop,
+                             stimulus=stimulus, codes=codes)
+    progress("lane analysis")
+    figures = analyse_lane(time, wave, vdd, table["aperture"], sequence("victim", 127), (LANE_SETTLE, stop - 0.6e-9))
+    figures["sch_lane_transistors"] = spice.transistors(Path(folder) / "lane.sp", ["xrx", "xtxd"])
+    figures["sch_deck_transistors"] = spice.transistors(Path(folder) / "lane.sp")
+    figures["sch_cpu_s_per_bit"] = spice.cpu_seconds(folder, "lane") / (stop / UI)
+    return figures
+
+
+def _read_nibbles(time, wave, prefix, reads, vdd):
+    """q3, q2, q1, q0 of one demux4 at every read, oldest bit first."""
+    return np.stack([measure.logic_levels(time, wave[f"v({prefix}{bit})"], reads, vdd, f"v({prefix}{bit})")
+                     for bit in (3, 2, 1, 0)], axis=1)
+
+
+def _stream(nibbles):
+    """One sampler's bits from the nibbles read on every second clk2g edge, and the count of reads
+    whose q3 and q2 disagree with the q1 and q0 read one clk2g edge earlier."""
+    mismatches = int(np.sum(nibbles[1:, :2] != nibbles[:-1, 2:]))
+    return nibbles[::2].reshape(-1), mismatches
 
 
 def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
     """Figures of one lane run from its waveforms."""
     level = vdd / 2
-    vref = float(np.mean(wave["v(vref)"][(time >= window[0]) & (time <= window[1])]))
+    for probe in LANE_PROBES:
+        if probe not in wave:
+            raise measure.MeasureError(f"{probe}: not in the waveform file")
+        if not np.all(np.isfinite(wave[probe])):
+            raise measure.MeasureError(f"{probe}: the waveform holds a value that is not a number")
+    if not (time[0] <= window[0] < window[1] <= time[-1]):
+        raise measure.MeasureError(f"the lane window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns lies outside the run")
+    inside = (time >= window[0]) & (time <= window[1])
+    vref = float(np.mean(wave["v(vref)"][inside]))
     pad = wave["v(drx)"]
-    instants = {}
-    for name, node in (("rise", "v(xrx.ckd)"), ("fall", "v(xrx.ckdb)")):
-        edges = _edges(time, wave[node], level, "rise", window) + aperture_time
-        instants[name] = edges[(edges >= window[0]) & (edges <= window[1])]
+    instants = {name: measure.window_edges(time, wave[probe], level, "rise", window, probe) + aperture_time
+                for name, probe in (("rise", "v(xrx.ckd)"), ("fall", "v(xrx.ckdb)"))}
+    for name in instants:
+        instants[name] = instants[name][instants[name] <= window[1]]
 
-    # eye at the instants of each data sampler
+    # eye at the instants of each data sampler, bits placed by the bounded flight time
     both = np.sort(np.concatenate(list(instants.values())))
-    shift, agreement = measure.align(measure.at(time, pad, both), pattern, vref)
+    first = (both[0] - TPHASE - np.array(FLIGHT)) / UI
+    shifts = range(int(np.floor(first[1])), int(np.ceil(first[0])) + 1)
+    shift, agreement = measure.align(measure.at(time, pad, both), pattern, vref, shifts)
     sent = pattern[(np.arange(len(both)) + shift) % len(pattern)]
     heights, early, late = [], [], []
     crossings = measure.crossings(time, pad, vref)
     crossings = crossings[(crossings >= window[0] - UI) & (crossings <= window[1] + UI)]
+    if len(crossings) == 0:
+        raise measure.MeasureError("v(drx): no crossing of vref in the window")
     for name, moments in instants.items():
         mine = np.isin(both, moments)
         heights.append(measure.eye_height(measure.at(time, pad, both[mine]), sent[mine]))
@@ -335,22 +433,38 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
         early.append(margin[0])
         late.append(margin[1])
 
-    # bits at the demux4 outputs, two new from each sampler on every clk2g edge
-    captures = _edges(time, wave["v(clk2g)"], level, "rise", window)
-    reads = captures[captures + TX_PERIOD / 2 < time[-1]] + TX_PERIOD / 2
-    rise = np.stack([measure.logic_levels(time, wave[f"v(qr{bit})"], reads, vdd) for bit in (1, 0)], axis=1).reshape(-1)
-    fall = np.stack([measure.logic_levels(time, wave[f"v(qf{bit})"], reads, vdd) for bit in (1, 0)], axis=1).reshape(-1)
-    # the falling sampler's demux4 captures on the same ckd falling edge that fires it, so it reports
-    # each falling-edge bit one clock period after the rising-edge bit ahead of it
-    stream = measure.interleave(rise, fall, 1)
-    errors, bits, offset = measure.compare(stream, pattern)
+    # nibbles of every demux4, read half a clk2g period after each capture
+    captures = measure.window_edges(time, wave["v(clk2g)"], level, "rise", window, "v(clk2g)")
+    reads = captures[captures + TX_PERIOD / 2 < window[1]] + TX_PERIOD / 2
+    if len(reads) < 4:
+        raise measure.MeasureError("v(clk2g): fewer than four reads in the window")
+    streams, mismatches = {}, {}
+    for name in ("qr", "qf", "qe", "ql"):
+        streams[name], mismatches[name] = _stream(_read_nibbles(time, wave, name, reads, vdd))
 
-    inside = (time >= window[0]) & (time <= window[1])
-    span = time[inside][-1] - time[inside][0]
-    power = -vdd * np.trapezoid(wave["i(vdd)"][inside], time[inside]) / span
-    power_clock = -vdd * np.trapezoid(wave["i(vddc)"][inside], time[inside]) / span
+    # the falling sampler's demux4 captures on the ckd falling edge that fires it, so each
+    # falling-edge bit comes out one bit of that sampler after the rising-edge bit ahead of it
+    received = measure.interleave(streams["qr"], streams["qf"], 1)
+    bound = (reads[0] - TPHASE - np.array(LATENCY)) / UI
+    allowed = range(int(np.ceil(bound[1])), int(np.floor(bound[0])) + 1)
+    errors, bits, offset = measure.compare(received, pattern)
+    if bits < len(pattern):
+        raise measure.MeasureError(f"only {bits} bits compared, fewer than one PRBS{SEQUENCES['victim'][0]} period")
+    if offset not in [value % len(pattern) for value in allowed]:
+        raise measure.MeasureError(f"the received bits match the sent ones at offset {offset}, outside the latency bound "
+                                   f"{allowed.start % len(pattern)} to {(allowed.stop - 1) % len(pattern)}")
+
+    # early and late see the rising-edge bits, within one of their own bits of the data sampler
+    side = {}
+    for name in ("qe", "ql"):
+        side[name] = measure.compare(streams[name], pattern, [offset - 2, offset, offset + 2], stride=2)
+
+    energy = {}
+    for supply in ("vdd", "vddr", "vddc"):
+        current = wave[f"i({supply})"][inside]
+        energy[supply] = -vdd * np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0]) * UI
     return {
-        "sch_errors": errors,
+        "sch_errors": errors + mismatches["qr"] + mismatches["qf"],
         "sch_bits": bits,
         "sch_eye_height_mv": min(heights) * 1e3,
         "sch_margin_early_ps": min(early) * 1e12,
@@ -359,9 +473,15 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
         "sch_eye_height_fall_mv": heights[1] * 1e3,
         "sch_eye_alignment": agreement,
         "sch_word_offset": offset,
-        "sch_energy_pj_per_bit": (power + power_clock / 16) / (1 / UI) * 1e12,
-        "sch_power_data_mw": power * 1e3,
-        "sch_power_clock_mw": power_clock * 1e3,
+        "sch_demux_mismatches": mismatches["qr"] + mismatches["qf"],
+        "sch_errors_early": side["qe"][0] + mismatches["qe"],
+        "sch_errors_late": side["ql"][0] + mismatches["ql"],
+        "sch_bits_early": side["qe"][1],
+        "sch_bits_late": side["ql"][1],
+        "sch_energy_pj_per_bit": (energy["vdd"] + energy["vddr"] + energy["vddc"] / 16) * 1e12,
+        "sch_energy_data_pj_per_bit": energy["vdd"] * 1e12,
+        "sch_energy_rx_clock_pj_per_bit": energy["vddr"] * 1e12,
+        "sch_energy_clock_lane_pj_per_bit": energy["vddc"] / 16 * 1e12,
     }
 
 
@@ -371,23 +491,22 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="knitphase command benches")
-    parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x", "ring"])
-    parser.add_argument("--corner", default=None, help="a locked corner, outside signoff")
+    parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x"])
+    parser.add_argument("--corner", default=None, help="a locked or crossed corner, outside signoff")
     args = parser.parse_args(argv)
-    point = spice.corner(args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}")
-    params = {"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}
     try:
-        if args.bench == "ring":
-            _print(ring(point, folder / "ring", params))
-            return 0
+        point = spice.corner(args.corner)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}")
+        params = {"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}
+        progress(f"bench {args.bench} at {point['name']} in {folder}")
         figures, table = blocks(point, folder / "blocks", params)
         _print(figures)
         if args.bench != "blocks":
-            _print(lane(point, folder / "lane", table, table["params"]))
+            _print(lane(point, folder / "lane", table, params))
     except (spice.SimulationError, measure.MeasureError, pick.PickError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
+    progress(f"bench {args.bench} done")
     return 0
 
 

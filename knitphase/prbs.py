@@ -1,21 +1,33 @@
 # ----------------------------------------------------------------------------
-# prbs.py    PRBS7 sequences and bench stimulus
+# prbs.py    PRBS sequences and bench stimulus
 # ----------------------------------------------------------------------------
 
 import numpy as np
 
+# polynomial order -> the two feedback taps (x^order + x^tap + 1)
+TAPS = {7: 6, 9: 5, 11: 9}
 
-def prbs7(count, seed=0x7F):
-    """count bits of x^7 + x^6 + 1, starting from a non-zero 7-bit seed."""
-    state = seed & 0x7F
+
+def prbs(order, count, seed):
+    """count bits of the maximal-length sequence x^order + x^tap + 1 from a non-zero seed."""
+    if order not in TAPS:
+        raise ValueError(f"no PRBS polynomial of order {order}")
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("a PRBS7 seed must be non-zero")
+        raise ValueError(f"a PRBS{order} seed must be non-zero")
+    tap = TAPS[order]
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits[index] = (state >> 6) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        bits[index] = (state >> (order - 1)) & 1
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    """count bits of x^7 + x^6 + 1."""
+    return prbs(7, count, seed)
 
 
 def pwl(bits, unit, high, low=0.0, edge=15e-12, start=0.0):

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -29,8 +30,16 @@ class SimulationError(RuntimeError):
 # Corner
 # ----------------------------------------------------------------------------
 
+# crossings that the locked corners leave out, run by hand outside sign-off
+CROSSED = {
+    "ff_hot_lowv": {"process": "ff", "vdd": 0.665, "temp": 105, "rspread": 0.85, "cspread": 0.85},
+    "ss_rc_low":   {"process": "ss", "vdd": 0.665, "temp": 105, "rspread": 0.85, "cspread": 0.85},
+    "ff_rc_high":  {"process": "ff", "vdd": 0.735, "temp": 0,   "rspread": 1.15, "cspread": 1.15},
+}
+
+
 def corner(name=None):
-    """The corner signoff set in the environment, or a locked corner by name for runs outside signoff."""
+    """The corner signoff set in the environment, or a locked or crossed corner by name for runs outside signoff."""
     if name is None and "SIGNOFF_CORNER" in os.environ:
         env = os.environ
         return {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"], "vdd": float(env["SIGNOFF_VDD"]),
@@ -40,6 +49,8 @@ def corner(name=None):
     for entry in tomllib.loads(LIMITS.read_text())["corner"]:
         if entry["name"] == name:
             return {"name": name, "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"], **entry["params"]}
+    if name in CROSSED:
+        return {"name": name, **CROSSED[name]}
     raise SimulationError(f"no corner named {name}")
 
 
@@ -104,23 +115,11 @@ def includes(*levels):
 # ----------------------------------------------------------------------------
 
 def run(body, folder, name, point, params=None, minutes=30):
-    """As attempt(), but a run whose time step collapsed is run once more with the trapezoidal rule.
-
-    The OSDI BSIM-CMG leaves a device's thermal node singular now and then, and the step then collapses
-    at a point that depends on the integration method; the second run is said so in its log name."""
-    try:
-        return attempt(body, folder, name, point, params, minutes)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower() or "method=gear" not in body:
-            raise
-        return attempt(body.replace("method=gear", "method=trap"), folder, f"{name}_trap", point, params, minutes)
-
-
-def attempt(body, folder, name, point, params=None, minutes=30):
     """Run header + cells + body + parameters in folder with ngspice, and return the measured values.
 
     Parameters come last, so they win over a deck's own defaults. Any error line, failed measure,
-    abort or non-zero exit raises SimulationError."""
+    abort or non-zero exit raises SimulationError. Every figure comes from this one run, so a failed
+    run is never repeated with other settings."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
@@ -130,16 +129,38 @@ def attempt(body, folder, name, point, params=None, minutes=30):
     levels = [Path(path).read_text() for path in re.findall(r"(?im)^\.include\s+(\S+)", body) if Path(path).is_absolute() and Path(path).exists()]
     used = KIT_NAME.findall("\n".join([body, *levels]))
     kit = f".include {kit_cells(used, folder)}\n" if used else ""
+
+    # a waveform left by an earlier run must never pass for this one's
+    for wave in re.findall(r"(?im)^\s*wrdata\s+(\S+)", body):
+        (folder / wave).unlink(missing_ok=True)
+    (folder / f"{name}.log").unlink(missing_ok=True)
+
     deck = folder / f"{name}.sp"
     deck.write_text(f"* knitphase {name} at {point['name']}\n{header(point)}{includes()}{kit}{body}\n"
                     + "".join(f".param {key}={value}\n" for key, value in values.items()) + ".end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     return check(text, name, done.returncode)
+
+
+# channel.py and converge.py call the single run by this name
+attempt = run
+
+
+def cpu_seconds(folder, name):
+    """CPU seconds of the last ngspice run called name in folder."""
+    path = Path(folder) / f"{name}.cpu"
+    if not path.exists():
+        raise SimulationError(f"{name}: no CPU time recorded")
+    return float(path.read_text())
 
 
 def body(path):
@@ -166,8 +187,10 @@ def check(text, name, returncode=0):
     return values
 
 
-def read_wrdata(path, columns, single_scale=False):
-    """Time and value columns of an ngspice wrdata file, written with or without wr_singlescale."""
+def read_wrdata(path, columns, single_scale=False, stop=None):
+    """Time and value columns of an ngspice wrdata file, written with or without wr_singlescale.
+
+    With stop given, a file that ends more than a picosecond short of it raises SimulationError."""
     import numpy as np
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
@@ -182,9 +205,77 @@ def read_wrdata(path, columns, single_scale=False):
     # ngspice repeats a time point at breakpoints; keep the last value written there
     keep = np.append(np.diff(data[:, 0]) > 0, True)
     data = data[keep]
+    if stop is not None and data[-1, 0] < stop - 1e-12:
+        raise SimulationError(f"{path.name}: the run stops at {data[-1, 0] * 1e9:.4f} ns of {stop * 1e9:.4f} ns")
     if single_scale:
         return data[:, 0], [data[:, index + 1] for index in range(columns)]
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+# ----------------------------------------------------------------------------
+# Transistor count
+# ----------------------------------------------------------------------------
+
+def transistors(deck, instances=None):
+    """Transistors of a written deck, counted through its subcircuits and every file it includes.
+
+    With instances given, only those top-level instances are counted. A device line starts with N
+    (OSDI) or M; an instance of an unknown subcircuit raises SimulationError."""
+    deck = Path(deck)
+    cells, top = {}, []
+    _read_netlist(deck, cells, top, set())
+
+    def count(lines, seen):
+        total = 0
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind in "mn":
+                total += 1
+            elif kind == "x":
+                name = [word for word in words[1:] if "=" not in word][-1].lower()
+                if name not in cells:
+                    raise SimulationError(f"{deck.name}: {words[0]} uses the unknown subcircuit {name}")
+                if name in seen:
+                    raise SimulationError(f"{deck.name}: subcircuit {name} contains itself")
+                total += count(cells[name], seen | {name})
+        return total
+
+    if instances is None:
+        return count(top, set())
+    wanted = {name.lower() for name in instances}
+    chosen = [line for line in top if line.split()[0].lower() in wanted]
+    if missing := wanted - {line.split()[0].lower() for line in chosen}:
+        raise SimulationError(f"{deck.name}: no top-level instance {sorted(missing)[0]}")
+    return count(chosen, set())
+
+
+def _read_netlist(path, cells, top, done):
+    path = Path(path)
+    if path in done:
+        return
+    done.add(path)
+    if not path.exists():
+        raise SimulationError(f"the netlist {path} is missing")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    current = None
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if not line or line[0] in "*$":
+            continue
+        word = line.split()[0].lower()
+        if word == ".include":
+            target = Path(os.path.expandvars(line.split()[1].strip("'\"")))
+            target = target if target.is_absolute() else path.parent / target
+            if target.suffix != ".pm":
+                _read_netlist(target, cells, top, done)
+        elif word == ".subckt":
+            current = line.split()[1].lower()
+            cells[current] = []
+        elif word == ".ends":
+            current = None
+        elif word[0] in "mnx":
+            (cells[current] if current else top).append(line)
 
 
 # ----------------------------------------------------------------------------

@@ -5,25 +5,73 @@
 .subckt delay_line ck t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * ----------------------------------------------------------------------------
+* Code and mode buffers
+* ----------------------------------------------------------------------------
+
+* Both polarities of every code bit are buffered here, once for the nine
+* stages, and each buffer is sized for the gates it drives. The varactors of
+* bits 0 and 1 couple every clock edge onto their code lines, so those lines
+* are held by driven inverters and never by the trim inputs themselves.
+Npcode0a  trim_off0  trim0      vdd  vdd  pmos_lvt  L=20n  nfin=4
+Nncode0a  trim_off0  trim0      vss  vss  nmos_lvt  L=20n  nfin=4
+Npcode0b  trim_on0   trim_off0  vdd  vdd  pmos_lvt  L=20n  nfin=4
+Nncode0b  trim_on0   trim_off0  vss  vss  nmos_lvt  L=20n  nfin=4
+Npcode1a  trim_off1  trim1      vdd  vdd  pmos_lvt  L=20n  nfin=6
+Nncode1a  trim_off1  trim1      vss  vss  nmos_lvt  L=20n  nfin=6
+Npcode1b  trim_on1   trim_off1  vdd  vdd  pmos_lvt  L=20n  nfin=6
+Nncode1b  trim_on1   trim_off1  vss  vss  nmos_lvt  L=20n  nfin=6
+Npcode2a  trim_off2  trim2      vdd  vdd  pmos_lvt  L=20n  nfin=4
+Nncode2a  trim_off2  trim2      vss  vss  nmos_lvt  L=20n  nfin=4
+Npcode2b  trim_on2   trim_off2  vdd  vdd  pmos_lvt  L=20n  nfin=4
+Nncode2b  trim_on2   trim_off2  vss  vss  nmos_lvt  L=20n  nfin=4
+Npcode3a  trim_off3  trim3      vdd  vdd  pmos_lvt  L=20n  nfin=6
+Nncode3a  trim_off3  trim3      vss  vss  nmos_lvt  L=20n  nfin=6
+Npcode3b  trim_on3   trim_off3  vdd  vdd  pmos_lvt  L=20n  nfin=6
+Nncode3b  trim_on3   trim_off3  vss  vss  nmos_lvt  L=20n  nfin=6
+Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=10
+Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=10
+Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=12
+Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=12
+Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=12
+Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=12
+
+* ----------------------------------------------------------------------------
 * Stages
 * ----------------------------------------------------------------------------
 
-xstage0  ck  t0  mid0  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage1  t0  t1  mid1  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage2  t1  t2  mid2  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage3  t2  t3  mid3  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage4  t3  t4  mid4  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage5  t4  t5  mid5  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage6  t5  t6  mid6  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage7  t6  t7  mid7  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
-xstage8  t7  t8  mid8  half  trim0 trim1 trim2 trim3 trim4  vdd vss  dl_stage
+xstage0  ck  t0  mid0  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage1  t0  t1  mid1  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage2  t1  t2  mid2  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage3  t2  t3  mid3  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage4  t3  t4  mid4  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage5  t4  t5  mid5  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage6  t5  t6  mid6  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage7  t6  t7  mid7  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage8  t7  t8  mid8  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
 
 * ----------------------------------------------------------------------------
-* Dummy tap load
+* Tap loads
 * ----------------------------------------------------------------------------
 
-* t8 drives only this load, which matches three tap_mux inputs, so stage 7
-* sees the same fanout as every other stage.
+* t4 feeds duty_det and t0 feeds dl_pd, each one fin of N and P gate, so
+* every other tap carries the same dummy. t8 drives only the dummy that
+* matches three tap_mux inputs, so stage 7 sees the fanout of every stage.
+Nduty1n  vss  t1  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty1p  vdd  t1  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty2n  vss  t2  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty2p  vdd  t2  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty3n  vss  t3  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty3p  vdd  t3  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty5n  vss  t5  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty5p  vdd  t5  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty6n  vss  t6  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty6p  vdd  t6  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty7n  vss  t7  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty7p  vdd  t7  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty8n  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=1
+Nduty8p  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=1
 Ndummyn  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=6
 Ndummyp  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=6
 
@@ -31,17 +79,15 @@ Ndummyp  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=6
 * Wire loads
 * ----------------------------------------------------------------------------
 
-* Every tap and mid node of the line carries its own clock wire here, the
-* taps included, since their routing to the multiplexers belongs to the line.
-cwire_t0    t0    vss  'wire_clk*cspread'
-cwire_t1    t1    vss  'wire_clk*cspread'
-cwire_t2    t2    vss  'wire_clk*cspread'
-cwire_t3    t3    vss  'wire_clk*cspread'
-cwire_t4    t4    vss  'wire_clk*cspread'
-cwire_t5    t5    vss  'wire_clk*cspread'
-cwire_t6    t6    vss  'wire_clk*cspread'
-cwire_t7    t7    vss  'wire_clk*cspread'
-cwire_t8    t8    vss  'wire_clk*cspread'
+cwire_t0    t0     vss  'wire_clk*cspread'
+cwire_t1    t1     vss  'wire_clk*cspread'
+cwire_t2    t2     vss  'wire_clk*cspread'
+cwire_t3    t3     vss  'wire_clk*cspread'
+cwire_t4    t4     vss  'wire_clk*cspread'
+cwire_t5    t5     vss  'wire_clk*cspread'
+cwire_t6    t6     vss  'wire_clk*cspread'
+cwire_t7    t7     vss  'wire_clk*cspread'
+cwire_t8    t8     vss  'wire_clk*cspread'
 cwire_mid0  mid0  vss  'wire_clk*cspread'
 cwire_mid1  mid1  vss  'wire_clk*cspread'
 cwire_mid2  mid2  vss  'wire_clk*cspread'
@@ -51,5 +97,17 @@ cwire_mid5  mid5  vss  'wire_clk*cspread'
 cwire_mid6  mid6  vss  'wire_clk*cspread'
 cwire_mid7  mid7  vss  'wire_clk*cspread'
 cwire_mid8  mid8  vss  'wire_clk*cspread'
+cwire_trim_on0  trim_on0   vss  'wire_clk*cspread'
+cwire_trim_on1  trim_on1   vss  'wire_clk*cspread'
+cwire_trim_on2  trim_on2   vss  'wire_clk*cspread'
+cwire_trim_on3  trim_on3   vss  'wire_clk*cspread'
+cwire_trim_on4  trim_on4   vss  'wire_clk*cspread'
+cwire_trim_off0 trim_off0  vss  'wire_clk*cspread'
+cwire_trim_off1 trim_off1  vss  'wire_clk*cspread'
+cwire_trim_off2 trim_off2  vss  'wire_clk*cspread'
+cwire_trim_off3 trim_off3  vss  'wire_clk*cspread'
+cwire_trim_off4 trim_off4  vss  'wire_clk*cspread'
+cwire_half_on   half_on    vss  'wire_clk*cspread'
+cwire_half_off  half_off   vss  'wire_clk*cspread'
 
 .ends delay_line

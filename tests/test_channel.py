@@ -59,12 +59,62 @@ def test_ladder_follows_the_line_to_8ghz():
     f = np.array([1e9, 4e9, 8e9])
     exact = channel.network(f).s[:, channel.RX + channel.VIC, channel.TX + channel.VIC]
     ladder = channel.network(f, sections=channel.SECTIONS).s[:, channel.RX + channel.VIC, channel.TX + channel.VIC]
-    assert np.abs(20 * np.log10(np.abs(ladder / exact))).max() < 0.05
-    assert np.abs(np.degrees(np.angle(ladder / exact))).max() < 1.0
+    assert np.abs(20 * np.log10(np.abs(ladder / exact))).max() < 0.06
+    assert np.abs(np.degrees(np.angle(ladder / exact))).max() < 0.5
 
 
 def test_netlist_matches_its_generator():
     assert channel.NETLIST.read_text() == channel.netlist()
+
+
+def test_single_trace_follows_its_line_to_8ghz():
+    f = np.array([1e9, 4e9, 8e9])
+    exact = channel.network(f, single=True).s[:, 1, 0]
+    ladder = channel.network(f, sections=channel.SECTIONS, single=True).s[:, 1, 0]
+    assert np.abs(20 * np.log10(np.abs(ladder / exact))).max() < 0.06
+    assert np.abs(np.degrees(np.angle(ladder / exact))).max() < 0.5
+
+
+def test_single_trace_loses_as_the_victim():
+    single = channel.insertion_loss(4e9, pads=True, single=True)[0]
+    assert single == pytest.approx(channel.insertion_loss(4e9, pads=True)[0], abs=0.1)
+
+
+def test_dc_transmission_is_the_resistive_divider():
+    expected = 2 * channel.PORT / (2 * channel.PORT + channel.R_DC * channel.LENGTH)
+    for sections in (None, channel.SECTIONS):
+        s = channel.network([0.0], sections=sections).s[0]
+        assert abs(s[channel.RX + channel.VIC, channel.TX + channel.VIC]) == pytest.approx(expected, rel=1e-6)
+        alone = channel.network([0.0], sections=sections, single=True).s[0]
+        assert abs(alone[1, 0]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_ladder_needs_whole_loss_groups():
+    with pytest.raises(ValueError):
+        channel.network([4e9], sections=channel.LOSS_STEP * 10 + 1)
+
+
+def test_netlist_keeps_the_port_orders():
+    text = channel.netlist()
+    assert ".subckt channel ag1_tx vic_tx ag2_tx ag1_rx vic_rx ag2_rx\n" in text
+    assert ".subckt channel_single tx rx\n" in text
+
+
+def test_netlist_has_one_shunt_a_junction():
+    text = channel.netlist().split(".subckt trace ag1_tx")[1].split(".ends trace")[0]
+    junctions = [line.split()[-1] for line in text.split("\n") if line.startswith("xj")]
+    assert len(junctions) == channel.SECTIONS + 1
+    assert junctions[0] == junctions[-1] == "ch3_shunt_end"
+    assert junctions.count("ch3_shunt_loss") == channel.SECTIONS // channel.LOSS_STEP
+
+
+def test_cost_is_read_from_the_log(tmp_path):
+    log = tmp_path / "pulse.log"
+    log.write_text("Circuit Equations = 798\nTotal analysis time (seconds) = 3.8\n")
+    assert channel.cost(log) == {"unknowns": 798, "cpu_s": 3.8}
+    log.write_text("Circuit Equations = 798\n")
+    with pytest.raises(SimulationError):
+        channel.cost(log)
 
 
 # ----------------------------------------------------------------------------

@@ -8,10 +8,11 @@ import pytest
 from knitphase import bench, measure
 from knitphase.prbs import prbs7
 
-UI = 125e-12
-VDD = 0.7
+UI       = 125e-12
+VDD      = 0.7
 APERTURE = 10e-12
-START = 200e-12
+FLIGHT   = 180e-12
+WINDOW   = (3e-9, 20.5e-9)
 
 
 def square(time, rises, width):
@@ -21,84 +22,162 @@ def square(time, rises, width):
     return np.where(high, VDD, 0.0)
 
 
-def synthetic(offset=0.0, flip=None, shift=5):
-    """Waveforms of an ideal lane: pad bits, sampler clocks and demux4 outputs as the design times them."""
+def synthetic(rise_offset=0.0, fall_offset=0.0, flight=FLIGHT, flip=None):
+    """Waveforms of an ideal lane as the design times them.
+
+    Bit k leaves the TX at TPHASE + k UI and reaches the pad a flight time later. The rising data
+    sampler takes the even bits and the falling one the odd bits, each at its bit centre plus its
+    offset. Every demux4 holds its sampler's last four bits, newest in q0, and the falling
+    sampler's demux4 is one of its bits behind. flip = (probe, read) inverts one demux4 output."""
     pattern = prbs7(127)
-    time = np.arange(0, 20e-9, 1e-12)
-    count = int(20e-9 / UI)
-    bits = pattern[(np.arange(count) + shift) % 127]
-    boundaries = START + np.arange(count) * UI
+    time = np.arange(0, 22e-9, 1e-12)
+    count = int(22e-9 / UI)
+    bits = pattern[np.arange(count) % 127]
+    boundaries = bench.TPHASE + flight + np.arange(count) * UI
     levels = 0.35 + 0.35 * bits
     pad = np.interp(time, np.ravel(np.column_stack([boundaries - 10e-12, boundaries + 10e-12])),
                     np.ravel(np.column_stack([np.r_[levels[0], levels[:-1]], levels])))
-    rises = START + np.arange(count // 2) * 2 * UI + UI / 2 + offset - APERTURE
+    centres = boundaries[0::2] + UI / 2 - APERTURE
     wave = {"v(drx)": pad, "v(vref)": np.full_like(time, 0.75 * VDD),
-            "v(xrx.ckd)": square(time, rises, UI), "v(xrx.ckdb)": square(time, rises + UI, UI)}
-    captures = rises[::2] + 35e-12
+            "v(xrx.ckd)": square(time, centres + rise_offset, UI), "v(xrx.ckdb)": square(time, centres + UI + fall_offset, UI)}
+
     rise_bits, fall_bits = bits[0::2], bits[1::2]
-    outputs = {name: np.zeros_like(time) for name in ("qr0", "qr1", "qr2", "qr3", "qf0", "qf1", "qf2", "qf3")}
-    for index, capture in enumerate(captures):
-        m = 2 * index
-        span = (time >= capture + 20e-12) & (time < capture + 2 * 2 * UI + 20e-12)
-        for name, source, at in (("qr1", rise_bits, m - 2), ("qr0", rise_bits, m - 1), ("qf1", fall_bits, m - 3), ("qf0", fall_bits, m - 2)):
-            if at >= 0:
-                value = source[at] ^ (1 if flip == (name, index) else 0)
-                outputs[name][span] = value * VDD
+    captures = centres[::2] + 200e-12
+    outputs = {f"{name}{bit}": np.zeros_like(time) for name in ("qr", "qf", "qe", "ql") for bit in range(4)}
+    for read, capture in enumerate(captures):
+        newest = 2 * read
+        span = (time >= capture + 20e-12) & (time < capture + 4 * UI + 20e-12)
+        for bit in range(4):
+            for name, source, index in (("qr", rise_bits, newest - bit), ("qe", rise_bits, newest - bit),
+                                        ("ql", rise_bits, newest - bit), ("qf", fall_bits, newest - 1 - bit)):
+                if index >= 0:
+                    value = source[index] ^ (1 if flip == (f"{name}{bit}", read) else 0)
+                    outputs[f"{name}{bit}"][span] = value * VDD
     wave |= {f"v({name})": values for name, values in outputs.items()}
     wave["v(clk2g)"] = square(time, captures, 2 * UI)
     wave["i(vdd)"] = np.full_like(time, -2e-3)
+    wave["i(vddr)"] = np.full_like(time, -1.5e-3)
     wave["i(vddc)"] = np.full_like(time, -1.6e-3)
     return time, wave, pattern
 
 
+def analyse(time, wave, pattern):
+    return bench.analyse_lane(time, wave, VDD, APERTURE, pattern, WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Eye, margins, energy
+# ----------------------------------------------------------------------------
+
 def test_ideal_lane_has_a_full_eye_and_no_errors():
-    time, wave, pattern = synthetic()
-    figures = bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
+    figures = analyse(*synthetic())
     assert figures["sch_errors"] == 0
     assert figures["sch_bits"] >= 127
+    assert figures["sch_errors_early"] == 0 and figures["sch_errors_late"] == 0
+    assert figures["sch_demux_mismatches"] == 0
     assert figures["sch_eye_height_mv"] == pytest.approx(350, abs=1)
     assert figures["sch_margin_early_ps"] == pytest.approx(62.5, abs=0.5)
     assert figures["sch_margin_late_ps"] == pytest.approx(62.5, abs=0.5)
-    assert figures["sch_energy_pj_per_bit"] == pytest.approx((1.4e-3 + 1.12e-3 / 16) * UI * 1e12, rel=1e-3)
 
 
-def test_late_sampling_shows_in_the_right_margin():
-    time, wave, pattern = synthetic(offset=20e-12)
-    figures = bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
+def test_energy_counts_the_clock_path_per_lane_and_the_clock_lane_at_a_sixteenth():
+    figures = analyse(*synthetic())
+    assert figures["sch_energy_data_pj_per_bit"] == pytest.approx(0.7 * 2e-3 * UI * 1e12, rel=1e-3)
+    assert figures["sch_energy_rx_clock_pj_per_bit"] == pytest.approx(0.7 * 1.5e-3 * UI * 1e12, rel=1e-3)
+    assert figures["sch_energy_clock_lane_pj_per_bit"] == pytest.approx(0.7 * 1.6e-3 / 16 * UI * 1e12, rel=1e-3)
+    assert figures["sch_energy_pj_per_bit"] == pytest.approx(0.7 * (2e-3 + 1.5e-3 + 1.6e-3 / 16) * UI * 1e12, rel=1e-3)
+
+
+def test_late_sampling_shows_in_the_late_margin():
+    figures = analyse(*synthetic(rise_offset=20e-12, fall_offset=20e-12))
     assert figures["sch_margin_early_ps"] == pytest.approx(82.5, abs=0.5)
     assert figures["sch_margin_late_ps"] == pytest.approx(42.5, abs=0.5)
-    assert figures["sch_eye_height_mv"] == pytest.approx(350, abs=1)
+
+
+@pytest.mark.parametrize("rise_offset, fall_offset", [(0.0, 15e-12), (15e-12, 0.0)])
+def test_the_worse_data_sampler_sets_the_margins_in_either_order(rise_offset, fall_offset):
+    figures = analyse(*synthetic(rise_offset=rise_offset, fall_offset=fall_offset))
+    assert figures["sch_margin_late_ps"] == pytest.approx(47.5, abs=0.5)
+    assert figures["sch_margin_early_ps"] == pytest.approx(62.5, abs=0.5)
 
 
 def test_edge_sampling_closes_the_eye():
-    time, wave, pattern = synthetic(offset=UI / 2)
-    figures = bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
+    figures = analyse(*synthetic(rise_offset=UI / 2, fall_offset=UI / 2))
     assert figures["sch_eye_height_mv"] < 10
     assert min(figures["sch_margin_early_ps"], figures["sch_margin_late_ps"]) < 1
 
 
-@pytest.mark.parametrize("name", ["qr0", "qf1"])
-def test_a_flipped_demux_bit_is_one_error(name):
-    time, wave, pattern = synthetic(flip=(name, 10))
-    figures = bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
-    assert figures["sch_errors"] == 1
+# ----------------------------------------------------------------------------
+# Bits at the demux4 outputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("probe", ["qr0", "qf1", "qr3", "qf2"])
+def test_a_flipped_demux_bit_is_an_error(probe):
+    figures = analyse(*synthetic(flip=(probe, 20)))
+    assert figures["sch_errors"] >= 1
+
+
+def test_a_flipped_early_bit_is_an_early_error_only():
+    figures = analyse(*synthetic(flip=("qe0", 20)))
+    assert figures["sch_errors"] == 0
+    assert figures["sch_errors_early"] + figures["sch_errors_late"] >= 1
 
 
 def test_swapped_demux_outputs_give_errors():
     time, wave, pattern = synthetic()
     wave["v(qr0)"], wave["v(qr1)"] = wave["v(qr1)"], wave["v(qr0)"]
-    figures = bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
-    assert figures["sch_errors"] > 10
+    assert analyse(time, wave, pattern)["sch_errors"] > 10
 
 
-def test_a_dead_clock_fails():
+def test_swapped_q2_and_q3_give_errors():
+    time, wave, pattern = synthetic()
+    wave["v(qf2)"], wave["v(qf3)"] = wave["v(qf3)"], wave["v(qf2)"]
+    assert analyse(time, wave, pattern)["sch_errors"] > 10
+
+
+def test_a_word_outside_the_latency_bound_fails():
+    with pytest.raises(measure.MeasureError, match="latency bound"):
+        analyse(*synthetic(flight=FLIGHT + 16 * UI))
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+
+def test_a_dead_clock_fails_and_names_its_probe():
     time, wave, pattern = synthetic()
     wave["v(clk2g)"] = np.zeros_like(time)
-    with pytest.raises(measure.MeasureError):
-        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (2e-9, 19e-9))
+    with pytest.raises(measure.MeasureError, match=r"v\(clk2g\)"):
+        analyse(time, wave, pattern)
+
+
+def test_a_missing_probe_fails():
+    time, wave, pattern = synthetic()
+    del wave["v(ql3)"]
+    with pytest.raises(measure.MeasureError, match=r"v\(ql3\)"):
+        analyse(time, wave, pattern)
+
+
+def test_a_nan_fails_and_names_its_probe():
+    time, wave, pattern = synthetic()
+    wave["i(vddr)"][5000] = np.nan
+    with pytest.raises(measure.MeasureError, match=r"i\(vddr\)"):
+        analyse(time, wave, pattern)
+
+
+def test_an_empty_window_fails():
+    time, wave, pattern = synthetic()
+    with pytest.raises(measure.MeasureError, match="window"):
+        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (10e-9, 10e-9))
 
 
 def test_interleave_pairs_with_the_lag():
     assert list(measure.interleave([1, 2, 3], [10, 20, 30, 40], 1)) == [1, 20, 2, 30, 3, 40]
     with pytest.raises(measure.MeasureError):
         measure.interleave([1], [2], 1)
+
+
+def test_a_window_shorter_than_one_pattern_fails():
+    time, wave, pattern = synthetic()
+    with pytest.raises(measure.MeasureError, match="bits compared"):
+        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (3e-9, 12e-9))

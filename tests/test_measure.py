@@ -152,3 +152,161 @@ def test_logic_levels_refuse_mid_rail():
     assert list(measure.logic_levels(t, v, [0.05e-9, 0.25e-9], 0.7)) == [0, 1]
     with pytest.raises(measure.MeasureError):
         measure.logic_levels(t, v, [0.45e-9], 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Windows, pulses and phases
+# ----------------------------------------------------------------------------
+
+def clock_wave(delay=30e-12, high=125e-12, period=250e-12, stop=2e-9):
+    t = np.arange(0, stop, 0.5e-12)
+    return t, np.where(np.mod(t - delay, period) < high, 0.7, 0.0)
+
+
+def test_window_edges_name_their_probe():
+    t, v = clock_wave()
+    assert measure.window_edges(t, v, 0.35, "rise", (0.2e-9, 0.6e-9), "v(ck)") == pytest.approx([280e-12, 530e-12], abs=1e-12)
+    with pytest.raises(measure.MeasureError, match=r"v\(ck\): no rise edge"):
+        measure.window_edges(t, np.zeros_like(t), 0.35, "rise", (0.2e-9, 0.6e-9), "v(ck)")
+    with pytest.raises(measure.MeasureError, match=r"v\(ck\): empty window"):
+        measure.window_edges(t, v, 0.35, "rise", (0.6e-9, 0.6e-9), "v(ck)")
+
+
+def test_shortest_pulse_finds_the_runt():
+    t, v = clock_wave(high=100e-12)
+    assert measure.shortest_pulse(t, v, 0.35, (0.0, 2e-9), "v(ck)") == pytest.approx(100e-12, abs=1e-12)
+    v = v.copy()
+    v[(t > 1.05e-9) & (t < 1.07e-9)] = 0.0
+    assert measure.shortest_pulse(t, v, 0.35, (0.0, 2e-9), "v(ck)") == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_circular_mean_across_the_period_boundary():
+    assert measure.circular_mean([248e-12, 252e-12], 250e-12) == pytest.approx(0.0, abs=1e-15) or \
+        measure.circular_mean([248e-12, 252e-12], 250e-12) == pytest.approx(250e-12, abs=1e-15)
+    assert measure.circular_mean([10e-12, 14e-12], 250e-12) == pytest.approx(12e-12)
+
+
+# ----------------------------------------------------------------------------
+# Ring of sixteen positions
+# ----------------------------------------------------------------------------
+
+PERIOD = 250e-12
+STEP = PERIOD / 15
+
+
+def ring_phases(steps, duty=None):
+    rise = np.concatenate([[0.0], np.cumsum(steps)])
+    duty = np.zeros(17) if duty is None else np.append(duty, duty[0])
+    return np.mod(rise, PERIOD), np.mod(rise + PERIOD / 2 + duty, PERIOD)
+
+
+def test_ring_of_a_trimmed_line():
+    steps = [STEP] * 7 + [STEP / 2] + [STEP] * 7 + [STEP / 2]
+    ring = measure.ring(*ring_phases(steps), PERIOD)
+    assert ring["tap_step_max"] == pytest.approx(STEP)
+    assert ring["tap_span"] == pytest.approx(7 * STEP)
+    assert ring["ring_wrap_7_8"] == pytest.approx(STEP / 2)
+    assert ring["ring_wrap_15_0"] == pytest.approx(STEP / 2)
+    assert ring["ring_step_min"] == pytest.approx(STEP / 2)
+    assert ring["ring_step_max"] == pytest.approx(STEP)
+    assert ring["duty_error_max"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_ring_takes_the_largest_tap_step_in_either_order():
+    steps = [STEP] * 7 + [STEP / 2] + [STEP] * 7 + [STEP / 2]
+    steps[1], steps[5] = 20e-12, 14e-12
+    assert measure.ring(*ring_phases(steps), PERIOD)["tap_step_max"] == pytest.approx(20e-12)
+    steps[1], steps[5] = 14e-12, 20e-12
+    assert measure.ring(*ring_phases(steps), PERIOD)["tap_step_max"] == pytest.approx(20e-12)
+
+
+def test_a_backward_wrap_stays_negative():
+    steps = [STEP] * 7 + [-5e-12] + [STEP] * 7 + [PERIOD - 14 * STEP + 5e-12]
+    ring = measure.ring(*ring_phases(steps), PERIOD)
+    assert ring["ring_wrap_7_8"] == pytest.approx(-5e-12)
+    assert ring["ring_step_min"] == pytest.approx(-5e-12)
+    assert ring["ring_wrap_15_0"] == pytest.approx(PERIOD - 14 * STEP + 5e-12)
+
+
+def test_duty_error_takes_the_largest_magnitude_in_either_order():
+    steps = [STEP] * 7 + [STEP / 2] + [STEP] * 7 + [STEP / 2]
+    duty = np.zeros(16)
+    duty[3], duty[12] = 3e-12, -5e-12
+    assert measure.ring(*ring_phases(steps, duty), PERIOD)["duty_error_max"] == pytest.approx(5e-12)
+    duty[3], duty[12] = -5e-12, 3e-12
+    assert measure.ring(*ring_phases(steps, duty), PERIOD)["duty_error_max"] == pytest.approx(5e-12)
+    duty[3], duty[12] = 4e-12, 0.0
+    assert measure.ring(*ring_phases(steps, duty), PERIOD)["duty_errors"][3] == pytest.approx(4e-12)
+
+
+def test_ring_needs_seventeen_finite_positions():
+    rise, bar = ring_phases([STEP] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.ring(rise[:16], bar[:16], PERIOD)
+    rise[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ring(rise, bar, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Bounded alignment and comparison
+# ----------------------------------------------------------------------------
+
+def test_compare_outside_its_bound_does_not_find_the_offset():
+    pattern = prbs7(127)
+    received = pattern[(np.arange(150) + 40) % 127]
+    assert measure.compare(received, pattern, [38, 39, 40, 41]) == (0, 150, 40)
+    errors, _, offset = measure.compare(received, pattern, [10, 11, 12])
+    assert offset != 40 and errors > 30
+
+
+def test_compare_with_a_stride_reads_every_second_bit():
+    pattern = prbs7(127)
+    received = pattern[(2 * np.arange(60) + 6) % 127]
+    assert measure.compare(received, pattern, [4, 6, 8], stride=2) == (0, 60, 6)
+
+
+def test_align_within_bounds():
+    pattern = prbs7(127)
+    samples = 0.525 + 0.1 * (2 * pattern[(np.arange(200) + 40) % 127] - 1)
+    assert measure.align(samples, pattern, 0.525, range(38, 43)) == (40, 1.0)
+    assert measure.align(samples, pattern, 0.525, range(50, 53))[1] < 0.8
+    with pytest.raises(measure.MeasureError):
+        measure.align(samples, pattern, 0.525, [])
+
+
+# ----------------------------------------------------------------------------
+# Sampler aperture
+# ----------------------------------------------------------------------------
+
+def decisions(flip, direction, offsets=np.arange(-40e-12, 41e-12, 2e-12)):
+    seen = offsets < flip
+    high = seen if direction == "rise" else ~seen
+    return list(zip(offsets, high))
+
+
+def test_aperture_after_the_clock_edge_is_positive():
+    assert measure.aperture_flip(decisions(13e-12, "rise"), "rise") == pytest.approx(13e-12, abs=1.01e-12)
+    assert measure.aperture_flip(decisions(13e-12, "fall"), "fall") == pytest.approx(13e-12, abs=1.01e-12)
+    assert measure.aperture_flip(decisions(-7e-12, "rise")[::-1], "rise") == pytest.approx(-7e-12, abs=1.01e-12)
+
+
+def test_aperture_with_the_step_directions_swapped_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_flip(decisions(13e-12, "fall"), "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_flip(decisions(13e-12, "rise"), "fall")
+
+
+def test_aperture_decisions_that_change_twice_fail():
+    pairs = decisions(13e-12, "rise")
+    pairs[-5] = (pairs[-5][0], True)
+    with pytest.raises(measure.MeasureError, match="more than once"):
+        measure.aperture_flip(pairs, "rise")
+
+
+def test_aperture_outside_the_sweep_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.aperture_flip(decisions(60e-12, "rise"), "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_flip(decisions(13e-12, "rise")[:2], "rise")

@@ -37,3 +37,28 @@ def test_quarter_rate_lanes_interleave_back():
     bits = prbs.prbs7(40)
     lanes = prbs.quarter_rate(bits)
     assert np.array_equal(np.stack(lanes, axis=1).reshape(-1), bits)
+
+
+@pytest.mark.parametrize("order", [7, 9, 11])
+def test_every_polynomial_is_maximal_length(order):
+    length = (1 << order) - 1
+    bits = prbs.prbs(order, 2 * length, 1)
+    assert np.array_equal(bits[:length], bits[length:])
+    assert bits[:length].sum() == (length + 1) // 2
+    assert len({tuple(bits[index:index + order]) for index in range(length)}) == length
+
+
+def test_unknown_order_fails():
+    with pytest.raises(ValueError):
+        prbs.prbs(8, 10, 1)
+
+
+def test_aggressors_are_no_shift_of_the_victim():
+    from knitphase import bench
+    victim = bench.sequence("victim", 127)
+    for name in ("aggressor1", "aggressor2"):
+        aggressor = bench.sequence(name, bench.LANE_BITS)
+        assert bench.SEQUENCES[name][0] != 7
+        for shift in range(127):
+            agreement = np.mean(np.roll(victim, shift)[np.arange(bench.LANE_BITS) % 127] == aggressor)
+            assert 0.3 < agreement < 0.7

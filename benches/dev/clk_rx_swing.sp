@@ -29,13 +29,21 @@ rsrc    src     pad  '50*rspread'
 cpad    pad     0    '150f*cspread'
 rterm   pad     vdd  '50*rspread'
 
-xrx     pad  ck  vdd  0  clk_rx
+* duty code 8 from the logic, behind 1 kohm
+vcode1  code1  0    {vdd}
+rd0     0      duty0  1k
+rd1     0      duty1  1k
+rd2     0      duty2  1k
+rd3     code1  duty3  1k
+rrst    code1  rst_n  1k
 
+xrx     pad  ck  duty0 duty1 duty2 duty3 rst_n  vdd  0  clk_rx
 cwire   ck   0   'wire_clk*cspread'
 xload   ck   t0   vdd 0  bench_inv
 xnext   t0   t0b  vdd 0  bench_inv
 
-.tran 0.5p 42n
+.options rshunt=1e12
+.tran 1p 12n 0 1p
 
 * ----------------------------------------------------------------------------
 * Swing sweep, pad peak to peak in volts
@@ -55,12 +63,12 @@ while k < 6
   let value = swings[k]
   alterparam swing = $&value
   reset
-  tran 0.5p 42n
+  tran 1p 12n 0 1p
   let half = v(vdd)[0] / 2
-  meas tran period   trig v(ck) val=$&half td=40n rise=1 targ v(ck) val=$&half td=40n rise=2
-  meas tran high_raw trig v(ck) val=$&half td=40n rise=1 targ v(ck) val=$&half td=40n fall=1
-  meas tran ck_max   max v(ck) from=40n to=42n
-  meas tran ck_min   min v(ck) from=40n to=42n
+  meas tran period   trig v(ck) val=$&half td=10n rise=1 targ v(ck) val=$&half td=10n rise=2
+  meas tran high_raw trig v(ck) val=$&half td=10n rise=1 targ v(ck) val=$&half td=10n fall=1
+  meas tran ck_max   max v(ck) from=10n to=12n
+  meas tran ck_min   min v(ck) from=10n to=12n
   let high_time = high_raw + period * (high_raw lt 0)
   let error_ps = (high_time - period / 2) * 1e12
   let mv = value * 1000

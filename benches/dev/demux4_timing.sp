@@ -8,6 +8,10 @@ demux4 flop timing bench
 .param clk2g_edge = 1400p
 .param output     = 1f
 
+* Dynamic nodes float at DC, and the operating point needs a path to ground at
+* every node. 100 Mohm moves a held node by under 10 mV in a 500 ps period.
+.options method=gear rshunt=1e8
+
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
@@ -82,7 +86,7 @@ while case < 8
       alterparam clk2g_edge = $&point
     end
     reset
-    tran 0.5p 1.6n
+    tran 1p 1.6n 0 1p
     let half = v(vdd)[0] / 2
 
     * Clock and data crossings at the pins
@@ -90,12 +94,12 @@ while case < 8
       meas tran edge when v(clk)=$&half fall=4
       meas tran data when v(d)=$&half cross=1
       let probe = edge + 150e-12
-      meas tran level find v(xdemux.s0) at=$&probe
-      meas tran high max v(xdemux.s0) from=$&edge to=$&probe
-      meas tran low min v(xdemux.s0) from=$&edge to=$&probe
+      meas tran level find v(xdemux.s0_slave) at=$&probe
+      meas tran high max v(xdemux.s0_slave) from=$&edge to=$&probe
+      meas tran low min v(xdemux.s0_slave) from=$&edge to=$&probe
     else
       meas tran edge when v(clk2g)=$&half rise=3
-      meas tran data when v(xdemux.s0)=$&half cross=1 td=900p
+      meas tran data when v(xdemux.s0_slave)=$&half cross=1 td=900p
       let probe = edge + 150e-12
       meas tran level find v(q0) at=$&probe
       meas tran high max v(q0) from=$&edge to=$&probe
@@ -113,7 +117,7 @@ while case < 8
         end
       else
         if stage = 1
-          meas tran output when v(xdemux.s0)=$&half cross=1 td=$&edge
+          meas tran output when v(xdemux.s0_slave)=$&half cross=1 td=$&edge
         else
           meas tran output when v(q0)=$&half cross=1 td=$&edge
         end
@@ -148,4 +152,20 @@ while case < 8
   echo case $&case stage $&stage initial $&initial hold $&hold figure $&figure
   let case = case + 1
 end
+let figure = results[0]
+echo stage1_setup_rise = $&figure
+let figure = results[1]
+echo stage1_hold_rise = $&figure
+let figure = results[2]
+echo stage1_setup_fall = $&figure
+let figure = results[3]
+echo stage1_hold_fall = $&figure
+let figure = results[4]
+echo stage2_setup_rise = $&figure
+let figure = results[5]
+echo stage2_hold_rise = $&figure
+let figure = results[6]
+echo stage2_setup_fall = $&figure
+let figure = results[7]
+echo stage2_hold_fall = $&figure
 .endc

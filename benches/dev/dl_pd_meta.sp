@@ -41,11 +41,11 @@ xdrv_m8  mid8_src mid8 vdd 0  bench_inv  fins=4
 xstage8  mid8    t8    vdd 0  bench_inv  fins=4
 cw_m8    mid8    0     'wire_clk*cspread'
 
-xpd      t0  mid8  up  vdd 0  dl_pd
+xpd      t0  mid8  up  up_fall  vdd 0  dl_pd
 xtrim    up  upq   vdd 0  bench_inv  fins=2
 cw_up    up  0     'wire*cspread'
 
-.ic v(up)=0 v(xpd.upb)={vdd}
+.ic v(up)=0 v(xpd.up_rise_b)={vdd}
 
 * ----------------------------------------------------------------------------
 * Bisection, 20 runs
@@ -61,7 +61,7 @@ while k < 20
   reset
   tran 0.5p 1.15n
   let half = v(vdd)[0] / 2
-  let split = abs(v(xpd.out_t0) - v(xpd.out_mid8))
+  let split = abs(v(xpd.lose_rise) - v(xpd.win_rise))
   meas tran t_clock when v(mid8)=$&half rise=3
   let early = t_clock - 125e-12
   meas tran t_data when v(t0)=$&half rise=1 td=$&early

@@ -1,0 +1,252 @@
+tap_mux delay and duty cycle at sixteen positions from ideal taps
+* ----------------------------------------------------------------------------
+* tap_mux_ideal.sp    mux delay and duty from ideal-duty taps
+* ----------------------------------------------------------------------------
+
+.param period  = 250p
+.param first   = 1300p
+.param hold    = 750p
+
+.csparam first_move = {first}
+.csparam hold_time  = {hold}
+
+* ----------------------------------------------------------------------------
+* Supply, eight ideal-duty taps a fifteenth of a period apart
+* ----------------------------------------------------------------------------
+
+vsupply  vdd  0  {vdd}
+vground  vss  0  0
+
+vtap0  tap0_source  vss  pulse(0 {vdd} {20p+0*period/15} 15p 15p {period/2-15p} {period})
+vtap1  tap1_source  vss  pulse(0 {vdd} {20p+1*period/15} 15p 15p {period/2-15p} {period})
+vtap2  tap2_source  vss  pulse(0 {vdd} {20p+2*period/15} 15p 15p {period/2-15p} {period})
+vtap3  tap3_source  vss  pulse(0 {vdd} {20p+3*period/15} 15p 15p {period/2-15p} {period})
+vtap4  tap4_source  vss  pulse(0 {vdd} {20p+4*period/15} 15p 15p {period/2-15p} {period})
+vtap5  tap5_source  vss  pulse(0 {vdd} {20p+5*period/15} 15p 15p {period/2-15p} {period})
+vtap6  tap6_source  vss  pulse(0 {vdd} {20p+6*period/15} 15p 15p {period/2-15p} {period})
+vtap7  tap7_source  vss  pulse(0 {vdd} {20p+7*period/15} 15p 15p {period/2-15p} {period})
+rtap0  tap0_source  t0  '100*rspread'
+rtap1  tap1_source  t1  '100*rspread'
+rtap2  tap2_source  t2  '100*rspread'
+rtap3  tap3_source  t3  '100*rspread'
+rtap4  tap4_source  t4  '100*rspread'
+rtap5  tap5_source  t5  '100*rspread'
+rtap6  tap6_source  t6  '100*rspread'
+rtap7  tap7_source  t7  '100*rspread'
+
+* ----------------------------------------------------------------------------
+* Position codes and reset
+* ----------------------------------------------------------------------------
+
+* Four muxes walk four positions each, one step every three periods:
+* 0 1 2 3, 4 5 6 7, 8 9 10 11 and 12 13 14 15.
+vlow   low_source   vss  0
+vhigh  high_source  vss  {vdd}
+rlow   low_source   low   '1k*rspread'
+rhigh  high_source  high  '1k*rspread'
+
+vbit0     bit0_source     vss  pwl(0 0 {first} 0 {first+15p} {vdd} {first+2*hold} {vdd} {first+2*hold+15p} 0)
+vbit1_up  bit1_up_source  vss  pwl(0 0 {first+hold} 0 {first+hold+15p} {vdd})
+vbit1_dn  bit1_dn_source  vss  pwl(0 {vdd} {first+hold} {vdd} {first+hold+15p} 0)
+rbit0     bit0_source     bit0     '1k*rspread'
+rbit1_up  bit1_up_source  bit1_up  '1k*rspread'
+rbit1_dn  bit1_dn_source  bit1_dn  '1k*rspread'
+
+vreset  reset_source  vss  pwl(0 0 300p 0 315p {vdd})
+rreset  reset_source  rst_n  '1k*rspread'
+
+* ----------------------------------------------------------------------------
+* Multiplexers and their loads
+* ----------------------------------------------------------------------------
+
+xmux0   t0 t1 t2 t3 t4 t5 t6 t7  bit0  bit1_up  low   low   rst_n  ck0  ckb0   vdd vss  tap_mux
+xmux4   t0 t1 t2 t3 t4 t5 t6 t7  bit0  bit1_dn  high  low   rst_n  ck4  ckb4   vdd vss  tap_mux
+xmux8   t0 t1 t2 t3 t4 t5 t6 t7  bit0  bit1_up  high  high  rst_n  ck8  ckb8   vdd vss  tap_mux
+xmux12  t0 t1 t2 t3 t4 t5 t6 t7  bit0  bit1_dn  low   high  rst_n  ck12 ckb12  vdd vss  tap_mux
+
+* gate loads of clkdiv's clock input on ck and on ckb
+.subckt clock_load ck ckb vdd vss
+Nckn      vss  ck   vss  vss  nmos_lvt  L=20n  nfin=11
+Nckp      vdd  ck   vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nckbn     vss  ckb  vss  vss  nmos_lvt  L=20n  nfin=11
+Nckbp     vdd  ckb  vdd  vdd  pmos_lvt  L=20n  nfin=10
+cwire_ck  ck   vss  'wire_clk*cspread'
+cwire_ckb ckb  vss  'wire_clk*cspread'
+.ends clock_load
+
+xload0   ck0  ckb0  vdd vss  clock_load
+xload4   ck4  ckb4  vdd vss  clock_load
+xload8   ck8  ckb8  vdd vss  clock_load
+xload12  ck12 ckb12 vdd vss  clock_load
+
+* ----------------------------------------------------------------------------
+* Delay and duty at every position
+* ----------------------------------------------------------------------------
+
+.options rshunt=1e12 method=gear
+.tran 1p 4300p 0 1p
+
+.control
+run
+let half       = v(vdd)[0] / 2
+let delay_min  = 1
+let delay_max  = 0
+let duty_min   = 1
+let duty_max   = -1
+let added_min  = 1
+let added_max  = -1
+let skew_max   = 0
+
+* taps 0 to 3
+foreach base 0
+  foreach tap 0 1 2 3
+    let step   = $tap - 0
+    let window = first_move + step * hold_time - hold_time / 3
+    meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
+    meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 200e-12
+    meas tran tap_edge  when v(t$tap)=$&half rise=1 td=$&look
+    meas tran tap_other when v(t$tap)=$&half fall=1 td=$&tap_edge
+    let delay = ck_rise - tap_edge
+    let duty  = ckb_rise - ck_rise - 125e-12
+    let added = (ckb_rise - ck_rise) - (tap_other - tap_edge)
+    let value = delay * 1e12
+    echo "tap_to_ck_true$tap = $&value"
+    let value = duty * 1e12
+    echo "duty_error_true$tap = $&value"
+    let value = added * 1e12
+    echo "mux_duty_error_true$tap = $&value"
+    let delay_min = min(delay_min, delay)
+    let delay_max = max(delay_max, delay)
+    let duty_min  = min(duty_min, duty)
+    let duty_max  = max(duty_max, duty)
+    let added_min = min(added_min, added)
+    let added_max = max(added_max, added)
+    let skew_max  = max(skew_max, abs(ckb_fall - ck_rise))
+  end
+end
+
+* taps 4 to 7
+foreach base 4
+  foreach tap 4 5 6 7
+    let step   = $tap - 4
+    let window = first_move + step * hold_time - hold_time / 3
+    meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
+    meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 200e-12
+    meas tran tap_edge  when v(t$tap)=$&half rise=1 td=$&look
+    meas tran tap_other when v(t$tap)=$&half fall=1 td=$&tap_edge
+    let delay = ck_rise - tap_edge
+    let duty  = ckb_rise - ck_rise - 125e-12
+    let added = (ckb_rise - ck_rise) - (tap_other - tap_edge)
+    let value = delay * 1e12
+    echo "tap_to_ck_true$tap = $&value"
+    let value = duty * 1e12
+    echo "duty_error_true$tap = $&value"
+    let value = added * 1e12
+    echo "mux_duty_error_true$tap = $&value"
+    let delay_min = min(delay_min, delay)
+    let delay_max = max(delay_max, delay)
+    let duty_min  = min(duty_min, duty)
+    let duty_max  = max(duty_max, duty)
+    let added_min = min(added_min, added)
+    let added_max = max(added_max, added)
+    let skew_max  = max(skew_max, abs(ckb_fall - ck_rise))
+  end
+end
+
+* complements of taps 0 to 3
+foreach base 8
+  foreach tap 0 1 2 3
+    let step   = $tap - 0
+    let window = first_move + step * hold_time - hold_time / 3
+    meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
+    meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 200e-12
+    meas tran tap_edge  when v(t$tap)=$&half fall=1 td=$&look
+    meas tran tap_other when v(t$tap)=$&half rise=1 td=$&tap_edge
+    let delay = ck_rise - tap_edge
+    let duty  = ckb_rise - ck_rise - 125e-12
+    let added = (ckb_rise - ck_rise) - (tap_other - tap_edge)
+    let value = delay * 1e12
+    echo "tap_to_ck_comp$tap = $&value"
+    let value = duty * 1e12
+    echo "duty_error_comp$tap = $&value"
+    let value = added * 1e12
+    echo "mux_duty_error_comp$tap = $&value"
+    let delay_min = min(delay_min, delay)
+    let delay_max = max(delay_max, delay)
+    let duty_min  = min(duty_min, duty)
+    let duty_max  = max(duty_max, duty)
+    let added_min = min(added_min, added)
+    let added_max = max(added_max, added)
+    let skew_max  = max(skew_max, abs(ckb_fall - ck_rise))
+  end
+end
+
+* complements of taps 4 to 7
+foreach base 12
+  foreach tap 4 5 6 7
+    let step   = $tap - 4
+    let window = first_move + step * hold_time - hold_time / 3
+    meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
+    meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 200e-12
+    meas tran tap_edge  when v(t$tap)=$&half fall=1 td=$&look
+    meas tran tap_other when v(t$tap)=$&half rise=1 td=$&tap_edge
+    let delay = ck_rise - tap_edge
+    let duty  = ckb_rise - ck_rise - 125e-12
+    let added = (ckb_rise - ck_rise) - (tap_other - tap_edge)
+    let value = delay * 1e12
+    echo "tap_to_ck_comp$tap = $&value"
+    let value = duty * 1e12
+    echo "duty_error_comp$tap = $&value"
+    let value = added * 1e12
+    echo "mux_duty_error_comp$tap = $&value"
+    let delay_min = min(delay_min, delay)
+    let delay_max = max(delay_max, delay)
+    let duty_min  = min(duty_min, duty)
+    let duty_max  = max(duty_max, duty)
+    let added_min = min(added_min, added)
+    let added_max = max(added_max, added)
+    let skew_max  = max(skew_max, abs(ckb_fall - ck_rise))
+  end
+end
+
+* register to leg: first move of mux 0 (position 0 to 1), from the capturing
+* ck fall and from the fall of the old leg input
+meas tran enable_on  when v(xmux0.lower_01)=$&half rise=1 td=$&first_move
+meas tran enable_off when v(xmux0.lower_00)=$&half fall=1 td=$&first_move
+let look = enable_off - 240e-12
+meas tran capture when v(ck0)=$&half fall=1 td=$&look
+let look = capture - 200e-12
+meas tran leg_low when v(xmux0.true0)=$&half fall=1 td=$&look
+let value = (enable_off - capture) * 1e12
+echo "register_to_leg_off_ps = $&value"
+let value = (enable_on - capture) * 1e12
+echo "register_to_leg_on_ps = $&value"
+let value = (enable_off - leg_low) * 1e12
+echo "leg_input_low_to_switch_ps = $&value"
+
+let value = delay_min * 1e12
+echo "tap_to_ck_min_ps = $&value"
+let value = delay_max * 1e12
+echo "tap_to_ck_max_ps = $&value"
+let value = duty_min * 1e12
+echo "duty_error_min_ps = $&value"
+let value = duty_max * 1e12
+echo "duty_error_max_ps = $&value"
+let value = added_min * 1e12
+echo "mux_duty_error_min_ps = $&value"
+let value = added_max * 1e12
+echo "mux_duty_error_max_ps = $&value"
+let value = skew_max * 1e12
+echo "ck_rise_to_ckb_fall_max_ps = $&value"
+quit
+.endc
+
+.end

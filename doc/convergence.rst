@@ -1,0 +1,176 @@
+Transient convergence of the large decks
+========================================
+
+The clock and lane decks simulate about 3000 ASAP7 FinFETs through the OSDI BSIM-CMG with two package
+channels. This note gives what is known of the time-step collapse seen at the fast corners, the way those
+decks reach a solved operating point, and the transient setting chosen by the convergence check
+(``python3 -m knitphase.converge``). Every figure is from the schematic netlists of the first lane, frozen as
+committed, with the compact channel (section 5).
+
+1. Time-step collapse at the fast corners
+-----------------------------------------
+
+1.1 Symptom
+   With Gear and a 4 ps maximum step the clock deck stops with "timestep too small" at ff. From zero volts
+   (``uic``, as the decks start today) it stopped at 610 ps and named the data pad ``drx``. From a solved
+   operating point it stopped at 561 ps and named a junction of the clock channel ladder
+   (``xchc.xtrace.vic_46``). With a 1 ps maximum step the same deck from zero volts ran through 1.5 ns.
+   All runs are ``step_clock`` decks at ff.
+
+1.2 Where it happens
+   In both starts the step is lost within 12 ps of the first rising edge of the data mux output ``ckd``, which
+   is the first clock that the four samplers, the demux4 and clkdiv receive. At that instant the edge has
+   reached t0 only (t4 is still low), so the delay line's trim capacitors are not switching. The run from the
+   operating point with every source-drain-tied capacitor of ``dl_stage`` replaced by an ideal capacitor lost
+   the step at the same instant (561.2 ps) and named ``drx``.
+
+   The named nodes are most likely not the failing ones. ngspice names the first node, in the order the netlist created
+   them, that misses the convergence test, and ``drx`` and the ladder junction are linear nodes created before
+   the receiver. The ``#t`` nodes named in older logs are internal drains printed with the names shifted by
+   one (four-terminal instances of a five-terminal model), so the singular thermal node blamed in the first
+   lane does not exist, because every model card has ``shmod = 0``.
+
+   With the samplers' clocks gated (``en`` low) the deck from zero ran past the first ``ckd`` edge and lost
+   the step on the second rising one, at 847 ps, naming another ladder junction (``xchc.xtrace.vic_30``). The
+   collapse therefore follows the ``ckd`` edges into the cells they clock (samplers, demux4, clkdiv), and the
+   samplers' first decision is not the only trigger. The device that loses convergence inside those cells was
+   not isolated, so the cause is open below the block level. A 1 ps maximum step avoids it (section 1.4).
+
+1.3 Start from zero
+   A start from zero is a separate hazard. Powering up every node at once leaves floating stack nodes outside
+   the rails for the rest of the run (the clock lane's serialiser at 1.02 V and -0.26 V, demux4 stack nodes at
+   -61 mV, ``step_clock_uic``, ff), because only leakage and the 1 TOhm shunt can discharge them. The
+   operating-point start of section 2 removes it, but it does not remove the collapse of section 1.1.
+
+1.4 Fix in the deck
+   The decks use a 1 ps maximum step, which keeps the clock deck running through the first edges at ff, and
+   start from the operating point of section 2. The retry with the trapezoidal rule in
+   ``knitphase.spice.run`` can then go, since it hides the failure instead of reporting it.
+
+2. Operating point
+------------------
+
+2.1 Why the solve is hard
+   The OSDI BSIM-CMG has no voltage limiting and adds no gmin, so a direct Newton solve from zero fails even
+   for a chain of four inverters (156 iterations with gmin stepping at ff). With every node preset near its
+   logic level the same chain solves in 5 iterations. Latches without reset (the samplers' StrongARM and SR
+   latch, the demux4 flops) add states that Newton cannot choose. In the clock deck the direct solve and both
+   gmin-stepping methods also stop on singular pivots at the internal drains of source-drain-tied capacitors
+   (``NCA*``, ``NCB*``, ``NMRE`` in ``dl_stage``, the dummy load ``Ndummyp`` of the line), and only source
+   stepping completes. With the default procedure the whole clock deck did not solve in 830 CPU s at ff.
+
+2.2 Method
+   The decks solve their operating point in two passes, with ``rst_n`` low and every code at its DC value.
+
+   1. A transient operating point (ngspice ``optran``) from zero with the sources held at their t = 0 values
+      settles every logic node and latch. Its node voltages are written as ``.nodeset`` lines.
+   2. The deck itself runs without ``uic`` and without ``.ic``, with those ``.nodeset`` lines, and ngspice
+      solves the true operating point from them. The clock receiver's coupling capacitor takes its DC value
+      by itself.
+
+   The table below gives the deck lines of each pass.
+
+   ======================  ==========================================================================
+   Pass                    Lines
+   ======================  ==========================================================================
+   1, state                ``optran 0 0 0 2p 0.5n 0``, ``op`` and ``write op_state.raw all`` in the
+                           control block
+   2, run                  ``.include nodeset.sp`` written from pass 1, no ``uic``, no ``.ic``,
+                           ``.tran 1p STOP 0 1p``
+   ======================  ==========================================================================
+
+   Device-internal nodes (``#di``, ``#t``) are left out of the nodeset, since a deck cannot name them. On the
+   clock deck at ff pass 1 took 977 iterations (50 CPU s). Pass 2 still failed its direct solve and both
+   gmin-stepping methods on the singular pivots of section 2.1 and completed by source stepping, in about
+   1170 iterations (counted on the run with ideal line capacitors, which took the same path). The default
+   solve ran for more than 830 CPU s without a result. A nodeset on the latches alone did not help, and that
+   solve ran for 7 CPU minutes without a result.
+
+3. Settings compared
+--------------------
+
+3.1 Check
+   ``python3 -m knitphase.converge DECK --corner C --edge PROBE --level PROBE`` runs the deck's first 3 ns at a
+   candidate setting and again at a reference with a quarter of its maximum step and a tenth of its reltol
+   (Gear), and compares them from 0.75 ns on. Every vdd/2 crossing of an edge probe is paired with the nearest
+   crossing of the other run, and a crossing without a partner within a quarter period fails. Level probes
+   are compared on the reference's time points. A setting passes within 0.5 ps on the edges and 2 mV on the
+   levels. The bench's stimulus and code files go in with ``--file NAME=PATH``. Runs are kept in the run
+   folder under a hash of the deck text, so candidates share one reference.
+
+3.2 Results
+   The first lane's deck (``benches/lane.sp`` with the cells and levels as committed, compact channel, start
+   from zero as that deck does) was run at tt with trim code 16 and positions 6, 4 and 8. The probes were the
+   data clocks ``xrx.ckd`` and ``xrx.ckdb`` and the data pad ``drx``. The following table gives each setting
+   against the reference (Gear, 0.25 ps, reltol 1e-4, 12308 time points, 2354 s). Times are ngspice's
+   analysis time on the shared machine under a load of 9 to 13 on 8 cores.
+
+   ============================  ============  ==========  ============  ==========  ========
+   Setting                       Clock edges   Pad         Time points   Time        Result
+   ============================  ============  ==========  ============  ==========  ========
+   Gear, 2 ps, reltol 1e-3       3.22 ps       12.7 mV     2006          533 s       fails
+   Gear, 1 ps, reltol 1e-3       1.01 ps       4.8 mV      3286          752 s       fails
+   Gear, 1 ps, reltol 1e-4       0.85 ps       3.5 mV      4308          696 s       fails
+   Trapezoidal, 1 ps, 1e-3       0.26 ps       1.1 mV      3274          459 s       passes
+   ============================  ============  ==========  ============  ==========  ========
+
+   The worst edge was on ``xrx.ckd`` in every run. Gear at 2 ps rejected 193 steps, Gear at 1 ps 19 (781 at
+   reltol 1e-4) and the trapezoidal rule 1. The Gear run at reltol 1e-4 was compared with the same reference,
+   not with one at reltol 1e-5.
+   The ff corner was not run through the check, because at ff the deck as committed loses the step at 4 ps
+   and the time left went to finding why (section 1).
+
+4. Chosen setting
+-----------------
+
+The trapezoidal rule with a 1 ps maximum step and reltol 1e-3 (``.options method=trap``, ``.tran 1p STOP 0
+1p``) is the only setting that passed, and it is also the cheapest of those run at 1 ps (459 s against 752 s
+for Gear, lane deck, tt, schematic). Gear at the same step is about 1 ps off the reference. The choice holds at tt only. It must be confirmed by the same check at ff and ff_hot, where the
+first lane lost the step with the trapezoidal rule at 4 ps and once at 13 ns of a tt lane, before it becomes
+the sign-off setting. If it fails there, Gear needs a step below 1 ps, since at 1 ps it stays 0.85 ps and
+3.5 mV from the reference even at reltol 1e-4.
+
+5. Channel model and solver
+---------------------------
+
+5.1 Compact ladder
+   The channel (``channel/channel.sp``, written by ``python3 -m knitphase.channel write``) is a ladder of 48
+   LC sections with one shunt at each junction (half at the two ends). The skin-effect and dielectric-loss
+   branches of four sections are lumped into the middle section and junction of each group of four, because
+   the loss changes slowly along the line while the L and C set the delay and need the fine sections. The
+   trace, its 4.01 dB at 4 GHz (4.18 dB with pads) and its crosstalk are unchanged. The check is
+   ``python3 -m knitphase.channel check --dir DIR``, which compares the ngspice pulse response with an FFT of
+   the exact multiconductor solution.
+
+   The following table compares the ladders in the check's pulse deck (tt). Errors are in percent of the
+   pulse peak. CPU time is ngspice's analysis time on the shared machine, two runs of each under different
+   load, so only the ratio of about 4 is meaningful.
+
+   =====================================  ===================  ===================
+   Quantity                               40 pi sections       48 sections, loss
+                                                               every 4
+   =====================================  ===================  ===================
+   unknowns, three lines                  2526                 798
+   CPU time of the pulse deck             12.7 s, 19.5 s       3.8 s, 4.7 s
+   pulse error, rms                       0.245 %              0.208 %
+   pulse error, peak                      1.14 %               0.94 %
+   near-end crosstalk error, peak         0.150 %              0.163 %
+   far-end crosstalk error, peak          0.257 %              0.177 %
+   =====================================  ===================  ===================
+
+   The lane deck falls from 13255 to 9799 unknowns with the compact ladder.
+
+5.2 Single line for the clock
+   ``channel_single tx rx`` is the victim's trace alone, with its whole capacitance to ground and the same
+   pads. It has 244 unknowns and matches its own exact solution within 0.216 % rms (check, tt). Against the
+   victim of the three-line model with both neighbours quiet and terminated, as in the clock lane, it differs
+   by 0.46 % rms and 1.9 % at the peak of the pulse, and it delays a 4 GHz clock by 0.55 ps with 1.1 mV more
+   swing (model, FFT). The neighbours' loading is therefore small but above the 0.5 ps edge tolerance of
+   section 3, so the clock lane of the sign-off decks keeps the three-line channel. The single line serves
+   development decks where 0.55 ps does not matter.
+
+5.3 KLU
+   ``.options klu`` gives the same pulse waveforms as the default Sparse solver within 1e-11 V, in the same
+   time (19.3 s against 19.5 s, both under load). In the clock deck at ff it could not solve the operating
+   point at all: the pivots of section 1.2 stayed singular through gmin stepping, source stepping and the
+   transient operating point (``step_clock`` with the two-pass nodeset). The decks keep Sparse.
