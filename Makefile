@@ -12,7 +12,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves
 
 all: build
 
@@ -74,6 +74,13 @@ blocks: build
 
 plots: build
 	$(PYTHON) -m knitphase.channel plot
+
+# tap_mux transistor runs outside sign-off, results recorded in the README
+mux_reset: build
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER)
+
+mux_moves: build
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests

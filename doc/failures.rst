@@ -24,23 +24,53 @@ Each failure met while building the lane, with its cause and the fix. Figures na
 
 1.4 Operating point of the whole receiver
    The operating point of the receiver took 3000 Newton iterations (130 s, gmin and source stepping) and
-   failed outright without gmin stepping. The clock and lane decks now start from zero on every node
-   (``uic``) with a 1 Tohm shunt on every node. The clock receiver's coupling capacitor is then given its
-   working voltage by ``.ic`` (4.3 below).
+   failed outright without gmin stepping, so the first decks started from zero volts (``uic``). The OSDI
+   BSIM-CMG has no voltage limiting and adds no gmin, latches without reset leave Newton a choice of states,
+   and the internal drains of source-drain-tied capacitors give singular pivots (doc/convergence.rst, 2.1).
+   With the dynamic flops of the lean demux4 the operating point came out NaN with a 1 Tohm shunt. Fix: the
+   decks find their operating point by a pseudo-transient from zero with every source at its t = 0 value
+   (``optran 0 0 0 2p 0.5n 0``, reset asserted, codes at their DC values) and carry a 100 Mohm shunt on every
+   node (7 nA at vdd). The clock deck at tt then solves in 24 CPU s.
 
-1.5 Time step collapses in the large decks, open
-   The clock, delay-line and lane decks stop now and then with "Timestep too small", on a node of the channel
-   ladder, the data pad or a driver gate, and ngspice reports a singular matrix at an OSDI device's internal
-   thermal node just before. The point of failure moves with the integration method and with small netlist
-   changes (the tt lane failed at 13.2 ns with the trapezoidal rule and passed with Gear on an earlier netlist).
-   The decks use Gear and are run once more with the trapezoidal rule when the step collapses. In the sign-off
-   run on this commit both methods still failed for the ff position run and the ff_hot lane. Open: the thermal
-   node needs a fix in the device set-up, or a smaller maximum step.
+1.5 Time step collapses in the large decks
+   The clock, delay-line and lane decks stopped now and then with "Timestep too small" at ff and ff_hot with a
+   4 ps maximum step. The first note blamed a singular thermal node of an OSDI device. That was wrong: every
+   model card has ``shmod = 0``, and the nodes printed as ``...#t`` are internal drains of source-drain-tied
+   capacitors, named one place off because the instances have four terminals and the model five. The step is
+   lost within 12 ps of the first rising edge of ``ckd``, the first clock that the samplers, demux4 and clkdiv
+   receive, both from zero volts and from a solved operating point, and with ideal capacitors in place of the
+   line's MOS capacitors (doc/convergence.rst, section 1). The device inside those cells was not isolated. Fix:
+   a 1 ps maximum step. The silent retry with the trapezoidal rule is removed, so every figure comes from one
+   method.
 
-1.6 Clock path slower to start at ss_cold
-   The blocks bench waits 1.5 ns before its position run measures the data mux. At ss_cold the first data-mux
-   clock edge came later, so the run found none and the blocks and lane benches stopped there. Open: a longer
-   settling time for that run.
+1.6 The late multiplexer locked itself up at ss_cold
+   The first note said that the clock path started more slowly at ss_cold than the bench's 1.5 ns settling.
+   That was wrong: t0 toggled from 0.59 ns. The late multiplexer (position 8) captured the reset image of its
+   position flop while the slow 2-fin reset inverter still held the latch, so no tap was enabled and its own
+   clock, which clocks the flops, stopped for good. Fix: the Gray-coded tap_mux of section 5 resets its
+   storage nodes directly to position 0, whose clock runs, and releases the reset through two flops on its
+   own falling edge.
+
+1.7 Convergence of the transient setting
+   Against a tight reference (a quarter of the maximum step, a tenth of reltol), Gear at 4 ps put the data
+   clock edges 5 ps and the pad 24 mV away, Gear at 1 ps 1.01 ps and 4.8 mV, and the trapezoidal rule at 1 ps
+   0.26 ps and 1.1 mV (lane deck of the first lane, tt, doc/convergence.rst). The decks use the trapezoidal
+   rule at a 1 ps maximum step. The check has not been repeated at ff on the new cells.
+
+1.8 Stop and resume in ngspice
+   ngspice 45 rejects ``stop at`` and runs on to the end, and ``stop when time > T`` fires at every later
+   step. The searches use ``stop when``, then ``delete all`` and the next breakpoint at each stop. ``>``
+   inside a ``let`` of a control block is not a comparison, so votes are read with ``gt``.
+
+1.9 The lane saved every node
+   The lane deck reached 1.5 GB by 10 ns. The decks now save only their probes.
+
+1.10 Clock deck too costly
+   With every block of the lane, the clock deck cost 82 CPU s per simulated ns at tt with a 1 ps step, so its
+   62 ns of searches and positions would have taken 84 CPU minutes at each corner, twice over. The clock deck
+   now holds the clock path and the data multiplexer with its real loads (spice/rx_clock.sp); the early and
+   late multiplexers are replaced by their tap inputs (a 2+2-fin inverter each, driving 2+2 fins), and the
+   schedule is shorter (searches from 5 ns, positions held three periods).
 
 2. Channel
 ----------

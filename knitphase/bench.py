@@ -6,6 +6,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
 
@@ -27,8 +28,8 @@ FLIGHT  = (0.1e-9, 0.6e-9)
 LATENCY = (0.4e-9, 2.4e-9)
 
 # lane schedule
-LANE_BITS   = 220
-LANE_SETTLE = 10e-9
+LANE_BITS   = 196
+LANE_SETTLE = 7e-9
 MOVE_START  = 2e-9
 MOVE_STEP   = 0.5e-9
 
@@ -232,12 +233,13 @@ def clock_path(point, folder, params=None):
 def position_run(time, wave, vdd, start, hold, stop):
     """Phase of ckd and ckdb rising against the TX phase ph0, for positions 0..15 and 0 again.
 
-    Position k is held from start + k * hold; each is measured over the second half of its hold."""
+    Position k is held from start + k * hold; each is measured over the last period of its hold, because
+    a code change takes up to two periods to pass the mux's register."""
     level = vdd / 2
     reference = measure.window_edges(time, wave["v(ph0)"], level, "rise", (0.0, stop), "v(ph0)")[0]
     rise, bar_rise = [], []
     for index, position in enumerate(list(range(16)) + [0]):
-        window = (start + index * hold + hold / 2, start + (index + 1) * hold)
+        window = (start + (index + 1) * hold - PERIOD, start + (index + 1) * hold)
         if window[1] > stop - PERIOD:
             raise measure.MeasureError(f"position {position}: its window ends within a period of the run's end")
         ckd = measure.window_edges(time, wave["v(xrx.ckd)"], level, "rise", window, f"v(xrx.ckd) at position {position}")
@@ -309,15 +311,19 @@ def blocks(point, folder, params=None):
     """Block figures at the corner and the first-cut pick of the data, early and late positions."""
     check_ports()
     figures, table = {}, {"params": params or {}}
-    clock_figures, found, rows = clock_path(point, folder / "clock", params)
+
+    # the pulse and aperture decks need nothing from the clock deck, so they run beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulse = pool.submit(pulse_response, point, folder / "pulse")
+        sampler = pool.submit(aperture, point, folder / "aperture")
+        clock_figures, found, rows = clock_path(point, folder / "clock", params)
+        table["pulse"] = pulse.result()
+        table["aperture"], rising, falling = sampler.result()
     figures |= clock_figures
     table["searches"] = found
     table["positions"] = [{"position": position, "delay": rows["rise"][position], "bar_delay": rows["bar_rise"][position]}
                           for position in range(16)]
     _print_searches(found)
-
-    table["pulse"] = pulse_response(point, folder / "pulse")
-    table["aperture"], rising, falling = aperture(point, folder / "aperture")
     figures["sch_sampler_aperture_ps"] = table["aperture"] * 1e12
     figures["sch_sampler_aperture_spread_ps"] = abs(rising - falling) * 1e12
 

@@ -8,7 +8,7 @@ tap_mux reset release bench
 .param code    = 16
 .param period  = 250p
 .param first   = 600p
-.param settle  = 1150p
+.param settle  = 1300p
 .param step_at = 450p
 .param asserted = 100p
 .param phases  = 20
@@ -115,7 +115,7 @@ let phase = 0
 while phase < phases
   let start = first_release + phase * cycle_time
   let again = start + settle_time
-  let look  = again - 280e-12
+  let look  = again - 500e-12
 
   foreach position 0 1 15
     * last ck rise before reset returns, against the edge of its own tap
