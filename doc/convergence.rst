@@ -1,11 +1,11 @@
 Transient convergence of the large decks
 ========================================
 
-The clock and lane decks simulate about 3000 ASAP7 FinFETs through the OSDI BSIM-CMG with two package
+The clock and lane decks simulate up to about 1700 ASAP7 FinFETs through the OSDI BSIM-CMG with two package
 channels. This note gives what is known of the time-step collapse seen at the fast corners, the way those
 decks reach a solved operating point, and the transient setting chosen by the convergence check
-(``python3 -m knitphase.converge``). Every figure is from the schematic netlists of the first lane, frozen as
-committed, with the compact channel (section 5).
+(``python3 -m knitphase.converge``). Sections 1 and 3.1 to 3.2 come from the schematic netlists of the first
+lane (about 3000 transistors) with the compact channel of section 5; section 3.3 comes from the new cells.
 
 1. Time-step collapse at the fast corners
 -----------------------------------------
@@ -60,31 +60,18 @@ committed, with the compact channel (section 5).
    stepping completes. With the default procedure the whole clock deck did not solve in 830 CPU s at ff.
 
 2.2 Method
-   The decks solve their operating point in two passes, with ``rst_n`` low and every code at its DC value.
+   The sign-off decks solve their operating point in one pass, with ``rst_n`` low and every code at its DC
+   value. The control block starts with ``optran 0 0 0 2p 0.5n 0``, so ngspice skips the direct solve, gmin
+   and source stepping and finds the operating point by a transient from zero to 0.5 ns with every source
+   held at its t = 0 value. The transient proper then starts from that point, with no ``uic`` and no ``.ic``.
+   A 100 Mohm shunt on every node (``rshunt=1e8``, 7 nA at vdd) gives the dynamic flops of demux4 and clkdiv
+   and the switched trim loads a DC path; with 1 Tohm the operating point came out NaN. The clock deck of the
+   new cells solves in 24 CPU s at tt this way, where source stepping had not finished after several minutes.
 
-   1. A transient operating point (ngspice ``optran``) from zero with the sources held at their t = 0 values
-      settles every logic node and latch. Its node voltages are written as ``.nodeset`` lines.
-   2. The deck itself runs without ``uic`` and without ``.ic``, with those ``.nodeset`` lines, and ngspice
-      solves the true operating point from them. The clock receiver's coupling capacitor takes its DC value
-      by itself.
-
-   The table below gives the deck lines of each pass.
-
-   ======================  ==========================================================================
-   Pass                    Lines
-   ======================  ==========================================================================
-   1, state                ``optran 0 0 0 2p 0.5n 0``, ``op`` and ``write op_state.raw all`` in the
-                           control block
-   2, run                  ``.include nodeset.sp`` written from pass 1, no ``uic``, no ``.ic``,
-                           ``.tran 1p STOP 0 1p``
-   ======================  ==========================================================================
-
-   Device-internal nodes (``#di``, ``#t``) are left out of the nodeset, since a deck cannot name them. On the
-   clock deck at ff pass 1 took 977 iterations (50 CPU s). Pass 2 still failed its direct solve and both
-   gmin-stepping methods on the singular pivots of section 2.1 and completed by source stepping, in about
-   1170 iterations (counted on the run with ideal line capacitors, which took the same path). The default
-   solve ran for more than 830 CPU s without a result. A nodeset on the latches alone did not help, and that
-   solve ran for 7 CPU minutes without a result.
+   An earlier two-pass form (``optran`` then ``.nodeset`` lines from its result, then the true operating
+   point) was tried on the first lane's clock deck at ff. Its second pass still needed source stepping (about
+   1170 iterations), so the decks keep the one-pass form. Device-internal nodes (``#di``, ``#t``) cannot be
+   named in a nodeset in any case.
 
 3. Settings compared
 --------------------
@@ -120,15 +107,28 @@ committed, with the compact channel (section 5).
    The ff corner was not run through the check, because at ff the deck as committed loses the step at 4 ps
    and the time left went to finding why (section 1).
 
+3.3 The lane of the new cells
+   The check was run again on ``benches/lane.sp`` with the new cells (1637 transistors in the receiver and the
+   data transmitter, the one-pass operating point of section 2.2, trim code 17, duty code 8, positions 2, 0
+   and 4) at tt and ff. The reference is Gear at 0.25 ps and reltol 1e-4. The following table gives the
+   trapezoidal rule at 1 ps against it.
+
+   ======  ============  ==========  ============  ==========  ========
+   Corner  Clock edges   Pad         Time points   CPU time    Result
+   ======  ============  ==========  ============  ==========  ========
+   tt      0.136 ps      1.07 mV     3329          301 s       passes
+   ff      0.161 ps      1.48 mV     3329          312 s       passes
+   ======  ============  ==========  ============  ==========  ========
+
+   The worst edge was on ``xrx.ckdb`` at both corners. The references took 1044 s and 1078 s.
+
 4. Chosen setting
 -----------------
 
 The trapezoidal rule with a 1 ps maximum step and reltol 1e-3 (``.options method=trap``, ``.tran 1p STOP 0
-1p``) is the only setting that passed, and it is also the cheapest of those run at 1 ps (459 s against 752 s
-for Gear, lane deck, tt, schematic). Gear at the same step is about 1 ps off the reference. The choice holds at tt only. It must be confirmed by the same check at ff and ff_hot, where the
-first lane lost the step with the trapezoidal rule at 4 ps and once at 13 ns of a tt lane, before it becomes
-the sign-off setting. If it fails there, Gear needs a step below 1 ps, since at 1 ps it stays 0.85 ps and
-3.5 mV from the reference even at reltol 1e-4.
+1p``) is the only setting that passed on the first lane, and it passes on the new lane at tt and ff (section
+3.3). Every sign-off deck (clock, lane, pulse and aperture) uses it, with no retry under another method. Gear
+at the same step stayed about 1 ps off the reference on the first lane, even at reltol 1e-4.
 
 5. Channel model and solver
 ---------------------------

@@ -147,3 +147,101 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
        wake cases from the worst resting position.
      - Model wake case from the worst resting position; lane at the corresponding codes.
      - open (logic and model not built)
+
+3. Review of the first transistor lane
+--------------------------------------
+
+The first lane (0 errors in 134 PRBS7 bits at tt and ss) was read netlist by netlist and its failing corners
+were rerun in short decks, which gave D1 to D8. The plan was then revised and read again, which gave E1 to E5.
+The status column names the run that covers each case in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - D1
+     - tap_mux locks itself up when reset is released near its own falling edge (the ss_cold late mux).
+     - high
+     - Storage nodes reset to position 0, release through two flops on the mux's own falling edge.
+     - ``make mux_reset`` at ss_cold and ff: every output toggles after release.
+     - met with 10 releases at ss_cold and at ff: every output toggled and reached its position. An earlier
+       20-release run at ss_cold, which jumped the code two bits at release, left 2 of 60 short of it
+   * - D2
+     - Duty error at the data clock of 16 ps at ss turns the 15 to 0 wrap backwards.
+     - high
+     - Replica-biased clk_rx with a 4-bit duty trim, duty_det, matched polarity legs.
+     - Rows duty_error, ring_forward, wrap_7_8 and wrap_15_0 of the blocks bench at every corner.
+     - open: every ring step runs forward (smallest 4.5 ps, ss), but the duty error is 15.1 to 24.4 ps and the
+       wraps 16.1 to 31.3 ps, from tap_mux's position-dependent delay (doc/failures.rst 5.10)
+   * - D3
+     - dl_pd races one edge while the bench picks the code from both.
+     - medium
+     - Two races, code from dl_pd's own outputs.
+     - Clock deck: two binary searches on up_rise and up_fall, code their mean.
+     - built; codes printed by the blocks bench at every corner
+   * - D4
+     - The step is lost at ff and ff_hot on the first full-swing edge at a 4 ps maximum step.
+     - high
+     - 1 ps maximum step, a solved operating point.
+     - Blocks and lane benches at ff and ff_hot with one method, no retry.
+     - @D4@
+   * - D5
+     - Seventeen independent select flops can capture a half-period jump, no tap or two taps.
+     - high
+     - 4-bit Gray register decoded after the flops.
+     - ``make mux_moves`` at ss_cold and ff: no pulse under 100 ps, clkdiv count unchanged.
+     - met: shortest pulse 102.4 ps at ss_cold and 102.5 ps at ff, clkdiv count kept
+   * - D6
+     - 3018 transistors make the lane cost about 11 CPU s per simulated bit.
+     - high for CI
+     - 2000-transistor budget, at most 2 CPU s per bit.
+     - Lane bench prints its transistor count and CPU seconds per bit.
+     - @D6@
+   * - D7
+     - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
+     - medium
+     - Replica bias settling within the reset.
+     - ``benches/dev/clk_rx_start.sp`` from zero volts at ss_cold and ff.
+     - met: toggling by 2.5 ns (ss_cold) and 1.5 ns (ff), duty error 0.45 and 0.73 ps at 20 ns
+   * - D8
+     - Energy counts the RX clock path at a sixteenth while every bench loads it with one lane's muxes.
+     - low
+     - RX clock path counted with the data lane.
+     - Lane energy figure with its split.
+     - @D8@
+   * - E1
+     - A duty detector on a mux output flips its sign with the polarity and runs the loop to a rail.
+     - high
+     - duty_det on t4, never on a mux output.
+     - Duty loop with the data mux parked at position 12.
+     - built on t4; the run at position 12 is open
+   * - E2
+     - Polarity as a stage after the 8:1 select puts an extra edge on the clock at a wrap.
+     - high
+     - Sixteen one-hot legs enabled by the register's minterms.
+     - The D5 run, wraps included.
+     - met (D5 run)
+   * - E3
+     - Summing the two race votes leaves a dead zone of T/2 ± e.
+     - high
+     - Duty trim first, then the mean of one search on each race.
+     - Trim run at ss and ff with the duty code forced 3 codes off.
+     - searches built; the run with the duty code forced off is open
+   * - E4
+     - A low-pass duty detector leaves 5 to 14 ps of error.
+     - high
+     - Integrate and dump over 16 periods, comparator offset referred under 1 ps.
+     - duty_det resolution over 40 seeds at ss and ff, both speeds.
+     - open: 14.6 ps at ss (13 seeds) and 6.7 ps at ff (15 seeds), 4 GHz, against 1 ps
+   * - E5
+     - Searches and lanes overrun CI.
+     - medium
+     - Short search steps, budget as simulated ns × transistors.
+     - CI time and CPU time in the README.
+     - @E5@

@@ -90,6 +90,13 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    Fix: a 20 mm trace, sqrt(f) fitted above 1 GHz only, and ideal L and C set so that Z0 and the delay hold at
    4 GHz.
 
+2.4 Channel cost
+   The two 40-section channels held 5010 of the lane's 13255 unknowns and half its time. The ladder now has
+   48 LC sections with one shunt at each junction, and the skin and dielectric branches are lumped once every
+   four sections. A channel has 798 unknowns instead of 2526, the pulse deck runs about four times faster, and
+   the pulse error against the FFT of the exact solution is 0.208 % rms (was 0.245 %). ``.options klu`` gave
+   identical waveforms, no speed-up, and no operating point in the clock deck at ff, so the decks keep Sparse.
+
 3. Transmitter
 --------------
 
@@ -144,12 +151,12 @@ Each failure met while building the lane, with its cause and the fix. Figures na
 4.7 Delay line: floating switched nodes
    The operating point failed with switched-off nodes floating. Every switched node has a 1-fin keeper to vss.
 
-4.8 Delay line: uneven and non-monotonic code steps, open
+4.8 Delay line: uneven and non-monotonic code steps
    With a 6-fin bit-2 cap the step 7 to 8 was +0.3 ps against a 2.4 ps LSB. The bit-4 cap of 25 fins as
    committed gives a code step 15 to 16 of -0.1 ps on the rising edge at tt (``dl_trim``); 27 fins restores a
    positive step and is the next change. The falling-to-rising t0 to mid8 delay is also 3.5 ps longer than the
    rising-to-falling one at the trimmed tt code, because NMOS pass switches load a rising node more than a
-   falling one. Transmission-gate switches are the remaining fix.
+   falling one. The stage of 4.15 replaced this one.
 
 4.9 Ring wraps backwards at ss
    At ss the duty-cycle error at the data mux output reaches 16 ps over the sixteen positions (blocks bench,
@@ -158,6 +165,45 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    The duty error adds the clock lane's distortion at ss (+5 ps from tx_sst), clk_rx and the inverted mux
    path (+4 ps at tt). Open: each of the three must be centred at ss, or the logic must correct the
    duty-cycle error.
+
+4.10 Replica bias too slow at ss_cold
+   The first replica-biased clk_rx (10 kohm to a 2/2-fin replica) was still 21 ps off its duty target 5 ns
+   after power-up at ss_cold, because the input pulled the weak replica and its output resistance added to R.
+   A 4/4-fin replica and 5 kohm settle within 6 ns (``clk_rx_start``, ss_cold).
+
+4.11 Uneven duty trim steps, open
+   The step from duty code 7 to 8 is the smallest (0.7 to 0.9 ps at several corners) and the end steps reach
+   4 ps (``clk_rx_trim``). Every step is monotonic. The cause has not been isolated.
+
+4.12 duty_det decision depends on the phase of t4, open
+   The flip point moves by 1.5 to 3 ps at 4 GHz and 5 to 13.5 ps at 2 GHz with the phase of t4 against the
+   integration window (``duty_det_flip``, tt, ss, ff). The integrator leaks through the output conductance of
+   its tail source in triode and through off PMOS devices, so the window's starting phase survives. A 100 fF
+   capacitor, a cascoded tail and stacked holding and dump devices reduced it but did not remove it. An
+   H-bridge integrator with common-mode feedback is the next candidate.
+
+4.13 duty_det offset and mismatch, open
+   The systematic flip point lies between -0.5 and -3.3 ps over the corners, and the spread over mismatch
+   seeds is 3.9 ps sigma at ss (13 seeds) and 2.0 ps at ff (15 seeds), so |mean| + 3 sigma is 14.6 and 6.7 ps
+   against the 1 ps budget (``duty_det_seed``, 4 GHz, sigma(Vt) = 26 mV / sqrt(fins)).
+
+4.14 Lean delay line, first attempt: too little trim range
+   Varactor bits of 3 x 2^k fins on both nodes of a 34-transistor stage gave 99 to 148 ps for 7.5 stages at
+   tt, a ratio of 1.5, because an off varactor keeps about 0.9 of its load. The ss corner is 1.32 times slower
+   than tt, so at ss even code 0 was above T/2 and the line could not be trimmed. The code buffer of bit 4
+   (4 fins on 18 x 48 fins of varactor) also took longer than a period to settle.
+
+4.15 Lean delay line, second attempt
+   The trim load sits on ``mid`` only. Bits 0 and 1 are varactors of 3 and 6 fins, bits 2 to 4 are switched
+   gate capacitors (transmission gate, N and P capacitor at 62:38, 1-fin keeper), and half-speed mode turns
+   off a stacked leg of each inverter, which halves every current and doubles every code's delay (ratio 1.96
+   to 2.09 at tt). The code buffers are sized by bit weight. The code for T/2 now lies 5 or more codes inside
+   the range at the five locked corners and the three crossed ones (``dl_trim``, full speed; code 5.5 at ss,
+   25.9 at ff). Equal N and P trim capacitors had left the falling race 10.5 ps slower at code 31 (tt); the
+   62:38 ratio is the compromise of both speeds. Still open: the half-speed races differ by 7 ps at ff, the LSB
+   is 2.1 to 2.9 ps against an aim of 1.5 ps (a 5-bit code over a 1.58 ratio of corners cannot give less than
+   about 3 ps at ss), and the varactor bits are worth less than the switched ones, so the steps 3 to 4, 11 to
+   12, 19 to 20 and 27 to 28 reach 5.4 ps at tt.
 
 5. Tap multiplexer
 ------------------
@@ -179,6 +225,42 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    From the stage delays, a move landed about 95 ps after the old tap's falling edge at tt, against a window
    that ends at 108 ps. The flops are clocked from ``merged``, 20 ps ahead of ck.
 
+5.5 Four-input merge
+   A NAND4 merge of the four leg groups made positions 0, 4 and 8 differ by 0, 7.5 and 13 ps by stack place
+   and stretched ck's high time by 17 ps at tt. A split-stack NAND2 pair and a NOR2 replaced it.
+
+5.6 ck and ckb skew
+   ckb rose 3.6 ps after ck fell at tt. The output inverter went from 3 to 4 fins, leaving at most 2.3 ps
+   (``tap_mux_static``, tt).
+
+5.7 Timing differs by position, open
+   The legs of a group share one pull-up chain, and a leg's place in it shifts its delay by about 3 ps and its
+   duty by about 5 ps a place: the tap-to-ck delay spans 52.0 to 63.6 ps over the sixteen positions and the
+   mux's duty error reaches -12.7 ps (``tap_mux_static``, tt). A second attempt tried clocked-inverter legs
+   with a shared group header and footer (spread 12 to 15 ps, because idle legs connect the bus to floating
+   header nodes) and a full minterm stack in every leg (spread 0.14 ps and duty within +-2.1 ps at tt with ideal
+   taps, but 290 transistors against 250, a register-to-leg delay of 113 ps at tt and 136 ps at ss_cold against
+   T/2 less one step, 108 ps, and positions 13 and 14 off by 5 ps at ss_cold). Neither was adopted; the cell
+   of the first attempt stays.
+
+5.8 Reset release with a jump
+   The first reset deck released rst_n with the code already at position 8, which moves the register two bits
+   at once; 2 of 60 releases at ss_cold had not reached their position 620 ps later. The logic holds its
+   positions at 0 in reset and then steps one Gray code at a time, and the deck now does the same.
+
+5.9 Kit inverters as the clock source
+   The kit's INVx2 and INVx4 driving the test taps lost the operating point at ss_cold. The dev decks use
+   transistor inverters of the same fins.
+
+5.10 Span and wraps at the data mux output
+   With the searched codes the span of positions 0 to 7 at ckd is 103.6 to 105.8 ps over the corners, against
+   110 ps at ff and ff_hot, while the taps of the line span 113.7 to 116.5 ps at the code nearest T/2. The
+   position-dependent tap-to-ck delay of 5.7 shortens it and stretches single steps to 24.5 to 38.8 ps. It also
+   sets the duty error at ckd (15.1 to 24.4 ps over the sixteen positions, after the duty trim, which centres t4
+   and cannot correct a position-dependent error) and the wraps (16.1 to 19.7 ps from 7 to 8, 23.8 to 31.3 ps
+   from 15 to 0, against 8.3 ± 4 ps). Every ring step still runs forward (smallest 4.5 ps, ss). Blocks part of
+   the lane bench, all five corners, schematic. Open after two tap_mux attempts (5.7).
+
 6. Sampler
 ----------
 
@@ -198,3 +280,16 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    bit, so it takes the previous bit with a hold slack of the sampler's clock-to-output plus 9 ps, not in the
    middle of the valid window. Its flops keep a negative hold time (buffered input, gates driven from the
    clock pin through one local inverter), checked with data 35 ps after the edge (``demux4_stream``, tt).
+   The lean demux4 of 7.2 keeps a negative hold time with the master's NMOS gate on the clk pin, with at least
+   41 ps of hold margin at ss (``demux4_timing``, ``demux4_stream``).
+
+7.2 Lean demux4 and clkdiv
+   Static flops of 20 transistors made demux4 124 transistors. Dynamic flops (two clocked inverters and an
+   output inverter) make it 64, and true single-phase flops make clkdiv 54, with its reset released through
+   two flops on the falling data clock. With floating storage nodes the operating point failed at tt and came
+   out NaN with a 1 Tohm shunt, hence the 100 Mohm shunt of 1.4. The flops held every bit at data-clock periods
+   up to 8 ns at ff_hot.
+
+7.3 Release sweep inside one deck
+   After ``reset`` in a control loop, the fifth release point at ss came out NaN at the bench clock driver.
+   ``clkdiv_reset`` runs one ngspice process per release point.

@@ -59,10 +59,12 @@ def rewrite(body, chosen, stop, probes):
     body = TRAN.sub(tran, body)
     body = OPTIONS.sub("", body)
     body = re.sub(r"(?im)^\.options\s*$", "", body)
+    # the deck's pseudo-transient operating point, if it has one, is kept
+    start_up = re.findall(r"(?im)^\s*optran\b.*$", body)
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\s*$", "", body)
     options = f".options method={chosen['method']} reltol={chosen['reltol']:g}"
-    control = "\n".join([".control", "set wr_singlescale", "run", "wrdata converge.wave " + " ".join(probes),
-                         "rusage all", "quit", ".endc"])
+    control = "\n".join([".control", *[line.strip() for line in start_up], "set wr_singlescale", "run",
+                         "wrdata converge.wave " + " ".join(probes), "rusage all", "quit", ".endc"])
     return f"{body}\n{options}\n{control}\n"
 
 
@@ -107,7 +109,8 @@ def level_difference(time, candidate, reference_time, reference, window):
     inside = (reference_time >= window[0]) & (reference_time <= window[1])
     if inside.sum() < 2:
         raise ConvergeError("the window holds fewer than two reference points")
-    if time[0] > window[0] or time[-1] < window[1]:
+    # the last time point is written as the stop time less a rounding error of the simulator
+    if time[0] > window[0] + 1e-15 or time[-1] < window[1] - 1e-15:
         raise ConvergeError("the candidate waveform does not cover the window")
     ours = np.interp(reference_time[inside], time, candidate)
     return float(np.abs(ours - reference[inside]).max())

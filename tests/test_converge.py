@@ -162,6 +162,20 @@ def test_rewrite_keeps_an_operating_point_start():
     assert "uic" not in text
 
 
+def test_rewrite_keeps_the_pseudo_transient_start():
+    deck = DECK.replace(".control", ".control\noptran 0 0 0 2p 0.5n 0", 1) if ".control" in DECK else \
+        DECK + "\n.control\noptran 0 0 0 2p 0.5n 0\nrun\nquit\n.endc\n"
+    text = converge.rewrite(deck, converge.setting("trap", 1e-12, 1e-3), 3e-9, ["v(ck)"])
+    control = text[text.index(".control"):]
+    assert control.index("optran 0 0 0 2p 0.5n 0") < control.index("run")
+    assert text.count("optran") == 1
+
+
+def test_rewrite_adds_no_start_of_its_own():
+    text = converge.rewrite(DECK, converge.setting("trap", 1e-12, 1e-3), 3e-9, ["v(ck)"])
+    assert ("optran" in text) == ("optran" in DECK)
+
+
 def test_rewrite_needs_one_tran_line():
     with pytest.raises(ConvergeError):
         converge.rewrite("vdd vdd 0 1\n", converge.setting("gear", 1e-12, 1e-3), 3e-9, ["v(ck)"])
