@@ -190,7 +190,8 @@ The status column names the run that covers each case in this tree.
      - high
      - 1 ps maximum step, a solved operating point.
      - Blocks and lane benches at ff and ff_hot with one method, no retry.
-     - @D4@
+     - met: the clock and lane decks ran to the end at ff and ff_hot with the trapezoidal rule at 1 ps and no
+       retry, 0 errors in 134 bits at both
    * - D5
      - Seventeen independent select flops can capture a half-period jump, no tap or two taps.
      - high
@@ -202,7 +203,7 @@ The status column names the run that covers each case in this tree.
      - high for CI
      - 2000-transistor budget, at most 2 CPU s per bit.
      - Lane bench prints its transistor count and CPU seconds per bit.
-     - @D6@
+     - 1637 transistors, met; 12.5 CPU s per simulated bit at tt, open against 2
    * - D7
      - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
      - medium
@@ -214,7 +215,7 @@ The status column names the run that covers each case in this tree.
      - low
      - RX clock path counted with the data lane.
      - Lane energy figure with its split.
-     - @D8@
+     - met: 0.375 pJ/bit at tt, of which 0.031 pJ/bit is the RX clock path counted with the data lane
    * - E1
      - A duty detector on a mux output flips its sign with the polarity and runs the loop to a rail.
      - high
@@ -244,4 +245,4 @@ The status column names the run that covers each case in this tree.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - @E5@
+     - open: a lane bench takes about 95 CPU minutes and sign-off about 11 CPU hours, about 90 minutes on 8 cores
