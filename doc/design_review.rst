@@ -245,4 +245,4 @@ The status column names the run that covers each case in this tree.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - open: a lane bench takes about 95 CPU minutes and sign-off about 11 CPU hours, about 90 minutes on 8 cores
+     - open: a lane bench takes about 90 CPU minutes and sign-off about 10 CPU hours, about 100 minutes on 8 cores

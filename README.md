@@ -12,10 +12,11 @@ clock-path and lane benches with their trim searches, and the measurements with 
 model, lane_wire2x, half-speed mode, idle and the datasheet are not built yet (signoff/pending lists them).
 
 The last sign-off run of this tree is `.ci/run` on a clean clone of commit f7f3197 (8 cores, empty HOME), whose
-cells, decks and bench scripts are unchanged since. It was not run to its verdict. The lane bench ran to the end at
-all five corners, and the blocks bench, whose clock deck is the same deck at the same codes, was stopped after
-about 35 minutes to give the lanes the cores. The figures below are those of that run, and the rows that it
-missed stand in `signoff/pending`. The run that lands is therefore the first complete one of this tree.
+cells, decks and bench scripts are unchanged since. The lane bench ran to the end at all five corners. The blocks
+bench, whose clock deck is the same deck at the same codes, was stopped after about 35 minutes to give the lanes
+the cores, so that run ended in SIGNOFF FAIL with the blocks rows unmeasured. The figures below are those of that
+run, the blocks figures as the lane bench printed them, and the rows that it missed stand in `signoff/pending`.
+No complete sign-off run of this tree has been made yet.
 
 The lane carries PRBS7 without error at all five corners, and the eye height and both margins are met at ss and
 ss_cold. The tap step is met at ss and ss_cold. The span at ff and ff_hot, the duty-cycle error and both ring
@@ -164,10 +165,11 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 ### 3.4 Cost
 
 The clock deck of a bench costs 42 to 47 CPU minutes (52 simulated ns, about 1100 transistors) and the lane deck
-about 45 CPU minutes (24.6 ns, 1727 transistors), so a lane bench takes about 95 CPU minutes and a whole sign-off
-run about 11 CPU hours. The run named in section 1 was stopped before its end, so no full CI time is recorded
-for this tree. At these costs CI takes about 90 minutes on 8 cores, three times the aim of 30 minutes, and would
-not fit its 120-minute limit on 2 cores; signoff/pending lists this. The last complete CI run on record is that
+about 41 CPU minutes (24.6 ns, 1727 transistors), so a lane bench takes about 90 CPU minutes and a whole sign-off
+run about 10 CPU hours. The run named in section 1 took 97 minutes on 8 cores and 443 CPU minutes (user time of
+`.ci/run` and its children), with the blocks benches stopped early and other runs sharing the machine, so no
+full CI time is recorded for this tree. At these costs CI takes about 100 minutes on 8 cores, three times the
+aim of 30 minutes, and would not fit its 120-minute limit on 2 cores; signoff/pending lists this. The last complete CI run on record is that
 of the first lane (46 minutes on 8 cores, 3018 transistors at a 4 ps maximum step).
 
 
