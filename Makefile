@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CORNER   ?= tt
+OFFSET   ?= 3
 CONFIG   := signoff/knitphase.toml
 CELLS    := $(wildcard cells/*.sch)
 NETLIST  := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS))
@@ -12,7 +13,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves duty_parked trim_offset
 
 all: build
 
@@ -23,6 +24,8 @@ help:
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
+	@echo "make duty_parked CORNER=         clock path with the data mux at position 12 during the duty search"
+	@echo "make trim_offset CORNER= OFFSET= clock path with the duty code forced OFFSET codes off its search"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -81,6 +84,13 @@ mux_reset: build
 
 mux_moves: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER)
+
+# clock-path runs outside sign-off, results recorded in the README
+duty_parked: build
+	$(PYTHON) -m knitphase.bench blocks --corner $(CORNER) --param park=12
+
+trim_offset: build
+	$(PYTHON) -m knitphase.bench blocks --corner $(CORNER) --param duty_offset=$(OFFSET)
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -23,12 +23,20 @@ knitphase clock path: trim searches and the position run in one transient
 .param duty_step  = {24*period}
 .param delay_step = {4*period}
 .param hold       = {3*period}
+.param park       = 0
+.param walk_start = 2n
+.param walk_step  = {2*period}
+.param duty_offset = 0
 .param tstop      = {search + 4*duty_step + 10*delay_step + 17*hold + 2*period}
 
 .csparam search_start    = {search}
 .csparam duty_step_time  = {duty_step}
 .csparam delay_step_time = {delay_step}
 .csparam hold_time       = {hold}
+.csparam park_position   = {park}
+.csparam walk_start_time = {walk_start}
+.csparam walk_step_time  = {walk_step}
+.csparam duty_offset_codes = {duty_offset}
 .csparam supply          = {vdd}
 .csparam stop_time       = {tstop}
 
@@ -142,7 +150,8 @@ xload  qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 0 0 0 0 0 0 0 0
 
 * A 100 Mohm shunt on every node gives the dynamic flops and switched loads a DC path (7 nA at vdd).
 * The trapezoidal rule at a 1 ps maximum step is the setting the convergence check chose.
-.options rshunt=1e8 method=trap
+* KLU matched the default Sparse solver within 30 uV (doc/convergence.rst, 5.3) in less CPU time.
+.options rshunt=1e8 method=trap klu
 .tran 1p {tstop} 0 1p
 
 .control
@@ -160,13 +169,57 @@ echo "schedule_hold = $&hold"
 let stop_at = stop_time
 echo "schedule_stop = $&stop_at"
 
+* data mux parked for the duty search, reached one Gray step at a time from reset
+let park_steps = park_position
+let direction  = 1
+if park_steps > 8
+  let park_steps = 16 - park_steps
+  let direction  = -1
+end
+let walk_at = walk_start_time
+if park_steps = 0
+  let walk_at = moment
+end
+if walk_at + park_steps * walk_step_time > moment
+  echo "error: the walk to the parked position overruns the search start"
+  quit 1
+end
+stop when time > $&walk_at
+save v(ph0) v(xrx.ckd) v(xrx.ckdb) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
+run
+let position = 0
+let walked   = 0
+while walked < park_steps
+  delete all
+  let position = position + direction
+  let n  = position - 16 * floor(position / 16)
+  let b0 = n - 2 * floor(n / 2)
+  let b1 = floor(n / 2) - 2 * floor(n / 4)
+  let b2 = floor(n / 4) - 2 * floor(n / 8)
+  let b3 = floor(n / 8)
+  let level = high * (b0 + b1 - 2 * b0 * b1)
+  alter vpd0 dc = $&level
+  let level = high * (b1 + b2 - 2 * b1 * b2)
+  alter vpd1 dc = $&level
+  let level = high * (b2 + b3 - 2 * b2 * b3)
+  alter vpd2 dc = $&level
+  let level = high * b3
+  alter vpd3 dc = $&level
+  let walked = walked + 1
+  let walk_at = walk_at + walk_step_time
+  if walked = park_steps
+    let walk_at = moment
+  end
+  stop when time > $&walk_at
+  resume
+end
+let parked = position - 16 * floor(position / 16)
+echo "duty_search_position = $&parked"
+
 * duty code: binary search on dup, read just before each step ends
 let code = 0
 let bit  = 8
 let step = 0
-stop when time > $&moment
-save v(ph0) v(xrx.ckd) v(xrx.ckdb) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
-run
 while step < 5
   delete all
   let last = length(time) - 1
@@ -198,6 +251,26 @@ while step < 5
   let step = step + 1
 end
 echo "duty_code = $&code"
+
+* an offset forced onto the searched duty code, for the trim run off its duty target
+if duty_offset_codes ne 0
+  let code = code + duty_offset_codes
+  if code < 0
+    let code = 0
+  end
+  if code > 15
+    let code = 15
+  end
+  let level = high * floor(code / 8)
+  alter vduty3 dc = $&level
+  let level = high * (floor(code / 4) - 2 * floor(code / 8))
+  alter vduty2 dc = $&level
+  let level = high * (floor(code / 2) - 2 * floor(code / 4))
+  alter vduty1 dc = $&level
+  let level = high * (code - 2 * floor(code / 2))
+  alter vduty0 dc = $&level
+end
+echo "duty_applied = $&code"
 
 * delay code: one binary search on up_rise, then one on up_fall
 let race = 0
@@ -239,6 +312,23 @@ while race < 2
     let level = high * (code - 2 * floor(code / 2))
     alter vtrim0 dc = $&level
     if step < 5
+      if walked > 0
+        let position = position - direction
+        let n  = position - 16 * floor(position / 16)
+        let b0 = n - 2 * floor(n / 2)
+        let b1 = floor(n / 2) - 2 * floor(n / 4)
+        let b2 = floor(n / 4) - 2 * floor(n / 8)
+        let b3 = floor(n / 8)
+        let level = high * (b0 + b1 - 2 * b0 * b1)
+        alter vpd0 dc = $&level
+        let level = high * (b1 + b2 - 2 * b1 * b2)
+        alter vpd1 dc = $&level
+        let level = high * (b2 + b3 - 2 * b2 * b3)
+        alter vpd2 dc = $&level
+        let level = high * b3
+        alter vpd3 dc = $&level
+        let walked = walked - 1
+      end
       let moment = moment + dl_step
       stop when time > $&moment
       resume
@@ -269,6 +359,10 @@ let level = high * (floor(code / 2) - 2 * floor(code / 4))
 alter vtrim1 dc = $&level
 let level = high * (code - 2 * floor(code / 2))
 alter vtrim0 dc = $&level
+if walked > 0
+  echo "error: the data mux did not return to position 0 before the position run"
+  quit 1
+end
 echo "schedule_positions = $&moment"
 
 * data mux: one position a step through 1..15 and back to 0, in Gray code

@@ -171,6 +171,23 @@ at the same step stayed about 1 ps off the reference on the first lane, even at 
 
 5.3 KLU
    ``.options klu`` gives the same pulse waveforms as the default Sparse solver within 1e-11 V, in the same
-   time (19.3 s against 19.5 s, both under load). In the clock deck at ff it could not solve the operating
-   point at all: the pivots of section 1.2 stayed singular through gmin stepping, source stepping and the
-   transient operating point (``step_clock`` with the two-pass nodeset). The decks keep Sparse.
+   time (19.3 s against 19.5 s, both under load). In the first lane's clock deck at ff, started with the
+   two-pass nodeset, it could not solve the operating point: the pivots of section 1.2 stayed singular through
+   gmin stepping, source stepping and the transient operating point (``step_clock``).
+
+   With the one-pass operating point of section 2.2 it solves. The lane deck of the new cells (the codes and
+   positions of the last sign-off run) was run over its first 2 ns at ff, ff_hot and ss_cold and its first 4 ns
+   at tt with each solver. Every probe agreed within 30 uV, and the measured first edges of ``ckd`` and ``clk2g``
+   were equal to seven digits at tt. The clock deck at ff solved its operating point with KLU and ran on past
+   20 ns. The following table gives the CPU time of each pair, run side by side on the shared machine.
+
+   =========  ============  ==========  =========
+   Corner     Sparse        KLU         Change
+   =========  ============  ==========  =========
+   tt (4 ns)  399 s         343 s       -14 %
+   ff         211 s         192 s       -9 %
+   ff_hot     158 s         163 s       +3 %
+   ss_cold    154 s         112 s       -27 %
+   =========  ============  ==========  =========
+
+   The sign-off decks use KLU.

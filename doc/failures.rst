@@ -94,8 +94,10 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    The two 40-section channels held 5010 of the lane's 13255 unknowns and half its time. The ladder now has
    48 LC sections with one shunt at each junction, and the skin and dielectric branches are lumped once every
    four sections. A channel has 798 unknowns instead of 2526, the pulse deck runs about four times faster, and
-   the pulse error against the FFT of the exact solution is 0.208 % rms (was 0.245 %). ``.options klu`` gave
-   identical waveforms, no speed-up, and no operating point in the clock deck at ff, so the decks keep Sparse.
+   the pulse error against the FFT of the exact solution is 0.208 % rms (was 0.245 %). ``.options klu`` then
+   gave identical waveforms, no speed-up, and no operating point in the clock deck at ff with the two-pass
+   nodeset start. With the one-pass operating point it solves, and the decks now use it (doc/convergence.rst,
+   5.3).
 
 3. Transmitter
 --------------

@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import fcntl
+import hashlib
 import os
+import pickle
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +22,7 @@ PERIOD    = 2 * UI
 TX_PERIOD = 4 * UI
 TPHASE    = 100e-12
 BENCHES   = spice.ROOT / "benches"
+SHARED    = spice.ROOT / "build" / "shared"
 
 # PRBS order and seed of each line; the aggressors use other polynomials than the victim
 SEQUENCES = {"victim": (7, 0x7F), "aggressor1": (9, 0x0A5), "aggressor2": (11, 0x2C3)}
@@ -224,6 +228,10 @@ def clock_path(point, folder, params=None):
     figures["sch_half_period_error_rise_ps"] = (values["half_period_rise"] - PERIOD / 2) * 1e12
     figures["sch_half_period_error_fall_ps"] = (values["half_period_fall"] - PERIOD / 2) * 1e12
     figures["sch_duty_code"] = found["duty"]["code"]
+    if "duty_applied" not in values or "duty_search_position" not in values:
+        raise spice.SimulationError("the clock deck printed no duty_applied or duty_search_position")
+    figures["sch_duty_code_applied"] = values["duty_applied"]
+    figures["sch_duty_search_position"] = values["duty_search_position"]
     figures["sch_trim_code"] = found["delay"]
     figures["sch_trim_code_rise"] = found["rise"]["code"]
     figures["sch_trim_code_fall"] = found["fall"]["code"]
@@ -344,6 +352,49 @@ def _print_searches(found):
         steps = " ".join(f"{trial}:{decision}" for trial, decision in zip(found[name]["trials"], found[name]["decisions"]))
         print(f"# {name} search (trial:decision) {steps} -> {found[name]['code']}", flush=True)
     print(f"# delay code {found['delay']} (mean of {found['rise']['code']} and {found['fall']['code']}, rounded up)", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Blocks results shared by the two benches
+# ----------------------------------------------------------------------------
+
+def inputs_key(point, params):
+    """Digest of the corner, the parameters and every file the blocks decks read or are written by."""
+    digest = hashlib.sha256(repr((sorted(point.items()), sorted((params or {}).items()))).encode())
+    files = [*sorted(BENCHES.glob("*.sp")), *sorted((spice.ROOT / "spice").glob("*.sp")),
+             *sorted((spice.ROOT / "channel").glob("*.sp")), *sorted((spice.ROOT / "knitphase").glob("*.py")),
+             *spice.netlist()]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    files.append(pdk / "asap7" / "models" / "ngspice" / f"7nm_{point['process'].upper()}.pm")
+    if "SIGNOFF_HEADER" in os.environ:
+        files.append(Path(os.environ["SIGNOFF_HEADER"]))
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def shared_blocks(point, folder, params=None, store=None):
+    """blocks(), run once for both benches at one corner and set of inputs.
+
+    The first bench to take the lock runs the decks and stores the results, and the other waits on the
+    lock and reads them. Results are stored only after a complete run, so a bench that fails leaves
+    nothing behind for the other to read, and the other runs the decks itself."""
+    store = Path(store or SHARED)
+    store.mkdir(parents=True, exist_ok=True)
+    entry = store / f"{point['name']}-{inputs_key(point, params)}"
+    with open(entry.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = entry.with_suffix(".pickle")
+        if saved.exists():
+            progress(f"blocks results at {point['name']} taken from {saved}")
+            with open(saved, "rb") as stream:
+                return pickle.load(stream)
+        figures, table = blocks(point, folder, params)
+        partial = entry.with_suffix(".partial")
+        with open(partial, "wb") as stream:
+            pickle.dump((figures, table), stream)
+        partial.rename(saved)
+        return figures, table
 
 
 # ----------------------------------------------------------------------------
@@ -499,13 +550,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="knitphase command benches")
     parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x"])
     parser.add_argument("--corner", default=None, help="a locked or crossed corner, outside signoff")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a clock-deck parameter, outside signoff (park=12, duty_offset=3)")
     args = parser.parse_args(argv)
     try:
         point = spice.corner(args.corner)
-        folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}")
-        params = {"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}
+        extra = dict(parse_param(text) for text in args.param)
+        if extra and os.environ.get("SIGNOFF_DIR"):
+            raise spice.SimulationError("--param is for runs outside signoff")
+        label = "".join(f".{name}{value}" for name, value in extra.items())
+        folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}{label}")
+        params = ({"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}) | extra
         progress(f"bench {args.bench} at {point['name']} in {folder}")
-        figures, table = blocks(point, folder / "blocks", params)
+        figures, table = shared_blocks(point, folder / "blocks", params)
         _print(figures)
         if args.bench != "blocks":
             _print(lane(point, folder / "lane", table, params))
@@ -514,6 +571,13 @@ def main(argv=None):
         return 1
     progress(f"bench {args.bench} done")
     return 0
+
+
+def parse_param(text):
+    name, sign, value = text.partition("=")
+    if not sign or not re.fullmatch(r"[a-z_]+", name) or not re.fullmatch(r"-?[0-9.]+[a-z]*", value):
+        raise spice.SimulationError(f"--param {text}: expected NAME=VALUE")
+    return name, value
 
 
 def _print(figures):

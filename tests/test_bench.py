@@ -204,3 +204,69 @@ def test_aperture_printout_pairs_offsets_with_decisions():
     del values["off_fall_1"]
     with pytest.raises(measure.MeasureError):
         bench.aperture_decisions(values, VDD)
+
+
+def test_clock_deck_parameters_parse():
+    assert bench.parse_param("park=12") == ("park", "12")
+    assert bench.parse_param("duty_offset=-3") == ("duty_offset", "-3")
+
+
+@pytest.mark.parametrize("text", ["park", "park=", "=12", "park=12;quit", "Park=1"])
+def test_a_garbled_clock_deck_parameter_fails(text):
+    with pytest.raises(spice.SimulationError):
+        bench.parse_param(text)
+
+
+def test_a_parameter_is_refused_inside_signoff(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    assert bench.main(["blocks", "--param", "park=12"]) == 1
+    assert "outside signoff" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Blocks results shared by the two benches
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def cells(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a b\n.ends cell\n")
+    monkeypatch.setattr(spice, "netlist", lambda: [netlist])
+    return netlist
+
+
+def test_inputs_key_follows_cells_corner_and_parameters(cells):
+    point = spice.corner("tt")
+    first = bench.inputs_key(point, {})
+    assert bench.inputs_key(point, {}) == first
+    assert bench.inputs_key(spice.corner("ss"), {}) != first
+    assert bench.inputs_key(point, {"park": "12"}) != first
+    cells.write_text(".subckt cell a b c\n.ends cell\n")
+    assert bench.inputs_key(point, {}) != first
+
+
+def test_blocks_run_once_for_both_benches(cells, tmp_path, monkeypatch):
+    calls = []
+
+    def fake_blocks(point, folder, params=None):
+        calls.append(folder)
+        return {"sch_tap_span_ps": 111.0 + len(calls)}, {"choice": {"data": 3}}
+
+    monkeypatch.setattr(bench, "blocks", fake_blocks)
+    point = spice.corner("tt")
+    first = bench.shared_blocks(point, tmp_path / "a", store=tmp_path / "store")
+    second = bench.shared_blocks(point, tmp_path / "b", store=tmp_path / "store")
+    assert first == second == ({"sch_tap_span_ps": 112.0}, {"choice": {"data": 3}})
+    assert calls == [tmp_path / "a"]
+    other = bench.shared_blocks(spice.corner("ff"), tmp_path / "c", store=tmp_path / "store")
+    assert other[0]["sch_tap_span_ps"] == 113.0
+
+
+def test_a_failed_blocks_run_leaves_nothing_to_share(cells, tmp_path, monkeypatch):
+    def failing(point, folder, params=None):
+        raise spice.SimulationError("clock deck failed")
+
+    monkeypatch.setattr(bench, "blocks", failing)
+    with pytest.raises(spice.SimulationError):
+        bench.shared_blocks(spice.corner("tt"), tmp_path / "a", store=tmp_path / "store")
+    assert not list((tmp_path / "store").glob("*.pickle"))

@@ -16,25 +16,20 @@ ROWS = 12
 # Sizes (fins)
 # ----------------------------------------------------------------------------
 
-SPLIT_INVERTER = 2
-SPLIT_PASS = 1
-LEG_INPUT_N = 3
-LEG_INPUT_P = 3
-LEG_ENABLE_N = 3
-LEG_ENABLE_P = 3
-GROUP_N = 4
-GROUP_P = 1
-MERGE_STACK = 3
-MERGE_SINGLE = 2
-SPLIT_OUT = 3
-SPLIT_OUT_INVERTER = 4
-DRIVER = 10
-NOR_STACK = 4
-DECODE_N = 2
-DECODE_P = 3
-LATCH = 1
-LATCH_OUT = 2
-RESET = 3
+SPLIT_INVERTER     = 2
+SPLIT_PASS         = 1
+LEAF               = (3, 3)
+PAIR               = 3
+QUAD               = (3, 3)
+ROOT               = (4, 5)
+SPLIT_OUT          = 3
+SPLIT_OUT_INVERTER = 6
+DRIVER             = 10
+LATCH              = 1
+RESET              = 3
+
+# select line drivers, latch output and complement, with the gates on each line
+SELECT = {0: (3, 4, 8), 1: (2, 3, 4), 2: (2, 2, 2), 3: (4, 6, 16)}
 
 # ----------------------------------------------------------------------------
 # Gray position code
@@ -45,20 +40,11 @@ def gray(position):
     return position ^ (position >> 1)
 
 
-# Groups share the top two code bits, legs inside a group are told apart by the
-# lower two. Positions 8 to 15 take the complement of tap position - 8.
-GROUPS = []
-for upper in (0b00, 0b01, 0b11, 0b10):
-    legs = [position for position in range(16) if gray(position) >> 2 == upper]
-    GROUPS.append((upper, legs))
-
-
-def lower_line(code):
-    return f"lower_{code >> 1 & 1}{code & 1}"
-
-
-def leg_input(position):
-    return f"true{position}" if position < 8 else f"comp{position - 8}"
+def leaf_inputs(address):
+    """Position n < 8 and position 15 - n share a leaf, told apart by the polarity bit alone."""
+    position = next(n for n in range(8) if gray(n) == address)
+    assert gray(15 - position) == gray(position) ^ 0b1000
+    return f"true{position}", f"comp{7 - position}"
 
 
 # ----------------------------------------------------------------------------
@@ -152,28 +138,31 @@ def pass_gate(sheet, a, b, on, on_n, fins, reason):
     sheet.device("p", b, on_n, a, fins, reason)
 
 
-def clocked_inverter(sheet, data, out, on, on_n, fins, reason, stack):
-    sheet.device("p", f"{stack}_up", data, "vdd", fins, reason)
-    sheet.device("p", out, on_n, f"{stack}_up", fins, reason)
+def clocked_inverter(sheet, data, out, on, on_n, fins, reason, stack, fins_p=None, reason_p=None):
+    sheet.device("p", f"{stack}_up", data, "vdd", fins_p or fins, reason_p or reason)
+    sheet.device("p", out, on_n, f"{stack}_up", fins_p or fins, reason_p or reason)
     sheet.device("n", out, on, f"{stack}_down", fins, reason)
     sheet.device("n", f"{stack}_down", data, "vss", fins, reason)
 
 
-def nor2(sheet, a, b, out, reason):
-    sheet.device("p", f"{out}_up", a, "vdd", DECODE_P, reason)
-    sheet.device("p", out, b, f"{out}_up", DECODE_P, reason)
-    sheet.device("n", out, a, "vss", DECODE_N, reason)
-    sheet.device("n", out, b, "vss", DECODE_N, reason)
-
-
-def latch(sheet, data, store, out, on, on_n, name, out_fins=LATCH, static=True, reset=None):
+def latch(sheet, data, store, out, on, on_n, name, out_fins=LATCH, reason="latch output", static=True,
+          reset=None):
     """Pass gate into a storage node, inverter out, clocked feedback while closed."""
     pass_gate(sheet, data, store, on, on_n, LATCH, "latch input")
-    inverter(sheet, store, out, out_fins, "latch output" if out_fins == LATCH else "drives the decode")
+    inverter(sheet, store, out, out_fins, reason)
     if static:
         clocked_inverter(sheet, out, store, on_n, on, LATCH, "latch feedback", f"{name}_hold")
     if reset:
         sheet.device("p", store, reset, "vdd", RESET, "outruns the latch input")
+
+
+def select_mux(sheet, low, high, out, bit, fins, reason):
+    """Two clocked inverters on one output, data device at the rail, enable device at the output."""
+    fins_n, fins_p = fins
+    reason_p = "rise matches the fall" if fins_p != fins_n else reason
+    for data, on, on_n, side in ((low, f"select_n{bit}", f"select{bit}", "low"),
+                                 (high, f"select{bit}", f"select_n{bit}", "high")):
+        clocked_inverter(sheet, data, out, on, on_n, fins_n, reason, f"{out}_{side}", fins_p, reason_p)
 
 
 # ----------------------------------------------------------------------------
@@ -182,7 +171,7 @@ def latch(sheet, data, store, out, on, on_n, name, out_fins=LATCH, static=True, 
 
 
 def build(name):
-    sheet = Sheet(name, "sixteen-leg clock multiplexer with Gray position register")
+    sheet = Sheet(name, "sixteen-position clock multiplexer tree with Gray register")
     for tap in range(8):
         sheet.port("ipin", f"t{tap}")
     for bit in range(4):
@@ -199,40 +188,24 @@ def build(name):
         inverter(sheet, f"t{tap}", f"comp{tap}", SPLIT_INVERTER, "tap load limit")
         pass_gate(sheet, f"t{tap}", f"true{tap}", "vdd", "vss", SPLIT_PASS, "delay matches the inverter")
 
-    # Legs
-    for index, (upper, legs) in enumerate(GROUPS):
-        high = "bit3" if upper >> 1 else "bit_n3"
-        low = "bit2" if upper & 1 else "bit_n2"
-        out = f"legs{index}"
-        sheet.group(f"Legs {legs[0]} to {legs[-1]}",
-                    "Group enable in series at the foot, leg pull-ups in one chain." if index == 0 else None)
-        chain = "vdd"
-        for step, position in enumerate(legs):
-            line = lower_line(gray(position))
-            branch = f"{out}_branch{step}"
-            sheet.device("n", out, leg_input(position), branch, LEG_INPUT_N, "leg input")
-            sheet.device("n", branch, line, f"{out}_foot", LEG_ENABLE_N, "leg enable")
-            node = out if step == 3 else f"{out}_chain{step}"
-            sheet.device("p", node, leg_input(position), chain, LEG_INPUT_P, "leg input, rise matches fall")
-            sheet.device("p", node, line, chain, LEG_ENABLE_P, "carries the selected leg")
-            chain = node
-        sheet.device("n", f"{out}_foot", high, f"{out}_tail", GROUP_N, "shared by four legs")
-        sheet.device("n", f"{out}_tail", low, "vss", GROUP_N, "shared by four legs")
-        sheet.device("p", out, high, "vdd", GROUP_P, "holds an idle group high")
-        sheet.device("p", out, low, "vdd", GROUP_P, "holds an idle group high")
+    # Polarity leaves
+    sheet.group("Polarity leaves", "Leaf g holds position n and 15 - n, where g = n ^ n>>1 on p[2:0].")
+    for address in range(8):
+        true, comp = leaf_inputs(address)
+        select_mux(sheet, true, comp, f"leaf{address}", 3, LEAF, "leaf input, same load on every tap")
 
-    # Merge and outputs
-    sheet.group("Merge and outputs", "ck and ckb drivers and loads are equal, the pass gate matches the inverter.")
-    for half, pair in (("merge_a", (0, 1)), ("merge_b", (2, 3))):
-        for index in pair:
-            sheet.device("p", half, f"legs{index}", "vdd", MERGE_SINGLE, "rise matches the stacked fall")
-        for first, second in (pair, pair[::-1]):
-            sheet.device("n", half, f"legs{first}", f"{half}_stack{first}", MERGE_STACK, "split stack")
-            sheet.device("n", f"{half}_stack{first}", f"legs{second}", "vss", MERGE_STACK, "split stack")
-    sheet.device("p", "merged_stack", "merge_a", "vdd", NOR_STACK, "two in series")
-    sheet.device("p", "merged_n", "merge_b", "merged_stack", NOR_STACK, "two in series")
-    sheet.device("n", "merged_n", "merge_a", "vss", MERGE_SINGLE, "fall matches the stacked rise")
-    sheet.device("n", "merged_n", "merge_b", "vss", MERGE_SINGLE, "fall matches the stacked rise")
+    # Tap tree
+    sheet.group("Tap tree", "p0 picks a leaf pair, p1 a quad, p2 the root input.")
+    for pair in range(4):
+        for address, on, on_n in ((2 * pair, "select_n0", "select0"), (2 * pair + 1, "select0", "select_n0")):
+            pass_gate(sheet, f"leaf{address}", f"pair{pair}", on, on_n, PAIR, "one gate, both edges alike")
+    for quad in range(2):
+        select_mux(sheet, f"pair{2 * quad}", f"pair{2 * quad + 1}", f"quad{quad}", 1, QUAD,
+                   "restores the edge after the pass gate")
+    select_mux(sheet, "quad0", "quad1", "merged_n", 2, ROOT, "drives the output split")
+
+    # Outputs
+    sheet.group("Outputs", "ck and ckb drivers and loads are equal, the pass gate matches the inverter.")
     pass_gate(sheet, "merged_n", "ck_drive", "vdd", "vss", SPLIT_OUT, "delay matches the inverter")
     inverter(sheet, "merged_n", "ckb_drive", SPLIT_OUT_INVERTER, "edge matches the pass gate")
     inverter(sheet, "ck_drive", "ck", DRIVER, "20 fins outside, 24 of latch clock")
@@ -242,34 +215,30 @@ def build(name):
     sheet.group("Position register",
                 "Rising-edge capture of p, then a falling-edge stage that reset forces to position 0.")
     for bit in range(4):
+        out_fins, complement_fins, gates = SELECT[bit]
         latch(sheet, f"p{bit}", f"first{bit}", f"first_n{bit}", "ckb", "ck", f"first{bit}", static=False)
         latch(sheet, f"first_n{bit}", f"middle_n{bit}", f"middle{bit}", "ck", "ckb", f"middle{bit}")
-        latch(sheet, f"middle_n{bit}", f"bit_n{bit}", f"bit{bit}", "ckb", "ck", f"bit{bit}",
-              out_fins=LATCH_OUT, reset="released")
-
-    # Lower code decode
-    sheet.group("Lower code decode")
-    nor2(sheet, "bit1", "bit0", "lower_00", "four leg enables")
-    nor2(sheet, "bit1", "bit_n0", "lower_01", "four leg enables")
-    nor2(sheet, "bit_n1", "bit_n0", "lower_11", "four leg enables")
-    nor2(sheet, "bit_n1", "bit0", "lower_10", "four leg enables")
+        latch(sheet, f"middle_n{bit}", f"stored_n{bit}", f"select{bit}", "ckb", "ck", f"stored{bit}",
+              out_fins=out_fins, reason=f"drives {gates} enable gates", reset="released")
+        inverter(sheet, f"select{bit}", f"select_n{bit}", complement_fins, f"drives {gates} enable gates")
 
     # Reset synchroniser
     sheet.group("Reset synchroniser",
                 "rst_n forces both closing stages at once, release follows two falling edges. The first stage samples a constant zero, so it has no master.")
     latch(sheet, "vss", "sync2", "sync2_n", "ckb", "ck", "sync2", static=False, reset="rst_n")
     latch(sheet, "sync2_n", "sync3", "sync3_n", "ck", "ckb", "sync3", static=False)
-    latch(sheet, "sync3_n", "sync4", "released", "ckb", "ck", "sync4", out_fins=LATCH_OUT,
+    latch(sheet, "sync3_n", "sync4", "released", "ckb", "ck", "sync4", out_fins=2, reason="drives four resets",
           static=False, reset="rst_n")
 
-    clock_nets = {net for net in sheet.nets if net.startswith(("true", "comp", "legs", "merge", "ck_drive",
-                                                               "ckb_drive"))}
+    clock_nets = {net for net in sheet.nets if net.startswith(("true", "comp", "leaf", "pair", "quad", "merged",
+                                                               "ck_drive", "ckb_drive"))}
     notes = (f"This drawing was written by cells/gen/tap_mux.py.\n"
-             f"Position n (Gray code p = n ^ n>>1) enables one leg: tap n for n < 8, the complement of tap n - 8 "
-             f"otherwise.\nEvery register state enables exactly one leg, and reset forces position 0, "
-             f"so the clock that runs the register never stops.\n"
-             f"The register closes on the falling edge of ck, and a move reaches the legs while the old "
-             f"and new leg inputs are both low.\n{sheet.count['n'] + sheet.count['p']} transistors.")
+             f"Position n (Gray code p = n ^ n>>1) selects tap n for n < 8 and the complement of tap n - 8 "
+             f"otherwise.\nEvery path from a tap to ck passes the same gates and loads: splitter, leaf, "
+             f"pass gate, two clocked inverters, output split.\n"
+             f"A one-step move switches exactly one mux on the selected path, while its old and new inputs "
+             f"are both low.\nReset forces position 0, so the clock that runs the register never stops.\n"
+             f"{sheet.count['n'] + sheet.count['p']} transistors.")
     return sheet, notes, clock_nets
 
 
