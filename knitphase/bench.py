@@ -369,7 +369,11 @@ def inputs_key(point, params):
     if "SIGNOFF_HEADER" in os.environ:
         files.append(Path(os.environ["SIGNOFF_HEADER"]))
     for path in files:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        text = path.read_bytes()
+        if path.suffix != ".py":
+            # signoff heads each bench's copy of the netlist with a comment naming the bench
+            text = b"\n".join(line for line in text.split(b"\n") if not line.lstrip().startswith(b"*"))
+        digest.update(path.name.encode() + b"\0" + text + b"\0")
     return digest.hexdigest()[:20]
 
 

@@ -241,6 +241,8 @@ def test_inputs_key_follows_cells_corner_and_parameters(cells):
     assert bench.inputs_key(point, {}) == first
     assert bench.inputs_key(spice.corner("ss"), {}) != first
     assert bench.inputs_key(point, {"park": "12"}) != first
+    cells.write_text("* The cells of bench lane\n.subckt cell a b\n.ends cell\n")
+    assert bench.inputs_key(point, {}) == first
     cells.write_text(".subckt cell a b c\n.ends cell\n")
     assert bench.inputs_key(point, {}) != first
 

@@ -185,8 +185,16 @@ make test               # builds, then runs the tests
 `make build` puts the Python packages of requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest) into a
 virtual environment under build/venv, netlists every schematic with xschem and regenerates the channel from its
 generator. `make blocks CORNER=ss` runs the block bench alone, `make mux_reset` and `make mux_moves` run the
-tap_mux transistor runs, and `make help` lists every target. `make train`, `make eye` and `make datasheet` are
-not built yet and exit with an error.
+tap_mux transistor runs, and `make help` lists every target. `make duty_parked` runs the clock path with the data
+mux parked at position 12 during the duty search, and `make trim_offset OFFSET=3` with the duty code forced
+three codes off its search result. `make train`, `make eye` and `make datasheet` are not built yet and exit with
+an error.
+
+The blocks and lane benches share one run of the blocks decks (clock path, pulse response, sampler aperture) at
+each corner. The first bench to start runs them and stores the results in build/shared under a digest of the
+corner, the parameters and every file the decks read, and the other bench waits for it and reads them. A lane
+run after a blocks run at the same corner therefore reruns only the lane, and any change to a cell, deck or
+script starts afresh.
 
 The project needs these tools on the PATH: ngspice 45 with OSDI, xschem, and `signoff`, the sign-off command.
 `signoff run signoff/knitphase.toml` judges every row of the specification at every corner. Only a last line of
