@@ -7,9 +7,12 @@ E {}
 T {------------------------------------------------------------
 duty_det    Integrate-and-dump duty detector of tap t4
 ------------------------------------------------------------
-Drawing written by cells/gen/duty_det.py. The sink integrates from the first rise of t4
-after dump falls and the source from the fall after it, each for whole periods, so both
-see the same ramp in either half period and the decision does not depend on the phase.} -420 -300 0 0 0.3 0.3 {}
+Drawing written by cells/gen/duty_det.py.
+The sink integrates from the first rise of t4 after dump falls and the source from the fall
+after it, each for 16 whole periods. Both then see the same ramp in either half period, and
+the decision does not depend on the phase of t4. Outside its window each current is split
+evenly over x and y, which keeps its cascode node charged. The comparator fires after the
+source window closes, up to 1.5 periods after clk rises.} -420 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -420 -200 0 0 {name=p1 lab=t4}
 C {ipin.sym} -420 -160 0 0 {name=p2 lab=dump}
 C {ipin.sym} -420 -120 0 0 {name=p3 lab=clk}

@@ -177,17 +177,24 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    The step from duty code 7 to 8 is the smallest (0.7 to 0.9 ps at several corners) and the end steps reach
    4 ps (``clk_rx_trim``). Every step is monotonic. The cause has not been isolated.
 
-4.12 duty_det decision depends on the phase of t4, open
-   The flip point moves by 1.5 to 3 ps at 4 GHz and 5 to 13.5 ps at 2 GHz with the phase of t4 against the
-   integration window (``duty_det_flip``, tt, ss, ff). The integrator leaks through the output conductance of
-   its tail source in triode and through off PMOS devices, so the window's starting phase survives. A 100 fF
-   capacitor, a cascoded tail and stacked holding and dump devices reduced it but did not remove it. An
-   H-bridge integrator with common-mode feedback is the next candidate.
+4.12 duty_det decision depends on the phase of t4
+   The flip point of the first integrate-and-dump cell moved by 1.5 to 3 ps at 4 GHz and 5 to 13.5 ps at
+   2 GHz with the phase of t4 against the integration window (``duty_det_flip``, tt, ss, ff). The integrator
+   leaked through the output conductance of its tail source in triode and through off PMOS devices, so the
+   window's starting phase survived. A 100 fF capacitor, a cascoded tail and stacked holding and dump devices
+   reduced it but did not remove it. The H-bridge cell of 4.16 starts its sink at the first rise of t4 after
+   dump falls and its source half a period later, each for 16 whole periods, and its flip point is the same at
+   all four phases run at both speeds.
 
 4.13 duty_det offset and mismatch, open
-   The systematic flip point lies between -0.5 and -3.3 ps over the corners, and the spread over mismatch
-   seeds is 3.9 ps sigma at ss (13 seeds) and 2.0 ps at ff (15 seeds), so |mean| + 3 sigma is 14.6 and 6.7 ps
-   against the 1 ps budget (``duty_det_seed``, 4 GHz, sigma(Vt) = 26 mV / sqrt(fins)).
+   The first cell's systematic flip point lay between -0.5 and -3.3 ps over the corners, and |mean| + 3 sigma
+   over mismatch seeds was 14.6 ps at ss (13 seeds) and 6.7 ps at ff (15 seeds), against the 1 ps budget
+   (``duty_det_seed``, 4 GHz, sigma(Vt) = 26 mV / sqrt(fins)). The H-bridge cell gives 7.6 ps at ss (seeds 1
+   to 18, sigma 2.41 ps) and 3.4 ps at ff (seeds 1 to 10, sigma 0.96 ps) at 4 GHz, and 6.2 ps at ss at 2 GHz
+   (seeds 1 to 4). The 1+1-fin input inverter that the tap load allows gives about 0.7 ps sigma alone, the
+   comparator (about 6 mV against 9 to 10 mV/ps) about 0.6 ps, and the small devices of the complement path
+   the rest. Reaching 1 ps needs a larger input than the tap can drive (about 4+4 fins). Seeds 19 to 40 and ff
+   at 2 GHz were not run.
 
 4.14 Lean delay line, first attempt: too little trim range
    Varactor bits of 3 x 2^k fins on both nodes of a 34-transistor stage gave 99 to 148 ps for 7.5 stages at
@@ -206,6 +213,29 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    is 2.1 to 2.9 ps against an aim of 1.5 ps (a 5-bit code over a 1.58 ratio of corners cannot give less than
    about 3 ps at ss), and the varactor bits are worth less than the switched ones, so the steps 3 to 4, 11 to
    12, 19 to 20 and 27 to 28 reach 5.4 ps at tt.
+
+4.16 duty_det with an H-bridge integrator
+   The cell (108 transistors) integrates on an H-bridge with cascoded source and sink and 80 fF on each node,
+   and a StrongARM with 48-fin inputs decides. Its flip point at 4 GHz is -0.05, +0.06, +0.24, -0.35 and
+   -0.37 ps at tt, ss, ss_cold, ff and ff_hot, and -0.69 ps at ss at 2 GHz (``duty_det_flip``, four phases).
+   Failures met on the way, each fixed:
+
+   - The operating point failed, because the window flops are dynamic and their state was undefined. Reset
+     now forces both flop outputs.
+   - The equaliser was released out of step with t4, and the reset current crossing the short between the
+     integrator nodes left 20 mV. Outside its window each current is now split evenly over both nodes, and the
+     short opens only when the flop arms. The same split keeps the cascode nodes charged, which removed a
+     charge kick at the window start.
+   - The integrator leaked with a time constant of 1.7 ns through the output conductance of the sources.
+     Cascodes and 80 fF raised it to about 5 ns, and the headroom at 0.665 V limits it there, with a gain of
+     9 to 10 mV/ps.
+   - The true path, taken through a transmission gate, led the complement by 2.8 ps at both edges and gave
+     +1.2 ps of offset. Both now come from identical inverters behind a delay-matched pair.
+   - A single-phase flop glitched at every clock edge and cut the sink each period. C2MOS flops replaced it.
+   - A residual of -1.05 ps at tt was trimmed with a 3:2 P/N driver on the true path. At 2 GHz the flip point
+     still lies at -1.05 ps (tt) and -2.60 ps (ff) from ``duty_det_seed``, an error that grows with the period
+     and is open.
+   - dup was not resolved by its read at ss. The dump delay and the comparator clock path were shortened.
 
 5. Tap multiplexer
 ------------------
@@ -235,15 +265,22 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    ckb rose 3.6 ps after ck fell at tt. The output inverter went from 3 to 4 fins, leaving at most 2.3 ps
    (``tap_mux_static``, tt).
 
-5.7 Timing differs by position, open
-   The legs of a group share one pull-up chain, and a leg's place in it shifts its delay by about 3 ps and its
-   duty by about 5 ps a place: the tap-to-ck delay spans 52.0 to 63.6 ps over the sixteen positions and the
-   mux's duty error reaches -12.7 ps (``tap_mux_static``, tt). A second attempt tried clocked-inverter legs
+5.7 Timing differs by position
+   The legs of a group shared one pull-up chain, and a leg's place in it shifted its delay by about 3 ps and its
+   duty by about 5 ps a place: the tap-to-ck delay spanned 52.0 to 63.6 ps over the sixteen positions and the
+   mux's duty error reached -12.7 ps (``tap_mux_static``, tt). A second attempt tried clocked-inverter legs
    with a shared group header and footer (spread 12 to 15 ps, because idle legs connect the bus to floating
    header nodes) and a full minterm stack in every leg (spread 0.14 ps and duty within +-2.1 ps at tt with ideal
    taps, but 290 transistors against 250, a register-to-leg delay of 113 ps at tt and 136 ps at ss_cold against
-   T/2 less one step, 108 ps, and positions 13 and 14 off by 5 ps at ss_cold). Neither was adopted; the cell
-   of the first attempt stays.
+   T/2 less one step, 108 ps, and positions 13 and 14 off by 5 ps at ss_cold). Neither was adopted.
+
+   The third attempt, adopted, replaces legs, merge and decode by a 16:1 tree of 2:1 multiplexers addressed
+   directly by the four Gray bits (5.11). Every position passes the same gates and loads, and the tap-to-ck
+   delay spreads by 0.67, 1.50, 1.82, 0.43 and 0.38 ps at tt, ss, ss_cold, ff and ff_hot, with the mux's own
+   duty error between -1.70 and +1.67 ps (``tap_mux_static``). The aims of 1.5 ps are missed by up to 0.3 ps
+   at ss_cold (spread) and at ss and ff (duty), because a complement leaves its splitter inverter with a
+   sharper edge than the pass gate gives the true tap and runs 1.1 to 1.4 ps faster at the slow corners. This
+   is open.
 
 5.8 Reset release with a jump
    The first reset deck released rst_n with the code already at position 8, which moves the register two bits
@@ -261,7 +298,29 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    sets the duty error at ckd (15.1 to 24.4 ps over the sixteen positions, after the duty trim, which centres t4
    and cannot correct a position-dependent error) and the wraps (16.1 to 19.7 ps from 7 to 8, 23.8 to 31.3 ps
    from 15 to 0, against 8.3 ± 4 ps). Every ring step still runs forward (smallest 4.5 ps, ss). Blocks part of
-   the lane bench, all five corners, schematic. Open after two tap_mux attempts (5.7).
+   the lane bench, all five corners, schematic. The tree of 5.11 brings the span at ff to 114.8 ps, the wraps
+   to 11.35 and 11.64 ps and the duty error to 4.79 ps (blocks bench at ff, first duty_det).
+
+5.11 Multiplexer tree
+   Each leaf chooses on p3 between tap n and the complement of tap 7 - n, so polarity is decided first and
+   never after the 8:1 select, and a one-step move, a wrap included, switches exactly one 2:1 multiplexer on
+   the selected path. The leaf, p1 and p2 levels are clocked inverters and the p0 level is a pass-gate pair,
+   with the select lines and their complements driven by inverters sized for each level's gate count. The
+   register and the reset synchroniser are those of the first attempt (250 transistors in all). Failures met:
+
+   - The first sizing gave a duty error of +5.5 ps at tt, because the root's PMOS stack fell 3.5 ps behind its
+     NMOS and the ckb path ran 2.2 ps behind the ck pass gate. A 5-fin root PMOS and a 6-fin split inverter
+     bring it to -0.81 to -0.19 ps.
+   - The development deck searched for the ckb fall only after the ck rise, so a ckb fall that led showed as
+     250 ps of skew. The search starts 50 ps earlier.
+   - The one-step moves at the deck's fixed trim code 16 gave a 95.9 ps pulse at ss_cold and 67.7 ps with a
+     lost clkdiv count at ss, because at the slow corners the untrimmed line's wraps run backwards, which the
+     first cell's position-dependent delays had hidden. At the line's own codes for T/2 (10 at ss_cold, 6 at
+     ss) the shortest pulse is 101.1 and 100.2 ps and clkdiv keeps its count. ``make mux_moves`` runs each
+     corner at its trimmed code, since positions move only after the trims have converged.
+   - The complement of the p3 select line reaches its leaf 119.2 ps after the capturing edge at ss, against a
+     window that ends at T/2 less half a step (116.7 ps) for a backward wrap (``tap_mux_window``). The moves at
+     ss showed no short pulse, and a larger p3 complement driver is the next step. This is open.
 
 6. Sampler
 ----------

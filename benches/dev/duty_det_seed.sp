@@ -8,7 +8,7 @@ duty_det flip point at one phase, for mismatch seeds
 .param tedge = 15p
 .param skew  = 0
 .param phase = 0
-.param tdump = 0.5n
+.param tdump = '4*per'
 .param tclk  = 'tdump + 16*per'
 
 * ----------------------------------------------------------------------------
@@ -26,6 +26,7 @@ cw_t4   t4      0    'wire_clk*cspread'
 * Word clock controls behind 1 kohm
 * ----------------------------------------------------------------------------
 
+* dump is high for four periods first, so the reset matches the source to the sink
 vdump   dump_src 0   pwl(0 {vdd}  {tdump} {vdd}  'tdump+tedge' 0  {tclk} 0  'tclk+tedge' {vdd})
 vclk    clk_src  0   pwl(0 0  {tclk} 0  'tclk+tedge' {vdd}  'tclk+1n' {vdd}  'tclk+1n+tedge' 0)
 rdump   dump_src dump  1k
@@ -51,13 +52,15 @@ op
 let period_op = v(per_ref)
 setplot const
 let period = op1.period_op
-let t_stop = 0.5e-9 + 16 * period + 0.7e-9
-let t_read = 0.5e-9 + 16 * period + 0.5e-9
-let t_measure = 0.5e-9 + 4 * period
+* dup is read two periods after clk rises, as in the clock deck. The detector
+* decides up to 1.5 periods after clk, once the source window has closed.
+let t_stop = 22 * period + 20e-12
+let t_read = 22 * period
+let t_measure = 8 * period
 
 * bisection on the source skew at one phase of t4 against the window
 let phases = 1
-let steps = 7
+let steps = 6
 let total = 0
 let low = 1e3
 let high = -1e3
@@ -65,8 +68,8 @@ let j = 0
 while j < phases
   let shift = j * period / phases
   alterparam phase = $&shift
-  let lo = -16e-12
-  let hi = 16e-12
+  let lo = -8e-12
+  let hi = 8e-12
   let k = 0
   while k < steps
     let mid = (lo + hi) / 2
@@ -82,10 +85,10 @@ while j < phases
     end
     let k = k + 1
   end
-  if lo lt -15.9e-12
+  if lo lt -7.9e-12
     echo "error: flip below the search range"
   end
-  if hi gt 15.9e-12
+  if hi gt 7.9e-12
     echo "error: flip above the search range"
   end
 

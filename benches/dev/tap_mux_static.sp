@@ -117,7 +117,8 @@ foreach base 0
     let window = first_move + step * hold_time - hold_time / 3
     meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
     meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
-    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 50e-12
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&look
     let look = ck_rise - 200e-12
     meas tran tap_edge  when v(t$tap)=$&half rise=1 td=$&look
     meas tran tap_other when v(t$tap)=$&half fall=1 td=$&tap_edge
@@ -147,7 +148,8 @@ foreach base 4
     let window = first_move + step * hold_time - hold_time / 3
     meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
     meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
-    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 50e-12
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&look
     let look = ck_rise - 200e-12
     meas tran tap_edge  when v(t$tap)=$&half rise=1 td=$&look
     meas tran tap_other when v(t$tap)=$&half fall=1 td=$&tap_edge
@@ -177,7 +179,8 @@ foreach base 8
     let window = first_move + step * hold_time - hold_time / 3
     meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
     meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
-    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 50e-12
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&look
     let look = ck_rise - 200e-12
     meas tran tap_edge  when v(t$tap)=$&half fall=1 td=$&look
     meas tran tap_other when v(t$tap)=$&half rise=1 td=$&tap_edge
@@ -207,7 +210,8 @@ foreach base 12
     let window = first_move + step * hold_time - hold_time / 3
     meas tran ck_rise  when v(ck$base)=$&half rise=1 td=$&window
     meas tran ckb_rise when v(ckb$base)=$&half rise=1 td=$&ck_rise
-    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&ck_rise
+    let look = ck_rise - 50e-12
+    meas tran ckb_fall when v(ckb$base)=$&half fall=1 td=$&look
     let look = ck_rise - 200e-12
     meas tran tap_edge  when v(t$tap)=$&half fall=1 td=$&look
     meas tran tap_other when v(t$tap)=$&half rise=1 td=$&tap_edge
@@ -230,20 +234,23 @@ foreach base 12
   end
 end
 
-* register to leg: first move of mux 0 (position 0 to 1), from the capturing
-* ck fall and from the fall of the old leg input
-meas tran enable_on  when v(xmux0.lower_01)=$&half rise=1 td=$&first_move
-meas tran enable_off when v(xmux0.lower_00)=$&half fall=1 td=$&first_move
-let look = enable_off - 240e-12
+* register to select line: first move of mux 0 (position 0 to 1, p0 at the
+* pair level), from the capturing ck fall and from the rise of leaf0, the
+* old input of the pass gate that switches
+meas tran select_on  when v(xmux0.select0)=$&half rise=1 td=$&first_move
+meas tran select_off when v(xmux0.select_n0)=$&half fall=1 td=$&first_move
+let look = select_on - 240e-12
 meas tran capture when v(ck0)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran leg_low when v(xmux0.true0)=$&half fall=1 td=$&look
-let value = (enable_off - capture) * 1e12
-echo "register_to_leg_off_ps = $&value"
-let value = (enable_on - capture) * 1e12
-echo "register_to_leg_on_ps = $&value"
-let value = (enable_off - leg_low) * 1e12
-echo "leg_input_low_to_switch_ps = $&value"
+meas tran input_low when v(xmux0.leaf0)=$&half rise=1 td=$&look
+let value = (select_on - capture) * 1e12
+echo "register_to_select_on_ps = $&value"
+let value = (select_off - capture) * 1e12
+echo "register_to_select_off_ps = $&value"
+let value = (min(select_on, select_off) - input_low) * 1e12
+echo "input_low_to_switch_first_ps = $&value"
+let value = (max(select_on, select_off) - input_low) * 1e12
+echo "input_low_to_switch_last_ps = $&value"
 
 let value = delay_min * 1e12
 echo "tap_to_ck_min_ps = $&value"
