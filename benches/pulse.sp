@@ -65,8 +65,7 @@ xsampl drx vref idle idle sl vdd 0 sampler
 
 * A 100 Mohm shunt on every node gives the dynamic flops and switched loads a DC path (7 nA at vdd).
 * The trapezoidal rule at a 1 ps maximum step is the setting the convergence check chose.
-* KLU matched the default Sparse solver within 30 uV (doc/convergence.rst, 5.3) in less CPU time.
-.options rshunt=1e8 method=trap klu
+.options rshunt=1e8 method=trap
 .tran 1p {tstop} 0 1p
 
 .control

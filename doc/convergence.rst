@@ -190,4 +190,6 @@ at the same step stayed about 1 ps off the reference on the first lane, even at 
    ss_cold    154 s         112 s       -27 %
    =========  ============  ==========  =========
 
-   The sign-off decks use KLU.
+   The sign-off decks used KLU for one CI run (commit 5da5bf7), in which the lane deck stopped with
+   "timestep too small" at 13.09 ns at all five corners, past the stretch these comparisons covered
+   (doc/failures.rst, 1.11). The decks are back on Sparse.

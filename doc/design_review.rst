@@ -70,8 +70,9 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - Trimmed ring, and select retiming on the falling edge of the selected clock.
      - Blocks run stepping every position at ss and ff with clkdiv attached: no mux output pulse under 100 ps.
-     - forward steps pass at tt, ss and ss_cold (shortest pulse 111 ps at ss, ``make ring``); backward steps
-       and ff open
+     - met: ``make mux_moves`` steps both ways through both wraps at 10 phases of the mux clock with clkdiv
+       attached, at each corner's searched delay code; shortest pulse 100.2 ps at ss, 102.5 ps at ss_cold and
+       105.9 ps at ff, clkdiv count kept
    * - R8
      - Eye height budgeted at the eye peak, not at the picked instant.
      - medium
@@ -122,8 +123,8 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
      - Move the select only inside the common low window, and keep the mux output low while select and
        polarity change.
      - Transistor run of moves 7 to 8 and 15 to 0 in both directions with clkdiv attached.
-     - forward moves 7 to 8 and 15 to 0 run on transistors with clkdiv attached (``make ring``); backward moves
-       and the clkdiv count open
+     - met: the D5 run of section 3 moves through both wraps in both directions with clkdiv attached and keeps
+       its count at ss, ss_cold and ff
    * - N3
      - Select flops clocked by the clock they select can capture a cleared old bit and not yet the new one,
        leaving no tap selected and the clock stopped forever; power-up with all flops at zero does the same.
@@ -131,7 +132,8 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
      - Asynchronous reset of the select flops to tap 0, non-inverted.
      - The lane and the blocks runs start from that reset; a run that moves the select at the falling edge is
        open.
-     - reset fixed in tap_mux; the single-enable load is open
+     - met: the Gray register changes one bit a move, so a capture during a change gives the old or the new
+       position, and the reset synchroniser forces position 0 (the D1 and D5 runs of section 3)
    * - N4
      - Retraining sets position 4 from position 12, the inverse clock, with no common low window, so the data
        clock gets a runt while the logic runs on it.
@@ -170,15 +172,17 @@ The status column names the run that covers each case in this tree.
      - high
      - Storage nodes reset to position 0, release through two flops on the mux's own falling edge.
      - ``make mux_reset`` at ss_cold and ff: every output toggles after release.
-     - met with 10 releases at ss_cold and at ff: every output toggled and reached its position. An earlier
-       20-release run at ss_cold, which jumped the code two bits at release, left 2 of 60 short of it
+     - met with the multiplexer tree and 20 releases at ss_cold and at ff: every output toggled, shortest pulse
+       121.25 and 117.8 ps. An earlier run of the first cell, which jumped the code two bits at release, left 2
+       of 60 releases at ss_cold short of their position
    * - D2
      - Duty error at the data clock of 16 ps at ss turns the 15 to 0 wrap backwards.
      - high
      - Replica-biased clk_rx with a 4-bit duty trim, duty_det, matched polarity legs.
      - Rows duty_error, ring_forward, wrap_7_8 and wrap_15_0 of the blocks bench at every corner.
-     - open: every ring step runs forward (smallest 4.5 ps, ss), but the duty error is 15.1 to 24.4 ps and the
-       wraps 16.1 to 31.3 ps, from tap_mux's position-dependent delay (doc/failures.rst 5.10)
+     - partly met with the multiplexer tree: every ring step runs forward (smallest 4.37 ps, ss) and the 7 to 8
+       wrap lies within 4.37 to 11.33 ps at every corner, but the 15 to 0 wrap reaches 12.82 ps at ss and the
+       duty error 4.02 to 7.38 ps against 4 ps (doc/failures.rst 5.10)
    * - D3
      - dl_pd races one edge while the bench picks the code from both.
      - medium
@@ -197,13 +201,15 @@ The status column names the run that covers each case in this tree.
      - high
      - 4-bit Gray register decoded after the flops.
      - ``make mux_moves`` at ss_cold and ff: no pulse under 100 ps, clkdiv count unchanged.
-     - met: shortest pulse 102.4 ps at ss_cold and 102.5 ps at ff, clkdiv count kept
+     - met with the multiplexer tree at each corner's searched delay code: shortest pulse 102.5 ps at ss_cold,
+       100.2 ps at ss and 105.9 ps at ff, clkdiv count kept. At the untrimmed code 16 the slow corners fail
+       (95.9 ps at ss_cold, 67.7 ps and a lost count at ss), because the line's wraps then run backwards
    * - D6
      - 3018 transistors make the lane cost about 11 CPU s per simulated bit.
      - high for CI
      - 2000-transistor budget, at most 2 CPU s per bit.
      - Lane bench prints its transistor count and CPU seconds per bit.
-     - 1637 transistors, met; 12.5 CPU s per simulated bit at tt, open against 2
+     - 1703 transistors, met; 11.8 CPU s per simulated bit at tt (Sparse), open against 2
    * - D7
      - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
      - medium
@@ -221,28 +227,39 @@ The status column names the run that covers each case in this tree.
      - high
      - duty_det on t4, never on a mux output.
      - Duty loop with the data mux parked at position 12.
-     - built on t4; the run at position 12 is open
+     - fault absent: with the data mux parked at 12 through the duty search (``make duty_parked``, ss) the
+       codes and every ring figure equal those of the search at position 0 (duty code 6, delay code 3). The
+       duty error is 7.38 ps in both runs, so the 4 ps criterion is missed for the reason of the duty_error
+       row, and the case stays open
    * - E2
      - Polarity as a stage after the 8:1 select puts an extra edge on the clock at a wrap.
      - high
      - Sixteen one-hot legs enabled by the register's minterms.
      - The D5 run, wraps included.
-     - met (D5 run)
+     - met (D5 run). The adopted cell is a 16:1 multiplexer tree addressed by the Gray bits with p3 at the
+       leaves, so tap and polarity change in one 2:1 multiplexer and never in two stages
    * - E3
      - Summing the two race votes leaves a dead zone of T/2 ± e.
      - high
      - Duty trim first, then the mean of one search on each race.
      - Trim run at ss and ff with the duty code forced 3 codes off.
-     - searches built; the run with the duty code forced off is open
+     - partly met (``make trim_offset``, OFFSET=3 at ss, OFFSET=-3 at ff): the mean of the two races keeps
+       the step (17.4 and 16.9 ps) and the span (118.6 and 116.6 ps); at ff the races moved apart (22 and 19)
+       and their mean held the line at T/2. The wraps are 9.07 and 8.02 ps at ss, within budget, and 6.01
+       and 13.03 ps at ff, where the forced duty error itself moves the 15 to 0 wrap 0.7 ps past 12.3 ps.
+       OFFSET=-3 at ss and +3 at ff were not run
    * - E4
      - A low-pass duty detector leaves 5 to 14 ps of error.
      - high
      - Integrate and dump over 16 periods, comparator offset referred under 1 ps.
      - duty_det resolution over 40 seeds at ss and ff, both speeds.
-     - open: 14.6 ps at ss (13 seeds) and 6.7 ps at ff (15 seeds), 4 GHz, against 1 ps
+     - open: the H-bridge cell gives 7.6 ps at ss (18 seeds) and 3.4 ps at ff (10 seeds) at 4 GHz and 6.2 ps at
+       ss at 2 GHz (4 seeds), against 1 ps; the first cell gave 14.6 and 6.7 ps
    * - E5
      - Searches and lanes overrun CI.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - open: a lane bench takes about 90 CPU minutes and sign-off about 10 CPU hours, about 100 minutes on 8 cores
+     - open: the two benches now share one blocks run a corner; the CI run of commit 5da5bf7 took 68 minutes and
+       323 CPU minutes on 8 cores with its lanes stopped at 13.09 ns, so a whole run is estimated at about 90
+       minutes and 420 CPU minutes

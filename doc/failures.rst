@@ -72,6 +72,14 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    late multiplexers are replaced by their tap inputs (a 2+2-fin inverter each, driving 2+2 fins), and the
    schedule is shorter (searches from 5 ns, positions held three periods).
 
+1.11 KLU lost the time step in the lane
+   With ``.options klu`` the lane deck stopped at 13.09 ns at all five corners with "timestep too small",
+   naming a node of the logic-side load on qr0 (CI run of commit 5da5bf7, multiplexer tree and H-bridge
+   duty_det). The same decks had run their first 2 to 4 ns with KLU within 30 uV of Sparse (doc/convergence.rst,
+   5.3), which did not reach that instant. The lane deck of that run at tt stopped at the same
+   instant again with KLU, and with Sparse the decks of all five corners ran to the end (README, Table 1). The
+   decks are back on the default Sparse solver.
+
 2. Channel
 ----------
 
@@ -96,8 +104,8 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    four sections. A channel has 798 unknowns instead of 2526, the pulse deck runs about four times faster, and
    the pulse error against the FFT of the exact solution is 0.208 % rms (was 0.245 %). ``.options klu`` then
    gave identical waveforms, no speed-up, and no operating point in the clock deck at ff with the two-pass
-   nodeset start. With the one-pass operating point it solves, and the decks now use it (doc/convergence.rst,
-   5.3).
+   nodeset start. With the one-pass operating point it solves, but it lost the time step in the lane (1.11),
+   so the decks keep Sparse.
 
 3. Transmitter
 --------------
@@ -300,6 +308,14 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    from 15 to 0, against 8.3 ± 4 ps). Every ring step still runs forward (smallest 4.5 ps, ss). Blocks part of
    the lane bench, all five corners, schematic. The tree of 5.11 brings the span at ff to 114.8 ps, the wraps
    to 11.35 and 11.64 ps and the duty error to 4.79 ps (blocks bench at ff, first duty_det).
+
+   With the tree and the H-bridge duty_det the span is 114.8 to 118.3 ps and the largest step 16.6 to 17.4 ps
+   at every corner, and the 7 to 8 wrap lies within 4.37 to 11.33 ps. The duty error is still 4.02 to 7.38 ps
+   and the 15 to 0 wrap reaches 12.82 ps at ss (blocks bench, five corners). The duty search centres t4, but
+   at ss the ring is best three codes higher: forcing the duty code from 6 to 9 gives wraps of 9.07 and 8.02 ps
+   and a duty error of 5.61 ps (``make trim_offset`` at ss). The duty error at ckd therefore does not follow t4
+   alone there; the complement path of the tree runs 1.1 to 1.4 ps ahead of the true path at ss, and the line's
+   taps carry their own duty error. Open after three tap_mux attempts.
 
 5.11 Multiplexer tree
    Each leaf chooses on p3 between tap n and the complement of tap 7 - n, so polarity is decided first and

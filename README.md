@@ -11,16 +11,18 @@ The tree holds every leaf cell of the data path and the clock path on transistor
 clock-path and lane benches with their trim searches, and the measurements with their tests. The logic, the
 model, lane_wire2x, half-speed mode, idle and the datasheet are not built yet (signoff/pending lists them).
 
-The last sign-off run of this tree is `.ci/run` on a clean clone of commit f7f3197 (8 cores, empty HOME), whose
-cells, decks and bench scripts are unchanged since. The lane bench ran to the end at all five corners. The blocks
-bench, whose clock deck is the same deck at the same codes, was stopped after about 35 minutes to give the lanes
-the cores, so that run ended in SIGNOFF FAIL with the blocks rows unmeasured. The figures below are those of that
-run, the blocks figures as the lane bench printed them, and the rows that it missed stand in `signoff/pending`.
-No complete sign-off run of this tree has been made yet.
+The last sign-off run is `.ci/run` on a clean clone of commit 5da5bf7 (8 cores, empty HOME), with the
+multiplexer tree in tap_mux and the H-bridge duty_det. It ended in SIGNOFF FAIL. Its blocks bench ran at all five
+corners and gives Table 2, but its lane decks, which then used the KLU solver, stopped with "timestep too small"
+at 13.09 ns at every corner, so every lane row was left without a value. The decks are back on the default
+Sparse solver (doc/failures.rst 1.11), and the lane decks of that run were run again to the end with Sparse
+outside sign-off, which gives Table 1. No `.ci/run` of the commit that holds this README has been made. The
+sign-off run before it (commit 8d873d8, the first cells) passed CI in 79 minutes.
 
-The lane carries PRBS7 without error at all five corners, and the eye height and both margins are met at ss and
-ss_cold. The tap step is met at ss and ss_cold. The span at ff and ff_hot, the duty-cycle error and both ring
-wraps are missed, because the tap_mux delay depends on the position (section 3.2).
+In that rerun the lane carries PRBS7 without error at all five corners, and the eye height and both margins
+are met at ss and ss_cold. In the blocks bench the tap step and the span are met at every corner where they
+are judged, every ring step runs forward and the 7 to 8 wrap is within its budget. The duty-cycle error (4.02 to 7.38 ps against 4 ps)
+and the 15 to 0 wrap at ss (12.82 ps against 12.3 ps) are still missed (section 3.2).
 
 ## 2. Block diagram
 
@@ -45,11 +47,11 @@ The blocks are listed in the following table.
 | channel | bench model | three coupled RLGC lines with skin and dielectric loss, 150 fF pads | |
 | rx_term | xschem leaf | 50 Ω to vdd | 0 |
 | clk_rx | xschem leaf | AC-coupled receiver biased from a replica of its first stage, 4-bit duty trim | 34 |
-| duty_det | xschem leaf | integrate and dump of t4's high-time error over 16 periods, then a StrongARM | 42 |
+| duty_det | xschem leaf | integrate and dump of t4's high-time error over 16 periods on an H-bridge, then a StrongARM | 108 |
 | dl_stage | xschem leaf | inverter pair, 5-bit trim load on its inner node, split drive for half speed | 31 |
 | delay_line | SPICE | nine dl_stage, shared code buffers, taps t0 to t7, dummy t8, trim node mid8 | 319 |
 | dl_pd | xschem leaf | two edge races of t0 against mid8, one vote each | 44 |
-| tap_mux | xschem leaf | 4-bit Gray position register, sixteen one-hot legs, reset synchroniser | 250 |
+| tap_mux | xschem leaf | 4-bit Gray position register, 16:1 multiplexer tree addressed by the code, reset synchroniser | 250 |
 | sampler | xschem leaf | StrongARM with SR latch, 48-fin input pair, clock gate | 25 |
 | demux4 | xschem leaf | dynamic 1:2 on the sampler clock, then the clk2g stage | 64 |
 | clkdiv | xschem leaf | divide by 2 and 4 of the data clock, reset released through two flops | 54 |
@@ -66,53 +68,54 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of the run named in section 1. The
-aggressors run PRBS9 and PRBS11 through 50 Ω on both sides of the victim, and the lane uses the codes and
-positions that its own blocks part found.
+Table 1 gives the transistor lane at every corner. The lane decks of the sign-off run named in section 1 stopped
+at 13.09 ns with the KLU solver, so these figures come from the same decks (that run's netlist, codes, positions
+and stimulus) run again to the end with the default Sparse solver, outside sign-off, and analysed by the lane
+bench's own measurement code. The aggressors run PRBS9 and PRBS11 through 50 Ω on both sides of the victim.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
-| Eye height at the picked instant, worse data sampler | 198.7 mV | 163.5 mV | 171.5 mV | 218.0 mV | 211.0 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 68.2 ps | 57.8 ps | 53.1 ps | 70.1 ps | 70.0 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 41.7 ps | 33.6 ps | 36.0 ps | 39.1 ps | 44.4 ps | 19 ps at ss, ss_cold |
-| Positions D, E, L | 12, 10, 14 | 11, 9, 13 | 3, 1, 5 | 14, 12, 0 | 13, 11, 15 | |
+| Eye height at the picked instant, worse data sampler | 199.3 mV | 164.0 mV | 182.2 mV | 220.1 mV | 210.0 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 61.6 ps | 55.7 ps | 70.1 ps | 75.9 ps | 67.9 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 47.9 ps | 44.6 ps | 37.9 ps | 38.8 ps | 47.8 ps | 19 ps at ss, ss_cold |
+| Positions D, E, L | 4, 2, 6 | 10, 8, 12 | 11, 9, 13 | 14, 12, 0 | 13, 11, 15 | |
 | Eye height of the superposed pulse response (model, first-cut pick) | 196.0 mV | 174.7 mV | 182.8 mV | 204.7 mV | 201.9 mV | |
 
-The early sampler agreed with the data it must see in all 68 bits at every corner; the late sampler, two
-positions after the data sampler, disagreed in 14 and 24 bits at ss and ss_cold, where it sits near the later
-eye edge. The energy at tt is 0.375 pJ/bit against the stretch limit of 1.8 pJ/bit: 0.324 pJ/bit in the data
-path, 0.031 pJ/bit in the RX clock path (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and
-0.020 pJ/bit for a sixteenth of the clock lane. The lane holds 1637 transistors (receiver and data transmitter;
-1727 with the clock lane's transmitter), and it cost 12.5 CPU s per simulated bit at tt against the aim of 2,
-with the trapezoidal rule at a 1 ps maximum step, the setting that the convergence check of doc/convergence.rst
-chose (0.14 ps and 1.1 mV from a tight reference at tt, 0.16 ps and 1.5 mV at ff).
+The early and late samplers, two positions either side of the data sampler, agreed with the data they must
+see in all 68 of their bits at every corner.
+The energy at tt is 0.386 pJ/bit against the stretch limit of 1.8 pJ/bit: 0.332 pJ/bit in the data
+path, 0.034 pJ/bit in the RX clock path (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and
+0.020 pJ/bit for a sixteenth of the clock lane. The lane holds 1703 transistors (receiver and data transmitter;
+1793 in the whole deck), and it cost 11.8 CPU s per simulated bit at tt against the aim of 2, with the trapezoidal rule at a 1 ps maximum step, the setting that the convergence check of
+doc/convergence.rst chose (0.14 ps and 1.1 mV from a tight reference at tt, 0.16 ps and 1.5 mV at ff, on the
+cells before the multiplexer tree and the H-bridge duty_det).
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks part of the lane bench in the sign-off run of
-the run named in section 1 (schematic). Each code is the result of the bench's own binary searches on duty_det and on both races of
-dl_pd, and every delay is measured at the data mux output ckd with the mux stepped one position at a time.
+Table 2 gives the clock path at each corner, from the blocks bench of the run named in section 1 (schematic).
+Each code is the result of the bench's own binary searches on duty_det and on both races of dl_pd, and every
+delay is measured at the data mux output ckd with the mux stepped one position at a time.
 
 | Corner | Duty code | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Smallest ring step | Positions D, E, L |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 12 (12, 12) | 26.3 ps | 104.8 ps | 16.7 ps | 17.1 ps | 24.8 ps | 10.9 ps | 12, 10, 14 |
-| ss | 6 | 3 (3, 2) | 38.8 ps | 103.6 ps | 24.4 ps | 16.3 ps | 31.3 ps | 4.5 ps | 11, 9, 13 |
-| ss_cold | 8 | 6 (6, 6) | 33.6 ps | 105.1 ps | 18.9 ps | 16.1 ps | 25.4 ps | 8.4 ps | 3, 1, 5 |
-| ff | 12 | 20 (20, 20) | 24.5 ps | 105.8 ps | 15.1 ps | 19.7 ps | 23.8 ps | 11.2 ps | 14, 12, 0 |
-| ff_hot | 9 | 16 (16, 15) | 26.2 ps | 105.0 ps | 17.8 ps | 19.7 ps | 25.7 ps | 10.7 ps | 13, 11, 15 |
+| tt | 9 | 12 (12, 12) | 16.9 ps | 115.7 ps | 4.02 ps | 9.12 ps | 10.86 ps | 9.12 ps | 4, 2, 6 |
+| ss | 6 | 3 (3, 2) | 17.4 ps | 118.3 ps | 7.38 ps | 4.37 ps | 12.82 ps | 4.37 ps | 10, 8, 12 |
+| ss_cold | 8 | 6 (6, 6) | 17.2 ps | 118.0 ps | 4.40 ps | 5.98 ps | 9.05 ps | 5.98 ps | 11, 9, 13 |
+| ff | 12 | 20 (20, 20) | 16.6 ps | 114.8 ps | 4.79 ps | 11.33 ps | 11.62 ps | 11.33 ps | 14, 12, 0 |
+| ff_hot | 9 | 16 (16, 15) | 16.8 ps | 116.0 ps | 5.73 ps | 8.50 ps | 11.76 ps | 8.50 ps | 13, 11, 15 |
 
-The limits are a tap step of at most 41 ps at ss and ss_cold, met, and a span of at least 110 ps at ff and
-ff_hot, missed by about 5 ps. The project's own rows hold the duty error to 4 ps and both wraps to 8.3 ± 4 ps,
-and all three are missed at every corner; every ring step runs forward. The delay line itself is not the
-cause: at the searched codes 7.5 stages are within 2.3 ps of T/2 on the rising race and 4.4 ps on the falling
-one, and its taps span 113.7 to 116.5 ps at the code nearest T/2 (``dl_trim``). The tap_mux delay from tap to ck differs by position
-(52.0 to 63.6 ps at tt, ``tap_mux_static``), which shortens the span, stretches some steps to 26 to 39 ps and
-sets the duty error and the wraps (doc/failures.rst 5.7).
+The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, and
+every ring step runs forward. Of the project's own rows, the 7 to 8 wrap (8.3 ± 4 ps) is met at every corner,
+the 15 to 0 wrap is missed at ss by 0.5 ps, and the duty error (4 ps) is missed at every corner, by 0.02 ps at
+tt and 3.4 ps at ss. The tap_mux is now a multiplexer tree whose tap-to-ck delay differs by at most 1.82 ps over
+the sixteen positions (``tap_mux_static``, ss_cold), against 52.0 to 63.6 ps at tt for the first cell. The duty
+search centres t4, but at ss the ring is best three duty codes higher (wraps 9.07 and 8.02 ps, duty error
+5.61 ps, ``make trim_offset``), so the duty at ckd does not follow t4 alone (doc/failures.rst 5.10).
 
 The sampler aperture is 13.8, 18.2, 16.6, 10.5 and 12.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest
-ckd pulse over the position run is 101.5 ps (ss).
+ckd pulse over the position run is 117.9 ps (ss).
 
 ### 3.3 Block runs and crossed corners
 
@@ -123,12 +126,16 @@ once on the schematic of this revision at the corners named.
 |---|---|---|
 | clk_rx start-up from zero volts (``clk_rx_start``) | ss_cold, ff, tt | ck toggles by 2.5, 1.5 and 1.5 ns; duty error at 20 ns 0.45, 0.73 and -0.34 ps at the best code |
 | clk_rx duty trim (``clk_rx_trim``) | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
-| duty_det flip point (``duty_det_flip``) | tt, ss, ff | -1.43, -3.25 and -0.72 ps at 4 GHz, moving 1.5 to 3 ps with the phase of t4 |
-| duty_det over mismatch seeds (``duty_det_seed``) | ss, ff | \|mean\| + 3 sigma 14.6 ps (13 seeds) and 6.7 ps (15 seeds) at 4 GHz, against 1 ps |
+| duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
+| duty_det over mismatch seeds (``duty_det_seed``) | ss, ff | \|mean\| + 3 sigma 7.6 ps at ss (seeds 1 to 18) and 3.4 ps at ff (seeds 1 to 10) at 4 GHz, 6.2 ps at ss at 2 GHz (seeds 1 to 4), against 1 ps |
 | delay line trim (``dl_trim``) | five corners | code for T/2 at 17.2, 5.5, 10.0, 25.9 and 20.2 (tt, ss, ss_cold, ff, ff_hot), 5 or more codes from each end; LSB 2.1 to 2.8 ps |
 | dl_pd races (``dl_pd_offset``) | tt, ss | offsets -0.05 and -0.08 ps, hysteresis 0.8 to 1.0 ps |
-| tap_mux reset, ``make mux_reset`` (10 releases) | ss_cold, ff | every output toggles after every release and reaches its position; shortest pulse 105.5 and 108.4 ps |
-| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps) | ss_cold, ff | shortest ck and ckb pulse 102.4 and 102.5 ps; clkdiv keeps its count |
+| tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
+| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap |
+| tap_mux reset, ``make mux_reset`` (20 releases, line at code 16) | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
+| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code) | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
+| duty search with the data mux parked at position 12, ``make duty_parked`` | ss | duty code 6 and delay code 3, and every ring figure equal to the search at position 0 |
+| duty code forced off its search, ``make trim_offset`` | ss (+3), ff (-3) | step 17.4 and 16.9 ps, span 118.6 and 116.6 ps, wraps 9.07 and 8.02 ps (ss) and 6.01 and 13.03 ps (ff), duty error 5.61 and 7.91 ps |
 | demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps |
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
@@ -141,17 +148,21 @@ and C at 1.15 (ff_rc_high). Table 4 gives what ran there.
 | duty_det flip point at 4 GHz | -1.50 ps | -2.69 ps | -0.53 ps |
 | delay line, code for T/2 / span at that code | 16.7 / 111.5 ps | 6.5 / 112.8 ps | 25.1 / 115.4 ps |
 | dl_pd race offsets | -0.05, -0.07 ps | -0.05, -0.05 ps | -0.05, -0.07 ps |
-| tap_mux reset, 10 releases at trim code 16, shortest pulse | 112.7 ps | 85.4 ps | 110.6 ps |
+| tap_mux reset, 10 releases at trim code 16, shortest pulse (multiplexer tree) | 122.05 ps | 120.28 ps | 120.2 ps |
 | sampler, 10 mV resolved (rising, falling) | 25.0, 24.1 ps | 32.2, 31.5 ps | 21.5, 19.5 ps |
 | tx_sst output impedance, pad high / low | 44.2 / 47.5 Ω | 55.2 / 75.9 Ω | 49.3 / 49.9 Ω |
-| clkdiv with four demux4, release points passed | 2 of 2 run | 2 of 2 run | 2 of 2 run |
+| clkdiv with four demux4, release points passed | 10 of 10 | 10 of 10 | 10 of 10 |
+| demux4 stream, errors in 280 bits / smallest hold margin | 0 / 26.4 ps | 0 / 33.8 ps | 0 / 23.1 ps |
+| tx_ser4, setup and hold of a data slice (rising, falling) | -2.7, -3.6 / -18.1, -15.5 ps | -3.1, -4.4 / -21.6, -21.5 ps | -2.6, -3.4 / -16.7, -12.9 ps |
 
 No block stopped working at a crossed corner: every mux output toggled after every release, and every run
-reached its end. Three figures are worse there than at the locked corners: the tap_mux's shortest pulse after
-release at ss_rc_low (85.4 ps, with the line left at code 16 and no duty trim, against 105.5 ps at ss_cold),
-tx_sst's pull-down impedance at ss_rc_low (75.9 Ω, against 71.4 Ω at ss and 53.6 Ω at tt) and the span at
-ff_hot_lowv (111.5 ps at the taps, 1.5 ps above the limit before the mux). demux4's stream run, tx_ser4's timing
-run and 8 of the 10 clkdiv release points were not run at the crossed corners.
+reached its end. Two figures are worse there than at the locked corners: tx_sst's pull-down impedance at
+ss_rc_low (75.9 Ω, against 71.4 Ω at ss and 53.6 Ω at tt) and the span at ff_hot_lowv (111.5 ps at the taps,
+1.5 ps above the limit before the mux). The first tap_mux gave an 85.4 ps pulse after release at ss_rc_low;
+the multiplexer tree gives 120.28 ps there, with its tap-to-ck delay spread by 0.43 to 0.91 ps at the three
+crossings. The tx_ser4 figures lie inside those of the locked corners (setup -2.5 to -4.7 ps, hold -12.2 to
+-22.5 ps, ``tx_ser4_timing``). The duty_det row comes from the first duty_det cell; the H-bridge cell was not
+run at the crossed corners.
 
 The channel is the project's own model, and no compliance with a standard is claimed. Its trace is 20 mm of
 50 Ω line at 6.5 ps/mm with 4.01 dB of loss at 4 GHz (4.18 dB with the 150 fF pads), from the exact
@@ -164,13 +175,14 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 ### 3.4 Cost
 
-The clock deck of a bench costs 42 to 47 CPU minutes (52 simulated ns, about 1100 transistors) and the lane deck
-about 41 CPU minutes (24.6 ns, 1727 transistors), so a lane bench takes about 90 CPU minutes and a whole sign-off
-run about 10 CPU hours. The run named in section 1 took 97 minutes on 8 cores and 443 CPU minutes (user time of
-`.ci/run` and its children), with the blocks benches stopped early and other runs sharing the machine, so no
-full CI time is recorded for this tree. At these costs CI takes about 100 minutes on 8 cores, three times the
-aim of 30 minutes, and would not fit its 120-minute limit on 2 cores; signoff/pending lists this. The last complete CI run on record is that
-of the first lane (46 minutes on 8 cores, 3018 transistors at a 4 ps maximum step).
+The clock deck of a bench cost about 44 CPU minutes in the run of section 1 (KLU, 52 simulated ns, about 1170
+transistors) and the lane deck about 36 to 40 CPU minutes with Sparse (24.6 ns, 1793 transistors, 10.9 to 12.0 CPU s per simulated bit) The blocks and lane benches now share one run of the blocks decks at each corner
+(section 4), so a sign-off run costs five clock decks and five lanes instead of ten clock decks and five lanes.
+The run named in section 1 took 68 minutes on 8 cores and 323 CPU minutes (user time of `.ci/run` and its
+children), but its lanes stopped at 13.09 of 24.6 ns, so a whole run of this tree is estimated at about 90
+minutes and 420 CPU minutes on 8 cores. That is three times the aim of 30 minutes and 200 CPU minutes, and it
+would not fit CI's 120-minute limit on 2 cores; signoff/pending lists this. The last complete CI run on record
+is that of commit 8d873d8 (79 minutes on 8 cores, CPU time not recorded).
 
 
 ## 4. Use
