@@ -218,7 +218,8 @@ def clock_path(point, folder, params=None):
     """Trim searches and the position run of the data mux, in one transient of the clock path."""
     progress(f"clock path at {point['name']}: trim searches and position run")
     values, time, wave = run_deck("clock.sp", folder, point, params, CLOCK_PROBES, stop=None)
-    for key in ("schedule_positions", "schedule_hold", "half_period_rise", "half_period_fall"):
+    for key in ("schedule_positions", "schedule_hold", "half_period_rise", "half_period_fall", "duty_applied",
+                "duty_search_position"):
         if key not in values:
             raise spice.SimulationError(f"the clock deck printed no {key}")
     found = searches(values)
@@ -228,8 +229,6 @@ def clock_path(point, folder, params=None):
     figures["sch_half_period_error_rise_ps"] = (values["half_period_rise"] - PERIOD / 2) * 1e12
     figures["sch_half_period_error_fall_ps"] = (values["half_period_fall"] - PERIOD / 2) * 1e12
     figures["sch_duty_code"] = found["duty"]["code"]
-    if "duty_applied" not in values or "duty_search_position" not in values:
-        raise spice.SimulationError("the clock deck printed no duty_applied or duty_search_position")
     figures["sch_duty_code_applied"] = values["duty_applied"]
     figures["sch_duty_search_position"] = values["duty_search_position"]
     figures["sch_trim_code"] = found["delay"]
