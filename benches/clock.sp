@@ -15,7 +15,8 @@ knitphase clock path: trim searches and the position run in one transient
 
 * A duty step is one word clock (8 periods) of dump and 16 periods of
 * integration. dclk runs at the word clock, so duty_step must stay a multiple
-* of 8 periods.
+* of 8 periods. After the delay search the duty code tracks for duty_track
+* steps, from the next duty step boundary, before the position run.
 .param period     = 250p
 .param tphase     = 100p
 .param half       = 0
@@ -27,7 +28,9 @@ knitphase clock path: trim searches and the position run in one transient
 .param walk_start = 2n
 .param walk_step  = {2*period}
 .param duty_offset = 0
-.param tstop      = {search + 4*duty_step + 10*delay_step + 17*hold + 2*period}
+.param duty_track = 2
+.param tstop      = {search + 4*duty_step + ceil(10*delay_step/duty_step)*duty_step + duty_track*duty_step
++                     + 17*hold + 2*period}
 
 .csparam search_start    = {search}
 .csparam duty_step_time  = {duty_step}
@@ -37,6 +40,7 @@ knitphase clock path: trim searches and the position run in one transient
 .csparam walk_start_time = {walk_start}
 .csparam walk_step_time  = {walk_step}
 .csparam duty_offset_codes = {duty_offset}
+.csparam duty_track_steps  = {duty_track}
 .csparam supply          = {vdd}
 .csparam stop_time       = {tstop}
 
@@ -233,14 +237,12 @@ while step < 5
     let code = code + bit
     echo "duty_trial_$&step = $&code"
   end
-  let level = high * floor(code / 8)
-  alter vduty3 dc = $&level
-  let level = high * (floor(code / 4) - 2 * floor(code / 8))
-  alter vduty2 dc = $&level
-  let level = high * (floor(code / 2) - 2 * floor(code / 4))
-  alter vduty1 dc = $&level
-  let level = high * (code - 2 * floor(code / 2))
-  alter vduty0 dc = $&level
+  let bit_n = 0
+  while bit_n < 4
+    let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+    alter vduty$&bit_n dc = $&level
+    let bit_n = bit_n + 1
+  end
   if step < 4
     let moment = moment + duty_step
     stop when time > $&moment
@@ -260,16 +262,14 @@ if duty_offset_codes ne 0
   if code > 15
     let code = 15
   end
-  let level = high * floor(code / 8)
-  alter vduty3 dc = $&level
-  let level = high * (floor(code / 4) - 2 * floor(code / 8))
-  alter vduty2 dc = $&level
-  let level = high * (floor(code / 2) - 2 * floor(code / 4))
-  alter vduty1 dc = $&level
-  let level = high * (code - 2 * floor(code / 2))
-  alter vduty0 dc = $&level
+  let bit_n = 0
+  while bit_n < 4
+    let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+    alter vduty$&bit_n dc = $&level
+    let bit_n = bit_n + 1
+  end
 end
-echo "duty_applied = $&code"
+let duty_code_now = code
 
 * delay code: one binary search on up_rise, then one on up_fall
 let race = 0
@@ -362,6 +362,45 @@ if walked > 0
   echo "error: the data mux did not return to position 0 before the position run"
   quit 1
 end
+
+* duty tracking at the final delay code: the line's duty drifts along its taps
+* by an amount that changes with the delay code, so, as the trim logic tracks
+* both codes after its searches, the duty code moves one step for each decision
+* of duty_det, here for duty_track_steps windows. The first window starts at
+* the next duty step boundary, with the delay code settled. A duty code forced
+* off its search is held.
+let code = duty_code_now
+if duty_offset_codes = 0
+  let steps_done = (moment - search_start) / duty_step
+  let moment = search_start + duty_step * ceil(steps_done - 1e-6)
+  echo "track_start = $&code"
+  let track = 0
+  while track < duty_track_steps
+    let moment = moment + duty_step
+    stop when time > $&moment
+    resume
+    delete all
+    let last = length(time) - 1
+    let decision = v(dup)[last] gt high / 2
+    let track = track + 1
+    echo "track_dup_$&track = $&decision"
+    let code = code + 2 * decision - 1
+    if code < 0
+      let code = 0
+    end
+    if code > 15
+      let code = 15
+    end
+    echo "track_code_$&track = $&code"
+    let bit_n = 0
+    while bit_n < 4
+      let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+      alter vduty$&bit_n dc = $&level
+      let bit_n = bit_n + 1
+    end
+  end
+end
+echo "duty_applied = $&code"
 echo "schedule_positions = $&moment"
 
 * data mux: one position a step through 1..15 and back to 0, in Gray code

@@ -122,6 +122,26 @@ lane (about 3000 transistors) with the compact channel of section 5; section 3.3
 
    The worst edge was on ``xrx.ckdb`` at both corners. The references took 1044 s and 1078 s.
 
+3.4 Longer steps for cost
+   To cut the lane's cost, the trapezoidal rule was run at 1.5 ps and 2 ps against the check's references
+   (Gear at a quarter of each step and reltol 1e-4), on ``benches/lane.sp`` with the codes, positions and
+   stimulus of the lane decks of the CI run of commit 5da5bf7 (multiplexer tree, H-bridge duty_det), the
+   receiver as then committed, before the dummy clock loads of doc/failures.rst 5.12. Times are ngspice's
+   analysis time on the shared machine, three runs side by side.
+
+   ======  ===========  ============  ==========  ============  ==========  ==========
+   Corner  Step         Clock edges   Pad         Time points   CPU time    Result
+   ======  ===========  ============  ==========  ============  ==========  ==========
+   tt      trap 1.5 ps  0.284 ps      2.36 mV     2366          229 s       fails
+   tt      trap 2 ps    0.535 ps      4.00 mV     1889          213 s       fails
+   ff      trap 2 ps    0.836 ps      5.05 mV     1895          219 s       fails
+   ======  ===========  ============  ==========  ============  ==========  ==========
+
+   Both fail, 1.5 ps on the pad alone. They would also save little: at 2 ps the run took 3.7 Newton iterations a
+   time point, and 82 % of its time went into loading the matrix, that is into evaluating the BSIM-CMG
+   devices (about 12 us a transistor an iteration), so the cost follows transistors times iterations more
+   than time points. The decks stay at 1 ps.
+
 4. Chosen setting
 -----------------
 

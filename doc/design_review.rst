@@ -180,9 +180,10 @@ The status column names the run that covers each case in this tree.
      - high
      - Replica-biased clk_rx with a 4-bit duty trim, duty_det, matched polarity legs.
      - Rows duty_error, ring_forward, wrap_7_8 and wrap_15_0 of the blocks bench at every corner.
-     - partly met with the multiplexer tree: every ring step runs forward (smallest 4.37 ps, ss) and the 7 to 8
-       wrap lies within 4.37 to 11.33 ps at every corner, but the 15 to 0 wrap reaches 12.82 ps at ss and the
-       duty error 4.02 to 7.38 ps against 4 ps (doc/failures.rst 5.10)
+     - met in the blocks bench at every corner (development run of this tree through ``signoff sim``, outside
+       CI), with balanced loads on ckd and ckdb and duty tracking after the delay search: duty error 1.87 to
+       3.84 ps, every ring step forward (smallest 5.98 ps, ss_cold), wraps 5.98 to 11.63 ps
+       (doc/failures.rst 4.17, 5.12)
    * - D3
      - dl_pd races one edge while the bench picks the code from both.
      - medium
@@ -227,10 +228,10 @@ The status column names the run that covers each case in this tree.
      - high
      - duty_det on t4, never on a mux output.
      - Duty loop with the data mux parked at position 12.
-     - fault absent: with the data mux parked at 12 through the duty search (``make duty_parked``, ss) the
-       codes and every ring figure equal those of the search at position 0 (duty code 6, delay code 3). The
-       duty error is 7.38 ps in both runs, so the 4 ps criterion is missed for the reason of the duty_error
-       row, and the case stays open
+     - met: with the data mux parked at 12 through the duty search (``make duty_parked``, ss, this revision)
+       the codes and every ring figure equal those of the run parked at 0 (duty code 6 searched and 8 tracked,
+       delay code 3), and the duty error is 3.11 ps against 4 ps. The deck walks the mux back to position 0
+       during the delay search, so the two tracking decisions ran at position 0, not 12
    * - E2
      - Polarity as a stage after the 8:1 select puts an extra edge on the clock at a wrap.
      - high
@@ -247,7 +248,8 @@ The status column names the run that covers each case in this tree.
        the step (17.4 and 16.9 ps) and the span (118.6 and 116.6 ps); at ff the races moved apart (22 and 19)
        and their mean held the line at T/2. The wraps are 9.07 and 8.02 ps at ss, within budget, and 6.01
        and 13.03 ps at ff, where the forced duty error itself moves the 15 to 0 wrap 0.7 ps past 12.3 ps.
-       OFFSET=-3 at ss and +3 at ff were not run
+       OFFSET=-3 at ss and +3 at ff were not run. These runs predate the dummy loads on ckdb
+       (doc/failures.rst 5.12) and were not repeated with them; a forced code is held, not tracked
    * - E4
      - A low-pass duty detector leaves 5 to 14 ps of error.
      - high

@@ -174,7 +174,8 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    step of -5 ps (sch_ring_step_max_ps = 245 ps). The rows on taps 0 to 7 hold, but the ring is not uniform.
    The duty error adds the clock lane's distortion at ss (+5 ps from tx_sst), clk_rx and the inverted mux
    path (+4 ps at tt). Open: each of the three must be centred at ss, or the logic must correct the
-   duty-cycle error.
+   duty-cycle error. Closed by the duty trim and duty_det (4.16), balanced mux loads (5.12) and duty tracking
+   after the delay search (4.17): every ring step runs forward at every corner, smallest 5.98 ps (ss_cold).
 
 4.10 Replica bias too slow at ss_cold
    The first replica-biased clk_rx (10 kohm to a 2/2-fin replica) was still 21 ps off its duty target 5 ns
@@ -244,6 +245,21 @@ Each failure met while building the lane, with its cause and the fix. Figures na
      still lies at -1.05 ps (tt) and -2.60 ps (ff) from ``duty_det_seed``, an error that grows with the period
      and is open.
    - dup was not resolved by its read at ss. The dump delay and the comparator clock path were shortened.
+
+4.17 The taps' duty moved with the delay code
+   At ss the duty search left t4 0.26 ps long at duty code 6, with the line at its starting delay code 16.
+   The delay search then set code 3, and t4 came out 2.9 ps short, because the line's duty drift along its
+   stages changes with the load on ``mid``: about 0 ps a stage at code 16 and -0.55 ps a stage at code 3 (t0
+   -0.6 ps, t4 -2.9 ps). At tt, ss_cold, ff and ff_hot the delay code moves less or not at all, and t4 moved by
+   at most 0.4 ps (clock waves of the blocks decks of the CI run of commit 5da5bf7, t0 and t4 high time over
+   each nanosecond). That left -3.6 ps at position 4 and -7.4 ps at position 7 at ss, and the 15 to 0 wrap
+   at 12.82 ps. Fix: after the delay search the duty code tracks for two decisions of duty_det, one code
+   a decision, as the trim logic will track both codes after its searches. At ss the code moves from 6 to 8
+   and the duty error falls from 7.38 to 3.11 ps, with wraps of 7.19 and 9.90 ps (blocks bench, ss,
+   development run of this tree through ``signoff sim``). Tracking costs the clock deck 14 ns: the first
+   window waits for the next duty step boundary after the delay search. Tracking ends within one code of
+   duty_det's flip point either way: at ff_hot it went from 9 to 11 where code 10 lay on the flip point,
+   and the duty error there is 3.84 ps.
 
 5. Tap multiplexer
 ------------------
@@ -315,7 +331,9 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    at ss the ring is best three codes higher: forcing the duty code from 6 to 9 gives wraps of 9.07 and 8.02 ps
    and a duty error of 5.61 ps (``make trim_offset`` at ss). The duty error at ckd therefore does not follow t4
    alone there; the complement path of the tree runs 1.1 to 1.4 ps ahead of the true path at ss, and the line's
-   taps carry their own duty error. Open after three tap_mux attempts.
+   taps carry their own duty error. The two causes were then found outside tap_mux: unequal loads on ckd and
+   ckdb (5.12) and a duty at the taps that moved with the delay code (4.17). With both fixed, the duty error
+   is 1.87 to 3.84 ps and the wraps 5.98 to 11.63 ps at the five corners.
 
 5.11 Multiplexer tree
    Each leaf chooses on p3 between tap n and the complement of tap 7 - n, so polarity is decided first and
@@ -336,7 +354,21 @@ Each failure met while building the lane, with its cause and the fix. Figures na
      corner at its trimmed code, since positions move only after the trims have converged.
    - The complement of the p3 select line reaches its leaf 119.2 ps after the capturing edge at ss, against a
      window that ends at T/2 less half a step (116.7 ps) for a backward wrap (``tap_mux_window``). The moves at
-     ss showed no short pulse, and a larger p3 complement driver is the next step. This is open.
+     ss showed no short pulse. Larger p3 select drivers (latch output and complement inverter of 6 and 10, 4
+     and 9, and 3 and 8 fins, against 4 and 6) gave 123.3, 119.5 and 119.2 ps (``tap_mux_window``, ss), so the
+     driver is not what sets the time, and the cell keeps 4 and 6 fins. This is open.
+
+5.12 ckd and ckdb carried unequal loads
+   Across the sixteen positions the duty error at the data mux had a part of the same sign at every position
+   and corner, -2.1 to -3.4 ps (mean of each position and its complement), besides the line's duty that flips
+   with the polarity. With equal loads on ck and ckb, ``tap_mux_static`` gives the mux's own error as -0.2 to
+   -0.8 ps at tt. The rest came from the receiver: ckd alone clocks both data demux4 and clkdiv, so it drove
+   26+24 gate fins and ckdb only the falling sampler's 6+4, and ckdb rose early. Fix: dummy gate loads tied to
+   the rails, 20+20 fins on ckdb and 6+6 fins on ckeb and cklb, for the demux4 and clkdiv inputs that only the
+   true outputs drive (spice/rx_lane.sp, spice/rx_clock.sp). The common part is now -0.95 ps at tt, +0.54 ps at
+   ss, -0.68 ps at ss_cold, -1.55 ps at ff and -1.19 ps at ff_hot, and with the tracking of 4.17 the duty error is
+   1.87, 3.11, 2.01, 2.91 and 3.84 ps at tt, ss, ss_cold, ff and ff_hot against 4 ps (blocks bench, development
+   run of this tree through ``signoff sim``).
 
 6. Sampler
 ----------

@@ -211,7 +211,38 @@ def searches(values):
             raise spice.SimulationError(f"the clock deck's {name} code {value} disagrees with its decisions")
     if int(values.get("delay_code", -1)) != found["delay"]:
         raise spice.SimulationError("the clock deck's delay code is not the mean of its two searches")
+    found["tracking"] = tracking(values, found["duty"]["code"])
     return found
+
+
+def tracking(values, searched):
+    """Duty tracking after the delay search: each decision of duty_det moves the code one step.
+
+    Returns the decisions and the code applied in the position run, worked out again from the
+    printed decisions. A run with the duty code forced off its search prints no tracking."""
+    applied = values.get("duty_applied")
+    if applied is None:
+        raise spice.SimulationError("the clock deck printed no duty_applied")
+    if "track_start" not in values:
+        return {"decisions": [], "codes": [], "applied": int(applied)}
+    if int(values["track_start"]) != searched:
+        raise spice.SimulationError(f"duty tracking starts at {values['track_start']:g}, not at the searched {searched}")
+    code, decisions, codes = searched, [], []
+    for step in range(1, 100):
+        decision = values.get(f"track_dup_{step}")
+        if decision is None:
+            break
+        printed = values.get(f"track_code_{step}")
+        code = min(15, max(0, code + (1 if decision > 0.5 else -1)))
+        if printed is None or int(printed) != code:
+            raise spice.SimulationError(f"duty tracking step {step}: code {printed}, expected {code}")
+        decisions.append(int(decision))
+        codes.append(code)
+    if not decisions:
+        raise spice.SimulationError("the clock deck started duty tracking but printed no decision")
+    if int(applied) != code:
+        raise spice.SimulationError(f"the clock deck applied duty code {applied:g}, its tracking ended at {code}")
+    return {"decisions": decisions, "codes": codes, "applied": code}
 
 
 def clock_path(point, folder, params=None):
@@ -337,7 +368,7 @@ def blocks(point, folder, params=None):
     progress("first-cut pick of the positions (model)")
     choice = pick.positions(table, point["vdd"], UI, PERIOD)
     choice["code"] = found["delay"]
-    choice["duty"] = found["duty"]["code"]
+    choice["duty"] = found["tracking"]["applied"]
     table["choice"] = choice
     figures["sch_data_position"] = choice["data"]
     figures["sch_early_position"] = choice["early"]
@@ -351,6 +382,8 @@ def _print_searches(found):
         steps = " ".join(f"{trial}:{decision}" for trial, decision in zip(found[name]["trials"], found[name]["decisions"]))
         print(f"# {name} search (trial:decision) {steps} -> {found[name]['code']}", flush=True)
     print(f"# delay code {found['delay']} (mean of {found['rise']['code']} and {found['fall']['code']}, rounded up)", flush=True)
+    steps = " ".join(f"{decision}->{code}" for decision, code in zip(found["tracking"]["decisions"], found["tracking"]["codes"]))
+    print(f"# duty tracking (decision->code) {steps or 'none'}; applied {found['tracking']['applied']}", flush=True)
 
 
 # ----------------------------------------------------------------------------

@@ -40,6 +40,11 @@ xdemr  sr  ckd  clk2g  qr0 qr1 qr2 qr3  vdd vss  demux4
 xdemf  sf  ckd  clk2g  qf0 qf1 qf2 qf3  vdd vss  demux4
 xdiv   ckd  rst_n  clk2g clk1g  vdd vss  clkdiv
 
+* ckdb carries a dummy of the clock inputs that ckd alone drives (both data
+* demux4 and clkdiv: 20+20 gate fins), as in rx_lane.sp.
+Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20
+Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20
+
 * ----------------------------------------------------------------------------
 * Tap inputs of the early and late multiplexers
 * ----------------------------------------------------------------------------

@@ -66,6 +66,21 @@ cw_cke   cke   vss  'wire_clk*cspread'
 cw_ckeb  ckeb  vss  'wire_clk*cspread'
 cw_ckl   ckl   vss  'wire_clk*cspread'
 cw_cklb  cklb  vss  'wire_clk*cspread'
+* ----------------------------------------------------------------------------
+* Dummy clock loads
+* ----------------------------------------------------------------------------
+
+* Each mux's two outputs carry equal gate loads, as its register, clocked from
+* both, and the data clock's duty need. ckd alone clocks both data demux4 and
+* clkdiv (6+6 fins each demux4, 8+8 clkdiv), cke and ckl one demux4 each.
+* Gates tied as capacitors to the rail they leave off stand in for them.
+Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20
+Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20
+Ndumen  vss  ckeb  vss  vss  nmos_lvt  L=20n  nfin=6
+Ndumep  vdd  ckeb  vdd  vdd  pmos_lvt  L=20n  nfin=6
+Ndumln  vss  cklb  vss  vss  nmos_lvt  L=20n  nfin=6
+Ndumlp  vdd  cklb  vdd  vdd  pmos_lvt  L=20n  nfin=6
+
 cw_sr    sr    vss  'wire*cspread'
 cw_sf    sf    vss  'wire*cspread'
 cw_se    se    vss  'wire*cspread'

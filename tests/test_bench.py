@@ -16,7 +16,7 @@ STEP = PERIOD / 15
 # Trim searches as the clock deck prints them
 # ----------------------------------------------------------------------------
 
-def printed(duty=(1, 0, 1, 1), rise=(0, 1, 1, 0, 1), fall=(0, 1, 0, 0, 1)):
+def printed(duty=(1, 0, 1, 1), rise=(0, 1, 1, 0, 1), fall=(0, 1, 0, 0, 1), track=(1, 0)):
     """The clock deck's printout for a set of detector decisions, as its control block would print it."""
     values = {}
     for name, decisions, bits in (("duty", duty, 4), ("rise", rise, 5), ("fall", fall, 5)):
@@ -28,6 +28,11 @@ def printed(duty=(1, 0, 1, 1), rise=(0, 1, 1, 0, 1), fall=(0, 1, 0, 0, 1)):
             code |= bit * decision
         values[{"duty": "duty_code", "rise": "delay_rise_code", "fall": "delay_fall_code"}[name]] = code
     values["delay_code"] = (values["delay_rise_code"] + values["delay_fall_code"] + 1) // 2
+    code = values["track_start"] = values["duty_code"]
+    for step, decision in enumerate(track, start=1):
+        code = min(15, max(0, code + 2 * decision - 1))
+        values[f"track_dup_{step}"], values[f"track_code_{step}"] = decision, code
+    values["duty_applied"] = code
     return values
 
 
@@ -70,6 +75,50 @@ def test_a_printed_code_that_disagrees_with_the_decisions_fails():
     values["delay_code"] = values["delay_rise_code"]
     with pytest.raises(spice.SimulationError, match="mean"):
         bench.searches(values)
+
+
+def test_duty_tracking_moves_one_code_a_decision():
+    found = bench.searches(printed(track=(1, 1)))
+    assert (found["duty"]["code"], found["tracking"]["codes"], found["tracking"]["applied"]) == (11, [12, 13], 13)
+    found = bench.searches(printed(track=(0, 0)))
+    assert found["tracking"]["applied"] == 9
+    found = bench.searches(printed(track=(1, 0)))
+    assert (found["tracking"]["codes"], found["tracking"]["applied"]) == ([12, 11], 11)
+
+
+def test_duty_tracking_stops_at_the_code_ends():
+    found = bench.searches(printed(duty=(1, 1, 1, 1), track=(1, 1)))
+    assert found["tracking"]["codes"] == [15, 15]
+    found = bench.searches(printed(duty=(0, 0, 0, 0), track=(0, 1)))
+    assert found["tracking"]["codes"] == [0, 1]
+
+
+def test_duty_tracking_that_disagrees_with_its_decisions_fails():
+    values = printed()
+    values["track_code_1"] -= 2
+    with pytest.raises(spice.SimulationError, match="tracking step 1"):
+        bench.searches(values)
+    values = printed()
+    values["duty_applied"] += 1
+    with pytest.raises(spice.SimulationError, match="applied"):
+        bench.searches(values)
+    values = printed()
+    values["track_start"] += 1
+    with pytest.raises(spice.SimulationError, match="starts at"):
+        bench.searches(values)
+    values = printed()
+    del values["duty_applied"]
+    with pytest.raises(spice.SimulationError, match="duty_applied"):
+        bench.searches(values)
+
+
+def test_a_forced_duty_code_is_held_without_tracking():
+    values = printed(duty=(0, 1, 1, 0))
+    for key in [key for key in values if key.startswith("track_")]:
+        del values[key]
+    values["duty_applied"] = 9
+    found = bench.searches(values)
+    assert (found["tracking"]["decisions"], found["tracking"]["applied"]) == ([], 9)
 
 
 # ----------------------------------------------------------------------------

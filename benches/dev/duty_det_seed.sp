@@ -10,6 +10,16 @@ duty_det flip point at one phase, for mismatch seeds
 .param phase = 0
 .param tdump = '4*per'
 .param tclk  = 'tdump + 16*per'
+* bisection range on the skew and its steps: 6 steps over +-8 ps and 7 over
+* +-16 ps end on the same 0.25 ps grid
+.param range = 8p
+.param steps = 6
+.csparam search_range = {range}
+.csparam search_steps = {steps}
+* operating point: 0 solves it directly, 1 by a pseudo-transient from zero as the
+* sign-off decks do, for a seed whose direct solve fails
+.param start = 0
+.csparam start_optran = {start}
 
 * ----------------------------------------------------------------------------
 * Tap t4 from a kit inverter chain
@@ -47,6 +57,9 @@ Xq      0 vdd  dup  dupq  INVx1_ASAP7_75t_L
 .tran 1p 5n 0 1p
 
 .control
+if start_optran > 0.5
+  optran 0 0 0 2p 0.5n 0
+end
 * clock period from its reference source, kept in the constant plot
 op
 let period_op = v(per_ref)
@@ -60,7 +73,7 @@ let t_measure = 8 * period
 
 * bisection on the source skew at one phase of t4 against the window
 let phases = 1
-let steps = 6
+let steps = search_steps
 let total = 0
 let low = 1e3
 let high = -1e3
@@ -68,8 +81,8 @@ let j = 0
 while j < phases
   let shift = j * period / phases
   alterparam phase = $&shift
-  let lo = -8e-12
-  let hi = 8e-12
+  let lo = 0 - search_range
+  let hi = search_range
   let k = 0
   while k < steps
     let mid = (lo + hi) / 2
@@ -85,10 +98,10 @@ while j < phases
     end
     let k = k + 1
   end
-  if lo lt -7.9e-12
+  if lo lt 0.99 * (0 - search_range)
     echo "error: flip below the search range"
   end
-  if hi gt 7.9e-12
+  if hi gt 0.99 * search_range
     echo "error: flip above the search range"
   end
 

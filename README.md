@@ -11,18 +11,17 @@ The tree holds every leaf cell of the data path and the clock path on transistor
 clock-path and lane benches with their trim searches, and the measurements with their tests. The logic, the
 model, lane_wire2x, half-speed mode, idle and the datasheet are not built yet (signoff/pending lists them).
 
-The last sign-off run is `.ci/run` on a clean clone of commit 5da5bf7 (8 cores, empty HOME), with the
-multiplexer tree in tap_mux and the H-bridge duty_det. It ended in SIGNOFF FAIL. Its blocks bench ran at all five
-corners and gives Table 2, but its lane decks, which then used the KLU solver, stopped with "timestep too small"
-at 13.09 ns at every corner, so every lane row was left without a value. The decks are back on the default
-Sparse solver (doc/failures.rst 1.11), and the lane decks of that run were run again to the end with Sparse
-outside sign-off, which gives Table 1. No `.ci/run` of the commit that holds this README has been made. The
-sign-off run before it (commit 8d873d8, the first cells) passed CI in 79 minutes.
+The last sign-off run is the landing CI of commit 87b4607 (multiplexer tree in tap_mux, H-bridge duty_det), which
+passed in 90 minutes (5427 s, its CPU time not on record). This revision adds dummy clock loads that balance the
+data mux outputs and a duty tracking step after the delay search (doc/failures.rst 4.17, 5.12). Its blocks and
+lane benches were run at all five corners through `signoff sim` outside CI (Tables 1 and 2); section 3.4 names
+the CI run of this revision.
 
-In that rerun the lane carries PRBS7 without error at all five corners, and the eye height and both margins
-are met at ss and ss_cold. In the blocks bench the tap step and the span are met at every corner where they
-are judged, every ring step runs forward and the 7 to 8 wrap is within its budget. The duty-cycle error (4.02 to 7.38 ps against 4 ps)
-and the 15 to 0 wrap at ss (12.82 ps against 12.3 ps) are still missed (section 3.2).
+The lane carries PRBS7 without error at all five corners, and the eye height and both margins are met at ss
+and ss_cold. In the blocks bench the tap step and the span are met at every corner where they are judged,
+every ring step runs forward, both wraps are within their budget and the duty-cycle error is 1.87 to 3.84 ps
+against 4 ps at every corner (section 3.2). The lane's cost and the CI time remain far over their aims
+(section 3.4).
 
 ## 2. Block diagram
 
@@ -68,54 +67,58 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner. The lane decks of the sign-off run named in section 1 stopped
-at 13.09 ns with the KLU solver, so these figures come from the same decks (that run's netlist, codes, positions
-and stimulus) run again to the end with the default Sparse solver, outside sign-off, and analysed by the lane
-bench's own measurement code. The aggressors run PRBS9 and PRBS11 through 50 Ω on both sides of the victim.
+Table 1 gives the transistor lane at every corner, from the lane bench of this revision run through `signoff
+sim` outside CI, with the codes and positions of Table 2. The aggressors run PRBS9 and PRBS11 through 50 Ω on
+both sides of the victim.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
-| Eye height at the picked instant, worse data sampler | 199.3 mV | 164.0 mV | 182.2 mV | 220.1 mV | 210.0 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 61.6 ps | 55.7 ps | 70.1 ps | 75.9 ps | 67.9 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 47.9 ps | 44.6 ps | 37.9 ps | 38.8 ps | 47.8 ps | 19 ps at ss, ss_cold |
-| Positions D, E, L | 4, 2, 6 | 10, 8, 12 | 11, 9, 13 | 14, 12, 0 | 13, 11, 15 | |
+| Eye height at the picked instant, worse data sampler | 198.9 mV | 168.3 mV | 188.4 mV | 220.6 mV | 211.1 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 63.8 ps | 58.8 ps | 71.3 ps | 77.1 ps | 69.2 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 47.9 ps | 43.2 ps | 36.7 ps | 38.5 ps | 45.9 ps | 19 ps at ss, ss_cold |
+| Positions D, E, L | 4, 2, 6 | 2, 0, 4 | 11, 9, 13 | 14, 12, 0 | 5, 3, 7 | |
 | Eye height of the superposed pulse response (model, first-cut pick) | 196.0 mV | 174.7 mV | 182.8 mV | 204.7 mV | 201.9 mV | |
 
 The early and late samplers, two positions either side of the data sampler, agreed with the data they must
-see in all 68 of their bits at every corner.
-The energy at tt is 0.386 pJ/bit against the stretch limit of 1.8 pJ/bit: 0.332 pJ/bit in the data
+see in all 68 of their bits at every corner, and every demux4 output matched its sampler.
+The energy at tt is 0.387 pJ/bit against the stretch limit of 1.8 pJ/bit: 0.332 pJ/bit in the data
 path, 0.034 pJ/bit in the RX clock path (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and
-0.020 pJ/bit for a sixteenth of the clock lane. The lane holds 1703 transistors (receiver and data transmitter;
-1793 in the whole deck), and it cost 11.8 CPU s per simulated bit at tt against the aim of 2, with the trapezoidal rule at a 1 ps maximum step, the setting that the convergence check of
-doc/convergence.rst chose (0.14 ps and 1.1 mV from a tight reference at tt, 0.16 ps and 1.5 mV at ff, on the
-cells before the multiplexer tree and the H-bridge duty_det).
+0.020 pJ/bit for a sixteenth of the clock lane. The lane holds 1709 transistors (receiver and data transmitter;
+1799 in the whole deck), and it cost 10.6 CPU s per simulated bit at tt against the aim of 2 (9.8 to 11.2 at the
+other corners, runs side by side on 8 cores), with the trapezoidal rule at a 1 ps maximum step, the setting that
+the convergence check of doc/convergence.rst chose (0.14 ps and 1.1 mV from a tight reference at tt, 0.16 ps
+and 1.5 mV at ff, on the cells before the multiplexer tree and the H-bridge duty_det). Longer steps fail that
+check and would save little (doc/convergence.rst 3.4).
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks bench of the run named in section 1 (schematic).
-Each code is the result of the bench's own binary searches on duty_det and on both races of dl_pd, and every
-delay is measured at the data mux output ckd with the mux stepped one position at a time.
+Table 2 gives the clock path at each corner, from the blocks bench of this revision run through `signoff sim`
+outside CI (schematic). Each code is the result of the bench's own binary searches on duty_det and on both races
+of dl_pd, followed by two steps of duty tracking at the final delay code, and every delay is measured at the
+data mux output ckd with the mux stepped one position at a time.
 
-| Corner | Duty code | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Smallest ring step | Positions D, E, L |
+| Corner | Duty code, searched / tracked | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Smallest ring step | Positions D, E, L |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 12 (12, 12) | 16.9 ps | 115.7 ps | 4.02 ps | 9.12 ps | 10.86 ps | 9.12 ps | 4, 2, 6 |
-| ss | 6 | 3 (3, 2) | 17.4 ps | 118.3 ps | 7.38 ps | 4.37 ps | 12.82 ps | 4.37 ps | 10, 8, 12 |
-| ss_cold | 8 | 6 (6, 6) | 17.2 ps | 118.0 ps | 4.40 ps | 5.98 ps | 9.05 ps | 5.98 ps | 11, 9, 13 |
-| ff | 12 | 20 (20, 20) | 16.6 ps | 114.8 ps | 4.79 ps | 11.33 ps | 11.62 ps | 11.33 ps | 14, 12, 0 |
-| ff_hot | 9 | 16 (16, 15) | 16.8 ps | 116.0 ps | 5.73 ps | 8.50 ps | 11.76 ps | 8.50 ps | 13, 11, 15 |
+| tt | 9 / 9 | 12 (12, 12) | 16.9 ps | 115.7 ps | 1.87 ps | 9.12 ps | 10.86 ps | 9.12 ps | 4, 2, 6 |
+| ss | 6 / 8 | 3 (3, 2) | 17.4 ps | 118.5 ps | 3.11 ps | 7.19 ps | 9.90 ps | 7.19 ps | 2, 0, 4 |
+| ss_cold | 8 / 8 | 6 (6, 6) | 17.2 ps | 118.0 ps | 2.01 ps | 5.98 ps | 9.04 ps | 5.98 ps | 11, 9, 13 |
+| ff | 12 / 12 | 20 (20, 20) | 16.6 ps | 114.8 ps | 2.91 ps | 11.34 ps | 11.62 ps | 11.34 ps | 14, 12, 0 |
+| ff_hot | 9 / 11 | 16 (16, 15) | 16.9 ps | 116.1 ps | 3.84 ps | 11.63 ps | 8.63 ps | 8.63 ps | 5, 3, 7 |
 
-The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, and
-every ring step runs forward. Of the project's own rows, the 7 to 8 wrap (8.3 ± 4 ps) is met at every corner,
-the 15 to 0 wrap is missed at ss by 0.5 ps, and the duty error (4 ps) is missed at every corner, by 0.02 ps at
-tt and 3.4 ps at ss. The tap_mux is now a multiplexer tree whose tap-to-ck delay differs by at most 1.82 ps over
-the sixteen positions (``tap_mux_static``, ss_cold), against 52.0 to 63.6 ps at tt for the first cell. The duty
-search centres t4, but at ss the ring is best three duty codes higher (wraps 9.07 and 8.02 ps, duty error
-5.61 ps, ``make trim_offset``), so the duty at ckd does not follow t4 alone (doc/failures.rst 5.10).
+The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, every
+ring step runs forward, and the project's own rows are met at every corner: the duty error (at most 4 ps) and
+both wraps (8.3 ± 4 ps). Two changes brought the duty error from 4.02 to 7.38 ps down to these figures. ckd
+alone clocked both data demux4 and clkdiv, so ckdb rose 2.1 to 3.4 ps early at every position; dummy gate loads
+now give the mux's two outputs equal loads (doc/failures.rst 5.12). And at ss the taps' duty moved by 3 ps when
+the delay search changed the line's code from 16 to 3, after the duty search; the duty code now tracks for two
+duty_det decisions at the final delay code, as the trim logic will track both codes (doc/failures.rst 4.17).
+Tracking ends within one code of duty_det's flip point, and at ff_hot it moved two codes where one lay on the
+flip point, which gives that corner's 3.84 ps.
 
 The sampler aperture is 13.8, 18.2, 16.6, 10.5 and 12.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest
-ckd pulse over the position run is 117.9 ps (ss).
+ckd pulse over the position run is 120.66 ps (ss).
 
 ### 3.3 Block runs and crossed corners
 
@@ -131,11 +134,11 @@ once on the schematic of this revision at the corners named.
 | delay line trim (``dl_trim``) | five corners | code for T/2 at 17.2, 5.5, 10.0, 25.9 and 20.2 (tt, ss, ss_cold, ff, ff_hot), 5 or more codes from each end; LSB 2.1 to 2.8 ps |
 | dl_pd races (``dl_pd_offset``) | tt, ss | offsets -0.05 and -0.08 ps, hysteresis 0.8 to 1.0 ps |
 | tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
-| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap |
+| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
 | tap_mux reset, ``make mux_reset`` (20 releases, line at code 16) | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
 | tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code) | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
-| duty search with the data mux parked at position 12, ``make duty_parked`` | ss | duty code 6 and delay code 3, and every ring figure equal to the search at position 0 |
-| duty code forced off its search, ``make trim_offset`` | ss (+3), ff (-3) | step 17.4 and 16.9 ps, span 118.6 and 116.6 ps, wraps 9.07 and 8.02 ps (ss) and 6.01 and 13.03 ps (ff), duty error 5.61 and 7.91 ps |
+| duty search with the data mux parked at position 12, ``make duty_parked`` | ss | duty code 6 searched and 8 tracked, delay code 3, and every ring figure equal to the run parked at 0 (duty error 3.11 ps); the deck walks the mux back to 0 during the delay search, so tracking ran at position 0 |
+| duty code forced off its search, ``make trim_offset`` (before the dummy clock loads) | ss (+3), ff (-3) | step 17.4 and 16.9 ps, span 118.6 and 116.6 ps, wraps 9.07 and 8.02 ps (ss) and 6.01 and 13.03 ps (ff), duty error 5.61 and 7.91 ps |
 | demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps |
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
