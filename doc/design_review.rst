@@ -210,7 +210,8 @@ The status column names the run that covers each case in this tree.
      - high for CI
      - 2000-transistor budget, at most 2 CPU s per bit.
      - Lane bench prints its transistor count and CPU seconds per bit.
-     - 1703 transistors, met; 11.8 CPU s per simulated bit at tt (Sparse), open against 2
+     - 1709 transistors, met; 10.6 CPU s per simulated bit at tt (Sparse), open against 2; a 2 ps step fails the
+       convergence check and would save about 30 % (doc/convergence.rst 3.4)
    * - D7
      - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
      - medium
@@ -222,7 +223,7 @@ The status column names the run that covers each case in this tree.
      - low
      - RX clock path counted with the data lane.
      - Lane energy figure with its split.
-     - met: 0.375 pJ/bit at tt, of which 0.031 pJ/bit is the RX clock path counted with the data lane
+     - met: 0.387 pJ/bit at tt, of which 0.034 pJ/bit is the RX clock path counted with the data lane
    * - E1
      - A duty detector on a mux output flips its sign with the polarity and runs the loop to a rail.
      - high
@@ -244,24 +245,24 @@ The status column names the run that covers each case in this tree.
      - high
      - Duty trim first, then the mean of one search on each race.
      - Trim run at ss and ff with the duty code forced 3 codes off.
-     - partly met (``make trim_offset``, OFFSET=3 at ss, OFFSET=-3 at ff): the mean of the two races keeps
-       the step (17.4 and 16.9 ps) and the span (118.6 and 116.6 ps); at ff the races moved apart (22 and 19)
-       and their mean held the line at T/2. The wraps are 9.07 and 8.02 ps at ss, within budget, and 6.01
-       and 13.03 ps at ff, where the forced duty error itself moves the 15 to 0 wrap 0.7 ps past 12.3 ps.
-       OFFSET=-3 at ss and +3 at ff were not run. These runs predate the dummy loads on ckdb
-       (doc/failures.rst 5.12) and were not repeated with them; a forced code is held, not tracked
+     - partly met (``make trim_offset``, OFFSET=+3 and -3 at ss and ff): the mean of the two races keeps the step
+       (16.86 to 17.4 ps) and the span (115.6 to 118.6 ps) in all four runs, so the dead zone of E3 is absent;
+       at ss -3 the races moved to 4 and 0 and at ff -3 to 22 and 19, and their mean held the line at T/2. The
+       wraps follow the forced duty error itself: 9.07 and 8.02 ps at ss +3, 1.08 and 21.81 ps at ss -3, 6.02
+       and 13.02 ps at ff -3 and 14.50 and 4.60 ps at ff +3, against 8.3 ± 4 ps. ss +3 predates the dummy clock
+       loads (doc/failures.rst 5.12); the other three ran with them. A forced code is held, not tracked
    * - E4
      - A low-pass duty detector leaves 5 to 14 ps of error.
      - high
      - Integrate and dump over 16 periods, comparator offset referred under 1 ps.
      - duty_det resolution over 40 seeds at ss and ff, both speeds.
-     - open: the H-bridge cell gives 7.6 ps at ss (18 seeds) and 3.4 ps at ff (10 seeds) at 4 GHz and 6.2 ps at
-       ss at 2 GHz (4 seeds), against 1 ps; the first cell gave 14.6 and 6.7 ps
+     - open: over 40 seeds the H-bridge cell gives 7.00 ps at ss and 3.65 ps at ff at 4 GHz, and 9.01 and 8.55 ps
+       at 2 GHz, against 1 ps; the first cell gave 14.6 and 6.7 ps (13 and 15 seeds, 4 GHz)
    * - E5
      - Searches and lanes overrun CI.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - open: the two benches now share one blocks run a corner; the CI run of commit 5da5bf7 took 68 minutes and
-       323 CPU minutes on 8 cores with its lanes stopped at 13.09 ns, so a whole run is estimated at about 90
-       minutes and 420 CPU minutes
+     - open: the two benches share one blocks run a corner; the CI run of commit 7c3bec3 took 107 minutes and
+       490 CPU minutes on 8 cores (with development runs beside it), against 30 minutes and about 200 CPU
+       minutes; the duty tracking added 14 ns to each clock deck

@@ -202,8 +202,12 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    to 18, sigma 2.41 ps) and 3.4 ps at ff (seeds 1 to 10, sigma 0.96 ps) at 4 GHz, and 6.2 ps at ss at 2 GHz
    (seeds 1 to 4). The 1+1-fin input inverter that the tap load allows gives about 0.7 ps sigma alone, the
    comparator (about 6 mV against 9 to 10 mV/ps) about 0.6 ps, and the small devices of the complement path
-   the rest. Reaching 1 ps needs a larger input than the tap can drive (about 4+4 fins). Seeds 19 to 40 and ff
-   at 2 GHz were not run.
+   the rest. Reaching 1 ps needs a larger input than the tap can drive (about 4+4 fins). Over seeds 1 to 40 the
+   H-bridge cell gives 7.00 ps at ss and 3.65 ps at ff at 4 GHz, and 9.01 ps at ss and 8.55 ps at ff at 2 GHz,
+   where the systematic flip point of -2.6 ps at ff adds to sigma 2.00 ps. The seeds ran in several calls of
+   ``knitphase.mismatch`` on the same cell and deck. At ff the direct operating-point solve failed for seeds 17
+   and 29 at both speeds (the transient then had no starting point and the deck reported a flip outside its
+   range); those seeds were solved by the pseudo-transient start that the sign-off decks use (``start=1``).
 
 4.14 Lean delay line, first attempt: too little trim range
    Varactor bits of 3 x 2^k fins on both nodes of a 34-transistor stage gave 99 to 148 ps for 7.5 stages at

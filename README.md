@@ -11,11 +11,12 @@ The tree holds every leaf cell of the data path and the clock path on transistor
 clock-path and lane benches with their trim searches, and the measurements with their tests. The logic, the
 model, lane_wire2x, half-speed mode, idle and the datasheet are not built yet (signoff/pending lists them).
 
-The last sign-off run is the landing CI of commit 87b4607 (multiplexer tree in tap_mux, H-bridge duty_det), which
-passed in 90 minutes (5427 s, its CPU time not on record). This revision adds dummy clock loads that balance the
-data mux outputs and a duty tracking step after the delay search (doc/failures.rst 4.17, 5.12). Its blocks and
-lane benches were run at all five corners through `signoff sim` outside CI (Tables 1 and 2); section 3.4 names
-the CI run of this revision.
+The last sign-off run is `.ci/run` on a clean clone of commit 7c3bec3 (8 cores, empty HOME), which holds this
+revision's cells, decks and scripts: dummy clock loads that balance the data mux outputs and a duty tracking
+step after the delay search (doc/failures.rst 4.17, 5.12), on top of the multiplexer tree in tap_mux and the
+H-bridge duty_det. It ended in SIGNOFF OPEN, with 13 of the 37 specification items passed and every other item
+in signoff/pending, and it gave the same figures as the development runs of Tables 1 and 2, which were made
+through `signoff sim` outside CI. The landing CI of the commit before, 87b4607, passed in 90 minutes.
 
 The lane carries PRBS7 without error at all five corners, and the eye height and both margins are met at ss
 and ss_cold. In the blocks bench the tap step and the span are met at every corner where they are judged,
@@ -130,7 +131,7 @@ once on the schematic of this revision at the corners named.
 | clk_rx start-up from zero volts (``clk_rx_start``) | ss_cold, ff, tt | ck toggles by 2.5, 1.5 and 1.5 ns; duty error at 20 ns 0.45, 0.73 and -0.34 ps at the best code |
 | clk_rx duty trim (``clk_rx_trim``) | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
 | duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
-| duty_det over mismatch seeds (``duty_det_seed``) | ss, ff | \|mean\| + 3 sigma 7.6 ps at ss (seeds 1 to 18) and 3.4 ps at ff (seeds 1 to 10) at 4 GHz, 6.2 ps at ss at 2 GHz (seeds 1 to 4), against 1 ps |
+| duty_det over mismatch seeds 1 to 40 (``duty_det_seed``, ``python3 -m knitphase.mismatch``) | ss, ff | \|mean\| + 3 sigma at 4 GHz 7.00 ps at ss (mean +0.20, sigma 2.27 ps) and 3.65 ps at ff (mean -0.16, sigma 1.16 ps); at 2 GHz 9.01 ps at ss (mean -0.43, sigma 2.86 ps) and 8.55 ps at ff (mean -2.56, sigma 2.00 ps); against 1 ps. Seeds 17 and 29 at ff solved their operating point by the pseudo-transient (``start=1``) after the direct solve failed |
 | delay line trim (``dl_trim``) | five corners | code for T/2 at 17.2, 5.5, 10.0, 25.9 and 20.2 (tt, ss, ss_cold, ff, ff_hot), 5 or more codes from each end; LSB 2.1 to 2.8 ps |
 | dl_pd races (``dl_pd_offset``) | tt, ss | offsets -0.05 and -0.08 ps, hysteresis 0.8 to 1.0 ps |
 | tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
@@ -138,7 +139,7 @@ once on the schematic of this revision at the corners named.
 | tap_mux reset, ``make mux_reset`` (20 releases, line at code 16) | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
 | tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code) | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
 | duty search with the data mux parked at position 12, ``make duty_parked`` | ss | duty code 6 searched and 8 tracked, delay code 3, and every ring figure equal to the run parked at 0 (duty error 3.11 ps); the deck walks the mux back to 0 during the delay search, so tracking ran at position 0 |
-| duty code forced off its search, ``make trim_offset`` (before the dummy clock loads) | ss (+3), ff (-3) | step 17.4 and 16.9 ps, span 118.6 and 116.6 ps, wraps 9.07 and 8.02 ps (ss) and 6.01 and 13.03 ps (ff), duty error 5.61 and 7.91 ps |
+| duty code forced off its search, ``make trim_offset`` | ss (+3, -3), ff (-3, +3) | step 17.4, 16.9, 16.9 and 16.9 ps, span 118.6, 115.6, 116.6 and 116.7 ps; wraps 9.07/8.02, 1.08/21.81, 6.02/13.02 and 14.50/4.60 ps; duty error 5.61, 12.12, 6.05 and 7.92 ps (ss +3 before the dummy clock loads) |
 | demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps |
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
@@ -148,7 +149,7 @@ and C at 1.15 (ff_rc_high). Table 4 gives what ran there.
 | Block and run | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|
 | clk_rx start-up, ck toggling by / duty error at 20 ns | 1.5 ns / 0.09 ps | 2 ns / 0.85 ps | 2 ns / -0.82 ps |
-| duty_det flip point at 4 GHz | -1.50 ps | -2.69 ps | -0.53 ps |
+| duty_det flip point at 4 GHz (H-bridge cell, four phases of t4) | -0.31 ps | +0.07 ps | -0.34 ps |
 | delay line, code for T/2 / span at that code | 16.7 / 111.5 ps | 6.5 / 112.8 ps | 25.1 / 115.4 ps |
 | dl_pd race offsets | -0.05, -0.07 ps | -0.05, -0.05 ps | -0.05, -0.07 ps |
 | tap_mux reset, 10 releases at trim code 16, shortest pulse (multiplexer tree) | 122.05 ps | 120.28 ps | 120.2 ps |
@@ -164,8 +165,9 @@ ss_rc_low (75.9 Ω, against 71.4 Ω at ss and 53.6 Ω at tt) and the span at ff_
 1.5 ps above the limit before the mux). The first tap_mux gave an 85.4 ps pulse after release at ss_rc_low;
 the multiplexer tree gives 120.28 ps there, with its tap-to-ck delay spread by 0.43 to 0.91 ps at the three
 crossings. The tx_ser4 figures lie inside those of the locked corners (setup -2.5 to -4.7 ps, hold -12.2 to
--22.5 ps, ``tx_ser4_timing``). The duty_det row comes from the first duty_det cell; the H-bridge cell was not
-run at the crossed corners.
+-22.5 ps, ``tx_ser4_timing``). The H-bridge duty_det's flip point lies within 0.34 ps of zero at the three
+crossings, with the same value at all four phases of t4 (the first cell gave -1.50, -2.69 and -0.53 ps). The
+blocks and lane benches were not run at the crossed corners.
 
 The channel is the project's own model, and no compliance with a standard is claimed. Its trace is 20 mm of
 50 Ω line at 6.5 ps/mm with 4.01 dB of loss at 4 GHz (4.18 dB with the 150 fF pads), from the exact
@@ -178,15 +180,18 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 ### 3.4 Cost
 
-The clock deck of a bench cost about 44 CPU minutes in the run of section 1 (KLU, 52 simulated ns, about 1170
-transistors) and the lane deck about 36 to 40 CPU minutes with Sparse (24.6 ns, 1793 transistors, 10.9 to 12.0 CPU s per simulated bit) The blocks and lane benches now share one run of the blocks decks at each corner
-(section 4), so a sign-off run costs five clock decks and five lanes instead of ten clock decks and five lanes.
-The run named in section 1 took 68 minutes on 8 cores and 323 CPU minutes (user time of `.ci/run` and its
-children), but its lanes stopped at 13.09 of 24.6 ns, so a whole run of this tree is estimated at about 90
-minutes and 420 CPU minutes on 8 cores. That is three times the aim of 30 minutes and 200 CPU minutes, and it
-would not fit CI's 120-minute limit on 2 cores; signoff/pending lists this. The last complete CI run on record
-is that of commit 8d873d8 (79 minutes on 8 cores, CPU time not recorded).
-
+The last full CI run is `.ci/run` on a clean clone of commit 7c3bec3 (this revision's cells, decks and scripts;
+later commits change only records), with an empty HOME on 8 cores. It ended in SIGNOFF OPEN with every failing
+item in signoff/pending, and it gave Tables 1 and 2 again to the last digit. It took 107 minutes (6411 s) and
+490 CPU minutes (user and system time of the script and its children), with three development runs (mismatch
+seeds and ``make trim_offset``) sharing the machine for most of it. A clock deck cost 55 to 63 CPU minutes
+(66.25 simulated ns with duty tracking, about 1170 transistors) and a lane deck 35 to 41 CPU minutes (24.6 ns,
+1799 transistors, 10.8 to 12.5 CPU s per simulated bit, 11.9 at tt; 10.6 at tt in the development run with fewer
+runs beside it). The blocks and lane benches share one run of the blocks decks at each corner, so a sign-off
+run costs five clock decks and five lanes, and its wall time is a clock deck followed by a lane. That is more
+than three times the aim of 30 minutes and 200 CPU minutes, 13 minutes short of CI's 120-minute limit on 8 cores,
+and it would not fit that limit on 2 cores; signoff/pending lists this. The landing CI of the previous commit
+87b4607 took 90 minutes (5427 s); the two duty tracking windows added 14 ns to each clock deck.
 
 ## 4. Use
 
