@@ -81,6 +81,7 @@ Ndumep  vdd  ckeb  vdd  vdd  pmos_lvt  L=20n  nfin=6
 Ndumln  vss  cklb  vss  vss  nmos_lvt  L=20n  nfin=6
 Ndumlp  vdd  cklb  vdd  vdd  pmos_lvt  L=20n  nfin=6
 
+* Wire loads of the sampler outputs
 cw_sr    sr    vss  'wire*cspread'
 cw_sf    sf    vss  'wire*cspread'
 cw_se    se    vss  'wire*cspread'
