@@ -5,6 +5,7 @@ knitphase clock path: trim searches and the position run in one transient
 
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/spice/delay_line.sp
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/rx_clock.sp
 .include $ROOT/spice/rx_loads.sp
 .include $ROOT/channel/channel.sp
@@ -112,6 +113,7 @@ vtrim1  trim1s  0  0
 vtrim2  trim2s  0  0
 vtrim3  trim3s  0  0
 vtrim4  trim4s  0  {vdd}
+vtrim5  trim5s  0  0
 vduty0  duty0s  0  0
 vduty1  duty1s  0  0
 vduty2  duty2s  0  0
@@ -125,6 +127,7 @@ rtrim1  trim1s  trim1  1k
 rtrim2  trim2s  trim2  1k
 rtrim3  trim3s  trim3  1k
 rtrim4  trim4s  trim4  1k
+rtrim5  trim5s  trim5  1k
 rduty0  duty0s  duty0  1k
 rduty1  duty1s  duty1  1k
 rduty2  duty2s  duty2  1k
@@ -139,7 +142,7 @@ rpd3    pd3s    pd3    1k
 * ----------------------------------------------------------------------------
 
 xrx  drx crx vref rst_n en half_in
-+ trim0 trim1 trim2 trim3 trim4 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
 + pd0 pd1 pd2 pd3 qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3
 + clk2g clk1g up_rise up_fall dup vddc vddr vdd 0  rx_clock
 xload  qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 0 0 0 0 0 0 0 0

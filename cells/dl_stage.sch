@@ -17,13 +17,15 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -400 -250 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -400 -220 0 0 {name=p9 lab=trim3}
 C {ipin.sym} -400 -190 0 0 {name=p10 lab=trim4}
-C {ipin.sym} -300 -460 0 0 {name=p11 lab=trimb0}
-C {ipin.sym} -300 -430 0 0 {name=p12 lab=trimb1}
-C {ipin.sym} -300 -400 0 0 {name=p13 lab=trimb2}
-C {ipin.sym} -300 -370 0 0 {name=p14 lab=trimb3}
-C {ipin.sym} -300 -340 0 0 {name=p15 lab=trimb4}
-C {iopin.sym} -300 -310 0 0 {name=p16 lab=vdd}
-C {iopin.sym} -300 -280 0 0 {name=p17 lab=vss}
+C {ipin.sym} -300 -460 0 0 {name=p11 lab=trim5}
+C {ipin.sym} -300 -430 0 0 {name=p12 lab=trimb0}
+C {ipin.sym} -300 -400 0 0 {name=p13 lab=trimb1}
+C {ipin.sym} -300 -370 0 0 {name=p14 lab=trimb2}
+C {ipin.sym} -300 -340 0 0 {name=p15 lab=trimb3}
+C {ipin.sym} -300 -310 0 0 {name=p16 lab=trimb4}
+C {ipin.sym} -300 -280 0 0 {name=p17 lab=trimb5}
+C {iopin.sym} -300 -250 0 0 {name=p18 lab=vdd}
+C {iopin.sym} -300 -220 0 0 {name=p19 lab=vss}
 T {The drawing is written by cells/gen/dl_stage.py. Code and mode complements come from delay_line,} 0 -160 0 0 0.2 0.2 {}
 T {once for the nine stages. Half speed turns off one leg of each inverter, which halves every current} 0 -130 0 0 0.2 0.2 {}
 T {and so doubles the delay at every code. The trim load sits on mid only, where both edges pass.} 0 -100 0 0 0.2 0.2 {}
@@ -134,7 +136,7 @@ C {lab_pin.sym} 740 700 0 0 {name=l65 lab=trimb1}
 C {lab_pin.sym} 700 730 0 0 {name=l66 lab=mid}
 C {lab_pin.sym} 740 760 0 0 {name=l67 lab=trimb1}
 C {lab_pin.sym} 740 730 0 0 {name=l68 lab=vss}
-T {---- Trim bits 2 to 4, switched gate capacitors on mid ----} 0 870 0 0 0.3 0.3 {}
+T {---- Trim bits 2 to 5, switched gate capacitors on mid ----} 0 870 0 0 0.3 0.3 {}
 T {A transmission gate passes both edges alike. The N gate capacitor loads the upper half of the swing} 0 910 0 0 0.2 0.2 {}
 T {and the P one the lower half, and their ratio evens the two edge races. The keeper parks an unused} 0 940 0 0 0.2 0.2 {}
 T {bit at vss, so the inner node has a DC path for the operating point.} 0 970 0 0 0.2 0.2 {}
@@ -234,3 +236,35 @@ C {lab_pin.sym} 980 1530 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 980 1500 0 0 {name=l130 lab=vss}
 C {wire_clk.sym} 0 1620 0 0 {name=CW7}
 C {lab_pin.sym} 0 1600 0 0 {name=l131 lab=mid_trim4}
+C {nfet.sym} 0 1720 0 0 {name=NMS5 model=nmos_lvt L=20n nfin=20}
+T {20 fins: switch RC well under the stage} -20 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1690 0 0 {name=l132 lab=mid}
+C {lab_pin.sym} -20 1720 0 0 {name=l133 lab=trim5}
+C {lab_pin.sym} 20 1750 0 0 {name=l134 lab=mid_trim5}
+C {lab_pin.sym} 20 1720 0 0 {name=l135 lab=vss}
+C {pfet.sym} 240 1720 0 0 {name=NPS5 model=pmos_lvt L=20n nfin=20}
+T {20 fins: switch RC well under the stage} 220 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1690 0 0 {name=l136 lab=mid}
+C {lab_pin.sym} 220 1720 0 0 {name=l137 lab=trimb5}
+C {lab_pin.sym} 260 1750 0 0 {name=l138 lab=mid_trim5}
+C {lab_pin.sym} 260 1720 0 0 {name=l139 lab=vdd}
+C {nfet.sym} 480 1720 0 0 {name=NMC5 model=nmos_lvt L=20n nfin=70}
+T {70 fins: 32 LSB with wire, N part} 460 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1690 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 460 1720 0 0 {name=l141 lab=mid_trim5}
+C {lab_pin.sym} 500 1750 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 500 1720 0 0 {name=l143 lab=vss}
+C {pfet.sym} 720 1720 0 0 {name=NPC5 model=pmos_lvt L=20n nfin=42}
+T {42 fins: 32 LSB with wire, P part} 700 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1690 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 700 1720 0 0 {name=l145 lab=mid_trim5}
+C {lab_pin.sym} 740 1750 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 740 1720 0 0 {name=l147 lab=vdd}
+C {nfet.sym} 960 1720 0 0 {name=NMK5 model=nmos_lvt L=20n nfin=1}
+T {1 fin: keeper, bit parked low} 940 1760 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1690 0 0 {name=l148 lab=mid_trim5}
+C {lab_pin.sym} 940 1720 0 0 {name=l149 lab=trimb5}
+C {lab_pin.sym} 980 1750 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 980 1720 0 0 {name=l151 lab=vss}
+C {wire_clk.sym} 0 1840 0 0 {name=CW8}
+C {lab_pin.sym} 0 1820 0 0 {name=l152 lab=mid_trim5}

@@ -42,8 +42,9 @@ PORTS = {
     "clk_rx":   "pad ck duty0 duty1 duty2 duty3 rst_n vdd vss",
     "duty_det": "t4 dump clk dup vdd vss",
     "dl_pd":    "t0 mid8 up_rise up_fall vdd vss",
-    "dl_stage": "in out mid half halfb trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd vss",
-    "tap_mux":  "t0 t1 t2 t3 t4 t5 t6 t7 p0 p1 p2 p3 rst_n ck ckb vdd vss",
+    "dl_stage": "in out mid half halfb trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdd vss",
+    "tap_in":   "t0 t1 t2 t3 t4 t5 t6 t7 select3 select_n3 leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 vdd vss",
+    "tap_tree": "leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 p0 p1 p2 p3 rst_n select3 select_n3 ck ckb vdd vss",
     "sampler":  "in vref clk en q vdd vss",
     "demux4":   "d clk clk2g q0 q1 q2 q3 vdd vss",
     "clkdiv":   "ck rst_n clk2g clk1g vdd vss",
@@ -448,7 +449,7 @@ def lane_codes(choice, vdd):
     count = max(len(path) for path in paths.values())
     steps = []
     for index in range(count):
-        codes = binary_codes("trim", choice["code"], 5) | binary_codes("duty", choice["duty"], 4)
+        codes = binary_codes("trim", choice["code"], 6) | binary_codes("duty", choice["duty"], 4)
         for prefix, path in paths.items():
             codes |= position_codes(prefix, path[min(index, len(path) - 1)])
         steps.append((0.0 if index == 0 else MOVE_START + (index - 1) * MOVE_STEP, codes))

@@ -68,9 +68,9 @@ def netlist():
     """The cells: signoff's netlist where signoff runs us, else the build's own."""
     if "SIGNOFF_NETLIST" in os.environ:
         return [Path(os.environ["SIGNOFF_NETLIST"])]
-    found = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if not found:
-        raise SimulationError("no netlists in build/cells: run make build")
+    found = [ROOT / "build" / "cells" / f"{sheet.stem}.spice" for sheet in sorted((ROOT / "cells").glob("*.sch"))]
+    if not found or not all(path.exists() for path in found):
+        raise SimulationError("a cell netlist is missing in build/cells: run make build")
     return found
 
 

@@ -2,7 +2,7 @@
 * delay_line.sp    nine trimmed stages with eight clock taps
 * ----------------------------------------------------------------------------
 
-.subckt delay_line ck t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 vdd vss
+.subckt delay_line ck t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 * ----------------------------------------------------------------------------
 * Code and mode buffers
@@ -32,6 +32,10 @@ Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=10
 Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=10
 Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=10
 Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=10
+Npcode5a  trim_off5  trim5      vdd  vdd  pmos_lvt  L=20n  nfin=16
+Nncode5a  trim_off5  trim5      vss  vss  nmos_lvt  L=20n  nfin=16
+Npcode5b  trim_on5   trim_off5  vdd  vdd  pmos_lvt  L=20n  nfin=16
+Nncode5b  trim_on5   trim_off5  vss  vss  nmos_lvt  L=20n  nfin=16
 Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=12
 Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=12
 Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=12
@@ -41,15 +45,15 @@ Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=12
 * Stages
 * ----------------------------------------------------------------------------
 
-xstage0  ck  t0  mid0  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage1  t0  t1  mid1  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage2  t1  t2  mid2  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage3  t2  t3  mid3  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage4  t3  t4  mid4  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage5  t4  t5  mid5  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage6  t5  t6  mid6  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage7  t6  t7  mid7  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
-xstage8  t7  t8  mid8  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4  vdd vss  dl_stage
+xstage0  ck  t0  mid0  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage1  t0  t1  mid1  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage2  t1  t2  mid2  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage3  t2  t3  mid3  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage4  t3  t4  mid4  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage5  t4  t5  mid5  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage6  t5  t6  mid6  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage7  t6  t7  mid7  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
+xstage8  t7  t8  mid8  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 trim_on5  trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 trim_off5  vdd vss  dl_stage
 
 * ----------------------------------------------------------------------------
 * Tap loads
@@ -102,11 +106,13 @@ cwire_trim_on1  trim_on1   vss  'wire_clk*cspread'
 cwire_trim_on2  trim_on2   vss  'wire_clk*cspread'
 cwire_trim_on3  trim_on3   vss  'wire_clk*cspread'
 cwire_trim_on4  trim_on4   vss  'wire_clk*cspread'
+cwire_trim_on5  trim_on5   vss  'wire_clk*cspread'
 cwire_trim_off0 trim_off0  vss  'wire_clk*cspread'
 cwire_trim_off1 trim_off1  vss  'wire_clk*cspread'
 cwire_trim_off2 trim_off2  vss  'wire_clk*cspread'
 cwire_trim_off3 trim_off3  vss  'wire_clk*cspread'
 cwire_trim_off4 trim_off4  vss  'wire_clk*cspread'
+cwire_trim_off5 trim_off5  vss  'wire_clk*cspread'
 cwire_half_on   half_on    vss  'wire_clk*cspread'
 cwire_half_off  half_off   vss  'wire_clk*cspread'
 

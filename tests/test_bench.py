@@ -233,10 +233,10 @@ def test_ports_of_the_new_cells_pass(tmp_path):
     bench.check_ports(netlist(tmp_path))
 
 
-def test_old_tap_mux_ports_fail(tmp_path):
-    old = "t0 t1 t2 t3 t4 t5 t6 t7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inv rst_n ck ckb vdd vss"
-    with pytest.raises(spice.SimulationError, match="tap_mux"):
-        bench.check_ports(netlist(tmp_path, tap_mux=old))
+def test_tap_in_with_its_polarity_selects_swapped_fails(tmp_path):
+    swapped = bench.PORTS["tap_in"].replace("select3 select_n3", "select_n3 select3")
+    with pytest.raises(spice.SimulationError, match="tap_in"):
+        bench.check_ports(netlist(tmp_path, tap_in=swapped))
 
 
 def test_a_missing_cell_fails(tmp_path):

@@ -4,6 +4,7 @@ knitphase clock path from its solved operating point
 * ----------------------------------------------------------------------------
 
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/spice/delay_line.sp
 .include $ROOT/spice/rx_lane.sp

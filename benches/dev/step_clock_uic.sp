@@ -4,6 +4,7 @@ knitphase clock path from zero volts, 4 ps maximum step
 * ----------------------------------------------------------------------------
 
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/tx_lane.sp
 .include $ROOT/spice/delay_line.sp
 .include $ROOT/spice/rx_lane.sp

@@ -3,6 +3,8 @@ tap_mux delay and duty cycle at sixteen positions from ideal taps
 * tap_mux_ideal.sp    mux delay and duty from ideal-duty taps
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/tap_mux.sp
+
 .param period  = 250p
 .param first   = 1300p
 .param hold    = 750p

@@ -3,6 +3,7 @@ tap_mux one-step moves and wraps
 * tap_mux_moves.sp    one-step moves at ten clock phases
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/delay_line.sp
 
 .param code    = 16

@@ -3,6 +3,7 @@ tap_mux reset release bench
 * tap_mux_reset.sp    release at twenty clock phases, then one step
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/delay_line.sp
 
 .param code    = 16

@@ -3,6 +3,7 @@ tap_mux delay and duty cycle at all sixteen positions
 * tap_mux_static.sp    tap to ck delay and duty at sixteen positions
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/delay_line.sp
 
 .param code    = 16

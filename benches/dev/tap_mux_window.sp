@@ -3,6 +3,7 @@ tap_mux select timing at every tree level
 * tap_mux_window.sp    register to select line at each level
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/delay_line.sp
 
 .param code    = 16

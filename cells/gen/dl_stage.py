@@ -73,9 +73,10 @@ class Sheet:
 DRIVE        = {1: 4,  2: 3}
 LEG          = {1: 7,  2: 5}
 VARACTOR     = 3
-SWITCH       = {2: 3,  3: 5,   4: 10}
-CAP_N        = {2: 7,  3: 16,  4: 35}
-CAP_P        = {2: 5,  3: 10,  4: 21}
+SWITCH       = {2: 3,  3: 5,   4: 10,  5: 20}
+CAP_N        = {2: 7,  3: 16,  4: 35,  5: 70}
+CAP_P        = {2: 5,  3: 10,  4: 21,  5: 42}
+BITS         = 6
 KEEPER       = 1
 
 
@@ -95,7 +96,7 @@ def inverter(sheet, number, source, drain):
 def stage():
     sheet = Sheet("dl_stage", "delay stage, switched-capacitor trim, split drive")
     sheet.ports({"in": "ipin", "out": "opin", "mid": "opin", "half": "ipin", "halfb": "ipin",
-                 **{f"trim{bit}": "ipin" for bit in range(5)}, **{f"trimb{bit}": "ipin" for bit in range(5)},
+                 **{f"trim{bit}": "ipin" for bit in range(BITS)}, **{f"trimb{bit}": "ipin" for bit in range(BITS)},
                  "vdd": "iopin", "vss": "iopin"})
 
     sheet.y = -160
@@ -114,11 +115,11 @@ def stage():
                for bit in range(2)])
 
     # switched capacitors
-    sheet.title("Trim bits 2 to 4, switched gate capacitors on mid")
+    sheet.title(f"Trim bits 2 to {BITS - 1}, switched gate capacitors on mid")
     sheet.text("A transmission gate passes both edges alike. The N gate capacitor loads the upper half of the swing")
     sheet.text("and the P one the lower half, and their ratio evens the two edge races. The keeper parks an unused")
     sheet.text("bit at vss, so the inner node has a DC path for the operating point.")
-    for bit in range(2, 5):
+    for bit in range(2, BITS):
         node = f"mid_trim{bit}"
         sheet.row([(f"NMS{bit}", "mid", f"trim{bit}", node, SWITCH[bit], "switch RC well under the stage"),
                    (f"NPS{bit}", "mid", f"trimb{bit}", node, SWITCH[bit], "switch RC well under the stage"),

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tap_mux.py    writes the tap_mux schematic from a device list
+# tap_mux.py    writes the tap_in and tap_tree schematics
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -109,7 +109,8 @@ class Sheet:
             if net not in self.ports and net not in ("vdd", "vss") and net not in self.nets:
                 self.nets.append(net)
 
-    def write(self, path, notes, clock_nets):
+    def write(self, path, notes, clock_nets, loaded_ports=()):
+        self.nets += [net for net in loaded_ports if net not in self.nets]
         y0 = ROWS * ROW + 200
         self.text(-40, y0 - 90, "Wire loads", 0.3)
         for index, net in enumerate(self.nets):
@@ -170,15 +171,14 @@ def select_mux(sheet, low, high, out, bit, fins, reason):
 # ----------------------------------------------------------------------------
 
 
-def build(name):
-    sheet = Sheet(name, "sixteen-position clock multiplexer tree with Gray register")
+def build_in(name="tap_in"):
+    sheet = Sheet(name, "tap splitters and polarity leaves of one tap_mux")
     for tap in range(8):
         sheet.port("ipin", f"t{tap}")
-    for bit in range(4):
-        sheet.port("ipin", f"p{bit}")
-    sheet.port("ipin", "rst_n")
-    sheet.port("opin", "ck")
-    sheet.port("opin", "ckb")
+    sheet.port("ipin", "select3")
+    sheet.port("ipin", "select_n3")
+    for address in range(8):
+        sheet.port("opin", f"leaf{address}")
     sheet.port("iopin", "vdd")
     sheet.port("iopin", "vss")
 
@@ -193,6 +193,30 @@ def build(name):
     for address in range(8):
         true, comp = leaf_inputs(address)
         select_mux(sheet, true, comp, f"leaf{address}", 3, LEAF, "leaf input, same load on every tap")
+
+    clock_nets = {net for net in sheet.nets if net.startswith(("true", "comp", "leaf"))}
+    clock_nets |= {f"leaf{address}" for address in range(8)}
+    notes = (f"This drawing was written by cells/gen/tap_mux.py.\n"
+             f"The input network of tap_mux, and the load that each of its three multiplexers puts on a tap.\n"
+             f"Position n < 8 and position 15 - n share a leaf, told apart by the polarity select3.\n"
+             f"The leaf outputs carry their wire load here; tap_tree adds none.\n"
+             f"{sheet.count['n'] + sheet.count['p']} transistors.")
+    return sheet, notes, clock_nets, [f"leaf{address}" for address in range(8)]
+
+
+def build_tree(name="tap_tree"):
+    sheet = Sheet(name, "tap tree, outputs and Gray position register of one tap_mux")
+    for address in range(8):
+        sheet.port("ipin", f"leaf{address}")
+    for bit in range(4):
+        sheet.port("ipin", f"p{bit}")
+    sheet.port("ipin", "rst_n")
+    sheet.port("opin", "select3")
+    sheet.port("opin", "select_n3")
+    sheet.port("opin", "ck")
+    sheet.port("opin", "ckb")
+    sheet.port("iopin", "vdd")
+    sheet.port("iopin", "vss")
 
     # Tap tree
     sheet.group("Tap tree", "p0 picks a leaf pair, p1 a quad, p2 the root input.")
@@ -230,8 +254,7 @@ def build(name):
     latch(sheet, "sync3_n", "sync4", "released", "ckb", "ck", "sync4", out_fins=2, reason="drives four resets",
           static=False, reset="rst_n")
 
-    clock_nets = {net for net in sheet.nets if net.startswith(("true", "comp", "leaf", "pair", "quad", "merged",
-                                                               "ck_drive", "ckb_drive"))}
+    clock_nets = {net for net in sheet.nets if net.startswith(("pair", "quad", "merged", "ck_drive", "ckb_drive"))}
     notes = (f"This drawing was written by cells/gen/tap_mux.py.\n"
              f"Position n (Gray code p = n ^ n>>1) selects tap n for n < 8 and the complement of tap n - 8 "
              f"otherwise.\nEvery path from a tap to ck passes the same gates and loads: splitter, leaf, "
@@ -239,18 +262,18 @@ def build(name):
              f"A one-step move switches exactly one mux on the selected path, while its old and new inputs "
              f"are both low.\nReset forces position 0, so the clock that runs the register never stops.\n"
              f"{sheet.count['n'] + sheet.count['p']} transistors.")
-    return sheet, notes, clock_nets
+    return sheet, notes, clock_nets, ["select3", "select_n3"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the tap_mux schematic")
-    parser.add_argument("--name", default="tap_mux")
-    parser.add_argument("--out", default=None)
+    parser = argparse.ArgumentParser(description="write the tap_in and tap_tree schematics")
+    parser.add_argument("--out", default=None, help="folder, default cells/")
     args = parser.parse_args()
-    sheet, notes, clock_nets = build(args.name)
-    path = Path(args.out) if args.out else CELLS / f"{args.name}.sch"
-    sheet.write(path, notes, clock_nets)
-    print(f"{path}: {sheet.count['n'] + sheet.count['p']} transistors")
+    for name, build in (("tap_in", build_in), ("tap_tree", build_tree)):
+        sheet, notes, clock_nets, loaded_ports = build(name)
+        path = Path(args.out or CELLS) / f"{name}.sch"
+        sheet.write(path, notes, clock_nets, loaded_ports)
+        print(f"{path}: {sheet.count['n'] + sheet.count['p']} transistors")
 
 
 if __name__ == "__main__":
