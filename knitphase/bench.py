@@ -478,6 +478,10 @@ def lane(point, folder, table, params=None):
     return figures
 
 
+# the last bits of a lane run need this long to reach the demux4 outputs
+LANE_TAIL = 0.6e-9
+
+
 def _read_nibbles(time, wave, prefix, reads, vdd):
     """q3, q2, q1, q0 of one demux4 at every read, oldest bit first."""
     return np.stack([measure.logic_levels(time, wave[f"v({prefix}{bit})"], reads, vdd, f"v({prefix}{bit})")
@@ -499,8 +503,17 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
             raise measure.MeasureError(f"{probe}: not in the waveform file")
         if not np.all(np.isfinite(wave[probe])):
             raise measure.MeasureError(f"{probe}: the waveform holds a value that is not a number")
-    if not (time[0] <= window[0] < window[1] <= time[-1]):
-        raise measure.MeasureError(f"the lane window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns lies outside the run")
+    if not window[0] < window[1]:
+        raise measure.MeasureError(f"the lane window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns is empty")
+    if window[0] < LANE_SETTLE:
+        raise measure.MeasureError(f"the lane window starts at {window[0] * 1e9:.3f} ns, before the lane settles "
+                                   f"at {LANE_SETTLE * 1e9:.3f} ns")
+    if window[0] < time[0]:
+        raise measure.MeasureError(f"the lane window starts at {window[0] * 1e9:.3f} ns, before the waveform")
+    # read_wrdata accepts a run that ends up to 1 ps short of its stop
+    if window[1] > time[-1] - LANE_TAIL + 1e-12:
+        raise measure.MeasureError(f"the lane window ends at {window[1] * 1e9:.3f} ns, less than "
+                                   f"{LANE_TAIL * 1e9:.1f} ns before the run's end at {time[-1] * 1e9:.3f} ns")
     inside = (time >= window[0]) & (time <= window[1])
     vref = float(np.mean(wave["v(vref)"][inside]))
     pad = wave["v(drx)"]
@@ -548,10 +561,10 @@ def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
         raise measure.MeasureError(f"the received bits match the sent ones at offset {offset}, outside the latency bound "
                                    f"{allowed.start % len(pattern)} to {(allowed.stop - 1) % len(pattern)}")
 
-    # early and late see the rising-edge bits, within one of their own bits of the data sampler
-    side = {}
-    for name in ("qe", "ql"):
-        side[name] = measure.compare(streams[name], pattern, [offset - 2, offset, offset + 2], stride=2)
+    # Early and late take qr's rising-edge bit 2T/15 before and after it. Their demux4 stage 1 switches
+    # 2T/15 from qr's and stage 2 shares clk2g, so they hold qr's bit slots and their bit n is received
+    # bit 2n. They are compared at the data's word offset with a stride of two, and at no other.
+    side = {name: measure.compare(streams[name], pattern, [offset], stride=2) for name in ("qe", "ql")}
 
     energy = {}
     for supply in ("vdd", "vddr", "vddc"):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import hashlib
 import re
 import shutil
 import sys
@@ -157,24 +156,17 @@ def cost(text):
 # ----------------------------------------------------------------------------
 
 def run(deck, chosen, point, folder, probes, files, params, stop):
-    """One run of the deck at a setting; returns time, waveforms and cost.
-
-    A run folder is reused when it holds the log of exactly this deck text, so that several candidates
-    share one reference run."""
+    """One run of the deck at a setting, simulated afresh in its own folder; returns time, waveforms and cost."""
     body = rewrite(spice.body(deck), chosen, stop, probes)
-    digest = hashlib.sha256("\n".join([body, repr(sorted(params.items())), point["name"],
-                                       *[Path(path).read_text() for path in files.values()]]).encode()).hexdigest()
-    folder = Path(folder) / f"{label(chosen)}.{digest[:10]}"
-    log, wave = folder / "converge.log", folder / "converge.wave"
-    if not (log.exists() and wave.exists()):
-        folder.mkdir(parents=True, exist_ok=True)
-        for name, path in files.items():
-            shutil.copyfile(path, folder / name)
-        # an aborted run must not leave a waveform that a later call would take as done
-        wave.unlink(missing_ok=True)
-        spice.attempt(body, folder, "converge", point, params, minutes=240)
-    time, columns = spice.read_wrdata(wave, len(probes), single_scale=True)
-    return time, dict(zip(probes, columns)), cost(log.read_text())
+    folder = Path(folder) / label(chosen)
+    # nothing an earlier run left behind may pass for this one's
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    for name, path in files.items():
+        shutil.copyfile(path, folder / name)
+    spice.attempt(body, folder, "converge", point, params, minutes=240)
+    time, columns = spice.read_wrdata(folder / "converge.wave", len(probes), single_scale=True, stop=stop)
+    return time, dict(zip(probes, columns)), cost((folder / "converge.log").read_text())
 
 
 def check(deck, point, folder, candidate, edges, levels, files=None, params=None, stop=STOP, start=None):

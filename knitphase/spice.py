@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "knitphase.limits.toml"
+CONFIG = ROOT / "signoff" / "knitphase.toml"
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
 WIRE = {"wire": "0.15f", "wire_clk": "0.15f"}
 
@@ -103,6 +104,18 @@ def kit_cells(names, folder):
     return path
 
 
+def startup():
+    """Lines of the ngspice start-up file, the same as signoff writes for asap7.
+
+    signoff sets no compatibility mode for this kit, so none is set here either; a line the decks
+    need goes into [spice] init of the configuration, which both read."""
+    config = tomllib.loads(CONFIG.read_text()).get("spice", {})
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {os.path.expandvars(OSDI)}"]
+    lines += [f"osdi '{ROOT / os.path.expandvars(path)}'" for path in config.get("osdi", [])]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )", *map(str, config.get("init", []))]
+    return lines
+
+
 def includes(*levels):
     """Include lines for the cells and the hand-written levels above them."""
     lines = [f".include {path}" for path in netlist()]
@@ -123,7 +136,7 @@ def run(body, folder, name, point, params=None, minutes=30):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hs\nosdi {os.path.expandvars(OSDI)}\n")
+        (folder / ".spiceinit").write_text("\n".join(startup()) + "\n")
     values = dict(WIRE) | (params or {})
     body = body.replace("$ROOT", str(ROOT))
     levels = [Path(path).read_text() for path in re.findall(r"(?im)^\.include\s+(\S+)", body) if Path(path).is_absolute() and Path(path).exists()]

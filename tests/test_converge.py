@@ -200,3 +200,60 @@ def test_cost_is_read_from_the_log():
     with pytest.raises(ConvergeError):
         converge.cost("Accepted timepoints = 3000\n")
 
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+POINT = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "rspread": 1.0, "cspread": 1.0}
+
+
+@pytest.fixture
+def simulator(monkeypatch, tmp_path):
+    """ngspice replaced by a double that writes a clock waveform and a log with its cost."""
+    calls = []
+
+    def double(body, folder, name, point, params=None, minutes=30):
+        calls.append({"folder": folder, "body": body, "left": sorted(path.name for path in folder.iterdir())})
+        if double.fail:
+            raise converge.spice.SimulationError(f"{name}: run simulation(s) aborted")
+        time = np.arange(0, 3e-9 + 0.25e-12, 0.5e-12)
+        np.savetxt(folder / "converge.wave", np.column_stack([time, clock(time=time)]))
+        (folder / "converge.log").write_text("Total analysis time (seconds) = 2.5\nAccepted timepoints = 6000\n"
+                                             "Rejected timepoints = 3\n")
+        return {}
+
+    double.fail = False
+    monkeypatch.setattr(converge.spice, "attempt", double)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + DECK + ".end\n")
+    return double, calls, deck
+
+
+def test_every_call_simulates_candidate_and_reference_again(simulator, tmp_path):
+    double, calls, deck = simulator
+    candidate = converge.setting("trap", 1e-12, 1e-3)
+    for _ in range(2):
+        result = converge.check(deck, POINT, tmp_path / "runs", candidate, ["v(ck)"], [], stop=3e-9)
+        assert result["edge_s"] == pytest.approx(0, abs=1e-15)
+    assert len(calls) == 4
+    assert calls[0]["folder"] != calls[1]["folder"]
+    assert [call["folder"] for call in calls[2:]] == [call["folder"] for call in calls[:2]]
+    assert all(call["left"] == [] for call in calls)
+
+
+def test_a_failed_run_never_reads_an_earlier_waveform(simulator, tmp_path):
+    double, calls, deck = simulator
+    candidate = converge.setting("trap", 1e-12, 1e-3)
+    converge.check(deck, POINT, tmp_path / "runs", candidate, ["v(ck)"], [], stop=3e-9)
+    double.fail = True
+    with pytest.raises(converge.spice.SimulationError):
+        converge.check(deck, POINT, tmp_path / "runs", candidate, ["v(ck)"], [], stop=3e-9)
+    assert not (calls[-1]["folder"] / "converge.wave").exists()
+
+
+def test_a_run_that_stops_short_fails(simulator, tmp_path):
+    double, calls, deck = simulator
+    with pytest.raises(converge.spice.SimulationError, match="stops at"):
+        converge.check(deck, POINT, tmp_path / "runs", converge.setting("trap", 1e-12, 1e-3), ["v(ck)"], [], stop=4e-9)

@@ -12,7 +12,8 @@ UI       = 125e-12
 VDD      = 0.7
 APERTURE = 10e-12
 FLIGHT   = 180e-12
-WINDOW   = (3e-9, 20.5e-9)
+STOP     = bench.LANE_SETTLE + 18.5e-9
+WINDOW   = (bench.LANE_SETTLE, STOP - bench.LANE_TAIL)
 
 
 def square(time, rises, width):
@@ -22,20 +23,24 @@ def square(time, rises, width):
     return np.where(high, VDD, 0.0)
 
 
-def synthetic(rise_offset=0.0, fall_offset=0.0, flight=FLIGHT, flip=None):
-    """Waveforms of an ideal lane as the design times them.
+def synthetic(rise_offset=0.0, fall_offset=0.0, flight=FLIGHT, flip=None, edge=10e-12, swing=(0.35, 0.35),
+              early_shift=0, late_shift=0):
+    """Waveforms of an ideal lane as the design times them, up to STOP.
 
-    Bit k leaves the TX at TPHASE + k UI and reaches the pad a flight time later. The rising data
+    Bit k leaves the TX at TPHASE + k UI and reaches the pad a flight time later, with edges of
+    2 * edge. Even bits swing swing[0] and odd bits swing[1], centred on vref. The rising data
     sampler takes the even bits and the falling one the odd bits, each at its bit centre plus its
     offset. Every demux4 holds its sampler's last four bits, newest in q0, and the falling
-    sampler's demux4 is one of its bits behind. flip = (probe, read) inverts one demux4 output."""
+    sampler's demux4 is one of its bits behind. Early and late hold the rising bits in qr's slots,
+    moved by early_shift and late_shift rising bits. flip = (probe, read) inverts one demux4 output."""
     pattern = prbs7(127)
-    time = np.arange(0, 22e-9, 1e-12)
-    count = int(22e-9 / UI)
+    time = np.arange(0, STOP + 0.5e-12, 1e-12)
+    count = int(STOP / UI)
     bits = pattern[np.arange(count) % 127]
     boundaries = bench.TPHASE + flight + np.arange(count) * UI
-    levels = 0.35 + 0.35 * bits
-    pad = np.interp(time, np.ravel(np.column_stack([boundaries - 10e-12, boundaries + 10e-12])),
+    half_swing = np.where(np.arange(count) % 2 == 0, swing[0], swing[1]) / 2
+    levels = 0.75 * VDD + half_swing * (2 * bits - 1)
+    pad = np.interp(time, np.ravel(np.column_stack([boundaries - edge, boundaries + edge])),
                     np.ravel(np.column_stack([np.r_[levels[0], levels[:-1]], levels])))
     centres = boundaries[0::2] + UI / 2 - APERTURE
     wave = {"v(drx)": pad, "v(vref)": np.full_like(time, 0.75 * VDD),
@@ -48,9 +53,9 @@ def synthetic(rise_offset=0.0, fall_offset=0.0, flight=FLIGHT, flip=None):
         newest = 2 * read
         span = (time >= capture + 20e-12) & (time < capture + 4 * UI + 20e-12)
         for bit in range(4):
-            for name, source, index in (("qr", rise_bits, newest - bit), ("qe", rise_bits, newest - bit),
-                                        ("ql", rise_bits, newest - bit), ("qf", fall_bits, newest - 1 - bit)):
-                if index >= 0:
+            for name, source, index in (("qr", rise_bits, newest - bit), ("qe", rise_bits, newest - bit + early_shift),
+                                        ("ql", rise_bits, newest - bit + late_shift), ("qf", fall_bits, newest - 1 - bit)):
+                if 0 <= index < len(source):
                     value = source[index] ^ (1 if flip == (f"{name}{bit}", read) else 0)
                     outputs[f"{name}{bit}"][span] = value * VDD
     wave |= {f"v({name})": values for name, values in outputs.items()}
@@ -101,6 +106,25 @@ def test_the_worse_data_sampler_sets_the_margins_in_either_order(rise_offset, fa
     assert figures["sch_margin_early_ps"] == pytest.approx(62.5, abs=0.5)
 
 
+@pytest.mark.parametrize("swing, rise, fall", [((0.35, 0.25), 350, 250), ((0.25, 0.35), 250, 350)])
+def test_the_worse_eye_of_the_two_data_samplers_in_either_order(swing, rise, fall):
+    figures = analyse(*synthetic(swing=swing))
+    assert figures["sch_eye_height_rise_mv"] == pytest.approx(rise, abs=1)
+    assert figures["sch_eye_height_fall_mv"] == pytest.approx(fall, abs=1)
+    assert figures["sch_eye_height_mv"] == pytest.approx(250, abs=1)
+
+
+@pytest.mark.parametrize("rise_offset, fall_offset", [(0.0, 30e-12), (30e-12, 0.0)])
+def test_a_duty_error_closes_the_eye_of_the_sampler_it_moves(rise_offset, fall_offset):
+    # 100 ps pad edges: 30 ps past the bit centre a sampler is 17.5 ps into the next edge, which
+    # takes 17.5 % of the swing off each side of its eye (350 mV to 227.5 mV)
+    figures = analyse(*synthetic(rise_offset=rise_offset, fall_offset=fall_offset, edge=50e-12))
+    moved, still = 227.5, 350
+    assert figures["sch_eye_height_rise_mv"] == pytest.approx(moved if rise_offset else still, abs=1)
+    assert figures["sch_eye_height_fall_mv"] == pytest.approx(moved if fall_offset else still, abs=1)
+    assert figures["sch_eye_height_mv"] == pytest.approx(moved, abs=1)
+
+
 def test_edge_sampling_closes_the_eye():
     figures = analyse(*synthetic(rise_offset=UI / 2, fall_offset=UI / 2))
     assert figures["sch_eye_height_mv"] < 10
@@ -117,10 +141,38 @@ def test_a_flipped_demux_bit_is_an_error(probe):
     assert figures["sch_errors"] >= 1
 
 
-def test_a_flipped_early_bit_is_an_early_error_only():
-    figures = analyse(*synthetic(flip=("qe0", 20)))
+# ----------------------------------------------------------------------------
+# Early and late samplers
+# ----------------------------------------------------------------------------
+
+def test_early_and_late_are_compared_bit_for_bit():
+    figures = analyse(*synthetic())
+    assert figures["sch_errors_early"] == 0 and figures["sch_errors_late"] == 0
+    assert figures["sch_bits_early"] == figures["sch_bits_late"] >= figures["sch_bits"] // 2
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_an_early_stream_one_bit_off_is_all_errors(shift):
+    # a stream moved by one rising bit keeps its nibbles self-consistent, so only the comparison at
+    # the data's own word offset can see it
+    figures = analyse(*synthetic(early_shift=shift))
+    assert figures["sch_errors_early"] > figures["sch_bits_early"] / 4
+    assert figures["sch_errors_late"] == 0 and figures["sch_errors"] == 0
+    assert figures["sch_demux_mismatches"] == 0
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_a_late_stream_one_bit_off_is_all_errors(shift):
+    figures = analyse(*synthetic(late_shift=shift))
+    assert figures["sch_errors_late"] > figures["sch_bits_late"] / 4
+    assert figures["sch_errors_early"] == 0 and figures["sch_errors"] == 0
+
+
+@pytest.mark.parametrize("probe, early, late", [("qe0", 1, 0), ("ql2", 0, 1)])
+def test_a_flipped_early_or_late_bit_counts_on_its_own_side(probe, early, late):
+    figures = analyse(*synthetic(flip=(probe, 20)))
     assert figures["sch_errors"] == 0
-    assert figures["sch_errors_early"] + figures["sch_errors_late"] >= 1
+    assert (figures["sch_errors_early"] > 0, figures["sch_errors_late"] > 0) == (early, late)
 
 
 def test_swapped_demux_outputs_give_errors():
@@ -180,4 +232,27 @@ def test_interleave_pairs_with_the_lag():
 def test_a_window_shorter_than_one_pattern_fails():
     time, wave, pattern = synthetic()
     with pytest.raises(measure.MeasureError, match="bits compared"):
-        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (3e-9, 12e-9))
+        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (WINDOW[0], WINDOW[0] + 9e-9))
+
+
+# ----------------------------------------------------------------------------
+# Window against the waveform
+# ----------------------------------------------------------------------------
+
+def test_a_window_that_starts_before_the_lane_settles_fails():
+    time, wave, pattern = synthetic()
+    with pytest.raises(measure.MeasureError, match="before the lane settles"):
+        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (WINDOW[0] - 5e-12, WINDOW[1]))
+
+
+def test_a_window_that_reaches_into_the_last_bits_fails():
+    time, wave, pattern = synthetic()
+    with pytest.raises(measure.MeasureError, match="before the run's end"):
+        bench.analyse_lane(time, wave, VDD, APERTURE, pattern, (WINDOW[0], WINDOW[1] + 5e-12))
+
+
+def test_a_waveform_that_stops_short_of_the_window_fails():
+    time, wave, pattern = synthetic()
+    kept = time <= STOP - 0.2e-9
+    with pytest.raises(measure.MeasureError, match="before the run's end"):
+        analyse(time[kept], {probe: values[kept] for probe, values in wave.items()}, pattern)

@@ -220,6 +220,26 @@ def test_ring_takes_the_largest_tap_step_in_either_order():
     assert measure.ring(*ring_phases(steps), PERIOD)["tap_step_max"] == pytest.approx(20e-12)
 
 
+@pytest.mark.parametrize("first, last", [(14e-12, 20e-12), (20e-12, 14e-12)])
+def test_tap_step_and_span_cover_all_seven_steps(first, last):
+    # the outer steps 0 to 1 and 6 to 7 carry the extremes, so a sum or maximum that leaves one out shows
+    steps = [STEP] * 7 + [STEP / 2] + [STEP] * 7 + [STEP / 2]
+    steps[0], steps[6] = first, last
+    steps[15] = PERIOD - sum(steps[:15])
+    ring = measure.ring(*ring_phases(steps), PERIOD)
+    assert ring["tap_step_max"] == pytest.approx(20e-12)
+    assert ring["tap_span"] == pytest.approx(5 * STEP + 34e-12)
+    assert ring["steps"][:7] == pytest.approx(steps[:7])
+
+
+def test_a_long_wrap_is_no_tap_step():
+    steps = [STEP] * 7 + [30e-12] + [STEP] * 7 + [PERIOD - 14 * STEP - 30e-12]
+    ring = measure.ring(*ring_phases(steps), PERIOD)
+    assert ring["tap_step_max"] == pytest.approx(STEP)
+    assert ring["tap_span"] == pytest.approx(7 * STEP)
+    assert ring["ring_wrap_7_8"] == pytest.approx(30e-12)
+
+
 def test_a_backward_wrap_stays_negative():
     steps = [STEP] * 7 + [-5e-12] + [STEP] * 7 + [PERIOD - 14 * STEP + 5e-12]
     ring = measure.ring(*ring_phases(steps), PERIOD)

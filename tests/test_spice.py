@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -87,6 +88,32 @@ def test_an_old_waveform_is_removed_before_the_run(fake_ngspice, tmp_path):
         spice.read_wrdata(tmp_path / "deck.wave", 1, single_scale=True)
 
 
+def test_the_startup_file_is_signoffs_for_asap7(fake_ngspice, tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    spice.run(".tran 1p 1n 0 1p\n", tmp_path, "deck", POINT)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[:5] == ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                         "osdi /pdk/asap7/models/osdi/bsimcmg.osdi"]
+    assert lines[5] == f"setcs sourcepath = ( $sourcepath '{spice.ROOT}' )"
+    assert not any("ngbehavior" in line for line in lines)
+
+
+def test_the_startup_file_takes_the_configurations_init_lines(fake_ngspice, tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    config = tmp_path / "knitphase.toml"
+    config.write_text('include = "limits.toml"\n[spice]\noptions = "reltol=1e-3"\ninit = ["set ngbehavior=hs"]\n')
+    monkeypatch.setattr(spice, "CONFIG", config)
+    spice.run(".tran 1p 1n 0 1p\n", tmp_path, "deck", POINT)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-1] == "set ngbehavior=hs"
+
+
+def test_signoffs_startup_file_is_left_alone(fake_ngspice, tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "signoff"))
+    spice.run(".tran 1p 1n 0 1p\n", tmp_path, "deck", POINT)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
 def test_cpu_time_is_recorded(fake_ngspice, tmp_path):
     spice.run(".tran 1p 1n 0 1p\n", tmp_path, "deck", POINT)
     assert spice.cpu_seconds(tmp_path, "deck") >= 0
@@ -110,10 +137,61 @@ def test_a_wave_that_reaches_its_stop_time_reads(tmp_path):
     assert first[1] == pytest.approx(np.sin(1.0))
 
 
-def test_a_wave_that_stops_short_fails(tmp_path):
-    write_wave(tmp_path / "run.wave", 9.9e-9)
-    with pytest.raises(spice.SimulationError, match="stops at 9.9000 ns of 10.0000 ns"):
+@pytest.mark.parametrize("short", [2e-12, 0.1e-9, 5e-9])
+def test_a_wave_that_stops_short_fails(tmp_path, short):
+    write_wave(tmp_path / "run.wave", 10e-9 - short)
+    with pytest.raises(spice.SimulationError, match="stops at .* of 10.0000 ns"):
         spice.read_wrdata(tmp_path / "run.wave", 2, single_scale=True, stop=10e-9)
+
+
+def test_a_wave_within_the_simulators_rounding_of_its_stop_reads(tmp_path):
+    write_wave(tmp_path / "run.wave", 10e-9 - 0.5e-12)
+    time, _ = spice.read_wrdata(tmp_path / "run.wave", 2, single_scale=True, stop=10e-9)
+    assert time[-1] == pytest.approx(10e-9, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Bench decks read to their stop
+# ----------------------------------------------------------------------------
+
+BENCH_DECK = "knitphase test deck\n.tran 1p 10n 0 1p\n.control\nrun\nwrdata probe.wave v(a) v(b)\nquit\n.endc\n.end\n"
+
+
+@pytest.fixture
+def bench_deck(monkeypatch, tmp_path):
+    """bench.run_deck on a deck whose run writes a waveform to a given end, and prints the given values."""
+    from knitphase import bench
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "probe.sp").write_text(BENCH_DECK)
+    monkeypatch.setattr(bench, "BENCHES", tmp_path / "benches")
+    run = {"end": 10e-9, "values": {}}
+
+    def fake(text, folder, name, point, params=None, minutes=30):
+        write_wave(Path(folder) / f"{name}.wave", run["end"])
+        return dict(run["values"])
+
+    monkeypatch.setattr(spice, "run", fake)
+    return bench, run, tmp_path / "run"
+
+
+def test_a_bench_run_that_reaches_its_stop_reads(bench_deck):
+    bench, run, folder = bench_deck
+    _, time, wave = bench.run_deck("probe.sp", folder, POINT, {}, ["v(a)", "v(b)"], 10e-9)
+    assert time[-1] == pytest.approx(10e-9) and set(wave) == {"v(a)", "v(b)"}
+
+
+def test_a_bench_run_that_stops_short_fails(bench_deck):
+    bench, run, folder = bench_deck
+    run["end"] = 9.5e-9
+    with pytest.raises(spice.SimulationError, match="stops at 9.5000 ns of 10.0000 ns"):
+        bench.run_deck("probe.sp", folder, POINT, {}, ["v(a)", "v(b)"], 10e-9)
+
+
+def test_a_bench_run_that_stops_short_of_its_printed_schedule_fails(bench_deck):
+    bench, run, folder = bench_deck
+    run["end"], run["values"] = 9.5e-9, {"schedule_stop": 10e-9}
+    with pytest.raises(spice.SimulationError, match="stops at 9.5000 ns of 10.0000 ns"):
+        bench.run_deck("probe.sp", folder, POINT, {}, ["v(a)", "v(b)"], None)
 
 
 def test_a_wave_with_the_wrong_columns_fails(tmp_path):
