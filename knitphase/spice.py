@@ -60,7 +60,9 @@ def header(point):
     if "SIGNOFF_HEADER" in os.environ and point["name"] == os.environ.get("SIGNOFF_CORNER"):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     return "\n".join([f".include {pdk}/asap7/models/ngspice/7nm_{point['process'].upper()}.pm",
+                      f".option seed=1 {options}".rstrip(),
                       f".temp {point['temp']}", f".param vdd={point['vdd']}",
                       f".param rspread={point['rspread']} cspread={point['cspread']}", ""])
 
@@ -305,7 +307,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     point = corner(args.corner)
     name = Path(args.deck).stem
-    folder = Path(args.dir or ROOT / "build" / "dev" / f"{name}.{point['name']}")
+    folder = Path(args.dir or ROOT / "build" / "dev" / f"{name}.{point['name']}").resolve()
     params = dict(item.split("=", 1) for item in args.param)
     try:
         values = run(body(args.deck), folder, name, point, params)

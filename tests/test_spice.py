@@ -238,3 +238,10 @@ def test_a_missing_include_fails_the_count(tmp_path):
 
 def test_attempt_is_the_same_single_run():
     assert spice.attempt is spice.run
+
+
+def test_the_development_header_carries_signoffs_options(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = spice.header(spice.corner("ss"))
+    assert ".option seed=1 reltol=1e-3" in text
+    assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
