@@ -17,7 +17,7 @@ EDGE_LIMIT = 0.5e-12   # s
 PAD_LIMIT  = 2e-3      # V
 
 TRAN    = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?(?P<uic>\s+uic)?\s*$")
-OPTIONS = re.compile(r"(?i)\b(method|reltol|maxord)\s*=\s*\S+")
+OPTIONS = re.compile(r"(?i)\b(method|reltol|maxord|abstol|vntol)\s*=\s*\S+")
 COST    = {"cpu_s":     re.compile(r"^Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", re.M),
            "timepoints": re.compile(r"^Accepted timepoints\s*=\s*(\d+)", re.M),
            "rejected":  re.compile(r"^Rejected timepoints\s*=\s*(\d+)", re.M)}
@@ -31,22 +31,28 @@ class ConvergeError(RuntimeError):
 # Settings and deck
 # ----------------------------------------------------------------------------
 
-def setting(method, tmax, reltol):
-    """One transient setting: integration method, maximum step in s, reltol."""
+def setting(method, tmax, reltol, abstol=None, vntol=None):
+    """One transient setting: integration method, maximum step in s, reltol, and abstol (A) and vntol (V)
+    where they differ from ngspice's defaults."""
     if method not in ("gear", "trap"):
         raise ConvergeError(f"unknown integration method {method}")
     if not (tmax > 0 and reltol > 0):
         raise ConvergeError("the maximum step and reltol must be positive")
-    return {"method": method, "tmax": float(tmax), "reltol": float(reltol)}
+    if any(value is not None and not value > 0 for value in (abstol, vntol)):
+        raise ConvergeError("abstol and vntol must be positive")
+    chosen = {"method": method, "tmax": float(tmax), "reltol": float(reltol)}
+    return chosen | {key: float(value) for key, value in (("abstol", abstol), ("vntol", vntol)) if value is not None}
 
 
 def tight(candidate):
-    """The reference for a candidate: a quarter of its maximum step and a tenth of its reltol, Gear."""
+    """The reference for a candidate: a quarter of its maximum step and a tenth of its reltol, Gear, at
+    ngspice's default abstol and vntol."""
     return setting("gear", candidate["tmax"] / 4, candidate["reltol"] / 10)
 
 
 def label(chosen):
-    return f"{chosen['method']}_{chosen['tmax'] * 1e12:g}p_{chosen['reltol']:g}"
+    text = f"{chosen['method']}_{chosen['tmax'] * 1e12:g}p_{chosen['reltol']:g}"
+    return text + "".join(f"_{key}{chosen[key]:g}" for key in ("abstol", "vntol") if key in chosen)
 
 
 def rewrite(body, chosen, stop, probes):
@@ -62,6 +68,7 @@ def rewrite(body, chosen, stop, probes):
     start_up = re.findall(r"(?im)^\s*optran\b.*$", body)
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\s*$", "", body)
     options = f".options method={chosen['method']} reltol={chosen['reltol']:g}"
+    options += "".join(f" {key}={chosen[key]:g}" for key in ("abstol", "vntol") if key in chosen)
     control = "\n".join([".control", *[line.strip() for line in start_up], "set wr_singlescale", "run",
                          "wrdata converge.wave " + " ".join(probes), "rusage all", "quit", ".endc"])
     return f"{body}\n{options}\n{control}\n"
@@ -200,6 +207,8 @@ def main(argv=None):
     parser.add_argument("--method", default="gear", choices=["gear", "trap"])
     parser.add_argument("--tmax", default="1p", help="maximum step of the candidate")
     parser.add_argument("--reltol", type=float, default=1e-3)
+    parser.add_argument("--abstol", type=float, default=None, help="candidate's abstol in A, ngspice's default if left out")
+    parser.add_argument("--vntol", type=float, default=None, help="candidate's vntol in V, ngspice's default if left out")
     parser.add_argument("--stop", default="3n")
     parser.add_argument("--start", default=None, help="start of the compared window, a quarter of stop by default")
     parser.add_argument("--edge", action="append", default=[], help="probe whose vdd/2 crossings are compared")
@@ -216,7 +225,7 @@ def main(argv=None):
             raise ConvergeError("give at least one --edge or --level probe")
         files = dict(item.split("=", 1) for item in args.file)
         params = dict(item.split("=", 1) for item in args.param)
-        candidate = setting(args.method, _seconds(args.tmax), args.reltol)
+        candidate = setting(args.method, _seconds(args.tmax), args.reltol, args.abstol, args.vntol)
         start = None if args.start is None else _seconds(args.start)
         result = check(args.deck, point, folder, candidate, args.edge, args.level, files, params,
                        _seconds(args.stop), start)

@@ -186,7 +186,20 @@ def test_reference_is_a_quarter_step_and_a_tenth_reltol():
     assert reference == {"method": "gear", "tmax": 0.5e-12, "reltol": 1e-4}
 
 
+def test_relaxed_tolerances_reach_the_candidate_only():
+    candidate = converge.setting("trap", 1e-12, 1e-3, abstol=1e-10, vntol=1e-5)
+    text = converge.rewrite(DECK.replace("method=gear", "method=gear abstol=1e-6"), candidate, 3e-9, ["v(ck)"])
+    assert ".options method=trap reltol=0.001 abstol=1e-10 vntol=1e-05" in text
+    assert "abstol=1e-6" not in text
+    reference = converge.tight(candidate)
+    assert "abstol" not in reference and "vntol" not in reference
+    assert "abstol" not in converge.rewrite(DECK, reference, 3e-9, ["v(ck)"])
+    assert converge.label(candidate) != converge.label(converge.setting("trap", 1e-12, 1e-3))
+
+
 def test_bad_settings_fail():
+    with pytest.raises(ConvergeError):
+        converge.setting("trap", 1e-12, 1e-3, abstol=0.0)
     with pytest.raises(ConvergeError):
         converge.setting("euler", 1e-12, 1e-3)
     with pytest.raises(ConvergeError):
