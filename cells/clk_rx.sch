@@ -221,18 +221,18 @@ C {lab_pin.sym} 200 1200 0 0 {name=l130 lab=swing}
 C {lab_pin.sym} 240 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 240 1200 0 0 {name=l132 lab=vss}
 T {4 fins: restores full swing} 260 1240 0 0 0.15 0.15 {}
-C {pfet.sym} 440 1200 0 0 {name=NP4 model=pmos_lvt L=20n nfin=8}
+C {pfet.sym} 440 1200 0 0 {name=NP4 model=pmos_lvt L=20n nfin=16}
 C {lab_pin.sym} 460 1170 0 0 {name=l133 lab=ck}
 C {lab_pin.sym} 420 1200 0 0 {name=l134 lab=ckb}
 C {lab_pin.sym} 460 1230 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 460 1200 0 0 {name=l136 lab=vdd}
-T {8 fins: drives 13 fins of stage 0} 480 1240 0 0 0.15 0.15 {}
-C {nfet.sym} 660 1200 0 0 {name=NM4 model=nmos_lvt L=20n nfin=8}
+T {16 fins: drives 148 fins of stage 0, edges under 12 ps at ss} 480 1240 0 0 0.15 0.15 {}
+C {nfet.sym} 660 1200 0 0 {name=NM4 model=nmos_lvt L=20n nfin=16}
 C {lab_pin.sym} 680 1170 0 0 {name=l137 lab=ck}
 C {lab_pin.sym} 640 1200 0 0 {name=l138 lab=ckb}
 C {lab_pin.sym} 680 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 680 1200 0 0 {name=l140 lab=vss}
-T {8 fins: drives 13 fins of stage 0} 700 1240 0 0 0.15 0.15 {}
+T {16 fins: drives 148 fins of stage 0, edges under 12 ps at ss} 700 1240 0 0 0.15 0.15 {}
 T {---- wire loads ----} -60 1400 0 0 0.25 0.25 {}
 C {wire.sym} 0 1500 0 0 {name=CW1}
 C {lab_pin.sym} 0 1480 0 0 {name=l141 lab=in}

@@ -9,9 +9,10 @@
 * ----------------------------------------------------------------------------
 
 * Both polarities of every code bit are buffered here, once for the nine
-* stages, and each buffer is sized for the gates it drives. The varactors of
-* bits 0 and 1 couple every clock edge onto their code lines, so those lines
-* are held by driven inverters and never by the trim inputs themselves.
+* stages, and each buffer is about a twentieth of the gates it drives (4 fins
+* at least), so a new code settles within 100 ps at ss. The switch channels
+* couple every clock edge onto the code lines, which are therefore always
+* driven.
 Npcode0a  trim_off0  trim0      vdd  vdd  pmos_lvt  L=20n  nfin=4
 Nncode0a  trim_off0  trim0      vss  vss  nmos_lvt  L=20n  nfin=4
 Npcode0b  trim_on0   trim_off0  vdd  vdd  pmos_lvt  L=20n  nfin=4
@@ -20,26 +21,26 @@ Npcode1a  trim_off1  trim1      vdd  vdd  pmos_lvt  L=20n  nfin=6
 Nncode1a  trim_off1  trim1      vss  vss  nmos_lvt  L=20n  nfin=6
 Npcode1b  trim_on1   trim_off1  vdd  vdd  pmos_lvt  L=20n  nfin=6
 Nncode1b  trim_on1   trim_off1  vss  vss  nmos_lvt  L=20n  nfin=6
-Npcode2a  trim_off2  trim2      vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nncode2a  trim_off2  trim2      vss  vss  nmos_lvt  L=20n  nfin=4
-Npcode2b  trim_on2   trim_off2  vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nncode2b  trim_on2   trim_off2  vss  vss  nmos_lvt  L=20n  nfin=4
-Npcode3a  trim_off3  trim3      vdd  vdd  pmos_lvt  L=20n  nfin=6
-Nncode3a  trim_off3  trim3      vss  vss  nmos_lvt  L=20n  nfin=6
-Npcode3b  trim_on3   trim_off3  vdd  vdd  pmos_lvt  L=20n  nfin=6
-Nncode3b  trim_on3   trim_off3  vss  vss  nmos_lvt  L=20n  nfin=6
-Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=10
-Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=10
-Npcode5a  trim_off5  trim5      vdd  vdd  pmos_lvt  L=20n  nfin=16
-Nncode5a  trim_off5  trim5      vss  vss  nmos_lvt  L=20n  nfin=16
-Npcode5b  trim_on5   trim_off5  vdd  vdd  pmos_lvt  L=20n  nfin=16
-Nncode5b  trim_on5   trim_off5  vss  vss  nmos_lvt  L=20n  nfin=16
-Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=12
-Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=12
-Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=12
-Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=12
+Npcode2a  trim_off2  trim2      vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nncode2a  trim_off2  trim2      vss  vss  nmos_lvt  L=20n  nfin=10
+Npcode2b  trim_on2   trim_off2  vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nncode2b  trim_on2   trim_off2  vss  vss  nmos_lvt  L=20n  nfin=10
+Npcode3a  trim_off3  trim3      vdd  vdd  pmos_lvt  L=20n  nfin=20
+Nncode3a  trim_off3  trim3      vss  vss  nmos_lvt  L=20n  nfin=20
+Npcode3b  trim_on3   trim_off3  vdd  vdd  pmos_lvt  L=20n  nfin=20
+Nncode3b  trim_on3   trim_off3  vss  vss  nmos_lvt  L=20n  nfin=20
+Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=40
+Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=40
+Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=40
+Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=40
+Npcode5a  trim_off5  trim5      vdd  vdd  pmos_lvt  L=20n  nfin=80
+Nncode5a  trim_off5  trim5      vss  vss  nmos_lvt  L=20n  nfin=80
+Npcode5b  trim_on5   trim_off5  vdd  vdd  pmos_lvt  L=20n  nfin=80
+Nncode5b  trim_on5   trim_off5  vss  vss  nmos_lvt  L=20n  nfin=80
+Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=48
+Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=48
+Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=48
+Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=48
 
 * ----------------------------------------------------------------------------
 * Stages
@@ -60,8 +61,7 @@ xstage8  t7  t8  mid8  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 tri
 * ----------------------------------------------------------------------------
 
 * t4 feeds duty_det and t0 feeds dl_pd, each one fin of N and P gate, so
-* every other tap carries the same dummy. t8 drives only the dummy that
-* matches three tap_mux inputs, so stage 7 sees the fanout of every stage.
+* every other tap carries the same dummy.
 Nduty1n  vss  t1  vss  vss  nmos_lvt  L=20n  nfin=1
 Nduty1p  vdd  t1  vdd  vdd  pmos_lvt  L=20n  nfin=1
 Nduty2n  vss  t2  vss  vss  nmos_lvt  L=20n  nfin=1
@@ -76,8 +76,23 @@ Nduty7n  vss  t7  vss  vss  nmos_lvt  L=20n  nfin=1
 Nduty7p  vdd  t7  vdd  vdd  pmos_lvt  L=20n  nfin=1
 Nduty8n  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=1
 Nduty8p  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Ndummyn  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=6
-Ndummyp  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=6
+
+* t8 carries what three tap_in put on every other tap, one device for the
+* three copies of each (nfin scales exactly): the splitter, the always-on
+* pass gate, and the data devices of a true and a complement leaf input.
+* The enable devices are held off with their leaf side on the gate's rail.
+Nsplit8p  comp8       t8     vdd        vdd  pmos_lvt  L=20n  nfin=6
+Nsplit8n  comp8       t8     vss        vss  nmos_lvt  L=20n  nfin=6
+Npass8n   true8       vdd    t8         vss  nmos_lvt  L=20n  nfin=3
+Npass8p   true8       vss    t8         vdd  pmos_lvt  L=20n  nfin=3
+Ntrue8p   true8_up    true8  vdd        vdd  pmos_lvt  L=20n  nfin=9
+Ntrue8pe  vdd         vdd    true8_up   vdd  pmos_lvt  L=20n  nfin=9
+Ntrue8ne  vss         vss    true8_down vss  nmos_lvt  L=20n  nfin=9
+Ntrue8n   true8_down  true8  vss        vss  nmos_lvt  L=20n  nfin=9
+Ncomp8p   comp8_up    comp8  vdd        vdd  pmos_lvt  L=20n  nfin=9
+Ncomp8pe  vdd         vdd    comp8_up   vdd  pmos_lvt  L=20n  nfin=9
+Ncomp8ne  vss         vss    comp8_down vss  nmos_lvt  L=20n  nfin=9
+Ncomp8n   comp8_down  comp8  vss        vss  nmos_lvt  L=20n  nfin=9
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -92,6 +107,12 @@ cwire_t5    t5     vss  'wire_clk*cspread'
 cwire_t6    t6     vss  'wire_clk*cspread'
 cwire_t7    t7     vss  'wire_clk*cspread'
 cwire_t8    t8     vss  'wire_clk*cspread'
+cwire_comp8       comp8       vss  '3*wire_clk*cspread'
+cwire_true8       true8       vss  '3*wire_clk*cspread'
+cwire_comp8_up    comp8_up    vss  '3*wire_clk*cspread'
+cwire_comp8_down  comp8_down  vss  '3*wire_clk*cspread'
+cwire_true8_up    true8_up    vss  '3*wire_clk*cspread'
+cwire_true8_down  true8_down  vss  '3*wire_clk*cspread'
 cwire_mid0  mid0  vss  'wire_clk*cspread'
 cwire_mid1  mid1  vss  'wire_clk*cspread'
 cwire_mid2  mid2  vss  'wire_clk*cspread'

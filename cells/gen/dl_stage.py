@@ -67,29 +67,28 @@ class Sheet:
 
 
 # ----------------------------------------------------------------------------
-# Sizes
+# Sizes (fins, N then P)
 # ----------------------------------------------------------------------------
 
-DRIVE        = {1: 4,  2: 3}
-LEG          = {1: 7,  2: 5}
-VARACTOR     = 3
-SWITCH       = {2: 3,  3: 5,   4: 10,  5: 20}
-CAP_N        = {2: 7,  3: 16,  4: 35,  5: 70}
-CAP_P        = {2: 5,  3: 10,  4: 21,  5: 42}
+DRIVE        = {1: (24, 30), 2: (24, 30)}
+LEG          = {1: (42, 52), 2: (40, 50)}
 BITS         = 6
-KEEPER       = 1
+SWITCH       = {0: 4,  1: 9,   2: 20,  3: 41,  4: 84,  5: 170}
+CAP_N        = {0: 6,  1: 12,  2: 25,  3: 52,  4: 105, 5: 211}
+CAP_P        = {0: 4,  1: 7,   2: 15,  3: 31,  4: 63,  5: 128}
 
 
 def inverter(sheet, number, source, drain):
-    """Inverter with a second leg enabled at full speed only."""
+    """Inverter with a stacked second leg, enabled at full speed only."""
+    (fins_n, fins_p), (leg_n, leg_p) = DRIVE[number], LEG[number]
     upper, lower = f"{drain}_up", f"{drain}_down"
     sheet.title(f"Inverter {source} to {drain}, split drive")
-    sheet.row([(f"NP{number}", drain, source, "vdd", DRIVE[number], "drives alone at half speed"),
-               (f"NM{number}", drain, source, "vss", DRIVE[number], "drives alone at half speed"),
-               (f"NPL{number}", drain, source, upper, LEG[number], "stacked leg matches the main drive"),
-               (f"NML{number}", drain, source, lower, LEG[number], "stacked leg matches the main drive"),
-               (f"NPE{number}", upper, "half", "vdd", LEG[number], "leg enable, off at half = 1"),
-               (f"NME{number}", lower, "halfb", "vss", LEG[number], "leg enable, off at half = 1")])
+    sheet.row([(f"NP{number}", drain, source, "vdd", fins_p, "drives alone at half speed, P/N evens the races"),
+               (f"NM{number}", drain, source, "vss", fins_n, "drives alone at half speed"),
+               (f"NPL{number}", drain, source, upper, leg_p, "stacked leg matches the main drive"),
+               (f"NML{number}", drain, source, lower, leg_n, "stacked leg matches the main drive"),
+               (f"NPE{number}", upper, "half", "vdd", leg_p, "leg enable, off at half = 1"),
+               (f"NME{number}", lower, "halfb", "vss", leg_n, "leg enable, off at half = 1")])
     sheet.wire([upper, lower])
 
 
@@ -103,29 +102,29 @@ def stage():
     sheet.text("The drawing is written by cells/gen/dl_stage.py. Code and mode complements come from delay_line,")
     sheet.text("once for the nine stages. Half speed turns off one leg of each inverter, which halves every current")
     sheet.text("and so doubles the delay at every code. The trim load sits on mid only, where both edges pass.")
+    sheet.text("Each inverter keeps its own leg enables. Legs of both inverters on one enable pair join mid to out")
+    sheet.text("through the idle rail at half speed, which cut the delay ratio to 1.7.")
 
     inverter(sheet, 1, "in", "mid")
     inverter(sheet, 2, "mid", "out")
 
-    # low bits
-    sheet.title("Trim bits 0 and 1, varactors on mid")
-    sheet.row([(f"NPV{bit}", f"trim{bit}", "mid", f"trim{bit}", VARACTOR << bit, f"{1 << bit} LSB, on at trim{bit} = 1")
-               for bit in range(2)] +
-              [(f"NMV{bit}", f"trimb{bit}", "mid", f"trimb{bit}", VARACTOR << bit, f"{1 << bit} LSB, on at trim{bit} = 1")
-               for bit in range(2)])
-
     # switched capacitors
-    sheet.title(f"Trim bits 2 to {BITS - 1}, switched gate capacitors on mid")
+    sheet.title(f"Trim bits 0 to {BITS - 1}, switched gate capacitors on mid")
     sheet.text("A transmission gate passes both edges alike. The N gate capacitor loads the upper half of the swing")
-    sheet.text("and the P one the lower half, and their ratio evens the two edge races. The keeper parks an unused")
-    sheet.text("bit at vss, so the inner node has a DC path for the operating point.")
-    for bit in range(2, BITS):
+    sheet.text("and the P one the lower half, and their ratio evens the two edge races. An unused bit's node floats")
+    sheet.text("between its off switch and the capacitor gates, where its level does not matter. The decks' rshunt")
+    sheet.text("gives it a DC path for the operating point.")
+    sheet.text("Every bit is switched, because a varactor bit's weight against the switched bits moved by a quarter")
+    sheet.text("over the corners. Each switch has half the fins of its capacitor, so a bit's weight barely depends")
+    sheet.text("on the edge rate of mid. Each switched node carries its own wire load, so doubled wire shortens the")
+    sheet.text("carry into bit k by k - 1 wire loads. Bits 0 and 5 are sized to keep every step inside 0 to 3 ps")
+    sheet.text("over the corners at both wire loads.")
+    for bit in range(BITS):
         node = f"mid_trim{bit}"
-        sheet.row([(f"NMS{bit}", "mid", f"trim{bit}", node, SWITCH[bit], "switch RC well under the stage"),
-                   (f"NPS{bit}", "mid", f"trimb{bit}", node, SWITCH[bit], "switch RC well under the stage"),
-                   (f"NMC{bit}", "vss", node, "vss", CAP_N[bit], f"{1 << bit} LSB with wire, N part"),
-                   (f"NPC{bit}", "vdd", node, "vdd", CAP_P[bit], f"{1 << bit} LSB with wire, P part"),
-                   (f"NMK{bit}", node, f"trimb{bit}", "vss", KEEPER, "keeper, bit parked low")])
+        sheet.row([(f"NMS{bit}", "mid", f"trim{bit}", node, SWITCH[bit], "switch, half the capacitor's fins"),
+                   (f"NPS{bit}", "mid", f"trimb{bit}", node, SWITCH[bit], "switch, half the capacitor's fins"),
+                   (f"NMC{bit}", "vss", node, "vss", CAP_N[bit], f"{1 << bit} LSB with wire and switch, N part"),
+                   (f"NPC{bit}", "vdd", node, "vdd", CAP_P[bit], f"{1 << bit} LSB with wire and switch, P part")])
         sheet.wire([node])
     return sheet
 
