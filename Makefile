@@ -4,6 +4,7 @@
 
 CORNER   ?= tt
 OFFSET   ?= 3
+WIRE     ?= 1
 CONFIG   := signoff/knitphase.toml
 CELLS    := $(wildcard cells/*.sch)
 NETLIST  := $(patsubst cells/%.sch,build/cells/%.spice,$(CELLS))
@@ -13,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves duty_parked trim_offset
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves duty_parked trim_offset trim
 
 all: build
 
@@ -26,6 +27,7 @@ help:
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
 	@echo "make duty_parked CORNER=         clock path with the data mux at position 12 during the duty search"
 	@echo "make trim_offset CORNER= OFFSET= clock path with the duty code forced OFFSET codes off its search"
+	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -99,6 +101,19 @@ duty_parked: build
 
 trim_offset: build
 	$(PYTHON) -m knitphase.bench blocks --corner $(CORNER) --param duty_offset=$(OFFSET)
+
+# delay line trim outside sign-off, at wire_clk 1x or 2x; the deck works out every figure itself
+WIRE_CLK_1 := 0.15f
+WIRE_CLK_2 := 0.3f
+TRIM_DIR   := build/dev/dl_trim.$(CORNER).wire$(WIRE)
+
+trim: build
+	$(if $(WIRE_CLK_$(WIRE)),,$(error WIRE must be 1 or 2))
+	@mkdir -p $(TRIM_DIR)
+	@echo "dl_trim at $(CORNER), wire_clk $(WIRE_CLK_$(WIRE))"
+	@$(PYTHON) -m knitphase.spice benches/dev/dl_trim.sp --corner $(CORNER) --dir $(TRIM_DIR) \
+	    --param wire_clk=$(WIRE_CLK_$(WIRE)) >$(TRIM_DIR)/figures.txt; status=$$?; \
+	grep -E '^(trim_|failed)' $(TRIM_DIR)/figures.txt; echo "cpu_seconds = $$(cat $(TRIM_DIR)/dl_trim.cpu)"; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests
