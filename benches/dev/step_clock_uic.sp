@@ -15,7 +15,7 @@ knitphase clock path from zero volts, 4 ps maximum step
 * Defaults (the lane script sets every one)
 * ----------------------------------------------------------------------------
 .param tstop=3n tmax=4p tphase=100p
-.param half=0 biasic=0.35
+.param half=0 biasic=0.35 code=34
 
 * ----------------------------------------------------------------------------
 * Supplies: data lane, clock lane, bench drivers
@@ -66,87 +66,62 @@ ven    ens    0 {vdd}
 ren    ens    en 1k
 vhalf  halfs  0 {vdd*half}
 rhalf  halfs  half_in 1k
-vid      ids      0        0
-rid      ids      id       1k
-vie      ies      0        {vdd}
-rie      ies      ie       1k
-vil      ils      0        0
-ril      ils      il       1k
-vsd0     sd0s     0        {vdd}
-rsd0     sd0s     sd0      1k
-vsd1     sd1s     0        0
-rsd1     sd1s     sd1      1k
-vsd2     sd2s     0        0
-rsd2     sd2s     sd2      1k
-vsd3     sd3s     0        0
-rsd3     sd3s     sd3      1k
-vsd4     sd4s     0        0
-rsd4     sd4s     sd4      1k
-vsd5     sd5s     0        0
-rsd5     sd5s     sd5      1k
-vsd6     sd6s     0        0
-rsd6     sd6s     sd6      1k
-vsd7     sd7s     0        0
-rsd7     sd7s     sd7      1k
-vse0     se0s     0        0
-rse0     se0s     se0      1k
-vse1     se1s     0        0
-rse1     se1s     se1      1k
-vse2     se2s     0        0
-rse2     se2s     se2      1k
-vse3     se3s     0        0
-rse3     se3s     se3      1k
-vse4     se4s     0        0
-rse4     se4s     se4      1k
-vse5     se5s     0        0
-rse5     se5s     se5      1k
-vse6     se6s     0        {vdd}
-rse6     se6s     se6      1k
-vse7     se7s     0        0
-rse7     se7s     se7      1k
-vsl0     sl0s     0        0
-rsl0     sl0s     sl0      1k
-vsl1     sl1s     0        0
-rsl1     sl1s     sl1      1k
-vsl2     sl2s     0        {vdd}
-rsl2     sl2s     sl2      1k
-vsl3     sl3s     0        0
-rsl3     sl3s     sl3      1k
-vsl4     sl4s     0        0
-rsl4     sl4s     sl4      1k
-vsl5     sl5s     0        0
-rsl5     sl5s     sl5      1k
-vsl6     sl6s     0        0
-rsl6     sl6s     sl6      1k
-vsl7     sl7s     0        0
-rsl7     sl7s     sl7      1k
-vtrim_0  trim_0s  0        0
-rtrim_0  trim_0s  trim_0   1k
-vtrim_1  trim_1s  0        0
-rtrim_1  trim_1s  trim_1   1k
-vtrim_2  trim_2s  0        0
-rtrim_2  trim_2s  trim_2   1k
-vtrim_3  trim_3s  0        0
-rtrim_3  trim_3s  trim_3   1k
-vtrim_4  trim_4s  0        {vdd}
-rtrim_4  trim_4s  trim_4   1k
+
+* Trim, duty and position codes held from the start: the line at code, the
+* duty code mid-range, every mux at position 0 (the reset position) and
+* duty_det held in dump.
+vtrim0   trim0s   0  {vdd*(floor(code/1)  - 2*floor(code/2))}
+vtrim1   trim1s   0  {vdd*(floor(code/2)  - 2*floor(code/4))}
+vtrim2   trim2s   0  {vdd*(floor(code/4)  - 2*floor(code/8))}
+vtrim3   trim3s   0  {vdd*(floor(code/8)  - 2*floor(code/16))}
+vtrim4   trim4s   0  {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim5   trim5s   0  {vdd*(floor(code/32) - 2*floor(code/64))}
+rtrim0   trim0s   trim0  1k
+rtrim1   trim1s   trim1  1k
+rtrim2   trim2s   trim2  1k
+rtrim3   trim3s   trim3  1k
+rtrim4   trim4s   trim4  1k
+rtrim5   trim5s   trim5  1k
+vduty    dutys    0  0
+vduty3   duty3s   0  {vdd}
+rduty0   dutys    duty0  1k
+rduty1   dutys    duty1  1k
+rduty2   dutys    duty2  1k
+rduty3   duty3s   duty3  1k
+vdump    dumps    0  {vdd}
+rdump    dumps    dump   1k
+vdclk    dclks    0  0
+rdclk    dclks    dclk   1k
+vpos     poss     0  0
+rpd0     poss     pd0    1k
+rpd1     poss     pd1    1k
+rpd2     poss     pd2    1k
+rpd3     poss     pd3    1k
+rpe0     poss     pe0    1k
+rpe1     poss     pe1    1k
+rpe2     poss     pe2    1k
+rpe3     poss     pe3    1k
+rpl0     poss     pl0    1k
+rpl1     poss     pl1    1k
+rpl2     poss     pl2    1k
+rpl3     poss     pl3    1k
 
 * ----------------------------------------------------------------------------
 * Receiver and its logic-side loads
 * ----------------------------------------------------------------------------
-xrx drx crx vref rst_n en half_in trim_0 trim_1 trim_2 trim_3 trim_4
-+ sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 id
-+ se0 se1 se2 se3 se4 se5 se6 se7 ie
-+ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 il
+xrx drx crx vref rst_n en half_in
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
-+ clk2g clk1g up vddc vdd 0 rx_lane
-xload qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3 clk2g clk1g up vdd 0 rx_loads
++ clk2g clk1g up_rise up_fall dup vddc vdd vdd 0 rx_lane
+xload qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
++ clk2g clk1g up_rise up_fall dup vdd 0 rx_loads
 
 * The run starts from zero on every node (uic) and powers up: the operating point of this
 * many flops took 3000 iterations with gmin stepping and failed without it.
-* The clock receiver's coupling capacitor starts charged to its working voltage (the
-* self-bias settles with a 25 ns time constant from anywhere else).
-.ic v(crx)={0.75*vdd} v(xrx.xclk.bias)={biasic}
+* The clock receiver's coupling capacitor starts charged to its working voltage, so
+* the replica bias need not settle first.
+.ic v(crx)={0.75*vdd} v(xrx.xclk.in)={biasic}
 * Gear integration: with the trapezoidal rule the step collapsed on the pad nodes at ff.
 .options rshunt=1e12 method=gear
 .tran 1p {tstop} 0 {tmax} uic

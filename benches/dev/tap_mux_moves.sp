@@ -6,7 +6,7 @@ tap_mux one-step moves and wraps
 .include $ROOT/spice/tap_mux.sp
 .include $ROOT/spice/delay_line.sp
 
-.param code    = 16
+.param code    = 34
 .param period  = 250p
 .param first   = 1100p
 .param hold    = 500p
@@ -26,29 +26,31 @@ tap_mux one-step moves and wraps
 vsupply  vdd  0  {vdd}
 vground  vss  0  0
 
-* Two inverters sized as the kit's INVx2 and INVx4 stand in for clk_rx. The
-* kit cells themselves lost the operating point at ss_cold (node clock_in).
+* Two inverters sized as clk_rx's output buffer (4 and 16 fins) stand in for
+* it. The kit cells themselves lost the operating point at ss_cold (node clock_in).
 vclock    clock_source  vss  pulse(0 {vdd} 20p 15p 15p {period/2-15p} {period})
 rclock    clock_source  clock_in  '100*rspread'
-Nclock1n  clock_mid  clock_in   vss  vss  nmos_lvt  L=20n  nfin=6
-Nclock1p  clock_mid  clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=6
-Nclock2n  ck_line    clock_mid  vss  vss  nmos_lvt  L=20n  nfin=12
-Nclock2p  ck_line    clock_mid  vdd  vdd  pmos_lvt  L=20n  nfin=12
+Nclock1n  clock_mid  clock_in   vss  vss  nmos_lvt  L=20n  nfin=4
+Nclock1p  clock_mid  clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=4
+Nclock2n  ck_line    clock_mid  vss  vss  nmos_lvt  L=20n  nfin=16
+Nclock2p  ck_line    clock_mid  vdd  vdd  pmos_lvt  L=20n  nfin=16
 
 vtrim0  trim0_source  vss  {vdd*(floor(code/1)  - 2*floor(code/2))}
 vtrim1  trim1_source  vss  {vdd*(floor(code/2)  - 2*floor(code/4))}
 vtrim2  trim2_source  vss  {vdd*(floor(code/4)  - 2*floor(code/8))}
 vtrim3  trim3_source  vss  {vdd*(floor(code/8)  - 2*floor(code/16))}
 vtrim4  trim4_source  vss  {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim5  trim5_source  vss  {vdd*(floor(code/32) - 2*floor(code/64))}
 vhalf   half_source   vss  0
 rtrim0  trim0_source  trim0  '1k*rspread'
 rtrim1  trim1_source  trim1  '1k*rspread'
 rtrim2  trim2_source  trim2  '1k*rspread'
 rtrim3  trim3_source  trim3  '1k*rspread'
 rtrim4  trim4_source  trim4  '1k*rspread'
+rtrim5  trim5_source  trim5  '1k*rspread'
 rhalf   half_source   half   '1k*rspread'
 
-xline  ck_line t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 vdd vss  delay_line
+xline  ck_line t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 trim5 vdd vss  delay_line
 
 * ----------------------------------------------------------------------------
 * Position codes and reset
