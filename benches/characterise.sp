@@ -104,7 +104,7 @@ rduty3  duty3s  duty3  1k
 * ----------------------------------------------------------------------------
 
 xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
-+    up_rise up_fall dup vddc vddr vdd 0  rx_char
++    0 vdd  up_rise up_fall dup vddc vddr vdd 0  rx_char
 xlupr  0 vbench  up_rise  nupr  INVx1_ASAP7_75t_L
 xlupf  0 vbench  up_fall  nupf  INVx1_ASAP7_75t_L
 xldup  0 vbench  dup      ndup  INVx1_ASAP7_75t_L

@@ -179,12 +179,13 @@ def binary_search(decide, width):
     return {"trials": trials, "decisions": decisions, "code": code}
 
 
-def emulate(model, rules=None):
+def emulate(model, rules=None, duty_offset=0):
     """The trim logic's searches run on the model's decisions.
 
     Duty first at mid-scale delay, one search per chop phase; then one search on each race at
     that duty code, the delay code being their mean rounded up; then duty tracking at the final
-    delay code, one code per duty_det decision."""
+    delay code, one code per duty_det decision. A duty_offset forces the searched duty code off
+    by that many codes and holds it there, with no tracking, as the offset runs of search.sp do."""
     rules = rules or model.rules
     if rules.delay_bits != model.rules.delay_bits or rules.duty_bits != model.rules.duty_bits:
         raise ModelError("the rules' code widths differ from the model's")
@@ -197,17 +198,18 @@ def emulate(model, rules=None):
         searches[f"duty{phase}" if rules.chop_phases > 1 else "duty"] = found
         phase_codes.append(found["code"])
     searched = mean_up(phase_codes)
+    held = min(rules.duty_full, max(0, searched + duty_offset))
 
     # delay search, one per race
     for race in rules.race_order:
-        searches[race] = binary_search(lambda code: races(model, searched, code)[f"up_{race}"], rules.delay_bits)
+        searches[race] = binary_search(lambda code: races(model, held, code)[f"up_{race}"], rules.delay_bits)
     if set(rules.race_order) != {"rise", "fall"}:
         raise ModelError("the delay search needs both races")
     delay = mean_up([searches["rise"]["code"], searches["fall"]["code"]])
 
     # duty tracking at the final delay code
-    code, decisions, codes = searched, [], []
-    for step in range(rules.tracking):
+    code, decisions, codes = held, [], []
+    for step in range(rules.tracking if duty_offset == 0 else 0):
         phase = step % rules.chop_phases
         decision = duty(model, code, delay, phase)["dup"]
         phase_codes[phase] = min(rules.duty_full, max(0, phase_codes[phase] + (1 if decision else -1)))
@@ -516,7 +518,7 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE):
     Returns "pick" (codes as the trim logic would find them on the model), "ring" (the predicted
     phases of ckd and ckdb rising, positions 0..15 and 0 again), "figures" (model_ and sch_),
     "model", "checks" (the superposition residuals at every check hold) and "settling"."""
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import ProcessPoolExecutor
     from . import clockdecks
 
     folder = Path(folder)
@@ -524,36 +526,37 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE):
     params = dict(params or {})
     vdd = point["vdd"]
 
-    # short decks and the clock start, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Every run goes to a worker process of its own, two at a time, so the CPU time each records
+    # counts its own ngspice alone even where the caller runs other decks in threads beside it.
+    with ProcessPoolExecutor(max_workers=2) as pool:
         jobs = {"dl_pd": pool.submit(clockdecks.dl_pd_flip, point, folder / "dl_pd", params),
                 "duty_det": pool.submit(clockdecks.duty_det_flip, point, folder / "duty_det", params),
                 "mux": pool.submit(clockdecks.mux_delay, point, folder / "mux", params),
                 "start": pool.submit(clockdecks.clock_start, point, folder / "start", params)}
         short = {name: job.result() for name, job in jobs.items()}
-    flips = {"rise": short["dl_pd"]["rise"], "fall": short["dl_pd"]["fall"],
-             "duty": [short["duty_det"]["flip"]] * rules.chop_phases}
-    mux = short["mux"]["legs"]
+        flips = {"rise": short["dl_pd"]["rise"], "fall": short["dl_pd"]["fall"],
+                 "duty": [short["duty_det"]["flip"]] * rules.chop_phases}
+        mux = short["mux"]["legs"]
 
-    # the characterisation deck, which calls the model between its sweep and its check
-    run = folder / "characterise"
-    run.mkdir(parents=True, exist_ok=True)
-    settle = aligned_settle(short["start"]["t0_phase"], settle)
-    starts, codes, end = sweep_schedule(rules, settle)
-    stop = end + len(CHECK_MOVES) * HOLD
-    sweep = {"starts": starts, "codes": codes, "end": end}
-    (run / "inputs.json").write_text(json.dumps({"period": PERIOD, "vdd": vdd, "rules": asdict(rules),
-                                                 "sweep": sweep, "flips": flips, "mux": mux}, indent=1))
-    write_rawfile(run / "schedule.raw", "knitphase sweep",
-                  {"start": starts, "duty": [code[0] for code in codes], "delay": [code[1] for code in codes]})
-    (run / "start.sp").write_text(short["start"]["text"])
-    for stale in ("pick.raw", "pick.json"):
-        (run / stale).unlink(missing_ok=True)
-    python = f"env PYTHONPATH={spice.ROOT} {sys.executable}"
-    body = spice.body(spice.ROOT / "benches" / "characterise.sp").replace("$PYTHON", python)
-    deck_params = params | {"sweep_end": f"{end:.6e}", "tstop": f"{stop:.6e}",
-                            "delay_bits": rules.delay_bits, "duty_bits": rules.duty_bits}
-    values = spice.run(body, run, "characterise", point, deck_params, minutes=60)
+        # the characterisation deck, which calls the model between its sweep and its check
+        run = folder / "characterise"
+        run.mkdir(parents=True, exist_ok=True)
+        settle = aligned_settle(short["start"]["t0_phase"], settle)
+        starts, codes, end = sweep_schedule(rules, settle)
+        stop = end + len(CHECK_MOVES) * HOLD
+        sweep = {"starts": starts, "codes": codes, "end": end}
+        (run / "inputs.json").write_text(json.dumps({"period": PERIOD, "vdd": vdd, "rules": asdict(rules),
+                                                     "sweep": sweep, "flips": flips, "mux": mux}, indent=1))
+        write_rawfile(run / "schedule.raw", "knitphase sweep",
+                      {"start": starts, "duty": [code[0] for code in codes], "delay": [code[1] for code in codes]})
+        (run / "start.sp").write_text(short["start"]["text"])
+        for stale in ("pick.raw", "pick.json"):
+            (run / stale).unlink(missing_ok=True)
+        python = f"env PYTHONPATH={spice.ROOT} {sys.executable}"
+        body = spice.body(spice.ROOT / "benches" / "characterise.sp").replace("$PYTHON", python)
+        deck_params = params | {"sweep_end": f"{end:.6e}", "tstop": f"{stop:.6e}",
+                                "delay_bits": rules.delay_bits, "duty_bits": rules.duty_bits}
+        values = pool.submit(spice.run, body, run, "characterise", point, deck_params, 60).result()
     return analyse(point, run, values, rules, sweep, stop, flips, mux, short)
 
 
@@ -629,6 +632,89 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
 
 
 # ----------------------------------------------------------------------------
+# Transistor searches of search.sp
+# ----------------------------------------------------------------------------
+
+def transistor_searches(values, rules=RULES):
+    """Trials, decisions and codes of the searches search.sp printed, each code worked out again
+    from the printed decisions, so that a slip in the deck's control block shows as an error."""
+    found = {}
+    for name, detector, width in (("duty", "dup", rules.duty_bits), ("rise", "up", rules.delay_bits),
+                                  ("fall", "up", rules.delay_bits)):
+        trials = [values.get(f"{name}_trial_{step}") for step in range(width)]
+        decisions = [values.get(f"{name}_{detector}_{step + 1}") for step in range(width)]
+        if any(value is None for value in trials + decisions):
+            raise spice.SimulationError(f"search.sp printed an incomplete {name} search")
+        code = 0
+        for step, decision in enumerate(decisions):
+            bit = 1 << (width - 1 - step)
+            if int(trials[step]) != code | bit:
+                raise spice.SimulationError(f"{name} search: trial {step} is {trials[step]:g}, expected {code | bit}")
+            code |= bit if decision > 0.5 else 0
+        found[name] = {"trials": [int(value) for value in trials], "decisions": [int(value) for value in decisions],
+                       "code": code}
+    printed = {"duty": values.get("duty_code"), "rise": values.get("delay_rise_code"),
+               "fall": values.get("delay_fall_code")}
+    for name, value in printed.items():
+        if value is None or int(value) != found[name]["code"]:
+            raise spice.SimulationError(f"search.sp's {name} code {value} disagrees with its decisions")
+    delay = mean_up([found["rise"]["code"], found["fall"]["code"]])
+    if values.get("delay_code") is None or int(values["delay_code"]) != delay:
+        raise spice.SimulationError("search.sp's delay code is not the mean of its two searches rounded up")
+
+    # tracking from the searched code, one code a decision; none where the code was forced off
+    offset = int(values.get("duty_offset_codes", 0))
+    code = min(rules.duty_full, max(0, found["duty"]["code"] + offset))
+    decisions, codes = [], []
+    if "track_start" in values:
+        if int(values["track_start"]) != found["duty"]["code"]:
+            raise spice.SimulationError("search.sp's tracking does not start at the searched duty code")
+        for step in range(1, rules.tracking + 1):
+            decision, printed_code = values.get(f"track_dup_{step}"), values.get(f"track_code_{step}")
+            if decision is None or printed_code is None:
+                raise spice.SimulationError(f"search.sp printed no tracking step {step}")
+            code = min(rules.duty_full, max(0, code + (1 if decision > 0.5 else -1)))
+            if int(printed_code) != code:
+                raise spice.SimulationError(f"search.sp's tracking step {step} gives {printed_code:g}, expected {code}")
+            decisions.append(int(decision))
+            codes.append(code)
+    if values.get("duty_applied") is None or int(values["duty_applied"]) != code:
+        raise spice.SimulationError(f"search.sp applied duty code {values.get('duty_applied')}, its decisions give {code}")
+    return {"duty": code, "delay": delay, "rise": found["rise"]["code"], "fall": found["fall"]["code"],
+            "duty_searched": found["duty"]["code"], "tracking": {"decisions": decisions, "codes": codes, "applied": code},
+            "searches": found}
+
+
+def compare_picks(transistor, model):
+    """Rows of (name, transistor code, model code, faulty) for the codes both picked. A model code
+    more than one code from the transistors' is a model fault."""
+    rows = []
+    for name in ("duty_searched", "rise", "fall", "delay", "duty"):
+        rows.append((name, transistor[name], model[name], abs(transistor[name] - model[name]) > 1))
+    return rows
+
+
+def search(point, folder, params=None, rules=RULES):
+    """The model's pick and the transistor searches of search.sp at one corner, side by side."""
+    folder = Path(folder)
+    params = dict(params or {})
+    offset = int(float(params.get("duty_offset", 0)))
+    found = characterise(point, folder / "model", {key: value for key, value in params.items()
+                                                   if key not in ("park", "duty_offset")}, rules)
+    model_pick = emulate(found["model"], rules, duty_offset=offset)
+    run = folder / "search"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "start.sp").write_text(found["short"]["start"]["text"])
+    values = spice.run(spice.body(spice.ROOT / "benches" / "dev" / "search.sp"), run, "search", point, params,
+                       minutes=180)
+    values["duty_offset_codes"] = offset
+    transistor = transistor_searches(values, rules)
+    return {"transistor": transistor, "model": model_pick, "rows": compare_picks(transistor, model_pick),
+            "figures": found["figures"], "cpu": spice.cpu_seconds(run, "search"),
+            "simulated": values.get("schedule_end")}
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -646,6 +732,11 @@ def main(argv=None):
     alone.add_argument("--corner", default="tt")
     alone.add_argument("--dir", default=None)
     alone.add_argument("--settle", type=float, default=SETTLE, help="end of the first hold, s")
+    both = commands.add_parser("search", help="transistor searches beside the model's pick, outside signoff")
+    both.add_argument("--corner", default="tt")
+    both.add_argument("--dir", default=None)
+    both.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                      help="a search.sp parameter (park=12, duty_offset=3)")
     args = parser.parse_args(argv)
 
     if args.command == "pick":
@@ -658,8 +749,26 @@ def main(argv=None):
         return 0
 
     point = spice.corner(args.corner)
-    folder = Path(args.dir or spice.ROOT / "build" / "dev" / f"characterise.{point['name']}")
     started = monotonic()
+    if args.command == "search":
+        params = dict(text.split("=", 1) for text in args.param)
+        label = "".join(f".{name}{value}" for name, value in params.items())
+        folder = Path(args.dir or spice.ROOT / "build" / "dev" / f"search.{point['name']}{label}")
+        try:
+            found = search(point, folder, params)
+        except (ModelError, measure.MeasureError, spice.SimulationError) as error:
+            print(f"search failed: {error}", file=sys.stderr)
+            return 1
+        print_figures(found["figures"])
+        print(f"# {'code':<14}{'transistors':>12}{'model':>8}")
+        for name, transistor, model, faulty in found["rows"]:
+            print(f"# {name:<14}{transistor:>12}{model:>8}{'   model fault' if faulty else ''}")
+        print(f"# transistor tracking {json.dumps(found['transistor']['tracking'])}")
+        print(f"# model tracking {json.dumps(found['model']['tracking'])}")
+        print(f"search_cpu_minutes = {found['cpu'] / 60:.3g}")
+        print(f"# wall {monotonic() - started:.0f} s")
+        return 0
+    folder = Path(args.dir or spice.ROOT / "build" / "dev" / f"characterise.{point['name']}")
     try:
         found = characterise(point, folder, settle=args.settle)
     except (ModelError, measure.MeasureError, spice.SimulationError) as error:

@@ -5,10 +5,12 @@
 * The clock path of rx_lane.sp without the multiplexer trees and the data
 * path. Each of the three tap_mux keeps its input network, tap_in, which is
 * the whole load it puts on the taps. Its outputs run only into their own
-* wire loads, and select3 low with select_n3 high enables the true leaves.
+* wire loads. The early and late networks hold select3 low and select_n3
+* high, which enables the true leaves; the data network takes its polarity
+* select from the ports, so a deck can park it at a position of 8 or more.
 
 .subckt rx_char cpad half trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
-+ up_rise up_fall dup vddc vddr vdd vss
++ select3 select_n3 up_rise up_fall dup vddc vddr vdd vss
 
 * ----------------------------------------------------------------------------
 * Termination
@@ -29,7 +31,7 @@ xduty  t4  dump  dclk  dup  vddr vss  duty_det
 * Tap loads: the input networks of the data, early and late multiplexers
 * ----------------------------------------------------------------------------
 
-xind  t0 t1 t2 t3 t4 t5 t6 t7  vss vdd
+xind  t0 t1 t2 t3 t4 t5 t6 t7  select3 select_n3
 +     leafd0 leafd1 leafd2 leafd3 leafd4 leafd5 leafd6 leafd7  vdd vss  tap_in
 xine  t0 t1 t2 t3 t4 t5 t6 t7  vss vdd
 +     leafe0 leafe1 leafe2 leafe3 leafe4 leafe5 leafe6 leafe7  vdd vss  tap_in

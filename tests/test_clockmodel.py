@@ -529,3 +529,75 @@ def test_a_mux_output_that_never_toggles_fails():
             "ckdb": np.ones_like(time)}
     with pytest.raises(measure.MeasureError, match="ckd"):
         clockdecks.leg_delays(time, wave, 1.0, (1.0e-9, 1.5e-9), False)
+
+
+# ----------------------------------------------------------------------------
+# Transistor searches of search.sp
+# ----------------------------------------------------------------------------
+
+def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=((1, 11), (0, 10))):
+    """The values search.sp prints for searches that end at the given codes."""
+    values = {}
+    for step, (trial, decision) in enumerate(duty):
+        values[f"duty_trial_{step}"] = trial
+        values[f"duty_dup_{step + 1}"] = decision
+    values["duty_code"] = 10
+    for name, code in (("rise", rise), ("fall", fall)):
+        search = clockmodel.binary_search(lambda trial: trial <= code, 6)
+        for step, (trial, decision) in enumerate(zip(search["trials"], search["decisions"])):
+            values[f"{name}_trial_{step}"] = trial
+            values[f"{name}_up_{step + 1}"] = decision
+        values[f"delay_{name}_code"] = code
+    values["delay_code"] = clockmodel.mean_up([rise, fall])
+    values["track_start"] = 10
+    for step, (decision, code) in enumerate(track, start=1):
+        values[f"track_dup_{step}"] = decision
+        values[f"track_code_{step}"] = code
+    values["duty_applied"] = track[-1][1] if track else 10
+    return values
+
+
+def test_the_transistor_searches_are_read_from_their_decisions():
+    found = clockmodel.transistor_searches(printout())
+    assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (10, 34, 31, 33, 10)
+    assert found["tracking"] == {"decisions": [1, 0], "codes": [11, 10], "applied": 10}
+    assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
+
+
+@pytest.mark.parametrize("change", [{"duty_code": 11}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
+                                    {"track_code_2": 12}, {"duty_applied": 11}])
+def test_a_search_printout_that_disagrees_with_its_decisions_fails(change):
+    with pytest.raises(spice.SimulationError):
+        clockmodel.transistor_searches(printout() | change)
+
+
+@pytest.mark.parametrize("missing", ["duty_dup_4", "rise_trial_5", "fall_up_6", "delay_code", "track_dup_2",
+                                     "duty_applied"])
+def test_a_search_printout_with_a_line_missing_fails(missing):
+    values = printout()
+    del values[missing]
+    with pytest.raises(spice.SimulationError):
+        clockmodel.transistor_searches(values)
+
+
+def test_a_forced_duty_code_is_held_without_tracking():
+    values = printout(track=())
+    del values["track_start"]
+    values["duty_applied"] = 13
+    values["duty_offset_codes"] = 3
+    found = clockmodel.transistor_searches(values)
+    assert (found["duty_searched"], found["duty"], found["tracking"]["codes"]) == (10, 13, [])
+    model = linear_model()
+    pick = clockmodel.emulate(model, duty_offset=3)
+    assert (pick["duty_searched"], pick["duty"], pick["tracking"]["codes"]) == (10, 13, [])
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+def test_a_model_code_two_off_the_transistors_is_a_fault(first, second):
+    transistor = {"duty_searched": 8, "rise": 30, "fall": 30, "delay": 30, "duty": 8}
+    model = dict(transistor) | {"rise": 30 + first, "duty": 8 + second}
+    rows = {name: faulty for name, _, _, faulty in clockmodel.compare_picks(transistor, model)}
+    assert rows["rise"] == (first > 1) and rows["duty"] == (second > 1)
+    assert not rows["fall"] and not rows["delay"]
+    model = dict(transistor) | {"delay": 29}
+    assert not any(faulty for *_, faulty in clockmodel.compare_picks(transistor, model))
