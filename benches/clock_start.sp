@@ -15,7 +15,7 @@ knitphase clock start: clock lane, channel and clk_rx from an operating point wi
 * operating point.
 .param period = 250p
 .param tphase = 100p
-.param tstop  = 2n
+.param tstop  = 3n
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -29,6 +29,8 @@ DUTY_STEP = 1.5e-12
 START_TRIALS    = (0.0, 0.3)
 START_PERIODS   = (1, 5)
 START_TOLERANCE = 2e-3
+START_STEPS     = 3
+START_STOP      = 3e-9
 
 
 # ----------------------------------------------------------------------------
@@ -94,9 +96,9 @@ def clock_start(point, folder, params=None, instance="xrx.xclk"):
     """The value of clk_rx's coupling node at the operating point that starts the clock settled.
 
     The clock lane's pad sits at its static level until the TX phases have run once, and the
-    node relaxes toward the replica meanwhile, so the value is found rather than assumed: two
-    short runs of the clock lane and clk_rx from two values, the bias error after ck starts
-    interpolated to zero, and a third run at that value to confirm it."""
+    node relaxes toward the replica meanwhile, so the value is found rather than assumed: short
+    runs of the clock lane and clk_rx from two values, then secant steps on the bias error after
+    ck starts until it lies within START_TOLERANCE."""
     folder = Path(folder)
     probes = ["crx", "in", "rep", "ck", "ph0", "t0"]
     trials, waves = [], []
@@ -104,16 +106,20 @@ def clock_start(point, folder, params=None, instance="xrx.xclk"):
     def trial(bias):
         where = folder / f"bias{len(trials)}"
         run("clock_start.sp", where, point, params, start=start_text(bias, "xclk"))
-        waves.append(read(where, "clock_start", probes, stop=2e-9))
+        waves.append(read(where, "clock_start", probes, stop=START_STOP))
         trials.append((bias, bias_error(*waves[-1], point["vdd"])))
         return trials[-1][1]
 
-    low, high = START_TRIALS
-    errors = [trial(low), trial(high)]
-    if errors[0] == errors[1]:
-        raise measure.MeasureError("clock start: the bias error does not move with the coupling node's start")
-    bias = low - errors[0] * (high - low) / (errors[1] - errors[0])
-    left = trial(bias)
+    points = [(value, trial(value)) for value in START_TRIALS]
+    for _ in range(START_STEPS):
+        (first, first_error), (second, second_error) = points[-2:]
+        if first_error == second_error:
+            raise measure.MeasureError("clock start: the bias error does not move with the coupling node's start")
+        bias = second - second_error * (second - first) / (second_error - first_error)
+        points.append((bias, trial(bias)))
+        if abs(points[-1][1]) <= START_TOLERANCE:
+            break
+    bias, left = points[-1]
     if abs(left) > START_TOLERANCE:
         raise measure.MeasureError(f"clock start: {left * 1e3:.2f} mV of bias error left at {bias:.4f} V")
     cpu = sum(spice.cpu_seconds(folder / f"bias{index}", "clock_start") for index in range(len(trials)))

@@ -370,12 +370,32 @@ def residual(model, duty_code, delay, measured):
                              - duty(model, duty_code, delay, 0, predicted)["error"])}
 
 
+def flip_codes(model, pick):
+    """Codes, with a fraction, at which each race's skew and t4's duty error cross their flip
+    points, each between its search's code and the next, at the codes the search held."""
+    rules = model.rules
+
+    def crossing(value, code, flip, full):
+        upper = min(code + 1, full)
+        low, high = value(code), value(upper)
+        return float(code + (flip - low) / (high - low)) if upper > code and high != low else float(code)
+
+    found = {}
+    for race in ("rise", "fall"):
+        found[race] = crossing(lambda code: races(model, pick["duty_searched"], code)[f"skew_{race}"], pick[race],
+                               model.flips[race], rules.delay_full)
+    found["duty"] = crossing(lambda code: duty(model, code, pick["delay"])["error"], pick["duty"],
+                             model.flips["duty"][0], rules.duty_full)
+    return found
+
+
 def model_figures(model, pick):
     """Figures the model predicts at the picked codes, in ps."""
     at = edges(model, pick["duty"], pick["delay"])
     predicted = ring(model, pick["duty"], pick["delay"])
     shape = measure.ring(predicted["rise"], predicted["bar_rise"], model.period)
     race = races(model, pick["duty"], pick["delay"], at)
+    flips = flip_codes(model, pick)
     return {"model_duty_code": pick["duty"],
             "model_duty_code_searched": pick["duty_searched"],
             "model_trim_code": pick["delay"],
@@ -390,7 +410,9 @@ def model_figures(model, pick):
             "model_ring_wrap_15_0_ps": shape["ring_wrap_15_0"] * 1e12,
             "model_half_period_error_rise_ps": (race["delay_rise"] - model.period / 2) * 1e12,
             "model_half_period_error_fall_ps": (race["delay_fall"] - model.period / 2) * 1e12,
-            "model_t4_duty_error_ps": duty(model, pick["duty"], pick["delay"], 0, at)["error"] * 1e12}
+            "model_t4_duty_error_ps": duty(model, pick["duty"], pick["delay"], 0, at)["error"] * 1e12,
+            "model_flip_code_rise": flips["rise"], "model_flip_code_fall": flips["fall"],
+            "model_flip_code_duty": flips["duty"]}
 
 
 # ----------------------------------------------------------------------------
@@ -512,23 +534,25 @@ def settling(time, wave, vdd, end, period=PERIOD, tolerance=0.5e-12):
     return [(float(moment), float(error)) for moment, error in zip(rises, errors)], float(settled)
 
 
-def characterise(point, folder, params=None, rules=RULES, settle=SETTLE):
+def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers=2):
     """Short decks and the characterisation deck at one corner; the model's pick and its figures.
 
     Returns "pick" (codes as the trim logic would find them on the model), "ring" (the predicted
     phases of ckd and ckdb rising, positions 0..15 and 0 again), "figures" (model_ and sch_),
-    "model", "checks" (the superposition residuals at every check hold) and "settling"."""
+    "model", "checks" (the superposition residuals at every check hold), "settling", and "start",
+    the start.sp text that starts clk_rx's coupling node at its running bias in any deck of this
+    corner whose clock lane, channel and clk_rx are those of characterise.sp (instance xrx.xclk)."""
     from concurrent.futures import ProcessPoolExecutor
     from . import clockdecks
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(params or {})
     vdd = point["vdd"]
 
-    # Every run goes to a worker process of its own, two at a time, so the CPU time each records
+    # Every run goes to a worker process, workers at a time, so the CPU time each records
     # counts its own ngspice alone even where the caller runs other decks in threads beside it.
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {"dl_pd": pool.submit(clockdecks.dl_pd_flip, point, folder / "dl_pd", params),
                 "duty_det": pool.submit(clockdecks.duty_det_flip, point, folder / "duty_det", params),
                 "mux": pool.submit(clockdecks.mux_delay, point, folder / "mux", params),
@@ -628,7 +652,8 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
         for name, value in mux[leg].items():
             figures[f"sch_mux_{name}_{position}_ps"] = value * 1e12
     return {"pick": pick, "ring": ring(model, pick["duty"], pick["delay"]), "figures": figures, "model": model,
-            "checks": checks, "settling": history, "settled": settled, "short": short}
+            "checks": checks, "settling": history, "settled": settled, "short": short,
+            "start": short["start"]["text"]}
 
 
 # ----------------------------------------------------------------------------
@@ -696,7 +721,7 @@ def compare_picks(transistor, model):
 
 def search(point, folder, params=None, rules=RULES):
     """The model's pick and the transistor searches of search.sp at one corner, side by side."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     params = dict(params or {})
     offset = int(float(params.get("duty_offset", 0)))
     found = characterise(point, folder / "model", {key: value for key, value in params.items()
@@ -732,6 +757,7 @@ def main(argv=None):
     alone.add_argument("--corner", default="tt")
     alone.add_argument("--dir", default=None)
     alone.add_argument("--settle", type=float, default=SETTLE, help="end of the first hold, s")
+    alone.add_argument("--workers", type=int, default=2, help="simulations at once")
     both = commands.add_parser("search", help="transistor searches beside the model's pick, outside signoff")
     both.add_argument("--corner", default="tt")
     both.add_argument("--dir", default=None)
@@ -770,7 +796,7 @@ def main(argv=None):
         return 0
     folder = Path(args.dir or spice.ROOT / "build" / "dev" / f"characterise.{point['name']}")
     try:
-        found = characterise(point, folder, settle=args.settle)
+        found = characterise(point, folder, settle=args.settle, workers=args.workers)
     except (ModelError, measure.MeasureError, spice.SimulationError) as error:
         print(f"characterise failed: {error}", file=sys.stderr)
         return 1

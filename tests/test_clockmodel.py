@@ -601,3 +601,14 @@ def test_a_model_code_two_off_the_transistors_is_a_fault(first, second):
     assert not rows["fall"] and not rows["delay"]
     model = dict(transistor) | {"delay": 29}
     assert not any(faulty for *_, faulty in clockmodel.compare_picks(transistor, model))
+
+
+def test_the_flip_codes_lie_between_the_search_code_and_the_next():
+    model = linear_model()
+    pick = clockmodel.emulate(model)
+    found = clockmodel.flip_codes(model, pick)
+    # rise: skew 2c - 70 ps crosses -0.5 ps at 34.75; fall: 2c - 65 ps crosses 0 at 32.5
+    assert found["rise"] == pytest.approx(34.75, abs=1e-9)
+    assert found["fall"] == pytest.approx(32.5, abs=1e-9)
+    # duty at delay 33: error -4.2 ps + 1.5 ps (d - 8) crosses 0 at 10.8
+    assert found["duty"] == pytest.approx(10.8, abs=1e-9)

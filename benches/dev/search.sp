@@ -310,5 +310,7 @@ if duty_offset_codes = 0
 end
 echo "duty_applied = $&code"
 echo "schedule_end = $&moment"
+set wr_singlescale
+wrdata search.wave v(ph0) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
 quit
 .endc
