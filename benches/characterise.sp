@@ -13,9 +13,10 @@ knitphase clock path characterisation: code sweeps, model pick and its check in 
 * ----------------------------------------------------------------------------
 
 * The script writes schedule.raw (start, duty and delay code of every sweep
-* hold) and sets sweep_end and tstop. At sweep_end the deck writes what it
-* has run, the model picks the codes and writes pick.raw with the holds of
-* the check, and the run goes on through them.
+* hold) and sets sweep_end, and tstop beyond any end the check can have. At
+* sweep_end the deck writes what it has run, the model picks the codes and
+* writes pick.raw with the holds of the check, and the run goes on through
+* them and stops as the last one ends.
 .param period     = 250p
 .param tphase     = 100p
 .param half       = 0
@@ -212,7 +213,7 @@ if count < 1
   quit 1
 end
 
-* check holds at the picked codes and their neighbours
+* check holds at the picked codes and their neighbours; the run stops as the last ends
 let hold = 0
 while hold < count
   let moment = {$check}.start[hold]
@@ -233,13 +234,11 @@ while hold < count
     alter vduty$&bit_n dc = $&level
     let bit_n = bit_n + 1
   end
-  let hold = hold + 1
-  if hold < count
-    let moment = {$check}.start[hold]
-    stop when time > $&moment
-  end
+  let moment = {$check}.end[hold]
+  stop when time > $&moment
   resume
   delete all
+  let hold = hold + 1
 end
 
 setplot $run

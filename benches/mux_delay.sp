@@ -121,6 +121,6 @@ echo "schedule_move = $&moved"
 echo "schedule_stop = $&stop_at"
 run
 set wr_singlescale
-wrdata mux_delay.wave v(t0) v(ckd) v(ckdb)
+wrdata mux_delay.wave v(t0) v(ckd) v(ckdb) v(ck)
 quit
 .endc

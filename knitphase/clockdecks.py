@@ -360,8 +360,21 @@ def mux_delay(point, folder, params=None):
         if key not in values:
             raise spice.SimulationError(f"mux_delay printed no {key}")
     move, stop = values["schedule_move"], values["schedule_stop"]
-    time, wave = read(folder, "mux_delay", ["t0", "ckd", "ckdb"], stop=stop)
+    time, wave = read(folder, "mux_delay", ["t0", "ckd", "ckdb", "ck"], stop=stop)
     legs = {0: leg_delays(time, wave, point["vdd"], (move - 2 * PERIOD, move), False),
             1: leg_delays(time, wave, point["vdd"], (stop - 2 * PERIOD, stop), True)}
-    return {"legs": legs, "cpu": spice.cpu_seconds(folder, "mux_delay"), "simulated": stop,
+    return {"legs": legs, "stage": stage_delay(time, wave, point["vdd"], (move - 2 * PERIOD, move)),
+            "cpu": spice.cpu_seconds(folder, "mux_delay"), "simulated": stop,
             "transistors": spice.transistors(folder / "mux_delay.sp")}
+
+
+def stage_delay(time, wave, vdd, span):
+    """Mean delay of one dl_stage at mid-scale, ck to t0 over both edges inside span."""
+    found = []
+    for edge in ("rise", "fall"):
+        starts = measure.window_edges(time, wave["ck"], vdd / 2, edge, span, "v(ck)")
+        found.extend(measure.delays(starts, measure.crossings(time, wave["t0"], vdd / 2, edge)))
+    found = np.array(found)
+    if len(found) == 0 or np.any(found > PERIOD / 2):
+        raise measure.MeasureError("v(t0): no edge within half a period of ck's")
+    return float(np.mean(found))

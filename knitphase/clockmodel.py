@@ -226,13 +226,14 @@ def emulate(model, rules=None, duty_offset=0):
 # Characterisation schedule
 # ----------------------------------------------------------------------------
 
-HOLD   = 2 * PERIOD
-SETTLE = 2e-9
+SETTLE = 2.5e-9
 
-# the edges of a hold start at the first t0 edge LAUNCH after the code change; holds are placed
-# so that t0 rises about LEAD after each change
-LAUNCH = 40e-12
-LEAD   = 70e-12
+# A code reaches the line and clk_rx through 1 kohm and the code buffers, the duty bits through
+# 1-fin inverters, and takes up to LAUNCH to act. The edges of a hold start at the first t0 edge
+# LAUNCH after its code change, and holds are placed so that t0 rises about LEAD after each change.
+LAUNCH = 150e-12
+LEAD   = 180e-12
+MARGIN = 20e-12
 
 # the pick and its four neighbours, one code off in each direction
 CHECK_MOVES = ((0, 0), (0, -1), (0, 1), (-1, 0), (1, 0))
@@ -250,17 +251,28 @@ def sweep_codes(rules):
     return [(rules.duty_mid, code) for code in delay] + [(code, rules.delay_mid) for code in duty]
 
 
-def sweep_schedule(rules, settle=SETTLE):
+def hold_periods(delay, period=PERIOD):
+    """Periods a hold lasts: two, or more where the edge launched last, half a period after the
+    first, cannot run 7.5 stages of delay to mid8 before the hold ends."""
+    return max(2, int(np.ceil((LEAD + period / 2 + delay + MARGIN) / period)))
+
+
+def line_delay(code, delay_mid, rules):
+    """An estimate of the 7.5-stage delay at a code, from the one at mid-scale, for planning holds.
+    The delay at code zero is taken as 55 % of mid-scale's, and it grows linearly with the code."""
+    return delay_mid * (0.55 + 0.45 * code / rules.delay_mid)
+
+
+def sweep_schedule(rules, settle=SETTLE, delay_mid=125e-12):
     """Start of every sweep hold and the time the sweep ends.
 
-    The first hold's codes are set from the start and it ends when the clock has settled. Every
-    later hold lasts two periods, except full-scale delay, whose edges take more than a period
-    to run from t0 to mid8 and which gets three."""
+    The first hold's codes are set from the start and it ends when the clock has settled; every
+    later hold lasts hold_periods() for its delay code."""
     codes = sweep_codes(rules)
     starts, moment = [0.0], settle
-    for duty_code, delay in codes[1:]:
+    for _, delay in codes[1:]:
         starts.append(moment)
-        moment += HOLD + (PERIOD if delay == rules.delay_full else 0.0)
+        moment += hold_periods(line_delay(delay, delay_mid, rules)) * PERIOD
     return starts, codes, moment
 
 
@@ -474,9 +486,20 @@ def sweep_points(time, wave, vdd, sweep):
     """Edge times of every sweep hold, {(duty, delay): [node, edge]}. The first hold's edges are
     those of its last two periods, once the clock has settled."""
     starts, codes = list(sweep["starts"]), [tuple(code) for code in sweep["codes"]]
-    starts[0] = starts[1] - HOLD
+    starts[0] = starts[1] - 2 * PERIOD
     return {code: hold_edges(time, wave, vdd, start, end, f"sweep hold {code}")
             for start, end, code in zip(starts, hold_ends(starts, sweep["end"]), codes)}
+
+
+def check_schedule(model, holds, start):
+    """Start and end of every check hold, each as long as its own predicted delay needs."""
+    starts, ends, moment = [], [], start
+    for duty_code, delay in holds:
+        found = races(model, duty_code, delay)
+        starts.append(moment)
+        moment += hold_periods(max(found["delay_rise"], found["delay_fall"])) * PERIOD
+        ends.append(moment)
+    return starts, ends
 
 
 def pick_from_sweep(folder):
@@ -497,10 +520,12 @@ def pick_from_sweep(folder):
     model = build(points, reference, inputs["flips"], inputs["mux"], rules, inputs["period"])
     pick = emulate(model, rules)
     holds = check_codes(pick, rules)
-    starts = [sweep["end"] + index * HOLD for index in range(len(holds))]
-    (folder / "pick.json").write_text(json.dumps({"pick": pick, "holds": holds, "starts": starts}, indent=1))
+    starts, ends = check_schedule(model, holds, sweep["end"])
+    (folder / "pick.json").write_text(json.dumps({"pick": pick, "holds": holds, "starts": starts, "ends": ends},
+                                                 indent=1))
     write_rawfile(folder / "pick.raw", "knitphase pick",
-                  {"start": starts, "duty": [duty_code for duty_code, _ in holds], "delay": [code for _, code in holds]})
+                  {"start": starts, "duty": [duty_code for duty_code, _ in holds], "delay": [code for _, code in holds],
+                   "end": ends})
     return pick
 
 
@@ -566,8 +591,8 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
         run = folder / "characterise"
         run.mkdir(parents=True, exist_ok=True)
         settle = aligned_settle(short["start"]["t0_phase"], settle)
-        starts, codes, end = sweep_schedule(rules, settle)
-        stop = end + len(CHECK_MOVES) * HOLD
+        starts, codes, end = sweep_schedule(rules, settle, 7.5 * short["mux"]["stage"])
+        stop = end + len(CHECK_MOVES) * hold_periods(line_delay(rules.delay_full, 7.5 * short["mux"]["stage"], rules)) * PERIOD
         sweep = {"starts": starts, "codes": codes, "end": end}
         (run / "inputs.json").write_text(json.dumps({"period": PERIOD, "vdd": vdd, "rules": asdict(rules),
                                                      "sweep": sweep, "flips": flips, "mux": mux}, indent=1))
@@ -590,6 +615,7 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
     if not (run / "pick.json").exists():
         raise ModelError("the characterisation run left no pick.json")
     applied = json.loads((run / "pick.json").read_text())
+    stop = applied["ends"][-1]
     time, columns = spice.read_wrdata(run / "characterise.wave", len(CHECK_PROBES), single_scale=True, stop=stop)
     wave = dict(zip(CHECK_PROBES, columns))
     reference = reference_edge(time, wave, vdd)
@@ -617,7 +643,7 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
     # superposition at the check holds
     starts = applied["starts"]
     checks, measured = [], []
-    for start, end, code in zip(starts, hold_ends(starts, stop), holds):
+    for start, end, code in zip(starts, applied["ends"], holds):
         times = hold_edges(time, wave, vdd, start, end, f"check hold {code}")
         measured.append(place(times, reference, float(model.base[T0, RISE]), PERIOD))
         checks.append(residual(model, code[0], code[1], measured[-1]))

@@ -273,13 +273,24 @@ def test_the_sweep_holds_each_bit_once_and_both_full_scales():
     codes = clockmodel.sweep_codes(RULES)
     assert codes[:8] == [(8, 0), (8, 1), (8, 2), (8, 4), (8, 8), (8, 16), (8, 63), (8, 32)]
     assert codes[8:] == [(0, 32), (1, 32), (2, 32), (4, 32), (15, 32)]
-    starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9)
-    lengths = np.diff(starts[1:] + [end])
-    assert lengths[5] == pytest.approx(3 * T) and np.all(np.delete(lengths, 5) == pytest.approx(2 * T))
+    starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9, delay_mid=125 * PS)
+    lengths = np.diff(starts[1:] + [end]) / T
+    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 2, 2, 2, 2, 2, 2])
+    starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9, delay_mid=206 * PS)
+    lengths = np.diff(starts[1:] + [end]) / T
+    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3])
+
+
+@pytest.mark.parametrize("delay, periods", [(100 * PS, 2), (174 * PS, 2), (176 * PS, 3), (424 * PS, 3), (426 * PS, 4)])
+def test_a_hold_lasts_until_its_last_edge_reaches_mid8(delay, periods):
+    # t0 rises LEAD (180 ps) after the change, falls half a period later, and mid8 follows by the
+    # delay; MARGIN (20 ps) before the end
+    assert clockmodel.hold_periods(delay) == periods
 
 
 def test_the_first_hold_ends_as_t0_is_about_to_rise():
     settle = clockmodel.aligned_settle(30 * PS, 2e-9)
+    assert settle == pytest.approx(2e-9 + 100 * PS, abs=1e-18)
     assert 2e-9 <= settle < 2e-9 + T
     assert np.mod(30 * PS - settle, T) == pytest.approx(clockmodel.LEAD, abs=1e-18)
 
@@ -302,7 +313,7 @@ def line_wave(stage=20 * PS, start=0.0, count=12):
 
 def test_hold_edges_run_down_the_line_from_the_first_launch():
     time, wave = line_wave()
-    found = clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.5e-9)
+    found = clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 160 * PS, 1.5e-9)
     assert found[T0, RISE] == pytest.approx(1.0e-9, abs=0.01 * PS)
     assert found[7, RISE] == pytest.approx(1.0e-9 + 140 * PS, abs=0.01 * PS)
     assert found[MID8, FALL] == pytest.approx(1.0e-9 + 150 * PS, abs=0.01 * PS)
@@ -313,14 +324,14 @@ def test_hold_edges_run_down_the_line_from_the_first_launch():
 def test_an_edge_that_arrives_after_the_hold_fails():
     time, wave = line_wave(stage=40 * PS)
     with pytest.raises(measure.MeasureError, match="does not reach"):
-        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.40e-9)
+        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 160 * PS, 1.40e-9)
 
 
 def test_a_tap_that_never_toggles_fails():
     time, wave = line_wave()
     wave["t5"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError, match="t5"):
-        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.5e-9)
+        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 160 * PS, 1.5e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -612,3 +623,21 @@ def test_the_flip_codes_lie_between_the_search_code_and_the_next():
     assert found["fall"] == pytest.approx(32.5, abs=1e-9)
     # duty at delay 33: error -4.2 ps + 1.5 ps (d - 8) crosses 0 at 10.8
     assert found["duty"] == pytest.approx(10.8, abs=1e-9)
+
+
+def test_check_holds_last_as_long_as_their_predicted_delay_needs():
+    model = linear_model()
+    starts, ends = clockmodel.check_schedule(model, [(8, 33), (8, 63), (8, 0)], 9e-9)
+    # 7.5-stage delays 126, 186 and 60 ps
+    assert np.diff([9e-9] + ends) / T == pytest.approx([2, 3, 2])
+    assert starts == pytest.approx([9e-9] + ends[:-1])
+
+
+def test_the_stage_delay_is_the_mean_over_both_edges():
+    time = np.arange(0, 2e-9, 0.25 * PS)
+    rises = 0.1e-9 + np.arange(8) * T
+    wave = {"ck": square(time, rises, T / 2), "t0": square(time, rises + 25 * PS, T / 2 + 4 * PS)}
+    assert clockdecks.stage_delay(time, wave, 1.0, (1.0e-9, 1.5e-9)) == pytest.approx(27 * PS, abs=0.05 * PS)
+    wave["t0"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        clockdecks.stage_delay(time, wave, 1.0, (1.0e-9, 1.5e-9))
