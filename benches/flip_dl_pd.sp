@@ -13,6 +13,7 @@ knitphase dl_pd flip points: line stages drive t0 and mid8, mid8 walks against t
 * clock period, and each edge of mid8 walks against its edge of t0 by a fixed
 * step a period, first earlier, then back.
 .param tstop = 6n
+.param code = 32
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -24,15 +25,13 @@ NM1 y a vss vss nmos_lvt L=20n nfin={fins}
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
-* Supplies and code lines
+* Supplies and code lines, every stage at one delay code and full speed
 * ----------------------------------------------------------------------------
 
-* Every stage holds the mid-scale code (trim5 alone) and full speed, its
-* code lines held by inverters as in delay_line.
 vddr     vddr     0  {vdd}
 vbench   vbench   0  {vdd}
-xcodehi  0     code_hi  vddr 0  bench_inv  fins=4
-xcodelo  vddr  code_lo  vddr 0  bench_inv  fins=4
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 half halfb
++        vddr 0  code_lines  code={code}
 
 * ----------------------------------------------------------------------------
 * Edges behind 100 ohm, each into a driver sized as clk_rx's output
@@ -48,10 +47,10 @@ xdrvm8   mid8_in   ck_b     vddr 0  bench_inv  fins=8
 * t0: stage 0 of a line, loaded by three tap_mux inputs and stage 1
 * ----------------------------------------------------------------------------
 
-xstage0  ck_a  t0  mid0  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
-xstage1  t0    t1  mid1  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
+xstage0  ck_a  t0  mid0  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
+xstage1  t0    t1  mid1  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt0   t0    vdd_tap 0  tap_share  copies=3
 cw_t0    t0    0  'wire_clk*cspread'
 cw_ck    ck_a  0  'wire_clk*cspread'
@@ -61,10 +60,10 @@ vtap     vdd_tap  0  {vdd}
 * mid8: stages 7 and 8, t7 and t8 loaded as taps
 * ----------------------------------------------------------------------------
 
-xstage7  ck_b  t7  mid7  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
-xstage8  t7    t8  mid8  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
+xstage7  ck_b  t7  mid7  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
+xstage8  t7    t8  mid8  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt7   t7    vdd_tap 0  tap_share  copies=3
 xtapt8   t8    vdd_tap 0  tap_share  copies=3
 Ndum7n   0     t7  0     0     nmos_lvt  L=20n  nfin=1

@@ -14,6 +14,7 @@ knitphase duty_det flip point: line stages drive t4, two decisions either side o
 * window opens as dump falls with a rising edge of dclk, which then rises
 * every eight periods as the word clock does, and decides at the sixteenth.
 .param tstop = 10n
+.param code = 32
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -25,16 +26,14 @@ NM1 y a vss vss nmos_lvt L=20n nfin={fins}
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
-* Supplies and code lines
+* Supplies and code lines, every stage at one delay code and full speed
 * ----------------------------------------------------------------------------
 
-* Every stage holds the mid-scale code (trim5 alone) and full speed, its
-* code lines held by inverters as in delay_line.
 vddr     vddr     0  {vdd}
 vbench   vbench   0  {vdd}
 vtap     vdd_tap  0  {vdd}
-xcodehi  0     code_hi  vddr 0  bench_inv  fins=4
-xcodelo  vddr  code_lo  vddr 0  bench_inv  fins=4
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 half halfb
++        vddr 0  code_lines  code={code}
 
 * ----------------------------------------------------------------------------
 * Edge behind 100 ohm into stages 3, 4 and 5, each tap loaded as in the line
@@ -43,12 +42,12 @@ xcodelo  vddr  code_lo  vddr 0  bench_inv  fins=4
 .include stimulus.sp
 rt4src   t4_src  t4_in  '100*rspread'
 xdrvt4   t4_in   t2     vddr 0  bench_inv  fins=8
-xstage3  t2  t3  mid3  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
-xstage4  t3  t4  mid4  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
-xstage5  t4  t5  mid5  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
+xstage3  t2  t3  mid3  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
+xstage4  t3  t4  mid4  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
+xstage5  t4  t5  mid5  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt3   t3  vdd_tap 0  tap_share  copies=3
 xtapt4   t4  vdd_tap 0  tap_share  copies=3
 Ndum3n   0     t3  0     0     nmos_lvt  L=20n  nfin=1
@@ -78,6 +77,6 @@ xldup   0 vbench  dup  ndup  INVx1_ASAP7_75t_L
 optran 0 0 1 2p 0.5n 0
 run
 set wr_singlescale
-wrdata flip_duty_det.wave v(t4) v(xduty.x) v(xduty.y) v(dup) v(dump) v(dclk) v(xduty.ckc)
+wrdata flip_duty_det.wave v(t4) v(xduty.x) v(xduty.y) v(dup) v(dump) v(dclk) v(xduty.ckc) v(t3)
 quit
 .endc

@@ -16,6 +16,7 @@ knitphase data mux delay: a line stage drives t0, the mux at position 0 and then
 .param period = 250p
 .param move   = 1.5n
 .param tstop  = 2.75n
+.param code  = 32
 
 .csparam move_time = {move}
 .csparam stop_time = {tstop}
@@ -30,16 +31,14 @@ NM1 y a vss vss nmos_lvt L=20n nfin={fins}
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
-* Supplies and code lines
+* Supplies and code lines, every stage at one delay code and full speed
 * ----------------------------------------------------------------------------
 
-* Every stage holds the mid-scale code (trim5 alone) and full speed, its
-* code lines held by inverters as in delay_line.
 vdd      vdd      0  {vdd}
 vddr     vddr     0  {vdd}
 vbench   vbench   0  {vdd}
-xcodehi  0     code_hi  vddr 0  bench_inv  fins=4
-xcodelo  vddr  code_lo  vddr 0  bench_inv  fins=4
+xcode    trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 half halfb
++        vddr 0  code_lines  code={code}
 
 * ----------------------------------------------------------------------------
 * Clock behind 100 ohm into stages 0 and 1, t0 loaded as in the line
@@ -48,10 +47,10 @@ xcodelo  vddr  code_lo  vddr 0  bench_inv  fins=4
 vcksrc   ck_src  0  pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
 rcksrc   ck_src  ck_in  '100*rspread'
 xdrvck   ck_in   ck     vddr 0  bench_inv  fins=8
-xstage0  ck  t0  mid0  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
-xstage1  t0  t1  mid1  code_lo code_hi  code_lo code_lo code_lo code_lo code_lo code_hi
-+        code_hi code_hi code_hi code_hi code_hi code_lo  vddr 0  dl_stage
+xstage0  ck  t0  mid0  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
+xstage1  t0  t1  mid1  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
++        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt0   t0  vdd 0  tap_share  copies=2
 Ndpdn    0     t0  0     0     nmos_lvt  L=20n  nfin=1
 Ndpdp    vddr  t0  vddr  vddr  pmos_lvt  L=20n  nfin=1

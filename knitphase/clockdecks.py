@@ -13,10 +13,11 @@ EDGE    = 15e-12
 BENCHES = spice.ROOT / "benches"
 
 # dl_pd walk: mid8's edges start WALK_LATE on t0's and walk WALK_STEP a period to WALK_EARLY and back.
-# The flips lie some picoseconds early, because mid8 slews slower than t0.
-WALK_LATE   = 1.0e-12
+# The flips move by some picoseconds with the delay code, because mid8's slew does (about +2 ps at
+# code 0 and -2 ps at 32, tt), so the walk is wide and its step coarse.
+WALK_LATE   = 6.0e-12
 WALK_EARLY  = -6.0e-12
-WALK_STEP   = 0.5e-12
+WALK_STEP   = 1.0e-12
 WALK_SETTLE = 2
 
 # duty_det windows: sixteen periods of integration each, four of dump between, t4's error either side of zero
@@ -196,11 +197,13 @@ def flip_of(skews, votes, edge):
     return {"flip": float(np.mean(found)), "hysteresis": float(found[1] - found[0])}
 
 
-def dl_pd_flip(point, folder, params=None):
-    """Skew of mid8 on t0 at which each race's vote flips, with the line's own slews."""
+def dl_pd_flip(point, folder, params=None, code=32, late=WALK_LATE, early=WALK_EARLY, step=WALK_STEP):
+    """Skew of mid8 on t0 at which each race's vote flips, with the line's own slews at one
+    delay code. mid8's slew, and with it the flip, moves with the code's load on it."""
     folder = Path(folder)
     vdd = point["vdd"]
     probes = ["t0", "mid8", "up_rise", "up_fall"]
+    params = (params or {}) | {"code": code}
 
     # skews with the sources aligned, to centre the walk
     skews = [0.0] * 5
@@ -211,7 +214,7 @@ def dl_pd_flip(point, folder, params=None):
     centre = {edge: float(np.mean(pair_skews(time, wave, vdd, edge, span)[0])) for edge in ("rise", "fall")}
 
     # the walk
-    skews = walk()
+    skews = walk(late, early, step)
     stop = 0.2e-9 + (len(skews) + 1) * PERIOD
     run("flip_dl_pd.sp", folder / "walk", point, (params or {}) | {"tstop": f"{stop:.4e}"},
         stimulus=dl_pd_stimulus(vdd, -centre["rise"], -centre["fall"], skews))
@@ -222,7 +225,7 @@ def dl_pd_flip(point, folder, params=None):
                                                           0.2e-9 + (len(skews) + 0.5) * PERIOD))
         found[edge] = flip_of(pairs, votes, edge)
     cpu = spice.cpu_seconds(folder / "align", "flip_dl_pd") + spice.cpu_seconds(folder / "walk", "flip_dl_pd")
-    return {"rise": found["rise"]["flip"], "fall": found["fall"]["flip"],
+    return {"code": code, "rise": found["rise"]["flip"], "fall": found["fall"]["flip"],
             "hysteresis_rise": found["rise"]["hysteresis"], "hysteresis_fall": found["fall"]["hysteresis"],
             "centre": centre, "cpu": cpu, "simulated": 1.45e-9 + stop,
             "transistors": spice.transistors(folder / "walk" / "flip_dl_pd.sp")}
@@ -301,7 +304,7 @@ def duty_det_flip(point, folder, params=None):
     it between them."""
     folder = Path(folder)
     vdd = point["vdd"]
-    probes = ["t4", "x", "y", "dup", "dump", "dclk", "ckc"]
+    probes = ["t4", "x", "y", "dup", "dump", "dclk", "ckc", "t3"]
     opens, decides, _ = duty_schedule()
 
     # the chain's own duty error, from a run before any window opens
@@ -309,6 +312,7 @@ def duty_det_flip(point, folder, params=None):
         stimulus=duty_stimulus(vdd, 0.0, [0.0, 0.0], opens))
     time, wave = read(folder / "align", "flip_duty_det", probes, stop=1e-9)
     offset = float(np.mean(t4_errors(time, wave, vdd, (0.45e-9, 0.95e-9 - PERIOD / 2))[1]))
+    stage = stage_delay(time, {"ck": wave["t3"], "t0": wave["t4"]}, vdd, (0.45e-9, 0.95e-9 - PERIOD / 2))
 
     # two windows
     stop = decides[-1] + 2 * PERIOD + 20e-12
@@ -324,7 +328,7 @@ def duty_det_flip(point, folder, params=None):
         decisions.append(int(measure.logic_levels(time, wave["dup"], [decided + 2 * PERIOD], vdd, "v(dup)")[0]))
     flip = flip_between(errors, states, decisions)
     cpu = spice.cpu_seconds(folder / "align", "flip_duty_det") + spice.cpu_seconds(folder / "decide", "flip_duty_det")
-    return {"flip": flip, "errors": errors, "states": states, "decisions": decisions, "offset": offset,
+    return {"flip": flip, "errors": errors, "states": states, "decisions": decisions, "offset": offset, "stage": stage,
             "cpu": cpu, "simulated": 1e-9 + stop, "transistors": spice.transistors(folder / "decide" / "flip_duty_det.sp")}
 
 
@@ -369,7 +373,7 @@ def mux_delay(point, folder, params=None):
 
 
 def stage_delay(time, wave, vdd, span):
-    """Mean delay of one dl_stage at mid-scale, ck to t0 over both edges inside span."""
+    """Mean delay of one dl_stage, its input ck to its output t0, over both edges inside span."""
     found = []
     for edge in ("rise", "fall"):
         starts = measure.window_edges(time, wave["ck"], vdd / 2, edge, span, "v(ck)")

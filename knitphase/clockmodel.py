@@ -109,6 +109,16 @@ def edges(model, duty, delay):
     return model.base + delay_term + duty_term
 
 
+def flip_at(flip, delay):
+    """A race's flip point at a delay code: one value, or a straight line through (code, value)
+    pairs measured at two codes or more, carried on beyond them."""
+    if np.isscalar(flip):
+        return float(flip)
+    codes, values = np.array(flip, dtype=float).T
+    slope, intercept = np.polyfit(codes, values, 1)
+    return float(intercept + slope * delay)
+
+
 def races(model, duty, delay, at=None):
     """7.5-stage delays, the skews dl_pd sees and its two votes.
 
@@ -123,8 +133,8 @@ def races(model, duty, delay, at=None):
     skew_fall = delay_rise - high
     return {"delay_rise": delay_rise, "delay_fall": delay_fall,
             "skew_rise": skew_rise, "skew_fall": skew_fall,
-            "up_rise": bool(skew_rise < model.flips["rise"]),
-            "up_fall": bool(skew_fall < model.flips["fall"])}
+            "up_rise": bool(skew_rise < flip_at(model.flips["rise"], delay)),
+            "up_fall": bool(skew_fall < flip_at(model.flips["fall"], delay))}
 
 
 def duty(model, duty_code, delay, phase=0, at=None):
@@ -234,6 +244,16 @@ SETTLE = 2.5e-9
 LAUNCH = 150e-12
 LEAD   = 180e-12
 MARGIN = 20e-12
+
+# The holds are planned on the delay of stage 4 of the duty_det deck, at mid-scale with a tap's
+# loads, taken STAGE_SPREAD long; the line's other stages differ from it by a few percent.
+STAGE_SPREAD = 0.1
+
+def dl_pd_codes(rules):
+    """Delay codes at which dl_pd's flips are measured; between and beyond them the model takes a
+    straight line in the code, since mid8's load grows linearly with it."""
+    return (0, rules.delay_mid)
+
 
 # the pick and its four neighbours, one code off in each direction
 CHECK_MOVES = ((0, 0), (0, -1), (0, 1), (-1, 0), (1, 0))
@@ -361,9 +381,12 @@ def build(points, reference, flips, mux, rules=RULES, period=PERIOD):
     delay_weights = np.stack([times[(duty_ref, 1 << bit)] - base for bit in range(rules.delay_bits)])
     duty_zero = times[(0, delay_ref)]
     duty_weights = np.stack([times[(1 << bit, delay_ref)] - duty_zero for bit in range(rules.duty_bits)])
+    for race in ("rise", "fall"):
+        if not np.isscalar(flips[race]) and len({code for code, _ in flips[race]}) < 2:
+            raise ModelError(f"the {race} race's flip needs one value or values at two codes or more")
     model = Model(period=period, rules=rules, base=base, delay_weights=delay_weights, duty_weights=duty_weights,
-                  duty_ref=duty_ref, delay_ref=delay_ref, flips={"rise": float(flips["rise"]),
-                  "fall": float(flips["fall"]), "duty": [float(value) for value in flips["duty"]]},
+                  duty_ref=duty_ref, delay_ref=delay_ref, flips={"rise": flips["rise"], "fall": flips["fall"],
+                  "duty": [float(value) for value in flips["duty"]]},
                   mux={int(key): dict(value) for key, value in mux.items()})
     model.checks = {"delay_full": residual(model, rules.duty_mid, rules.delay_full, times[(duty_ref, rules.delay_full)]),
                     "duty_full": residual(model, rules.duty_full, rules.delay_mid, times[(rules.duty_full, delay_ref)])}
@@ -394,8 +417,8 @@ def flip_codes(model, pick):
 
     found = {}
     for race in ("rise", "fall"):
-        found[race] = crossing(lambda code: races(model, pick["duty_searched"], code)[f"skew_{race}"], pick[race],
-                               model.flips[race], rules.delay_full)
+        found[race] = crossing(lambda code: races(model, pick["duty_searched"], code)[f"skew_{race}"]
+                               - flip_at(model.flips[race], code), pick[race], 0.0, rules.delay_full)
     found["duty"] = crossing(lambda code: duty(model, code, pick["delay"])["error"], pick["duty"],
                              model.flips["duty"][0], rules.duty_full)
     return found
@@ -578,21 +601,25 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
     # Every run goes to a worker process, workers at a time, so the CPU time each records
     # counts its own ngspice alone even where the caller runs other decks in threads beside it.
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = {"dl_pd": pool.submit(clockdecks.dl_pd_flip, point, folder / "dl_pd", params),
+        jobs = {f"dl_pd{code}": pool.submit(clockdecks.dl_pd_flip, point, folder / f"dl_pd{code}", params, code)
+                for code in dl_pd_codes(rules)}
+        jobs |= {
                 "duty_det": pool.submit(clockdecks.duty_det_flip, point, folder / "duty_det", params),
                 "mux": pool.submit(clockdecks.mux_delay, point, folder / "mux", params),
                 "start": pool.submit(clockdecks.clock_start, point, folder / "start", params)}
         short = {name: job.result() for name, job in jobs.items()}
-        flips = {"rise": short["dl_pd"]["rise"], "fall": short["dl_pd"]["fall"],
-                 "duty": [short["duty_det"]["flip"]] * rules.chop_phases}
+        flips = {race: [[short[f"dl_pd{code}"]["code"], short[f"dl_pd{code}"][race]] for code in dl_pd_codes(rules)]
+                 for race in ("rise", "fall")}
+        flips["duty"] = [short["duty_det"]["flip"]] * rules.chop_phases
         mux = short["mux"]["legs"]
 
         # the characterisation deck, which calls the model between its sweep and its check
         run = folder / "characterise"
         run.mkdir(parents=True, exist_ok=True)
         settle = aligned_settle(short["start"]["t0_phase"], settle)
-        starts, codes, end = sweep_schedule(rules, settle, 7.5 * short["mux"]["stage"])
-        stop = end + len(CHECK_MOVES) * hold_periods(line_delay(rules.delay_full, 7.5 * short["mux"]["stage"], rules)) * PERIOD
+        delay_mid = 7.5 * short["duty_det"]["stage"] * (1 + STAGE_SPREAD)
+        starts, codes, end = sweep_schedule(rules, settle, delay_mid)
+        stop = end + len(CHECK_MOVES) * hold_periods(line_delay(rules.delay_full, delay_mid, rules)) * PERIOD
         sweep = {"starts": starts, "codes": codes, "end": end}
         (run / "inputs.json").write_text(json.dumps({"period": PERIOD, "vdd": vdd, "rules": asdict(rules),
                                                      "sweep": sweep, "flips": flips, "mux": mux}, indent=1))
@@ -661,19 +688,18 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
         "sch_half_period_error_rise_ps": (found["delay_rise"] - PERIOD / 2) * 1e12,
         "sch_half_period_error_fall_ps": (found["delay_fall"] - PERIOD / 2) * 1e12,
         "sch_t4_duty_error_ps": duty(model, pick["duty"], pick["delay"], 0, measured[0])["error"] * 1e12,
-        "sch_dl_pd_flip_rise_ps": flips["rise"] * 1e12,
-        "sch_dl_pd_flip_fall_ps": flips["fall"] * 1e12,
-        "sch_dl_pd_hysteresis_rise_ps": short["dl_pd"]["hysteresis_rise"] * 1e12,
-        "sch_dl_pd_hysteresis_fall_ps": short["dl_pd"]["hysteresis_fall"] * 1e12,
         "sch_duty_det_flip_ps": flips["duty"][0] * 1e12,
         "sch_settled_ns": settled * 1e9,
         "sch_start_bias_v": short["start"]["bias"],
         "sch_char_simulated_ns": stop * 1e9,
         "sch_char_transistors": spice.transistors(run / "characterise.sp"),
         "sch_char_cpu_minutes": spice.cpu_seconds(run, "characterise") / 60,
-        "sch_short_cpu_minutes": (short["dl_pd"]["cpu"] + short["duty_det"]["cpu"] + short["mux"]["cpu"]
-                                  + short["start"]["cpu"]) / 60,
+        "sch_short_cpu_minutes": sum(deck["cpu"] for deck in short.values()) / 60,
     }
+    for code in dl_pd_codes(rules):
+        for race in ("rise", "fall"):
+            figures[f"sch_dl_pd_flip_{race}_code{code}_ps"] = short[f"dl_pd{code}"][race] * 1e12
+            figures[f"sch_dl_pd_hysteresis_{race}_code{code}_ps"] = short[f"dl_pd{code}"][f"hysteresis_{race}"] * 1e12
     for leg, position in ((0, 0), (1, 8)):
         for name, value in mux[leg].items():
             figures[f"sch_mux_{name}_{position}_ps"] = value * 1e12
@@ -745,13 +771,13 @@ def compare_picks(transistor, model):
     return rows
 
 
-def search(point, folder, params=None, rules=RULES):
+def search(point, folder, params=None, rules=RULES, workers=2):
     """The model's pick and the transistor searches of search.sp at one corner, side by side."""
     folder = Path(folder).resolve()
     params = dict(params or {})
     offset = int(float(params.get("duty_offset", 0)))
     found = characterise(point, folder / "model", {key: value for key, value in params.items()
-                                                   if key not in ("park", "duty_offset")}, rules)
+                                                   if key not in ("park", "duty_offset")}, rules, workers=workers)
     model_pick = emulate(found["model"], rules, duty_offset=offset)
     run = folder / "search"
     run.mkdir(parents=True, exist_ok=True)
@@ -789,6 +815,7 @@ def main(argv=None):
     both.add_argument("--dir", default=None)
     both.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                       help="a search.sp parameter (park=12, duty_offset=3)")
+    both.add_argument("--workers", type=int, default=2, help="simulations at once while characterising")
     args = parser.parse_args(argv)
 
     if args.command == "pick":
@@ -807,7 +834,7 @@ def main(argv=None):
         label = "".join(f".{name}{value}" for name, value in params.items())
         folder = Path(args.dir or spice.ROOT / "build" / "dev" / f"search.{point['name']}{label}")
         try:
-            found = search(point, folder, params)
+            found = search(point, folder, params, workers=args.workers)
         except (ModelError, measure.MeasureError, spice.SimulationError) as error:
             print(f"search failed: {error}", file=sys.stderr)
             return 1

@@ -78,3 +78,47 @@ cw_comp_down  comp_down  vss  'copies*wire_clk*cspread'
 cw_leaf_true  leaf_true  vss  'copies*wire_clk*cspread'
 cw_leaf_comp  leaf_comp  vss  'copies*wire_clk*cspread'
 .ends tap_share
+
+* ----------------------------------------------------------------------------
+* Code lines of the short decks
+* ----------------------------------------------------------------------------
+
+* The short decks hold every stage at one delay code and full speed. Each
+* line is held by an inverter from a bench level, as delay_line's code
+* buffers hold theirs, because the varactors of bits 0 and 1 couple every
+* clock edge onto them.
+
+.subckt code_lines trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
++ half halfb vdd vss code=32
+.param bit0 = 'code - 2*floor(code/2)'
+.param bit1 = 'floor(code/2) - 2*floor(code/4)'
+.param bit2 = 'floor(code/4) - 2*floor(code/8)'
+.param bit3 = 'floor(code/8) - 2*floor(code/16)'
+.param bit4 = 'floor(code/16) - 2*floor(code/32)'
+.param bit5 = 'floor(code/32) - 2*floor(code/64)'
+vlevel0  level0  vss  '(1-bit0)*vdd'
+vlevel1  level1  vss  '(1-bit1)*vdd'
+vlevel2  level2  vss  '(1-bit2)*vdd'
+vlevel3  level3  vss  '(1-bit3)*vdd'
+vlevel4  level4  vss  '(1-bit4)*vdd'
+vlevel5  level5  vss  '(1-bit5)*vdd'
+xon0   level0  trim0   vdd vss  line_inv
+xon1   level1  trim1   vdd vss  line_inv
+xon2   level2  trim2   vdd vss  line_inv
+xon3   level3  trim3   vdd vss  line_inv
+xon4   level4  trim4   vdd vss  line_inv
+xon5   level5  trim5   vdd vss  line_inv
+xoff0  trim0   trimb0  vdd vss  line_inv
+xoff1  trim1   trimb1  vdd vss  line_inv
+xoff2  trim2   trimb2  vdd vss  line_inv
+xoff3  trim3   trimb3  vdd vss  line_inv
+xoff4  trim4   trimb4  vdd vss  line_inv
+xoff5  trim5   trimb5  vdd vss  line_inv
+xhalf  vdd     half    vdd vss  line_inv
+xhalfb half    halfb   vdd vss  line_inv
+.ends code_lines
+
+.subckt line_inv a y vdd vss
+NP1 y a vdd vdd pmos_lvt L=20n nfin=4
+NM1 y a vss vss nmos_lvt L=20n nfin=4
+.ends line_inv

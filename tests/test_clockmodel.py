@@ -641,3 +641,20 @@ def test_the_stage_delay_is_the_mean_over_both_edges():
     wave["t0"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         clockdecks.stage_delay(time, wave, 1.0, (1.0e-9, 1.5e-9))
+
+
+def test_a_flip_measured_at_two_codes_is_a_line_in_the_code():
+    assert clockmodel.flip_at([[0, -1.0 * PS], [32, -3.0 * PS]], 16) == pytest.approx(-2.0 * PS)
+    assert clockmodel.flip_at([[32, -3.0 * PS], [0, -1.0 * PS]], 48) == pytest.approx(-4.0 * PS)
+    assert clockmodel.flip_at(-0.5 * PS, 48) == -0.5 * PS
+    model = linear_model()
+    # rise skew 2c - 70 ps against a flip of -0.5 ps at code 0 falling to -4.5 ps at code 32
+    model.flips = dict(FLIPS) | {"rise": [[0, -0.5 * PS], [32, -4.5 * PS]]}
+    pick = clockmodel.emulate(model)
+    # 2c - 70 < -0.5 - c/8 holds up to c = 32 (-6 < -4.5), not at 33 (-4 < -4.625)
+    assert pick["rise"] == 32
+
+
+def test_a_flip_at_one_code_only_fails():
+    with pytest.raises(clockmodel.ModelError, match="two codes"):
+        clockmodel.build(sweep_times(), 0.1e-9, FLIPS | {"rise": [[32, 0.0], [32, 1e-12]]}, LEGS, RULES)
