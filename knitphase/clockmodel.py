@@ -15,8 +15,9 @@ import numpy as np
 
 from . import measure, spice
 
-PERIOD = 250e-12
-TPHASE = 100e-12
+PERIOD  = 250e-12
+TPHASE  = 100e-12
+PS_UNIT = 1e-12
 
 # tap nodes of the line in the order an edge runs down it; mid8 is inverted from t7
 NODES = ("t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "mid8")
@@ -83,19 +84,33 @@ class Model:
     """Edge times of every tap at any pair of codes, and the flip points of the detectors.
 
     Times are in seconds against the TX phase ph0 rising, unwrapped down the line, indexed
-    [node, edge]. The delay weights come from a sweep at duty code duty_ref, the duty weights
-    from one at delay code delay_ref, and each weight is the move of every edge when its one
-    bit is set."""
-    period:        float
-    rules:         Rules
-    base:          np.ndarray        # edges at (duty_ref, delay 0)
-    delay_weights: np.ndarray        # [delay bit, node, edge]
-    duty_weights:  np.ndarray        # [duty bit, node, edge]
-    duty_ref:      int
-    delay_ref:     int
-    flips:         dict              # skew of mid8 on t0 per race, duty error of t4 per chop phase
-    mux:           dict              # tap edge to ckd and ckdb, per polarity
-    checks:        dict = field(default_factory=dict)
+    [node, edge]. The delay weights come from a sweep at duty code duty_ref, and each is the
+    move of every edge when its one bit is set. The duty terms come from a sweep at delay code
+    delay_ref, see duty_basis()."""
+    period:            float
+    rules:             Rules
+    base:              np.ndarray    # edges at (duty_ref, delay 0)
+    delay_weights:     np.ndarray    # [delay bit, node, edge]
+    duty_strengths:    tuple         # pull-up and pull-down of clk_rx's second stage at duty code zero, in legs
+    duty_coefficients: np.ndarray    # [term, node, edge], the terms of duty_basis() after the constant
+    duty_ref:          int
+    delay_ref:         int
+    flips:             dict          # skew of mid8 on t0 per race, duty error of t4 per chop phase
+    mux:               dict          # tap edge to ckd and ckdb, per polarity
+    checks:            dict = field(default_factory=dict)
+
+
+def duty_basis(code, strengths, full):
+    """Terms of an edge's time in the duty code: 1, 1/(p + d) and 1/(q + D - d).
+
+    Each duty leg of clk_rx moves the drive of one binary-weighted share of fins from the second
+    stage's pull-down to its pull-up, so at code d the pull-up holds p + d leg units and the
+    pull-down q + D - d, D being full scale. An edge's delay through the stage goes as the load
+    over the current that drives it, so every later edge moves as a sum of the two reciprocals.
+    The legs are not separate loads, and their effects do not add as the delay bits' do."""
+    pull_up, pull_down = strengths
+    code = np.asarray(code, dtype=float)
+    return np.stack([np.ones_like(code), 1 / (pull_up + code), 1 / (pull_down + full - code)])
 
 
 def edges(model, duty, delay):
@@ -104,9 +119,9 @@ def edges(model, duty, delay):
     if not (0 <= delay <= rules.delay_full and 0 <= duty <= rules.duty_full):
         raise ModelError(f"codes (duty {duty}, delay {delay}) outside the code range")
     delay_term = np.tensordot(bits(delay, rules.delay_bits), model.delay_weights, axes=1)
-    duty_term = np.tensordot(bits(duty, rules.duty_bits) - bits(model.duty_ref, rules.duty_bits),
-                             model.duty_weights, axes=1)
-    return model.base + delay_term + duty_term
+    move = (duty_basis(duty, model.duty_strengths, rules.duty_full)
+            - duty_basis(model.duty_ref, model.duty_strengths, rules.duty_full))[1:]
+    return model.base + delay_term + np.tensordot(move, model.duty_coefficients, axes=1)
 
 
 def flip_at(flip, delay):
@@ -379,18 +394,56 @@ def build(points, reference, flips, mux, rules=RULES, period=PERIOD):
     times = {code: place(value, reference, anchor, period) for code, value in points.items()}
     base = times[(duty_ref, 0)]
     delay_weights = np.stack([times[(duty_ref, 1 << bit)] - base for bit in range(rules.delay_bits)])
-    duty_zero = times[(0, delay_ref)]
-    duty_weights = np.stack([times[(1 << bit, delay_ref)] - duty_zero for bit in range(rules.duty_bits)])
+    duty_codes = sorted(code for code, delay in times if delay == delay_ref)
+    duty_edges = np.stack([times[(code, delay_ref)] for code in duty_codes])
+    strengths, coefficients, spread = fit_duty(duty_codes, duty_edges, rules.duty_full)
     for race in ("rise", "fall"):
         if not np.isscalar(flips[race]) and len({code for code, _ in flips[race]}) < 2:
             raise ModelError(f"the {race} race's flip needs one value or values at two codes or more")
-    model = Model(period=period, rules=rules, base=base, delay_weights=delay_weights, duty_weights=duty_weights,
-                  duty_ref=duty_ref, delay_ref=delay_ref, flips={"rise": flips["rise"], "fall": flips["fall"],
+    model = Model(period=period, rules=rules, base=base, delay_weights=delay_weights, duty_strengths=strengths,
+                  duty_coefficients=coefficients[1:], duty_ref=duty_ref, delay_ref=delay_ref,
+                  flips={"rise": flips["rise"], "fall": flips["fall"],
                   "duty": [float(value) for value in flips["duty"]]},
                   mux={int(key): dict(value) for key, value in mux.items()})
     model.checks = {"delay_full": residual(model, rules.duty_mid, rules.delay_full, times[(duty_ref, rules.delay_full)]),
-                    "duty_full": residual(model, rules.duty_full, rules.delay_mid, times[(rules.duty_full, delay_ref)])}
+                    "duty_fit": spread, "duty_bits": duty_bits_residual(duty_codes, duty_edges, rules)}
     return model
+
+
+def fit_duty(codes, edges_by_code, full):
+    """Strengths (p, q) and the coefficients [term, node, edge] of duty_basis() for every edge.
+
+    p and q are fitted on t4's high time, and every edge then by linear least squares on the
+    three terms. Returns them with the largest residual of any edge at any code."""
+    from scipy.optimize import least_squares
+
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) < 5:
+        raise ModelError(f"the duty fit needs five duty codes or more, not {len(codes)}")
+    high = edges_by_code[:, T4, FALL] - edges_by_code[:, T4, RISE]
+
+    def misfit(logs):
+        terms = duty_basis(codes, np.exp(logs), full).T
+        solution, *_ = np.linalg.lstsq(terms, high, rcond=None)
+        return (terms @ solution - high) / PS_UNIT
+
+    starts = [np.log([up, down]) for up in (1.0, 4.0, 16.0) for down in (1.0, 4.0, 16.0)]
+    best = min((least_squares(misfit, start, bounds=(np.log(0.2), np.log(1000.0))) for start in starts),
+               key=lambda found: found.cost)
+    strengths = tuple(float(value) for value in np.exp(best.x))
+    terms = duty_basis(codes, strengths, full).T
+    flat = edges_by_code.reshape(len(codes), -1)
+    coefficients, *_ = np.linalg.lstsq(terms, flat, rcond=None)
+    spread = float(np.max(np.abs(terms @ coefficients - flat)))
+    return strengths, coefficients.reshape((3,) + edges_by_code.shape[1:]), spread
+
+
+def duty_bits_residual(codes, edges_by_code, rules):
+    """Largest miss of t4's high time at full scale if the duty bits' moves from code zero added
+    up as the delay bits' do, shown beside the fit."""
+    table = dict(zip(codes, edges_by_code[:, T4, FALL] - edges_by_code[:, T4, RISE]))
+    summed = table[0] + sum(table[1 << bit] - table[0] for bit in range(rules.duty_bits))
+    return float(abs(table[rules.duty_full] - summed))
 
 
 def residual(model, duty_code, delay, measured):
@@ -684,7 +737,10 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
                                           for check in checks) * 1e12,
         "model_residual_duty_max_ps": max(abs(check["t4_duty"]) for check in checks) * 1e12,
         "model_residual_full_delay_ps": model.checks["delay_full"]["edge_max"] * 1e12,
-        "model_residual_full_duty_ps": model.checks["duty_full"]["edge_max"] * 1e12,
+        "model_residual_duty_fit_ps": model.checks["duty_fit"] * 1e12,
+        "model_residual_duty_bits_ps": model.checks["duty_bits"] * 1e12,
+        "model_duty_strength_up": model.duty_strengths[0],
+        "model_duty_strength_down": model.duty_strengths[1],
         "sch_half_period_error_rise_ps": (found["delay_rise"] - PERIOD / 2) * 1e12,
         "sch_half_period_error_fall_ps": (found["delay_fall"] - PERIOD / 2) * 1e12,
         "sch_t4_duty_error_ps": duty(model, pick["duty"], pick["delay"], 0, measured[0])["error"] * 1e12,

@@ -25,18 +25,21 @@ FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0]}
 # Per-stage weight of each delay bit. Bit 2 weighs less than bits 0 and 1 together, so the step
 # from code 3 to code 4 runs backward, as a carry can.
 STAGE_WEIGHTS = np.array([0.30, 0.55, 0.80, 1.90, 3.90, 7.80]) * PS
-DUTY_WEIGHTS = np.array([0.9, 1.7, 3.5, 7.1]) * PS
+
+# clk_rx's second stage at duty code d: pull-up 3 + d legs, pull-down 5 + 15 - d
+STRENGTHS = (3.0, 5.0)
 
 
 def truth(duty, delay, launch=240 * PS):
-    """Edges [node, edge] of a line whose stage delay is linear in the delay bits and whose input
-    high time is linear in the duty bits. Rising and falling edges run at different speeds."""
+    """Edges [node, edge] of a line whose stage delay is linear in the delay bits, fed by a clock
+    whose edges move with the reciprocals of the second stage's drive strengths. Rising and
+    falling edges run at different speeds."""
     delay_bits = clockmodel.bits(delay, 6)
-    duty_bits = clockmodel.bits(duty, 4)
     rise_stage = 14 * PS + delay_bits @ STAGE_WEIGHTS
     fall_stage = 13 * PS + 1.1 * (delay_bits @ STAGE_WEIGHTS)
-    ck_rise = launch - 0.2 * (duty_bits @ DUTY_WEIGHTS)
-    ck_fall = launch + T / 2 - 6 * PS + 0.8 * (duty_bits @ DUTY_WEIGHTS)
+    up, down = 1 / (STRENGTHS[0] + duty), 1 / (STRENGTHS[1] + 15 - duty)
+    ck_rise = launch - 40 * PS * down + 4 * PS * up
+    ck_fall = launch + T / 2 + 60 * PS * down - 50 * PS * up
     edges = np.zeros((9, 2))
     for tap in range(8):
         edges[tap, RISE] = ck_rise + (tap + 1) * rise_stage
@@ -81,14 +84,26 @@ def test_the_carry_step_backward_is_kept():
     assert after < before
 
 
-def test_the_full_scale_holds_check_the_fit():
+def test_the_full_scale_hold_checks_the_delay_fit_and_the_duty_fit_has_its_residual():
     model = synthetic_model()
     assert model.checks["delay_full"]["edge_max"] < 1e-16
-    assert model.checks["duty_full"]["edge_max"] < 1e-16
+    assert model.checks["duty_fit"] < 1e-16
+    assert model.duty_strengths == pytest.approx(STRENGTHS, rel=1e-4)
     points = sweep_times()
     points[(8, 63)] = points[(8, 63)] + 0.7 * PS
+    points[(2, 32)] = points[(2, 32)] + 0.3 * PS
     bent = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
     assert bent.checks["delay_full"]["edge_max"] == pytest.approx(0.7 * PS, abs=1e-16)
+    assert 0.05 * PS < bent.checks["duty_fit"] < 0.3 * PS
+
+
+def test_the_duty_bits_do_not_add_up_on_a_drive_ratio():
+    model = synthetic_model()
+    edges = {code: truth(code, 32) for code in (0, 1, 2, 4, 8, 15)}
+    high = {code: value[T4, FALL] - value[T4, RISE] for code, value in edges.items()}
+    summed = high[0] + sum(high[1 << bit] - high[0] for bit in range(4))
+    assert model.checks["duty_bits"] == pytest.approx(abs(high[15] - summed), abs=1e-18)
+    assert model.checks["duty_bits"] > 1 * PS
 
 
 def test_a_sweep_without_a_hold_fails():
@@ -136,14 +151,16 @@ def linear_model(duty_slope=1.5 * PS, t4_bit0=0.0):
     base[MID8, FALL] = 60 * PS
     base[MID8, RISE] = T / 2 + 55 * PS
     delay_weights = np.zeros((6, 9, 2))
-    duty_weights = np.zeros((4, 9, 2))
+    # a pull-up so strong that 1/(p + d) is a straight line in d over the code range
+    strength = 1e6
+    duty_coefficients = np.zeros((2, 9, 2))
+    duty_coefficients[0, T4, FALL] = -duty_slope * strength ** 2
     for bit in range(6):
         delay_weights[bit, :8, :] = (1 << bit) * 2 * PS * np.arange(8)[:, None] / 7.5
         delay_weights[bit, MID8, :] = (1 << bit) * 2 * PS
     delay_weights[0, T4, FALL] += t4_bit0
-    for bit in range(4):
-        duty_weights[bit, T4, FALL] = (1 << bit) * duty_slope
-    return clockmodel.Model(period=T, rules=RULES, base=base, delay_weights=delay_weights, duty_weights=duty_weights,
+    return clockmodel.Model(period=T, rules=RULES, base=base, delay_weights=delay_weights,
+                            duty_strengths=(strength, strength), duty_coefficients=duty_coefficients,
                             duty_ref=8, delay_ref=32, flips=dict(FLIPS), mux=LEGS)
 
 
@@ -159,7 +176,7 @@ def test_duty_det_votes_up_while_the_high_time_is_short():
     model = linear_model()
     assert clockmodel.duty(model, 10, 0)["dup"]
     assert not clockmodel.duty(model, 11, 0)["dup"]
-    assert clockmodel.duty(model, 10, 0)["error"] == pytest.approx(-1.2 * PS, abs=1e-16)
+    assert clockmodel.duty(model, 10, 0)["error"] == pytest.approx(-1.2 * PS, abs=0.001 * PS)
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -622,7 +639,7 @@ def test_the_flip_codes_lie_between_the_search_code_and_the_next():
     assert found["rise"] == pytest.approx(34.75, abs=1e-9)
     assert found["fall"] == pytest.approx(32.5, abs=1e-9)
     # duty at delay 33: error -4.2 ps + 1.5 ps (d - 8) crosses 0 at 10.8
-    assert found["duty"] == pytest.approx(10.8, abs=1e-9)
+    assert found["duty"] == pytest.approx(10.8, abs=1e-3)
 
 
 def test_check_holds_last_as_long_as_their_predicted_delay_needs():
