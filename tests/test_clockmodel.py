@@ -675,3 +675,36 @@ def test_a_flip_measured_at_two_codes_is_a_line_in_the_code():
 def test_a_flip_at_one_code_only_fails():
     with pytest.raises(clockmodel.ModelError, match="two codes"):
         clockmodel.build(sweep_times(), 0.1e-9, FLIPS | {"rise": [[32, 0.0], [32, 1e-12]]}, LEGS, RULES)
+
+
+def test_the_duty_fit_needs_five_codes():
+    edges = np.stack([truth(code, 32) for code in (0, 8, 15)])
+    with pytest.raises(clockmodel.ModelError, match="five"):
+        clockmodel.fit_duty([0, 8, 15], edges, 15)
+
+
+def test_settling_is_the_last_period_outside_the_tolerance():
+    time = np.arange(0, 3e-9, 0.25 * PS)
+    rises = 0.1e-9 + np.arange(11) * T
+    errors = 6 * PS * np.exp(-(rises - 0.1e-9) / 0.4e-9)
+    value = np.zeros_like(time)
+    for rise, error in zip(rises, errors):
+        value += np.clip((time - rise + 1 * PS) / (2 * PS), 0, 1) - np.clip((time - rise - T / 2 - error + 1 * PS) / (2 * PS), 0, 1)
+    history, settled = clockmodel.settling(time, {"t4": value}, 1.0, 2.9e-9)
+    assert [error for _, error in history[:3]] == pytest.approx(errors[:3], abs=0.01 * PS)
+    # the error falls under 0.5 ps above the last one after ln(12) x 0.4 ns, just under 1 ns
+    assert settled == pytest.approx(rises[4], abs=1e-15)
+
+
+def test_pair_skews_read_each_vote_after_its_pair():
+    time = np.arange(0, 2e-9, 0.25 * PS)
+    rises = 0.1e-9 + np.arange(8) * T
+    skews = np.array([2, 1, 0, -1, -2, -3, -4, -5]) * PS
+    wave = {"t0": square(time, rises, T / 2), "mid8": square(time, rises + skews, T / 2)}
+    up = np.zeros_like(time)
+    for rise, skew in zip(rises, skews):
+        up[time > rise + 20 * PS] = float(skew < -1.5 * PS)
+    wave["up_rise"] = up
+    found, votes = clockdecks.pair_skews(time, wave, 1.0, "rise", (0.05e-9, 1.9e-9))
+    assert found == pytest.approx(skews[:len(found)], abs=0.01 * PS)
+    assert list(votes) == [int(skew < -1.5 * PS) for skew in skews[:len(found)]]
