@@ -85,12 +85,13 @@ class Model:
 
     Times are in seconds against the TX phase ph0 rising, unwrapped down the line, indexed
     [node, edge]. The delay weights come from a sweep at duty code duty_ref, and each is the
-    move of every edge when its one bit is set. The duty terms come from a sweep at delay code
-    delay_ref, see duty_basis()."""
+    move of every edge when its one bit is set, with a pairwise term on top (pair_term()). The
+    duty terms come from a sweep at delay code delay_ref, see duty_basis()."""
     period:            float
     rules:             Rules
     base:              np.ndarray    # edges at (duty_ref, delay 0)
     delay_weights:     np.ndarray    # [delay bit, node, edge]
+    delay_pairs:       np.ndarray    # [node, edge], see pair_term()
     duty_strengths:    tuple         # pull-up and pull-down of clk_rx's second stage at duty code zero, in legs
     duty_coefficients: np.ndarray    # [term, node, edge], the terms of duty_basis() after the constant
     duty_ref:          int
@@ -98,6 +99,21 @@ class Model:
     flips:             dict          # skew of mid8 on t0 per race, duty error of t4 per chop phase
     mux:               dict          # tap edge to ckd and ckdb, per polarity
     checks:            dict = field(default_factory=dict)
+
+
+def pair_sum(code, weights):
+    """Sum over every pair of set bits of the product of their weights, [node, edge]."""
+    set_bits = bits(code, len(weights))
+    total = np.tensordot(set_bits, weights, axes=1)
+    return (total ** 2 - np.tensordot(set_bits, weights ** 2, axes=1)) / 2
+
+
+def pair_term(code, weights, pairs):
+    """The bits' loads switch in separately, so their weights add; but a stage's delay grows a
+    little less than its load at large totals (15 ps short over 7.5 stages at full scale, tt).
+    Every pair of set bits therefore adds pairs x W_i x W_j, pairs being set for each edge so that
+    the full-scale hold is met exactly. The term is zero at code zero and at every single bit."""
+    return pairs * pair_sum(code, weights)
 
 
 def duty_basis(code, strengths, full):
@@ -118,7 +134,8 @@ def edges(model, duty, delay):
     rules = model.rules
     if not (0 <= delay <= rules.delay_full and 0 <= duty <= rules.duty_full):
         raise ModelError(f"codes (duty {duty}, delay {delay}) outside the code range")
-    delay_term = np.tensordot(bits(delay, rules.delay_bits), model.delay_weights, axes=1)
+    delay_term = (np.tensordot(bits(delay, rules.delay_bits), model.delay_weights, axes=1)
+                  + pair_term(delay, model.delay_weights, model.delay_pairs))
     move = (duty_basis(duty, model.duty_strengths, rules.duty_full)
             - duty_basis(model.duty_ref, model.duty_strengths, rules.duty_full))[1:]
     return model.base + delay_term + np.tensordot(move, model.duty_coefficients, axes=1)
@@ -138,14 +155,16 @@ def races(model, duty, delay, at=None):
     """7.5-stage delays, the skews dl_pd sees and its two votes.
 
     The rise race sets mid8 rising, 7.5 stages after t0 falls, against t0 rising, and the fall
-    race mid8 falling against t0 falling. A vote is up (more delay) when mid8 comes early."""
+    race mid8 falling against t0 falling. A vote is up (more delay) when mid8 comes early. Each
+    race sees the t0 edge nearest its mid8 edge, so a skew is folded into half a period either
+    side: a line slower than 3T/4 a race reads mid8 as early on the next t0 edge."""
     at = edges(model, duty, delay) if at is None else at
     high = at[T0, FALL] - at[T0, RISE]
     low = model.period - high
     delay_rise = at[MID8, FALL] - at[T0, RISE]
     delay_fall = at[MID8, RISE] - at[T0, FALL]
-    skew_rise = delay_fall - low
-    skew_fall = delay_rise - high
+    skew_rise = float(measure.signed(delay_fall - low, model.period))
+    skew_fall = float(measure.signed(delay_rise - high, model.period))
     return {"delay_rise": delay_rise, "delay_fall": delay_fall,
             "skew_rise": skew_rise, "skew_fall": skew_fall,
             "up_rise": bool(skew_rise < flip_at(model.flips["rise"], delay)),
@@ -383,7 +402,8 @@ def build(points, reference, flips, mux, rules=RULES, period=PERIOD):
 
     Each delay weight is the move of every edge from delay code zero to its one bit, at the mid
     duty code; each duty weight the move from duty code zero to its one bit, at the mid delay
-    code. The full-scale holds are left out of the fit and give its first residuals."""
+    code. The full-scale delay hold sets the pairwise term, and the full-scale duty hold is one
+    of the six points the duty fit takes."""
     duty_ref, delay_ref = rules.duty_mid, rules.delay_mid
     for code in sweep_codes(rules):
         if code not in points:
@@ -394,19 +414,23 @@ def build(points, reference, flips, mux, rules=RULES, period=PERIOD):
     times = {code: place(value, reference, anchor, period) for code, value in points.items()}
     base = times[(duty_ref, 0)]
     delay_weights = np.stack([times[(duty_ref, 1 << bit)] - base for bit in range(rules.delay_bits)])
+    full_miss = times[(duty_ref, rules.delay_full)] - base - delay_weights.sum(axis=0)
+    full_pairs = pair_sum(rules.delay_full, delay_weights)
+    delay_pairs = np.divide(full_miss, full_pairs, out=np.zeros_like(full_miss), where=np.abs(full_pairs) > 1e-30)
     duty_codes = sorted(code for code, delay in times if delay == delay_ref)
     duty_edges = np.stack([times[(code, delay_ref)] for code in duty_codes])
     strengths, coefficients, spread = fit_duty(duty_codes, duty_edges, rules.duty_full)
     for race in ("rise", "fall"):
         if not np.isscalar(flips[race]) and len({code for code, _ in flips[race]}) < 2:
             raise ModelError(f"the {race} race's flip needs one value or values at two codes or more")
-    model = Model(period=period, rules=rules, base=base, delay_weights=delay_weights, duty_strengths=strengths,
+    model = Model(period=period, rules=rules, base=base, delay_weights=delay_weights, delay_pairs=delay_pairs,
+                  duty_strengths=strengths,
                   duty_coefficients=coefficients[1:], duty_ref=duty_ref, delay_ref=delay_ref,
                   flips={"rise": flips["rise"], "fall": flips["fall"],
                   "duty": [float(value) for value in flips["duty"]]},
                   mux={int(key): dict(value) for key, value in mux.items()})
-    model.checks = {"delay_full": residual(model, rules.duty_mid, rules.delay_full, times[(duty_ref, rules.delay_full)]),
-                    "duty_fit": spread, "duty_bits": duty_bits_residual(duty_codes, duty_edges, rules)}
+    model.checks = {"delay_bits": float(np.max(np.abs(full_miss))), "duty_fit": spread,
+                    "duty_bits": duty_bits_residual(duty_codes, duty_edges, rules)}
     return model
 
 
@@ -736,7 +760,7 @@ def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
         "model_residual_race_max_ps": max(max(abs(check["delay_rise"]), abs(check["delay_fall"]))
                                           for check in checks) * 1e12,
         "model_residual_duty_max_ps": max(abs(check["t4_duty"]) for check in checks) * 1e12,
-        "model_residual_full_delay_ps": model.checks["delay_full"]["edge_max"] * 1e12,
+        "model_residual_delay_bits_ps": model.checks["delay_bits"] * 1e12,
         "model_residual_duty_fit_ps": model.checks["duty_fit"] * 1e12,
         "model_residual_duty_bits_ps": model.checks["duty_bits"] * 1e12,
         "model_duty_strength_up": model.duty_strengths[0],

@@ -84,17 +84,42 @@ def test_the_carry_step_backward_is_kept():
     assert after < before
 
 
-def test_the_full_scale_hold_checks_the_delay_fit_and_the_duty_fit_has_its_residual():
+def test_the_full_scale_hold_sets_the_pairwise_term_and_the_duty_fit_has_its_residual():
     model = synthetic_model()
-    assert model.checks["delay_full"]["edge_max"] < 1e-16
+    assert model.checks["delay_bits"] < 1e-16
+    assert np.max(np.abs(clockmodel.pair_term(63, model.delay_weights, model.delay_pairs))) < 1e-18
     assert model.checks["duty_fit"] < 1e-16
     assert model.duty_strengths == pytest.approx(STRENGTHS, rel=1e-4)
     points = sweep_times()
-    points[(8, 63)] = points[(8, 63)] + 0.7 * PS
+    points[(8, 63)] = points[(8, 63)] - 0.7 * PS
     points[(2, 32)] = points[(2, 32)] + 0.3 * PS
     bent = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
-    assert bent.checks["delay_full"]["edge_max"] == pytest.approx(0.7 * PS, abs=1e-16)
+    assert bent.checks["delay_bits"] == pytest.approx(0.7 * PS, abs=1e-16)
     assert 0.05 * PS < bent.checks["duty_fit"] < 0.3 * PS
+    same_up_to_periods(clockmodel.edges(bent, 8, 63), truth(8, 63) - 0.7 * PS)
+    for code in (0, 1, 2, 4, 8, 16, 32):
+        same_up_to_periods(clockmodel.edges(bent, 8, code), truth(8, code))
+
+
+def test_the_pairwise_term_follows_a_delay_that_bends_with_the_load():
+    # a stage delay that grows as S - S^2 / 200 ps in the added load S, and no duty change
+    def bent(delay):
+        added = clockmodel.bits(delay, 6) @ STAGE_WEIGHTS
+        stage = 14 * PS + added - added ** 2 / (200 * PS)
+        edges = np.zeros((9, 2))
+        edges[:8, RISE] = 240 * PS + np.arange(1, 9) * stage
+        edges[:8, FALL] = edges[:8, RISE] + T / 2
+        edges[MID8, FALL] = edges[7, RISE] + stage / 2
+        edges[MID8, RISE] = edges[7, FALL] + stage / 2
+        return edges
+    points = {code: (bent(code[1]) if code[0] == 8 else truth(*code)) + 0.1e-9 + (10 + 2 * index) * T
+              for index, code in enumerate(clockmodel.sweep_codes(RULES))}
+    model = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
+    for code in (31, 47, 55):
+        found = clockmodel.edges(model, 8, code)[MID8, FALL] - clockmodel.edges(model, 8, 0)[MID8, FALL]
+        expected = bent(code)[MID8, FALL] - bent(0)[MID8, FALL]
+        summed = sum(bent(1 << bit)[MID8, FALL] - bent(0)[MID8, FALL] for bit in range(6) if code >> bit & 1)
+        assert abs(found - expected) < 0.2 * abs(summed - expected)
 
 
 def test_the_duty_bits_do_not_add_up_on_a_drive_ratio():
@@ -160,7 +185,7 @@ def linear_model(duty_slope=1.5 * PS, t4_bit0=0.0):
         delay_weights[bit, MID8, :] = (1 << bit) * 2 * PS
     delay_weights[0, T4, FALL] += t4_bit0
     return clockmodel.Model(period=T, rules=RULES, base=base, delay_weights=delay_weights,
-                            duty_strengths=(strength, strength), duty_coefficients=duty_coefficients,
+                            delay_pairs=np.zeros((9, 2)), duty_strengths=(strength, strength), duty_coefficients=duty_coefficients,
                             duty_ref=8, delay_ref=32, flips=dict(FLIPS), mux=LEGS)
 
 
@@ -708,3 +733,16 @@ def test_pair_skews_read_each_vote_after_its_pair():
     found, votes = clockdecks.pair_skews(time, wave, 1.0, "rise", (0.05e-9, 1.9e-9))
     assert found == pytest.approx(skews[:len(found)], abs=0.01 * PS)
     assert list(votes) == [int(skew < -1.5 * PS) for skew in skews[:len(found)]]
+
+
+def test_a_line_slower_than_three_quarter_periods_reads_as_early():
+    model = linear_model()
+    # fall race at code 0: 7.5 stages of 160 ps, then 260 ps, against a high time of 125 ps
+    model.base[MID8, FALL] += 100 * PS
+    found = clockmodel.races(model, 8, 0)
+    assert found["delay_rise"] == pytest.approx(160 * PS, abs=1e-16)
+    assert found["skew_fall"] == pytest.approx(35 * PS, abs=1e-16)
+    model.base[MID8, FALL] += 100 * PS
+    found = clockmodel.races(model, 8, 0)
+    assert found["skew_fall"] == pytest.approx(135 * PS - T, abs=1e-16)
+    assert found["up_fall"]
