@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -16,7 +15,6 @@ import numpy as np
 from . import measure, spice
 
 PERIOD  = 250e-12
-TPHASE  = 100e-12
 PS_UNIT = 1e-12
 
 # tap nodes of the line in the order an edge runs down it; mid8 is inverted from t7
@@ -680,10 +678,9 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
     with ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {f"dl_pd{code}": pool.submit(clockdecks.dl_pd_flip, point, folder / f"dl_pd{code}", params, code)
                 for code in dl_pd_codes(rules)}
-        jobs |= {
-                "duty_det": pool.submit(clockdecks.duty_det_flip, point, folder / "duty_det", params),
-                "mux": pool.submit(clockdecks.mux_delay, point, folder / "mux", params),
-                "start": pool.submit(clockdecks.clock_start, point, folder / "start", params)}
+        jobs["duty_det"] = pool.submit(clockdecks.duty_det_flip, point, folder / "duty_det", params)
+        jobs["mux"] = pool.submit(clockdecks.mux_delay, point, folder / "mux", params)
+        jobs["start"] = pool.submit(clockdecks.clock_start, point, folder / "start", params)
         short = {name: job.result() for name, job in jobs.items()}
         flips = {race: [[short[f"dl_pd{code}"]["code"], short[f"dl_pd{code}"][race]] for code in dl_pd_codes(rules)]
                  for race in ("rise", "fall")}
@@ -696,7 +693,9 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
         settle = aligned_settle(short["start"]["t0_phase"], settle)
         delay_mid = 7.5 * short["duty_det"]["stage"] * (1 + STAGE_SPREAD)
         starts, codes, end = sweep_schedule(rules, settle, delay_mid)
-        stop = end + len(CHECK_MOVES) * hold_periods(line_delay(rules.delay_full, delay_mid, rules)) * PERIOD
+        # the check stops itself as its last hold ends; tstop only bounds it
+        longest = max(4, hold_periods(line_delay(rules.delay_full, delay_mid, rules)))
+        stop = end + len(CHECK_MOVES) * longest * PERIOD
         sweep = {"starts": starts, "codes": codes, "end": end}
         (run / "inputs.json").write_text(json.dumps({"period": PERIOD, "vdd": vdd, "rules": asdict(rules),
                                                      "sweep": sweep, "flips": flips, "mux": mux}, indent=1))
@@ -710,10 +709,10 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
         deck_params = params | {"sweep_end": f"{end:.6e}", "tstop": f"{stop:.6e}",
                                 "delay_bits": rules.delay_bits, "duty_bits": rules.duty_bits}
         values = pool.submit(spice.run, body, run, "characterise", point, deck_params, 60).result()
-    return analyse(point, run, values, rules, sweep, stop, flips, mux, short)
+    return analyse(point, run, values, rules, sweep, flips, mux, short)
 
 
-def analyse(point, run, values, rules, sweep, stop, flips, mux, short):
+def analyse(point, run, values, rules, sweep, flips, mux, short):
     """Figures of one characterisation run, its pick checked against the one the deck applied."""
     vdd = point["vdd"]
     if not (run / "pick.json").exists():
