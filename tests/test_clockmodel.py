@@ -746,3 +746,36 @@ def test_a_line_slower_than_three_quarter_periods_reads_as_early():
     found = clockmodel.races(model, 8, 0)
     assert found["skew_fall"] == pytest.approx(135 * PS - T, abs=1e-16)
     assert found["up_fall"]
+
+
+# ----------------------------------------------------------------------------
+# The short decks' tap load against tap_in
+# ----------------------------------------------------------------------------
+
+def devices(text, cell):
+    """(model, nfin) of every device line of one subcircuit, fins as written."""
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    found = []
+    for line in body.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Nn" and len(words) > 5:
+            fins = next(word.split("=", 1)[1] for word in words if word.lower().startswith("nfin="))
+            found.append((words[0], words[1:5], words[5], fins))
+    return found
+
+
+def test_tap_share_copies_the_devices_tap_in_puts_on_one_tap():
+    tap_in = devices((spice.ROOT / "build" / "cells" / "tap_in.spice").read_text(), "tap_in")
+    share = devices((spice.ROOT / "spice" / "rx_char.sp").read_text(), "tap_share")
+    # tap_in's devices on tap 0: those with t0 as a terminal, those gated by what they drive, and
+    # the enable devices in series with these
+    first = [device for device in tap_in if "t0" in device[1]]
+    driven = {node for _, nodes, _, _ in first for node in nodes if node not in ("t0", "vdd", "vss")}
+    second = [device for device in tap_in if device[1][1] in driven]
+    inner = {node for _, nodes, _, _ in second for node in (nodes[0], nodes[2]) if node not in ("vdd", "vss")}
+    third = [device for device in tap_in if device not in second and ({device[1][0], device[1][2]} & inner)]
+    assert len(first) == 4 and len(second) == 4 and len(third) == 4
+    expected = sorted((model, int(fins)) for _, _, model, fins in first + second + third)
+    found = sorted((model, int(fins.strip("{}").split("*")[0])) for _, _, model, fins in share)
+    assert found == expected
+    assert all(fins.strip("{}").endswith("*copies") for *_, fins in share)
