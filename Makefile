@@ -23,7 +23,7 @@ help:
 	@echo "make test               build, then run the tests"
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
-	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
+	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached (CODE=)"
 	@echo "make duty_parked CORNER=         clock path with the data mux at position 12 during the duty search"
 	@echo "make trim_offset CORNER= OFFSET= clock path with the duty code forced OFFSET codes off its search"
 	@echo "make plots              channel loss plot"
@@ -82,16 +82,17 @@ plots: build
 mux_reset: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER)
 
-# Positions move only after the trims have converged, so the moves run at the delay code that the
-# blocks bench's searches found at each corner.
+# Positions move only after the trims have converged, so the moves run at the corner's delay code,
+# here those that the five-bit searches found; CODE= sets another.
 MOVE_CODE_tt      := 12
 MOVE_CODE_ss      := 3
 MOVE_CODE_ss_cold := 6
 MOVE_CODE_ff      := 20
 MOVE_CODE_ff_hot  := 16
+CODE ?= $(MOVE_CODE_$(CORNER))
 
 mux_moves: build
-	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(CODE)
 
 # clock-path runs outside sign-off, results recorded in the README
 duty_parked: build

@@ -11,13 +11,14 @@ knitphase lane: PRBS7 through pads and channel, every data path block as transis
 .include $ROOT/channel/channel.sp
 
 * ----------------------------------------------------------------------------
-* Defaults (the bench script sets tstop)
+* Defaults (the bench script sets tstop and release)
 * ----------------------------------------------------------------------------
 
-.param tstop  = 27.6n
-.param period = 250p
-.param tphase = 100p
-.param half   = 0
+.param tstop   = 19.8n
+.param release = 0.5n
+.param period  = 250p
+.param tphase  = 100p
+.param half    = 0
 
 .csparam supply = {vdd}
 
@@ -84,7 +85,7 @@ xtcq2  cq2rx  vbench 0  rx_term
 vvref  vrefs  0  {0.75*vdd}
 rvref  vrefs  vref  1k
 cvref  vref   0  200f
-vrst   rstns  0  pwl(0 0 1n 0 1.015n {vdd})
+vrst   rstns  0  pwl(0 0 {release} 0 {release+15p} {vdd})
 rrst   rstns  rst_n  1k
 ven    ens    0  {vdd}
 ren    ens    en  1k

@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import fcntl
-import hashlib
 import os
-import pickle
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,7 +20,6 @@ PERIOD    = 2 * UI
 TX_PERIOD = 4 * UI
 TPHASE    = 100e-12
 BENCHES   = spice.ROOT / "benches"
-SHARED    = spice.ROOT / "build" / "shared"
 
 # PRBS order and seed of each line; the aggressors use other polynomials than the victim
 SEQUENCES = {"victim": (7, 0x7F), "aggressor1": (9, 0x0A5), "aggressor2": (11, 0x2C3)}
@@ -31,11 +28,25 @@ SEQUENCES = {"victim": (7, 0x7F), "aggressor1": (9, 0x0A5), "aggressor2": (11, 0
 FLIGHT  = (0.1e-9, 0.6e-9)
 LATENCY = (0.4e-9, 2.4e-9)
 
-# lane schedule
-LANE_BITS   = 196
-LANE_SETTLE = 7e-9
-MOVE_START  = 2e-9
-MOVE_STEP   = 0.5e-9
+# Reset, mux moves and clock settling, shared by the position and lane decks. The moves keep the
+# spacing that make mux_moves checked, and the first comes a nanosecond after the release, as it did
+# when the release was at 1 ns. A code change reaches the mux output within two periods.
+CLOCK_SETTLE = 3e-9
+RELEASE      = 0.5e-9
+MOVE_START   = RELEASE + 1e-9
+MOVE_STEP    = 0.5e-9
+MOVE_PASS    = 2 * PERIOD
+
+# position run: seventeen holds, the first window opening as the clock settles
+HOLD            = 3 * PERIOD
+POSITIONS_START = CLOCK_SETTLE + PERIOD - HOLD
+POSITIONS_STOP  = POSITIONS_START + 17 * HOLD + PERIOD
+
+# lane: the window follows the settling and ends LANE_TAIL before the stop; every source carries
+# LANE_BITS, enough for the longest schedule
+LANE_WINDOW = 129 * UI
+LANE_TAIL   = 0.6e-9
+LANE_BITS   = 184
 
 # port orders the decks and spice/rx_lane.sp are written for
 PORTS = {
@@ -52,6 +63,8 @@ PORTS = {
     "tx_sst":   "in idle pad vdd vss",
     "rx_term":  "pad vdd vss",
 }
+DUTY_BITS = len(re.findall(r"\bduty\d+\b", PORTS["clk_rx"]))
+TRIM_BITS = len(re.findall(r"\btrim\d+\b", PORTS["dl_stage"]))
 
 _START = monotonic()
 
@@ -154,8 +167,7 @@ def moves(target):
 def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=None, start=None):
     """Run a bench deck with its stimulus and code files; return values, time and probed waveforms.
 
-    The deck's control block writes DECK.wave with exactly the probes given. The waveform must reach
-    stop, or the schedule_stop the deck prints when stop is None."""
+    The deck's control block writes DECK.wave with exactly the probes given, and the waveform must reach stop."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = Path(deck).stem
@@ -167,10 +179,6 @@ def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=Non
     if not written or written[1].split() != list(probes):
         raise spice.SimulationError(f"{deck} does not write {name}.wave with the probes {' '.join(probes)}")
     values = spice.run(text, folder, name, point, params, minutes=150)
-    if stop is None:
-        if "schedule_stop" not in values:
-            raise spice.SimulationError(f"{deck} printed no schedule_stop")
-        stop = values["schedule_stop"]
     time, columns = spice.read_wrdata(folder / f"{name}.wave", len(probes), single_scale=True, stop=stop)
     wave = dict(zip(probes, columns))
     for probe, values_of in wave.items():
@@ -180,93 +188,117 @@ def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=Non
 
 
 # ----------------------------------------------------------------------------
-# Clock path: trim searches and the position run
+# Clock path model
 # ----------------------------------------------------------------------------
 
-CLOCK_PROBES = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.t0)", "v(xrx.t4)",
-                "v(up_rise)", "v(up_fall)", "v(dup)", "v(dump)", "v(dclk)"]
+PICK_CODES = {"duty": DUTY_BITS, "duty_searched": DUTY_BITS, "delay": TRIM_BITS, "rise": TRIM_BITS, "fall": TRIM_BITS}
 
 
-def searches(values):
-    """Trials, decisions and results of the three binary searches the clock deck printed.
-
-    Each result is worked out again from the printed decisions, so a slip in the deck's control
-    block shows as an error rather than as a code."""
-    found = {}
-    for name, detector, bits in (("duty", "dup", 4), ("rise", "up", 5), ("fall", "up", 5)):
-        trials = [values.get(f"{name}_trial_{step}") for step in range(bits)]
-        decisions = [values.get(f"{name}_{detector}_{step + 1}") for step in range(bits)]
-        if any(value is None for value in trials + decisions):
-            raise spice.SimulationError(f"the clock deck printed an incomplete {name} search")
-        code = 0
-        for step, decision in enumerate(decisions):
-            bit = 1 << (bits - 1 - step)
-            if int(trials[step]) != code | bit:
-                raise spice.SimulationError(f"{name} search: trial {step} is {trials[step]:g}, expected {code | bit}")
-            code |= bit if decision > 0.5 else 0
-        found[name] = {"trials": [int(value) for value in trials], "decisions": [int(value) for value in decisions], "code": code}
-    found["delay"] = (found["rise"]["code"] + found["fall"]["code"] + 1) // 2
-    printed = {"duty": values.get("duty_code"), "rise": values.get("delay_rise_code"), "fall": values.get("delay_fall_code")}
-    for name, value in printed.items():
-        if value is None or int(value) != found[name]["code"]:
-            raise spice.SimulationError(f"the clock deck's {name} code {value} disagrees with its decisions")
-    if int(values.get("delay_code", -1)) != found["delay"]:
-        raise spice.SimulationError("the clock deck's delay code is not the mean of its two searches")
-    found["tracking"] = tracking(values, found["duty"]["code"])
-    return found
+def characterise(point, folder, params=None):
+    """Codes that the logic's searches find on the clock path model, its predicted ring and its figures."""
+    try:
+        from . import clockmodel
+    except ImportError as error:
+        raise spice.SimulationError(f"the clock path model cannot be loaded: {error}") from None
+    return clockmodel.characterise(point, folder, params)
 
 
-def tracking(values, searched):
-    """Duty tracking after the delay search: each decision of duty_det moves the code one step.
-
-    Returns the decisions and the code applied in the position run, worked out again from the
-    printed decisions. A run with the duty code forced off its search prints no tracking."""
-    applied = values.get("duty_applied")
-    if applied is None:
-        raise spice.SimulationError("the clock deck printed no duty_applied")
-    if "track_start" not in values:
-        return {"decisions": [], "codes": [], "applied": int(applied)}
-    if int(values["track_start"]) != searched:
-        raise spice.SimulationError(f"duty tracking starts at {values['track_start']:g}, not at the searched {searched}")
-    code, decisions, codes = searched, [], []
-    for step in range(1, 100):
-        decision = values.get(f"track_dup_{step}")
-        if decision is None:
-            break
-        printed = values.get(f"track_code_{step}")
-        code = min(15, max(0, code + (1 if decision > 0.5 else -1)))
-        if printed is None or int(printed) != code:
-            raise spice.SimulationError(f"duty tracking step {step}: code {printed}, expected {code}")
-        decisions.append(int(decision))
-        codes.append(code)
-    if not decisions:
-        raise spice.SimulationError("the clock deck started duty tracking but printed no decision")
-    if int(applied) != code:
-        raise spice.SimulationError(f"the clock deck applied duty code {applied:g}, its tracking ended at {code}")
-    return {"decisions": decisions, "codes": codes, "applied": code}
+def checked_model(model):
+    """The result of characterise(), refused unless every code, phase and figure is there and in range."""
+    if not isinstance(model, dict) or not all(isinstance(model.get(key), dict) for key in ("pick", "ring", "figures")):
+        raise spice.SimulationError("the clock path model returned no pick, ring and figures")
+    chosen = model["pick"]
+    if "tracking" not in chosen:
+        raise spice.SimulationError("the clock path model's pick has no tracking")
+    for name, bits in PICK_CODES.items():
+        code = chosen.get(name)
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** bits:
+            raise spice.SimulationError(f"the clock path model picked {name} code {code!r}, not one of 0 to {2 ** bits - 1}")
+    for name in ("rise", "bar_rise"):
+        phases = np.asarray(model["ring"].get(name, []), dtype=float)
+        if phases.shape != (17,) or not np.all(np.isfinite(phases)):
+            raise spice.SimulationError(f"the clock path model's ring {name} does not hold positions 0 to 15 and 0 again")
+    for name, value in model["figures"].items():
+        number = isinstance(value, (int, float, np.number)) and not isinstance(value, bool)
+        if not re.fullmatch(r"(model|sch)_\w+", name) or not number or not np.isfinite(value):
+            raise spice.SimulationError(f"the clock path model printed {name} = {value!r}")
+    return model
 
 
-def clock_path(point, folder, params=None):
-    """Trim searches and the position run of the data mux, in one transient of the clock path."""
-    progress(f"clock path at {point['name']}: trim searches and position run")
-    values, time, wave = run_deck("clock.sp", folder, point, params, CLOCK_PROBES, stop=None)
-    for key in ("schedule_positions", "schedule_hold", "half_period_rise", "half_period_fall", "duty_applied",
-                "duty_search_position"):
-        if key not in values:
-            raise spice.SimulationError(f"the clock deck printed no {key}")
-    found = searches(values)
-    rows = position_run(time, wave, point["vdd"], values["schedule_positions"], values["schedule_hold"], values["schedule_stop"])
-    figures = ring_figures(rows["rise"], rows["bar_rise"])
-    figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
-    figures["sch_half_period_error_rise_ps"] = (values["half_period_rise"] - PERIOD / 2) * 1e12
-    figures["sch_half_period_error_fall_ps"] = (values["half_period_fall"] - PERIOD / 2) * 1e12
-    figures["sch_duty_code"] = found["duty"]["code"]
-    figures["sch_duty_code_applied"] = values["duty_applied"]
-    figures["sch_duty_search_position"] = values["duty_search_position"]
-    figures["sch_trim_code"] = found["delay"]
-    figures["sch_trim_code_rise"] = found["rise"]["code"]
-    figures["sch_trim_code_fall"] = found["fall"]["code"]
-    return figures, found, rows
+def predicted_positions(ring):
+    """The model's ring as the position table of pick.positions()."""
+    return [{"position": position, "delay": float(ring["rise"][position]), "bar_delay": float(ring["bar_rise"][position])}
+            for position in range(16)]
+
+
+def pick_figures(model, choice):
+    """Codes and positions that the bench runs at."""
+    chosen = model["pick"]
+    return {"model_duty_code": chosen["duty"],
+            "model_duty_code_searched": chosen["duty_searched"],
+            "model_trim_code": chosen["delay"],
+            "model_trim_code_rise": chosen["rise"],
+            "model_trim_code_fall": chosen["fall"],
+            "model_data_position": choice["data"],
+            "model_early_position": choice["early"],
+            "model_late_position": choice["late"],
+            "model_eye_height_mv": choice["eye_height"] * 1e3}
+
+
+def plan(point, folder, params=None):
+    """Model, pulse response and aperture, then the positions picked on the model's eye.
+
+    The pulse and aperture decks need nothing from the model, so they run beside it."""
+    check_ports()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(pulse_and_aperture, point, folder)
+        progress(f"clock path model at {point['name']}")
+        model = checked_model(characterise(point, Path(folder) / "model", params))
+        table = side.result()
+    table["positions"] = predicted_positions(model["ring"])
+    progress("positions on the model's eye")
+    choice = pick.positions(table, point["vdd"], UI, PERIOD)
+    choice["code"] = model["pick"]["delay"]
+    choice["duty"] = model["pick"]["duty"]
+    table["choice"] = choice
+    return model, table
+
+
+def pulse_and_aperture(point, folder):
+    folder = Path(folder)
+    pulse = pulse_response(point, folder / "pulse")
+    mean, rising, falling = aperture(point, folder / "aperture")
+    decks = deck_figures(folder / "pulse", "pulse", pulse["stop"]) | deck_figures(folder / "aperture", "aperture", APERTURE_NS * 1e-9)
+    return {"pulse": pulse, "aperture": mean, "aperture_rise": rising, "aperture_fall": falling, "decks": decks}
+
+
+# ----------------------------------------------------------------------------
+# Position run
+# ----------------------------------------------------------------------------
+
+POSITION_PROBES = ["v(ph0)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.t0)", "v(xrx.mid8)"]
+
+
+def position_steps(chosen, vdd):
+    """Codes held from the start, and the data mux stepped from reset position 0 through 1..15 to 0."""
+    held = binary_codes("trim", chosen["delay"], TRIM_BITS) | binary_codes("duty", chosen["duty"], DUTY_BITS)
+    steps = [(0.0, held | position_codes("pd", 0))]
+    for index, position in enumerate(list(range(1, 16)) + [0], start=1):
+        steps.append((POSITIONS_START + index * HOLD, held | position_codes("pd", position)))
+    return code_sources(steps, vdd)
+
+
+def positions(point, folder, chosen, params=None):
+    """The data mux at every position with the clock path at the model's codes, and the line's half period."""
+    progress(f"position run at {point['name']}: {POSITIONS_STOP * 1e9:.2f} ns")
+    vdd = point["vdd"]
+    schedule = {"tstop": f"{POSITIONS_STOP:.4e}", "release": f"{RELEASE:.4e}"}
+    _, time, wave = run_deck("positions.sp", folder, point, (params or {}) | schedule, POSITION_PROBES, POSITIONS_STOP,
+                             codes=position_steps(chosen, vdd))
+    rows = position_run(time, wave, vdd, POSITIONS_START, HOLD, POSITIONS_STOP)
+    rows["half_period"] = half_periods(time, wave, vdd, (CLOCK_SETTLE, POSITIONS_STOP))
+    rows["decks"] = deck_figures(folder, "positions", POSITIONS_STOP)
+    return rows
 
 
 def position_run(time, wave, vdd, start, hold, stop):
@@ -300,6 +332,20 @@ def ring_figures(rise, bar_rise):
             "sch_ring_wrap_15_0_ps": ring["ring_wrap_15_0"] * 1e12}
 
 
+def half_periods(time, wave, vdd, window):
+    """t0 to mid8 on each race (t0 rising to mid8 falling, t0 falling to mid8 rising), mean over window."""
+    level = vdd / 2
+    found = {}
+    for race, first, second in (("rise", "rise", "fall"), ("fall", "fall", "rise")):
+        starts = measure.window_edges(time, wave["v(xrx.t0)"], level, first, window, "v(xrx.t0)")
+        ends = measure.window_edges(time, wave["v(xrx.mid8)"], level, second, window, "v(xrx.mid8)")
+        delays = measure.delays(starts, ends)
+        if len(delays) < len(starts) - 1 or np.any(delays >= PERIOD):
+            raise measure.MeasureError(f"v(xrx.mid8): an edge is missing after a t0 {first} edge")
+        found[race] = float(np.mean(delays))
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Pulse response and sampler aperture
 # ----------------------------------------------------------------------------
@@ -318,7 +364,8 @@ def pulse_response(point, folder):
     stop = TPHASE + count * UI
     _, time, wave = run_deck("pulse.sp", folder, point, {"tstop": f"{stop:.4e}"}, ["v(ph0)", "v(drx)"], stop, stimulus=stimulus)
     reference = measure.window_edges(time, wave["v(ph0)"], point["vdd"] / 2, "rise", (0.0, stop), "v(ph0)")[0]
-    return {"time": time - reference, "pad": wave["v(drx)"], "bits": {"victim": 24, "aggressor1": 48, "aggressor2": 72, "ones": 90}}
+    return {"time": time - reference, "pad": wave["v(drx)"], "stop": stop,
+            "bits": {"victim": 24, "aggressor1": 48, "aggressor2": 72, "ones": 90}}
 
 
 def aperture(point, folder):
@@ -343,95 +390,72 @@ def aperture_decisions(values, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Decks and CPU time
+# ----------------------------------------------------------------------------
+
+# the aperture deck steps 41 offsets in each direction, 650 ps a run
+APERTURE_NS = 2 * 41 * 0.65
+
+
+def deck_figures(folder, name, simulated):
+    """Simulated time, transistors and CPU minutes of one deck run by spice.run()."""
+    return {f"deck_{name}_ns": simulated * 1e9,
+            f"deck_{name}_transistors": spice.transistors(Path(folder) / f"{name}.sp"),
+            f"deck_{name}_cpu_minutes": spice.cpu_seconds(folder, name) / 60}
+
+
+def model_decks(model, folder):
+    """Deck figures of the model's runs: its own list where it gives one, else each run found in its folder."""
+    if "decks" in model:
+        figures = {}
+        for name, deck in model["decks"].items():
+            figures |= {f"deck_{name}_{key}": deck[key] for key in ("ns", "transistors", "cpu_minutes")}
+        return figures
+    figures = {}
+    for record in sorted(Path(folder).rglob("*.cpu")):
+        name = record.stem
+        figures[f"deck_{name}_cpu_minutes"] = figures.get(f"deck_{name}_cpu_minutes", 0.0) + spice.cpu_seconds(record.parent, name) / 60
+        figures[f"deck_{name}_transistors"] = spice.transistors(record.with_suffix(".sp"))
+    return figures
+
+
+def cpu_minutes(own, children):
+    """User and system time of the bench's own process and of every simulation it waited for."""
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def merge(figures, more):
+    """figures with more added; a name given twice must carry the same value."""
+    for name, value in more.items():
+        if name in figures and not np.isclose(figures[name], value, rtol=1e-9, atol=0):
+            raise spice.SimulationError(f"{name} is given as {figures[name]:g} and as {value:g}")
+        figures[name] = value
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
 
 def blocks(point, folder, params=None):
-    """Block figures at the corner and the first-cut pick of the data, early and late positions."""
-    check_ports()
-    figures, table = {}, {"params": params or {}}
+    """Ring of the data mux at the model's codes, beside the model's prediction, and the sampler aperture."""
+    folder = Path(folder)
+    model, table = plan(point, folder, params)
+    rows = positions(point, folder / "positions", model["pick"], params)
 
-    # the pulse and aperture decks need nothing from the clock deck, so they run beside it
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pulse = pool.submit(pulse_response, point, folder / "pulse")
-        sampler = pool.submit(aperture, point, folder / "aperture")
-        clock_figures, found, rows = clock_path(point, folder / "clock", params)
-        table["pulse"] = pulse.result()
-        table["aperture"], rising, falling = sampler.result()
-    figures |= clock_figures
-    table["searches"] = found
-    table["positions"] = [{"position": position, "delay": rows["rise"][position], "bar_delay": rows["bar_rise"][position]}
-                          for position in range(16)]
-    _print_searches(found)
+    figures = merge({}, model["figures"])
+    figures = merge(figures, ring_figures(rows["rise"], rows["bar_rise"]))
+    figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
+    figures["sch_half_period_error_rise_ps"] = (rows["half_period"]["rise"] - PERIOD / 2) * 1e12
+    figures["sch_half_period_error_fall_ps"] = (rows["half_period"]["fall"] - PERIOD / 2) * 1e12
+    predicted = ring_figures(model["ring"]["rise"], model["ring"]["bar_rise"])
+    figures = merge(figures, {name.replace("sch_", "model_", 1): value for name, value in predicted.items()})
+    figures = merge(figures, pick_figures(model, table["choice"]))
     figures["sch_sampler_aperture_ps"] = table["aperture"] * 1e12
-    figures["sch_sampler_aperture_spread_ps"] = abs(rising - falling) * 1e12
-
-    progress("first-cut pick of the positions (model)")
-    choice = pick.positions(table, point["vdd"], UI, PERIOD)
-    choice["code"] = found["delay"]
-    choice["duty"] = found["tracking"]["applied"]
-    table["choice"] = choice
-    figures["sch_data_position"] = choice["data"]
-    figures["sch_early_position"] = choice["early"]
-    figures["sch_late_position"] = choice["late"]
-    figures["model_eye_height_mv"] = choice["eye_height"] * 1e3
-    return figures, table
-
-
-def _print_searches(found):
-    for name in ("duty", "rise", "fall"):
-        steps = " ".join(f"{trial}:{decision}" for trial, decision in zip(found[name]["trials"], found[name]["decisions"]))
-        print(f"# {name} search (trial:decision) {steps} -> {found[name]['code']}", flush=True)
-    print(f"# delay code {found['delay']} (mean of {found['rise']['code']} and {found['fall']['code']}, rounded up)", flush=True)
-    steps = " ".join(f"{decision}->{code}" for decision, code in zip(found["tracking"]["decisions"], found["tracking"]["codes"]))
-    print(f"# duty tracking (decision->code) {steps or 'none'}; applied {found['tracking']['applied']}", flush=True)
-
-
-# ----------------------------------------------------------------------------
-# Blocks results shared by the two benches
-# ----------------------------------------------------------------------------
-
-def inputs_key(point, params):
-    """Digest of the corner, the parameters and every file the blocks decks read or are written by."""
-    digest = hashlib.sha256(repr((sorted(point.items()), sorted((params or {}).items()))).encode())
-    files = [*sorted(BENCHES.glob("*.sp")), *sorted((spice.ROOT / "spice").glob("*.sp")),
-             *sorted((spice.ROOT / "channel").glob("*.sp")), *sorted((spice.ROOT / "knitphase").glob("*.py")),
-             *spice.netlist()]
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    files.append(pdk / "asap7" / "models" / "ngspice" / f"7nm_{point['process'].upper()}.pm")
-    if "SIGNOFF_HEADER" in os.environ:
-        files.append(Path(os.environ["SIGNOFF_HEADER"]))
-    for path in files:
-        text = path.read_bytes()
-        if path.suffix != ".py":
-            # signoff heads each bench's copy of the netlist with a comment naming the bench
-            text = b"\n".join(line for line in text.split(b"\n") if not line.lstrip().startswith(b"*"))
-        digest.update(path.name.encode() + b"\0" + text + b"\0")
-    return digest.hexdigest()[:20]
-
-
-def shared_blocks(point, folder, params=None, store=None):
-    """blocks(), run once for both benches at one corner and set of inputs.
-
-    The first bench to take the lock runs the decks and stores the results, and the other waits on the
-    lock and reads them. Results are stored only after a complete run, so a bench that fails leaves
-    nothing behind for the other to read, and the other runs the decks itself."""
-    store = Path(store or SHARED)
-    store.mkdir(parents=True, exist_ok=True)
-    entry = store / f"{point['name']}-{inputs_key(point, params)}"
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        saved = entry.with_suffix(".pickle")
-        if saved.exists():
-            progress(f"blocks results at {point['name']} taken from {saved}")
-            with open(saved, "rb") as stream:
-                return pickle.load(stream)
-        figures, table = blocks(point, folder, params)
-        partial = entry.with_suffix(".partial")
-        with open(partial, "wb") as stream:
-            pickle.dump((figures, table), stream)
-        partial.rename(saved)
-        return figures, table
+    figures["sch_sampler_aperture_spread_ps"] = abs(table["aperture_rise"] - table["aperture_fall"]) * 1e12
+    figures = merge(figures, model_decks(model, folder / "model"))
+    figures = merge(figures, table["decks"])
+    return merge(figures, rows["decks"])
 
 
 # ----------------------------------------------------------------------------
@@ -443,39 +467,60 @@ LANE_PROBES = (["v(drx)", "v(vref)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(clk2g)"]
                + ["i(vdd)", "i(vddr)", "i(vddc)"])
 
 
-def lane_codes(choice, vdd):
-    """Trim and duty codes held from the start, and each mux moved from reset position 0 to its own."""
+def lane_schedule(choice):
+    """Each mux's path from reset position 0, the time of every move, and the settling, window and stop.
+
+    The lane has settled once the clock has and the last move has passed the mux's register."""
     paths = {prefix: moves(choice[name]) for prefix, name in (("pd", "data"), ("pe", "early"), ("pl", "late"))}
-    count = max(len(path) for path in paths.values())
+    times = [MOVE_START + index * MOVE_STEP for index in range(max(len(path) for path in paths.values()) - 1)]
+    settle = max([CLOCK_SETTLE] + [moment + MOVE_PASS for moment in times])
+    window = (settle, settle + LANE_WINDOW)
+    return {"paths": paths, "moves": times, "settle": settle, "window": window, "stop": window[1] + LANE_TAIL}
+
+
+def lane_codes(choice, schedule, vdd):
+    """Trim and duty codes held from the start, and each mux moved from reset position 0 to its own."""
+    held = binary_codes("trim", choice["code"], TRIM_BITS) | binary_codes("duty", choice["duty"], DUTY_BITS)
     steps = []
-    for index in range(count):
-        codes = binary_codes("trim", choice["code"], 6) | binary_codes("duty", choice["duty"], 4)
-        for prefix, path in paths.items():
+    for index, moment in enumerate([0.0] + schedule["moves"]):
+        codes = dict(held)
+        for prefix, path in schedule["paths"].items():
             codes |= position_codes(prefix, path[min(index, len(path) - 1)])
-        steps.append((0.0 if index == 0 else MOVE_START + (index - 1) * MOVE_STEP, codes))
-    if steps[-1][0] + MOVE_STEP > LANE_SETTLE:
-        raise spice.SimulationError("the mux moves do not end before the lane's measurement window")
+        steps.append((moment, codes))
     return code_sources(steps, vdd)
 
 
 def lane(point, folder, table, params=None):
     """The whole transistor lane at the picked codes: PRBS7 compared bit for bit, eye, margins, energy."""
     vdd = point["vdd"]
-    stop = TPHASE + LANE_BITS * UI
-    progress(f"lane at {point['name']}: {stop * 1e9:.1f} ns")
+    schedule = lane_schedule(table["choice"])
+    stop = schedule["stop"]
+    if TPHASE + LANE_BITS * UI < stop:
+        raise spice.SimulationError(f"the lane's {LANE_BITS} bits end before its stop at {stop * 1e9:.3f} ns")
+    progress(f"lane at {point['name']}: {stop * 1e9:.3f} ns, window from {schedule['settle'] * 1e9:.2f} ns")
     victim = sequence("victim", LANE_BITS)
     stimulus = "\n".join(data_lanes(victim, vdd)
                          + [serial_source("vag1", "ag1s", sequence("aggressor1", LANE_BITS), vdd),
                             serial_source("vag2", "ag2s", sequence("aggressor2", LANE_BITS), vdd)])
-    codes = lane_codes(table["choice"], vdd)
-    _, time, wave = run_deck("lane.sp", folder, point, {"tstop": f"{stop:.4e}"} | (params or {}), LANE_PROBES, stop,
-                             stimulus=stimulus, codes=codes)
+    codes = lane_codes(table["choice"], schedule, vdd)
+    deck_params = (params or {}) | {"tstop": f"{stop:.4e}", "release": f"{RELEASE:.4e}"}
+    _, time, wave = run_deck("lane.sp", folder, point, deck_params, LANE_PROBES, stop, stimulus=stimulus, codes=codes)
     progress("lane analysis")
-    figures = analyse_lane(time, wave, vdd, table["aperture"], sequence("victim", 127), (LANE_SETTLE, stop - 0.6e-9))
+    figures = analyse_lane(time, wave, vdd, table["aperture"], sequence("victim", 127), schedule["window"])
     figures["sch_lane_transistors"] = spice.transistors(Path(folder) / "lane.sp", ["xrx", "xtxd"])
     figures["sch_deck_transistors"] = spice.transistors(Path(folder) / "lane.sp")
     figures["sch_cpu_s_per_bit"] = spice.cpu_seconds(folder, "lane") / (stop / UI)
-    return figures
+    figures["sch_lane_settle_ns"] = schedule["settle"] * 1e9
+    return figures | deck_figures(folder, "lane", stop)
+
+
+def lane_bench(point, folder, params=None):
+    """The model's codes and positions, then the lane at them; the blocks figures are left to the blocks bench."""
+    folder = Path(folder)
+    model, table = plan(point, folder, params)
+    figures = merge(pick_figures(model, table["choice"]), lane(point, folder / "lane", table, params))
+    figures = merge(figures, model_decks(model, folder / "model"))
+    return merge(figures, table["decks"])
 
 
 def _read_nibbles(time, wave, prefix, reads, vdd):
@@ -587,34 +632,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="knitphase command benches")
     parser.add_argument("bench", choices=["blocks", "lane", "lane_wire2x"])
     parser.add_argument("--corner", default=None, help="a locked or crossed corner, outside signoff")
-    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
-                        help="a clock-deck parameter, outside signoff (park=12, duty_offset=3)")
     args = parser.parse_args(argv)
     try:
         point = spice.corner(args.corner)
-        extra = dict(parse_param(text) for text in args.param)
-        if extra and os.environ.get("SIGNOFF_DIR"):
-            raise spice.SimulationError("--param is for runs outside signoff")
-        label = "".join(f".{name}{value}" for name, value in extra.items())
-        folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}{label}")
-        params = ({"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}) | extra
+        folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "bench" / f"{args.bench}.{point['name']}")
+        params = {"wire_clk": "0.3f"} if args.bench == "lane_wire2x" else {}
         progress(f"bench {args.bench} at {point['name']} in {folder}")
-        figures, table = shared_blocks(point, folder / "blocks", params)
-        _print(figures)
-        if args.bench != "blocks":
-            _print(lane(point, folder / "lane", table, params))
+        figures = blocks(point, folder, params) if args.bench == "blocks" else lane_bench(point, folder, params)
     except (spice.SimulationError, measure.MeasureError, pick.PickError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
+    figures["cpu_minutes"] = cpu_minutes(resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    _print(figures)
     progress(f"bench {args.bench} done")
     return 0
-
-
-def parse_param(text):
-    name, sign, value = text.partition("=")
-    if not sign or not re.fullmatch(r"[a-z_]+", name) or not re.fullmatch(r"-?[0-9.]+[a-z]*", value):
-        raise spice.SimulationError(f"--param {text}: expected NAME=VALUE")
-    return name, value
 
 
 def _print(figures):

@@ -1,6 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_bench.py    searches, codes and the position run of the bench script
+# test_bench.py    codes, schedules, position run and flow of the benches
 # ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,117 +12,9 @@ import pytest
 from knitphase import bench, measure, spice
 
 VDD = 0.7
+UI = 125e-12
 PERIOD = 250e-12
 STEP = PERIOD / 15
-
-
-# ----------------------------------------------------------------------------
-# Trim searches as the clock deck prints them
-# ----------------------------------------------------------------------------
-
-def printed(duty=(1, 0, 1, 1), rise=(0, 1, 1, 0, 1), fall=(0, 1, 0, 0, 1), track=(1, 0)):
-    """The clock deck's printout for a set of detector decisions, as its control block would print it."""
-    values = {}
-    for name, decisions, bits in (("duty", duty, 4), ("rise", rise, 5), ("fall", fall, 5)):
-        code = 0
-        for step, decision in enumerate(decisions):
-            bit = 1 << (bits - 1 - step)
-            values[f"{name}_trial_{step}"] = code | bit
-            values[f"{name}_{'dup' if name == 'duty' else 'up'}_{step + 1}"] = decision
-            code |= bit * decision
-        values[{"duty": "duty_code", "rise": "delay_rise_code", "fall": "delay_fall_code"}[name]] = code
-    values["delay_code"] = (values["delay_rise_code"] + values["delay_fall_code"] + 1) // 2
-    code = values["track_start"] = values["duty_code"]
-    for step, decision in enumerate(track, start=1):
-        code = min(15, max(0, code + 2 * decision - 1))
-        values[f"track_dup_{step}"], values[f"track_code_{step}"] = decision, code
-    values["duty_applied"] = code
-    return values
-
-
-def test_searches_follow_the_decisions():
-    found = bench.searches(printed())
-    assert found["duty"]["code"] == 0b1011
-    assert found["rise"]["code"] == 0b01101
-    assert found["fall"]["code"] == 0b01001
-    assert found["delay"] == 11
-    assert found["rise"]["trials"] == [16, 8, 12, 14, 13]
-
-
-def test_delay_code_is_the_mean_of_the_two_races_rounded_up():
-    found = bench.searches(printed(rise=(1, 0, 0, 0, 0), fall=(0, 1, 1, 1, 1)))
-    assert (found["rise"]["code"], found["fall"]["code"], found["delay"]) == (16, 15, 16)
-    found = bench.searches(printed(rise=(0, 1, 1, 1, 1), fall=(1, 0, 0, 0, 0)))
-    assert found["delay"] == 16
-
-
-def test_a_search_that_skips_a_bit_fails():
-    values = printed()
-    values["rise_trial_2"] += 1
-    with pytest.raises(spice.SimulationError, match="rise search"):
-        bench.searches(values)
-
-
-def test_a_missing_decision_fails():
-    values = printed()
-    del values["fall_up_3"]
-    with pytest.raises(spice.SimulationError, match="incomplete fall"):
-        bench.searches(values)
-
-
-def test_a_printed_code_that_disagrees_with_the_decisions_fails():
-    values = printed()
-    values["duty_code"] += 1
-    with pytest.raises(spice.SimulationError, match="duty"):
-        bench.searches(values)
-    values = printed()
-    values["delay_code"] = values["delay_rise_code"]
-    with pytest.raises(spice.SimulationError, match="mean"):
-        bench.searches(values)
-
-
-def test_duty_tracking_moves_one_code_a_decision():
-    found = bench.searches(printed(track=(1, 1)))
-    assert (found["duty"]["code"], found["tracking"]["codes"], found["tracking"]["applied"]) == (11, [12, 13], 13)
-    found = bench.searches(printed(track=(0, 0)))
-    assert found["tracking"]["applied"] == 9
-    found = bench.searches(printed(track=(1, 0)))
-    assert (found["tracking"]["codes"], found["tracking"]["applied"]) == ([12, 11], 11)
-
-
-def test_duty_tracking_stops_at_the_code_ends():
-    found = bench.searches(printed(duty=(1, 1, 1, 1), track=(1, 1)))
-    assert found["tracking"]["codes"] == [15, 15]
-    found = bench.searches(printed(duty=(0, 0, 0, 0), track=(0, 1)))
-    assert found["tracking"]["codes"] == [0, 1]
-
-
-def test_duty_tracking_that_disagrees_with_its_decisions_fails():
-    values = printed()
-    values["track_code_1"] -= 2
-    with pytest.raises(spice.SimulationError, match="tracking step 1"):
-        bench.searches(values)
-    values = printed()
-    values["duty_applied"] += 1
-    with pytest.raises(spice.SimulationError, match="applied"):
-        bench.searches(values)
-    values = printed()
-    values["track_start"] += 1
-    with pytest.raises(spice.SimulationError, match="starts at"):
-        bench.searches(values)
-    values = printed()
-    del values["duty_applied"]
-    with pytest.raises(spice.SimulationError, match="duty_applied"):
-        bench.searches(values)
-
-
-def test_a_forced_duty_code_is_held_without_tracking():
-    values = printed(duty=(0, 1, 1, 0))
-    for key in [key for key in values if key.startswith("track_")]:
-        del values[key]
-    values["duty_applied"] = 9
-    found = bench.searches(values)
-    assert (found["tracking"]["decisions"], found["tracking"]["applied"]) == ([], 9)
 
 
 # ----------------------------------------------------------------------------
@@ -142,15 +38,75 @@ def test_moves_take_the_shorter_way_one_step_at_a_time():
     assert len(bench.moves(8)) == 9
 
 
+def code_steps(text, node):
+    """(time, level) corners of one code source in a codes.sp text; a DC source gives one corner."""
+    line = next(line for line in text.split("\n") if line.startswith(f"v{node} "))
+    if "pwl" not in line:
+        return [(0.0, float(line.split()[3]))]
+    source = text.split(f"v{node} ")[1].split("+ )")[0]
+    return [tuple(float(word) for word in line.split()[1:]) for line in source.split("\n")[1:] if line.strip()]
+
+
 def test_lane_codes_move_each_mux_by_single_bit_changes():
-    text = bench.lane_codes({"code": 19, "duty": 6, "data": 5, "early": 3, "late": 7}, VDD)
-    assert "vtrim4 trim4s 0 0.7" in text and "vtrim2 trim2s 0 0" in text
+    choice = {"code": 35, "duty": 6, "data": 5, "early": 3, "late": 7}
+    schedule = bench.lane_schedule(choice)
+    text = bench.lane_codes(choice, schedule, VDD)
+    assert "vtrim5 trim5s 0 0.7" in text and "vtrim1 trim1s 0 0.7" in text and "vtrim2 trim2s 0 0" in text
     assert "vduty2 duty2s 0 0.7" in text and "vduty0 duty0s 0 0" in text
-    # data mux 0 to 5 is 0 1 3 2 6 7 in Gray code, so pd0 rises, falls and rises again
-    source = text.split("vpd0 ")[1].split("+ )")[0]
-    assert [line.split()[1:] for line in source.split("\n")[1:] if line.strip()] == [
-        ["0.000000e+00", "0"], ["2.000000e-09", "0"], ["2.010000e-09", "0.7"], ["3.000000e-09", "0.7"],
-        ["3.010000e-09", "0"], ["4.000000e-09", "0"], ["4.010000e-09", "0.7"]]
+    # data mux 0 to 5 is 0 1 3 2 6 7 in Gray code, so pd0 rises at the first move, falls at the
+    # third and rises again at the fifth
+    moves = schedule["moves"]
+    expected = [(0.0, 0), (moves[0], 0), (moves[0] + 10e-12, VDD), (moves[2], VDD), (moves[2] + 10e-12, 0),
+                (moves[4], 0), (moves[4] + 10e-12, VDD)]
+    assert np.ravel(code_steps(text, "pd0")) == pytest.approx(np.ravel(expected), abs=1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Lane schedule
+# ----------------------------------------------------------------------------
+
+def choice_at(data):
+    return {"code": 20, "duty": 8, "data": data, "early": (data - 2) % 16, "late": (data + 2) % 16}
+
+
+@pytest.mark.parametrize("data", range(16))
+def test_the_lane_window_opens_once_the_clock_and_every_move_have_settled(data):
+    schedule = bench.lane_schedule(choice_at(data))
+    last = max([0.0] + schedule["moves"])
+    assert schedule["settle"] >= 3e-9
+    assert schedule["settle"] >= last + 2 * PERIOD
+    assert schedule["window"][0] == schedule["settle"]
+    assert schedule["settle"] in (3e-9, last + 2 * PERIOD)
+
+
+@pytest.mark.parametrize("data", range(16))
+def test_the_lane_window_holds_127_bits_and_ends_before_the_stop(data):
+    schedule = bench.lane_schedule(choice_at(data))
+    start, end = schedule["window"]
+    assert (end - start) / UI == pytest.approx(129)
+    assert schedule["stop"] - end == pytest.approx(0.6e-9, abs=1e-15)
+    assert schedule["stop"] == pytest.approx(schedule["settle"] + 129 * UI + 0.6e-9, abs=1e-15)
+
+
+def test_lane_moves_keep_the_checked_spacing_and_reach_every_position():
+    schedule = bench.lane_schedule(choice_at(8))
+    assert len(schedule["moves"]) == 8
+    assert np.diff(schedule["moves"]) == pytest.approx(np.full(7, 0.5e-9))
+    assert schedule["moves"][0] >= bench.RELEASE + 0.45e-9
+    assert [path[-1] for path in schedule["paths"].values()] == [8, 6, 10]
+    assert bench.lane_schedule(choice_at(0))["moves"] == [bench.MOVE_START, bench.MOVE_START + 0.5e-9]
+
+
+def test_the_stimulus_outlasts_every_schedule():
+    stops = [bench.lane_schedule(choice_at(data))["stop"] for data in range(16)]
+    assert bench.TPHASE + bench.LANE_BITS * UI >= max(stops)
+    assert bench.TPHASE + (bench.LANE_BITS - 8) * UI < max(stops)
+
+
+def test_a_near_pick_stops_the_lane_within_20_ns():
+    schedule = bench.lane_schedule(choice_at(0))
+    assert schedule["settle"] == 3e-9
+    assert schedule["stop"] == pytest.approx(19.725e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -218,6 +174,291 @@ def test_position_run_refuses_a_window_at_the_end_of_the_run():
         bench.position_run(time, wave, VDD, start, hold, start + 17 * hold + PERIOD / 2)
 
 
+def line_waves(time, rise_delay, fall_delay, skip=None):
+    """t0 as a square wave and mid8 as its complement, falling rise_delay after each t0 rise and
+    rising fall_delay after each t0 fall; the mid8 edge after t0 rise number skip is left out."""
+    rises = 100e-12 + PERIOD * np.arange(int(time[-1] / PERIOD) + 1)
+    t0 = np.zeros_like(time, dtype=bool)
+    mid8 = np.ones_like(time, dtype=bool)
+    for index, rise in enumerate(rises):
+        t0 |= (time >= rise) & (time < rise + PERIOD / 2)
+        if index != skip:
+            mid8 &= ~((time >= rise + rise_delay) & (time < rise + PERIOD / 2 + fall_delay))
+    return {"v(xrx.t0)": np.where(t0, VDD, 0.0), "v(xrx.mid8)": np.where(mid8, VDD, 0.0)}
+
+
+def test_half_periods_of_each_race():
+    time = np.arange(0, 5e-9, 0.1e-12)
+    found = bench.half_periods(time, line_waves(time, 127e-12, 121e-12), VDD, (1e-9, 4e-9))
+    assert found["rise"] == pytest.approx(127e-12, abs=0.2e-12)
+    assert found["fall"] == pytest.approx(121e-12, abs=0.2e-12)
+    found = bench.half_periods(time, line_waves(time, 121e-12, 127e-12), VDD, (1e-9, 4e-9))
+    assert (found["rise"], found["fall"]) == pytest.approx((121e-12, 127e-12), abs=0.2e-12)
+
+
+def test_half_periods_with_a_missing_mid8_edge_fail():
+    time = np.arange(0, 5e-9, 0.1e-12)
+    with pytest.raises(measure.MeasureError, match="mid8"):
+        bench.half_periods(time, line_waves(time, 127e-12, 121e-12, skip=8), VDD, (1e-9, 4e-9))
+    wave = line_waves(time, 127e-12, 121e-12)
+    wave["v(xrx.mid8)"] = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasureError, match="mid8"):
+        bench.half_periods(time, wave, VDD, (1e-9, 4e-9))
+
+
+def test_position_codes_hold_the_model_codes_and_step_the_data_mux():
+    text = bench.position_steps({"delay": 33, "duty": 9}, VDD)
+    assert "vtrim5 trim5s 0 0.7" in text and "vtrim0 trim0s 0 0.7" in text and "vtrim1 trim1s 0 0" in text
+    assert "vduty3 duty3s 0 0.7" in text and "vduty0 duty0s 0 0.7" in text and "vduty1 duty1s 0 0" in text
+    moments = sorted({moment for node in ("pd0", "pd1", "pd2", "pd3") for moment, _ in code_steps(text, node)[1::2]})
+    assert moments == pytest.approx([bench.POSITIONS_START + index * 3 * PERIOD for index in range(1, 17)])
+    # the sixteenth step takes position 15 (1000) back to 0 on pd3 alone
+    assert code_steps(text, "pd3")[-1] == pytest.approx((bench.POSITIONS_START + 16 * 3 * PERIOD + 10e-12, 0))
+
+
+def test_the_position_run_fits_its_budget_and_opens_after_the_clock_settles():
+    assert bench.POSITIONS_STOP <= 16e-9
+    assert bench.POSITIONS_START + 3 * PERIOD - PERIOD >= bench.CLOCK_SETTLE
+    assert bench.POSITIONS_STOP >= bench.POSITIONS_START + 17 * 3 * PERIOD + PERIOD
+    assert bench.POSITIONS_START + 3 * PERIOD >= bench.RELEASE + 0.45e-9
+
+
+# ----------------------------------------------------------------------------
+# Clock path model
+# ----------------------------------------------------------------------------
+
+def model_result(**pick):
+    delays, bars = trimmed_ring(duty=1e-12)
+    chosen = {"duty": 9, "duty_searched": 8, "delay": 33, "rise": 34, "fall": 32, "tracking": [1]} | pick
+    return {"pick": chosen, "ring": {"rise": delays, "bar_rise": bars},
+            "figures": {"model_t4_duty_error_ps": 0.8, "sch_t4_duty_error_ps": 0.6}}
+
+
+def test_a_whole_model_result_passes():
+    assert bench.checked_model(model_result())["pick"]["delay"] == 33
+
+
+@pytest.mark.parametrize("change", [
+    lambda model: model.pop("ring"),
+    lambda model: model["ring"].update(rise=model["ring"]["rise"][:16]),
+    lambda model: model["ring"]["bar_rise"].__setitem__(3, float("nan")),
+    lambda model: model["pick"].update(delay=64),
+    lambda model: model["pick"].update(duty=16),
+    lambda model: model["pick"].update(fall=-1),
+    lambda model: model["pick"].update(rise=True),
+    lambda model: model["pick"].update(duty=8.5),
+    lambda model: model["pick"].pop("duty_searched"),
+    lambda model: model["pick"].pop("tracking"),
+    lambda model: model["figures"].update(duty_error_ps=1.0),
+    lambda model: model["figures"].update(model_span_ps=float("nan")),
+    lambda model: model["figures"].update(model_span_ps="115.2"),
+])
+def test_a_garbled_model_result_fails(change):
+    model = model_result()
+    change(model)
+    with pytest.raises(spice.SimulationError):
+        bench.checked_model(model)
+
+
+def test_a_missing_clock_model_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "knitphase.clockmodel", None)
+    with pytest.raises(spice.SimulationError, match="model"):
+        bench.characterise(spice.corner("tt"), Path("/nonexistent"))
+
+
+def test_a_figure_given_twice_must_agree():
+    assert bench.merge({"model_a": 1.0}, {"model_a": 1.0, "model_b": 2.0}) == {"model_a": 1.0, "model_b": 2.0}
+    with pytest.raises(spice.SimulationError, match="model_a"):
+        bench.merge({"model_a": 1.0}, {"model_a": 1.5})
+
+
+def test_model_decks_from_its_own_list_or_its_folder(tmp_path):
+    decks = {"decks": {"weights": {"ns": 12.5, "transistors": 610, "cpu_minutes": 4.5}}}
+    assert bench.model_decks(decks, tmp_path) == {"deck_weights_ns": 12.5, "deck_weights_transistors": 610,
+                                                  "deck_weights_cpu_minutes": 4.5}
+    for folder in ("a", "b"):
+        write_deck(tmp_path / folder, "flip", 2, cpu=30.0)
+    assert bench.model_decks({}, tmp_path) == {"deck_flip_cpu_minutes": 1.0, "deck_flip_transistors": 2}
+
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+def usage(user, system):
+    return SimpleNamespace(ru_utime=user, ru_stime=system)
+
+
+def test_cpu_minutes_add_user_and_system_time_of_the_bench_and_its_simulations():
+    assert bench.cpu_minutes(usage(6.0, 3.0), usage(90.0, 21.0)) == pytest.approx(2.0)
+    assert bench.cpu_minutes(usage(0.0, 0.0), usage(60.0, 0.0)) == pytest.approx(1.0)
+    assert bench.cpu_minutes(usage(0.0, 60.0), usage(0.0, 0.0)) == pytest.approx(1.0)
+
+
+def test_deck_figures_read_the_run_it_left(tmp_path):
+    write_deck(tmp_path, "positions", 3, cpu=390.0)
+    assert bench.deck_figures(tmp_path, "positions", 15.5e-9) == pytest.approx(
+        {"deck_positions_ns": 15.5, "deck_positions_transistors": 3, "deck_positions_cpu_minutes": 6.5})
+    with pytest.raises(spice.SimulationError):
+        bench.deck_figures(tmp_path, "lane", 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# Flow of the two benches, with the model and the decks replaced by doubles
+# ----------------------------------------------------------------------------
+
+def write_deck(folder, name, count, cpu):
+    """A written deck of count transistors in xrx and xtxd, and its CPU record, as spice.run leaves them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = "".join(f"N{index} a a a a nmos_lvt\n" for index in range(count - 1))
+    (folder / f"{name}.sp").write_text(f"xrx a rx\nxtxd a tx\n.subckt rx a\n{devices}.ends\n.subckt tx a\nN0 a a a a nmos_lvt\n.ends\n")
+    (folder / f"{name}.cpu").write_text(f"{cpu}\n")
+
+
+BLOCKS_ONLY = {"sch_tap_step_max_ps", "sch_tap_span_ps", "sch_duty_error_max_ps", "sch_ring_step_min_ps",
+               "sch_ring_step_max_ps", "sch_ring_wrap_7_8_ps", "sch_ring_wrap_15_0_ps", "sch_shortest_ckd_pulse_ps",
+               "sch_half_period_error_rise_ps", "sch_half_period_error_fall_ps", "model_tap_step_max_ps",
+               "model_tap_span_ps", "model_duty_error_max_ps", "model_ring_wrap_7_8_ps", "model_ring_wrap_15_0_ps",
+               "sch_sampler_aperture_ps", "sch_sampler_aperture_spread_ps", "model_t4_duty_error_ps",
+               "sch_t4_duty_error_ps", "deck_positions_ns", "deck_positions_transistors", "deck_positions_cpu_minutes"}
+
+
+@pytest.fixture
+def doubles(tmp_path, monkeypatch):
+    """The model, pulse, aperture, pick, decks and lane analysis replaced, every call recorded."""
+    calls = []
+    monkeypatch.setattr(bench, "check_ports", lambda paths=None: None)
+
+    def characterise(point, folder, params=None):
+        calls.append(("characterise", Path(folder)))
+        return model_result()
+
+    def pulse_and_aperture(point, folder):
+        calls.append(("pulse_and_aperture", Path(folder)))
+        return {"pulse": "pulse", "aperture": 12e-12, "aperture_rise": 11e-12, "aperture_fall": 13.5e-12,
+                "decks": {"deck_pulse_ns": 14.1, "deck_pulse_transistors": 138, "deck_pulse_cpu_minutes": 0.8}}
+
+    def positions(table, vdd, unit, period):
+        calls.append(("pick", [dict(row) for row in table["positions"]], table["pulse"], table["aperture"]))
+        return {"data": 4, "early": 2, "late": 6, "eye_height": 0.195}
+
+    def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=None, start=None):
+        calls.append(("deck", deck, Path(folder), dict(params), stop, codes))
+        write_deck(Path(folder), Path(deck).stem, 5, cpu=60.0)
+        if deck == "positions.sp":
+            delays, bars = trimmed_ring(duty=2e-12)
+            time, wave, _, _ = position_waves(delays, bars, start=bench.POSITIONS_START, hold=bench.HOLD)
+            return {}, time, wave | line_waves(time, 126e-12, 124e-12)
+        return {}, np.array([0.0, stop]), {}
+
+    def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
+        calls.append(("analyse_lane", aperture_time, window))
+        return {"sch_errors": 0, "sch_bits": 128, "sch_eye_height_mv": 190.0}
+
+    monkeypatch.setattr(bench, "characterise", characterise)
+    monkeypatch.setattr(bench, "pulse_and_aperture", pulse_and_aperture)
+    monkeypatch.setattr(bench.pick, "positions", positions)
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "analyse_lane", analyse_lane)
+    return calls
+
+
+def run_bench(name, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert bench.main([name, "--corner", "tt"]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.split("\n"):
+        if line.strip():
+            key, sign, value = line.partition(" = ")
+            assert sign and key not in printed
+            printed[key] = float(value)
+    return printed
+
+
+def test_blocks_prints_the_measured_ring_beside_the_model(doubles, tmp_path, monkeypatch, capsys):
+    printed = run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    assert printed["sch_tap_step_max_ps"] == pytest.approx(STEP * 1e12, abs=0.15)
+    assert printed["sch_duty_error_max_ps"] == pytest.approx(2, abs=0.15)
+    assert printed["model_duty_error_max_ps"] == pytest.approx(1, abs=0.01)
+    assert printed["model_ring_wrap_7_8_ps"] == pytest.approx(STEP / 2 * 1e12, abs=0.01)
+    assert printed["sch_half_period_error_rise_ps"] == pytest.approx(1, abs=0.2)
+    assert printed["sch_half_period_error_fall_ps"] == pytest.approx(-1, abs=0.2)
+    assert printed["model_t4_duty_error_ps"] == 0.8 and printed["sch_t4_duty_error_ps"] == 0.6
+    assert (printed["model_duty_code"], printed["model_duty_code_searched"], printed["model_trim_code"]) == (9, 8, 33)
+    assert (printed["model_trim_code_rise"], printed["model_trim_code_fall"]) == (34, 32)
+    assert (printed["model_data_position"], printed["model_early_position"], printed["model_late_position"]) == (4, 2, 6)
+    assert printed["sch_sampler_aperture_ps"] == pytest.approx(12)
+    assert printed["sch_sampler_aperture_spread_ps"] == pytest.approx(2.5)
+    assert printed["deck_positions_ns"] == pytest.approx(bench.POSITIONS_STOP * 1e9)
+    assert printed["deck_positions_transistors"] == 5 and printed["deck_positions_cpu_minutes"] == 1
+    assert printed["deck_pulse_ns"] == 14.1 and printed["cpu_minutes"] >= 0
+
+    # the positions are picked on the model's ring, and the position deck runs at the model's codes
+    chosen = next(call for call in doubles if call[0] == "pick")
+    delays, bars = trimmed_ring(duty=1e-12)
+    assert [row["delay"] for row in chosen[1]] == pytest.approx(delays[:16])
+    assert [row["bar_delay"] for row in chosen[1]] == pytest.approx(bars[:16])
+    deck = next(call for call in doubles if call[0] == "deck")
+    assert deck[1] == "positions.sp" and deck[4] == bench.POSITIONS_STOP
+    assert deck[5] == bench.position_steps({"delay": 33, "duty": 9}, VDD)
+    assert not any(call[0] == "deck" and call[1] == "lane.sp" for call in doubles)
+
+
+def test_lane_runs_its_own_model_and_prints_no_blocks_figures(doubles, tmp_path, monkeypatch, capsys):
+    blocks = run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    lane = run_bench("lane", tmp_path / "lane", monkeypatch, capsys)
+    assert BLOCKS_ONLY <= set(blocks)
+    assert not BLOCKS_ONLY & set(lane)
+    assert (lane["sch_errors"], lane["sch_bits"], lane["model_trim_code"], lane["model_data_position"]) == (0, 128, 33, 4)
+    assert lane["deck_lane_transistors"] == 5 and lane["cpu_minutes"] >= 0
+
+    # each bench ran the model and the side decks itself, in its own folder
+    models = [call[1] for call in doubles if call[0] == "characterise"]
+    assert models == [tmp_path / "blocks" / "model", tmp_path / "lane" / "model"]
+    assert [call[1] for call in doubles if call[0] == "pulse_and_aperture"] == [tmp_path / "blocks", tmp_path / "lane"]
+
+
+def test_lane_runs_to_its_schedule(doubles, tmp_path, monkeypatch, capsys):
+    lane = run_bench("lane", tmp_path / "lane", monkeypatch, capsys)
+    schedule = bench.lane_schedule({"data": 4, "early": 2, "late": 6})
+    deck = next(call for call in doubles if call[0] == "deck")
+    assert deck[1] == "lane.sp" and deck[2] == tmp_path / "lane" / "lane"
+    assert deck[4] == schedule["stop"] and float(deck[3]["tstop"]) == pytest.approx(schedule["stop"], rel=1e-4)
+    assert float(deck[3]["release"]) == pytest.approx(bench.RELEASE)
+    assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 4, "early": 2, "late": 6}, schedule, VDD)
+    analysis = next(call for call in doubles if call[0] == "analyse_lane")
+    assert analysis[1] == 12e-12 and analysis[2] == schedule["window"]
+    assert lane["sch_lane_settle_ns"] == pytest.approx(schedule["settle"] * 1e9)
+    assert lane["deck_lane_ns"] == pytest.approx(schedule["stop"] * 1e9)
+
+
+def test_no_bench_writes_a_cache(doubles, tmp_path, monkeypatch, capsys):
+    run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    run_bench("lane", tmp_path / "lane", monkeypatch, capsys)
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["blocks/positions/positions.cpu", "blocks/positions/positions.sp",
+                       "lane/lane/lane.cpu", "lane/lane/lane.sp"]
+    assert not (spice.ROOT / "build" / "shared").exists()
+    assert not hasattr(bench, "shared_blocks") and not hasattr(bench, "SHARED")
+
+
+def test_a_failing_model_fails_the_bench(doubles, tmp_path, monkeypatch, capsys):
+    def failing(point, folder, params=None):
+        raise spice.SimulationError("weights deck: timestep too small")
+
+    monkeypatch.setattr(bench, "characterise", failing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["lane", "--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "timestep too small" in captured.err and "cpu_minutes" not in captured.out
+
+
+def test_the_bench_prints_its_own_and_its_simulations_cpu_time(doubles, tmp_path, monkeypatch, capsys):
+    times = {bench.resource.RUSAGE_SELF: usage(20.0, 10.0), bench.resource.RUSAGE_CHILDREN: usage(1500.0, 30.0)}
+    monkeypatch.setattr(bench.resource, "getrusage", lambda who: times[who])
+    assert run_bench("blocks", tmp_path, monkeypatch, capsys)["cpu_minutes"] == pytest.approx(26.0)
+
+
 # ----------------------------------------------------------------------------
 # Cells and aperture printout
 # ----------------------------------------------------------------------------
@@ -255,69 +496,3 @@ def test_aperture_printout_pairs_offsets_with_decisions():
         bench.aperture_decisions(values, VDD)
 
 
-def test_clock_deck_parameters_parse():
-    assert bench.parse_param("park=12") == ("park", "12")
-    assert bench.parse_param("duty_offset=-3") == ("duty_offset", "-3")
-
-
-@pytest.mark.parametrize("text", ["park", "park=", "=12", "park=12;quit", "Park=1"])
-def test_a_garbled_clock_deck_parameter_fails(text):
-    with pytest.raises(spice.SimulationError):
-        bench.parse_param(text)
-
-
-def test_a_parameter_is_refused_inside_signoff(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
-    assert bench.main(["blocks", "--param", "park=12"]) == 1
-    assert "outside signoff" in capsys.readouterr().err
-
-
-# ----------------------------------------------------------------------------
-# Blocks results shared by the two benches
-# ----------------------------------------------------------------------------
-
-@pytest.fixture
-def cells(tmp_path, monkeypatch):
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt cell a b\n.ends cell\n")
-    monkeypatch.setattr(spice, "netlist", lambda: [netlist])
-    return netlist
-
-
-def test_inputs_key_follows_cells_corner_and_parameters(cells):
-    point = spice.corner("tt")
-    first = bench.inputs_key(point, {})
-    assert bench.inputs_key(point, {}) == first
-    assert bench.inputs_key(spice.corner("ss"), {}) != first
-    assert bench.inputs_key(point, {"park": "12"}) != first
-    cells.write_text("* The cells of bench lane\n.subckt cell a b\n.ends cell\n")
-    assert bench.inputs_key(point, {}) == first
-    cells.write_text(".subckt cell a b c\n.ends cell\n")
-    assert bench.inputs_key(point, {}) != first
-
-
-def test_blocks_run_once_for_both_benches(cells, tmp_path, monkeypatch):
-    calls = []
-
-    def fake_blocks(point, folder, params=None):
-        calls.append(folder)
-        return {"sch_tap_span_ps": 111.0 + len(calls)}, {"choice": {"data": 3}}
-
-    monkeypatch.setattr(bench, "blocks", fake_blocks)
-    point = spice.corner("tt")
-    first = bench.shared_blocks(point, tmp_path / "a", store=tmp_path / "store")
-    second = bench.shared_blocks(point, tmp_path / "b", store=tmp_path / "store")
-    assert first == second == ({"sch_tap_span_ps": 112.0}, {"choice": {"data": 3}})
-    assert calls == [tmp_path / "a"]
-    other = bench.shared_blocks(spice.corner("ff"), tmp_path / "c", store=tmp_path / "store")
-    assert other[0]["sch_tap_span_ps"] == 113.0
-
-
-def test_a_failed_blocks_run_leaves_nothing_to_share(cells, tmp_path, monkeypatch):
-    def failing(point, folder, params=None):
-        raise spice.SimulationError("clock deck failed")
-
-    monkeypatch.setattr(bench, "blocks", failing)
-    with pytest.raises(spice.SimulationError):
-        bench.shared_blocks(spice.corner("tt"), tmp_path / "a", store=tmp_path / "store")
-    assert not list((tmp_path / "store").glob("*.pickle"))

@@ -43,15 +43,17 @@ vtrim1  trim1_source  vss  {vdd*(floor(code/2)  - 2*floor(code/4))}
 vtrim2  trim2_source  vss  {vdd*(floor(code/4)  - 2*floor(code/8))}
 vtrim3  trim3_source  vss  {vdd*(floor(code/8)  - 2*floor(code/16))}
 vtrim4  trim4_source  vss  {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim5  trim5_source  vss  {vdd*(floor(code/32) - 2*floor(code/64))}
 vhalf   half_source   vss  0
 rtrim0  trim0_source  trim0  '1k*rspread'
 rtrim1  trim1_source  trim1  '1k*rspread'
 rtrim2  trim2_source  trim2  '1k*rspread'
 rtrim3  trim3_source  trim3  '1k*rspread'
 rtrim4  trim4_source  trim4  '1k*rspread'
+rtrim5  trim5_source  trim5  '1k*rspread'
 rhalf   half_source   half   '1k*rspread'
 
-xline  ck_line t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 vdd vss  delay_line
+xline  ck_line t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim4 trim5 vdd vss  delay_line
 
 * ----------------------------------------------------------------------------
 * Position codes and reset
