@@ -42,11 +42,13 @@ HOLD            = 3 * PERIOD
 POSITIONS_START = CLOCK_SETTLE + PERIOD - HOLD
 POSITIONS_STOP  = POSITIONS_START + 17 * HOLD + PERIOD
 
-# lane: the window follows the settling and ends LANE_TAIL before the stop; every source carries
-# LANE_BITS, enough for the longest schedule
-LANE_WINDOW = 129 * UI
+# Lane: the window follows the settling and ends LANE_TAIL before the stop, and every source carries
+# LANE_BITS, enough for the longest schedule. 129 UI hold 127 bits at the samplers, but the analysis
+# reads whole nibbles on every second clk2g edge and the falling stream lags the rising one by a bit,
+# so it compares 126 bits in 129 UI and 134 in 134 UI, whatever the phase of clk2g.
+LANE_WINDOW = 134 * UI
 LANE_TAIL   = 0.6e-9
-LANE_BITS   = 184
+LANE_BITS   = 188
 
 # port orders the decks and spice/rx_lane.sp are written for
 PORTS = {

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from knitphase import bench, measure, spice
+from knitphase.prbs import prbs7
 
 VDD = 0.7
 UI = 125e-12
@@ -83,9 +84,9 @@ def test_the_lane_window_opens_once_the_clock_and_every_move_have_settled(data):
 def test_the_lane_window_holds_127_bits_and_ends_before_the_stop(data):
     schedule = bench.lane_schedule(choice_at(data))
     start, end = schedule["window"]
-    assert (end - start) / UI == pytest.approx(129)
+    assert (end - start) / UI == pytest.approx(134)
     assert schedule["stop"] - end == pytest.approx(0.6e-9, abs=1e-15)
-    assert schedule["stop"] == pytest.approx(schedule["settle"] + 129 * UI + 0.6e-9, abs=1e-15)
+    assert schedule["stop"] == pytest.approx(schedule["settle"] + 134 * UI + 0.6e-9, abs=1e-15)
 
 
 def test_lane_moves_keep_the_checked_spacing_and_reach_every_position():
@@ -103,10 +104,54 @@ def test_the_stimulus_outlasts_every_schedule():
     assert bench.TPHASE + (bench.LANE_BITS - 8) * UI < max(stops)
 
 
-def test_a_near_pick_stops_the_lane_within_20_ns():
+def test_a_near_pick_settles_by_3_ns():
     schedule = bench.lane_schedule(choice_at(0))
     assert schedule["settle"] == 3e-9
-    assert schedule["stop"] == pytest.approx(19.725e-9)
+    assert schedule["stop"] == pytest.approx(20.35e-9)
+
+
+def lane_waves(stop, shift):
+    """Waveforms of an ideal lane sending PRBS7, its clocks shifted by shift: each demux4 holds its
+    sampler's last four bits, newest in q0, and the falling stream is one of its bits behind."""
+    pattern = prbs7(127)
+    time = np.arange(0, stop, 1e-12)
+    bits = pattern[np.arange(int(stop / UI) + 1) % 127]
+    edges = bench.TPHASE + 200e-12 + np.arange(len(bits)) * UI + shift
+    levels = 0.35 + 0.35 * bits
+    pad = np.interp(time, np.ravel(np.column_stack([edges - 10e-12, edges + 10e-12])),
+                    np.ravel(np.column_stack([np.r_[levels[0], levels[:-1]], levels])))
+    centres = edges[0::2] + UI / 2 - 10e-12
+
+    def square(rises, width):
+        high = np.zeros_like(time, dtype=bool)
+        for rise in rises:
+            high |= (time >= rise) & (time < rise + width)
+        return np.where(high, VDD, 0.0)
+
+    wave = {"v(drx)": pad, "v(vref)": np.full_like(time, 0.75 * VDD), "v(xrx.ckd)": square(centres, UI),
+            "v(xrx.ckdb)": square(centres + UI, UI)}
+    captures = centres[::2] + 200e-12
+    for name in ("qr", "qf", "qe", "ql"):
+        source = bits[1::2] if name == "qf" else bits[0::2]
+        for bit in range(4):
+            level = np.zeros_like(time)
+            for read, capture in enumerate(captures):
+                index = 2 * read - bit - (name == "qf")
+                if index >= 0:
+                    level[(time >= capture + 20e-12) & (time < capture + 4 * UI + 20e-12)] = source[index] * VDD
+            wave[f"v({name}{bit})"] = level
+    wave["v(clk2g)"] = square(captures, 2 * UI)
+    wave |= {f"i({supply})": np.full_like(time, -1e-3) for supply in ("vdd", "vddr", "vddc")}
+    return time, wave, pattern
+
+
+@pytest.mark.parametrize("shift", [0.0, 125e-12, 250e-12, 375e-12])
+def test_the_lane_window_gives_the_analysis_127_bits_at_every_clk2g_phase(shift):
+    schedule = bench.lane_schedule(choice_at(0))
+    time, wave, pattern = lane_waves(schedule["stop"], shift)
+    figures = bench.analyse_lane(time, wave, VDD, 10e-12, pattern, schedule["window"])
+    assert figures["sch_errors"] == 0
+    assert figures["sch_bits"] >= 127
 
 
 # ----------------------------------------------------------------------------
