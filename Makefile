@@ -13,7 +13,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves duty_parked trim_offset
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset
 
 all: build
 
@@ -23,9 +23,10 @@ help:
 	@echo "make test               build, then run the tests"
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
-	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached (CODE=)"
-	@echo "make duty_parked CORNER=         clock path with the data mux at position 12 during the duty search"
-	@echo "make trim_offset CORNER= OFFSET= clock path with the duty code forced OFFSET codes off its search"
+	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
+	@echo "make search CORNER=     transistor trim searches beside the clock-path model's pick"
+	@echo "make duty_parked CORNER=         the searches with the data polarity select parked at position 12"
+	@echo "make trim_offset CORNER= OFFSET= the searches with the duty code forced OFFSET codes off its search"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -82,24 +83,26 @@ plots: build
 mux_reset: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER)
 
-# Positions move only after the trims have converged, so the moves run at the corner's delay code,
-# here those that the five-bit searches found; CODE= sets another.
+# Positions move only after the trims have converged, so the moves run at the delay code that the
+# blocks bench's searches found at each corner.
 MOVE_CODE_tt      := 12
 MOVE_CODE_ss      := 3
 MOVE_CODE_ss_cold := 6
 MOVE_CODE_ff      := 20
 MOVE_CODE_ff_hot  := 16
-CODE ?= $(MOVE_CODE_$(CORNER))
 
 mux_moves: build
-	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(CODE)
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
 
-# clock-path runs outside sign-off, results recorded in the README
+# transistor trim searches beside the model's pick, outside sign-off, results recorded in the README
+search: build
+	$(PYTHON) -m knitphase.clockmodel search --corner $(CORNER)
+
 duty_parked: build
-	$(PYTHON) -m knitphase.bench blocks --corner $(CORNER) --param park=12
+	$(PYTHON) -m knitphase.clockmodel search --corner $(CORNER) --param park=12
 
 trim_offset: build
-	$(PYTHON) -m knitphase.bench blocks --corner $(CORNER) --param duty_offset=$(OFFSET)
+	$(PYTHON) -m knitphase.clockmodel search --corner $(CORNER) --param duty_offset=$(OFFSET)
 
 # ----------------------------------------------------------------------------
 # Tests

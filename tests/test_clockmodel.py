@@ -1,0 +1,614 @@
+# ----------------------------------------------------------------------------
+# test_clockmodel.py    clock-path model, search emulation, short-deck measurements
+# ----------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from knitphase import clockdecks, clockmodel, measure, spice
+from knitphase.clockmodel import FALL, MID8, RISE, T0, T4
+
+T = clockmodel.PERIOD
+PS = 1e-12
+RULES = clockmodel.Rules()
+LEGS = {0: {"ckd_rise": 50 * PS, "ckd_fall": 51 * PS, "ckdb_rise": 52 * PS, "ckdb_fall": 53 * PS},
+        1: {"ckd_rise": 56 * PS, "ckd_fall": 57 * PS, "ckdb_rise": 58 * PS, "ckdb_fall": 59 * PS}}
+FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0]}
+
+
+# ----------------------------------------------------------------------------
+# A synthetic line with known weights
+# ----------------------------------------------------------------------------
+
+# Per-stage weight of each delay bit. Bit 2 weighs less than bits 0 and 1 together, so the step
+# from code 3 to code 4 runs backward, as a carry can.
+STAGE_WEIGHTS = np.array([0.30, 0.55, 0.80, 1.90, 3.90, 7.80]) * PS
+DUTY_WEIGHTS = np.array([0.9, 1.7, 3.5, 7.1]) * PS
+
+
+def truth(duty, delay, launch=240 * PS):
+    """Edges [node, edge] of a line whose stage delay is linear in the delay bits and whose input
+    high time is linear in the duty bits. Rising and falling edges run at different speeds."""
+    delay_bits = clockmodel.bits(delay, 6)
+    duty_bits = clockmodel.bits(duty, 4)
+    rise_stage = 14 * PS + delay_bits @ STAGE_WEIGHTS
+    fall_stage = 13 * PS + 1.1 * (delay_bits @ STAGE_WEIGHTS)
+    ck_rise = launch - 0.2 * (duty_bits @ DUTY_WEIGHTS)
+    ck_fall = launch + T / 2 - 6 * PS + 0.8 * (duty_bits @ DUTY_WEIGHTS)
+    edges = np.zeros((9, 2))
+    for tap in range(8):
+        edges[tap, RISE] = ck_rise + (tap + 1) * rise_stage
+        edges[tap, FALL] = ck_fall + (tap + 1) * fall_stage
+    edges[MID8, FALL] = edges[7, RISE] + 0.5 * rise_stage
+    edges[MID8, RISE] = edges[7, FALL] + 0.5 * fall_stage
+    return edges
+
+
+def sweep_times(reference=0.1e-9):
+    """Absolute edge times of every sweep hold, each hold some periods after the last."""
+    return {code: truth(*code) + reference + (10 + 2 * index) * T
+            for index, code in enumerate(clockmodel.sweep_codes(RULES))}
+
+
+def synthetic_model(flips=FLIPS):
+    return clockmodel.build(sweep_times(), 0.1e-9, flips, LEGS, RULES)
+
+
+def same_up_to_periods(found, expected):
+    """found - expected is one whole number of periods for every edge."""
+    shift = (found - expected)[T0, RISE]
+    assert abs(shift / T - round(shift / T)) < 1e-9
+    assert np.max(np.abs(found - expected - shift)) < 1e-16
+
+
+# ----------------------------------------------------------------------------
+# Superposition
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty, delay", [(8, 0), (8, 63), (0, 32), (15, 32), (3, 5), (12, 44), (0, 0), (15, 63)])
+def test_edges_at_any_code_pair_are_the_sum_of_the_weights(duty, delay):
+    same_up_to_periods(clockmodel.edges(synthetic_model(), duty, delay), truth(duty, delay))
+
+
+def test_the_carry_step_backward_is_kept():
+    model = synthetic_model()
+    before = clockmodel.races(model, 8, 3)["delay_rise"]
+    after = clockmodel.races(model, 8, 4)["delay_rise"]
+    expected = 7.5 * (STAGE_WEIGHTS[2] - STAGE_WEIGHTS[0] - STAGE_WEIGHTS[1])
+    assert after - before == pytest.approx(expected, abs=1e-16)
+    assert after < before
+
+
+def test_the_full_scale_holds_check_the_fit():
+    model = synthetic_model()
+    assert model.checks["delay_full"]["edge_max"] < 1e-16
+    assert model.checks["duty_full"]["edge_max"] < 1e-16
+    points = sweep_times()
+    points[(8, 63)] = points[(8, 63)] + 0.7 * PS
+    bent = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
+    assert bent.checks["delay_full"]["edge_max"] == pytest.approx(0.7 * PS, abs=1e-16)
+
+
+def test_a_sweep_without_a_hold_fails():
+    points = sweep_times()
+    del points[(8, 4)]
+    with pytest.raises(clockmodel.ModelError, match="delay 4"):
+        clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
+
+
+def test_race_delays_and_duty_error_from_their_edges():
+    model = synthetic_model()
+    edges = truth(5, 20)
+    found = clockmodel.races(model, 5, 20)
+    assert found["delay_rise"] == pytest.approx(edges[MID8, FALL] - edges[T0, RISE], abs=1e-16)
+    assert found["delay_fall"] == pytest.approx(edges[MID8, RISE] - edges[T0, FALL], abs=1e-16)
+    high = edges[T0, FALL] - edges[T0, RISE]
+    assert found["skew_rise"] == pytest.approx(found["delay_fall"] - (T - high), abs=1e-16)
+    assert found["skew_fall"] == pytest.approx(found["delay_rise"] - high, abs=1e-16)
+    error = clockmodel.duty(model, 5, 20)["error"]
+    assert error == pytest.approx(edges[T4, FALL] - edges[T4, RISE] - T / 2, abs=1e-16)
+
+
+def test_edges_placed_across_the_period_boundary():
+    times = truth(8, 0)
+    placed = clockmodel.place(times + 7 * T, reference=0.0, anchor=2 * PS)
+    assert placed[T0, RISE] == pytest.approx(times[T0, RISE] - T, abs=1e-16)
+    assert np.max(np.abs(placed - times + T)) < 1e-16
+
+
+# ----------------------------------------------------------------------------
+# Decisions and searches on a line with known flips
+# ----------------------------------------------------------------------------
+
+def linear_model(duty_slope=1.5 * PS, t4_bit0=0.0):
+    """A line whose 7.5-stage delays rise 2 ps a delay code and whose t4 duty error rises
+    duty_slope a duty code, and t4_bit0 more with delay bit 0 set.
+
+    Rise race: skew = 55 ps + 2 ps c - 125 ps, up below -0.5 ps, so up up to code 34.
+    Fall race: skew = 60 ps + 2 ps c - 125 ps, up below 0, so up up to code 32.
+    t4: error = -4.2 ps + (d - 8) duty_slope, up below 0, so up up to code 10 at 1.5 ps."""
+    base = np.zeros((9, 2))
+    base[:8, RISE] = np.arange(8) * 10 * PS
+    base[:8, FALL] = base[:8, RISE] + T / 2
+    base[T4, FALL] += -4.2 * PS
+    base[MID8, FALL] = 60 * PS
+    base[MID8, RISE] = T / 2 + 55 * PS
+    delay_weights = np.zeros((6, 9, 2))
+    duty_weights = np.zeros((4, 9, 2))
+    for bit in range(6):
+        delay_weights[bit, :8, :] = (1 << bit) * 2 * PS * np.arange(8)[:, None] / 7.5
+        delay_weights[bit, MID8, :] = (1 << bit) * 2 * PS
+    delay_weights[0, T4, FALL] += t4_bit0
+    for bit in range(4):
+        duty_weights[bit, T4, FALL] = (1 << bit) * duty_slope
+    return clockmodel.Model(period=T, rules=RULES, base=base, delay_weights=delay_weights, duty_weights=duty_weights,
+                            duty_ref=8, delay_ref=32, flips=dict(FLIPS), mux=LEGS)
+
+
+def test_a_vote_is_up_while_mid8_comes_early():
+    model = linear_model()
+    assert clockmodel.races(model, 8, 34)["up_rise"]
+    assert not clockmodel.races(model, 8, 35)["up_rise"]
+    assert clockmodel.races(model, 8, 32)["up_fall"]
+    assert not clockmodel.races(model, 8, 33)["up_fall"]
+
+
+def test_duty_det_votes_up_while_the_high_time_is_short():
+    model = linear_model()
+    assert clockmodel.duty(model, 10, 0)["dup"]
+    assert not clockmodel.duty(model, 11, 0)["dup"]
+    assert clockmodel.duty(model, 10, 0)["error"] == pytest.approx(-1.2 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_the_searches_find_the_known_flips_in_either_race_order(order):
+    pick = clockmodel.emulate(linear_model(), clockmodel.Rules(race_order=order))
+    assert pick["rise"] == 34
+    assert pick["fall"] == 32
+    assert pick["delay"] == 33
+    assert pick["duty_searched"] == 10
+    assert pick["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
+    assert pick["searches"]["rise"]["decisions"] == [1, 0, 0, 0, 1, 0]
+
+
+def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
+    # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 10 reads +0.8 ps and 9 -0.7 ps
+    pick = clockmodel.emulate(linear_model(t4_bit0=2.0 * PS))
+    assert (pick["duty_searched"], pick["delay"]) == (10, 33)
+    assert pick["tracking"]["decisions"] == [0, 1]
+    assert pick["tracking"]["codes"] == [9, 10]
+    assert pick["duty"] == 10
+    pick = clockmodel.emulate(linear_model(t4_bit0=-2.0 * PS))
+    assert pick["tracking"]["codes"] == [11, 12]
+    assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 10
+
+
+def test_a_flip_moved_moves_the_pick_the_right_way():
+    flips = dict(FLIPS) | {"rise": -4.5 * PS}
+    model = linear_model()
+    model.flips = flips
+    assert clockmodel.emulate(model)["rise"] == 32
+
+
+def test_the_searches_stop_at_the_code_range():
+    model = linear_model()
+    model.flips = dict(FLIPS) | {"rise": -200 * PS, "fall": 200 * PS}
+    pick = clockmodel.emulate(model)
+    assert (pick["rise"], pick["fall"]) == (0, 63)
+
+
+def test_a_chopped_detector_searches_each_phase_and_takes_the_mean_up():
+    model = linear_model()
+    model.flips = dict(FLIPS) | {"duty": [0.0, 3.0 * PS]}
+    rules = clockmodel.Rules(chop_phases=2, tracking=0)
+    pick = clockmodel.emulate(model, rules)
+    assert pick["searches"]["duty0"]["code"] == 10
+    assert pick["searches"]["duty1"]["code"] == 12
+    assert pick["duty_searched"] == 11
+
+
+@pytest.mark.parametrize("codes, mean", [([3, 4], 4), ([3, 3], 3), ([0, 1], 1), ([62, 63], 63), ([10, 13], 12)])
+def test_the_mean_of_the_races_is_rounded_up(codes, mean):
+    assert clockmodel.mean_up(codes) == mean
+
+
+def test_the_delay_code_is_the_mean_of_the_races_rounded_up():
+    model = linear_model()
+    model.flips = dict(FLIPS) | {"fall": -2 * PS}
+    pick = clockmodel.emulate(model)
+    assert (pick["rise"], pick["fall"], pick["delay"]) == (34, 31, 33)
+    model.flips = dict(FLIPS) | {"fall": -4 * PS}
+    assert clockmodel.emulate(model)["delay"] == 32
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+
+def test_positions_eight_to_fifteen_pass_the_complement():
+    model = synthetic_model()
+    edges = clockmodel.edges(model, 6, 21)
+    found = clockmodel.positions(model, 6, 21)
+    for position in range(16):
+        tap = position % 8
+        if position < 8:
+            assert found["ckd_rise"][position] == pytest.approx(edges[tap, RISE] + LEGS[0]["ckd_rise"], abs=1e-16)
+            assert found["ckd_fall"][position] == pytest.approx(edges[tap, FALL] + LEGS[0]["ckd_fall"], abs=1e-16)
+            assert found["ckdb_rise"][position] == pytest.approx(edges[tap, FALL] + LEGS[0]["ckdb_rise"], abs=1e-16)
+            assert found["ckdb_fall"][position] == pytest.approx(edges[tap, RISE] + LEGS[0]["ckdb_fall"], abs=1e-16)
+        else:
+            assert found["ckd_rise"][position] == pytest.approx(edges[tap, FALL] + LEGS[1]["ckd_rise"], abs=1e-16)
+            assert found["ckd_fall"][position] == pytest.approx(edges[tap, RISE] + LEGS[1]["ckd_fall"], abs=1e-16)
+            assert found["ckdb_rise"][position] == pytest.approx(edges[tap, RISE] + LEGS[1]["ckdb_rise"], abs=1e-16)
+            assert found["ckdb_fall"][position] == pytest.approx(edges[tap, FALL] + LEGS[1]["ckdb_fall"], abs=1e-16)
+
+
+def test_the_ring_has_the_position_runs_form():
+    model = synthetic_model()
+    ring = clockmodel.ring(model, 6, 21)
+    assert len(ring["rise"]) == 17 and len(ring["bar_rise"]) == 17
+    assert ring["rise"][16] == ring["rise"][0] and ring["bar_rise"][16] == ring["bar_rise"][0]
+    assert all(0 <= value < T for value in ring["rise"] + ring["bar_rise"])
+    edges = clockmodel.edges(model, 6, 21)
+    assert ring["rise"][9] == pytest.approx(np.mod(edges[1, FALL] + LEGS[1]["ckd_rise"], T), abs=1e-16)
+    shape = measure.ring(ring["rise"], ring["bar_rise"], T)
+    step = (14 * PS + clockmodel.bits(21, 6) @ STAGE_WEIGHTS)
+    assert shape["tap_step_max"] == pytest.approx(step, abs=1e-15)
+
+
+def test_a_code_outside_the_range_fails():
+    with pytest.raises(clockmodel.ModelError):
+        clockmodel.edges(synthetic_model(), 16, 3)
+    with pytest.raises(clockmodel.ModelError):
+        clockmodel.edges(synthetic_model(), 3, 64)
+
+
+# ----------------------------------------------------------------------------
+# Schedule and hold edges
+# ----------------------------------------------------------------------------
+
+def test_the_sweep_holds_each_bit_once_and_both_full_scales():
+    codes = clockmodel.sweep_codes(RULES)
+    assert codes[:8] == [(8, 0), (8, 1), (8, 2), (8, 4), (8, 8), (8, 16), (8, 63), (8, 32)]
+    assert codes[8:] == [(0, 32), (1, 32), (2, 32), (4, 32), (15, 32)]
+    starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9)
+    lengths = np.diff(starts[1:] + [end])
+    assert lengths[5] == pytest.approx(3 * T) and np.all(np.delete(lengths, 5) == pytest.approx(2 * T))
+
+
+def test_the_first_hold_ends_as_t0_is_about_to_rise():
+    settle = clockmodel.aligned_settle(30 * PS, 2e-9)
+    assert 2e-9 <= settle < 2e-9 + T
+    assert np.mod(30 * PS - settle, T) == pytest.approx(clockmodel.LEAD, abs=1e-18)
+
+
+def square(time, rises, high):
+    """A clean 0 to 1 V square wave with 2 ps edges rising at rises."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise + 1 * PS) / (2 * PS), 0, 1) - np.clip((time - rise - high + 1 * PS) / (2 * PS), 0, 1)
+    return value
+
+
+def line_wave(stage=20 * PS, start=0.0, count=12):
+    time = np.arange(0, count * T, 0.25 * PS)
+    rises = start + np.arange(-2, count) * T
+    wave = {f"t{tap}": square(time, rises + tap * stage, T / 2) for tap in range(8)}
+    wave["mid8"] = 1 - square(time, rises + 7.5 * stage, T / 2)
+    return time, wave
+
+
+def test_hold_edges_run_down_the_line_from_the_first_launch():
+    time, wave = line_wave()
+    found = clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.5e-9)
+    assert found[T0, RISE] == pytest.approx(1.0e-9, abs=0.01 * PS)
+    assert found[7, RISE] == pytest.approx(1.0e-9 + 140 * PS, abs=0.01 * PS)
+    assert found[MID8, FALL] == pytest.approx(1.0e-9 + 150 * PS, abs=0.01 * PS)
+    assert found[T0, FALL] == pytest.approx(1.125e-9, abs=0.01 * PS)
+    assert found[MID8, RISE] == pytest.approx(1.275e-9, abs=0.01 * PS)
+
+
+def test_an_edge_that_arrives_after_the_hold_fails():
+    time, wave = line_wave(stage=40 * PS)
+    with pytest.raises(measure.MeasureError, match="does not reach"):
+        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.40e-9)
+
+
+def test_a_tap_that_never_toggles_fails():
+    time, wave = line_wave()
+    wave["t5"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError, match="t5"):
+        clockmodel.hold_edges(time, wave, 1.0, 1.0e-9 - 50 * PS, 1.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Rawfile and the pick inside a run
+# ----------------------------------------------------------------------------
+
+def test_a_rawfile_reads_back(tmp_path):
+    vectors = {"start": [8e-9, 8.5e-9], "duty": [7, 7], "delay": [33, 32]}
+    clockmodel.write_rawfile(tmp_path / "pick.raw", "knitphase pick", vectors)
+    found = clockmodel.read_rawfile(tmp_path / "pick.raw")
+    assert list(found) == ["start", "duty", "delay"]
+    assert found["delay"].tolist() == [33, 32]
+    assert found["start"][1] == pytest.approx(8.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("vectors", [{"start": [1.0, 2.0], "duty": [3.0]}, {"start": [], "duty": []},
+                                     {"start": [1.0], "duty": [float("nan")]}])
+def test_a_rawfile_that_cannot_be_written_fails(tmp_path, vectors):
+    with pytest.raises(clockmodel.ModelError):
+        clockmodel.write_rawfile(tmp_path / "pick.raw", "knitphase pick", vectors)
+    assert not (tmp_path / "pick.raw").exists()
+
+
+@pytest.mark.parametrize("text", ["", "Title: x\nNo. Points: 2\nVariables:\n\t0\tstart\tnotype\nValues:\n 0\t1\n",
+                                  "garbage\n"])
+def test_a_garbled_rawfile_fails(tmp_path, text):
+    (tmp_path / "pick.raw").write_text(text)
+    with pytest.raises(clockmodel.ModelError):
+        clockmodel.read_rawfile(tmp_path / "pick.raw")
+
+
+def write_inputs(folder, end=8e-9):
+    starts, codes, _ = clockmodel.sweep_schedule(RULES, 2e-9)
+    (folder / "inputs.json").write_text(json.dumps({"period": T, "vdd": 0.7, "rules": {
+        "delay_bits": 6, "duty_bits": 4, "chop_phases": 1, "tracking": 2, "race_order": ["rise", "fall"]},
+        "sweep": {"starts": starts, "codes": codes, "end": end}, "flips": FLIPS, "mux": LEGS}))
+
+
+def test_a_missing_sweep_leaves_no_pick_and_the_run_fails(tmp_path, capsys):
+    write_inputs(tmp_path)
+    (tmp_path / "pick.raw").write_text("stale")
+    assert clockmodel.main(["pick", str(tmp_path)]) == 1
+    printed = capsys.readouterr().out
+    assert not (tmp_path / "pick.raw").exists()
+    with pytest.raises(spice.SimulationError, match="clock model"):
+        spice.check("Doing analysis at TEMP = 25\n" + printed, "characterise")
+
+
+def test_a_sweep_short_of_its_end_leaves_no_pick(tmp_path):
+    write_inputs(tmp_path)
+    np.savetxt(tmp_path / "characterise_sweep.wave", np.zeros((4, 11)) + np.arange(4)[:, None] * 1e-9)
+    assert clockmodel.main(["pick", str(tmp_path)]) == 1
+    assert not (tmp_path / "pick.raw").exists()
+
+
+def test_missing_hold_printouts_fail():
+    values = {"sweep_start_1": 2e-9, "sweep_duty_1": 8, "sweep_delay_1": 1, "sweep_start_2": 2.5e-9,
+              "sweep_duty_2": 8}
+    assert clockmodel.printed_holds(values, "sweep", 2, first=1) == [(2e-9, 8, 1)]
+    with pytest.raises(spice.SimulationError, match="sweep hold 2"):
+        clockmodel.printed_holds(values, "sweep", 3, first=1)
+
+
+@pytest.mark.parametrize("pick", [None, "garbled"])
+def test_a_run_whose_model_writes_no_pick_fails(tmp_path, pick):
+    """The load-and-count part of characterise.sp, on an RC: no rawfile, or one ngspice cannot read."""
+    if pick:
+        (tmp_path / "pick.raw").write_text("Title: knitphase pick\nNo. Points: 3\nValues:\n 0 1\n")
+    deck = """
+v1 a 0 pulse(0 1 0 10p 10p 100p 200p)
+r1 a b 1k
+c1 b 0 10f
+.tran 1p 1n
+.control
+stop when time > 0.5n
+run
+set run = $curplot
+delete all
+shell echo model done
+load pick.raw
+set check = $curplot
+setplot $run
+let count = 0
+let count = length({$check}.start)
+if count < 1
+  echo "error: the clock model wrote no pick"
+  quit 1
+end
+resume
+quit
+.endc
+"""
+    with pytest.raises(spice.SimulationError, match="no pick|RHS"):
+        spice.run(deck, tmp_path, "load", {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25,
+                                           "rspread": 1.0, "cspread": 1.0})
+
+
+# ----------------------------------------------------------------------------
+# Short decks: measurements
+# ----------------------------------------------------------------------------
+
+def test_clock_points_alternate_and_start_low():
+    points = clockdecks.clock_points([100 * PS, 350 * PS], [225 * PS], 0.7)
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx((92.5 * PS, 0.0))
+    assert points[2] == pytest.approx((107.5 * PS, 0.7))
+    assert points[4] == pytest.approx((232.5 * PS, 0.0))
+    with pytest.raises(spice.SimulationError):
+        clockdecks.clock_points([100 * PS, 200 * PS], [300 * PS], 0.7)
+    with pytest.raises(spice.SimulationError):
+        clockdecks.clock_points([100 * PS], [105 * PS], 0.7)
+
+
+def test_the_walk_goes_early_and_back():
+    skews = clockdecks.walk(late=1 * PS, early=-1 * PS, step=0.5 * PS, settle=2)
+    assert np.allclose(np.array(skews) / PS, [1, 1, 1, 0.5, 0, -0.5, -1, -0.5, 0, 0.5, 1])
+
+
+@pytest.mark.parametrize("late, early", [(1 * PS, -4 * PS), (3 * PS, -3 * PS)])
+def test_a_race_flip_is_the_middle_of_its_two_switches(late, early):
+    skews = np.array(clockdecks.walk(late=late, early=early, step=0.5 * PS, settle=0))
+    down = -2.2 * PS
+    up = -1.2 * PS
+    turn = int(np.argmin(skews))
+    votes = np.array([int(skew < down) if index <= turn else int(skew < up) for index, skew in enumerate(skews)])
+    found = clockdecks.flip_of(skews, votes, "rise")
+    assert found["flip"] == pytest.approx(-1.75 * PS, abs=0.26 * PS)
+    assert found["hysteresis"] == pytest.approx(1.0 * PS, abs=0.51 * PS)
+
+
+def test_a_race_whose_vote_never_changes_fails():
+    skews = np.array(clockdecks.walk(settle=0))
+    with pytest.raises(measure.MeasureError, match="0 times"):
+        clockdecks.flip_of(skews, np.zeros(len(skews), dtype=int), "fall")
+
+
+def test_a_race_that_votes_up_when_mid8_is_late_fails():
+    skews = np.array(clockdecks.walk(settle=0))
+    with pytest.raises(measure.MeasureError):
+        clockdecks.flip_of(skews, (skews > -2 * PS).astype(int), "rise")
+
+
+def test_the_duty_flip_lies_where_the_integrator_crosses_zero():
+    flip = clockdecks.flip_between([-1.5 * PS, 1.5 * PS], [-0.017, 0.013], [1, 0])
+    assert flip == pytest.approx(-1.5 * PS + 3 * PS * 0.017 / 0.030, abs=1e-18)
+    assert flip == pytest.approx(0.2 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("states, decisions", [((-0.017, 0.013), (0, 1)), ((-0.017, 0.013), (1, 1)),
+                                               ((0.010, 0.020), (1, 0)), ((0.01, 0.01), (1, 0))])
+def test_duty_decisions_that_do_not_bracket_the_flip_fail(states, decisions):
+    with pytest.raises(measure.MeasureError):
+        clockdecks.flip_between([-1.5 * PS, 1.5 * PS], states, decisions)
+
+
+def test_the_duty_windows_hold_their_errors():
+    opens, decides, clock = clockdecks.duty_schedule(0.5e-9)
+    assert decides[0] == pytest.approx(0.5e-9 + 16 * T)
+    assert opens[1] == pytest.approx(decides[0] + 4 * T)
+    assert clock[:3] == pytest.approx([0.5e-9, 0.5e-9 + 8 * T, 0.5e-9 + 16 * T])
+    text = clockdecks.duty_stimulus(0.7, 0.4 * PS, [-1.5 * PS, 1.5 * PS], opens)
+    source = [line.split() for line in text.split("vdump")[0].split("\n") if line.startswith("+ ") and len(line.split()) == 3]
+    moments = np.array([float(words[1]) for words in source])
+    levels = np.array([float(words[2]) for words in source])
+    centres = (moments[1::2] + moments[2::2]) / 2
+    falls = centres[levels[2::2] == 0]
+    rises = centres[levels[2::2] > 0]
+    lows = np.array([rises[rises > fall][0] - fall for fall in falls[:-1]])
+    inside_first = (falls > opens[0]) & (falls < opens[0] + 15 * T)
+    inside_second = (falls > opens[1]) & (falls < opens[1] + 15 * T)
+    assert lows[inside_first[:-1]] == pytest.approx(T / 2 - 1.9 * PS, abs=0.02 * PS)
+    assert lows[inside_second[:-1]] == pytest.approx(T / 2 + 1.1 * PS, abs=0.02 * PS)
+    assert np.sum(inside_first) >= 14 and np.sum(inside_second) >= 14
+
+
+def test_the_bias_error_is_the_mean_over_whole_periods():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    wave = {"ck": square(time, 0.3e-9 + np.arange(8) * T, T / 2),
+            "rep": np.full_like(time, 0.34),
+            "in": 0.345 + 0.05 * np.sin(2 * np.pi * time / T)}
+    assert clockdecks.bias_error(time, wave, 1.0) == pytest.approx(0.005, abs=1e-5)
+    wave["ck"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        clockdecks.bias_error(time, wave, 1.0)
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_mux_leg_delays_follow_the_polarity(inverted):
+    time = np.arange(0, 2e-9, 0.25 * PS)
+    rises = 0.1e-9 + np.arange(8) * T
+    t0 = square(time, rises, T / 2)
+    start = rises + (T / 2 if inverted else 0)
+    wave = {"t0": t0,
+            "ckd": square(time, start + 50 * PS, T / 2 + 2 * PS),
+            "ckdb": 1 - square(time, start + 47 * PS, T / 2 + 6 * PS)}
+    found = clockdecks.leg_delays(time, wave, 1.0, (1.0e-9, 1.5e-9), inverted)
+    assert found["ckd_rise"] == pytest.approx(50 * PS, abs=0.05 * PS)
+    assert found["ckd_fall"] == pytest.approx(52 * PS, abs=0.05 * PS)
+    assert found["ckdb_fall"] == pytest.approx(47 * PS, abs=0.05 * PS)
+    assert found["ckdb_rise"] == pytest.approx(53 * PS, abs=0.05 * PS)
+
+
+def test_a_mux_output_that_never_toggles_fails():
+    time = np.arange(0, 2e-9, 0.25 * PS)
+    wave = {"t0": square(time, 0.1e-9 + np.arange(8) * T, T / 2), "ckd": np.zeros_like(time),
+            "ckdb": np.ones_like(time)}
+    with pytest.raises(measure.MeasureError, match="ckd"):
+        clockdecks.leg_delays(time, wave, 1.0, (1.0e-9, 1.5e-9), False)
+
+
+# ----------------------------------------------------------------------------
+# Transistor searches of search.sp
+# ----------------------------------------------------------------------------
+
+def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=((1, 11), (0, 10))):
+    """The values search.sp prints for searches that end at the given codes."""
+    values = {}
+    for step, (trial, decision) in enumerate(duty):
+        values[f"duty_trial_{step}"] = trial
+        values[f"duty_dup_{step + 1}"] = decision
+    values["duty_code"] = 10
+    for name, code in (("rise", rise), ("fall", fall)):
+        search = clockmodel.binary_search(lambda trial: trial <= code, 6)
+        for step, (trial, decision) in enumerate(zip(search["trials"], search["decisions"])):
+            values[f"{name}_trial_{step}"] = trial
+            values[f"{name}_up_{step + 1}"] = decision
+        values[f"delay_{name}_code"] = code
+    values["delay_code"] = clockmodel.mean_up([rise, fall])
+    values["track_start"] = 10
+    for step, (decision, code) in enumerate(track, start=1):
+        values[f"track_dup_{step}"] = decision
+        values[f"track_code_{step}"] = code
+    values["duty_applied"] = track[-1][1] if track else 10
+    return values
+
+
+def test_the_transistor_searches_are_read_from_their_decisions():
+    found = clockmodel.transistor_searches(printout())
+    assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (10, 34, 31, 33, 10)
+    assert found["tracking"] == {"decisions": [1, 0], "codes": [11, 10], "applied": 10}
+    assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
+
+
+@pytest.mark.parametrize("change", [{"duty_code": 11}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
+                                    {"track_code_2": 12}, {"duty_applied": 11}])
+def test_a_search_printout_that_disagrees_with_its_decisions_fails(change):
+    with pytest.raises(spice.SimulationError):
+        clockmodel.transistor_searches(printout() | change)
+
+
+@pytest.mark.parametrize("missing", ["duty_dup_4", "rise_trial_5", "fall_up_6", "delay_code", "track_dup_2",
+                                     "duty_applied"])
+def test_a_search_printout_with_a_line_missing_fails(missing):
+    values = printout()
+    del values[missing]
+    with pytest.raises(spice.SimulationError):
+        clockmodel.transistor_searches(values)
+
+
+def test_a_forced_duty_code_is_held_without_tracking():
+    values = printout(track=())
+    del values["track_start"]
+    values["duty_applied"] = 13
+    values["duty_offset_codes"] = 3
+    found = clockmodel.transistor_searches(values)
+    assert (found["duty_searched"], found["duty"], found["tracking"]["codes"]) == (10, 13, [])
+    model = linear_model()
+    pick = clockmodel.emulate(model, duty_offset=3)
+    assert (pick["duty_searched"], pick["duty"], pick["tracking"]["codes"]) == (10, 13, [])
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
+def test_a_model_code_two_off_the_transistors_is_a_fault(first, second):
+    transistor = {"duty_searched": 8, "rise": 30, "fall": 30, "delay": 30, "duty": 8}
+    model = dict(transistor) | {"rise": 30 + first, "duty": 8 + second}
+    rows = {name: faulty for name, _, _, faulty in clockmodel.compare_picks(transistor, model)}
+    assert rows["rise"] == (first > 1) and rows["duty"] == (second > 1)
+    assert not rows["fall"] and not rows["delay"]
+    model = dict(transistor) | {"delay": 29}
+    assert not any(faulty for *_, faulty in clockmodel.compare_picks(transistor, model))
+
+
+def test_the_flip_codes_lie_between_the_search_code_and_the_next():
+    model = linear_model()
+    pick = clockmodel.emulate(model)
+    found = clockmodel.flip_codes(model, pick)
+    # rise: skew 2c - 70 ps crosses -0.5 ps at 34.75; fall: 2c - 65 ps crosses 0 at 32.5
+    assert found["rise"] == pytest.approx(34.75, abs=1e-9)
+    assert found["fall"] == pytest.approx(32.5, abs=1e-9)
+    # duty at delay 33: error -4.2 ps + 1.5 ps (d - 8) crosses 0 at 10.8
+    assert found["duty"] == pytest.approx(10.8, abs=1e-9)
