@@ -220,6 +220,8 @@ def checked_model(model):
         phases = np.asarray(model["ring"].get(name, []), dtype=float)
         if phases.shape != (17,) or not np.all(np.isfinite(phases)):
             raise spice.SimulationError(f"the clock path model's ring {name} does not hold positions 0 to 15 and 0 again")
+    if not isinstance(model.get("start"), str):
+        raise spice.SimulationError("the clock path model gave no start for the coupling node")
     for name, value in model["figures"].items():
         number = isinstance(value, (int, float, np.number)) and not isinstance(value, bool)
         if not re.fullmatch(r"(model|sch)_\w+", name) or not number or not np.isfinite(value):
@@ -290,13 +292,13 @@ def position_steps(chosen, vdd):
     return code_sources(steps, vdd)
 
 
-def positions(point, folder, chosen, params=None):
+def positions(point, folder, model, params=None):
     """The data mux at every position with the clock path at the model's codes, and the line's half period."""
     progress(f"position run at {point['name']}: {POSITIONS_STOP * 1e9:.2f} ns")
     vdd = point["vdd"]
     schedule = {"tstop": f"{POSITIONS_STOP:.4e}", "release": f"{RELEASE:.4e}"}
     _, time, wave = run_deck("positions.sp", folder, point, (params or {}) | schedule, POSITION_PROBES, POSITIONS_STOP,
-                             codes=position_steps(chosen, vdd))
+                             codes=position_steps(model["pick"], vdd), start=model["start"])
     rows = position_run(time, wave, vdd, POSITIONS_START, HOLD, POSITIONS_STOP)
     rows["half_period"] = half_periods(time, wave, vdd, (CLOCK_SETTLE, POSITIONS_STOP))
     rows["decks"] = deck_figures(folder, "positions", POSITIONS_STOP)
@@ -407,7 +409,8 @@ def deck_figures(folder, name, simulated):
 
 
 def model_decks(model, folder):
-    """Deck figures of the model's runs: its own list where it gives one, else each run found in its folder."""
+    """Deck figures of the model's runs: its own list where it gives one, else each run found in its folder,
+    with the simulated time of the runs that left a waveform."""
     if "decks" in model:
         figures = {}
         for name, deck in model["decks"].items():
@@ -418,7 +421,20 @@ def model_decks(model, folder):
         name = record.stem
         figures[f"deck_{name}_cpu_minutes"] = figures.get(f"deck_{name}_cpu_minutes", 0.0) + spice.cpu_seconds(record.parent, name) / 60
         figures[f"deck_{name}_transistors"] = spice.transistors(record.with_suffix(".sp"))
+        wave = record.with_suffix(".wave")
+        if wave.exists():
+            figures[f"deck_{name}_ns"] = figures.get(f"deck_{name}_ns", 0.0) + last_time(wave) * 1e9
     return figures
+
+
+def last_time(path):
+    """Time of the last point of a wrdata file, which is where its run stopped."""
+    lines = Path(path).read_text().split("\n")
+    last = next((line for line in reversed(lines) if line.strip()), "")
+    try:
+        return float(last.split()[0])
+    except (IndexError, ValueError):
+        raise spice.SimulationError(f"{Path(path).name}: no time in its last line") from None
 
 
 def cpu_minutes(own, children):
@@ -443,13 +459,13 @@ def blocks(point, folder, params=None):
     """Ring of the data mux at the model's codes, beside the model's prediction, and the sampler aperture."""
     folder = Path(folder)
     model, table = plan(point, folder, params)
-    rows = positions(point, folder / "positions", model["pick"], params)
+    rows = positions(point, folder / "positions", model, params)
 
     figures = merge({}, model["figures"])
     figures = merge(figures, ring_figures(rows["rise"], rows["bar_rise"]))
     figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
-    figures["sch_half_period_error_rise_ps"] = (rows["half_period"]["rise"] - PERIOD / 2) * 1e12
-    figures["sch_half_period_error_fall_ps"] = (rows["half_period"]["fall"] - PERIOD / 2) * 1e12
+    figures["sch_positions_half_period_error_rise_ps"] = (rows["half_period"]["rise"] - PERIOD / 2) * 1e12
+    figures["sch_positions_half_period_error_fall_ps"] = (rows["half_period"]["fall"] - PERIOD / 2) * 1e12
     predicted = ring_figures(model["ring"]["rise"], model["ring"]["bar_rise"])
     figures = merge(figures, {name.replace("sch_", "model_", 1): value for name, value in predicted.items()})
     figures = merge(figures, pick_figures(model, table["choice"]))
@@ -492,7 +508,7 @@ def lane_codes(choice, schedule, vdd):
     return code_sources(steps, vdd)
 
 
-def lane(point, folder, table, params=None):
+def lane(point, folder, table, start, params=None):
     """The whole transistor lane at the picked codes: PRBS7 compared bit for bit, eye, margins, energy."""
     vdd = point["vdd"]
     schedule = lane_schedule(table["choice"])
@@ -506,7 +522,8 @@ def lane(point, folder, table, params=None):
                             serial_source("vag2", "ag2s", sequence("aggressor2", LANE_BITS), vdd)])
     codes = lane_codes(table["choice"], schedule, vdd)
     deck_params = (params or {}) | {"tstop": f"{stop:.4e}", "release": f"{RELEASE:.4e}"}
-    _, time, wave = run_deck("lane.sp", folder, point, deck_params, LANE_PROBES, stop, stimulus=stimulus, codes=codes)
+    _, time, wave = run_deck("lane.sp", folder, point, deck_params, LANE_PROBES, stop, stimulus=stimulus, codes=codes,
+                             start=start)
     progress("lane analysis")
     figures = analyse_lane(time, wave, vdd, table["aperture"], sequence("victim", 127), schedule["window"])
     figures["sch_lane_transistors"] = spice.transistors(Path(folder) / "lane.sp", ["xrx", "xtxd"])
@@ -520,7 +537,7 @@ def lane_bench(point, folder, params=None):
     """The model's codes and positions, then the lane at them; the blocks figures are left to the blocks bench."""
     folder = Path(folder)
     model, table = plan(point, folder, params)
-    figures = merge(pick_figures(model, table["choice"]), lane(point, folder / "lane", table, params))
+    figures = merge(pick_figures(model, table["choice"]), lane(point, folder / "lane", table, model["start"], params))
     figures = merge(figures, model_decks(model, folder / "model"))
     return merge(figures, table["decks"])
 

@@ -272,10 +272,13 @@ def test_the_position_run_fits_its_budget_and_opens_after_the_clock_settles():
 # Clock path model
 # ----------------------------------------------------------------------------
 
+START = "* clk_rx coupling node started at its running bias\n.ic v(xrx.xclk.in)=0.51234\n"
+
+
 def model_result(**pick):
     delays, bars = trimmed_ring(duty=1e-12)
     chosen = {"duty": 9, "duty_searched": 8, "delay": 33, "rise": 34, "fall": 32, "tracking": [1]} | pick
-    return {"pick": chosen, "ring": {"rise": delays, "bar_rise": bars},
+    return {"pick": chosen, "ring": {"rise": delays, "bar_rise": bars}, "start": START,
             "figures": {"model_t4_duty_error_ps": 0.8, "sch_t4_duty_error_ps": 0.6}}
 
 
@@ -297,6 +300,7 @@ def test_a_whole_model_result_passes():
     lambda model: model["figures"].update(duty_error_ps=1.0),
     lambda model: model["figures"].update(model_span_ps=float("nan")),
     lambda model: model["figures"].update(model_span_ps="115.2"),
+    lambda model: model.pop("start"),
 ])
 def test_a_garbled_model_result_fails(change):
     model = model_result()
@@ -306,7 +310,9 @@ def test_a_garbled_model_result_fails(change):
 
 
 def test_a_missing_clock_model_fails(monkeypatch):
+    import knitphase
     monkeypatch.setitem(sys.modules, "knitphase.clockmodel", None)
+    monkeypatch.delattr(knitphase, "clockmodel", raising=False)
     with pytest.raises(spice.SimulationError, match="model"):
         bench.characterise(spice.corner("tt"), Path("/nonexistent"))
 
@@ -323,7 +329,12 @@ def test_model_decks_from_its_own_list_or_its_folder(tmp_path):
                                                   "deck_weights_cpu_minutes": 4.5}
     for folder in ("a", "b"):
         write_deck(tmp_path / folder, "flip", 2, cpu=30.0)
-    assert bench.model_decks({}, tmp_path) == {"deck_flip_cpu_minutes": 1.0, "deck_flip_transistors": 2}
+    (tmp_path / "a" / "flip.wave").write_text("0 0.1 0.2\n1e-12 0.1 0.2\n2.5e-09 0.1 0.7\n\n")
+    assert bench.model_decks({}, tmp_path) == pytest.approx({"deck_flip_cpu_minutes": 1.0, "deck_flip_transistors": 2,
+                                                             "deck_flip_ns": 2.5})
+    (tmp_path / "b" / "flip.wave").write_text("0 0.1\ngarbled\n")
+    with pytest.raises(spice.SimulationError, match="flip.wave"):
+        bench.model_decks({}, tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -362,7 +373,7 @@ def write_deck(folder, name, count, cpu):
 
 BLOCKS_ONLY = {"sch_tap_step_max_ps", "sch_tap_span_ps", "sch_duty_error_max_ps", "sch_ring_step_min_ps",
                "sch_ring_step_max_ps", "sch_ring_wrap_7_8_ps", "sch_ring_wrap_15_0_ps", "sch_shortest_ckd_pulse_ps",
-               "sch_half_period_error_rise_ps", "sch_half_period_error_fall_ps", "model_tap_step_max_ps",
+               "sch_positions_half_period_error_rise_ps", "sch_positions_half_period_error_fall_ps", "model_tap_step_max_ps",
                "model_tap_span_ps", "model_duty_error_max_ps", "model_ring_wrap_7_8_ps", "model_ring_wrap_15_0_ps",
                "sch_sampler_aperture_ps", "sch_sampler_aperture_spread_ps", "model_t4_duty_error_ps",
                "sch_t4_duty_error_ps", "deck_positions_ns", "deck_positions_transistors", "deck_positions_cpu_minutes"}
@@ -388,7 +399,7 @@ def doubles(tmp_path, monkeypatch):
         return {"data": 4, "early": 2, "late": 6, "eye_height": 0.195}
 
     def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=None, start=None):
-        calls.append(("deck", deck, Path(folder), dict(params), stop, codes))
+        calls.append(("deck", deck, Path(folder), dict(params), stop, codes, start))
         write_deck(Path(folder), Path(deck).stem, 5, cpu=60.0)
         if deck == "positions.sp":
             delays, bars = trimmed_ring(duty=2e-12)
@@ -426,8 +437,8 @@ def test_blocks_prints_the_measured_ring_beside_the_model(doubles, tmp_path, mon
     assert printed["sch_duty_error_max_ps"] == pytest.approx(2, abs=0.15)
     assert printed["model_duty_error_max_ps"] == pytest.approx(1, abs=0.01)
     assert printed["model_ring_wrap_7_8_ps"] == pytest.approx(STEP / 2 * 1e12, abs=0.01)
-    assert printed["sch_half_period_error_rise_ps"] == pytest.approx(1, abs=0.2)
-    assert printed["sch_half_period_error_fall_ps"] == pytest.approx(-1, abs=0.2)
+    assert printed["sch_positions_half_period_error_rise_ps"] == pytest.approx(1, abs=0.2)
+    assert printed["sch_positions_half_period_error_fall_ps"] == pytest.approx(-1, abs=0.2)
     assert printed["model_t4_duty_error_ps"] == 0.8 and printed["sch_t4_duty_error_ps"] == 0.6
     assert (printed["model_duty_code"], printed["model_duty_code_searched"], printed["model_trim_code"]) == (9, 8, 33)
     assert (printed["model_trim_code_rise"], printed["model_trim_code_fall"]) == (34, 32)
@@ -445,7 +456,7 @@ def test_blocks_prints_the_measured_ring_beside_the_model(doubles, tmp_path, mon
     assert [row["bar_delay"] for row in chosen[1]] == pytest.approx(bars[:16])
     deck = next(call for call in doubles if call[0] == "deck")
     assert deck[1] == "positions.sp" and deck[4] == bench.POSITIONS_STOP
-    assert deck[5] == bench.position_steps({"delay": 33, "duty": 9}, VDD)
+    assert deck[5] == bench.position_steps({"delay": 33, "duty": 9}, VDD) and deck[6] == START
     assert not any(call[0] == "deck" and call[1] == "lane.sp" for call in doubles)
 
 
@@ -471,6 +482,7 @@ def test_lane_runs_to_its_schedule(doubles, tmp_path, monkeypatch, capsys):
     assert deck[4] == schedule["stop"] and float(deck[3]["tstop"]) == pytest.approx(schedule["stop"], rel=1e-4)
     assert float(deck[3]["release"]) == pytest.approx(bench.RELEASE)
     assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 4, "early": 2, "late": 6}, schedule, VDD)
+    assert deck[6] == START
     analysis = next(call for call in doubles if call[0] == "analyse_lane")
     assert analysis[1] == 12e-12 and analysis[2] == schedule["window"]
     assert lane["sch_lane_settle_ns"] == pytest.approx(schedule["settle"] * 1e9)
