@@ -42,13 +42,15 @@ HOLD            = 3 * PERIOD
 POSITIONS_START = CLOCK_SETTLE + PERIOD - HOLD
 POSITIONS_STOP  = POSITIONS_START + 17 * HOLD + PERIOD
 
-# Lane: the window follows the settling and ends LANE_TAIL before the stop, and every source carries
-# LANE_BITS, enough for the longest schedule. 129 UI hold 127 bits at the samplers, but the analysis
+# Lane: the window opens once the clock has settled (LANE_SETTLE at the earliest) and the last move has
+# passed, and ends LANE_TAIL before the stop. Every source carries LANE_BITS, enough for the longest
+# schedule. 129 UI hold 127 bits at the samplers, but the analysis
 # reads whole nibbles on every second clk2g edge and the falling stream lags the rising one by a bit,
 # so it compares 126 bits in 129 UI and 134 in 134 UI, whatever the phase of clk2g.
 LANE_WINDOW = 134 * UI
 LANE_TAIL   = 0.6e-9
 LANE_BITS   = 188
+LANE_SETTLE = CLOCK_SETTLE
 
 # port orders the decks and spice/rx_lane.sp are written for
 PORTS = {
@@ -491,7 +493,7 @@ def lane_schedule(choice):
     The lane has settled once the clock has and the last move has passed the mux's register."""
     paths = {prefix: moves(choice[name]) for prefix, name in (("pd", "data"), ("pe", "early"), ("pl", "late"))}
     times = [MOVE_START + index * MOVE_STEP for index in range(max(len(path) for path in paths.values()) - 1)]
-    settle = max([CLOCK_SETTLE] + [moment + MOVE_PASS for moment in times])
+    settle = max([LANE_SETTLE] + [moment + MOVE_PASS for moment in times])
     window = (settle, settle + LANE_WINDOW)
     return {"paths": paths, "moves": times, "settle": settle, "window": window, "stop": window[1] + LANE_TAIL}
 

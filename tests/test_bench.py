@@ -74,7 +74,7 @@ def choice_at(data):
 def test_the_lane_window_opens_once_the_clock_and_every_move_have_settled(data):
     schedule = bench.lane_schedule(choice_at(data))
     last = max([0.0] + schedule["moves"])
-    assert schedule["settle"] >= 3e-9
+    assert schedule["settle"] >= 3e-9 and schedule["settle"] >= bench.LANE_SETTLE
     assert schedule["settle"] >= last + 2 * PERIOD
     assert schedule["window"][0] == schedule["settle"]
     assert schedule["settle"] in (3e-9, last + 2 * PERIOD)
