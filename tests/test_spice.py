@@ -187,10 +187,10 @@ def test_a_bench_run_that_stops_short_fails(bench_deck):
         bench.run_deck("probe.sp", folder, POINT, {}, ["v(a)", "v(b)"], 10e-9)
 
 
-def test_a_bench_run_that_stops_short_of_its_printed_schedule_fails(bench_deck):
+def test_a_bench_run_without_a_stop_fails(bench_deck):
     bench, run, folder = bench_deck
-    run["end"], run["values"] = 9.5e-9, {"schedule_stop": 10e-9}
-    with pytest.raises(spice.SimulationError, match="stops at 9.5000 ns of 10.0000 ns"):
+    run["end"] = 9.5e-9
+    with pytest.raises(spice.SimulationError, match="no stop time"):
         bench.run_deck("probe.sp", folder, POINT, {}, ["v(a)", "v(b)"], None)
 
 
