@@ -127,8 +127,9 @@ xload  qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 .tran 1p {tstop} 0 1p
 
 .control
-* operating point by a pseudo-transient from zero with the sources at their t = 0 values
-optran 0 0 0 2p 0.5n 0
+* Source stepping first: a pseudo-transient operating point drifts off the
+* coupling node's .ic, which the clock then takes 3 ns to recover from.
+optran 0 0 1 2p 0.5n 0
 * Only the probes are saved. Saving every node took 1.5 GB by 10 ns of the lane.
 save v(drx) v(vref) v(xrx.ckd) v(xrx.ckdb) v(clk2g) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3) v(qe0) v(qe1) v(qe2) v(qe3) v(ql0) v(ql1) v(ql2) v(ql3) i(vdd) i(vddr) i(vddc)
 run

@@ -103,8 +103,9 @@ xrx  drx crx vref rst_n en half_in
 .tran 1p {tstop} 0 1p
 
 .control
-* operating point by a pseudo-transient from zero with the sources at their t = 0 values
-optran 0 0 0 2p 0.5n 0
+* Source stepping first: a pseudo-transient operating point drifts off the
+* coupling node's .ic, which the clock then takes 3 ns to recover from.
+optran 0 0 1 2p 0.5n 0
 save v(ph0) v(xrx.ckd) v(xrx.ckdb) v(xrx.t0) v(xrx.mid8)
 run
 set wr_singlescale

@@ -2,6 +2,7 @@
 # test_bench.py    codes, schedules, position run and flow of the benches
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -553,3 +554,11 @@ def test_aperture_printout_pairs_offsets_with_decisions():
         bench.aperture_decisions(values, VDD)
 
 
+
+
+def test_decks_that_start_the_coupling_node_solve_by_source_stepping_first():
+    # a pseudo-transient operating point blends the start's .ic with its own solution
+    decks = [path for path in sorted(bench.BENCHES.glob("*.sp")) if "include start.sp" in path.read_text()]
+    assert {path.name for path in decks} >= {"lane.sp", "positions.sp", "characterise.sp", "clock_start.sp"}
+    for path in decks:
+        assert re.search(r"(?m)^optran 0 0 1 ", path.read_text()), path.name
