@@ -12,6 +12,8 @@ SERIES  = 1
 CROSS   = 2
 PULL    = 2
 LATCH   = 2
+SLEW_N  = 3
+SLEW_P  = 3
 
 
 def race(sheet, edge, early, late, vote):
@@ -50,7 +52,7 @@ def detector():
     sheet.y = -160
     sheet.text("The drawing is written by cells/gen/dl_pd.py. Each race is a mutex that is reset while both of")
     sheet.text("its inputs are low, so it decides once a clock period, and a NAND latch holds the vote until")
-    sheet.text("the next race. The t0 and mid8 paths are mirror images, so neither input is favoured.")
+    sheet.text("the next race. The t0 and mid8 paths are mirror images apart from the slew compensation.")
 
     # input buffers
     sheet.title("Input buffers")
@@ -63,6 +65,15 @@ def detector():
                ("NPB4", "mid8_d", "mid8_b", "vdd", BUFFER, "mirrors NPB3"),
                ("NMB4", "mid8_d", "mid8_b", "vss", BUFFER, "mirrors NMB3")])
     sheet.wire(["t0_b", "mid8_b", "t0_d", "mid8_d"], "wire")
+
+    # mid8's slow edge
+    sheet.title("Slew compensation on t0_b")
+    sheet.text("mid8 carries the trim load, so its edges are two to three times slower than t0's, and the first")
+    sheet.text("buffer then reads mid8 about 3.5 ps late at the operating code of every corner. Gate load on t0_b")
+    sheet.text("delays t0's side by as much. The N gates load the upper half of t0_b's swing and so act mostly on")
+    sheet.text("the rise race, the P gates the lower half and the fall race.")
+    sheet.row([("NPC1", "vdd", "t0_b", "vdd", SLEW_P, "fall race: mid8 slew offset"),
+               ("NMC1", "vss", "t0_b", "vss", SLEW_N, "rise race: mid8 slew offset")])
 
     # a falling edge at t0 or mid8 is a rising edge at its buffer output
     race(sheet, "rise", "mid8_d", "t0_d", "up_rise")
