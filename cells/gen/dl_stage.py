@@ -70,12 +70,13 @@ class Sheet:
 # Sizes (fins, N then P)
 # ----------------------------------------------------------------------------
 
-DRIVE        = {1: (24, 30), 2: (24, 30)}
-LEG          = {1: (42, 52), 2: (40, 50)}
+DRIVE        = {1: (27, 27), 2: (31, 24)}
+LEG          = {1: (47, 47), 2: (51, 40)}
 BITS         = 6
-SWITCH       = {0: 4,  1: 9,   2: 20,  3: 41,  4: 84,  5: 170}
-CAP_N        = {0: 6,  1: 12,  2: 25,  3: 52,  4: 105, 5: 211}
-CAP_P        = {0: 4,  1: 7,   2: 15,  3: 31,  4: 63,  5: 128}
+SWITCH_N     = {0: 5,  1: 11,  2: 24,  3: 49,  4: 101, 5: 204}
+SWITCH_P     = {0: 3,  1: 7,   2: 16,  3: 33,  4: 67,  5: 136}
+CAP_N        = {0: 5,  1: 10,  2: 21,  3: 43,  4: 87,  5: 175}
+CAP_P        = {0: 5,  1: 9,   2: 19,  3: 40,  4: 81,  5: 164}
 
 
 def inverter(sheet, number, source, drain):
@@ -83,7 +84,7 @@ def inverter(sheet, number, source, drain):
     (fins_n, fins_p), (leg_n, leg_p) = DRIVE[number], LEG[number]
     upper, lower = f"{drain}_up", f"{drain}_down"
     sheet.title(f"Inverter {source} to {drain}, split drive")
-    sheet.row([(f"NP{number}", drain, source, "vdd", fins_p, "drives alone at half speed, P/N evens the races"),
+    sheet.row([(f"NP{number}", drain, source, "vdd", fins_p, "drives alone at half speed, P/N sets the race balance"),
                (f"NM{number}", drain, source, "vss", fins_n, "drives alone at half speed"),
                (f"NPL{number}", drain, source, upper, leg_p, "stacked leg matches the main drive"),
                (f"NML{number}", drain, source, lower, leg_n, "stacked leg matches the main drive"),
@@ -110,19 +111,20 @@ def stage():
 
     # switched capacitors
     sheet.title(f"Trim bits 0 to {BITS - 1}, switched gate capacitors on mid")
-    sheet.text("A transmission gate passes both edges alike. The N gate capacitor loads the upper half of the swing")
-    sheet.text("and the P one the lower half, and their ratio evens the two edge races. An unused bit's node floats")
+    sheet.text("The N gate capacitor loads the upper half of the swing and the P one the lower half. The second")
+    sheet.text("inverter's 82:64 N:P fins even the two edge races at the T/2 code, and the capacitor ratio (52:48)")
+    sheet.text("with the switch ratio (3:2 N:P) keeps that balance from ss to ff. An unused bit's node floats")
     sheet.text("between its off switch and the capacitor gates, where its level does not matter. The decks' rshunt")
     sheet.text("gives it a DC path for the operating point.")
     sheet.text("Every bit is switched, because a varactor bit's weight against the switched bits moved by a quarter")
-    sheet.text("over the corners. Each switch has half the fins of its capacitor, so a bit's weight barely depends")
-    sheet.text("on the edge rate of mid. Each switched node carries its own wire load, so doubled wire shortens the")
+    sheet.text("over the corners. Each switch pair has as many fins as its capacitors, so a bit's weight barely")
+    sheet.text("depends on the edge rate of mid. Each switched node carries its own wire load, so doubled wire shortens the")
     sheet.text("carry into bit k by k - 1 wire loads. Bits 0 and 5 are sized to keep every step inside 0 to 3 ps")
     sheet.text("over the corners at both wire loads.")
     for bit in range(BITS):
         node = f"mid_trim{bit}"
-        sheet.row([(f"NMS{bit}", "mid", f"trim{bit}", node, SWITCH[bit], "switch, half the capacitor's fins"),
-                   (f"NPS{bit}", "mid", f"trimb{bit}", node, SWITCH[bit], "switch, half the capacitor's fins"),
+        sheet.row([(f"NMS{bit}", "mid", f"trim{bit}", node, SWITCH_N[bit], "switch, 3:2 N:P evens the races"),
+                   (f"NPS{bit}", "mid", f"trimb{bit}", node, SWITCH_P[bit], "switch, 3:2 N:P evens the races"),
                    (f"NMC{bit}", "vss", node, "vss", CAP_N[bit], f"{1 << bit} LSB with wire and switch, N part"),
                    (f"NPC{bit}", "vdd", node, "vdd", CAP_P[bit], f"{1 << bit} LSB with wire and switch, P part")])
         sheet.wire([node])
