@@ -282,9 +282,10 @@ MARGIN = 20e-12
 STAGE_SPREAD = 0.1
 
 def dl_pd_codes(rules):
-    """Delay codes at which dl_pd's flips are measured; between and beyond them the model takes a
-    straight line in the code, since mid8's load grows linearly with it."""
-    return (0, rules.delay_mid)
+    """Delay codes at which dl_pd's flips are measured, a quarter and three quarters of full scale,
+    which bracket the T/2 code at every corner. Between and beyond them the model takes a straight
+    line in the code, since mid8's load grows linearly with it."""
+    return (rules.delay_mid // 2, rules.delay_mid + rules.delay_mid // 2)
 
 
 # the pick and its four neighbours, one code off in each direction
