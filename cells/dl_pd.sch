@@ -76,18 +76,18 @@ C {lab_pin.sym} 720 330 0 0 {name=l36 lab=mid8_d}
 T {---- Slew compensation on t0_b ----} 0 450 0 0 0.3 0.3 {}
 T {mid8 carries the trim load, so its edges are two to three times slower than t0's, and the first} 0 490 0 0 0.2 0.2 {}
 T {buffer then reads mid8 about 3.5 ps late at the operating code of every corner. Gate load on t0_b} 0 520 0 0 0.2 0.2 {}
-T {delays t0's side by that and about 1 ps more. mid8 lies past the middle of its stage, whose first} 0 550 0 0 0.2 0.2 {}
-T {inverter carries the trim load, so the extra picosecond of line brings the ring's two wraps back} 0 580 0 0 0.2 0.2 {}
-T {toward half a step. The N gates load the upper half of t0_b's swing and so act mostly on the rise} 0 610 0 0 0.2 0.2 {}
-T {race, the P gates the lower half and the fall race.} 0 640 0 0 0.2 0.2 {}
-C {pfet.sym} 0 730 0 0 {name=NPC1 model=pmos_lvt L=20n nfin=4}
-T {4 fins: fall race: mid8 slew offset} -20 770 0 0 0.2 0.2 {}
+T {delays t0's side by that and one or two picoseconds more. mid8 lies past the middle of its stage,} 0 550 0 0 0.2 0.2 {}
+T {whose first inverter carries the trim load, so the extra line brings the ring's two wraps back toward} 0 580 0 0 0.2 0.2 {}
+T {half a step. The N gates load the upper half of t0_b's swing and so act mostly on the rise race, the} 0 610 0 0 0.2 0.2 {}
+T {P gates the lower half and the fall race.} 0 640 0 0 0.2 0.2 {}
+C {pfet.sym} 0 730 0 0 {name=NPC1 model=pmos_lvt L=20n nfin=3}
+T {3 fins: fall race: mid8 slew offset} -20 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 700 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 730 0 0 {name=l38 lab=t0_b}
 C {lab_pin.sym} 20 760 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 730 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 240 730 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=4}
-T {4 fins: rise race: mid8 slew offset} 220 770 0 0 0.2 0.2 {}
+C {nfet.sym} 240 730 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=6}
+T {6 fins: rise race: mid8 slew offset} 220 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 700 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 220 730 0 0 {name=l42 lab=t0_b}
 C {lab_pin.sym} 260 760 0 0 {name=l43 lab=vss}

@@ -163,7 +163,16 @@ def run(body, folder, name, point, params=None, minutes=30):
     (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    return check(text, name, done.returncode)
+    return check(text, name, done.returncode, holds_start(body, folder))
+
+
+def holds_start(body, folder):
+    """True where the deck sets an .ic, itself or through an included start.sp in its folder."""
+    if re.search(r"(?im)^\.ic\b", body):
+        return True
+    start = Path(folder) / "start.sp"
+    return bool(re.search(r"(?im)^\.include\s+start\.sp\b", body)) and start.exists() \
+        and bool(re.search(r"(?im)^\.ic\b", start.read_text()))
 
 
 # channel.py and converge.py call the single run by this name
@@ -184,10 +193,15 @@ def body(path):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def check(text, name, returncode=0):
-    """Values printed as 'name = number'. Raises on anything that makes the run worthless."""
+def check(text, name, returncode=0, start=False):
+    """Values printed as 'name = number'. Raises on anything that makes the run worthless.
+
+    With start set the deck holds a node by an .ic, which source stepping keeps and the
+    pseudo-transient that follows its failure does not, so that failure is fatal too."""
     if errors := [line.strip() for line in text.split("\n") if ERROR.search(line)]:
         raise SimulationError(f"{name}: {errors[0][:200]}")
+    if start and re.search(r"source stepping failed", text, re.IGNORECASE):
+        raise SimulationError(f"{name}: source stepping failed, so the operating point dropped the start's .ic")
     if failed := [match[1] or match[2] for match in FAILED.finditer(text)]:
         raise SimulationError(f"{name}: measure {failed[0]} failed")
     if returncode:

@@ -245,3 +245,21 @@ def test_the_development_header_carries_signoffs_options(monkeypatch):
     text = spice.header(spice.corner("ss"))
     assert ".option seed=1 reltol=1e-3" in text
     assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
+
+
+def test_failed_source_stepping_fails_a_deck_that_holds_a_start():
+    log = CLEAN.replace("Doing analysis", "Warning: source stepping failed\nNote: Transient op started\nDoing analysis")
+    assert "source stepping failed" in log
+    with pytest.raises(spice.SimulationError, match="source stepping"):
+        spice.check(log, "deck", 0, start=True)
+    assert spice.check(log, "deck", 0, start=False) == {"figure": 1.5e-12}
+
+
+def test_a_start_is_found_in_the_deck_or_its_start_file(tmp_path):
+    assert spice.holds_start(".ic v(x)=0.1\n", tmp_path)
+    assert not spice.holds_start(".include start.sp\n", tmp_path)
+    (tmp_path / "start.sp").write_text("* no start\n")
+    assert not spice.holds_start(".include start.sp\n", tmp_path)
+    (tmp_path / "start.sp").write_text(".ic v(xrx.xclk.in)=0.05\n")
+    assert spice.holds_start(".include start.sp\n", tmp_path)
+    assert not spice.holds_start("* no include\n", tmp_path)

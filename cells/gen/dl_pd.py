@@ -12,8 +12,8 @@ SERIES  = 1
 CROSS   = 2
 PULL    = 2
 LATCH   = 2
-SLEW_N  = 4
-SLEW_P  = 4
+SLEW_N  = 6
+SLEW_P  = 3
 
 
 def race(sheet, edge, early, late, vote):
@@ -70,10 +70,10 @@ def detector():
     sheet.title("Slew compensation on t0_b")
     sheet.text("mid8 carries the trim load, so its edges are two to three times slower than t0's, and the first")
     sheet.text("buffer then reads mid8 about 3.5 ps late at the operating code of every corner. Gate load on t0_b")
-    sheet.text("delays t0's side by that and about 1 ps more. mid8 lies past the middle of its stage, whose first")
-    sheet.text("inverter carries the trim load, so the extra picosecond of line brings the ring's two wraps back")
-    sheet.text("toward half a step. The N gates load the upper half of t0_b's swing and so act mostly on the rise")
-    sheet.text("race, the P gates the lower half and the fall race.")
+    sheet.text("delays t0's side by that and one or two picoseconds more. mid8 lies past the middle of its stage,")
+    sheet.text("whose first inverter carries the trim load, so the extra line brings the ring's two wraps back toward")
+    sheet.text("half a step. The N gates load the upper half of t0_b's swing and so act mostly on the rise race, the")
+    sheet.text("P gates the lower half and the fall race.")
     sheet.row([("NPC1", "vdd", "t0_b", "vdd", SLEW_P, "fall race: mid8 slew offset"),
                ("NMC1", "vss", "t0_b", "vss", SLEW_N, "rise race: mid8 slew offset")])
 
