@@ -80,8 +80,8 @@ T {delays t0's side by that and one or two picoseconds more. mid8 lies past the 
 T {whose first inverter carries the trim load, so the extra line brings the ring's two wraps back toward} 0 580 0 0 0.2 0.2 {}
 T {half a step. The N gates load the upper half of t0_b's swing and so act mostly on the rise race, the} 0 610 0 0 0.2 0.2 {}
 T {P gates the lower half and the fall race.} 0 640 0 0 0.2 0.2 {}
-C {pfet.sym} 0 730 0 0 {name=NPC1 model=pmos_lvt L=20n nfin=3}
-T {3 fins: fall race: mid8 slew offset} -20 770 0 0 0.2 0.2 {}
+C {pfet.sym} 0 730 0 0 {name=NPC1 model=pmos_lvt L=20n nfin=5}
+T {5 fins: fall race: mid8 slew offset} -20 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 700 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 730 0 0 {name=l38 lab=t0_b}
 C {lab_pin.sym} 20 760 0 0 {name=l39 lab=vdd}

@@ -13,7 +13,7 @@ CROSS   = 2
 PULL    = 2
 LATCH   = 2
 SLEW_N  = 6
-SLEW_P  = 3
+SLEW_P  = 5
 
 
 def race(sheet, edge, early, late, vote):
