@@ -13,9 +13,9 @@ EDGE    = 15e-12
 BENCHES = spice.ROOT / "benches"
 
 # dl_pd walk: mid8's edges start WALK_LATE on t0's and walk WALK_STEP a period to WALK_EARLY and back.
-# The flips move by some picoseconds with the delay code, because mid8's slew does (about +3 ps at
-# code 0 and -2 ps at 63, tt), so the walk is wide and its step coarse.
-WALK_LATE   = 6.0e-12
+# The flips move by some picoseconds with the delay code, because mid8's slew does, and the load on
+# t0's side puts them up to about +7 ps at code 16 at ss, so the walk is wide and its step coarse.
+WALK_LATE   = 10.0e-12
 WALK_EARLY  = -6.0e-12
 WALK_STEP   = 1.0e-12
 WALK_SETTLE = 2

@@ -156,13 +156,17 @@ while index < count
   meas tran t0_fall   when v(t0)=$&half_vdd   fall=1 td=$&t0_rise
   meas tran mid_fall  when v(mid8)=$&half_vdd fall=1 td=$&t0_rise
   meas tran mid_rise  when v(mid8)=$&half_vdd rise=1 td=$&t0_fall
+  meas tran t7_rise   when v(t7)=$&half_vdd   rise=1 td=$&t0_rise
+  meas tran t7_fall   when v(t7)=$&half_vdd   fall=1 td=$&t0_fall
+  let last_rise = (mid_fall - t7_rise) * 1e12
+  let last_fall = (mid_rise - t7_fall) * 1e12
   let rise[index] = (mid_fall - t0_rise) * 1e12
   let fall[index] = (mid_rise - t0_fall) * 1e12
   let code = held[index]
   let row_rise = rise[index]
   let row_fall = fall[index]
   let row_race = rise[index] - fall[index]
-  echo "code $&code: rise $&row_rise fall $&row_fall difference $&row_race"
+  echo "code $&code: rise $&row_rise fall $&row_fall difference $&row_race t7 to mid8 $&last_rise $&last_fall"
   let index = index + 1
 end
 let mean = (rise + fall) / 2
