@@ -61,9 +61,12 @@ lane (about 3000 transistors) with the compact channel of section 5; section 3.3
 
 2.2 Method
    The sign-off decks solve their operating point in one pass, with ``rst_n`` low and every code at its DC
-   value. The control block starts with ``optran 0 0 0 2p 0.5n 0``, so ngspice skips the direct solve, gmin
-   and source stepping and finds the operating point by a transient from zero to 0.5 ns with every source
-   held at its t = 0 value. The transient proper then starts from that point, with no ``uic`` and no ``.ic``.
+   value. The control block starts with ``optran 0 0 1 2p 0.5n 0``, so ngspice skips the direct solve and
+   gmin stepping, tries source stepping, and otherwise finds the operating point by a transient from zero to
+   0.5 ns with every source held at its t = 0 value. The transient proper then starts from that point, with
+   no ``uic``. The lane and position decks hold clk_rx's coupling node at its running bias by an ``.ic``
+   through the solve. The pseudo-transient alone (``optran 0 0 0``) did not keep that ``.ic``, and t0's duty
+   was still 3.6 ps off at 3.1 ns (lane, tt); with source stepping first it settled by 1.1 ns.
    A 100 Mohm shunt on every node (``rshunt=1e8``, 7 nA at vdd) gives the dynamic flops of demux4 and clkdiv
    and the switched trim loads a DC path; with 1 Tohm the operating point came out NaN. The clock deck of the
    new cells solves in 24 CPU s at tt this way, where source stepping had not finished after several minutes.
@@ -82,8 +85,8 @@ lane (about 3000 transistors) with the compact channel of section 5; section 3.3
    (Gear), and compares them from 0.75 ns on. Every vdd/2 crossing of an edge probe is paired with the nearest
    crossing of the other run, and a crossing without a partner within a quarter period fails. Level probes
    are compared on the reference's time points. A setting passes within 0.5 ps on the edges and 2 mV on the
-   levels. The bench's stimulus and code files go in with ``--file NAME=PATH``. Runs are kept in the run
-   folder under a hash of the deck text, so candidates share one reference.
+   levels. The bench's stimulus and code files go in with ``--file NAME=PATH``. Every call runs its
+   own candidate and reference, and no run is kept for another call.
 
 3.2 Results
    The first lane's deck (``benches/lane.sp`` with the cells and levels as committed, compact channel, start

@@ -266,3 +266,136 @@ The status column names the run that covers each case in this tree.
      - open: the two benches share one blocks run a corner; the CI run of commit 7c3bec3 took 107 minutes and
        490 CPU minutes on 8 cores (with development runs beside it), against 30 minutes and about 200 CPU
        minutes; the duty tracking added 14 ns to each clock deck
+
+4. Review of the lane at five corners
+-------------------------------------
+
+The lane at five corners was read netlist by netlist, its measurements were checked with single slips planted
+in a copy of the measurement code, and its cost was measured by block and by setting. That gave F1 to F5, C1 to
+C3 and I1 to I4. The plan was then read again, which gave G1 to G5. The status column names the run that
+covers each case in this tree. F2 to F4, G3 and G4 belong to the clock path against mismatch, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - F1
+     - The clock deck loaded the early and late taps with a 2+2-fin inverter, far lighter than a tap_mux input,
+       so at ss the line's code for T/2 was wrong for the lane by 19 ps.
+     - high
+     - tap_in as a leaf cell and the tap load of every deck; delay trim re-centred for those loads.
+     - ``make trim`` at five corners at 1x and 2x wire; t0 to mid8 in the position deck within +-3 ps of T/2.
+     - met: T/2 code 14.76 or more codes from each end (doc/failures.rst 4.20); t0 to mid8 in the position deck
+       within the figures of README Table 2
+   * - F2
+     - One sigma of mismatch in clk_rx's first stage moves the duty by about 5 ps, beyond the trim range for
+       about one lane in five.
+     - high
+     - Larger first stage and replica, duty code of 5 bits or more.
+     - clk_rx over 40 seeds at ss and ff.
+     - open (clock path against mismatch)
+   * - F3
+     - duty_det's 40-seed offset is 7.0 ps at ss, mostly in the complement path and steering switches.
+     - high
+     - t4 integrated alone, chopped at the input.
+     - duty_det over 40 seeds with the chop.
+     - open (clock path against mismatch)
+   * - F4
+     - tap_mux's dynamic first position stage gives a capture no resolution time; a late select on a forward
+       wrap cuts a runt.
+     - medium
+     - Static first stage; p3 and its complement from their own latches.
+     - tap_mux moves at ss_cold stepped through +-5 ps around the mux clock's rising edge.
+     - open (clock path against mismatch)
+   * - F5
+     - The five-bit trim stepped by 5.4 ps at its carries.
+     - medium
+     - Every code step at most 3 ps.
+     - ``make trim`` at five corners.
+     - met: largest step 2.67 ps over five corners at 1x and 2x wire, monotonic (doc/failures.rst 4.20)
+   * - C1
+     - Every BSIM-CMG instance is evaluated at every Newton iteration, so only fewer transistors or fewer
+       simulated nanoseconds make a deck cheaper.
+     - high
+     - Decks hold only the transistors their figures need, with tap_in as tap loads.
+     - CPU minutes printed by every bench, and each deck's transistors, nanoseconds and CPU minutes.
+     - built: README section 3.4 gives the figures of the last full run
+   * - C2
+     - The blocks and lane benches shared one run of the clock deck through a cache.
+     - high
+     - Codes picked on a model of a short characterisation deck; every bench runs its own decks.
+     - No cache in the tree; each bench's CPU minutes within budget.
+     - met for the cache (doc/failures.rst 1.12); the budgets as README section 3.4 gives them
+   * - C3
+     - The lane's clock settled in about 5.5 ns; the relaxed tolerances were checked over 2 ns only.
+     - medium
+     - Coupling node started at its running bias; abstol 1e-10 and vntol 1e-5 once confirmed.
+     - Convergence check of the lane at tt and ff_hot and of the position deck at ff_hot over a full run.
+     - see doc/convergence.rst 3.5
+   * - I1
+     - The early and late samplers' errors gated nothing and were compared at the best of three offsets.
+     - medium
+     - Rows of the project's configuration, compared at the one offset the latency fixes.
+     - The lane at five corners.
+     - built: rows early_errors and late_errors, README Table 1
+   * - I2
+     - 21 of 61 planted slips passed the tests.
+     - medium
+     - Tests with unequal values in both orders, a clock with a duty error, a run that stops short.
+     - The same slips planted again at the next review.
+     - built: tests for the seven slips the review named (worse of two eyes, swapped sampling instants, the
+       pick's aperture sign and worse edge, a waveform read short, the lane window and stop, the early and late
+       comparison, the tap step over seven positions), each planted once in a copy and caught; the 61 slips were
+       not planted again
+   * - I3
+     - No record of a cited run was committed, and one claim of the README had not been measured.
+     - medium
+     - The values file of each cited run committed; claims match what was run.
+     - Read at the next review.
+     - built: doc/records holds the values of each run the README cites; the claim that every demux4 output
+       matched its sampler is gone
+   * - I4
+     - The convergence tool kept a run cache, and development runs used another compatibility mode.
+     - low
+     - No cache; one mode.
+     - Read at the next review.
+     - built: no cache; every run writes sign-off's asap7 ``.spiceinit`` lines (``aperture`` gave the same 167
+       values in both modes)
+   * - G1
+     - A duty code at clk_rx's bias point settles with the input's RC, so a short sweep reads it late.
+     - high
+     - A code acting on the second stage.
+     - The model's predicted duty beside the measured one at every corner.
+     - met: the duty code acts on clk_rx's second stage and takes effect within 150 ps; the blocks bench prints
+       the model's duty error beside the position deck's (README Table 2)
+   * - G2
+     - A 5-bit code cannot keep the T/2 code 5 codes from each end at ss and ff.
+     - high
+     - 6 bits, checked at 1x and 2x wire.
+     - ``make trim`` at five corners at both wire loads.
+     - met (F1, F5)
+   * - G3
+     - A 4-bit duty code that covers 3 sigma has a 5.5 ps LSB.
+     - high
+     - 5 bits or more, LSB at most 1.5 ps.
+     - Duty error at every corner in the position deck.
+     - open (clock path against mismatch); the duty code is 4 bits
+   * - G4
+     - The first chop cancels only the switch offset, and "move when both decisions agree" stops in a dead band.
+     - high
+     - t4 alone, chop at the input, code the mean of one search per phase.
+     - duty_det seeds with the chop; logic case with the duty code forced three codes off.
+     - open (clock path against mismatch); the model's search rule takes one search per chop phase already
+   * - G5
+     - The budget table did not add up, and half speed inside the blocks bench made it the longest job.
+     - medium
+     - tap_in as tap loads in the short decks, half speed as a bench of its own, budgets restated.
+     - CPU minutes printed by every bench, CI time recorded.
+     - built for the full-speed benches (README section 3.4); the half-speed bench is not built

@@ -80,6 +80,54 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    instant again with KLU, and with Sparse the decks of all five corners ran to the end (README, Table 1). The
    decks are back on the default Sparse solver.
 
+1.12 Clock deck shared between benches
+   The blocks and lane benches shared one run of the 66 ns clock deck at each corner through a cache keyed
+   on a digest of the deck's inputs, so a change to an input the digest missed would have left both benches
+   reading old figures, and without the cache the searches would have run twice and CI would have passed its
+   120-minute limit. Fix: the clock deck and the cache are gone. Each bench runs its own decks in its own run
+   folder, the codes come from the clock-path model of a 11 to 15 ns characterisation deck (knitphase.clockmodel),
+   and no sign-off bench runs a transistor search. The convergence check keeps no run cache either.
+
+1.13 The pseudo-transient start lost the coupling node's bias
+   ``optran 0 0 0`` skips the source stepping, and the pseudo-transient it runs instead does not keep an
+   ``.ic`` on clk_rx's coupling node, so the lane's clock settled from the wrong bias. With ``optran 0 0 0``
+   and the node started at its running bias, t0's duty was still 3.6 ps off at 3.1 ns (lane, tt); with
+   ``optran 0 0 1``, which runs source stepping first, it settled by 1.1 ns. Every deck now starts with
+   ``optran 0 0 1 2p 0.5n 0``, and a test reads that line from every deck.
+
+1.14 Vectors of a stopped run
+   In the characterisation deck the pick is made inside the run, between a ``stop`` and the ``resume``, from
+   an ASCII rawfile written by ``shell`` and read back by ``load``. A ``let`` made before the ``load`` belonged
+   to the loaded plot and vanished with it, and the resumed run kept the stop time breakpoints of the earlier
+   holds. Fix: each ``let`` is made in the current plot, and ``delete all`` clears the breakpoints before each
+   resume.
+
+1.15 Edges launched before a code change settled
+   The first characterisation holds changed the code and measured the next period, but a duty code takes
+   about 150 ps to reach clk_rx's output and a delay code one period to reach every stage. Fix: each hold
+   launches its measured edges 150 ps after the code change.
+
+1.16 A relative run folder
+   ``python -m knitphase.spice DECK --dir build/run`` failed, because ngspice runs in the run folder and
+   the relative paths given to it no longer pointed there. Fix: the folder is made absolute first.
+
+1.17 A lane window of 129 UI compared 126 bits
+   With the lane stopped at the settle time plus 129 UI plus 0.6 ns, the analysis compared 126 bits at some
+   clk2g phases, one short of the 127 the rows need, because the word boundary of the first and last nibble
+   falls inside the window's ends. A window of 134 UI compares 134 bits at every phase.
+
+1.18 Source stepping failed at ss_cold after a change elsewhere
+   With 4+4 fins of gate load on dl_pd's t0 side, source stepping failed at ss_cold in the characterisation
+   and position decks, and ngspice went on with the pseudo-transient, which drops the ``.ic`` on clk_rx's
+   coupling node. The clock then started from its static bias, the first holds of the characterisation were
+   read while t0 still drifted, and the model's edge residual came out at 320 ps and its duty error at 73 ps
+   (blocks bench, ss_cold, commit aebeb63). The failure does not follow the size: 3+3 and 6+3 fins solve, 4+4,
+   5+5, 5+3 and a dummy inverter of 3+3 fins do not, and without any ``.ic`` 4+4 still fails; gmin stepping
+   first, 10 to 50 source steps, ``itl1`` up to 2000 and a 10 Mohm shunt did not help. Fix for the figures: a
+   deck that holds a start by ``.ic`` now fails when source stepping fails, so a lost start can never pass for
+   a settled clock. The cause inside the deck was not found, so any change to a cell can bring it back at a
+   corner.
+
 2. Channel
 ----------
 
@@ -264,6 +312,86 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    window waits for the next duty step boundary after the delay search. Tracking ends within one code of
    duty_det's flip point either way: at ff_hot it went from 9 to 11 where code 10 lay on the flip point,
    and the duty error there is 3.84 ps.
+
+4.18 Delay line for the lane's real tap loads
+   With every tap loaded by three tap_in, as the lane loads it, the stage of 4.15 put the T/2 code beyond its
+   range at ss (150 ps for 7.5 stages at code 0, 2x wire). The stage now has drive devices of 24 N and 30 P
+   fins with a 42/52 and 40/50-fin leg on each inverter, its own leg enables for each inverter, six switched
+   gate-capacitor bits on ``mid`` and no keepers, and t8 carries one tap's share of three tap_in. Failures met
+   on the way, each fixed (``dl_trim``, 64 codes, five corners, 1x and 2x wire):
+
+   - Varactor bits 0 to 3 carried most of the mismatch of the trim and were worth less than their weights.
+     Every bit is now a switched gate capacitor.
+   - Varactor bits 0 and 1 alone still gave non-monotonic steps at some corners.
+   - A wire load on each switched node broke the step 31 to 32 at 2x wire. The capacitor sizes now count the
+     wire.
+   - Small switches made the trim convex, with short steps at the top of the code. The switches scale with
+     the bit weight.
+   - A leg enable shared by both inverters of a stage gave half-speed ratios of 1.68 to 1.78. Each inverter
+     has its own enable, and the ratio is 2.01 to 2.07.
+   - Sizes tuned with stand-in code buffers moved the step 31 to 32 when the real buffers were put back. The
+     buffers are 4, 6, 10, 20, 40 and 80 fins by bit, and the tuning was repeated on them.
+
+   The T/2 code is 34.45, 16.86, 23.31, 47.86 and 39.33 at tt, ss, ss_cold, ff and ff_hot at 1x wire, 15 or
+   more codes from each end, with every step at most 2.63 ps and the span 113.7 to 115.0 ps (``make trim``).
+
+4.19 Clock-path model
+   The model of knitphase.clockmodel predicts every position's delay and both detectors' decisions from one
+   characterisation deck. Its first forms failed on the following, each fixed:
+
+   - The duty code's bits do not add, because each bit changes the drive ratio of clk_rx's second stage. The
+     duty is fitted through that ratio on the duty sweep, and the bit sum is kept as a figure beside it.
+   - The delay bits do not add either. The weights carry a pairwise term set by the full-scale hold.
+   - dl_pd's flip point moves with the delay code. It is measured at codes 0 and 32 and taken as linear in the
+     code between.
+   - The coupling node of clk_rx was started from a fixed value, but the clock lane's pad sits at its static
+     level until the TX phases have run once, and the node relaxes toward the replica meanwhile. The start is
+     found by secant steps on the bias error over short runs of the clock lane and clk_rx (3 ns each).
+   - Holds of one fixed length were too short at the slow codes, where the last edge launched could not run
+     7.5 stages to mid8 before its hold ended. Each hold lasts two periods or more, as its code's delay needs.
+
+4.20 The line's edge races drifted apart with the code
+   With the stage of 4.18 (first inverter 82:66 P:N fins) the rise race less the fall race at the T/2 code
+   was -1.2 ps at ss (code 17), +2.6 at ss_cold, +5.3 at tt, +6.0 at ff_hot and +11.2 at ff (48), so the taps'
+   duty drifted along the line and the data mux outputs carried a 6.2 ps duty error at ff against 4 ps, with
+   both ring wraps out of their window (blocks bench, ff). The difference did not follow a fixed slope in the
+   code: measured at codes 8 and 56 it grew by 0.23 ps a code at ff, 0.15 at tt and not at ss, and lay within
+   1 ps of zero at code 0 at every corner (``dl_race``). Moving the capacitors toward P lowered the slope
+   about evenly at every corner, so the spread from ss to ff stayed near 9 ps. Equal N and P fins in both
+   inverters gave -9.1 to -1.3 ps. From there, one step of each of four sizes gave nearly independent levers:
+   the first inverter's P:N moves every corner alike, the second inverter's threshold on mid's slow edges
+   moves it the other way, and the capacitor and switch ratios move ff more than ss. Fix: equal fins in the
+   first inverter, 82:64 N:P in the second, capacitors at 52:48 N:P and switches at 3:2 with as many fins as
+   their capacitors. The race difference is -1.17 to +0.97 ps at the five corners at 1x and 2x wire, with the
+   T/2 code 14.76 or more codes from each end, every step at most 2.67 ps and monotonic (``make trim``). At half
+   speed the races still differ by +7.0 ps at tt and +9.5 ps at ss at the half-speed T/2 code (``dl_race``,
+   half_mode = 1), which is open with the half-speed bench.
+
+4.21 dl_pd read mid8 late on its slow edge
+   Both races of dl_pd flipped when the line's 7.5 stages were short of T/2 by 3.2 to 4.0 ps at every corner's
+   T/2 code (``flip_dl_pd``), because mid8 carries the trim capacitors and its slow edge costs the first
+   buffer of dl_pd more delay than t0's fast one. The line was trimmed short, every ring step with it, and
+   both wraps came out at 13 to 16 ps against 8.3 +- 4 ps (blocks bench, tt, ss, ff). A third inverter in
+   each input path moved the rise race from -3.41 to -2.87 ps at tt and left the fall race, so the buffers'
+   slew dependence is not the lever. Fix: 3+3 fins of gate load on t0's first buffer output, which delays t0's
+   side by about as much as mid8's edge costs. With the line of 4.18 the flips at the T/2 codes were then
+   +0.24/-0.50 ps (tt), +1.48/above +1.7 ps (ss), +0.67/+0.24 ps (ss_cold), -0.30/-1.37 ps (ff) and +0.35/-0.31 ps
+   (ff_hot), rise and fall, from a 0.25 ps walk. A gate load's delay scales with the corner, about twice as much
+   at ss as at ff, while the slew penalty is nearly the same everywhere, so no fixed load centres both races at
+   both ends. A phase blender of t7 and t8, which would give both inputs a tap's edge, was not tried.
+
+4.22 Ring wraps a picosecond or two long
+   With the races balanced (4.20) and dl_pd centred (4.21), the wrap 7 to 8 was still 12.46 ps at ff against
+   12.3 ps, and the mean of the two wraps 8.7 to 11.2 ps over the corners against the 8.3 ps of half a step
+   (blocks bench, five corners, commit 38b63f3). The wrap is T/2 less seven steps, which is the delay from t7
+   to mid8 when dl_pd flips at T/2, and that is the stage's first inverter, which carries the trim load: 9.5 to
+   12.3 ps at the T/2 code against a stage of 16.4 ps (``dl_race`` with t7 probed, tt, ss, ff). The line's
+   7.5-stage point therefore lies past mid8. Fix: more load on dl_pd's t0 side than the slew offset needs, so
+   the loop sets the line about 1 to 2 ps longer than t0 to mid8 = T/2. 4+4 fins left ff at the same code,
+   because the rise race's search stayed at 47, and broke the operating point at ss_cold (1.18). 6 N and 3 P
+   fins solved at ss_cold but left ff at code 48 again, since the rise race's flip at code 48 did not move on
+   dl_pd's 1 ps walk. With 6 N and 5 P fins the two searches end at 48 and 50 at ff, and the code at 49. Equal delays in the two inverters of a
+   stage would be the cleaner fix, but they move every trim code and need the trim re-centred.
 
 5. Tap multiplexer
 ------------------

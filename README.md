@@ -48,10 +48,12 @@ The blocks are listed in the following table.
 | rx_term | xschem leaf | 50 Ω to vdd | 0 |
 | clk_rx | xschem leaf | AC-coupled receiver biased from a replica of its first stage, 4-bit duty trim | 34 |
 | duty_det | xschem leaf | integrate and dump of t4's high-time error over 16 periods on an H-bridge, then a StrongARM | 108 |
-| dl_stage | xschem leaf | inverter pair, 5-bit trim load on its inner node, split drive for half speed | 31 |
-| delay_line | SPICE | nine dl_stage, shared code buffers, taps t0 to t7, dummy t8, trim node mid8 | 319 |
-| dl_pd | xschem leaf | two edge races of t0 against mid8, one vote each | 44 |
-| tap_mux | xschem leaf | 4-bit Gray position register, 16:1 multiplexer tree addressed by the code, reset synchroniser | 250 |
+| dl_stage | xschem leaf | inverter pair, 6-bit switched trim load on its inner node, a half-speed leg on each inverter | 36 |
+| delay_line | SPICE | nine dl_stage, shared code buffers, taps t0 to t7, t8 loaded as one tap, trim node mid8 | 378 |
+| dl_pd | xschem leaf | two edge races of t0 against mid8, one vote each, t0's side loaded for mid8's slow edge | 46 |
+| tap_in | xschem leaf | tap_mux's input network: each tap's splitter, always-on pass gate and first-level leaf gates | 96 |
+| tap_tree | xschem leaf | tap_mux's 4-bit Gray position register, the rest of the 16:1 tree, reset synchroniser | 154 |
+| tap_mux | SPICE | tap_in joined to tap_tree | 250 |
 | sampler | xschem leaf | StrongARM with SR latch, 48-fin input pair, clock gate | 25 |
 | demux4 | xschem leaf | dynamic 1:2 on the sampler clock, then the clk2g stage | 64 |
 | clkdiv | xschem leaf | divide by 2 and 4 of the data clock, reset released through two flops | 54 |
@@ -123,28 +125,31 @@ ckd pulse over the position run is 120.66 ps (ss).
 
 ### 3.3 Block runs and crossed corners
 
-Table 3 gives the block runs outside sign-off. Each is a development deck in benches/dev or a make target, run
-once on the schematic of this revision at the corners named.
+Table 4 gives the block runs outside sign-off. Each is a development deck in benches/dev or a make target, run
+once on the schematic at the corners named. The rows marked with an asterisk ran on the cells of commit 7c3bec3,
+before tap_in, the six-bit delay line and the load on dl_pd's t0 side, and were not repeated on this revision:
+the tap_mux netlist is unchanged, but its runs drove the five-bit line at that line's codes.
 
 | Run | Corners | Result |
 |---|---|---|
-| clk_rx start-up from zero volts (``clk_rx_start``) | ss_cold, ff, tt | ck toggles by 2.5, 1.5 and 1.5 ns; duty error at 20 ns 0.45, 0.73 and -0.34 ps at the best code |
-| clk_rx duty trim (``clk_rx_trim``) | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
+| clk_rx start-up from zero volts (``clk_rx_start``)* | ss_cold, ff, tt | ck toggles by 2.5, 1.5 and 1.5 ns; duty error at 20 ns 0.45, 0.73 and -0.34 ps at the best code |
+| clk_rx duty trim (``clk_rx_trim``)* | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
 | duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
 | duty_det over mismatch seeds 1 to 40 (``duty_det_seed``, ``python3 -m knitphase.mismatch``) | ss, ff | \|mean\| + 3 sigma at 4 GHz 7.00 ps at ss (mean +0.20, sigma 2.27 ps) and 3.65 ps at ff (mean -0.16, sigma 1.16 ps); at 2 GHz 9.01 ps at ss (mean -0.43, sigma 2.86 ps) and 8.55 ps at ff (mean -2.56, sigma 2.00 ps); against 1 ps. Seeds 17 and 29 at ff solved their operating point by the pseudo-transient (``start=1``) after the direct solve failed |
-| delay line trim (``dl_trim``) | five corners | code for T/2 at 17.2, 5.5, 10.0, 25.9 and 20.2 (tt, ss, ss_cold, ff, ff_hot), 5 or more codes from each end; LSB 2.1 to 2.8 ps |
-| dl_pd races (``dl_pd_offset``) | tt, ss | offsets -0.05 and -0.08 ps, hysteresis 0.8 to 1.0 ps |
-| tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
-| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
-| tap_mux reset, ``make mux_reset`` (20 releases, line at code 16) | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
-| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code) | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
-| duty search with the data mux parked at position 12, ``make duty_parked`` | ss | duty code 6 searched and 8 tracked, delay code 3, and every ring figure equal to the run parked at 0 (duty error 3.11 ps); the deck walks the mux back to 0 during the delay search, so tracking ran at position 0 |
-| duty code forced off its search, ``make trim_offset`` | ss (+3, -3), ff (-3, +3) | step 17.4, 16.9, 16.9 and 16.9 ps, span 118.6, 115.6, 116.6 and 116.7 ps; wraps 9.07/8.02, 1.08/21.81, 6.02/13.02 and 14.50/4.60 ps; duty error 5.61, 12.12, 6.05 and 7.92 ps (ss +3 before the dummy clock loads) |
+| delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps |
+| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 0.25 ps walk, line of doc/failures.rst 4.18) | five corners | at each corner's T/2 code, rise / fall: +0.24/-0.50, +1.48/above +1.7, +0.67/+0.24, -0.30/-1.37 and +0.35/-0.31 ps (tt, ss, ss_cold, ff, ff_hot); hysteresis 0.81 to 1.19 ps |
+| tap_mux delay and duty at sixteen positions (``tap_mux_static``)* | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
+| tap_mux select timing at each tree level (``tap_mux_window``)* | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
+| tap_mux reset, ``make mux_reset`` (20 releases, line at code 16)* | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
+| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code)* | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
+| duty search with the data mux parked at position 12, ``make duty_parked``* | ss | duty code 6 searched and 8 tracked, delay code 3, and every ring figure equal to the run parked at 0 (duty error 3.11 ps); the deck walks the mux back to 0 during the delay search, so tracking ran at position 0 |
+| duty code forced off its search, ``make trim_offset``* | ss (+3, -3), ff (-3, +3) | step 17.4, 16.9, 16.9 and 16.9 ps, span 118.6, 115.6, 116.6 and 116.7 ps; wraps 9.07/8.02, 1.08/21.81, 6.02/13.02 and 14.50/4.60 ps; duty error 5.61, 12.12, 6.05 and 7.92 ps (ss +3 before the dummy clock loads) |
 | demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps |
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
 The crossed corners are ff at 105 °C and 0.665 V (ff_hot_lowv), ss with R and C at 0.85 (ss_rc_low) and ff with R
-and C at 1.15 (ff_rc_high). Table 4 gives what ran there.
+and C at 1.15 (ff_rc_high). Table 5 gives what ran there, all on the cells of commit 7c3bec3 (the five-bit line
+and the dl_pd without its t0 load); none of it was repeated on this revision.
 
 | Block and run | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|
@@ -210,11 +215,12 @@ mux parked at position 12 during the duty search, and `make trim_offset OFFSET=3
 three codes off its search result. `make train`, `make eye` and `make datasheet` are not built yet and exit with
 an error.
 
-The blocks and lane benches share one run of the blocks decks (clock path, pulse response, sampler aperture) at
-each corner. The first bench to start runs them and stores the results in build/shared under a digest of the
-corner, the parameters and every file the decks read, and the other bench waits for it and reads them. A lane
-run after a blocks run at the same corner therefore reruns only the lane, and any change to a cell, deck or
-script starts afresh.
+Each bench runs its own decks in its own run folder and prints only the figures it made. No bench reads
+another's results, and nothing is cached between runs. The blocks bench runs the characterisation deck, the
+short decks of the detectors and the data mux, the pulse response and the sampler aperture, picks the codes and
+positions on the clock-path model (``knitphase.clockmodel``), and then runs the position deck at those codes.
+The lane bench runs the same decks up to the pick and then the transistor lane. `make search CORNER=ss` runs
+the trim searches on transistors (``benches/dev/search.sp``) and prints their codes beside the model's.
 
 The project needs these tools on the PATH: ngspice 45 with OSDI, xschem, and `signoff`, the sign-off command.
 `signoff run signoff/knitphase.toml` judges every row of the specification at every corner. Only a last line of
