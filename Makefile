@@ -86,12 +86,12 @@ mux_reset: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER)
 
 # Positions move only after the trims have converged, so the moves run at the delay code that the
-# blocks bench's searches found at each corner.
-MOVE_CODE_tt      := 12
-MOVE_CODE_ss      := 3
-MOVE_CODE_ss_cold := 6
-MOVE_CODE_ff      := 20
-MOVE_CODE_ff_hot  := 16
+# clock-path model picked in the blocks bench at each corner.
+MOVE_CODE_tt      := 36
+MOVE_CODE_ss      := 19
+MOVE_CODE_ss_cold := 25
+MOVE_CODE_ff      := 49
+MOVE_CODE_ff_hot  := 41
 
 mux_moves: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))

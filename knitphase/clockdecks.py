@@ -14,7 +14,7 @@ BENCHES = spice.ROOT / "benches"
 
 # dl_pd walk: mid8's edges start WALK_LATE on t0's and walk WALK_STEP a period to WALK_EARLY and back.
 # The flips move by some picoseconds with the delay code, because mid8's slew does, and the load on
-# t0's side puts them up to about +7 ps at code 16 at ss, so the walk is wide and its step coarse.
+# t0's side puts them at about +6 ps at code 16 at ss, so the walk is wide and its step coarse.
 WALK_LATE   = 10.0e-12
 WALK_EARLY  = -6.0e-12
 WALK_STEP   = 1.0e-12
