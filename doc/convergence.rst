@@ -5,7 +5,9 @@ The clock and lane decks simulate up to about 1700 ASAP7 FinFETs through the OSD
 channels. This note gives what is known of the time-step collapse seen at the fast corners, the way those
 decks reach a solved operating point, and the transient setting chosen by the convergence check
 (``python3 -m knitphase.converge``). Sections 1 and 3.1 to 3.2 come from the schematic netlists of the first
-lane (about 3000 transistors) with the compact channel of section 5; section 3.3 comes from the new cells.
+lane (about 3000 transistors) with the compact channel of section 5; sections 3.3 to 3.5 come from the new cells.
+The clock deck named in sections 1 to 3 has since been replaced by the characterisation and position decks
+(doc/failures.rst 1.12), which start and run the same way.
 
 1. Time-step collapse at the fast corners
 -----------------------------------------
@@ -145,12 +147,38 @@ lane (about 3000 transistors) with the compact channel of section 5; section 3.3
    devices (about 12 us a transistor an iteration), so the cost follows transistors times iterations more
    than time points. The decks stay at 1 ps.
 
+3.5 Relaxed tolerances over whole runs
+   abstol 1e-10 A and vntol 1e-5 V (ngspice's defaults are 1e-12 A and 1e-6 V), with the trapezoidal rule at
+   1 ps and reltol 1e-3, were run through the check over whole sign-off decks of commit 44f961d, before the
+   race balance and the dl_pd load, with the codes, positions and stimulus that the benches wrote for them: the
+   lane deck at tt (21.85 ns) and at ff_hot (22.35 ns) and the position deck at ff_hot (15.5 ns), each compared
+   from 1 ns to its end against Gear at 0.25 ps and reltol 1e-4. The probes were ``xrx.ckd``, ``xrx.ckdb`` and
+   ``clk2g`` as edges and the data pad ``drx`` as a level in the lane, and ``xrx.ckd``, ``xrx.ckdb``,
+   ``xrx.t0`` and ``xrx.mid8`` as edges and the clock pad ``crx`` as a level in the position deck. The
+   following table gives the results. CPU times are from a machine shared with other runs.
+
+   ======================  ============  ==========  ======================  ======================  ========
+   Deck                    Clock edges   Pad         Candidate               Reference               Result
+   ======================  ============  ==========  ======================  ======================  ========
+   lane, tt                0.229 ps      1.49 mV     1061 s, 24097 points    4263 s, 89878 points    passes
+   lane, ff_hot            0.212 ps      1.46 mV     1042 s, 24646 points    4293 s, 91932 points    passes
+   positions, ff_hot       0.212 ps      1.02 mV     405 s, 16426 points     1375 s, 62924 points    passes
+   ======================  ============  ==========  ======================  ======================  ========
+
+   The worst edge was ``clk2g`` in both lanes and ``xrx.ckdb`` in the position deck. The tolerances pass
+   everywhere they were run, but the sign-off decks keep ngspice's defaults in this revision. A change of
+   tolerance changes the Newton path of the operating point, which failed at ss_cold after small changes to a
+   cell (doc/failures.rst 1.18), and the relaxed setting has not been through a full sign-off run at the five
+   corners. The saving was not measured over whole runs, since the default setting was not run beside the
+   candidates; over 2 ns at tt the review found 9 % fewer Newton iterations (doc/design_review.rst, C3).
+
 4. Chosen setting
 -----------------
 
 The trapezoidal rule with a 1 ps maximum step and reltol 1e-3 (``.options method=trap``, ``.tran 1p STOP 0
 1p``) is the only setting that passed on the first lane, and it passes on the new lane at tt and ff (section
-3.3). Every sign-off deck (clock, lane, pulse and aperture) uses it, with no retry under another method. Gear
+3.3). Every sign-off deck (characterisation, short decks, position, lane, pulse and aperture) uses it, with no
+retry under another method, at ngspice's default abstol and vntol (section 3.5). Gear
 at the same step stayed about 1 ps off the reference on the first lane, even at reltol 1e-4.
 
 5. Channel model and solver

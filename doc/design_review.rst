@@ -29,8 +29,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
        uniform with a forward wrap of half a step.
      - ``make ring`` (every step of the 16-position ring, wrap included) at every corner. Logic bench with the
        corner tap tables and a skew sweep.
-     - fails at ss: the wrap 7 to 8 steps 5 ps backwards (doc/failures.rst 4.9); ff, ff_hot and the logic
-       bench open
+     - met on transistors: in the blocks bench of the last sign-off run every ring step runs forward at every
+       corner (smallest 4.91 ps, ss_cold) with both wraps within 8.3 +- 4 ps; the logic bench is open
    * - R2
      - Four demux4 dividers released by one reset start on unrelated edges, so nibbles interleave out of order.
      - high
@@ -38,7 +38,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
        released by a flop on the falling data clock.
      - clkdiv reset release swept in 25 ps steps over one period (development bench ``clkdiv_reset``), and the
        transistor lane, whose bits are read at all four demux4.
-     - release sweep at tt; the ss and ff sweeps open
+     - met: ``clkdiv_reset`` at tt, ss and ff put every nibble in its bit slot at every release point (cells
+       of commit 7c3bec3; clkdiv and demux4 are unchanged since)
    * - R3
      - Lock needs an eye three steps wide when early and late are one step from D.
      - high
@@ -50,7 +51,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - Centred pick; duty-cycle error at the data mux outputs budgeted at 4 ps and measured.
      - ``make ring`` figure sch_duty_error_max_ps over all 16 positions; lane margins of both data samplers.
-     - open: 3.2 ps at tt but 16.4 ps at ss and 6.1 ps at ss_cold, over the 4 ps budget
+     - met: duty error 1.82 to 3.63 ps over the five corners in the blocks bench of the last sign-off run, and
+       both data samplers' margins in the lane (README, Tables 1 and 2)
    * - R5
      - A switched ideal half-speed capacitor scales with cspread while the stage does not, so the half-speed
        span falls short at ff.
@@ -72,7 +74,7 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - Blocks run stepping every position at ss and ff with clkdiv attached: no mux output pulse under 100 ps.
      - met: ``make mux_moves`` steps both ways through both wraps at 10 phases of the mux clock with clkdiv
        attached, at each corner's searched delay code; shortest pulse 100.2 ps at ss, 102.5 ps at ss_cold and
-       105.9 ps at ff, clkdiv count kept
+       105.9 ps at ff, clkdiv count kept (five-bit line of commit 7c3bec3, not repeated on the six-bit line)
    * - R8
      - Eye height budgeted at the eye peak, not at the picked instant.
      - medium
@@ -180,23 +182,23 @@ The status column names the run that covers each case in this tree.
      - high
      - Replica-biased clk_rx with a 4-bit duty trim, duty_det, matched polarity legs.
      - Rows duty_error, ring_forward, wrap_7_8 and wrap_15_0 of the blocks bench at every corner.
-     - met in the blocks bench at every corner (development run of this tree through ``signoff sim``, outside
-       CI), with balanced loads on ckd and ckdb and duty tracking after the delay search: duty error 1.87 to
-       3.84 ps, every ring step forward (smallest 5.98 ps, ss_cold), wraps 5.98 to 11.63 ps
-       (doc/failures.rst 4.17, 5.12)
+     - met in the blocks bench of the last sign-off run at every corner: duty error 1.82 to 3.63 ps, every ring
+       step forward, wraps 4.91 to 11.29 ps (doc/failures.rst 4.17, 4.20 to 4.22, 5.12)
    * - D3
      - dl_pd races one edge while the bench picks the code from both.
      - medium
      - Two races, code from dl_pd's own outputs.
-     - Clock deck: two binary searches on up_rise and up_fall, code their mean.
-     - built; codes printed by the blocks bench at every corner
+     - Two binary searches on up_rise and up_fall, code their mean: the model's emulation in both benches and
+       the transistor searches of ``make search``.
+     - met: the model's and the transistors' race codes agree within one code and their delay codes exactly at
+       every corner (README, Table 3)
    * - D4
      - The step is lost at ff and ff_hot on the first full-swing edge at a 4 ps maximum step.
      - high
      - 1 ps maximum step, a solved operating point.
      - Blocks and lane benches at ff and ff_hot with one method, no retry.
-     - met: the clock and lane decks ran to the end at ff and ff_hot with the trapezoidal rule at 1 ps and no
-       retry, 0 errors in 134 bits at both
+     - met: every deck of both benches ran to the end at ff and ff_hot with the trapezoidal rule at 1 ps and no
+       retry, 0 errors in 134 bits at both (last sign-off run)
    * - D5
      - Seventeen independent select flops can capture a half-period jump, no tap or two taps.
      - high
@@ -204,14 +206,15 @@ The status column names the run that covers each case in this tree.
      - ``make mux_moves`` at ss_cold and ff: no pulse under 100 ps, clkdiv count unchanged.
      - met with the multiplexer tree at each corner's searched delay code: shortest pulse 102.5 ps at ss_cold,
        100.2 ps at ss and 105.9 ps at ff, clkdiv count kept. At the untrimmed code 16 the slow corners fail
-       (95.9 ps at ss_cold, 67.7 ps and a lost count at ss), because the line's wraps then run backwards
+       (95.9 ps at ss_cold, 67.7 ps and a lost count at ss), because the line's wraps then run backwards. These
+       runs drove the five-bit line of commit 7c3bec3 and were not repeated on the six-bit line
    * - D6
      - 3018 transistors make the lane cost about 11 CPU s per simulated bit.
      - high for CI
      - 2000-transistor budget, at most 2 CPU s per bit.
      - Lane bench prints its transistor count and CPU seconds per bit.
-     - 1709 transistors, met; 10.6 CPU s per simulated bit at tt (Sparse), open against 2; a 2 ps step fails the
-       convergence check and would save about 30 % (doc/convergence.rst 3.4)
+     - 1770 transistors, met; 5.8 to 6.8 CPU s per simulated bit in the last sign-off run, open against 2; a 2 ps
+       step fails the convergence check and would save about 30 % (doc/convergence.rst 3.4)
    * - D7
      - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
      - medium
@@ -223,13 +226,14 @@ The status column names the run that covers each case in this tree.
      - low
      - RX clock path counted with the data lane.
      - Lane energy figure with its split.
-     - met: 0.387 pJ/bit at tt, of which 0.034 pJ/bit is the RX clock path counted with the data lane
+     - met: 0.529 pJ/bit at tt in the last sign-off run, of which 0.165 pJ/bit is the RX clock path counted with
+       the data lane
    * - E1
      - A duty detector on a mux output flips its sign with the polarity and runs the loop to a rail.
      - high
      - duty_det on t4, never on a mux output.
      - Duty loop with the data mux parked at position 12.
-     - met: with the data mux parked at 12 through the duty search (``make duty_parked``, ss, this revision)
+     - met: with the data mux parked at 12 through the duty search (``make duty_parked``, ss, five-bit line of commit 7c3bec3, not repeated on the six-bit line)
        the codes and every ring figure equal those of the run parked at 0 (duty code 6 searched and 8 tracked,
        delay code 3), and the duty error is 3.11 ps against 4 ps. The deck walks the mux back to position 0
        during the delay search, so the two tracking decisions ran at position 0, not 12
@@ -245,7 +249,7 @@ The status column names the run that covers each case in this tree.
      - high
      - Duty trim first, then the mean of one search on each race.
      - Trim run at ss and ff with the duty code forced 3 codes off.
-     - partly met (``make trim_offset``, OFFSET=+3 and -3 at ss and ff): the mean of the two races keeps the step
+     - partly met on the five-bit line of commit 7c3bec3, not repeated on the six-bit line (``make trim_offset``, OFFSET=+3 and -3 at ss and ff): the mean of the two races keeps the step
        (16.86 to 17.4 ps) and the span (115.6 to 118.6 ps) in all four runs, so the dead zone of E3 is absent;
        at ss -3 the races moved to 4 and 0 and at ff -3 to 22 and 19, and their mean held the line at T/2. The
        wraps follow the forced duty error itself: 9.07 and 8.02 ps at ss +3, 1.08 and 21.81 ps at ss -3, 6.02
@@ -263,9 +267,8 @@ The status column names the run that covers each case in this tree.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - open: the two benches share one blocks run a corner; the CI run of commit 7c3bec3 took 107 minutes and
-       490 CPU minutes on 8 cores (with development runs beside it), against 30 minutes and about 200 CPU
-       minutes; the duty tracking added 14 ns to each clock deck
+     - met against the plan's 40 minutes on 8 cores: the last sign-off run took 36 minutes and 207 CPU minutes,
+       with every bench running its own decks; the specification's 30 minutes is out of reach (README 3.4)
 
 4. Review of the lane at five corners
 -------------------------------------
@@ -292,8 +295,9 @@ built yet.
      - high
      - tap_in as a leaf cell and the tap load of every deck; delay trim re-centred for those loads.
      - ``make trim`` at five corners at 1x and 2x wire; t0 to mid8 in the position deck within +-3 ps of T/2.
-     - met: T/2 code 14.76 or more codes from each end (doc/failures.rst 4.20); t0 to mid8 in the position deck
-       within the figures of README Table 2
+     - met for the trim: T/2 code 14.76 or more codes from each end (doc/failures.rst 4.20). t0 to mid8 in the
+       position deck lies +0.9 to +4.9 ps from T/2, outside +-3 ps at ss and ss_cold, because dl_pd's load sets
+       the line long on purpose to centre the wraps (doc/failures.rst 4.22)
    * - F2
      - One sigma of mismatch in clk_rx's first stage moves the duty by about 5 ps, beyond the trim range for
        about one lane in five.
@@ -334,11 +338,14 @@ built yet.
      - No cache in the tree; each bench's CPU minutes within budget.
      - met for the cache (doc/failures.rst 1.12); the budgets as README section 3.4 gives them
    * - C3
-     - The lane's clock settled in about 5.5 ns; the relaxed tolerances were checked over 2 ns only.
+     - The lane's clock settled in about 5.5 ns; abstol 1e-10 with vntol 1e-5 cut the Newton iterations by 9 %
+       with no measurable change, but over 2 ns at tt only.
      - medium
      - Coupling node started at its running bias; abstol 1e-10 and vntol 1e-5 once confirmed.
      - Convergence check of the lane at tt and ff_hot and of the position deck at ff_hot over a full run.
-     - see doc/convergence.rst 3.5
+     - partly met: the clock settles by 1.11 to 1.18 ns with the coupling node started at its running bias
+       (sch_settled_ns, blocks bench); the relaxed tolerances pass over the three whole runs (doc/convergence.rst
+       3.5) but are not adopted in this revision, which signoff/pending lists
    * - I1
      - The early and late samplers' errors gated nothing and were compared at the best of three offsets.
      - medium

@@ -117,16 +117,16 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    falls inside the window's ends. A window of 134 UI compares 134 bits at every phase.
 
 1.18 Source stepping failed at ss_cold after a change elsewhere
-   With 4+4 fins of gate load on dl_pd's t0 side, source stepping failed at ss_cold in the characterisation
-   and position decks, and ngspice went on with the pseudo-transient, which drops the ``.ic`` on clk_rx's
-   coupling node. The clock then started from its static bias, the first holds of the characterisation were
-   read while t0 still drifted, and the model's edge residual came out at 320 ps and its duty error at 73 ps
-   (blocks bench, ss_cold, commit aebeb63). The failure does not follow the size: 3+3 and 6+3 fins solve, 4+4,
-   5+5, 5+3 and a dummy inverter of 3+3 fins do not, and without any ``.ic`` 4+4 still fails; gmin stepping
-   first, 10 to 50 source steps, ``itl1`` up to 2000 and a 10 Mohm shunt did not help. Fix for the figures: a
-   deck that holds a start by ``.ic`` now fails when source stepping fails, so a lost start can never pass for
-   a settled clock. The cause inside the deck was not found, so any change to a cell can bring it back at a
-   corner.
+   With 4+4 fins of gate load on dl_pd's t0 side, source stepping failed at ss_cold in the characterisation and
+   position decks, and ngspice went on with the pseudo-transient, which drops the ``.ic`` on clk_rx's coupling
+   node. The clock then started from its static bias, the first holds of the characterisation were read while t0
+   still drifted, and the model's edge residual came out at 320 ps and its duty error at 73 ps (blocks bench,
+   ss_cold, commit aebeb63, doc/records/aebeb63.blocks). The failure does not follow the size: 3+3 and 6+3 fins
+   solve, 4+4, 5+5, 5+3 and a dummy inverter of 3+3 fins do not, and without any ``.ic`` 4+4 still fails; gmin
+   stepping first, 10 to 50 source steps, ``itl1`` up to 2000 and a 10 Mohm shunt did not help. Fix for the
+   figures: a deck that holds a start by ``.ic`` now fails when source stepping fails, so a lost start can never
+   pass for a settled clock. The cause inside the deck was not found, so any change to a cell can bring it back at
+   a corner.
 
 2. Channel
 ----------
@@ -369,29 +369,31 @@ Each failure met while building the lane, with its cause and the fix. Figures na
 
 4.21 dl_pd read mid8 late on its slow edge
    Both races of dl_pd flipped when the line's 7.5 stages were short of T/2 by 3.2 to 4.0 ps at every corner's
-   T/2 code (``flip_dl_pd``), because mid8 carries the trim capacitors and its slow edge costs the first
-   buffer of dl_pd more delay than t0's fast one. The line was trimmed short, every ring step with it, and
-   both wraps came out at 13 to 16 ps against 8.3 +- 4 ps (blocks bench, tt, ss, ff). A third inverter in
-   each input path moved the rise race from -3.41 to -2.87 ps at tt and left the fall race, so the buffers'
-   slew dependence is not the lever. Fix: 3+3 fins of gate load on t0's first buffer output, which delays t0's
-   side by about as much as mid8's edge costs. With the line of 4.18 the flips at the T/2 codes were then
-   +0.24/-0.50 ps (tt), +1.48/above +1.7 ps (ss), +0.67/+0.24 ps (ss_cold), -0.30/-1.37 ps (ff) and +0.35/-0.31 ps
-   (ff_hot), rise and fall, from a 0.25 ps walk. A gate load's delay scales with the corner, about twice as much
-   at ss as at ff, while the slew penalty is nearly the same everywhere, so no fixed load centres both races at
-   both ends. A phase blender of t7 and t8, which would give both inputs a tap's edge, was not tried.
+   T/2 code (``flip_dl_pd``, line of 4.18, doc/records/6678746.flip_dl_pd), because mid8 carries the trim
+   capacitors and its slow edge costs the first buffer of dl_pd more delay than t0's fast one. The line was
+   trimmed short, every ring step with it, and both wraps came out at 13 to 16 ps against 8.3 +- 4 ps (blocks
+   bench, tt, ss, ff). A third inverter in each input path moved the rise race from -3.41 to -2.87 ps at tt and
+   left the fall race, so the buffers' slew dependence is not the lever. Fix: gate load on t0's first buffer
+   output, which delays t0's side by about as much as mid8's edge costs. With 3+3 fins the flips at code 32 were
+   -0.58 to +1.12 ps over the five corners, and +2.0 to +4.1 ps at code 0 and -0.6 to -3.5 ps at code 63. A gate
+   load's delay scales with the corner, about twice as much at ss as at ff, while the slew penalty is nearly the
+   same everywhere, so no fixed load centres both races at both ends. A phase blender of t7 and t8, which would
+   give both inputs a tap's edge, was not tried. The load was raised again for 4.22.
 
 4.22 Ring wraps a picosecond or two long
-   With the races balanced (4.20) and dl_pd centred (4.21), the wrap 7 to 8 was still 12.46 ps at ff against
-   12.3 ps, and the mean of the two wraps 8.7 to 11.2 ps over the corners against the 8.3 ps of half a step
-   (blocks bench, five corners, commit 38b63f3). The wrap is T/2 less seven steps, which is the delay from t7
-   to mid8 when dl_pd flips at T/2, and that is the stage's first inverter, which carries the trim load: 9.5 to
-   12.3 ps at the T/2 code against a stage of 16.4 ps (``dl_race`` with t7 probed, tt, ss, ff). The line's
-   7.5-stage point therefore lies past mid8. Fix: more load on dl_pd's t0 side than the slew offset needs, so
-   the loop sets the line about 1 to 2 ps longer than t0 to mid8 = T/2. 4+4 fins left ff at the same code,
-   because the rise race's search stayed at 47, and broke the operating point at ss_cold (1.18). 6 N and 3 P
-   fins solved at ss_cold but left ff at code 48 again, since the rise race's flip at code 48 did not move on
-   dl_pd's 1 ps walk. With 6 N and 5 P fins the two searches end at 48 and 50 at ff, and the code at 49. Equal delays in the two inverters of a
-   stage would be the cleaner fix, but they move every trim code and need the trim re-centred.
+   With the races balanced (4.20) and dl_pd centred (4.21), the wrap 7 to 8 was still 12.46 ps at ff against 12.3
+   ps, and the mean of the two wraps 8.7 to 11.2 ps over the corners against the 8.3 ps of half a step (blocks
+   bench, five corners, commit 38b63f3, doc/records/38b63f3.blocks). The wrap is T/2 less seven steps, which is the
+   delay from t7 to mid8 when dl_pd flips at T/2, and that is the stage's first inverter, which carries the trim
+   load: 9.2 to 12.3 ps at the T/2 code against a stage of 16.4 ps (``dl_race`` with t7 probed, five corners,
+   doc/records/4ddae7d.dl_race). The
+   line's 7.5-stage point therefore lies past mid8. Fix: more load on dl_pd's t0 side than the slew offset needs,
+   so the loop sets the line 1 to 4 ps longer than t0 to mid8 = T/2. 4+4 fins left ff at the same code, because the
+   rise race's search stayed at 47, and broke the operating point at ss_cold (1.18). 6 N and 3 P fins solved at
+   ss_cold but left ff at code 48 again, since the rise race's flip at code 48 did not move on dl_pd's 1 ps walk.
+   With 6 N and 5 P fins the two searches end at 48 and 50 at ff, and the code at 49. The rise race's flip at code
+   16 at ss then lay past the walk's late end of 6 ps, and the walk now starts at 10 ps. Equal delays in the two
+   inverters of a stage would be the cleaner fix, but they move every trim code and need the trim re-centred.
 
 5. Tap multiplexer
 ------------------

@@ -8,21 +8,19 @@ picks one of sixteen positions (eight taps on either clock edge) for its data, e
 ## 1. Status
 
 The tree holds every leaf cell of the data path and the clock path on transistors, the compact channel, the
-clock-path and lane benches with their trim searches, and the measurements with their tests. The logic, the
-model, lane_wire2x, half-speed mode, idle and the datasheet are not built yet (signoff/pending lists them).
+clock-path model with its characterisation and short decks, the blocks and lane benches, and the measurements
+with their tests. The logic, the lane model, lane_wire2x, half-speed mode, idle and the datasheet are not built
+yet (signoff/pending lists them).
 
-The last sign-off run is `.ci/run` on a clean clone of commit 7c3bec3 (8 cores, empty HOME), which holds this
-revision's cells, decks and scripts: dummy clock loads that balance the data mux outputs and a duty tracking
-step after the delay search (doc/failures.rst 4.17, 5.12), on top of the multiplexer tree in tap_mux and the
-H-bridge duty_det. It ended in SIGNOFF OPEN, with 13 of the 37 specification items passed and every other item
-in signoff/pending, and it gave the same figures as the development runs of Tables 1 and 2, which were made
-through `signoff sim` outside CI. The landing CI of the commit before, 87b4607, passed in 90 minutes.
+The last sign-off run is `.ci/run` on a clean clone of commit 4ddae7d (8 cores, empty HOME). It ended in SIGNOFF
+OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 36 minutes. Tables
+1, 2 and 6 come from that run, and its values and printed figures are in doc/records/4ddae7d.knitphase.
 
-The lane carries PRBS7 without error at all five corners, and the eye height and both margins are met at ss
-and ss_cold. In the blocks bench the tap step and the span are met at every corner where they are judged,
-every ring step runs forward, both wraps are within their budget and the duty-cycle error is 1.87 to 3.84 ps
-against 4 ps at every corner (section 3.2). The lane's cost and the CI time remain far over their aims
-(section 3.4).
+The lane carries PRBS7 without error at all five corners, the early and late samplers see no error either, and
+the eye height and both margins are met at ss and ss_cold. In the blocks bench the tap step and the span are met
+at every corner where they are judged, every ring step runs forward, both wraps are within 8.3 ± 4 ps and the
+duty-cycle error is within 4 ps at every corner (section 3.2). Each bench picks its codes on the clock-path model
+and runs its own decks, and both benches are within their CPU budgets; the whole CI run is not (section 3.4).
 
 ## 2. Block diagram
 
@@ -70,58 +68,77 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of this revision run through `signoff
-sim` outside CI, with the codes and positions of Table 2. The aggressors run PRBS9 and PRBS11 through 50 Ω on
-both sides of the victim.
+Table 1 gives the transistor lane at every corner, from the lane bench of the last sign-off run. Each lane bench
+picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same codes
+from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω on
+both sides of the victim, and the lane compares 134 bits after its last position move.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
-| Eye height at the picked instant, worse data sampler | 198.9 mV | 168.3 mV | 188.4 mV | 220.6 mV | 211.1 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 63.8 ps | 58.8 ps | 71.3 ps | 77.1 ps | 69.2 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 47.9 ps | 43.2 ps | 36.7 ps | 38.5 ps | 45.9 ps | 19 ps at ss, ss_cold |
-| Positions D, E, L | 4, 2, 6 | 2, 0, 4 | 11, 9, 13 | 14, 12, 0 | 5, 3, 7 | |
+| Early and late sampler errors, 68 bits each | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Eye height at the picked instant, worse data sampler | 196.2 mV | 171.4 mV | 168.9 mV | 202.4 mV | 207.7 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 61.3 ps | 61.3 ps | 54.2 ps | 54.2 ps | 64.3 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 51.6 ps | 41.3 ps | 53.2 ps | 61.5 ps | 50.9 ps | 19 ps at ss, ss_cold |
+| Delay code, duty code | 36, 10 | 19, 8 | 25, 10 | 49, 13 | 41, 11 | |
+| Positions D, E, L | 12, 10, 14 | 10, 8, 12 | 2, 0, 4 | 5, 3, 7 | 13, 11, 15 | |
 | Eye height of the superposed pulse response (model, first-cut pick) | 196.0 mV | 174.7 mV | 182.8 mV | 204.7 mV | 201.9 mV | |
+| Energy | 0.529 pJ/bit | 0.385 pJ/bit | 0.399 pJ/bit | 0.709 pJ/bit | 0.689 pJ/bit | 1.8 pJ/bit at tt (stretch) |
+| Lane deck, simulated | 21.85 ns | 22.85 ns | 20.85 ns | 22.35 ns | 21.35 ns | |
 
-The early and late samplers, two positions either side of the data sampler, agreed with the data they must
-see in all 68 of their bits at every corner, and every demux4 output matched its sampler.
-The energy at tt is 0.387 pJ/bit against the stretch limit of 1.8 pJ/bit: 0.332 pJ/bit in the data
-path, 0.034 pJ/bit in the RX clock path (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and
-0.020 pJ/bit for a sixteenth of the clock lane. The lane holds 1709 transistors (receiver and data transmitter;
-1799 in the whole deck), and it cost 10.6 CPU s per simulated bit at tt against the aim of 2 (9.8 to 11.2 at the
-other corners, runs side by side on 8 cores), with the trapezoidal rule at a 1 ps maximum step, the setting that
-the convergence check of doc/convergence.rst chose (0.14 ps and 1.1 mV from a tight reference at tt, 0.16 ps
-and 1.5 mV at ff, on the cells before the multiplexer tree and the H-bridge duty_det). Longer steps fail that
-check and would save little (doc/convergence.rst 3.4).
+The early and late samplers are compared with the data they must see at the one word offset that the data
+sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.165 pJ/bit in the RX clock path
+(clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and 0.020 pJ/bit for a sixteenth of the
+clock lane. The lane holds 1770 transistors (receiver and data
+transmitter; 1860 in the whole deck) and ran with the trapezoidal rule at a 1 ps maximum step, the setting of
+doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks bench of this revision run through `signoff sim`
-outside CI (schematic). Each code is the result of the bench's own binary searches on duty_det and on both races
-of dl_pd, followed by two steps of duty tracking at the final delay code, and every delay is measured at the
-data mux output ckd with the mux stepped one position at a time.
+Table 2 gives the clock path at each corner, from the blocks bench of the last sign-off run (schematic, with the
+model's prediction in parentheses). The codes come from the clock-path model: a characterisation deck (the clock
+lane and channel, clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code at zero,
+each single bit and full scale and the duty code likewise, short decks find both detectors' flip points with
+dl_stage cells driving them and the data mux delay, and the model emulates the trim logic's searches (duty first,
+then the mean of one search on each dl_pd race, then two tracking steps) on its predicted decisions. The position
+deck then steps the data mux through its sixteen positions at those codes, with its real output loads and the
+early and late taps loaded by tap_in, and every delay is measured at the data mux output ckd.
 
-| Corner | Duty code, searched / tracked | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Smallest ring step | Positions D, E, L |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 / 9 | 12 (12, 12) | 16.9 ps | 115.7 ps | 1.87 ps | 9.12 ps | 10.86 ps | 9.12 ps | 4, 2, 6 |
-| ss | 6 / 8 | 3 (3, 2) | 17.4 ps | 118.5 ps | 3.11 ps | 7.19 ps | 9.90 ps | 7.19 ps | 2, 0, 4 |
-| ss_cold | 8 / 8 | 6 (6, 6) | 17.2 ps | 118.0 ps | 2.01 ps | 5.98 ps | 9.04 ps | 5.98 ps | 11, 9, 13 |
-| ff | 12 / 12 | 20 (20, 20) | 16.6 ps | 114.8 ps | 2.91 ps | 11.34 ps | 11.62 ps | 11.34 ps | 14, 12, 0 |
-| ff_hot | 9 / 11 | 16 (16, 15) | 16.9 ps | 116.1 ps | 3.84 ps | 11.63 ps | 8.63 ps | 8.63 ps | 5, 3, 7 |
+| Corner | Duty code, searched / tracked | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Positions D, E, L |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 / 10 | 36 (35, 36) | 17.0 (16.7) ps | 117.3 (116.6) ps | 1.82 (1.56) ps | 8.40 (8.64) ps | 7.58 (8.65) ps | 12, 10, 14 |
+| ss | 6 / 8 | 19 (19, 18) | 17.5 (17.1) ps | 120.2 (119.3) ps | 2.29 (1.77) ps | 5.42 (6.34) ps | 5.19 (6.05) ps | 10, 8, 12 |
+| ss_cold | 8 / 10 | 25 (25, 25) | 17.4 (16.9) ps | 119.1 (118.3) ps | 3.26 (2.65) ps | 7.99 (8.00) ps | 4.91 (6.10) ps | 2, 0, 4 |
+| ff | 13 / 13 | 49 (48, 50) | 16.8 (16.7) ps | 115.8 (115.9) ps | 3.63 (3.55) ps | 11.29 (10.91) ps | 8.76 (9.24) ps | 5, 3, 7 |
+| ff_hot | 11 / 11 | 41 (40, 41) | 17.0 (16.8) ps | 117.4 (116.9) ps | 2.88 (2.79) ps | 9.39 (9.63) ps | 8.01 (8.79) ps | 13, 11, 15 |
 
 The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, every
 ring step runs forward, and the project's own rows are met at every corner: the duty error (at most 4 ps) and
-both wraps (8.3 ± 4 ps). Two changes brought the duty error from 4.02 to 7.38 ps down to these figures. ckd
-alone clocked both data demux4 and clkdiv, so ckdb rose 2.1 to 3.4 ps early at every position; dummy gate loads
-now give the mux's two outputs equal loads (doc/failures.rst 5.12). And at ss the taps' duty moved by 3 ps when
-the delay search changed the line's code from 16 to 3, after the duty search; the duty code now tracks for two
-duty_det decisions at the final delay code, as the trim logic will track both codes (doc/failures.rst 4.17).
-Tracking ends within one code of duty_det's flip point, and at ff_hot it moved two codes where one lay on the
-flip point, which gives that corner's 3.84 ps.
+both wraps (8.3 ± 4 ps). The sampler aperture is 13.8, 18.2, 16.6, 10.5 and 12.1 ps at tt, ss, ss_cold, ff and
+ff_hot, and the shortest ckd pulse over the position run is 120.74 ps (ss_cold).
 
-The sampler aperture is 13.8, 18.2, 16.6, 10.5 and 12.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest
-ckd pulse over the position run is 120.66 ps (ss).
+dl_pd is loaded on its t0 side so that the loop sets t0 to mid8 one to five picoseconds longer than T/2
+(doc/failures.rst 4.21, 4.22), because mid8 lies past the middle of its stage. The position deck's t0 to mid8,
+less T/2, is +1.67/+3.10, +4.23/+4.86, +2.87/+3.70, +0.93/+1.08 and +2.40/+1.96 ps (rise, fall) at tt, ss,
+ss_cold, ff and ff_hot.
+
+`make search CORNER=...` runs the same searches on transistors (``benches/dev/search.sp``: the clock path of the
+characterisation deck with dl_pd's and duty_det's own decisions driving a binary search, then two tracking steps)
+and prints their codes beside the model's. Table 3 gives the runs at the five corners on this revision.
+
+| Corner | Duty code searched, transistors (model) | Rise race | Fall race | Delay code | Duty code after tracking | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 10 (10) | 35 (35) | 36 (36) | 36 (36) | 10 (10) | 14.5 |
+| ss | 6 (6) | 19 (19) | 18 (18) | 19 (19) | 8 (8) | 12.8 |
+| ss_cold | 8 (8) | 25 (25) | 25 (25) | 25 (25) | 10 (10) | 16.5 |
+| ff | 12 (13) | 49 (48) | 49 (50) | 49 (49) | 12 (13) | 15.6 |
+| ff_hot | 11 (11) | 40 (40) | 41 (41) | 41 (41) | 11 (11) | 14.6 |
+
+The model's codes lie within one code of the transistor searches at every corner, and its delay code equals
+theirs. At ff duty_det's flip lies between duty codes 12 and 13 (the model puts it at 12.65), and the
+transistor search and tracking ended at 12 where the model's ended at 13. The runs used the cells of the last
+sign-off run, and their figures are in doc/records/4ddae7d.make_search.
 
 ### 3.3 Block runs and crossed corners
 
@@ -136,8 +153,9 @@ the tap_mux netlist is unchanged, but its runs drove the five-bit line at that l
 | clk_rx duty trim (``clk_rx_trim``)* | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
 | duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
 | duty_det over mismatch seeds 1 to 40 (``duty_det_seed``, ``python3 -m knitphase.mismatch``) | ss, ff | \|mean\| + 3 sigma at 4 GHz 7.00 ps at ss (mean +0.20, sigma 2.27 ps) and 3.65 ps at ff (mean -0.16, sigma 1.16 ps); at 2 GHz 9.01 ps at ss (mean -0.43, sigma 2.86 ps) and 8.55 ps at ff (mean -2.56, sigma 2.00 ps); against 1 ps. Seeds 17 and 29 at ff solved their operating point by the pseudo-transient (``start=1``) after the direct solve failed |
-| delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps |
-| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 0.25 ps walk, line of doc/failures.rst 4.18) | five corners | at each corner's T/2 code, rise / fall: +0.24/-0.50, +1.48/above +1.7, +0.67/+0.24, -0.30/-1.37 and +0.35/-0.31 ps (tt, ss, ss_cold, ff, ff_hot); hysteresis 0.81 to 1.19 ps |
+| delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps (commit af95a2d, doc/records/af95a2d.make_trim) |
+| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the last sign-off run) | five corners | rise / fall at code 16: +4.98/+3.66, +6.04/+4.57, +4.96/+4.19, +4.48/+2.59 and +4.99/+3.64 ps; at code 48: +2.29/+1.07, +1.93/+1.90, +1.23/+1.11, +2.36/+1.11 and +2.77/+0.92 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
+| delay line races with t7 probed (``dl_race``, five codes around the T/2 code) | five corners | t7 to mid8 at the T/2 code 9.2 to 10.3 ps on the rising race and 10.8 to 12.3 ps on the falling one, against a 16.4 ps stage (doc/records/4ddae7d.dl_race) |
 | tap_mux delay and duty at sixteen positions (``tap_mux_static``)* | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
 | tap_mux select timing at each tree level (``tap_mux_window``)* | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
 | tap_mux reset, ``make mux_reset`` (20 releases, line at code 16)* | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
@@ -185,18 +203,31 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 ### 3.4 Cost
 
-The last full CI run is `.ci/run` on a clean clone of commit 7c3bec3 (this revision's cells, decks and scripts;
-later commits change only records), with an empty HOME on 8 cores. It ended in SIGNOFF OPEN with every failing
-item in signoff/pending, and it gave Tables 1 and 2 again to the last digit. It took 107 minutes (6411 s) and
-490 CPU minutes (user and system time of the script and its children), with three development runs (mismatch
-seeds and ``make trim_offset``) sharing the machine for most of it. A clock deck cost 55 to 63 CPU minutes
-(66.25 simulated ns with duty tracking, about 1170 transistors) and a lane deck 35 to 41 CPU minutes (24.6 ns,
-1799 transistors, 10.8 to 12.5 CPU s per simulated bit, 11.9 at tt; 10.6 at tt in the development run with fewer
-runs beside it). The blocks and lane benches share one run of the blocks decks at each corner, so a sign-off
-run costs five clock decks and five lanes, and its wall time is a clock deck followed by a lane. That is more
-than three times the aim of 30 minutes and 200 CPU minutes, 13 minutes short of CI's 120-minute limit on 8 cores,
-and it would not fit that limit on 2 cores; signoff/pending lists this. The landing CI of the previous commit
-87b4607 took 90 minutes (5427 s); the two duty tracking windows added 14 ns to each clock deck.
+Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
+simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the last sign-off run, whose ten
+bench runs shared the 8 cores, for most of the run, with five ``make search`` runs and two convergence checks.
+
+| Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
+|---|---|---|---|---|---|---|
+| blocks bench, CPU minutes | 16.0 | 14.3 | 15.8 | 15.4 | 14.7 | 25 |
+| lane bench, CPU minutes | 26.0 | 25.2 | 25.6 | 27.9 | 25.2 | 35 |
+| characterisation deck, ns / CPU minutes (898 transistors) | 11.06 / 3.64 | 11.34 / 3.24 | 11.33 / 3.53 | 11.04 / 3.60 | 11.05 / 3.35 | 14 / 6 |
+| short decks (clock start, both flips, mux delay), CPU minutes | 2.93 | 3.09 | 3.24 | 3.03 | 2.94 | |
+| position deck, ns / CPU minutes (1280 transistors) | 15.5 / 8.21 | 15.5 / 6.77 | 15.5 / 7.81 | 15.5 / 7.65 | 15.5 / 7.22 | 16 / 13 |
+| lane deck, ns / CPU minutes (1860 transistors) | 21.85 / 18.35 | 22.85 / 17.62 | 20.85 / 17.51 | 22.35 / 20.18 | 21.35 / 17.84 | 20 / 25 |
+| lane, CPU s per simulated bit | 6.30 | 5.78 | 6.30 | 6.77 | 6.27 | |
+
+The figures of the blocks bench are from its own run and those of the lane decks from the lane bench. Each bench
+runs its characterisation and short decks beside its pulse and aperture decks, so a bench's wall time is shorter
+than its CPU time.
+
+The whole run took 36 minutes (2179 s) of wall time and 207 CPU minutes (user and system time of the script and
+its children) on 8 cores, against the aim of 40 minutes. Both benches are within their budgets at every corner,
+and so are the characterisation and position decks. The lane deck runs 20.85 to 22.85 ns against its 20 ns
+budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six moves
+at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5.5 ns instead of 3 ns; signoff/pending lists it. The
+figures are CPU time on a shared machine, so they move with its load.
 
 ## 4. Use
 
@@ -244,3 +275,4 @@ build/venv/bin/python -m knitphase.channel check --dir build/channel_check
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | doc/ | failures, design review, convergence study, plots |
+
