@@ -155,7 +155,8 @@ The clock deck named in sections 1 to 3 has since been replaced by the character
    from 1 ns to its end against Gear at 0.25 ps and reltol 1e-4. The probes were ``xrx.ckd``, ``xrx.ckdb`` and
    ``clk2g`` as edges and the data pad ``drx`` as a level in the lane, and ``xrx.ckd``, ``xrx.ckdb``,
    ``xrx.t0`` and ``xrx.mid8`` as edges and the clock pad ``crx`` as a level in the position deck. The
-   following table gives the results. CPU times are from a machine shared with other runs.
+   following table gives the results (schematic, doc/records/44f961d.converge). CPU times are from a machine
+   shared with other runs.
 
    ======================  ============  ==========  ======================  ======================  ========
    Deck                    Clock edges   Pad         Candidate               Reference               Result
