@@ -14,7 +14,9 @@ yet (signoff/pending lists them).
 
 The last sign-off run is `.ci/run` on a clean clone of commit 4ddae7d (8 cores, empty HOME). It ended in SIGNOFF
 OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 36 minutes. Tables
-1, 2 and 6 come from that run, and its values and printed figures are in doc/records/4ddae7d.knitphase.
+1, 2 and 6 come from that run, and its values and printed figures are in doc/records/4ddae7d.knitphase. The same
+run on a clean clone of d976ddc, which changes only documents and records, gave every row the same value and took
+35 minutes (2096 s) and 226 CPU minutes on 8 cores with nothing else running (doc/records/d976ddc.knitphase).
 
 The lane carries PRBS7 without error at all five corners, the early and late samplers see no error either, and
 the eye height and both margins are met at ss and ss_cold. In the blocks bench the tap step and the span are met
@@ -225,7 +227,8 @@ runs its characterisation and short decks beside its pulse and aperture decks, s
 than its CPU time.
 
 The whole run took 36 minutes (2179 s) of wall time and 207 CPU minutes (user and system time of the script and
-its children) on 8 cores, against the aim of 40 minutes. Both benches are within their budgets at every corner,
+its children) on 8 cores, against the aim of 40 minutes. The last full run, of d976ddc with nothing beside it, took
+35 minutes (2096 s) and 226 CPU minutes on 8 cores. Both benches are within their budgets at every corner,
 and so are the characterisation and position decks. The lane deck runs 20.85 to 22.85 ns against its 20 ns
 budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six moves
 at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5.5 ns instead of 3 ns; signoff/pending lists it. The
@@ -278,4 +281,5 @@ build/venv/bin/python -m knitphase.channel check --dir build/channel_check
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | doc/ | failures, design review, convergence study, plots; doc/records holds the values of each run the docs cite |
+
 
