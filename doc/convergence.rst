@@ -228,7 +228,7 @@ at the same step stayed about 1 ps off the reference on the first lane, even at 
    gmin stepping, source stepping and the transient operating point (``step_clock``).
 
    With the one-pass operating point of section 2.2 it solves. The lane deck of the new cells (the codes and
-   positions of the last sign-off run) was run over its first 2 ns at ff, ff_hot and ss_cold and its first 4 ns
+   positions of the sign-off run of 4ddae7d) was run over its first 2 ns at ff, ff_hot and ss_cold and its first 4 ns
    at tt with each solver. Every probe agreed within 30 uV, and the measured first edges of ``ckd`` and ``clk2g``
    were equal to seven digits at tt. The clock deck at ff solved its operating point with KLU and ran on past
    20 ns. The following table gives the CPU time of each pair, run side by side on the shared machine.

@@ -29,7 +29,7 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
        uniform with a forward wrap of half a step.
      - ``make ring`` (every step of the 16-position ring, wrap included) at every corner. Logic bench with the
        corner tap tables and a skew sweep.
-     - met on transistors: in the blocks bench of the last sign-off run every ring step runs forward at every
+     - met on transistors: in the blocks bench of the sign-off run of 4ddae7d every ring step runs forward at every
        corner (smallest 4.91 ps, ss_cold) with both wraps within 8.3 +- 4 ps; the logic bench is open
    * - R2
      - Four demux4 dividers released by one reset start on unrelated edges, so nibbles interleave out of order.
@@ -51,7 +51,7 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - Centred pick; duty-cycle error at the data mux outputs budgeted at 4 ps and measured.
      - ``make ring`` figure sch_duty_error_max_ps over all 16 positions; lane margins of both data samplers.
-     - met: duty error 1.82 to 3.63 ps over the five corners in the blocks bench of the last sign-off run, and
+     - met: duty error 1.82 to 3.63 ps over the five corners in the blocks bench of the sign-off run of 4ddae7d, and
        both data samplers' margins in the lane (README, Tables 1 and 2)
    * - R5
      - A switched ideal half-speed capacitor scales with cspread while the stage does not, so the half-speed
@@ -182,7 +182,7 @@ The status column names the run that covers each case in this tree.
      - high
      - Replica-biased clk_rx with a 4-bit duty trim, duty_det, matched polarity legs.
      - Rows duty_error, ring_forward, wrap_7_8 and wrap_15_0 of the blocks bench at every corner.
-     - met in the blocks bench of the last sign-off run at every corner: duty error 1.82 to 3.63 ps, every ring
+     - met in the blocks bench of the sign-off run of 4ddae7d at every corner: duty error 1.82 to 3.63 ps, every ring
        step forward, wraps 4.91 to 11.29 ps (doc/failures.rst 4.17, 4.20 to 4.22, 5.12)
    * - D3
      - dl_pd races one edge while the bench picks the code from both.
@@ -213,7 +213,7 @@ The status column names the run that covers each case in this tree.
      - high for CI
      - 2000-transistor budget, at most 2 CPU s per bit.
      - Lane bench prints its transistor count and CPU seconds per bit.
-     - 1770 transistors, met; 5.8 to 6.8 CPU s per simulated bit in the last sign-off run, open against 2; a 2 ps
+     - 1770 transistors, met; 5.8 to 6.8 CPU s per simulated bit in the sign-off run of 4ddae7d, open against 2; a 2 ps
        step fails the convergence check and would save about 30 % (doc/convergence.rst 3.4)
    * - D7
      - clk_rx starts only through a preset coupling capacitor; from power-up it needs 125 to 165 ns.
@@ -226,7 +226,7 @@ The status column names the run that covers each case in this tree.
      - low
      - RX clock path counted with the data lane.
      - Lane energy figure with its split.
-     - met: 0.529 pJ/bit at tt in the last sign-off run, of which 0.165 pJ/bit is the RX clock path counted with
+     - met: 0.529 pJ/bit at tt in the sign-off run of 4ddae7d, of which 0.165 pJ/bit is the RX clock path counted with
        the data lane
    * - E1
      - A duty detector on a mux output flips its sign with the polarity and runs the loop to a rail.
@@ -267,7 +267,7 @@ The status column names the run that covers each case in this tree.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - met against the plan's 40 minutes on 8 cores: the last sign-off run took 36 minutes and 207 CPU minutes,
+     - met against the plan's 40 minutes on 8 cores: the sign-off run of 4ddae7d took 36 minutes and 207 CPU minutes,
        with every bench running its own decks; the specification's 30 minutes is out of reach (README 3.4)
 
 4. Review of the lane at five corners

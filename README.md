@@ -12,7 +12,7 @@ clock-path model with its characterisation and short decks, the blocks and lane 
 with their tests. The logic, the lane model, lane_wire2x, half-speed mode, idle and the datasheet are not built
 yet (signoff/pending lists them).
 
-The last sign-off run is `.ci/run` on a clean clone of commit 4ddae7d (8 cores, empty HOME). It ended in SIGNOFF
+The tables come from `.ci/run` on a clean clone of commit 4ddae7d (8 cores, empty HOME). It ended in SIGNOFF
 OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 36 minutes. Tables
 1, 2 and 6 come from that run, and its values and printed figures are in doc/records/4ddae7d.knitphase. The same
 run on a clean clone of d976ddc, which changes only documents and records, gave every row the same value and took
@@ -72,7 +72,7 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of the last sign-off run. Each lane bench
+Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of 4ddae7d. Each lane bench
 picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same codes
 from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω on
 both sides of the victim, and the lane compares 134 bits after its last position move.
@@ -100,7 +100,7 @@ doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks bench of the last sign-off run (schematic, with the
+Table 2 gives the clock path at each corner, from the blocks bench of the sign-off run of 4ddae7d (schematic, with the
 model's prediction in parentheses). The codes come from the clock-path model: a characterisation deck (the clock
 lane and channel, clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code at zero,
 each single bit and full scale and the duty code likewise, short decks find both detectors' flip points with
@@ -158,7 +158,7 @@ the tap_mux netlist is unchanged, but its runs drove the five-bit line at that l
 | duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
 | duty_det over mismatch seeds 1 to 40 (``duty_det_seed``, ``python3 -m knitphase.mismatch``) | ss, ff | \|mean\| + 3 sigma at 4 GHz 7.00 ps at ss (mean +0.20, sigma 2.27 ps) and 3.65 ps at ff (mean -0.16, sigma 1.16 ps); at 2 GHz 9.01 ps at ss (mean -0.43, sigma 2.86 ps) and 8.55 ps at ff (mean -2.56, sigma 2.00 ps); against 1 ps. Seeds 17 and 29 at ff solved their operating point by the pseudo-transient (``start=1``) after the direct solve failed |
 | delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps (commit af95a2d, doc/records/af95a2d.make_trim) |
-| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the last sign-off run) | five corners | rise / fall at code 16: +4.98/+3.66, +6.04/+4.57, +4.96/+4.19, +4.48/+2.59 and +4.99/+3.64 ps; at code 48: +2.29/+1.07, +1.93/+1.90, +1.23/+1.11, +2.36/+1.11 and +2.77/+0.92 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
+| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the sign-off run of 4ddae7d) | five corners | rise / fall at code 16: +4.98/+3.66, +6.04/+4.57, +4.96/+4.19, +4.48/+2.59 and +4.99/+3.64 ps; at code 48: +2.29/+1.07, +1.93/+1.90, +1.23/+1.11, +2.36/+1.11 and +2.77/+0.92 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
 | delay line races with t7 probed (``dl_race``, five codes around the T/2 code) | five corners | t7 to mid8 at the T/2 code 9.2 to 10.3 ps on the rising race and 10.8 to 12.3 ps on the falling one, against a 16.4 ps stage (doc/records/4ddae7d.dl_race) |
 | tap_mux delay and duty at sixteen positions (``tap_mux_static``)* | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
 | tap_mux select timing at each tree level (``tap_mux_window``)* | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
@@ -209,7 +209,7 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
 simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
-deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the last sign-off run, whose ten
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 4ddae7d, whose ten
 bench runs shared the 8 cores, for most of the run, with five ``make search`` runs and two convergence checks.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
