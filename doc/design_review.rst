@@ -198,7 +198,7 @@ The status column names the run that covers each case in this tree.
      - 1 ps maximum step, a solved operating point.
      - Blocks and lane benches at ff and ff_hot with one method, no retry.
      - met: every deck of both benches ran to the end at ff and ff_hot with the trapezoidal rule at 1 ps and no
-       retry, 0 errors in 134 bits at both (last sign-off run)
+       retry, 0 errors in 134 bits at both (sign-off run of 4ddae7d)
    * - D5
      - Seventeen independent select flops can capture a half-period jump, no tap or two taps.
      - high

@@ -72,10 +72,10 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of 4ddae7d. Each lane bench
-picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same codes
-from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω on
-both sides of the victim, and the lane compares 134 bits after its last position move.
+Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of 4ddae7d. Each lane
+bench picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same
+codes from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω
+on both sides of the victim, and the lane compares 134 bits after its last position move.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -100,14 +100,14 @@ doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks bench of the sign-off run of 4ddae7d (schematic, with the
-model's prediction in parentheses). The codes come from the clock-path model: a characterisation deck (the clock
-lane and channel, clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code at zero,
-each single bit and full scale and the duty code likewise, short decks find both detectors' flip points with
-dl_stage cells driving them and the data mux delay, and the model emulates the trim logic's searches (duty first,
-then the mean of one search on each dl_pd race, then two tracking steps) on its predicted decisions. The position
-deck then steps the data mux through its sixteen positions at those codes, with its real output loads and the
-early and late taps loaded by tap_in, and every delay is measured at the data mux output ckd.
+Table 2 gives the clock path at each corner, from the blocks bench of the sign-off run of 4ddae7d (schematic,
+with the model's prediction in parentheses). The codes come from the clock-path model: a characterisation deck
+(the clock lane and channel, clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code
+at zero, each single bit and full scale and the duty code likewise, short decks find both detectors' flip points
+with dl_stage cells driving them and the data mux delay, and the model emulates the trim logic's searches (duty
+first, then the mean of one search on each dl_pd race, then two tracking steps) on its predicted decisions. The
+position deck then steps the data mux through its sixteen positions at those codes, with its real output loads
+and the early and late taps loaded by tap_in, and every delay is measured at the data mux output ckd.
 
 | Corner | Duty code, searched / tracked | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Positions D, E, L |
 |---|---|---|---|---|---|---|---|---|
@@ -209,8 +209,9 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
 simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
-deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 4ddae7d, whose ten
-bench runs shared the 8 cores, for most of the run, with five ``make search`` runs and two convergence checks.
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 4ddae7d, whose
+ten bench runs shared the 8 cores, for most of the run, with five ``make search`` runs and two convergence
+checks.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
 |---|---|---|---|---|---|---|
@@ -281,5 +282,6 @@ build/venv/bin/python -m knitphase.channel check --dir build/channel_check
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | doc/ | failures, design review, convergence study, plots; doc/records holds the values of each run the docs cite |
+
 
 
