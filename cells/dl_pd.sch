@@ -13,7 +13,7 @@ C {opin.sym} -400 -400 0 0 {name=p3 lab=up_rise}
 C {opin.sym} -400 -370 0 0 {name=p4 lab=up_fall}
 C {iopin.sym} -400 -340 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -310 0 0 {name=p6 lab=vss}
-T {The drawing is written by cells/gen/dl_pd.py. Each race is a mutex that is reset while both of} 0 -160 0 0 0.2 0.2 {}
+T {Each race is a mutex that is reset while both of} 0 -160 0 0 0.2 0.2 {}
 T {its inputs are low, so it decides once a clock period, and a NAND latch holds the vote until} 0 -130 0 0 0.2 0.2 {}
 T {the next race. The t0 and mid8 paths are mirror images apart from the slew compensation.} 0 -100 0 0 0.2 0.2 {}
 T {---- Input buffers ----} 0 -10 0 0 0.3 0.3 {}

@@ -26,7 +26,7 @@ C {ipin.sym} -300 -310 0 0 {name=p16 lab=trimb4}
 C {ipin.sym} -300 -280 0 0 {name=p17 lab=trimb5}
 C {iopin.sym} -300 -250 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -300 -220 0 0 {name=p19 lab=vss}
-T {The drawing is written by cells/gen/dl_stage.py. Code and mode complements come from delay_line,} 0 -160 0 0 0.2 0.2 {}
+T {Code and mode complements come from delay_line,} 0 -160 0 0 0.2 0.2 {}
 T {once for the nine stages. Half speed turns off one leg of each inverter, which halves every current} 0 -130 0 0 0.2 0.2 {}
 T {and so doubles the delay at every code. The trim load sits on mid only, where both edges pass.} 0 -100 0 0 0.2 0.2 {}
 T {Each inverter keeps its own leg enables. Legs of both inverters on one enable pair join mid to out} 0 -70 0 0 0.2 0.2 {}
