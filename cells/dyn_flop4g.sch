@@ -16,7 +16,7 @@ C {opin.sym} -300 -140 0 0 {name=p4 lab=slave}
 C {opin.sym} -300 -110 0 0 {name=p5 lab=out}
 C {iopin.sym} -300 -80 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -50 0 0 {name=p7 lab=vss}
-T {No keeper: master and slave hold their charge only while ck runs.
+T {The flop has no keeper, so master and slave hold their charge only while ck runs.
 The master is open while ck is high, so the flop takes d on the falling ck edge.} 150 -290 0 0 0.2 0.2 {}
 C {pfet.sym} 0 0 2 1 {name=NPM_1 model=pmos_lvt L=20n nfin=2}
 T {2 fins: settles in half a 4 GHz period} 45 -5 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 -200 -420 1300 -420 {}
-T {tspc_rise_clear.sch    flop on the rising edge, q = not d, cleared by clear} -200 -400 0 0 0.4 0.4 {}
+T {tspc_rise_clear.sch    single-phase flop, rising edge, clear} -200 -400 0 0 0.4 0.4 {}
 L 4 -200 -350 1300 -350 {}
 T {Ports} -200 -310 0 0 0.3 0.3 {}
 L 4 -200 -275 100 -275 {}
@@ -17,8 +17,8 @@ C {iopin.sym} -200 -130 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
 T {Notes} 150 -310 0 0 0.3 0.3 {}
 L 4 150 -275 950 -275 {}
-T {A true single-phase flop with no keeper, so ck must run.
-clear high opens the pull-up through NP6 and NM6 holds q low at once.} 150 -260 0 0 0.2 0.2 {}
+T {The flop has no keeper, so ck must run, and q is the inverse of d.
+clear high cuts the pull-up at NP6, and NM6 pulls q low at once.} 150 -260 0 0 0.2 0.2 {}
 C {pfet.sym} 0 0 2 1 {name=NP1 model=pmos_lvt L=20n nfin=1}
 T {1 fin: 2 GHz toggle} 45 -5 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=vdd}
