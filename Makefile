@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset trim
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset trim clk_rx_seeds
 
 all: build
 
@@ -29,6 +29,7 @@ help:
 	@echo "make duty_parked CORNER=         the searches with the data polarity select parked at position 12"
 	@echo "make trim_offset CORNER= OFFSET= the searches with the duty code forced OFFSET codes off its search"
 	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
+	@echo "make clk_rx_seeds CORNER=ss|ff   clk_rx duty trim code over 40 mismatch seeds"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -118,6 +119,16 @@ trim: build
 	@$(PYTHON) -m knitphase.spice benches/dev/dl_trim.sp --corner $(CORNER) --dir $(TRIM_DIR) \
 	    --param wire_clk=$(WIRE_CLK_$(WIRE)) >$(TRIM_DIR)/figures.txt; status=$$?; \
 	grep -E '^(trim_|failed)' $(TRIM_DIR)/figures.txt; echo "cpu_seconds = $$(cat $(TRIM_DIR)/dl_trim.cpu)"; exit $$status
+
+# clk_rx over 40 mismatch seeds behind the clock lane, outside sign-off. Each seed is trimmed to the
+# duty error that the nominal clk_rx shows at the duty code the clock-path model picked for the
+# nominal lane at the corner (make characterise's pick), which carries the systematic error.
+SEED_CODE_ss := 32
+SEED_CODE_ff := 32
+
+clk_rx_seeds: build
+	$(if $(SEED_CODE_$(CORNER)),,$(error CORNER must be ss or ff))
+	$(PYTHON) -m knitphase.rxseeds --corner $(CORNER) --lane-code $(SEED_CODE_$(CORNER))
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -23,7 +23,7 @@ knitphase clock path characterisation: code sweeps, model pick and its check in 
 .param sweep_end  = 9n
 .param tstop      = 11.5n
 .param delay_bits = 6
-.param duty_bits  = 4
+.param duty_bits  = 6
 
 .csparam sweep_end_time = {sweep_end}
 .csparam delay_width    = {delay_bits}
@@ -89,6 +89,8 @@ vduty0  duty0s  0  0
 vduty1  duty1s  0  0
 vduty2  duty2s  0  0
 vduty3  duty3s  0  0
+vduty4  duty4s  0  0
+vduty5  duty5s  0  0
 rtrim0  trim0s  trim0  1k
 rtrim1  trim1s  trim1  1k
 rtrim2  trim2s  trim2  1k
@@ -99,12 +101,14 @@ rduty0  duty0s  duty0  1k
 rduty1  duty1s  duty1  1k
 rduty2  duty2s  duty2  1k
 rduty3  duty3s  duty3  1k
+rduty4  duty4s  duty4  1k
+rduty5  duty5s  duty5  1k
 
 * ----------------------------------------------------------------------------
 * Clock path and its logic-side loads
 * ----------------------------------------------------------------------------
 
-xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
+xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 duty4 duty5 dump dclk
 +    0 vdd  up_rise up_fall dup vddc vddr vdd 0  rx_char
 xlupr  0 vbench  up_rise  nupr  INVx1_ASAP7_75t_L
 xlupf  0 vbench  up_fall  nupf  INVx1_ASAP7_75t_L

@@ -56,12 +56,14 @@ xtcq2  cq2rx  vbench 0  rx_term
 * ----------------------------------------------------------------------------
 
 xtermc  crx  vddc 0  rx_term
-vduty3  duty3s  0  {vdd}
-rduty3  duty3s  duty3  1k
+vduty5  duty5s  0  {vdd}
+rduty5  duty5s  duty5  1k
 rduty0  0  duty0  1k
 rduty1  0  duty1  1k
 rduty2  0  duty2  1k
-xclk    crx  ck  duty0 duty1 duty2 duty3  vddr  vddr 0  clk_rx
+rduty3  0  duty3  1k
+rduty4  0  duty4  1k
+xclk    crx  ck  duty0 duty1 duty2 duty3 duty4 duty5  vddr  vddr 0  clk_rx
 xstage0 ck  t0  mid0  0 vddr  0 0 0 0 0 vddr  vddr vddr vddr vddr vddr 0  vddr 0  dl_stage
 cw_ck   ck  0  'wire_clk*cspread'
 cw_t0   t0  0  'wire_clk*cspread'

@@ -107,7 +107,7 @@ rdclk  dclks  dclk  1k
 * ----------------------------------------------------------------------------
 
 xrx  drx crx vref rst_n en half_in
-+ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 duty4 duty5 dump dclk
 + pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 + clk2g clk1g up_rise up_fall dup vddc vddr vdd 0  rx_lane

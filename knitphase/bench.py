@@ -54,7 +54,7 @@ LANE_SETTLE = CLOCK_SETTLE
 
 # port orders the decks and spice/rx_lane.sp are written for
 PORTS = {
-    "clk_rx":   "pad ck duty0 duty1 duty2 duty3 rst_n vdd vss",
+    "clk_rx":   "pad ck duty0 duty1 duty2 duty3 duty4 duty5 rst_n vdd vss",
     "duty_det": "t4 dump clk dup vdd vss",
     "dl_pd":    "t0 mid8 up_rise up_fall vdd vss",
     "dl_stage": "in out mid half halfb trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdd vss",

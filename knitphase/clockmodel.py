@@ -39,7 +39,7 @@ class Rules:
     Each chop phase of duty_det gets its own binary search, and the duty code is the mean of
     them rounded up; tracking takes the phases in turn, one decision and one code each."""
     delay_bits:  int   = 6
-    duty_bits:   int   = 4
+    duty_bits:   int   = 6
     chop_phases: int   = 1
     tracking:    int   = 2
     race_order:  tuple = ("rise", "fall")

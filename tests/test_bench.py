@@ -292,7 +292,7 @@ def test_a_whole_model_result_passes():
     lambda model: model["ring"].update(rise=model["ring"]["rise"][:16]),
     lambda model: model["ring"]["bar_rise"].__setitem__(3, float("nan")),
     lambda model: model["pick"].update(delay=64),
-    lambda model: model["pick"].update(duty=16),
+    lambda model: model["pick"].update(duty=64),
     lambda model: model["pick"].update(fall=-1),
     lambda model: model["pick"].update(rise=True),
     lambda model: model["pick"].update(duty=8.5),

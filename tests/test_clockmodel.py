@@ -26,7 +26,7 @@ FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0]}
 # from code 3 to code 4 runs backward, as a carry can.
 STAGE_WEIGHTS = np.array([0.30, 0.55, 0.80, 1.90, 3.90, 7.80]) * PS
 
-# clk_rx's second stage at duty code d: pull-up 3 + d legs, pull-down 5 + 15 - d
+# clk_rx's second stage at duty code d: pull-up 3 + d legs, pull-down 5 + 63 - d
 STRENGTHS = (3.0, 5.0)
 
 
@@ -37,7 +37,7 @@ def truth(duty, delay, launch=240 * PS):
     delay_bits = clockmodel.bits(delay, 6)
     rise_stage = 14 * PS + delay_bits @ STAGE_WEIGHTS
     fall_stage = 13 * PS + 1.1 * (delay_bits @ STAGE_WEIGHTS)
-    up, down = 1 / (STRENGTHS[0] + duty), 1 / (STRENGTHS[1] + 15 - duty)
+    up, down = 1 / (STRENGTHS[0] + duty), 1 / (STRENGTHS[1] + 63 - duty)
     ck_rise = launch - 40 * PS * down + 4 * PS * up
     ck_fall = launch + T / 2 + 60 * PS * down - 50 * PS * up
     edges = np.zeros((9, 2))
@@ -70,15 +70,15 @@ def same_up_to_periods(found, expected):
 # Superposition
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("duty, delay", [(8, 0), (8, 63), (0, 32), (15, 32), (3, 5), (12, 44), (0, 0), (15, 63)])
+@pytest.mark.parametrize("duty, delay", [(32, 0), (32, 63), (0, 32), (63, 32), (13, 5), (50, 44), (0, 0), (63, 63)])
 def test_edges_at_any_code_pair_are_the_sum_of_the_weights(duty, delay):
     same_up_to_periods(clockmodel.edges(synthetic_model(), duty, delay), truth(duty, delay))
 
 
 def test_the_carry_step_backward_is_kept():
     model = synthetic_model()
-    before = clockmodel.races(model, 8, 3)["delay_rise"]
-    after = clockmodel.races(model, 8, 4)["delay_rise"]
+    before = clockmodel.races(model, 32, 3)["delay_rise"]
+    after = clockmodel.races(model, 32, 4)["delay_rise"]
     expected = 7.5 * (STAGE_WEIGHTS[2] - STAGE_WEIGHTS[0] - STAGE_WEIGHTS[1])
     assert after - before == pytest.approx(expected, abs=1e-16)
     assert after < before
@@ -91,14 +91,14 @@ def test_the_full_scale_hold_sets_the_pairwise_term_and_the_duty_fit_has_its_res
     assert model.checks["duty_fit"] < 1e-16
     assert model.duty_strengths == pytest.approx(STRENGTHS, rel=1e-4)
     points = sweep_times()
-    points[(8, 63)] = points[(8, 63)] - 0.7 * PS
+    points[(32, 63)] = points[(32, 63)] - 0.7 * PS
     points[(2, 32)] = points[(2, 32)] + 0.3 * PS
     bent = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
     assert bent.checks["delay_bits"] == pytest.approx(0.7 * PS, abs=1e-16)
     assert 0.05 * PS < bent.checks["duty_fit"] < 0.3 * PS
-    same_up_to_periods(clockmodel.edges(bent, 8, 63), truth(8, 63) - 0.7 * PS)
+    same_up_to_periods(clockmodel.edges(bent, 32, 63), truth(32, 63) - 0.7 * PS)
     for code in (0, 1, 2, 4, 8, 16, 32):
-        same_up_to_periods(clockmodel.edges(bent, 8, code), truth(8, code))
+        same_up_to_periods(clockmodel.edges(bent, 32, code), truth(32, code))
 
 
 def test_the_pairwise_term_follows_a_delay_that_bends_with_the_load():
@@ -112,11 +112,11 @@ def test_the_pairwise_term_follows_a_delay_that_bends_with_the_load():
         edges[MID8, FALL] = edges[7, RISE] + stage / 2
         edges[MID8, RISE] = edges[7, FALL] + stage / 2
         return edges
-    points = {code: (bent(code[1]) if code[0] == 8 else truth(*code)) + 0.1e-9 + (10 + 2 * index) * T
+    points = {code: (bent(code[1]) if code[0] == 32 else truth(*code)) + 0.1e-9 + (10 + 2 * index) * T
               for index, code in enumerate(clockmodel.sweep_codes(RULES))}
     model = clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
     for code in (31, 47, 55):
-        found = clockmodel.edges(model, 8, code)[MID8, FALL] - clockmodel.edges(model, 8, 0)[MID8, FALL]
+        found = clockmodel.edges(model, 32, code)[MID8, FALL] - clockmodel.edges(model, 32, 0)[MID8, FALL]
         expected = bent(code)[MID8, FALL] - bent(0)[MID8, FALL]
         summed = sum(bent(1 << bit)[MID8, FALL] - bent(0)[MID8, FALL] for bit in range(6) if code >> bit & 1)
         assert abs(found - expected) < 0.2 * abs(summed - expected)
@@ -124,35 +124,35 @@ def test_the_pairwise_term_follows_a_delay_that_bends_with_the_load():
 
 def test_the_duty_bits_do_not_add_up_on_a_drive_ratio():
     model = synthetic_model()
-    edges = {code: truth(code, 32) for code in (0, 1, 2, 4, 8, 15)}
+    edges = {code: truth(code, 32) for code in (0, 1, 2, 4, 8, 16, 32, 63)}
     high = {code: value[T4, FALL] - value[T4, RISE] for code, value in edges.items()}
-    summed = high[0] + sum(high[1 << bit] - high[0] for bit in range(4))
-    assert model.checks["duty_bits"] == pytest.approx(abs(high[15] - summed), abs=1e-18)
+    summed = high[0] + sum(high[1 << bit] - high[0] for bit in range(6))
+    assert model.checks["duty_bits"] == pytest.approx(abs(high[63] - summed), abs=1e-18)
     assert model.checks["duty_bits"] > 1 * PS
 
 
 def test_a_sweep_without_a_hold_fails():
     points = sweep_times()
-    del points[(8, 4)]
+    del points[(32, 4)]
     with pytest.raises(clockmodel.ModelError, match="delay 4"):
         clockmodel.build(points, 0.1e-9, FLIPS, LEGS, RULES)
 
 
 def test_race_delays_and_duty_error_from_their_edges():
     model = synthetic_model()
-    edges = truth(5, 20)
-    found = clockmodel.races(model, 5, 20)
+    edges = truth(21, 20)
+    found = clockmodel.races(model, 21, 20)
     assert found["delay_rise"] == pytest.approx(edges[MID8, FALL] - edges[T0, RISE], abs=1e-16)
     assert found["delay_fall"] == pytest.approx(edges[MID8, RISE] - edges[T0, FALL], abs=1e-16)
     high = edges[T0, FALL] - edges[T0, RISE]
     assert found["skew_rise"] == pytest.approx(found["delay_fall"] - (T - high), abs=1e-16)
     assert found["skew_fall"] == pytest.approx(found["delay_rise"] - high, abs=1e-16)
-    error = clockmodel.duty(model, 5, 20)["error"]
+    error = clockmodel.duty(model, 21, 20)["error"]
     assert error == pytest.approx(edges[T4, FALL] - edges[T4, RISE] - T / 2, abs=1e-16)
 
 
 def test_edges_placed_across_the_period_boundary():
-    times = truth(8, 0)
+    times = truth(32, 0)
     placed = clockmodel.place(times + 7 * T, reference=0.0, anchor=2 * PS)
     assert placed[T0, RISE] == pytest.approx(times[T0, RISE] - T, abs=1e-16)
     assert np.max(np.abs(placed - times + T)) < 1e-16
@@ -168,7 +168,7 @@ def linear_model(duty_slope=1.5 * PS, t4_bit0=0.0):
 
     Rise race: skew = 55 ps + 2 ps c - 125 ps, up below -0.5 ps, so up up to code 34.
     Fall race: skew = 60 ps + 2 ps c - 125 ps, up below 0, so up up to code 32.
-    t4: error = -4.2 ps + (d - 8) duty_slope, up below 0, so up up to code 10 at 1.5 ps."""
+    t4: error = -4.2 ps + (d - 32) duty_slope, up below 0, so up up to code 34 at 1.5 ps."""
     base = np.zeros((9, 2))
     base[:8, RISE] = np.arange(8) * 10 * PS
     base[:8, FALL] = base[:8, RISE] + T / 2
@@ -186,22 +186,22 @@ def linear_model(duty_slope=1.5 * PS, t4_bit0=0.0):
     delay_weights[0, T4, FALL] += t4_bit0
     return clockmodel.Model(period=T, rules=RULES, base=base, delay_weights=delay_weights,
                             delay_pairs=np.zeros((9, 2)), duty_strengths=(strength, strength), duty_coefficients=duty_coefficients,
-                            duty_ref=8, delay_ref=32, flips=dict(FLIPS), mux=LEGS)
+                            duty_ref=32, delay_ref=32, flips=dict(FLIPS), mux=LEGS)
 
 
 def test_a_vote_is_up_while_mid8_comes_early():
     model = linear_model()
-    assert clockmodel.races(model, 8, 34)["up_rise"]
-    assert not clockmodel.races(model, 8, 35)["up_rise"]
-    assert clockmodel.races(model, 8, 32)["up_fall"]
-    assert not clockmodel.races(model, 8, 33)["up_fall"]
+    assert clockmodel.races(model, 32, 34)["up_rise"]
+    assert not clockmodel.races(model, 32, 35)["up_rise"]
+    assert clockmodel.races(model, 32, 32)["up_fall"]
+    assert not clockmodel.races(model, 32, 33)["up_fall"]
 
 
 def test_duty_det_votes_up_while_the_high_time_is_short():
     model = linear_model()
-    assert clockmodel.duty(model, 10, 0)["dup"]
-    assert not clockmodel.duty(model, 11, 0)["dup"]
-    assert clockmodel.duty(model, 10, 0)["error"] == pytest.approx(-1.2 * PS, abs=0.001 * PS)
+    assert clockmodel.duty(model, 34, 0)["dup"]
+    assert not clockmodel.duty(model, 35, 0)["dup"]
+    assert clockmodel.duty(model, 34, 0)["error"] == pytest.approx(-1.2 * PS, abs=0.001 * PS)
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -210,21 +210,21 @@ def test_the_searches_find_the_known_flips_in_either_race_order(order):
     assert pick["rise"] == 34
     assert pick["fall"] == 32
     assert pick["delay"] == 33
-    assert pick["duty_searched"] == 10
+    assert pick["duty_searched"] == 34
     assert pick["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
     assert pick["searches"]["rise"]["decisions"] == [1, 0, 0, 0, 1, 0]
 
 
 def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
-    # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 10 reads +0.8 ps and 9 -0.7 ps
+    # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 34 reads +0.8 ps and 33 -0.7 ps
     pick = clockmodel.emulate(linear_model(t4_bit0=2.0 * PS))
-    assert (pick["duty_searched"], pick["delay"]) == (10, 33)
+    assert (pick["duty_searched"], pick["delay"]) == (34, 33)
     assert pick["tracking"]["decisions"] == [0, 1]
-    assert pick["tracking"]["codes"] == [9, 10]
-    assert pick["duty"] == 10
+    assert pick["tracking"]["codes"] == [33, 34]
+    assert pick["duty"] == 34
     pick = clockmodel.emulate(linear_model(t4_bit0=-2.0 * PS))
-    assert pick["tracking"]["codes"] == [11, 12]
-    assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 10
+    assert pick["tracking"]["codes"] == [35, 36]
+    assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 34
 
 
 def test_a_flip_moved_moves_the_pick_the_right_way():
@@ -246,9 +246,9 @@ def test_a_chopped_detector_searches_each_phase_and_takes_the_mean_up():
     model.flips = dict(FLIPS) | {"duty": [0.0, 3.0 * PS]}
     rules = clockmodel.Rules(chop_phases=2, tracking=0)
     pick = clockmodel.emulate(model, rules)
-    assert pick["searches"]["duty0"]["code"] == 10
-    assert pick["searches"]["duty1"]["code"] == 12
-    assert pick["duty_searched"] == 11
+    assert pick["searches"]["duty0"]["code"] == 34
+    assert pick["searches"]["duty1"]["code"] == 36
+    assert pick["duty_searched"] == 35
 
 
 @pytest.mark.parametrize("codes, mean", [([3, 4], 4), ([3, 3], 3), ([0, 1], 1), ([62, 63], 63), ([10, 13], 12)])
@@ -302,7 +302,7 @@ def test_the_ring_has_the_position_runs_form():
 
 def test_a_code_outside_the_range_fails():
     with pytest.raises(clockmodel.ModelError):
-        clockmodel.edges(synthetic_model(), 16, 3)
+        clockmodel.edges(synthetic_model(), 64, 3)
     with pytest.raises(clockmodel.ModelError):
         clockmodel.edges(synthetic_model(), 3, 64)
 
@@ -313,14 +313,14 @@ def test_a_code_outside_the_range_fails():
 
 def test_the_sweep_holds_each_bit_once_and_both_full_scales():
     codes = clockmodel.sweep_codes(RULES)
-    assert codes[:8] == [(8, 0), (8, 1), (8, 2), (8, 4), (8, 8), (8, 16), (8, 63), (8, 32)]
-    assert codes[8:] == [(0, 32), (1, 32), (2, 32), (4, 32), (15, 32)]
+    assert codes[:8] == [(32, 0), (32, 1), (32, 2), (32, 4), (32, 8), (32, 16), (32, 63), (32, 32)]
+    assert codes[8:] == [(0, 32), (1, 32), (2, 32), (4, 32), (8, 32), (16, 32), (63, 32)]
     starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9, delay_mid=125 * PS)
     lengths = np.diff(starts[1:] + [end]) / T
-    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 2, 2, 2, 2, 2, 2])
+    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 2, 2, 2, 2, 2, 2, 2, 2])
     starts, _, end = clockmodel.sweep_schedule(RULES, 2e-9, delay_mid=206 * PS)
     lengths = np.diff(starts[1:] + [end]) / T
-    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3])
+    assert lengths == pytest.approx([2, 2, 2, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3])
 
 
 @pytest.mark.parametrize("delay, periods", [(100 * PS, 2), (174 * PS, 2), (176 * PS, 3), (424 * PS, 3), (426 * PS, 4)])
@@ -408,7 +408,7 @@ def test_a_garbled_rawfile_fails(tmp_path, text):
 def write_inputs(folder, end=8e-9):
     starts, codes, _ = clockmodel.sweep_schedule(RULES, 2e-9)
     (folder / "inputs.json").write_text(json.dumps({"period": T, "vdd": 0.7, "rules": {
-        "delay_bits": 6, "duty_bits": 4, "chop_phases": 1, "tracking": 2, "race_order": ["rise", "fall"]},
+        "delay_bits": 6, "duty_bits": 6, "chop_phases": 1, "tracking": 2, "race_order": ["rise", "fall"]},
         "sweep": {"starts": starts, "codes": codes, "end": end}, "flips": FLIPS, "mux": LEGS}))
 
 
@@ -588,13 +588,13 @@ def test_a_mux_output_that_never_toggles_fails():
 # Transistor searches of search.sp
 # ----------------------------------------------------------------------------
 
-def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=((1, 11), (0, 10))):
+def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=34, fall=31, track=((1, 35), (0, 34))):
     """The values search.sp prints for searches that end at the given codes."""
     values = {}
     for step, (trial, decision) in enumerate(duty):
         values[f"duty_trial_{step}"] = trial
         values[f"duty_dup_{step + 1}"] = decision
-    values["duty_code"] = 10
+    values["duty_code"] = 34
     for name, code in (("rise", rise), ("fall", fall)):
         search = clockmodel.binary_search(lambda trial: trial <= code, 6)
         for step, (trial, decision) in enumerate(zip(search["trials"], search["decisions"])):
@@ -602,23 +602,23 @@ def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=(
             values[f"{name}_up_{step + 1}"] = decision
         values[f"delay_{name}_code"] = code
     values["delay_code"] = clockmodel.mean_up([rise, fall])
-    values["track_start"] = 10
+    values["track_start"] = 34
     for step, (decision, code) in enumerate(track, start=1):
         values[f"track_dup_{step}"] = decision
         values[f"track_code_{step}"] = code
-    values["duty_applied"] = track[-1][1] if track else 10
+    values["duty_applied"] = track[-1][1] if track else 34
     return values
 
 
 def test_the_transistor_searches_are_read_from_their_decisions():
     found = clockmodel.transistor_searches(printout())
-    assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (10, 34, 31, 33, 10)
-    assert found["tracking"] == {"decisions": [1, 0], "codes": [11, 10], "applied": 10}
+    assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (34, 34, 31, 33, 34)
+    assert found["tracking"] == {"decisions": [1, 0], "codes": [35, 34], "applied": 34}
     assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
 
 
-@pytest.mark.parametrize("change", [{"duty_code": 11}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
-                                    {"track_code_2": 12}, {"duty_applied": 11}])
+@pytest.mark.parametrize("change", [{"duty_code": 35}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
+                                    {"track_code_2": 36}, {"duty_applied": 35}])
 def test_a_search_printout_that_disagrees_with_its_decisions_fails(change):
     with pytest.raises(spice.SimulationError):
         clockmodel.transistor_searches(printout() | change)
@@ -636,13 +636,13 @@ def test_a_search_printout_with_a_line_missing_fails(missing):
 def test_a_forced_duty_code_is_held_without_tracking():
     values = printout(track=())
     del values["track_start"]
-    values["duty_applied"] = 13
+    values["duty_applied"] = 37
     values["duty_offset_codes"] = 3
     found = clockmodel.transistor_searches(values)
-    assert (found["duty_searched"], found["duty"], found["tracking"]["codes"]) == (10, 13, [])
+    assert (found["duty_searched"], found["duty"], found["tracking"]["codes"]) == (34, 37, [])
     model = linear_model()
     pick = clockmodel.emulate(model, duty_offset=3)
-    assert (pick["duty_searched"], pick["duty"], pick["tracking"]["codes"]) == (10, 13, [])
+    assert (pick["duty_searched"], pick["duty"], pick["tracking"]["codes"]) == (34, 37, [])
 
 
 @pytest.mark.parametrize("first, second", [(0, 2), (2, 0)])
@@ -663,8 +663,8 @@ def test_the_flip_codes_lie_between_the_search_code_and_the_next():
     # rise: skew 2c - 70 ps crosses -0.5 ps at 34.75; fall: 2c - 65 ps crosses 0 at 32.5
     assert found["rise"] == pytest.approx(34.75, abs=1e-9)
     assert found["fall"] == pytest.approx(32.5, abs=1e-9)
-    # duty at delay 33: error -4.2 ps + 1.5 ps (d - 8) crosses 0 at 10.8
-    assert found["duty"] == pytest.approx(10.8, abs=1e-3)
+    # duty at delay 33: error -4.2 ps + 1.5 ps (d - 32) crosses 0 at 34.8
+    assert found["duty"] == pytest.approx(34.8, abs=1e-3)
 
 
 def test_check_holds_last_as_long_as_their_predicted_delay_needs():

@@ -7,7 +7,7 @@ clk_rx start-up from zero volts
 .param per   = '1/freq'
 .param vcm   = 0.52
 .param swing = 0.15
-.param code  = 8
+.param code  = 32
 .param tramp = 100p
 
 * ----------------------------------------------------------------------------
@@ -38,14 +38,20 @@ rterm   pad     vdd  '50*rspread'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
 .param b2 = 'floor(code/4) - 2*floor(code/8)'
 .param b3 = 'floor(code/8) - 2*floor(code/16)'
+.param b4 = 'floor(code/16) - 2*floor(code/32)'
+.param b5 = 'floor(code/32) - 2*floor(code/64)'
 vd0     d0s     0    pwl(0 0 {tramp} '{vdd}*{b0}')
 vd1     d1s     0    pwl(0 0 {tramp} '{vdd}*{b1}')
 vd2     d2s     0    pwl(0 0 {tramp} '{vdd}*{b2}')
 vd3     d3s     0    pwl(0 0 {tramp} '{vdd}*{b3}')
+vd4     d4s     0    pwl(0 0 {tramp} '{vdd}*{b4}')
+vd5     d5s     0    pwl(0 0 {tramp} '{vdd}*{b5}')
 rd0     d0s     duty0  1k
 rd1     d1s     duty1  1k
 rd2     d2s     duty2  1k
 rd3     d3s     duty3  1k
+rd4     d4s     duty4  1k
+rd5     d5s     duty5  1k
 * rst_n held low throughout, the cell does not use it
 vrst    rsts    0    0
 rrst    rsts    rst_n  1k
@@ -54,7 +60,7 @@ rrst    rsts    rst_n  1k
 * Receiver and its load
 * ----------------------------------------------------------------------------
 
-xrx     pad  ck  duty0 duty1 duty2 duty3 rst_n  vdd_rx  0  clk_rx
+xrx     pad  ck  duty0 duty1 duty2 duty3 duty4 duty5 rst_n  vdd_rx  0  clk_rx
 cwire   ck   0   'wire_clk*cspread'
 xload   ck   t0   vdd 0  dl_input
 xnext   t0   t0b  vdd 0  dl_input

@@ -36,15 +36,17 @@ rterm   pad     vdd  '50*rspread'
 * Receiver and its load
 * ----------------------------------------------------------------------------
 
-* duty code 8 from the logic, behind 1 kohm
+* duty code 32 from the logic, behind 1 kohm
 vcode1  code1  0    {vdd}
 rd0     0      duty0  1k
 rd1     0      duty1  1k
 rd2     0      duty2  1k
-rd3     code1  duty3  1k
+rd3     0      duty3  1k
+rd4     0      duty4  1k
+rd5     code1  duty5  1k
 rrst    code1  rst_n  1k
 
-xrx     pad  ck  duty0 duty1 duty2 duty3 rst_n  vdd_rx  0  clk_rx
+xrx     pad  ck  duty0 duty1 duty2 duty3 duty4 duty5 rst_n  vdd_rx  0  clk_rx
 * first delay stage stand-in
 cwire   ck   0   'wire_clk*cspread'
 xload   ck   t0   vdd 0  bench_inv

@@ -28,7 +28,7 @@ knitphase clock path: the trim logic's searches on dl_pd's and duty_det's own de
 .param park        = 0
 .param duty_offset = 0
 .param duty_track  = 2
-.param tstop       = {search + 4*duty_step + ceil(12*delay_step/duty_step)*duty_step + duty_track*duty_step
+.param tstop       = {search + 6*duty_step + ceil(12*delay_step/duty_step)*duty_step + duty_track*duty_step
 +                      + 2*period}
 
 .csparam search_start      = {search}
@@ -99,7 +99,9 @@ vtrim5  trim5s  0  {vdd}
 vduty0  duty0s  0  0
 vduty1  duty1s  0  0
 vduty2  duty2s  0  0
-vduty3  duty3s  0  {vdd}
+vduty3  duty3s  0  0
+vduty4  duty4s  0  0
+vduty5  duty5s  0  {vdd}
 rtrim0  trim0s  trim0  1k
 rtrim1  trim1s  trim1  1k
 rtrim2  trim2s  trim2  1k
@@ -110,6 +112,8 @@ rduty0  duty0s  duty0  1k
 rduty1  duty1s  duty1  1k
 rduty2  duty2s  duty2  1k
 rduty3  duty3s  duty3  1k
+rduty4  duty4s  duty4  1k
+rduty5  duty5s  duty5  1k
 vsel3   sel3    0  0
 vseln3  seln3   0  {vdd}
 
@@ -117,7 +121,7 @@ vseln3  seln3   0  {vdd}
 * Clock path and its logic-side loads
 * ----------------------------------------------------------------------------
 
-xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
+xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 duty4 duty5 dump dclk
 +    sel3 seln3  up_rise up_fall dup vddc vddr vdd 0  rx_char
 xlupr  0 vbench  up_rise  nupr  INVx1_ASAP7_75t_L
 xlupf  0 vbench  up_fall  nupf  INVx1_ASAP7_75t_L
@@ -159,9 +163,9 @@ echo "duty_search_position = $&parked"
 stop when time > $&moment
 run
 let code = 0
-let bit  = 8
+let bit  = 32
 let step = 0
-while step < 5
+while step < 7
   delete all
   let last = length(time) - 1
   if step > 0
@@ -171,17 +175,17 @@ while step < 5
       let code = code - 2 * bit
     end
   end
-  if step < 4
+  if step < 6
     let code = code + bit
     echo "duty_trial_$&step = $&code"
   end
   let bit_n = 0
-  while bit_n < 4
+  while bit_n < 6
     let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
     alter vduty$&bit_n dc = $&level
     let bit_n = bit_n + 1
   end
-  if step < 4
+  if step < 6
     let moment = moment + duty_step
     stop when time > $&moment
     resume
@@ -197,11 +201,11 @@ if duty_offset_codes ne 0
   if code < 0
     let code = 0
   end
-  if code > 15
-    let code = 15
+  if code > 63
+    let code = 63
   end
   let bit_n = 0
-  while bit_n < 4
+  while bit_n < 6
     let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
     alter vduty$&bit_n dc = $&level
     let bit_n = bit_n + 1
@@ -296,12 +300,12 @@ if duty_offset_codes = 0
     if code < 0
       let code = 0
     end
-    if code > 15
-      let code = 15
+    if code > 63
+      let code = 63
     end
     echo "track_code_$&track = $&code"
     let bit_n = 0
-    while bit_n < 4
+    while bit_n < 6
       let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
       alter vduty$&bit_n dc = $&level
       let bit_n = bit_n + 1

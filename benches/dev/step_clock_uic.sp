@@ -83,11 +83,13 @@ rtrim3   trim3s   trim3  1k
 rtrim4   trim4s   trim4  1k
 rtrim5   trim5s   trim5  1k
 vduty    dutys    0  0
-vduty3   duty3s   0  {vdd}
+vduty5   duty5s   0  {vdd}
 rduty0   dutys    duty0  1k
 rduty1   dutys    duty1  1k
 rduty2   dutys    duty2  1k
-rduty3   duty3s   duty3  1k
+rduty3   dutys    duty3  1k
+rduty4   dutys    duty4  1k
+rduty5   duty5s   duty5  1k
 vdump    dumps    0  {vdd}
 rdump    dumps    dump   1k
 vdclk    dclks    0  0
@@ -110,7 +112,7 @@ rpl3     poss     pl3    1k
 * Receiver and its logic-side loads
 * ----------------------------------------------------------------------------
 xrx drx crx vref rst_n en half_in
-+ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 duty4 duty5 dump dclk
 + pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 + clk2g clk1g up_rise up_fall dup vddc vdd vdd 0 rx_lane
