@@ -121,14 +121,16 @@ trim: build
 	grep -E '^(trim_|failed)' $(TRIM_DIR)/figures.txt; echo "cpu_seconds = $$(cat $(TRIM_DIR)/dl_trim.cpu)"; exit $$status
 
 # clk_rx over 40 mismatch seeds behind the clock lane, outside sign-off. Each seed is trimmed to the
-# duty error that the nominal clk_rx shows at the duty code the clock-path model picked for the
-# nominal lane at the corner (make characterise's pick), which carries the systematic error.
-SEED_CODE_ss := 32
-SEED_CODE_ff := 32
+# duty error that the nominal clk_rx shows at the nominal lane's duty code, which carries the
+# systematic error: the model's flip code of t4 (model_flip_code_duty) from
+# python -m knitphase.clockmodel characterise at the corner.
+SEED_CODE_ss := 27.9
+SEED_CODE_ff := 43.8
+SEED_JOBS    ?= 2
 
 clk_rx_seeds: build
 	$(if $(SEED_CODE_$(CORNER)),,$(error CORNER must be ss or ff))
-	$(PYTHON) -m knitphase.rxseeds --corner $(CORNER) --lane-code $(SEED_CODE_$(CORNER))
+	$(PYTHON) -m knitphase.rxseeds --corner $(CORNER) --lane-code $(SEED_CODE_$(CORNER)) --jobs $(SEED_JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -4,7 +4,7 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -184,12 +184,13 @@ def main(argv=None):
         if codes != list(range(FULL + 1)):
             raise SeedError("the nominal run did not hold every code from 0 to 63 in order")
         found = mismatch.devices(cell, "clk_rx")
+        seeds = list(range(first, last + 1))
 
-        def one(seed):
-            return run_one(point, root / f"seed{seed:02d}", start["text"], SEED_CODES, mismatch.draw(found, seed))
-
-        with ThreadPoolExecutor(args.jobs) as pool:
-            runs = dict(zip(range(first, last + 1), pool.map(one, range(first, last + 1))))
+        # each seed runs in a worker process, so the CPU time it records is its own ngspice's alone
+        with ProcessPoolExecutor(args.jobs) as pool:
+            jobs = [pool.submit(run_one, point, root / f"seed{seed:02d}", start["text"], SEED_CODES,
+                                mismatch.draw(found, seed)) for seed in seeds]
+            runs = dict(zip(seeds, (job.result() for job in jobs)))
         result = summary(nominal, {seed: (held, errors) for seed, (held, errors, _) in runs.items()}, args.lane_code)
     except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError, SeedError) as error:
         print(f"failed: {error}")
@@ -202,6 +203,7 @@ def main(argv=None):
     print(f"nominal_range_high_ps = {nominal[-1] * 1e12:.2f}")
     print(f"nominal_step_min_ps = {steps.min() * 1e12:.3f}")
     print(f"nominal_step_max_ps = {steps.max() * 1e12:.3f}")
+    print(f"nominal_monotonic = {'yes' if np.all(steps > 0) else 'no'}")
     print(f"lane_code = {args.lane_code:.2f}")
     print(f"target_ps = {result['target'] * 1e12:.2f}")
     for seed, entry in result["seeds"].items():

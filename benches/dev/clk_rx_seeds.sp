@@ -12,9 +12,10 @@ clk_rx duty at a few trim codes behind the clock lane, one mismatch seed a run
 
 * The clock settles for settle at code lo_code, then each code lo_code +
 * k*step_code (at most hi_code) is held for hold, n_codes codes in all. The
-* code acts on the second stage, so it takes effect within a period of its change and the
-* bias point does not move. The script writes start.sp with the coupling
-* node's running bias and reads the waveform of ck.
+* code acts on the second stage, so it takes effect within a period of its
+* change and the bias point does not move. The script writes start.sp with
+* the coupling node's running bias, adds one seed's delvtrand alters to the
+* control block, and reads the duty of ck in each hold.
 .param period    = 250p
 .param tphase    = 100p
 .param settle    = 2n
