@@ -41,7 +41,9 @@ class Rules:
     delay_bits:  int   = 6
     duty_bits:   int   = 6
     chop_phases: int   = 1
-    tracking:    int   = 2
+    # The delay search moves t4's duty by up to 3 ps at ss after the duty search, six codes of
+    # 0.5 ps, so tracking takes eight decisions to settle on the flip.
+    tracking:    int   = 8
     race_order:  tuple = ("rise", "fall")
 
     @property

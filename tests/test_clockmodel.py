@@ -219,11 +219,11 @@ def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
     # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 34 reads +0.8 ps and 33 -0.7 ps
     pick = clockmodel.emulate(linear_model(t4_bit0=2.0 * PS))
     assert (pick["duty_searched"], pick["delay"]) == (34, 33)
-    assert pick["tracking"]["decisions"] == [0, 1]
-    assert pick["tracking"]["codes"] == [33, 34]
+    assert pick["tracking"]["decisions"] == [0, 1] * 4
+    assert pick["tracking"]["codes"] == [33, 34] * 4
     assert pick["duty"] == 34
     pick = clockmodel.emulate(linear_model(t4_bit0=-2.0 * PS))
-    assert pick["tracking"]["codes"] == [35, 36]
+    assert pick["tracking"]["codes"] == [35, 36, 37, 36, 37, 36, 37, 36]
     assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 34
 
 
@@ -588,7 +588,7 @@ def test_a_mux_output_that_never_toggles_fails():
 # Transistor searches of search.sp
 # ----------------------------------------------------------------------------
 
-def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=34, fall=31, track=((1, 35), (0, 34))):
+def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=34, fall=31, track=((1, 35), (0, 34)) * 4):
     """The values search.sp prints for searches that end at the given codes."""
     values = {}
     for step, (trial, decision) in enumerate(duty):
@@ -613,7 +613,7 @@ def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=3
 def test_the_transistor_searches_are_read_from_their_decisions():
     found = clockmodel.transistor_searches(printout())
     assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (34, 34, 31, 33, 34)
-    assert found["tracking"] == {"decisions": [1, 0], "codes": [35, 34], "applied": 34}
+    assert found["tracking"] == {"decisions": [1, 0] * 4, "codes": [35, 34] * 4, "applied": 34}
     assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
 
 
