@@ -18,7 +18,8 @@ WIRE = {"wire": "0.15f", "wire_clk": "0.15f"}
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
-                   r"too (few|many) parameters for subcircuit|unknown subckt|could not find", re.I | re.M)
+                   r"too (few|many) parameters for subcircuit|unknown subckt|could not find|"
+                   r"IC on non-existent node", re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 

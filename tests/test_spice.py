@@ -35,6 +35,7 @@ def test_a_failed_measure_fails(line):
     "doAnalyses: TRAN:  Timestep too small; time = 1.3e-08, timestep = 1e-20: trouble with node \"x.1\"",
     "run simulation(s) aborted",
     "Error: no such vector v(ckd)",
+    "Warning : IC on non-existent node - xrx.xclk.in, ignored",
 ])
 def test_an_abort_fails(line):
     with pytest.raises(spice.SimulationError):
