@@ -39,9 +39,11 @@ class Rules:
     Each chop phase of duty_det gets its own binary search, and the duty code is the mean of
     them rounded up; tracking takes the phases in turn, one decision and one code each."""
     delay_bits:  int   = 6
-    duty_bits:   int   = 4
+    duty_bits:   int   = 6
     chop_phases: int   = 1
-    tracking:    int   = 2
+    # The delay search moves t4's duty by up to 3 ps at ss after the duty search, six codes of
+    # 0.5 ps, so tracking takes eight decisions to settle on the flip.
+    tracking:    int   = 8
     race_order:  tuple = ("rise", "fall")
 
     @property
