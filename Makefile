@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset trim
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim
 
 all: build
 
@@ -25,6 +25,7 @@ help:
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
+	@echo "make mux_wrap CORNER=   tap_mux forward wraps in 1 ps steps around the capturing edge"
 	@echo "make search CORNER=     transistor trim searches beside the clock-path model's pick"
 	@echo "make duty_parked CORNER=         the searches with the data polarity select parked at position 12"
 	@echo "make trim_offset CORNER= OFFSET= the searches with the duty code forced OFFSET codes off its search"
@@ -95,6 +96,9 @@ MOVE_CODE_ff_hot  := 41
 
 mux_moves: build
 	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
+
+mux_wrap: build
+	$(PYTHON) -m knitphase.muxwrap --corner $(CORNER) --code $(MOVE_CODE_$(CORNER))
 
 # transistor trim searches beside the model's pick, outside sign-off, results recorded in the README
 search: build

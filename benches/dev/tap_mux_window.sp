@@ -101,8 +101,8 @@ let root_last  = 0
 
 * move 0 to 1: p0, pair level, old input leaf0
 let now = first_move + 0 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -116,12 +116,12 @@ echo "register_to_select_move0 = $&value"
 
 * move 1 to 2: p1, quad level, old input pair0
 let now = first_move + 1 * hold_time
-meas tran select_edge   when v(xmux.select1)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n1)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select1)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n1)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.pair0)=$&half rise=1 td=$&look
+meas tran input_low when v(xmux.xtree.pair0)=$&half rise=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let quad_first = min(quad_first, early)
@@ -131,8 +131,8 @@ echo "register_to_select_move1 = $&value"
 
 * move 2 to 3: p0, pair level, old input leaf3
 let now = first_move + 2 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -146,12 +146,12 @@ echo "register_to_select_move2 = $&value"
 
 * move 3 to 4: p2, root level, old input quad0
 let now = first_move + 3 * hold_time
-meas tran select_edge   when v(xmux.select2)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n2)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select2)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n2)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.quad0)=$&half fall=1 td=$&look
+meas tran input_low when v(xmux.xtree.quad0)=$&half fall=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let root_first = min(root_first, early)
@@ -161,8 +161,8 @@ echo "register_to_select_move3 = $&value"
 
 * move 4 to 5: p0, pair level, old input leaf6
 let now = first_move + 4 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -176,12 +176,12 @@ echo "register_to_select_move4 = $&value"
 
 * move 5 to 6: p1, quad level, old input pair3
 let now = first_move + 5 * hold_time
-meas tran select_edge   when v(xmux.select1)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n1)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select1)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n1)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.pair3)=$&half rise=1 td=$&look
+meas tran input_low when v(xmux.xtree.pair3)=$&half rise=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let quad_first = min(quad_first, early)
@@ -191,8 +191,8 @@ echo "register_to_select_move5 = $&value"
 
 * move 6 to 7: p0, pair level, old input leaf5
 let now = first_move + 6 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -211,7 +211,7 @@ meas tran select_n_edge when v(xmux.select_n3)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.true7)=$&half fall=1 td=$&look
+meas tran input_low when v(xmux.xin.true7)=$&half fall=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let leaf_first = min(leaf_first, early)
@@ -221,8 +221,8 @@ echo "register_to_select_move7 = $&value"
 
 * move 8 to 9: p0, pair level, old input leaf4
 let now = first_move + 8 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -236,12 +236,12 @@ echo "register_to_select_move8 = $&value"
 
 * move 9 to 10: p1, quad level, old input pair2
 let now = first_move + 9 * hold_time
-meas tran select_edge   when v(xmux.select1)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n1)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select1)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n1)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.pair2)=$&half rise=1 td=$&look
+meas tran input_low when v(xmux.xtree.pair2)=$&half rise=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let quad_first = min(quad_first, early)
@@ -251,8 +251,8 @@ echo "register_to_select_move9 = $&value"
 
 * move 10 to 11: p0, pair level, old input leaf7
 let now = first_move + 10 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -266,12 +266,12 @@ echo "register_to_select_move10 = $&value"
 
 * move 11 to 12: p2, root level, old input quad1
 let now = first_move + 11 * hold_time
-meas tran select_edge   when v(xmux.select2)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n2)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select2)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n2)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.quad1)=$&half fall=1 td=$&look
+meas tran input_low when v(xmux.xtree.quad1)=$&half fall=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let root_first = min(root_first, early)
@@ -281,8 +281,8 @@ echo "register_to_select_move11 = $&value"
 
 * move 12 to 13: p0, pair level, old input leaf2
 let now = first_move + 12 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half rise=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half fall=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half rise=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half fall=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -296,12 +296,12 @@ echo "register_to_select_move12 = $&value"
 
 * move 13 to 14: p1, quad level, old input pair1
 let now = first_move + 13 * hold_time
-meas tran select_edge   when v(xmux.select1)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n1)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select1)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n1)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.pair1)=$&half rise=1 td=$&look
+meas tran input_low when v(xmux.xtree.pair1)=$&half rise=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let quad_first = min(quad_first, early)
@@ -311,8 +311,8 @@ echo "register_to_select_move13 = $&value"
 
 * move 14 to 15: p0, pair level, old input leaf1
 let now = first_move + 14 * hold_time
-meas tran select_edge   when v(xmux.select0)=$&half fall=1 td=$&now
-meas tran select_n_edge when v(xmux.select_n0)=$&half rise=1 td=$&now
+meas tran select_edge   when v(xmux.xtree.select0)=$&half fall=1 td=$&now
+meas tran select_n_edge when v(xmux.xtree.select_n0)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
@@ -331,7 +331,7 @@ meas tran select_n_edge when v(xmux.select_n3)=$&half rise=1 td=$&now
 let look = min(select_edge, select_n_edge) - 200e-12
 meas tran capture when v(ck)=$&half fall=1 td=$&look
 let look = capture - 200e-12
-meas tran input_low when v(xmux.comp7)=$&half fall=1 td=$&look
+meas tran input_low when v(xmux.xin.comp7)=$&half fall=1 td=$&look
 let early = min(select_edge, select_n_edge) - input_low
 let late  = max(select_edge, select_n_edge) - input_low
 let leaf_first = min(leaf_first, early)
