@@ -14,6 +14,7 @@ tap_mux forward wraps around the rising edge of the mux clock
 .param edge7   = 0
 .param edge15  = 0
 .param probe   = 0
+.param lead    = 1p
 .param stop    = {probe ? first : first + 11*pair + 300p}
 
 .csparam period_time = {period}
@@ -64,14 +65,15 @@ xline  ck_line t0 t1 t2 t3 t4 t5 t6 t7 t8 mid8 half trim0 trim1 trim2 trim3 trim
 * Mux 7 wraps from 7 (0100) to 8 (1100) and mux 15 from 15 (1000) to 0 (0000),
 * each eleven times and back two periods later. Move k crosses mid-rail at the
 * mux pin k - 5 ps after the rising edge of that mux's own ck, whose phase
-* (edge7, edge15) a probe run of this deck measures first.
+* (edge7, edge15) a probe run of this deck measures first. The pin crosses
+* about a picosecond (lead) after its source, behind 1 kohm and the latch input.
 vlow   low_source   vss  0
 vhigh  high_source  vss  {vdd}
 rlow   low_source   low   '1k*rspread'
 rhigh  high_source  high  '1k*rspread'
 
-vwrap_up    wrap_up_source    vss  pwl(0 0 {first+0*pair+edge7-5p-7.5p} 0 {first+0*pair+edge7-5p+7.5p} {vdd} {first+0*pair+edge7-5p-7.5p+hold} {vdd} {first+0*pair+edge7-5p+7.5p+hold} 0 {first+1*pair+edge7-4p-7.5p} 0 {first+1*pair+edge7-4p+7.5p} {vdd} {first+1*pair+edge7-4p-7.5p+hold} {vdd} {first+1*pair+edge7-4p+7.5p+hold} 0 {first+2*pair+edge7-3p-7.5p} 0 {first+2*pair+edge7-3p+7.5p} {vdd} {first+2*pair+edge7-3p-7.5p+hold} {vdd} {first+2*pair+edge7-3p+7.5p+hold} 0 {first+3*pair+edge7-2p-7.5p} 0 {first+3*pair+edge7-2p+7.5p} {vdd} {first+3*pair+edge7-2p-7.5p+hold} {vdd} {first+3*pair+edge7-2p+7.5p+hold} 0 {first+4*pair+edge7-1p-7.5p} 0 {first+4*pair+edge7-1p+7.5p} {vdd} {first+4*pair+edge7-1p-7.5p+hold} {vdd} {first+4*pair+edge7-1p+7.5p+hold} 0 {first+5*pair+edge7+0p-7.5p} 0 {first+5*pair+edge7+0p+7.5p} {vdd} {first+5*pair+edge7+0p-7.5p+hold} {vdd} {first+5*pair+edge7+0p+7.5p+hold} 0 {first+6*pair+edge7+1p-7.5p} 0 {first+6*pair+edge7+1p+7.5p} {vdd} {first+6*pair+edge7+1p-7.5p+hold} {vdd} {first+6*pair+edge7+1p+7.5p+hold} 0 {first+7*pair+edge7+2p-7.5p} 0 {first+7*pair+edge7+2p+7.5p} {vdd} {first+7*pair+edge7+2p-7.5p+hold} {vdd} {first+7*pair+edge7+2p+7.5p+hold} 0 {first+8*pair+edge7+3p-7.5p} 0 {first+8*pair+edge7+3p+7.5p} {vdd} {first+8*pair+edge7+3p-7.5p+hold} {vdd} {first+8*pair+edge7+3p+7.5p+hold} 0 {first+9*pair+edge7+4p-7.5p} 0 {first+9*pair+edge7+4p+7.5p} {vdd} {first+9*pair+edge7+4p-7.5p+hold} {vdd} {first+9*pair+edge7+4p+7.5p+hold} 0 {first+10*pair+edge7+5p-7.5p} 0 {first+10*pair+edge7+5p+7.5p} {vdd} {first+10*pair+edge7+5p-7.5p+hold} {vdd} {first+10*pair+edge7+5p+7.5p+hold} 0)
-vwrap_down  wrap_down_source  vss  pwl(0 {vdd} {first+0*pair+edge15-5p-7.5p} {vdd} {first+0*pair+edge15-5p+7.5p} 0 {first+0*pair+edge15-5p-7.5p+hold} 0 {first+0*pair+edge15-5p+7.5p+hold} {vdd} {first+1*pair+edge15-4p-7.5p} {vdd} {first+1*pair+edge15-4p+7.5p} 0 {first+1*pair+edge15-4p-7.5p+hold} 0 {first+1*pair+edge15-4p+7.5p+hold} {vdd} {first+2*pair+edge15-3p-7.5p} {vdd} {first+2*pair+edge15-3p+7.5p} 0 {first+2*pair+edge15-3p-7.5p+hold} 0 {first+2*pair+edge15-3p+7.5p+hold} {vdd} {first+3*pair+edge15-2p-7.5p} {vdd} {first+3*pair+edge15-2p+7.5p} 0 {first+3*pair+edge15-2p-7.5p+hold} 0 {first+3*pair+edge15-2p+7.5p+hold} {vdd} {first+4*pair+edge15-1p-7.5p} {vdd} {first+4*pair+edge15-1p+7.5p} 0 {first+4*pair+edge15-1p-7.5p+hold} 0 {first+4*pair+edge15-1p+7.5p+hold} {vdd} {first+5*pair+edge15+0p-7.5p} {vdd} {first+5*pair+edge15+0p+7.5p} 0 {first+5*pair+edge15+0p-7.5p+hold} 0 {first+5*pair+edge15+0p+7.5p+hold} {vdd} {first+6*pair+edge15+1p-7.5p} {vdd} {first+6*pair+edge15+1p+7.5p} 0 {first+6*pair+edge15+1p-7.5p+hold} 0 {first+6*pair+edge15+1p+7.5p+hold} {vdd} {first+7*pair+edge15+2p-7.5p} {vdd} {first+7*pair+edge15+2p+7.5p} 0 {first+7*pair+edge15+2p-7.5p+hold} 0 {first+7*pair+edge15+2p+7.5p+hold} {vdd} {first+8*pair+edge15+3p-7.5p} {vdd} {first+8*pair+edge15+3p+7.5p} 0 {first+8*pair+edge15+3p-7.5p+hold} 0 {first+8*pair+edge15+3p+7.5p+hold} {vdd} {first+9*pair+edge15+4p-7.5p} {vdd} {first+9*pair+edge15+4p+7.5p} 0 {first+9*pair+edge15+4p-7.5p+hold} 0 {first+9*pair+edge15+4p+7.5p+hold} {vdd} {first+10*pair+edge15+5p-7.5p} {vdd} {first+10*pair+edge15+5p+7.5p} 0 {first+10*pair+edge15+5p-7.5p+hold} 0 {first+10*pair+edge15+5p+7.5p+hold} {vdd})
+vwrap_up    wrap_up_source    vss  pwl(0 0 {first+0*pair+edge7-5p-7.5p-lead} 0 {first+0*pair+edge7-5p+7.5p-lead} {vdd} {first+0*pair+edge7-5p-7.5p+hold-lead} {vdd} {first+0*pair+edge7-5p+7.5p+hold-lead} 0 {first+1*pair+edge7-4p-7.5p-lead} 0 {first+1*pair+edge7-4p+7.5p-lead} {vdd} {first+1*pair+edge7-4p-7.5p+hold-lead} {vdd} {first+1*pair+edge7-4p+7.5p+hold-lead} 0 {first+2*pair+edge7-3p-7.5p-lead} 0 {first+2*pair+edge7-3p+7.5p-lead} {vdd} {first+2*pair+edge7-3p-7.5p+hold-lead} {vdd} {first+2*pair+edge7-3p+7.5p+hold-lead} 0 {first+3*pair+edge7-2p-7.5p-lead} 0 {first+3*pair+edge7-2p+7.5p-lead} {vdd} {first+3*pair+edge7-2p-7.5p+hold-lead} {vdd} {first+3*pair+edge7-2p+7.5p+hold-lead} 0 {first+4*pair+edge7-1p-7.5p-lead} 0 {first+4*pair+edge7-1p+7.5p-lead} {vdd} {first+4*pair+edge7-1p-7.5p+hold-lead} {vdd} {first+4*pair+edge7-1p+7.5p+hold-lead} 0 {first+5*pair+edge7+0p-7.5p-lead} 0 {first+5*pair+edge7+0p+7.5p-lead} {vdd} {first+5*pair+edge7+0p-7.5p+hold-lead} {vdd} {first+5*pair+edge7+0p+7.5p+hold-lead} 0 {first+6*pair+edge7+1p-7.5p-lead} 0 {first+6*pair+edge7+1p+7.5p-lead} {vdd} {first+6*pair+edge7+1p-7.5p+hold-lead} {vdd} {first+6*pair+edge7+1p+7.5p+hold-lead} 0 {first+7*pair+edge7+2p-7.5p-lead} 0 {first+7*pair+edge7+2p+7.5p-lead} {vdd} {first+7*pair+edge7+2p-7.5p+hold-lead} {vdd} {first+7*pair+edge7+2p+7.5p+hold-lead} 0 {first+8*pair+edge7+3p-7.5p-lead} 0 {first+8*pair+edge7+3p+7.5p-lead} {vdd} {first+8*pair+edge7+3p-7.5p+hold-lead} {vdd} {first+8*pair+edge7+3p+7.5p+hold-lead} 0 {first+9*pair+edge7+4p-7.5p-lead} 0 {first+9*pair+edge7+4p+7.5p-lead} {vdd} {first+9*pair+edge7+4p-7.5p+hold-lead} {vdd} {first+9*pair+edge7+4p+7.5p+hold-lead} 0 {first+10*pair+edge7+5p-7.5p-lead} 0 {first+10*pair+edge7+5p+7.5p-lead} {vdd} {first+10*pair+edge7+5p-7.5p+hold-lead} {vdd} {first+10*pair+edge7+5p+7.5p+hold-lead} 0)
+vwrap_down  wrap_down_source  vss  pwl(0 {vdd} {first+0*pair+edge15-5p-7.5p-lead} {vdd} {first+0*pair+edge15-5p+7.5p-lead} 0 {first+0*pair+edge15-5p-7.5p+hold-lead} 0 {first+0*pair+edge15-5p+7.5p+hold-lead} {vdd} {first+1*pair+edge15-4p-7.5p-lead} {vdd} {first+1*pair+edge15-4p+7.5p-lead} 0 {first+1*pair+edge15-4p-7.5p+hold-lead} 0 {first+1*pair+edge15-4p+7.5p+hold-lead} {vdd} {first+2*pair+edge15-3p-7.5p-lead} {vdd} {first+2*pair+edge15-3p+7.5p-lead} 0 {first+2*pair+edge15-3p-7.5p+hold-lead} 0 {first+2*pair+edge15-3p+7.5p+hold-lead} {vdd} {first+3*pair+edge15-2p-7.5p-lead} {vdd} {first+3*pair+edge15-2p+7.5p-lead} 0 {first+3*pair+edge15-2p-7.5p+hold-lead} 0 {first+3*pair+edge15-2p+7.5p+hold-lead} {vdd} {first+4*pair+edge15-1p-7.5p-lead} {vdd} {first+4*pair+edge15-1p+7.5p-lead} 0 {first+4*pair+edge15-1p-7.5p+hold-lead} 0 {first+4*pair+edge15-1p+7.5p+hold-lead} {vdd} {first+5*pair+edge15+0p-7.5p-lead} {vdd} {first+5*pair+edge15+0p+7.5p-lead} 0 {first+5*pair+edge15+0p-7.5p+hold-lead} 0 {first+5*pair+edge15+0p+7.5p+hold-lead} {vdd} {first+6*pair+edge15+1p-7.5p-lead} {vdd} {first+6*pair+edge15+1p+7.5p-lead} 0 {first+6*pair+edge15+1p-7.5p+hold-lead} 0 {first+6*pair+edge15+1p+7.5p+hold-lead} {vdd} {first+7*pair+edge15+2p-7.5p-lead} {vdd} {first+7*pair+edge15+2p+7.5p-lead} 0 {first+7*pair+edge15+2p-7.5p+hold-lead} 0 {first+7*pair+edge15+2p+7.5p+hold-lead} {vdd} {first+8*pair+edge15+3p-7.5p-lead} {vdd} {first+8*pair+edge15+3p+7.5p-lead} 0 {first+8*pair+edge15+3p-7.5p+hold-lead} 0 {first+8*pair+edge15+3p+7.5p+hold-lead} {vdd} {first+9*pair+edge15+4p-7.5p-lead} {vdd} {first+9*pair+edge15+4p+7.5p-lead} 0 {first+9*pair+edge15+4p-7.5p+hold-lead} 0 {first+9*pair+edge15+4p+7.5p+hold-lead} {vdd} {first+10*pair+edge15+5p-7.5p-lead} {vdd} {first+10*pair+edge15+5p+7.5p-lead} 0 {first+10*pair+edge15+5p-7.5p+hold-lead} 0 {first+10*pair+edge15+5p+7.5p+hold-lead} {vdd})
 rwrap_up    wrap_up_source    wrap_up    '1k*rspread'
 rwrap_down  wrap_down_source  wrap_down  '1k*rspread'
 
@@ -132,8 +134,13 @@ foreach position 7 15
     let start = first_move + move * pair_time
 
     * the pin's mid-rail crossing against the ck rise nearest to it
+    if $position = 7
+      set pin = wrap_up
+    else
+      set pin = wrap_down
+    end
     let look = start - 50e-12
-    meas tran crossing when v(xmux$position.p3)=$&half cross=1 td=$&look
+    meas tran crossing when v($pin)=$&half cross=1 td=$&look
     let look = crossing - period_time / 2
     meas tran capture when v(ck$position)=$&half rise=1 td=$&look
     let value = (crossing - capture) * 1e12
@@ -148,16 +155,16 @@ foreach position 7 15
     * shortest ck or ckb pulse from the move to the move back, and from there to the next move
     foreach part 0 1
       if $part = 0
-        let from = start - 100e-12
-        let until = start + hold_time - 100e-12
+        let window_start = start - 100e-12
+        let window_end = start + hold_time - 100e-12
       else
-        let from = start + hold_time - 100e-12
-        let until = start + pair_time - 100e-12
+        let window_start = start + hold_time - 100e-12
+        let window_end = start + pair_time - 100e-12
       end
       let shortest = 1
       foreach side ck ckb
-        let now = from
-        while now < until
+        let now = window_start
+        while now < window_end
           meas tran next_rise when v($side$position)=$&half rise=1 td=$&now
           meas tran next_fall when v($side$position)=$&half fall=1 td=$&next_rise
           meas tran after_rise when v($side$position)=$&half rise=1 td=$&next_fall
