@@ -240,8 +240,8 @@ end
 * register to select line: first move of mux 0 (position 0 to 1, p0 at the
 * pair level), from the capturing ck fall and from the rise of leaf0, the
 * old input of the pass gate that switches
-meas tran select_on  when v(xmux0.select0)=$&half rise=1 td=$&first_move
-meas tran select_off when v(xmux0.select_n0)=$&half fall=1 td=$&first_move
+meas tran select_on  when v(xmux0.xtree.select0)=$&half rise=1 td=$&first_move
+meas tran select_off when v(xmux0.xtree.select_n0)=$&half fall=1 td=$&first_move
 let look = select_on - 240e-12
 meas tran capture when v(ck0)=$&half fall=1 td=$&look
 let look = capture - 200e-12
