@@ -15,7 +15,7 @@ tap_mux forward wraps around the rising edge of the mux clock
 .param edge15  = 0
 .param probe   = 0
 .param lead    = 1p
-.param stop    = {probe ? first : first + 11*pair + 300p}
+.param stop    = {probe ? first : first + 11*pair + 800p}
 
 .csparam period_time = {period}
 .csparam first_move  = {first}
@@ -186,7 +186,7 @@ foreach position 7 15
   let divide_min = 1
   let divide_max = 0
   let now = first_move - 100e-12
-  while now < stop_time - 700e-12
+  while now < stop_time - 1100e-12
     meas tran div_rise when v(div$position)=$&half rise=1 td=$&now
     let after = div_rise + 10e-12
     meas tran div_next when v(div$position)=$&half rise=1 td=$&after
