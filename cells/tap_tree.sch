@@ -214,10 +214,10 @@ C {lab_pin.sym} 1260 570 0 0 {name=l59 lab=vss}
 N 1140 480 1220 480 {}
 C {pfet.sym} 1440 190 2 1 {name=NP7 model=pmos_lvt L=20n nfin=10}
 C {lab_pin.sym} 1460 190 0 1 {name=l60 lab=vdd}
-T {10 fins: 20 fins outside, 28 of register clock} 1470 198 0 0 0.13 0.13 {}
+T {10 fins: 20 fins outside, 27 of register clock} 1470 198 0 0 0.13 0.13 {}
 C {nfet.sym} 1440 310 0 0 {name=NM7 model=nmos_lvt L=20n nfin=10}
 C {lab_pin.sym} 1460 310 0 1 {name=l61 lab=vss}
-T {10 fins: 20 fins outside, 28 of register clock} 1470 318 0 0 0.13 0.13 {}
+T {10 fins: 20 fins outside, 27 of register clock} 1470 318 0 0 0.13 0.13 {}
 N 1460 220 1460 280 {}
 N 1420 190 1420 310 {}
 C {lab_pin.sym} 1460 160 0 0 {name=l62 lab=vdd}
