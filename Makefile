@@ -82,9 +82,10 @@ blocks: build
 plots: build
 	$(PYTHON) -m knitphase.channel plot
 
-# tap_mux transistor runs outside sign-off, results recorded in the README
+# tap_mux transistor runs outside sign-off, results recorded in the README. The reset deck steps mux 15
+# from 0 to 15 after each release, a backward wrap that an untrimmed line widens, so it runs at MOVE_CODE.
 mux_reset: build
-	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER)
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
 
 # Positions move only after the trims have converged, so the moves run at the delay code that the
 # clock-path model picked in the blocks bench at each corner.
