@@ -128,6 +128,18 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    pass for a settled clock. The cause inside the deck was not found, so any change to a cell can bring it back at
    a corner.
 
+1.19 A start on a node the deck does not have
+   The clk_rx seed deck's ``.ic`` named the coupling node under an instance path the deck did not have, and
+   ngspice ignored it with a warning. The first holds then read an unsettled clock (a -10.8 ps step at ss).
+   ``knitphase.spice.check`` now fails on that warning.
+
+1.20 Hand-drawn schematics
+   xschem joins a pin that lies anywhere along a wire, not only at its ends, so a wire drawn over a gate and a
+   bulk pin shorted them, and a wired net with no name of its own became a separate net from a label of the
+   intended name. Every internal net carries a wire label, and the netlist of every redrawn cell was compared
+   device by device with the old one after flattening (same devices and nets for the sampler, demux4, clkdiv,
+   dl_pd, dl_stage, tx_ser4, tx_sst and tap_in).
+
 2. Channel
 ----------
 
@@ -230,9 +242,12 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    after power-up at ss_cold, because the input pulled the weak replica and its output resistance added to R.
    A 4/4-fin replica and 5 kohm settle within 6 ns (``clk_rx_start``, ss_cold).
 
-4.11 Uneven duty trim steps, open
-   The step from duty code 7 to 8 is the smallest (0.7 to 0.9 ps at several corners) and the end steps reach
-   4 ps (``clk_rx_trim``). Every step is monotonic. The cause has not been isolated.
+4.11 Uneven duty trim steps
+   The step from duty code 7 to 8 of the four-bit trim was the smallest (0.7 to 0.9 ps at several corners) and
+   the end steps reached 4 ps (``clk_rx_trim``). With the six-bit trim of 4.23 the same effect ran the carry
+   31 to 32 backwards (-1.6 to -2.5 ps at ff): 1- and 2-fin code inverters drove switches of 32 and 64 fins, and
+   the clock edges coupled through the switches' gates and weakened the large legs. The code inverters are now
+   half their leg's fins, and the step 31 to 32 is +0.11 to +0.58 ps at the five corners.
 
 4.12 duty_det decision depends on the phase of t4
    The flip point of the first integrate-and-dump cell moved by 1.5 to 3 ps at 4 GHz and 5 to 13.5 ps at
@@ -395,6 +410,23 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    16 at ss then lay past the walk's late end of 6 ps, and the walk now starts at 10 ps. Equal delays in the two
    inverters of a stage would be the cleaner fix, but they move every trim code and need the trim re-centred.
 
+4.23 clk_rx mismatch beyond the duty trim
+   One sigma of threshold mismatch on one 4-fin device of clk_rx's first stage or replica moved the duty by
+   about 5 ps, so about one lane in five needed more than the four-bit trim's -13.5 to +11.9 ps. The first stage
+   and replica now have 32 fins a device (4.6 mV sigma), the second stage 20 P and 8 N fins, skewed so that the
+   ff lane's code sits below the top end, and the trim six binary legs of 2 to 64 fins on the second stage, so a
+   code acts within one period. Over mismatch seeds 1 to 40 (every device of clk_rx) the trimming code is 27.81
+   with sigma 6.03 at ss and 43.48 with sigma 4.88 at ff, every seed at least 11.7 codes from either end, and the
+   LSB at the trimmed codes at most 0.54 ps (``make clk_rx_seeds``, doc/records/65f4c49.clk_rx_seeds). Holds of two
+   periods left no whole period after the code had acted, so each seed holds its five codes for three periods.
+
+4.24 Wrap 7 to 8 short at ss after the six-bit duty trim
+   With the six-bit duty code the wrap 7 to 8 was 3.94 ps at ss against 4.3 ps (blocks bench, ss, commit
+   65f4c49, doc/records/65f4c49.blocks_ss). The duty is searched at the mid delay code 32 and the delay code ends
+   at 19, and t4's duty moves about 2.9 ps, six codes of 0.5 ps, between the two. Two tracking decisions
+   recovered two codes. Duty tracking now takes eight decisions, and the wraps are 5.80 and 4.82 ps with a duty
+   error of 2.64 ps (blocks bench, ss, commit 6be4600, doc/records/6be4600.blocks_ss).
+
 5. Tap multiplexer
 ------------------
 
@@ -490,7 +522,7 @@ Each failure met while building the lane, with its cause and the fix. Figures na
      window that ends at T/2 less half a step (116.7 ps) for a backward wrap (``tap_mux_window``). The moves at
      ss showed no short pulse. Larger p3 select drivers (latch output and complement inverter of 6 and 10, 4
      and 9, and 3 and 8 fins, against 4 and 6) gave 123.3, 119.5 and 119.2 ps (``tap_mux_window``, ss), so the
-     driver is not what sets the time, and the cell keeps 4 and 6 fins. This is open.
+     driver is not what sets the time. The register of 5.13 closed this.
 
 5.12 ckd and ckdb carried unequal loads
    Across the sixteen positions the duty error at the data mux had a part of the same sign at every position
@@ -503,6 +535,21 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    ss, -0.68 ps at ss_cold, -1.55 ps at ff and -1.19 ps at ff_hot, and with the tracking of 4.17 the duty error is
    1.87, 3.11, 2.01, 2.91 and 3.84 ps at tt, ss, ss_cold, ff and ff_hot against 4 ps (blocks bench, development
    run of this tree through ``signoff sim``).
+
+5.13 Static first position stage
+   The dynamic first stage of the position register regenerated only at the falling edge, when the storage
+   flops open, so a late select had no time to resolve (design review F4). A static latch on the rising edge with
+   the storage flops behind it, and a p3 flop of its own, cost 273 transistors in the old latch style, against
+   250. The bit 0 to 2 flops now have a dynamic master, which holds for half a period as the old first stage did,
+   and a static slave whose second inverter gives the complement. p3 has a static master and two slaves, so its
+   true and complement selects each come from one 6-fin inverter. The p3 complement now reaches its leaf 86.4 to
+   88.2 ps after the capturing edge at ss, against 119.2 ps before and a window of 116.7 ps (``tap_mux_window``),
+   which closes the open item of 5.11. Forward wraps stepped in 1 ps steps through +-5 ps around the capturing
+   edge at ss_cold give no pulse under 113.9 ps, and clkdiv keeps its count (``make mux_wrap``). Drawn with
+   splitter and leaf sub-cells, tap_in had the same devices in another node order, and source stepping failed in
+   the characterisation deck at ss_cold (1.18), so tap_in is drawn flat in its old device order. ``make
+   mux_reset`` ran at the deck's default code 34, 15 codes below the T/2 code at ff, where a backward wrap of mux
+   15 gave a 95.99 ps pulse, and it now runs at the corner's trimmed code as ``make mux_moves`` does (114.57 ps).
 
 6. Sampler
 ----------
