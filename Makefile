@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset trim
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves search duty_parked trim_offset trim duty_det_seeds
 
 all: build
 
@@ -29,6 +29,7 @@ help:
 	@echo "make duty_parked CORNER=         the searches with the data polarity select parked at position 12"
 	@echo "make trim_offset CORNER= OFFSET= the searches with the duty code forced OFFSET codes off its search"
 	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
+	@echo "make duty_det_seeds CORNER= SPEED=full|half   duty_det flips in both chop phases, seeds 1 to 40"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -118,6 +119,12 @@ trim: build
 	@$(PYTHON) -m knitphase.spice benches/dev/dl_trim.sp --corner $(CORNER) --dir $(TRIM_DIR) \
 	    --param wire_clk=$(WIRE_CLK_$(WIRE)) >$(TRIM_DIR)/figures.txt; status=$$?; \
 	grep -E '^(trim_|failed)' $(TRIM_DIR)/figures.txt; echo "cpu_seconds = $$(cat $(TRIM_DIR)/dl_trim.cpu)"; exit $$status
+
+# duty_det over mismatch seeds 1 to 40 in both chop phases, outside sign-off, results recorded in the README
+SPEED ?= full
+
+duty_det_seeds: build
+	$(PYTHON) -m knitphase.dutyseeds --corner $(CORNER) --speed $(SPEED) --jobs 3
 
 # ----------------------------------------------------------------------------
 # Tests

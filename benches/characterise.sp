@@ -76,8 +76,8 @@ vhalf   halfs   0  {vdd*half}
 rhalf   halfs   half_in  1k
 vdump   dumps   0  {vdd}
 rdump   dumps   dump  1k
-vdclk   dclks   0  0
-rdclk   dclks   dclk  1k
+vchop   chops   0  0
+rchop   chops   chop  1k
 
 vtrim0  trim0s  0  0
 vtrim1  trim1s  0  0
@@ -104,7 +104,7 @@ rduty3  duty3s  duty3  1k
 * Clock path and its logic-side loads
 * ----------------------------------------------------------------------------
 
-xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
+xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 +    0 vdd  up_rise up_fall dup vddc vddr vdd 0  rx_char
 xlupr  0 vbench  up_rise  nupr  INVx1_ASAP7_75t_L
 xlupf  0 vbench  up_fall  nupf  INVx1_ASAP7_75t_L

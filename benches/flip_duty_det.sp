@@ -10,9 +10,9 @@ knitphase duty_det flip point: line stages drive t4, two decisions either side o
 * ----------------------------------------------------------------------------
 
 * The script writes stimulus.sp: the edge source, whose duty error at t4
-* holds one value through each decision window, and dump and dclk. Each
-* window opens as dump falls with a rising edge of dclk, which then rises
-* every eight periods as the word clock does, and decides at the sixteenth.
+* holds one value through each decision window, and dump and chop. Each
+* window opens as dump falls and decides sixteen periods later as dump rises,
+* both retimed by duty_det on its own input. Chop changes only during dump.
 .param tstop = 10n
 .param code = 32
 
@@ -61,13 +61,13 @@ cw_t4    t4  0  'wire_clk*cspread'
 * ----------------------------------------------------------------------------
 
 rdump   dumps  dump  1k
-rdclk   dclks  dclk  1k
+rchop   chops  chop  1k
 
 * ----------------------------------------------------------------------------
 * Detector and its logic-side load
 * ----------------------------------------------------------------------------
 
-xduty   t4  dump  dclk  dup  vddr 0  duty_det
+xduty   t4  dump  chop  dup  vddr 0  duty_det
 xldup   0 vbench  dup  ndup  INVx1_ASAP7_75t_L
 
 .options rshunt=1e8 method=trap
@@ -77,6 +77,6 @@ xldup   0 vbench  dup  ndup  INVx1_ASAP7_75t_L
 optran 0 0 1 2p 0.5n 0
 run
 set wr_singlescale
-wrdata flip_duty_det.wave v(t4) v(xduty.x) v(xduty.y) v(dup) v(dump) v(dclk) v(xduty.ckc) v(t3)
+wrdata flip_duty_det.wave v(t4) v(xduty.x) v(xduty.y) v(dup) v(dump) v(chop) v(xduty.ckc) v(t3)
 quit
 .endc

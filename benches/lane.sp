@@ -98,8 +98,9 @@ rhalf  halfs  half_in  1k
 
 vdump  dumps  0  pulse({vdd} 0 {6*period} 15p 15p {16*period-15p} {24*period})
 rdump  dumps  dump  1k
-vdclk  dclks  0  pulse(0 {vdd} {6*period} 15p 15p {4*period-15p} {8*period})
-rdclk  dclks  dclk  1k
+* chop changes halfway through every dump, the phases taken in turn
+vchop  chops  0  pulse(0 {vdd} {26*period} 15p 15p {24*period-15p} {48*period})
+rchop  chops  chop  1k
 .include codes.sp
 
 * ----------------------------------------------------------------------------
@@ -107,7 +108,7 @@ rdclk  dclks  dclk  1k
 * ----------------------------------------------------------------------------
 
 xrx  drx crx vref rst_n en half_in
-+ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 + pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 + clk2g clk1g up_rise up_fall dup vddc vddr vdd 0  rx_lane

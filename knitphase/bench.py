@@ -55,7 +55,7 @@ LANE_SETTLE = CLOCK_SETTLE
 # port orders the decks and spice/rx_lane.sp are written for
 PORTS = {
     "clk_rx":   "pad ck duty0 duty1 duty2 duty3 rst_n vdd vss",
-    "duty_det": "t4 dump clk dup vdd vss",
+    "duty_det": "t4 dump chop dup vdd vss",
     "dl_pd":    "t0 mid8 up_rise up_fall vdd vss",
     "dl_stage": "in out mid half halfb trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdd vss",
     "tap_in":   "t0 t1 t2 t3 t4 t5 t6 t7 select3 select_n3 leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 vdd vss",

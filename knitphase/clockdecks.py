@@ -20,11 +20,20 @@ WALK_EARLY  = -6.0e-12
 WALK_STEP   = 1.0e-12
 WALK_SETTLE = 2
 
-# duty_det windows: sixteen periods of integration each, four of dump between, t4's error either side of zero
-OPEN      = 0.5e-9
+# duty_det windows: sixteen periods of integration each, four of dump between, two in each chop phase
+# with t4's error either side of that phase's flip. The cell retimes dump on its own input, so a
+# window's error is held from a period before it opens to two periods after it closes.
+OPEN      = 1.5e-9
 PERIODS   = 16
 DUMP      = 4
+HOLD_LATE = 2
+DUTY_WIDE = 10e-12
 DUTY_STEP = 1.5e-12
+PHASES    = (0, 0, 1, 1)
+
+# The comparator's inputs take its kickback as its clock rises, so the integrator is read as the
+# clock leaves the rail.
+FIRE = 0.1
 
 # clock start: the coupling node's bias error is read over these periods after ck first rises
 START_TRIALS    = (0.0, 0.3)
@@ -235,33 +244,36 @@ def dl_pd_flip(point, folder, params=None, code=32, late=WALK_LATE, early=WALK_E
 # duty_det flip point
 # ----------------------------------------------------------------------------
 
-def duty_schedule(open_=OPEN, period=PERIOD):
-    """Opening and deciding instants of the two windows, and the rising edges of dclk."""
-    opens = [open_, open_ + (PERIODS + DUMP) * period]
+def duty_schedule(open_=OPEN, period=PERIOD, count=len(PHASES)):
+    """Opening and deciding instants of the windows."""
+    opens = [open_ + index * (PERIODS + DUMP) * period for index in range(count)]
+    return opens, [moment + PERIODS * period for moment in opens]
+
+
+def duty_stimulus(vdd, offset, errors, opens, phases=PHASES, period=PERIOD, start=0.05e-9, stop=None):
+    """t4_src, dump and chop. t4 inverts its source, so the source's low time sets t4's high time:
+    T/2 plus the window's error less the chain's own. Outside the windows the error is zero. Chop
+    takes each window's phase halfway through the dump before it."""
     decides = [moment + PERIODS * period for moment in opens]
-    clock = sorted({moment + step * 8 * period for moment in opens for step in range(PERIODS // 8 + 1)})
-    return opens, decides, clock
-
-
-def duty_stimulus(vdd, offset, errors, opens, period=PERIOD, start=0.05e-9, stop=None):
-    """t4_src, dump and dclk. t4 inverts its source, so the source's low time sets t4's high time:
-    T/2 plus the window's error less the chain's own. Outside the windows the error is zero."""
-    _, decides, clock = duty_schedule(opens[0], period)
     stop = stop or decides[-1] + 3 * period
     rises, falls = [start], []
     moment = start + period / 2
     while moment < stop:
-        error = next((value for opened, value in zip(opens, errors) if opened - period < moment < opened + PERIODS * period),
-                     0.0)
+        error = next((value for opened, value in zip(opens, errors)
+                      if opened - period < moment < opened + (PERIODS + HOLD_LATE) * period), 0.0)
         falls.append(moment)
         rises.append(moment + period / 2 + error - offset)
         moment += period
     dump = [(0.0, vdd)]
     for opened, decided in zip(opens, decides):
         dump += [(opened, vdd), (opened + EDGE, 0.0), (decided, 0.0), (decided + EDGE, vdd)]
-    dclk = clock_points(clock, [moment + 2 * period for moment in clock], vdd)
+    chop = [(0.0, phases[0] * vdd)]
+    for before, phase, opened in zip(phases, phases[1:], opens[1:]):
+        if phase != before:
+            middle = opened - DUMP * period / 2
+            chop += [(middle, before * vdd), (middle + EDGE, phase * vdd)]
     return "\n".join([prbs.pwl_source("vt4src", "t4_src", clock_points(rises, falls, vdd)),
-                      prbs.pwl_source("vdump", "dumps", dump), prbs.pwl_source("vdclk", "dclks", dclk)]) + "\n"
+                      prbs.pwl_source("vdump", "dumps", dump), prbs.pwl_source("vchop", "chops", chop)]) + "\n"
 
 
 def t4_errors(time, wave, vdd, span, period=PERIOD):
@@ -275,11 +287,12 @@ def t4_errors(time, wave, vdd, span, period=PERIOD):
 
 
 def flip_between(errors, states, decisions):
-    """Duty error at which duty_det flips, from two windows either side of it.
+    """Duty error at which one chop phase of duty_det flips, from two windows either side of it.
 
-    The first window's error is the lower, so duty_det must vote up (a longer high time) there
-    and down in the second; the flip is where the integrator's difference at the decision,
-    interpolated between the two, crosses zero, and it must lie between them."""
+    The first window's error is the lower, so the phase's decision, inverted by the logic in
+    phase 1, must be up (a longer high time) there and down in the second; the flip is where the
+    integrator's difference at the decision, interpolated between the two, crosses zero, and it
+    must lie between them."""
     (low, high), (first, second) = errors, states
     if not low < high:
         raise measure.MeasureError("duty_det: the windows' duty errors are not in rising order")
@@ -295,41 +308,57 @@ def flip_between(errors, states, decisions):
     return float(flip)
 
 
-def duty_det_flip(point, folder, params=None):
-    """Duty error of t4 at which duty_det's decision flips, with the line's own slews.
+def duty_windows(time, wave, vdd, opens, decides, phases=PHASES, period=PERIOD):
+    """t4's mean error, the integrator's difference as the comparator starts to fire and the
+    decision of every window, the decision inverted in chop phase 1 as the logic does."""
+    found = []
+    for opened, decided, phase in zip(opens, decides, phases):
+        error = float(np.mean(t4_errors(time, wave, vdd, (opened + period, decided - period / 2))[1]))
+        instant = measure.window_edges(time, wave["ckc"], FIRE * vdd, "rise", (decided, decided + 2 * period),
+                                       "v(xduty.ckc)")[0]
+        state = float(measure.at(time, wave["x"] - wave["y"], [instant])[0])
+        raw = int(measure.logic_levels(time, wave["dup"], [decided + 3 * period], vdd, "v(dup)")[0])
+        found.append({"phase": phase, "error": error, "state": state, "decision": raw ^ phase})
+    return found
 
-    Two windows hold t4's duty error DUTY_STEP either side of zero, after a short run that reads
-    the chain's own error. The decisions must bracket the flip, and the integrator's difference
-    as the comparator fires (ckc rising, once both windows have closed and x and y hold) places
-    it between them."""
+
+def duty_det_flip(point, folder, params=None):
+    """Duty error of t4 at which each chop phase of duty_det flips, with the line's own slews.
+
+    A short run reads the chain's own duty error. A coarse run holds two windows of each phase
+    DUTY_WIDE either side of zero, whose decisions must bracket each flip, and a last run holds
+    them DUTY_STEP either side of the flip the coarse run interpolates. The integrator's difference
+    as the comparator fires (ckc rising, once the window has closed) places each flip between its
+    two windows. The chopped flip, the mean of the two, is what the duty code settles on."""
     folder = Path(folder)
     vdd = point["vdd"]
-    probes = ["t4", "x", "y", "dup", "dump", "dclk", "ckc", "t3"]
-    opens, decides, _ = duty_schedule()
+    probes = ["t4", "x", "y", "dup", "dump", "chop", "ckc", "t3"]
+    opens, decides = duty_schedule()
 
     # the chain's own duty error, from a run before any window opens
     run("flip_duty_det.sp", folder / "align", point, (params or {}) | {"tstop": "1n"},
-        stimulus=duty_stimulus(vdd, 0.0, [0.0, 0.0], opens))
+        stimulus=duty_stimulus(vdd, 0.0, [0.0] * len(PHASES), opens))
     time, wave = read(folder / "align", "flip_duty_det", probes, stop=1e-9)
     offset = float(np.mean(t4_errors(time, wave, vdd, (0.45e-9, 0.95e-9 - PERIOD / 2))[1]))
     stage = stage_delay(time, {"ck": wave["t3"], "t0": wave["t4"]}, vdd, (0.45e-9, 0.95e-9 - PERIOD / 2))
 
-    # two windows
-    stop = decides[-1] + 2 * PERIOD + 20e-12
-    run("flip_duty_det.sp", folder / "decide", point, (params or {}) | {"tstop": f"{stop:.4e}"},
-        stimulus=duty_stimulus(vdd, offset, [-DUTY_STEP, DUTY_STEP], opens))
-    time, wave = read(folder / "decide", "flip_duty_det", probes, stop=stop)
-    errors, states, decisions = [], [], []
-    for opened, decided in zip(opens, decides):
-        errors.append(float(np.mean(t4_errors(time, wave, vdd, (opened, decided - PERIOD / 2))[1])))
-        instant = measure.window_edges(time, wave["ckc"], vdd / 2, "rise", (decided, decided + 2 * PERIOD),
-                                       "v(xduty.ckc)")[0]
-        states.append(float(measure.at(time, wave["x"] - wave["y"], [instant])[0]))
-        decisions.append(int(measure.logic_levels(time, wave["dup"], [decided + 2 * PERIOD], vdd, "v(dup)")[0]))
-    flip = flip_between(errors, states, decisions)
-    cpu = spice.cpu_seconds(folder / "align", "flip_duty_det") + spice.cpu_seconds(folder / "decide", "flip_duty_det")
-    return {"flip": flip, "errors": errors, "states": states, "decisions": decisions, "offset": offset, "stage": stage,
-            "cpu": cpu, "simulated": 1e-9 + stop, "transistors": spice.transistors(folder / "decide" / "flip_duty_det.sp")}
+    # a coarse bracket, then windows close either side of each phase's flip
+    stop = decides[-1] + 4 * PERIOD
+    centres, found = [0.0, 0.0], {}
+    for name, width in (("coarse", DUTY_WIDE), ("decide", DUTY_STEP)):
+        errors = [centres[phase] + sign * width for phase, sign in zip(PHASES, (-1, 1, -1, 1))]
+        run("flip_duty_det.sp", folder / name, point, (params or {}) | {"tstop": f"{stop:.4e}"},
+            stimulus=duty_stimulus(vdd, offset, errors, opens))
+        time, wave = read(folder / name, "flip_duty_det", probes, stop=stop)
+        windows = duty_windows(time, wave, vdd, opens, decides)
+        found[name] = windows
+        centres = [flip_between([window["error"] for window in windows[2 * phase:2 * phase + 2]],
+                                [window["state"] for window in windows[2 * phase:2 * phase + 2]],
+                                [window["decision"] for window in windows[2 * phase:2 * phase + 2]])
+                   for phase in (0, 1)]
+    cpu = sum(spice.cpu_seconds(folder / name, "flip_duty_det") for name in ("align", "coarse", "decide"))
+    return {"flips": centres, "flip": float(np.mean(centres)), "windows": found, "offset": offset, "stage": stage,
+            "cpu": cpu, "simulated": 1e-9 + 2 * stop, "transistors": spice.transistors(folder / "decide" / "flip_duty_det.sp")}
 
 
 # ----------------------------------------------------------------------------

@@ -40,7 +40,7 @@ class Rules:
     them rounded up; tracking takes the phases in turn, one decision and one code each."""
     delay_bits:  int   = 6
     duty_bits:   int   = 4
-    chop_phases: int   = 1
+    chop_phases: int   = 2
     tracking:    int   = 2
     race_order:  tuple = ("rise", "fall")
 
@@ -483,7 +483,8 @@ def residual(model, duty_code, delay, measured):
 
 def flip_codes(model, pick):
     """Codes, with a fraction, at which each race's skew and t4's duty error cross their flip
-    points, each between its search's code and the next, at the codes the search held."""
+    points, each between its search's code and the next, at the codes the search held. The duty
+    flip is the chopped one, the mean of the phases' flips."""
     rules = model.rules
 
     def crossing(value, code, flip, full):
@@ -496,7 +497,7 @@ def flip_codes(model, pick):
         found[race] = crossing(lambda code: races(model, pick["duty_searched"], code)[f"skew_{race}"]
                                - flip_at(model.flips[race], code), pick[race], 0.0, rules.delay_full)
     found["duty"] = crossing(lambda code: duty(model, code, pick["delay"])["error"], pick["duty"],
-                             model.flips["duty"][0], rules.duty_full)
+                             float(np.mean(model.flips["duty"])), rules.duty_full)
     return found
 
 
@@ -685,7 +686,7 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
         short = {name: job.result() for name, job in jobs.items()}
         flips = {race: [[short[f"dl_pd{code}"]["code"], short[f"dl_pd{code}"][race]] for code in dl_pd_codes(rules)]
                  for race in ("rise", "fall")}
-        flips["duty"] = [short["duty_det"]["flip"]] * rules.chop_phases
+        flips["duty"] = short["duty_det"]["flips"]
         mux = short["mux"]["legs"]
 
         # the characterisation deck, which calls the model between its sweep and its check
@@ -768,7 +769,8 @@ def analyse(point, run, values, rules, sweep, flips, mux, short):
         "sch_half_period_error_rise_ps": (found["delay_rise"] - PERIOD / 2) * 1e12,
         "sch_half_period_error_fall_ps": (found["delay_fall"] - PERIOD / 2) * 1e12,
         "sch_t4_duty_error_ps": duty(model, pick["duty"], pick["delay"], 0, measured[0])["error"] * 1e12,
-        "sch_duty_det_flip_ps": flips["duty"][0] * 1e12,
+        "sch_duty_det_flip_ps": float(np.mean(flips["duty"])) * 1e12,
+        **{f"sch_duty_det_flip_phase{phase}_ps": value * 1e12 for phase, value in enumerate(flips["duty"])},
         "sch_settled_ns": settled * 1e9,
         "sch_start_bias_v": short["start"]["bias"],
         "sch_char_simulated_ns": stop * 1e9,
@@ -794,10 +796,14 @@ def analyse(point, run, values, rules, sweep, flips, mux, short):
 
 def transistor_searches(values, rules=RULES):
     """Trials, decisions and codes of the searches search.sp printed, each code worked out again
-    from the printed decisions, so that a slip in the deck's control block shows as an error."""
+    from the printed decisions, so that a slip in the deck's control block shows as an error.
+
+    The duty search runs once in each chop phase, its decisions already inverted in phase 1, and
+    tracking takes the phases in turn as emulate() does."""
     found = {}
-    for name, detector, width in (("duty", "dup", rules.duty_bits), ("rise", "up", rules.delay_bits),
-                                  ("fall", "up", rules.delay_bits)):
+    duty_names = [f"duty{phase}" for phase in range(rules.chop_phases)]
+    for name, detector, width in ([(name, "dup", rules.duty_bits) for name in duty_names]
+                                  + [("rise", "up", rules.delay_bits), ("fall", "up", rules.delay_bits)]):
         trials = [values.get(f"{name}_trial_{step}") for step in range(width)]
         decisions = [values.get(f"{name}_{detector}_{step + 1}") for step in range(width)]
         if any(value is None for value in trials + decisions):
@@ -810,27 +816,34 @@ def transistor_searches(values, rules=RULES):
             code |= bit if decision > 0.5 else 0
         found[name] = {"trials": [int(value) for value in trials], "decisions": [int(value) for value in decisions],
                        "code": code}
-    printed = {"duty": values.get("duty_code"), "rise": values.get("delay_rise_code"),
-               "fall": values.get("delay_fall_code")}
+    phase_codes = [found[name]["code"] for name in duty_names]
+    searched = mean_up(phase_codes)
+    printed = {name: values.get(f"{name}_code") for name in duty_names}
+    printed |= {"duty": values.get("duty_code"), "rise": values.get("delay_rise_code"),
+                "fall": values.get("delay_fall_code")}
+    expected = {name: found[name]["code"] for name in duty_names} | {"duty": searched, "rise": found["rise"]["code"],
+                                                                      "fall": found["fall"]["code"]}
     for name, value in printed.items():
-        if value is None or int(value) != found[name]["code"]:
+        if value is None or int(value) != expected[name]:
             raise spice.SimulationError(f"search.sp's {name} code {value} disagrees with its decisions")
     delay = mean_up([found["rise"]["code"], found["fall"]["code"]])
     if values.get("delay_code") is None or int(values["delay_code"]) != delay:
         raise spice.SimulationError("search.sp's delay code is not the mean of its two searches rounded up")
 
-    # tracking from the searched code, one code a decision; none where the code was forced off
+    # tracking from the searched codes, the phases in turn; none where the code was forced off
     offset = int(values.get("duty_offset_codes", 0))
-    code = min(rules.duty_full, max(0, found["duty"]["code"] + offset))
+    code = min(rules.duty_full, max(0, searched + offset))
     decisions, codes = [], []
     if "track_start" in values:
-        if int(values["track_start"]) != found["duty"]["code"]:
+        if int(values["track_start"]) != searched:
             raise spice.SimulationError("search.sp's tracking does not start at the searched duty code")
         for step in range(1, rules.tracking + 1):
             decision, printed_code = values.get(f"track_dup_{step}"), values.get(f"track_code_{step}")
             if decision is None or printed_code is None:
                 raise spice.SimulationError(f"search.sp printed no tracking step {step}")
-            code = min(rules.duty_full, max(0, code + (1 if decision > 0.5 else -1)))
+            phase = (step - 1) % rules.chop_phases
+            phase_codes[phase] = min(rules.duty_full, max(0, phase_codes[phase] + (1 if decision > 0.5 else -1)))
+            code = mean_up(phase_codes)
             if int(printed_code) != code:
                 raise spice.SimulationError(f"search.sp's tracking step {step} gives {printed_code:g}, expected {code}")
             decisions.append(int(decision))
@@ -838,7 +851,7 @@ def transistor_searches(values, rules=RULES):
     if values.get("duty_applied") is None or int(values["duty_applied"]) != code:
         raise spice.SimulationError(f"search.sp applied duty code {values.get('duty_applied')}, its decisions give {code}")
     return {"duty": code, "delay": delay, "rise": found["rise"]["code"], "fall": found["fall"]["code"],
-            "duty_searched": found["duty"]["code"], "tracking": {"decisions": decisions, "codes": codes, "applied": code},
+            "duty_searched": searched, "tracking": {"decisions": decisions, "codes": codes, "applied": code},
             "searches": found}
 
 

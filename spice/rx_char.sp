@@ -9,7 +9,7 @@
 * high, which enables the true leaves; the data network takes its polarity
 * select from the ports, so a deck can park it at a position of 8 or more.
 
-.subckt rx_char cpad half trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
+.subckt rx_char cpad half trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 + select3 select_n3 up_rise up_fall dup vddc vddr vdd vss
 
 * ----------------------------------------------------------------------------
@@ -25,7 +25,7 @@ xtermc  cpad  vddc  vss  rx_term
 xclk   cpad  ck  duty0 duty1 duty2 duty3  vddr  vddr vss  clk_rx
 xline  ck  t0 t1 t2 t3 t4 t5 t6 t7 t8  mid8  half  trim0 trim1 trim2 trim3 trim4 trim5  vddr vss  delay_line
 xpd    t0  mid8  up_rise up_fall  vddr vss  dl_pd
-xduty  t4  dump  dclk  dup  vddr vss  duty_det
+xduty  t4  dump  chop  dup  vddr vss  duty_det
 
 * ----------------------------------------------------------------------------
 * Tap loads: the input networks of the data, early and late multiplexers

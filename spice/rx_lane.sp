@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt rx_lane dpad cpad vref rst_n en half
-+ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 + pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 + clk2g clk1g up_rise up_fall dup vddc vddr vdd vss
@@ -24,7 +24,7 @@ xtermc  cpad  vddc  vss  rx_term
 xclk   cpad  ck  duty0 duty1 duty2 duty3  rst_n  vddr vss  clk_rx
 xline  ck  t0 t1 t2 t3 t4 t5 t6 t7 t8  mid8  half  trim0 trim1 trim2 trim3 trim4 trim5  vddr vss  delay_line
 xpd    t0  mid8  up_rise up_fall  vddr vss  dl_pd
-xduty  t4  dump  dclk  dup  vddr vss  duty_det
+xduty  t4  dump  chop  dup  vddr vss  duty_det
 
 * ----------------------------------------------------------------------------
 * Tap multiplexers: data, early, late

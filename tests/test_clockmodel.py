@@ -15,7 +15,7 @@ PS = 1e-12
 RULES = clockmodel.Rules()
 LEGS = {0: {"ckd_rise": 50 * PS, "ckd_fall": 51 * PS, "ckdb_rise": 52 * PS, "ckdb_fall": 53 * PS},
         1: {"ckd_rise": 56 * PS, "ckd_fall": 57 * PS, "ckdb_rise": 58 * PS, "ckdb_fall": 59 * PS}}
-FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0]}
+FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0, 0.0]}
 
 
 # ----------------------------------------------------------------------------
@@ -215,16 +215,34 @@ def test_the_searches_find_the_known_flips_in_either_race_order(order):
     assert pick["searches"]["rise"]["decisions"] == [1, 0, 0, 0, 1, 0]
 
 
+def single_phase(model):
+    model.flips = dict(FLIPS) | {"duty": [0.0]}
+    return model, clockmodel.Rules(chop_phases=1)
+
+
 def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
     # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 10 reads +0.8 ps and 9 -0.7 ps
-    pick = clockmodel.emulate(linear_model(t4_bit0=2.0 * PS))
+    model, rules = single_phase(linear_model(t4_bit0=2.0 * PS))
+    pick = clockmodel.emulate(model, rules)
     assert (pick["duty_searched"], pick["delay"]) == (10, 33)
     assert pick["tracking"]["decisions"] == [0, 1]
     assert pick["tracking"]["codes"] == [9, 10]
     assert pick["duty"] == 10
-    pick = clockmodel.emulate(linear_model(t4_bit0=-2.0 * PS))
-    assert pick["tracking"]["codes"] == [11, 12]
+    model, rules = single_phase(linear_model(t4_bit0=-2.0 * PS))
+    assert clockmodel.emulate(model, rules)["tracking"]["codes"] == [11, 12]
     assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 10
+
+
+def test_chopped_tracking_takes_the_phases_in_turn_at_the_applied_code():
+    # at code 33 the phases flip between codes 9 and 10 (0 ps) and 10 and 11 (+1.2 ps); the
+    # applied code, the mean of the phase codes rounded up, stays on the chopped flip's codes
+    model = linear_model(t4_bit0=2.0 * PS)
+    model.flips = dict(FLIPS) | {"duty": [0.0, 1.2 * PS]}
+    pick = clockmodel.emulate(model, clockmodel.Rules(tracking=4))
+    assert [pick["searches"]["duty0"]["code"], pick["searches"]["duty1"]["code"]] == [10, 11]
+    assert pick["tracking"]["decisions"] == [0, 1, 0, 1]
+    assert pick["tracking"]["codes"] == [10, 11, 10, 11]
+    assert pick["duty"] == 11
 
 
 def test_a_flip_moved_moves_the_pick_the_right_way():
@@ -408,7 +426,7 @@ def test_a_garbled_rawfile_fails(tmp_path, text):
 def write_inputs(folder, end=8e-9):
     starts, codes, _ = clockmodel.sweep_schedule(RULES, 2e-9)
     (folder / "inputs.json").write_text(json.dumps({"period": T, "vdd": 0.7, "rules": {
-        "delay_bits": 6, "duty_bits": 4, "chop_phases": 1, "tracking": 2, "race_order": ["rise", "fall"]},
+        "delay_bits": 6, "duty_bits": 4, "chop_phases": 2, "tracking": 2, "race_order": ["rise", "fall"]},
         "sweep": {"starts": starts, "codes": codes, "end": end}, "flips": FLIPS, "mux": LEGS}))
 
 
@@ -529,24 +547,54 @@ def test_duty_decisions_that_do_not_bracket_the_flip_fail(states, decisions):
         clockdecks.flip_between([-1.5 * PS, 1.5 * PS], states, decisions)
 
 
+def stimulus_lines(text, source):
+    found = text.split(source)[1].split("\nv")[0]
+    pairs = [line.split() for line in found.split("\n") if line.startswith("+ ") and len(line.split()) == 3]
+    return np.array([float(words[1]) for words in pairs]), np.array([float(words[2]) for words in pairs])
+
+
 def test_the_duty_windows_hold_their_errors():
-    opens, decides, clock = clockdecks.duty_schedule(0.5e-9)
+    opens, decides = clockdecks.duty_schedule(0.5e-9)
+    assert len(opens) == 4
     assert decides[0] == pytest.approx(0.5e-9 + 16 * T)
     assert opens[1] == pytest.approx(decides[0] + 4 * T)
-    assert clock[:3] == pytest.approx([0.5e-9, 0.5e-9 + 8 * T, 0.5e-9 + 16 * T])
-    text = clockdecks.duty_stimulus(0.7, 0.4 * PS, [-1.5 * PS, 1.5 * PS], opens)
-    source = [line.split() for line in text.split("vdump")[0].split("\n") if line.startswith("+ ") and len(line.split()) == 3]
-    moments = np.array([float(words[1]) for words in source])
-    levels = np.array([float(words[2]) for words in source])
+    errors = [-1.5 * PS, 1.5 * PS, 4.0 * PS, 7.0 * PS]
+    text = clockdecks.duty_stimulus(0.7, 0.4 * PS, errors, opens)
+    moments, levels = stimulus_lines(text, "vt4src")
     centres = (moments[1::2] + moments[2::2]) / 2
     falls = centres[levels[2::2] == 0]
     rises = centres[levels[2::2] > 0]
     lows = np.array([rises[rises > fall][0] - fall for fall in falls[:-1]])
-    inside_first = (falls > opens[0]) & (falls < opens[0] + 15 * T)
-    inside_second = (falls > opens[1]) & (falls < opens[1] + 15 * T)
-    assert lows[inside_first[:-1]] == pytest.approx(T / 2 - 1.9 * PS, abs=0.02 * PS)
-    assert lows[inside_second[:-1]] == pytest.approx(T / 2 + 1.1 * PS, abs=0.02 * PS)
-    assert np.sum(inside_first) >= 14 and np.sum(inside_second) >= 14
+    for opened, error in zip(opens, errors):
+        inside = (falls[:-1] > opened - T) & (falls[:-1] < opened + 17 * T)
+        assert np.sum(inside) >= 17
+        assert lows[inside] == pytest.approx(T / 2 + error - 0.4 * PS, abs=0.02 * PS)
+
+
+def test_chop_changes_once_in_the_dump_between_the_phases():
+    opens, decides = clockdecks.duty_schedule(0.5e-9)
+    text = clockdecks.duty_stimulus(0.7, 0.0, [0.0] * 4, opens)
+    moments, levels = stimulus_lines(text, "vchop")
+    changes = moments[1:][np.diff(levels) != 0]
+    assert len(changes) == 1
+    assert decides[1] < changes[0] < opens[2]
+    assert levels[0] == 0 and levels[-1] == pytest.approx(0.7)
+
+
+def test_phase_one_decisions_are_inverted_as_the_logic_does():
+    time = np.arange(0, 8e-9, 0.5 * PS)
+    opens = [0.5e-9, 2.5e-9]
+    decides = [1.5e-9, 3.5e-9]
+    rises = np.arange(0.3e-9, 7.5e-9, T)
+    wave = {"t4": square(time, rises, T / 2 + 1 * PS),
+            "ckc": square(time, np.array([1.6e-9, 3.6e-9]), 0.5e-9),
+            "x": np.where(time < 2e-9, 0.30, 0.32), "y": np.full_like(time, 0.31),
+            "dup": np.where(time < 3e-9, 1.0, 0.0)}
+    found = clockdecks.duty_windows(time, wave, 1.0, opens, decides, phases=(0, 1))
+    assert [window["decision"] for window in found] == [1, 1]
+    assert found[0]["state"] == pytest.approx(-0.01, abs=1e-6)
+    assert found[1]["state"] == pytest.approx(0.01, abs=1e-6)
+    assert found[0]["error"] == pytest.approx(1 * PS, abs=0.01 * PS)
 
 
 def test_the_bias_error_is_the_mean_over_whole_periods():
@@ -588,13 +636,16 @@ def test_a_mux_output_that_never_toggles_fails():
 # Transistor searches of search.sp
 # ----------------------------------------------------------------------------
 
-def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=((1, 11), (0, 10))):
-    """The values search.sp prints for searches that end at the given codes."""
+def printout(duty=(((8, 1), (12, 0), (10, 0), (9, 1)), ((8, 1), (12, 0), (10, 1), (11, 0))), rise=34, fall=31,
+             track=((1, 10), (0, 10))):
+    """The values search.sp prints for searches that end at the given codes, the duty search in
+    both chop phases (codes 9 and 10, mean 10)."""
     values = {}
-    for step, (trial, decision) in enumerate(duty):
-        values[f"duty_trial_{step}"] = trial
-        values[f"duty_dup_{step + 1}"] = decision
-    values["duty_code"] = 10
+    for phase, steps in enumerate(duty):
+        for step, (trial, decision) in enumerate(steps):
+            values[f"duty{phase}_trial_{step}"] = trial
+            values[f"duty{phase}_dup_{step + 1}"] = decision
+    values["duty0_code"], values["duty1_code"], values["duty_code"] = 9, 10, 10
     for name, code in (("rise", rise), ("fall", fall)):
         search = clockmodel.binary_search(lambda trial: trial <= code, 6)
         for step, (trial, decision) in enumerate(zip(search["trials"], search["decisions"])):
@@ -613,19 +664,22 @@ def printout(duty=((8, 1), (12, 0), (10, 1), (11, 0)), rise=34, fall=31, track=(
 def test_the_transistor_searches_are_read_from_their_decisions():
     found = clockmodel.transistor_searches(printout())
     assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (10, 34, 31, 33, 10)
-    assert found["tracking"] == {"decisions": [1, 0], "codes": [11, 10], "applied": 10}
+    assert [found["searches"]["duty0"]["code"], found["searches"]["duty1"]["code"]] == [9, 10]
+    # phase 0 moves 9 to 10 (mean 10), phase 1 moves 10 to 9 (mean 10)
+    assert found["tracking"] == {"decisions": [1, 0], "codes": [10, 10], "applied": 10}
     assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
 
 
-@pytest.mark.parametrize("change", [{"duty_code": 11}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
-                                    {"track_code_2": 12}, {"duty_applied": 11}])
+@pytest.mark.parametrize("change", [{"duty_code": 11}, {"duty0_code": 10}, {"duty1_dup_3": 0}, {"rise_up_3": 1},
+                                    {"fall_trial_2": 44}, {"delay_code": 32}, {"track_code_2": 12},
+                                    {"duty_applied": 11}])
 def test_a_search_printout_that_disagrees_with_its_decisions_fails(change):
     with pytest.raises(spice.SimulationError):
         clockmodel.transistor_searches(printout() | change)
 
 
-@pytest.mark.parametrize("missing", ["duty_dup_4", "rise_trial_5", "fall_up_6", "delay_code", "track_dup_2",
-                                     "duty_applied"])
+@pytest.mark.parametrize("missing", ["duty0_dup_4", "duty1_trial_0", "duty1_code", "rise_trial_5", "fall_up_6",
+                                     "delay_code", "track_dup_2", "duty_applied"])
 def test_a_search_printout_with_a_line_missing_fails(missing):
     values = printout()
     del values[missing]

@@ -13,9 +13,11 @@ knitphase clock path: the trim logic's searches on dl_pd's and duty_det's own de
 * ----------------------------------------------------------------------------
 
 * A duty step is one word clock (8 periods) of dump and 16 periods of
-* integration. dclk runs at the word clock, so duty_step must stay a multiple
-* of 8 periods. After the delay search the duty code tracks for duty_track
-* steps, from the next duty step boundary. park at 8 or more sets the data
+* integration, so duty_step must stay a multiple of 8 periods. The duty code
+* is the mean, rounded up, of one search with chop low and one with chop
+* high, whose decisions the logic inverts. After the delay search the duty
+* code tracks for duty_track steps, the chop phases in turn, from the next
+* duty step boundary. park at 8 or more sets the data
 * multiplexer's polarity select during the duty search, the one part of a
 * parked position its input network shows the line. duty_offset forces the
 * searched duty code off by that many codes and holds it, with no tracking.
@@ -28,7 +30,7 @@ knitphase clock path: the trim logic's searches on dl_pd's and duty_det's own de
 .param park        = 0
 .param duty_offset = 0
 .param duty_track  = 2
-.param tstop       = {search + 4*duty_step + ceil(12*delay_step/duty_step)*duty_step + duty_track*duty_step
+.param tstop       = {search + 8*duty_step + ceil(12*delay_step/duty_step)*duty_step + duty_track*duty_step
 +                      + 2*period}
 
 .csparam search_start      = {search}
@@ -79,15 +81,16 @@ xtcq2  cq2rx  vbench 0  rx_term
 * Word logic: mode, duty_det controls, codes and the data polarity select
 * ----------------------------------------------------------------------------
 
-* Each duty step starts with a code change while dump is high. Integration
-* runs from 6 to 22 periods into the step, dclk decides at 22, and dump stays
-* high from there into the next step, where dup is read after 2 periods.
+* Each duty step starts with a code and chop change while dump is high.
+* Integration runs from 6 to 22 periods into the step, duty_det decides as
+* dump rises at 22, and dump stays high from there into the next step, where
+* dup is read after 2 periods.
 vhalf   halfs   0  {vdd*half}
 rhalf   halfs   half_in  1k
 vdump   dumps   0  pulse({vdd} 0 {search+6*period} 15p 15p {duty_step-8*period-15p} {duty_step})
 rdump   dumps   dump  1k
-vdclk   dclks   0  pulse(0 {vdd} {search+6*period} 15p 15p {4*period-15p} {8*period})
-rdclk   dclks   dclk  1k
+vchop   chops   0  0
+rchop   chops   chop  1k
 
 * Codes start at mid-scale; the control block alters them between steps.
 vtrim0  trim0s  0  0
@@ -117,7 +120,7 @@ vseln3  seln3   0  {vdd}
 * Clock path and its logic-side loads
 * ----------------------------------------------------------------------------
 
-xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
+xrx  crx half_in trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 +    sel3 seln3  up_rise up_fall dup vddc vddr vdd 0  rx_char
 xlupr  0 vbench  up_rise  nupr  INVx1_ASAP7_75t_L
 xlupf  0 vbench  up_fall  nupf  INVx1_ASAP7_75t_L
@@ -145,7 +148,7 @@ let dl_step   = delay_step_time
 let stop_at   = stop_time
 echo "schedule_search = $&moment"
 echo "schedule_stop = $&stop_at"
-save v(ph0) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
+save v(ph0) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(chop)
 
 * data polarity select for the duty search
 if park_position > 7
@@ -155,41 +158,75 @@ end
 let parked = park_position
 echo "duty_search_position = $&parked"
 
-* duty code: binary search on dup, read just before each step ends
+* duty code: one binary search on dup in each chop phase, read just before
+* each step ends, the decision of chop high inverted
 stop when time > $&moment
 run
-let code = 0
-let bit  = 8
-let step = 0
-while step < 5
-  delete all
-  let last = length(time) - 1
-  if step > 0
-    let decision = v(dup)[last] gt high / 2
-    echo "duty_dup_$&step = $&decision"
-    if decision = 0
-      let code = code - 2 * bit
+let phase = 0
+while phase < 2
+  let level = high * phase
+  alter vchop dc = $&level
+  let code = 0
+  let bit  = 8
+  let step = 0
+  while step < 5
+    delete all
+    let last = length(time) - 1
+    if step > 0
+      let decision = v(dup)[last] gt high / 2
+      if phase = 1
+        let decision = 1 - decision
+      end
+      if phase = 0
+        echo "duty0_dup_$&step = $&decision"
+      else
+        echo "duty1_dup_$&step = $&decision"
+      end
+      if decision = 0
+        let code = code - 2 * bit
+      end
     end
+    if step < 4
+      let code = code + bit
+      if phase = 0
+        echo "duty0_trial_$&step = $&code"
+      else
+        echo "duty1_trial_$&step = $&code"
+      end
+    end
+    let bit_n = 0
+    while bit_n < 4
+      let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+      alter vduty$&bit_n dc = $&level
+      let bit_n = bit_n + 1
+    end
+    if step < 4
+      let moment = moment + duty_step
+      stop when time > $&moment
+      resume
+    end
+    let bit = bit / 2
+    let step = step + 1
   end
-  if step < 4
-    let code = code + bit
-    echo "duty_trial_$&step = $&code"
+  if phase = 0
+    let duty0_code = code
+    echo "duty0_code = $&code"
+  else
+    let duty1_code = code
+    echo "duty1_code = $&code"
   end
-  let bit_n = 0
-  while bit_n < 4
-    let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
-    alter vduty$&bit_n dc = $&level
-    let bit_n = bit_n + 1
-  end
-  if step < 4
-    let moment = moment + duty_step
-    stop when time > $&moment
-    resume
-  end
-  let bit = bit / 2
-  let step = step + 1
+  let phase = phase + 1
 end
+
+* the logic rounds the mean of the two phases up
+let code = floor((duty0_code + duty1_code + 1) / 2)
 echo "duty_code = $&code"
+let bit_n = 0
+while bit_n < 4
+  let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+  alter vduty$&bit_n dc = $&level
+  let bit_n = bit_n + 1
+end
 
 * an offset forced onto the searched duty code
 if duty_offset_codes ne 0
@@ -274,9 +311,10 @@ while bit_n < 6
   let bit_n = bit_n + 1
 end
 
-* duty tracking at the final delay code, one code for each decision of
-* duty_det, from the next duty step boundary; a duty code forced off its
-* search is held
+* duty tracking at the final delay code, the chop phases in turn, each
+* decision moving its own phase's code by one and the code applied being
+* their mean rounded up, from the next duty step boundary; a duty code forced
+* off its search is held
 let code = duty_code_now
 let steps_done = (moment - search_start) / duty_step
 let moment = search_start + duty_step * ceil(steps_done - 1e-6)
@@ -284,21 +322,38 @@ if duty_offset_codes = 0
   echo "track_start = $&code"
   let track = 0
   while track < duty_track_steps
+    let phase = track - 2 * floor(track / 2)
+    let level = high * phase
+    alter vchop dc = $&level
     let moment = moment + duty_step
     stop when time > $&moment
     resume
     delete all
     let last = length(time) - 1
     let decision = v(dup)[last] gt high / 2
+    if phase = 1
+      let decision = 1 - decision
+    end
     let track = track + 1
     echo "track_dup_$&track = $&decision"
-    let code = code + 2 * decision - 1
-    if code < 0
-      let code = 0
+    if phase = 0
+      let duty0_code = duty0_code + 2 * decision - 1
+      if duty0_code < 0
+        let duty0_code = 0
+      end
+      if duty0_code > 15
+        let duty0_code = 15
+      end
+    else
+      let duty1_code = duty1_code + 2 * decision - 1
+      if duty1_code < 0
+        let duty1_code = 0
+      end
+      if duty1_code > 15
+        let duty1_code = 15
+      end
     end
-    if code > 15
-      let code = 15
-    end
+    let code = floor((duty0_code + duty1_code + 1) / 2)
     echo "track_code_$&track = $&code"
     let bit_n = 0
     while bit_n < 4
@@ -311,6 +366,6 @@ end
 echo "duty_applied = $&code"
 echo "schedule_end = $&moment"
 set wr_singlescale
-wrdata search.wave v(ph0) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(dclk)
+wrdata search.wave v(ph0) v(xrx.t0) v(xrx.t4) v(xrx.mid8) v(up_rise) v(up_fall) v(dup) v(dump) v(chop)
 quit
 .endc

@@ -90,8 +90,8 @@ rduty2   dutys    duty2  1k
 rduty3   duty3s   duty3  1k
 vdump    dumps    0  {vdd}
 rdump    dumps    dump   1k
-vdclk    dclks    0  0
-rdclk    dclks    dclk   1k
+vchop    chops    0  0
+rchop    chops    chop   1k
 vpos     poss     0  0
 rpd0     poss     pd0    1k
 rpd1     poss     pd1    1k
@@ -110,7 +110,7 @@ rpl3     poss     pl3    1k
 * Receiver and its logic-side loads
 * ----------------------------------------------------------------------------
 xrx drx crx vref rst_n en half_in
-+ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump dclk
++ trim0 trim1 trim2 trim3 trim4 trim5 duty0 duty1 duty2 duty3 dump chop
 + pd0 pd1 pd2 pd3 pe0 pe1 pe2 pe3 pl0 pl1 pl2 pl3
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 qe0 qe1 qe2 qe3 ql0 ql1 ql2 ql3
 + clk2g clk1g up_rise up_fall dup vddc vdd vdd 0 rx_lane
