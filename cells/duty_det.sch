@@ -14,7 +14,8 @@ the mean of the two phases' flip points. Only I, X and the chop switches stand b
 dump is retimed on u, so each window opens and closes on a rising edge of u, exactly 16 periods
 (8 at half speed) apart, and the comparator fires on the edge that closes it. x and y are
 released from vm together and y holds the start level for the comparator.
-dup is valid from one period after dump rises until dump next falls.} -200 -400 0 0 0.25 0.25 {}
+dup is valid from one period after dump rises until dump next falls. Every internal net carries its
+0.15 fF wire load (CW1 to CW48) where it is drawn.} -200 -400 0 0 0.25 0.25 {}
 C {ipin.sym} -200 50 0 0 {name=p1 lab=t4}
 C {ipin.sym} -200 1250 0 0 {name=p2 lab=dump}
 C {ipin.sym} -200 1750 0 0 {name=p3 lab=chop}
@@ -654,7 +655,6 @@ N 220 1730 220 1750 {lab=chopt}
 N 220 1750 220 1770 {lab=chopt}
 N 220 1750 320 1750 {lab=chopt}
 C {lab_pin.sym} 320 1750 0 1 {name=l190 lab=chopt}
-T {---- wire loads, 0.15 fF a net ----} 2200 900 0 0 0.3 0.3 {}
 C {wire.sym} 100 760 0 0 {name=CW1}
 C {wire.sym} 300 960 0 0 {name=CW2}
 C {wire.sym} 100 1770 0 0 {name=CW3}

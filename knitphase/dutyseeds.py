@@ -16,7 +16,7 @@ DECK   = spice.ROOT / "benches" / "dev" / "duty_det_seeds.sp"
 EDGE   = 15e-12
 LEAD   = 2.0e-9
 WINDOW = 4.0e-9
-GAP    = 1.0e-9
+DUMP   = 4
 WIDE   = 10.0e-12
 SWING  = 6.0e-12
 BUDGET = 1.0e-12
@@ -36,9 +36,14 @@ PHASES = (0, 0, 1, 1)
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def schedule(count=len(PHASES)):
+def gap(period):
+    """Dump between windows: DUMP periods, in which the comparator decides and x and y settle."""
+    return DUMP * period
+
+
+def schedule(period, count=len(PHASES)):
     """Instants at which dump falls (the windows open) and rises (they close)."""
-    opens = [LEAD + index * (WINDOW + GAP) for index in range(count)]
+    opens = [LEAD + index * (WINDOW + gap(period)) for index in range(count)]
     return opens, [moment + WINDOW for moment in opens]
 
 
@@ -47,8 +52,8 @@ def stimulus(vdd, period, windows, start=0.05e-9):
 
     The duty_det retimes dump on its own input, so each window's error is held from a period
     before it opens to two periods after it closes. Chop changes halfway through a dump gap."""
-    opens, closes = schedule(len(windows))
-    stop = closes[-1] + GAP
+    opens, closes = schedule(period, len(windows))
+    stop = closes[-1] + gap(period)
     rises, falls = [start], []
     moment = start + period / 2
     while moment < stop:
@@ -63,7 +68,7 @@ def stimulus(vdd, period, windows, start=0.05e-9):
     chop = [(0.0, windows[0][0] * vdd)]
     for (phase, _), (before, _), opened in zip(windows[1:], windows, opens[1:]):
         if phase != before:
-            middle = opened - GAP / 2
+            middle = opened - gap(period) / 2
             chop += [(middle, before * vdd), (middle + EDGE, phase * vdd)]
     source = clockdecks.clock_points(rises, falls, vdd, EDGE)
     return "\n".join([prbs.pwl_source("vt4src", "t4_src", source), prbs.pwl_source("vdump", "dumps", dump),
@@ -80,7 +85,7 @@ def window_figures(time, wave, vdd, period, phases=PHASES):
     The error is the mean over the window's whole periods. The state is x less y as the
     comparator clock starts to rise after dump does, and the decision dup just before the next
     window opens (or at the end of the run), as the cell gives it, not inverted in phase 1."""
-    opens, closes = schedule(len(phases))
+    opens, closes = schedule(period, len(phases))
     found = []
     for index, (opened, closed) in enumerate(zip(opens, closes)):
         rises = measure.window_edges(time, wave["t4"], vdd / 2, "rise", (opened + period, closed - period),
@@ -92,7 +97,7 @@ def window_figures(time, wave, vdd, period, phases=PHASES):
         fire = measure.window_edges(time, wave["ckc"], FIRE * vdd, "rise", (closed, closed + 2 * period + EDGE),
                                     "v(xduty.ckc)")[0]
         state = float(measure.at(time, wave["x"] - wave["y"], [fire])[0])
-        read = opens[index + 1] - GAP / 4 if index + 1 < len(opens) else closed + GAP - GAP / 4
+        read = (opens[index + 1] if index + 1 < len(opens) else closed + gap(period)) - period / 2
         decision = int(measure.logic_levels(time, wave["dup"], [read], vdd, "v(dup)")[0])
         found.append({"phase": phases[index], "error": float(np.mean(high - period / 2)), "state": state,
                       "decision": decision})
@@ -159,7 +164,7 @@ def run_seed(seed, point, speed, root, centres=(0.0, 0.0), width=WIDE, chain=0.0
     if seed:
         found = mismatch.devices((spice.ROOT / "build" / "cells" / f"{cell}.spice").read_text(), cell)
         body = mismatch.apply(body, mismatch.alters(instance, mismatch.draw(found, seed)))
-    stop = schedule()[1][-1] + GAP
+    stop = schedule(period)[1][-1] + gap(period)
     spice.run(body, folder, "duty_det_seeds", point, {"tstop": f"{stop:.4e}", "half": half}, minutes=60)
     time, columns = spice.read_wrdata(folder / "duty_det_seeds.wave", len(PROBES), single_scale=True, stop=stop)
     measured = window_figures(time, dict(zip(PROBES, columns)), point["vdd"], period)

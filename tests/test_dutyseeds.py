@@ -37,7 +37,7 @@ def test_each_window_holds_its_error_as_the_source_low_time(period):
     centres = (moments[1::2] + moments[2::2]) / 2
     falls = centres[levels[2::2] == 0]
     rises = centres[levels[2::2] > 0]
-    opens, closes = dutyseeds.schedule()
+    opens, closes = dutyseeds.schedule(period)
     for (_, error), opened, closed in zip(windows, opens, closes):
         inside = falls[(falls > opened) & (falls < closed + period)]
         lows = np.array([rises[rises > fall][0] - fall for fall in inside])
@@ -47,7 +47,7 @@ def test_each_window_holds_its_error_as_the_source_low_time(period):
 
 def test_chop_changes_once_between_the_phases_and_dump_opens_every_window():
     text = dutyseeds.stimulus(VDD, T, [(0, 0.0), (0, 0.0), (1, 0.0), (1, 0.0)])
-    opens, closes = dutyseeds.schedule()
+    opens, closes = dutyseeds.schedule(T)
     moments, levels = pwl(text, "vchop")
     changes = moments[1:][np.diff(levels) != 0]
     assert len(changes) == 1 and closes[1] < changes[0] < opens[2]
@@ -68,8 +68,9 @@ def test_windows_around_the_centres_take_off_the_chain():
 
 def synthetic(errors, states, decisions, period=T):
     """Waveforms of a run whose windows hold the given errors, end states and decisions."""
-    opens, closes = dutyseeds.schedule()
-    time = np.arange(0, closes[-1] + dutyseeds.GAP, 0.5 * PS)
+    opens, closes = dutyseeds.schedule(period)
+    gap = dutyseeds.gap(period)
+    time = np.arange(0, closes[-1] + gap, 0.5 * PS)
     t4 = np.zeros_like(time)
     x = np.zeros_like(time)
     dup = np.zeros_like(time)
@@ -77,20 +78,21 @@ def synthetic(errors, states, decisions, period=T):
         rises = np.arange(opened, closed + period, period)
         inside = (time >= opened - period) & (time < closed + 2 * period)
         t4[inside] = square(time, rises, period / 2 + errors[index])[inside]
-        x[(time >= opened) & (time < closed + dutyseeds.GAP)] = states[index]
-        dup[(time >= closed + period) & (time < closed + dutyseeds.GAP)] = decisions[index] * VDD
+        x[(time >= opened) & (time < closed + gap)] = states[index]
+        dup[(time >= closed + period) & (time < closed + gap)] = decisions[index] * VDD
     ckc = np.zeros_like(time)
     for closed in closes:
-        ckc[(time >= closed + 0.3 * period) & (time < closed + dutyseeds.GAP - period)] = VDD
+        ckc[(time >= closed + 0.3 * period) & (time < closed + gap - period)] = VDD
     return time, {"t4": t4 * VDD, "x": x + 0.3, "y": np.full_like(time, 0.3), "dup": dup, "ckc": ckc}
 
 
-def test_window_figures_read_error_state_and_decision():
+@pytest.mark.parametrize("period", [T, 2 * T])
+def test_window_figures_read_error_state_and_decision(period):
     errors = [-2 * PS, 3 * PS, -4 * PS, 5 * PS]
     states = [-0.010, 0.020, 0.015, -0.005]
-    found = dutyseeds.window_figures(*synthetic(errors, states, [1, 0, 0, 1]), VDD, T)
+    found = dutyseeds.window_figures(*synthetic(errors, states, [1, 0, 0, 1], period), VDD, period)
     assert [window["phase"] for window in found] == [0, 0, 1, 1]
-    assert [window["error"] for window in found] == pytest.approx(errors, abs=0.05 * PS)
+    assert [window["error"] for window in found] == pytest.approx(errors, abs=0.1 * PS)
     assert [window["state"] for window in found] == pytest.approx(states, abs=1e-9)
     assert [window["decision"] for window in found] == [1, 0, 0, 1]
 

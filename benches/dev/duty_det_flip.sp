@@ -10,6 +10,8 @@ duty_det decision flip point
 .param phase = 0
 .param tdump = '4*per'
 .param tclk  = 'tdump + 16*per'
+* chop low: the bisection below reads dup as chop low gives it
+.param chop  = 0
 
 * ----------------------------------------------------------------------------
 * Tap t4 from a kit inverter chain
@@ -26,11 +28,11 @@ cw_t4   t4      0    'wire_clk*cspread'
 * Word clock controls behind 1 kohm
 * ----------------------------------------------------------------------------
 
-* dump is high for four periods first, so the reset matches the source to the sink
+* dump is high for four periods first, and the window closes as it rises again
 vdump   dump_src 0   pwl(0 {vdd}  {tdump} {vdd}  'tdump+tedge' 0  {tclk} 0  'tclk+tedge' {vdd})
-vclk    clk_src  0   pwl(0 0  {tclk} 0  'tclk+tedge' {vdd}  'tclk+1n' {vdd}  'tclk+1n+tedge' 0)
+vchop   chop_src 0   {chop*vdd}
 rdump   dump_src dump  1k
-rclk    clk_src  clk   1k
+rchop   chop_src chop  1k
 
 * clock period, read back by the control block
 vper    per_ref  0   {per}
@@ -40,7 +42,7 @@ rper    per_ref  0   1k
 * Detector and its load
 * ----------------------------------------------------------------------------
 
-xdet    t4  dump  clk  dup  vdd  0  duty_det
+xdet    t4  dump  chop  dup  vdd  0  duty_det
 Xq      0 vdd  dup  dupq  INVx1_ASAP7_75t_L
 
 .options rshunt=1e12
@@ -52,8 +54,8 @@ op
 let period_op = v(per_ref)
 setplot const
 let period = op1.period_op
-* dup is read two periods after clk rises, as in the clock deck. The detector
-* decides up to 1.5 periods after clk, once the source window has closed.
+* dup is read two periods after dump rises. The detector decides on the
+* first rise of its input after that, so within a period and a half.
 let t_stop = 22 * period + 20e-12
 let t_read = 22 * period
 let t_measure = 8 * period
