@@ -28,7 +28,7 @@ PERIODS   = 16
 DUMP      = 4
 HOLD_LATE = 2
 DUTY_WIDE = 10e-12
-DUTY_STEP = 1.5e-12
+DUTY_STEP = 3.0e-12
 PHASES    = (0, 0, 1, 1)
 
 # The comparator's inputs take its kickback as its clock rises, so the integrator is read as the
