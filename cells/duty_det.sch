@@ -88,7 +88,7 @@ T {D: n2 to w, chop low} 660 890 0 0 0.15 0.15 {}
 T {1 fin each: n1 and n2 each drive
 one open and one closed switch in
 either phase, so their loads stay
-equal when chop changes} 100 1000 0 0 0.15 0.15 {}
+equal when chop changes} 700 940 0 0 0.15 0.15 {}
 N 570 320 570 340 {lab=n1}
 N 570 340 570 360 {lab=n1}
 N 630 320 630 360 {lab=v}

@@ -193,16 +193,22 @@ def main(argv=None):
     point = spice.corner(args.corner)
     root = Path(args.dir or spice.ROOT / "build" / "dev" / f"duty_det_seeds.{point['name']}.{args.speed}")
 
-    # the cell without mismatch places the windows of every seed around its own flips
+    # the cell without mismatch places the windows of every seed around its own flips. A seed whose
+    # run fails is listed and fails the whole table; the others are still summed up.
     def one(seed):
-        return seed, run_seed(seed, point, args.speed, root, centres, SWING, nominal["chain"])
+        try:
+            return seed, run_seed(seed, point, args.speed, root, centres, SWING, nominal["chain"])
+        except (spice.SimulationError, measure.MeasureError) as error:
+            return seed, str(error)
 
     try:
         wide = run_seed(0, point, args.speed, root / "wide")
         nominal = run_seed(0, point, args.speed, root, (wide["flip0"], wide["flip1"]), SWING, wide["chain"])
         centres = (nominal["flip0"], nominal["flip1"])
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = {0: nominal} | dict(pool.map(one, range(first, last + 1)))
+            runs = dict(pool.map(one, range(first, last + 1)))
+        failed = {seed: text for seed, text in runs.items() if isinstance(text, str)}
+        results = {0: nominal} | {seed: result for seed, result in runs.items() if seed not in failed}
         found = table({seed: result for seed, result in results.items() if seed})
     except (spice.SimulationError, mismatch.MismatchError, measure.MeasureError) as error:
         print(f"failed: {error}")
@@ -213,7 +219,10 @@ def main(argv=None):
     for phase in (0, 1):
         print(f"phase{phase}_mean_ps = {found['phases'][phase]['mean'] * 1e12:.4g}")
         print(f"phase{phase}_sigma_ps = {found['phases'][phase]['sigma'] * 1e12:.4g}")
-    print(f"seeds = {len(results) - (0 in results)}")
+    print(f"seeds = {len(results) - 1}")
+    for seed, text in failed.items():
+        print(f"# seed {seed} failed: {text}")
+    print(f"failed_seeds = {len(failed)}")
     print(f"chopped_mean_ps = {found['chopped']['mean'] * 1e12:.4g}")
     print(f"chopped_sigma_ps = {found['chopped']['sigma'] * 1e12:.4g}")
     print(f"chopped_resolution_ps = {found['chopped']['resolution'] * 1e12:.4g}")
@@ -222,8 +231,9 @@ def main(argv=None):
     print(f"windows_decided_against_state = {sum(result['disagree'] for result in results.values())}")
     print(f"cpu_minutes = {(sum(result['cpu'] for result in results.values()) + wide['cpu']) / 60:.4g}")
     (root / "figures.json").write_text(json.dumps({str(seed): result for seed, result in results.items()}, indent=1))
-    print("result = " + ("pass" if found["passed"] else "fail") + f" against {BUDGET * 1e12:g} ps")
-    return 0 if found["passed"] else 2
+    passed = found["passed"] and not failed
+    print("result = " + ("pass" if passed else "fail") + f" against {BUDGET * 1e12:g} ps")
+    return 0 if passed else 2
 
 
 if __name__ == "__main__":

@@ -151,3 +151,22 @@ def test_the_table_sets_mean_and_three_sigma_against_the_budget():
     assert found["passed"]
     results[5] = {"flip": 3 * PS, "flip0": 8 * PS, "flip1": -2 * PS}
     assert not dutyseeds.table(results)["passed"]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_a_failed_seed_is_listed_and_fails_the_table(monkeypatch, tmp_path, capsys):
+    def fake(seed, point, speed, root, centres=(0.0, 0.0), width=0.0, chain=0.0):
+        if seed == 2:
+            raise dutyseeds.spice.SimulationError("duty_det_seeds: Transient op failed")
+        flip = 0.01 * PS * seed
+        return {"flip": flip, "flip0": flip + 5 * PS, "flip1": flip - 5 * PS, "gain0": 2e9, "gain1": 2e9,
+                "disagree": 0, "chain": 0.0, "windows": [], "cpu": 60.0}
+    monkeypatch.setattr(dutyseeds, "run_seed", fake)
+    assert dutyseeds.main(["--corner", "ss", "--seeds", "1-4", "--jobs", "1", "--dir", str(tmp_path)]) == 2
+    printed = capsys.readouterr().out
+    assert "# seed 2 failed: duty_det_seeds: Transient op failed" in printed
+    assert "failed_seeds = 1" in printed and "seeds = 3" in printed
+    assert "result = fail" in printed
