@@ -37,7 +37,8 @@ class Rules:
     """Code widths and search order of the trim logic.
 
     Each chop phase of duty_det gets its own binary search, and the duty code is the mean of
-    them rounded up; tracking takes the phases in turn, one decision and one code each."""
+    them rounded up; tracking takes the phases in turn, each deciding with its own code applied
+    and moving it by one, and the mean of the phase codes is applied between decisions."""
     delay_bits:  int   = 6
     duty_bits:   int   = 4
     chop_phases: int   = 2
@@ -249,11 +250,12 @@ def emulate(model, rules=None, duty_offset=0):
         raise ModelError("the delay search needs both races")
     delay = mean_up([searches["rise"]["code"], searches["fall"]["code"]])
 
-    # duty tracking at the final delay code
+    # duty tracking at the final delay code, each phase deciding at its own code, so that each
+    # follows its own flip; a decision taken at the mean code would stop anywhere between the flips
     code, decisions, codes = held, [], []
     for step in range(rules.tracking if duty_offset == 0 else 0):
         phase = step % rules.chop_phases
-        decision = duty(model, code, delay, phase)["dup"]
+        decision = duty(model, phase_codes[phase], delay, phase)["dup"]
         phase_codes[phase] = min(rules.duty_full, max(0, phase_codes[phase] + (1 if decision else -1)))
         code = mean_up(phase_codes) if rules.chop_phases > 1 else phase_codes[0]
         decisions.append(int(decision))

@@ -233,16 +233,24 @@ def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
     assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 10
 
 
-def test_chopped_tracking_takes_the_phases_in_turn_at_the_applied_code():
-    # at code 33 the phases flip between codes 9 and 10 (0 ps) and 10 and 11 (+1.2 ps); the
-    # applied code, the mean of the phase codes rounded up, stays on the chopped flip's codes
+def test_chopped_tracking_moves_each_phase_at_its_own_code():
+    # at code 33 phase 0 (flip 0) sits between codes 9 and 10 and phase 1 (flip +6 ps) between 13
+    # and 14; the searches at code 32 end on 10 and 14, and each phase then follows its own flip
     model = linear_model(t4_bit0=2.0 * PS)
-    model.flips = dict(FLIPS) | {"duty": [0.0, 1.2 * PS]}
+    model.flips = dict(FLIPS) | {"duty": [0.0, 6.0 * PS]}
     pick = clockmodel.emulate(model, clockmodel.Rules(tracking=4))
-    assert [pick["searches"]["duty0"]["code"], pick["searches"]["duty1"]["code"]] == [10, 11]
-    assert pick["tracking"]["decisions"] == [0, 1, 0, 1]
-    assert pick["tracking"]["codes"] == [10, 11, 10, 11]
-    assert pick["duty"] == 11
+    assert [pick["searches"]["duty0"]["code"], pick["searches"]["duty1"]["code"]] == [10, 14]
+    assert pick["tracking"]["decisions"] == [0, 0, 1, 1]
+    assert pick["tracking"]["codes"] == [12, 11, 12, 12]
+    assert pick["duty"] == 12
+
+
+def test_chopped_tracking_does_not_drift_between_wide_flips():
+    model = linear_model()
+    model.flips = dict(FLIPS) | {"duty": [-5 * PS, 5 * PS]}
+    pick = clockmodel.emulate(model, clockmodel.Rules(tracking=40))
+    # the chopped flip lies at code 10.8; the applied code stays within a code of it
+    assert all(10 <= code <= 12 for code in pick["tracking"]["codes"])
 
 
 def test_a_flip_moved_moves_the_pick_the_right_way():

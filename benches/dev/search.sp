@@ -312,9 +312,9 @@ while bit_n < 6
 end
 
 * duty tracking at the final delay code, the chop phases in turn, each
-* decision moving its own phase's code by one and the code applied being
-* their mean rounded up, from the next duty step boundary; a duty code forced
-* off its search is held
+* deciding with its own phase's code applied and moving it by one, the mean of
+* the phase codes rounded up applied after the last, from the next duty step
+* boundary; a duty code forced off its search is held
 let code = duty_code_now
 let steps_done = (moment - search_start) / duty_step
 let moment = search_start + duty_step * ceil(steps_done - 1e-6)
@@ -325,6 +325,17 @@ if duty_offset_codes = 0
     let phase = track - 2 * floor(track / 2)
     let level = high * phase
     alter vchop dc = $&level
+    if phase = 0
+      let code = duty0_code
+    else
+      let code = duty1_code
+    end
+    let bit_n = 0
+    while bit_n < 4
+      let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+      alter vduty$&bit_n dc = $&level
+      let bit_n = bit_n + 1
+    end
     let moment = moment + duty_step
     stop when time > $&moment
     resume
@@ -355,12 +366,12 @@ if duty_offset_codes = 0
     end
     let code = floor((duty0_code + duty1_code + 1) / 2)
     echo "track_code_$&track = $&code"
-    let bit_n = 0
-    while bit_n < 4
-      let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
-      alter vduty$&bit_n dc = $&level
-      let bit_n = bit_n + 1
-    end
+  end
+  let bit_n = 0
+  while bit_n < 4
+    let level = high * (floor(code / 2^bit_n) - 2 * floor(code / 2^(bit_n + 1)))
+    alter vduty$&bit_n dc = $&level
+    let bit_n = bit_n + 1
   end
 end
 echo "duty_applied = $&code"
