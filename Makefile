@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
 
 all: build
 
@@ -31,6 +31,7 @@ help:
 	@echo "make trim_offset CORNER= OFFSET= the searches with the duty code forced OFFSET codes off its search"
 	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
 	@echo "make clk_rx_seeds CORNER=ss|ff   clk_rx duty trim code over 40 mismatch seeds"
+	@echo "make duty_det_seeds CORNER= SPEED=full|half   duty_det flips in both chop phases, seeds 1 to 40"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -136,6 +137,12 @@ SEED_JOBS    ?= 2
 clk_rx_seeds: build
 	$(if $(SEED_CODE_$(CORNER)),,$(error CORNER must be ss or ff))
 	$(PYTHON) -m knitphase.rxseeds --corner $(CORNER) --lane-code $(SEED_CODE_$(CORNER)) --jobs $(SEED_JOBS)
+
+# duty_det over mismatch seeds 1 to 40 in both chop phases, outside sign-off, results recorded in the README
+SPEED ?= full
+
+duty_det_seeds: build
+	$(PYTHON) -m knitphase.dutyseeds --corner $(CORNER) --speed $(SPEED) --jobs 3
 
 # ----------------------------------------------------------------------------
 # Tests

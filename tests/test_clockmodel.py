@@ -15,7 +15,7 @@ PS = 1e-12
 RULES = clockmodel.Rules()
 LEGS = {0: {"ckd_rise": 50 * PS, "ckd_fall": 51 * PS, "ckdb_rise": 52 * PS, "ckdb_fall": 53 * PS},
         1: {"ckd_rise": 56 * PS, "ckd_fall": 57 * PS, "ckdb_rise": 58 * PS, "ckdb_fall": 59 * PS}}
-FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0]}
+FLIPS = {"rise": -0.5 * PS, "fall": 0.0, "duty": [0.0, 0.0]}
 
 
 # ----------------------------------------------------------------------------
@@ -215,16 +215,46 @@ def test_the_searches_find_the_known_flips_in_either_race_order(order):
     assert pick["searches"]["rise"]["decisions"] == [1, 0, 0, 0, 1, 0]
 
 
+def single_phase(model):
+    model.flips = dict(FLIPS) | {"duty": [0.0]}
+    return model, clockmodel.Rules(chop_phases=1)
+
+
 def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
     # delay bit 0 lengthens t4's high time by 2 ps, so at code 33 duty code 34 reads +0.8 ps and 33 -0.7 ps
-    pick = clockmodel.emulate(linear_model(t4_bit0=2.0 * PS))
+    model, rules = single_phase(linear_model(t4_bit0=2.0 * PS))
+    pick = clockmodel.emulate(model, rules)
     assert (pick["duty_searched"], pick["delay"]) == (34, 33)
     assert pick["tracking"]["decisions"] == [0, 1] * 4
     assert pick["tracking"]["codes"] == [33, 34] * 4
     assert pick["duty"] == 34
-    pick = clockmodel.emulate(linear_model(t4_bit0=-2.0 * PS))
-    assert pick["tracking"]["codes"] == [35, 36, 37, 36, 37, 36, 37, 36]
-    assert clockmodel.emulate(linear_model(), clockmodel.Rules(tracking=0))["duty"] == 34
+    model, rules = single_phase(linear_model(t4_bit0=-2.0 * PS))
+    assert clockmodel.emulate(model, rules)["tracking"]["codes"] == [35, 36, 37, 36, 37, 36, 37, 36]
+    model, rules = single_phase(linear_model())
+    assert clockmodel.emulate(model, clockmodel.Rules(chop_phases=1, tracking=0))["duty"] == 34
+
+
+def test_chopped_tracking_moves_each_phase_at_its_own_code():
+    # phase 0 (flip 0) and phase 1 (flip +6 ps) end their searches at delay code 32 on 34 and 38;
+    # at delay code 33 their flips lie between 33 and 34 and between 37 and 38, and each phase
+    # follows its own
+    model = linear_model(t4_bit0=2.0 * PS)
+    model.flips = dict(FLIPS) | {"duty": [0.0, 6.0 * PS]}
+    pick = clockmodel.emulate(model, clockmodel.Rules(tracking=4))
+    assert [pick["searches"]["duty0"]["code"], pick["searches"]["duty1"]["code"]] == [34, 38]
+    assert pick["delay"] == 33
+    assert pick["tracking"]["decisions"] == [0, 0, 1, 1]
+    assert pick["tracking"]["codes"] == [36, 35, 36, 36]
+    assert pick["duty"] == 36
+
+
+def test_chopped_tracking_does_not_drift_between_wide_flips():
+    model = linear_model()
+    model.flips = dict(FLIPS) | {"duty": [-5 * PS, 5 * PS]}
+    pick = clockmodel.emulate(model, clockmodel.Rules(tracking=40))
+    # the chopped flip lies at code 34.8; the applied code stays within a code of it
+    assert [pick["searches"]["duty0"]["code"], pick["searches"]["duty1"]["code"]] == [31, 38]
+    assert all(34 <= code <= 36 for code in pick["tracking"]["codes"])
 
 
 def test_a_flip_moved_moves_the_pick_the_right_way():
@@ -408,7 +438,7 @@ def test_a_garbled_rawfile_fails(tmp_path, text):
 def write_inputs(folder, end=8e-9):
     starts, codes, _ = clockmodel.sweep_schedule(RULES, 2e-9)
     (folder / "inputs.json").write_text(json.dumps({"period": T, "vdd": 0.7, "rules": {
-        "delay_bits": 6, "duty_bits": 6, "chop_phases": 1, "tracking": 2, "race_order": ["rise", "fall"]},
+        "delay_bits": 6, "duty_bits": 6, "chop_phases": 2, "tracking": 8, "race_order": ["rise", "fall"]},
         "sweep": {"starts": starts, "codes": codes, "end": end}, "flips": FLIPS, "mux": LEGS}))
 
 
@@ -529,24 +559,54 @@ def test_duty_decisions_that_do_not_bracket_the_flip_fail(states, decisions):
         clockdecks.flip_between([-1.5 * PS, 1.5 * PS], states, decisions)
 
 
+def stimulus_lines(text, source):
+    found = text.split(source)[1].split("\nv")[0]
+    pairs = [line.split() for line in found.split("\n") if line.startswith("+ ") and len(line.split()) == 3]
+    return np.array([float(words[1]) for words in pairs]), np.array([float(words[2]) for words in pairs])
+
+
 def test_the_duty_windows_hold_their_errors():
-    opens, decides, clock = clockdecks.duty_schedule(0.5e-9)
+    opens, decides = clockdecks.duty_schedule(0.5e-9)
+    assert len(opens) == 4
     assert decides[0] == pytest.approx(0.5e-9 + 16 * T)
     assert opens[1] == pytest.approx(decides[0] + 4 * T)
-    assert clock[:3] == pytest.approx([0.5e-9, 0.5e-9 + 8 * T, 0.5e-9 + 16 * T])
-    text = clockdecks.duty_stimulus(0.7, 0.4 * PS, [-1.5 * PS, 1.5 * PS], opens)
-    source = [line.split() for line in text.split("vdump")[0].split("\n") if line.startswith("+ ") and len(line.split()) == 3]
-    moments = np.array([float(words[1]) for words in source])
-    levels = np.array([float(words[2]) for words in source])
+    errors = [-1.5 * PS, 1.5 * PS, 4.0 * PS, 7.0 * PS]
+    text = clockdecks.duty_stimulus(0.7, 0.4 * PS, errors, opens)
+    moments, levels = stimulus_lines(text, "vt4src")
     centres = (moments[1::2] + moments[2::2]) / 2
     falls = centres[levels[2::2] == 0]
     rises = centres[levels[2::2] > 0]
     lows = np.array([rises[rises > fall][0] - fall for fall in falls[:-1]])
-    inside_first = (falls > opens[0]) & (falls < opens[0] + 15 * T)
-    inside_second = (falls > opens[1]) & (falls < opens[1] + 15 * T)
-    assert lows[inside_first[:-1]] == pytest.approx(T / 2 - 1.9 * PS, abs=0.02 * PS)
-    assert lows[inside_second[:-1]] == pytest.approx(T / 2 + 1.1 * PS, abs=0.02 * PS)
-    assert np.sum(inside_first) >= 14 and np.sum(inside_second) >= 14
+    for opened, error in zip(opens, errors):
+        inside = (falls[:-1] > opened - T) & (falls[:-1] < opened + 17 * T)
+        assert np.sum(inside) >= 17
+        assert lows[inside] == pytest.approx(T / 2 + error - 0.4 * PS, abs=0.02 * PS)
+
+
+def test_chop_changes_once_in_the_dump_between_the_phases():
+    opens, decides = clockdecks.duty_schedule(0.5e-9)
+    text = clockdecks.duty_stimulus(0.7, 0.0, [0.0] * 4, opens)
+    moments, levels = stimulus_lines(text, "vchop")
+    changes = moments[1:][np.diff(levels) != 0]
+    assert len(changes) == 1
+    assert decides[1] < changes[0] < opens[2]
+    assert levels[0] == 0 and levels[-1] == pytest.approx(0.7)
+
+
+def test_phase_one_decisions_are_inverted_as_the_logic_does():
+    time = np.arange(0, 8e-9, 0.5 * PS)
+    opens = [0.5e-9, 2.5e-9]
+    decides = [1.5e-9, 3.5e-9]
+    rises = np.arange(0.3e-9, 7.5e-9, T)
+    wave = {"t4": square(time, rises, T / 2 + 1 * PS),
+            "ckc": square(time, np.array([1.6e-9, 3.6e-9]), 0.5e-9),
+            "x": np.where(time < 2e-9, 0.30, 0.32), "y": np.full_like(time, 0.31),
+            "dup": np.where(time < 3e-9, 1.0, 0.0)}
+    found = clockdecks.duty_windows(time, wave, 1.0, opens, decides, phases=(0, 1))
+    assert [window["decision"] for window in found] == [1, 1]
+    assert found[0]["state"] == pytest.approx(-0.01, abs=1e-6)
+    assert found[1]["state"] == pytest.approx(0.01, abs=1e-6)
+    assert found[0]["error"] == pytest.approx(1 * PS, abs=0.01 * PS)
 
 
 def test_the_bias_error_is_the_mean_over_whole_periods():
@@ -588,13 +648,17 @@ def test_a_mux_output_that_never_toggles_fails():
 # Transistor searches of search.sp
 # ----------------------------------------------------------------------------
 
-def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=34, fall=31, track=((1, 35), (0, 34)) * 4):
-    """The values search.sp prints for searches that end at the given codes."""
+def printout(duty=(((32, 1), (48, 0), (40, 0), (36, 0), (34, 0), (33, 1)),
+                   ((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0))),
+             rise=34, fall=31, track=((1, 34), (0, 34), (0, 33), (1, 34)) * 2):
+    """The values search.sp prints for searches that end at the given codes, the duty search in
+    both chop phases (codes 33 and 34, mean 34)."""
     values = {}
-    for step, (trial, decision) in enumerate(duty):
-        values[f"duty_trial_{step}"] = trial
-        values[f"duty_dup_{step + 1}"] = decision
-    values["duty_code"] = 34
+    for phase, steps in enumerate(duty):
+        for step, (trial, decision) in enumerate(steps):
+            values[f"duty{phase}_trial_{step}"] = trial
+            values[f"duty{phase}_dup_{step + 1}"] = decision
+    values["duty0_code"], values["duty1_code"], values["duty_code"] = 33, 34, 34
     for name, code in (("rise", rise), ("fall", fall)):
         search = clockmodel.binary_search(lambda trial: trial <= code, 6)
         for step, (trial, decision) in enumerate(zip(search["trials"], search["decisions"])):
@@ -613,19 +677,22 @@ def printout(duty=((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0)), rise=3
 def test_the_transistor_searches_are_read_from_their_decisions():
     found = clockmodel.transistor_searches(printout())
     assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (34, 34, 31, 33, 34)
-    assert found["tracking"] == {"decisions": [1, 0] * 4, "codes": [35, 34] * 4, "applied": 34}
+    assert [found["searches"]["duty0"]["code"], found["searches"]["duty1"]["code"]] == [33, 34]
+    # each phase decides at its own code: phase 0 moves 33 to 34, phase 1 34 to 33, and back
+    assert found["tracking"] == {"decisions": [1, 0, 0, 1] * 2, "codes": [34, 34, 33, 34] * 2, "applied": 34}
     assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
 
 
-@pytest.mark.parametrize("change", [{"duty_code": 35}, {"rise_up_3": 1}, {"fall_trial_2": 44}, {"delay_code": 32},
-                                    {"track_code_2": 36}, {"duty_applied": 35}])
+@pytest.mark.parametrize("change", [{"duty_code": 35}, {"duty0_code": 34}, {"duty1_dup_3": 1}, {"rise_up_3": 1},
+                                    {"fall_trial_2": 44}, {"delay_code": 32}, {"track_code_2": 35},
+                                    {"duty_applied": 35}])
 def test_a_search_printout_that_disagrees_with_its_decisions_fails(change):
     with pytest.raises(spice.SimulationError):
         clockmodel.transistor_searches(printout() | change)
 
 
-@pytest.mark.parametrize("missing", ["duty_dup_4", "rise_trial_5", "fall_up_6", "delay_code", "track_dup_2",
-                                     "duty_applied"])
+@pytest.mark.parametrize("missing", ["duty0_dup_4", "duty1_trial_0", "duty1_code", "rise_trial_5", "fall_up_6",
+                                     "delay_code", "track_dup_2", "duty_applied"])
 def test_a_search_printout_with_a_line_missing_fails(missing):
     values = printout()
     del values[missing]
