@@ -276,8 +276,7 @@ The status column names the run that covers each case in this tree.
 The lane at five corners was read netlist by netlist, its measurements were checked with single slips planted
 in a copy of the measurement code, and its cost was measured by block and by setting. That gave F1 to F5, C1 to
 C3 and I1 to I4. The plan was then read again, which gave G1 to G5. The status column names the run that
-covers each case in this tree. F2 to F4, G3 and G4 belong to the clock path against mismatch, which is not
-built yet.
+covers each case in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -304,20 +303,26 @@ built yet.
      - high
      - Larger first stage and replica, duty code of 5 bits or more.
      - clk_rx over 40 seeds at ss and ff.
-     - open (clock path against mismatch)
+     - met: with a 32-fin first stage and replica and a six-bit trim, every seed is trimmable at least 11.7 codes
+       from either end at ss and ff, LSB at most 0.54 ps at the trimmed codes (``make clk_rx_seeds``, commit
+       65f4c49, doc/records/65f4c49.clk_rx_seeds)
    * - F3
      - duty_det's 40-seed offset is 7.0 ps at ss, mostly in the complement path and steering switches.
      - high
      - t4 integrated alone, chopped at the input.
      - duty_det over 40 seeds with the chop.
-     - open (clock path against mismatch)
+     - built, not met: t4 integrated alone and chopped at the input; |mean| + 3 sigma of the chopped flip 4.85 ps
+       at ss at 4 GHz and 5.09 and 2.22 ps at ss and ff at 2 GHz over seeds 1 to 20 (1 to 12 at ff), against 1 ps,
+       set by the input inverter ahead of the chop; at ff at 4 GHz the run stopped at seed 12 (doc/failures.rst
+       4.25, doc/records/15e1673.duty_det_seeds). Seeds 21 to 40 were not run
    * - F4
      - tap_mux's dynamic first position stage gives a capture no resolution time; a late select on a forward
        wrap cuts a runt.
      - medium
      - Static first stage; p3 and its complement from their own latches.
      - tap_mux moves at ss_cold stepped through +-5 ps around the mux clock's rising edge.
-     - open (clock path against mismatch)
+     - met: on both forward wraps no pulse under 113.9 ps and clkdiv keeps its count at ss_cold (``make
+       mux_wrap``, doc/failures.rst 5.13, doc/records/9d21002.tap_mux)
    * - F5
      - The five-bit trim stepped by 5.4 ps at its carries.
      - medium
@@ -393,13 +398,16 @@ built yet.
      - high
      - 5 bits or more, LSB at most 1.5 ps.
      - Duty error at every corner in the position deck.
-     - open (clock path against mismatch); the duty code is 4 bits
+     - met for the code: six bits, LSB at most 0.54 ps at the trimmed codes of the clk_rx seeds; the duty error
+       at five corners is in README Table 2 (@BLOCKS@)
    * - G4
      - The first chop cancels only the switch offset, and "move when both decisions agree" stops in a dead band.
      - high
      - t4 alone, chop at the input, code the mean of one search per phase.
      - duty_det seeds with the chop; logic case with the duty code forced three codes off.
-     - open (clock path against mismatch); the model's search rule takes one search per chop phase already
+     - built: t4 alone, chopped at the input, one search per phase and the mean; each phase is tracked at its own
+       code, which moves the data clock's duty while a decision is taken (doc/failures.rst 4.26). The seeds miss
+       1 ps (F3), and the logic case waits for the logic
    * - G5
      - The budget table did not add up, and half speed inside the blocks bench made it the longest job.
      - medium

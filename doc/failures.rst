@@ -427,6 +427,35 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    recovered two codes. Duty tracking now takes eight decisions, and the wraps are 5.80 and 4.82 ps with a duty
    error of 2.64 ps (blocks bench, ss, commit 6be4600, doc/records/6be4600.blocks_ss).
 
+4.25 duty_det on t4 alone, chopped at its input
+   The H-bridge cell's offset (4.13, 4.16) lay mostly in its complement path and steering switches, which a chop
+   behind them cannot cancel. The cell now integrates t4 alone on a stacked 4+4-fin pump into 160 fF, with chop
+   switches ahead of the pump, and the logic inverts the decision taken with chop high. The first cell took its
+   reference vm from 24 and 16 kohm with 80 fF, which needed about 3.8 ns to recover from each dump, so each
+   window started up to 50 mV off and at 2 GHz the two phases' gains differed (1.39 against 0.23 mV/ps); a 6 and
+   4 kohm divider with 400 fF and a dump of four periods fixed it. Without mismatch the chopped flip is then +0.04
+   ps at ss and +0.004 ps at ff at 4 GHz, and +0.53 ps at ss at 2 GHz. A second input inverter of 1P+2N or 3P+2N
+   fins, meant to cancel the first's asymmetry, moved the chopped flip to +4.5 and -2.9 ps at ss and does not track
+   over corner and speed, so both inverters stay 1+1 fins.
+
+   Over mismatch seeds the chop removes everything behind its switches but not the input inverter, its copy and
+   the switches themselves: on seed 3 at ss those alone give -2.52 ps of the seed's -2.61 ps, and the rest -0.11
+   ps (development runs of the seed deck with mismatch on part of the cell, not recorded). |mean| + 3 sigma of the
+   chopped flip is 4.85 ps at ss at 4 GHz (seeds 1 to 20) and 5.09 ps at ss and 2.22
+   ps at ff at 2 GHz (seeds 1 to 20 and 1 to 12), against 1 ps (``make duty_det_seeds``, commit 15e1673,
+   doc/records/15e1673.duty_det_seeds). Meeting 1 ps needs a larger input than the 1+1-fin tap load, and with it
+   larger dummies on every tap. The pump's own mismatch gives each phase an offset of about 10 ps sigma at 4 GHz
+   and 16 to 18 ps at 2 GHz, and without mismatch the phases flip at +5.4 and -5.4 ps at ss, so the two phase codes
+   lie far apart. At ff at 4 GHz seed 12's operating point failed and the run stopped; the seed table now lists a
+   failed seed and fails.
+
+4.26 Chopped duty tracking stood still between the flips
+   Tracking that decided both chop phases at the applied mean code moved each phase's code away from the other
+   while the applied code stood still, so at ss the code stayed at 6 where the chopped flip lay at 7.2 and the
+   wrap 7 to 8 came out at 2.58 ps against 4.3 ps (blocks bench, ss, four-bit clk_rx, commit 96ce424). Each phase
+   now decides with its own code applied. The applied code then alternates between the two phase codes while
+   decisions are taken, which moves the data clock's duty by half their distance (section 2 of the README).
+
 5. Tap multiplexer
 ------------------
 

@@ -34,13 +34,14 @@ plan's 40, but the lane deck simulates 20.85 to 22.85 ns against its 20 ns budge
   ph0..ph270 ----^                                                 +- sampler x4 -> demux4 x4 -> q[3:0] x4
  "1010" -------> tx_ser4 -> tx_sst -> pad --- clock line --- pad -+- rx_term             ^ clk2g
                                                                    +- clk_rx -> delay_line -> tap_mux x3
-                                                                      duty[3:0]   |  t0..t7    (data, early, late)
+                                                                      duty[5:0]   |  t0..t7    (data, early, late)
                                                                                   +- dl_pd (delay trim votes)
-                                                                                  +- duty_det on t4 (duty votes)
+                                                                                  +- duty_det on t4 (duty votes, chop)
                                                                                           ckd -> clkdiv
 ```
 
-The blocks are listed in the following table.
+The blocks are listed in the following table. Transistor counts of tap_tree, demux4 and clkdiv include the flop
+and latch cells placed in them.
 
 | Block | Kind | Function | Transistors |
 |---|---|---|---|
@@ -48,21 +49,43 @@ The blocks are listed in the following table.
 | tx_sst | xschem leaf | pre-driver and source-series-terminated driver, idle parks the pad high | 10 |
 | channel | bench model | three coupled RLGC lines with skin and dielectric loss, 150 fF pads | |
 | rx_term | xschem leaf | 50 Ω to vdd | 0 |
-| clk_rx | xschem leaf | AC-coupled receiver biased from a replica of its first stage, 4-bit duty trim | 34 |
-| duty_det | xschem leaf | integrate and dump of t4's high-time error over 16 periods on an H-bridge, then a StrongARM | 108 |
+| clk_rx | xschem leaf | AC-coupled receiver biased from a replica of its 32-fin first stage, 6-bit duty trim on its second stage | 46 |
+| duty_det | xschem leaf | integrate and dump of t4 alone over 16 periods (8 at half speed), chopped at its input, then a StrongARM | 87 |
 | dl_stage | xschem leaf | inverter pair, 6-bit switched trim load on its inner node, a half-speed leg on each inverter | 36 |
 | delay_line | SPICE | nine dl_stage, shared code buffers, taps t0 to t7, t8 loaded as one tap, trim node mid8 | 378 |
 | dl_pd | xschem leaf | two edge races of t0 against mid8, one vote each, t0's side loaded for mid8's slow edge | 46 |
 | tap_in | xschem leaf | tap_mux's input network: each tap's splitter, always-on pass gate and first-level leaf gates | 96 |
-| tap_tree | xschem leaf | tap_mux's 4-bit Gray position register, the rest of the 16:1 tree, reset synchroniser | 154 |
+| tap_tree | xschem leaf | tap_mux's 4-bit Gray position register (a static stage on the rising edge, flops on the falling edge), the rest of the 16:1 tree, reset synchroniser | 154 |
 | tap_mux | SPICE | tap_in joined to tap_tree | 250 |
 | sampler | xschem leaf | StrongARM with SR latch, 48-fin input pair, clock gate | 25 |
 | demux4 | xschem leaf | dynamic 1:2 on the sampler clock, then the clk2g stage | 64 |
 | clkdiv | xschem leaf | divide by 2 and 4 of the data clock, reset released through two flops | 54 |
+| mux_select, mux_pass, mux_latch, mux_flop, mux_polarity_flop | xschem leaf | select drivers, tree pass pair and the position register's latch and flops, placed in tap_tree | 8, 4, 8, 13, 14 |
+| dyn_flop4g, dyn_flop2g | xschem leaf | dynamic flops of demux4's first and second stage | 10, 10 |
+| tspc_fall_set, tspc_fall_clear, tspc_rise_pre, tspc_rise_clear | xschem leaf | true single-phase flops of clkdiv | 11 each |
 
 Position n of a tap_mux is the reflected Gray code n ^ (n >> 1) on p[3:0], with p3 the polarity: positions 0 to 7
 select taps 0 to 7 and positions 8 to 15 their complements. The reset forces position 0, and the code then moves
 one step at a time.
+
+The clock path takes the following codes from the training logic. Their widths are final, and the logic
+implements the search and tracking rules given here. The model (``knitphase.clockmodel``) emulates the same
+rules in every bench, and ``benches/dev/search.sp`` runs them on transistors.
+
+| Code | Width | Acts on | Search in training | Tracking |
+|---|---|---|---|---|
+| duty | 6 bits | clk_rx's second stage: code d puts d leg units of 2 fins on its pull-up and 63 - d on its pull-down, within a period | one binary search on duty_det in each chop phase at delay code 32; the code is their mean rounded up | eight decisions, the chop phases in turn, each decided with its own phase's code applied and moved by one; the mean of the phase codes, rounded up, is applied between decisions |
+| chop | 1 bit | duty_det's input: low integrates t4, high its complement | the decision taken with chop high is inverted | as in the search |
+| delay | 6 bits | the trim loads of every dl_stage | one binary search on each dl_pd race at the searched duty code; the code is their mean rounded up | on four agreeing votes of both races, then half the zone width found in training (logic, not built yet) |
+| position | 4 bits a multiplexer | tap_mux p[3:0], reflected Gray, p3 the polarity | section 5 of the plan (logic, not built yet) | one step at a time, at least the loop latency apart |
+| dump | 1 bit | duty_det's window: it integrates from the first rise of t4 after dump falls, for 16 periods (8 at half speed) | | |
+| half | 1 bit | half-speed loads of every dl_stage | | |
+
+A duty_det decision takes 24 periods (6 ns at full speed) in ``search.sp``: one word clock of dump and 16
+periods of integration. Because each chop
+phase is tracked at its own code, the data clock's duty moves by half the distance between the two phase codes
+while a decision is taken, which is 5 ps or more at ss with this duty_det (section 3.3). The rule stands as the
+plan gives it, and signoff/pending lists the item.
 
 ## 3. Results
 
@@ -147,26 +170,28 @@ sign-off run, and their figures are in doc/records/4ddae7d.make_search.
 ### 3.3 Block runs and crossed corners
 
 Table 4 gives the block runs outside sign-off. Each is a development deck in benches/dev or a make target, run
-once on the schematic at the corners named. The rows marked with an asterisk ran on the cells of commit 7c3bec3,
-before tap_in, the six-bit delay line and the load on dl_pd's t0 side, and were not repeated on this revision:
-the tap_mux netlist is unchanged, but its runs drove the five-bit line at that line's codes.
+once on the schematic at the corners named. The clk_rx, duty_det and tap_mux rows ran on the cells of this
+revision (clk_rx of commit 65f4c49, duty_det of 15e1673, tap_mux of 9d21002, which the merge left unchanged).
+The rows marked with an asterisk ran on the cells of commit 7c3bec3, with the four-bit duty code, the first
+duty_det and the five-bit line, and were not repeated on this revision.
 
 | Run | Corners | Result |
 |---|---|---|
-| clk_rx start-up from zero volts (``clk_rx_start``)* | ss_cold, ff, tt | ck toggles by 2.5, 1.5 and 1.5 ns; duty error at 20 ns 0.45, 0.73 and -0.34 ps at the best code |
-| clk_rx duty trim (``clk_rx_trim``)* | five corners | monotonic, range at least -13.5 to +11.9 ps, steps 0.7 to 4.0 ps |
-| duty_det flip point (``duty_det_flip``, four phases of t4) | five corners | -0.05, +0.06, +0.24, -0.35 and -0.37 ps at 4 GHz (tt, ss, ss_cold, ff, ff_hot), the same at every phase; -0.69 ps at ss at 2 GHz |
-| duty_det over mismatch seeds 1 to 40 (``duty_det_seed``, ``python3 -m knitphase.mismatch``) | ss, ff | \|mean\| + 3 sigma at 4 GHz 7.00 ps at ss (mean +0.20, sigma 2.27 ps) and 3.65 ps at ff (mean -0.16, sigma 1.16 ps); at 2 GHz 9.01 ps at ss (mean -0.43, sigma 2.86 ps) and 8.55 ps at ff (mean -2.56, sigma 2.00 ps); against 1 ps. Seeds 17 and 29 at ff solved their operating point by the pseudo-transient (``start=1``) after the direct solve failed |
+| clk_rx start-up from zero volts (``clk_rx_start``, code 32) | ss_cold, ff, tt | ck toggles by 2, 1.5 and 1.5 ns and settles by 5, 3 and 3.5 ns; duty error at 20 ns 2.40, 0.55 and 1.32 ps (doc/records/65f4c49.clk_rx_start) |
+| clk_rx duty trim (``clk_rx_trim``, 64 codes, sine at the pad) | five corners | monotonic; range -16.5 to +32.1, -20.5 to +44.5, -15.6 to +34.2, -15.7 to +28.3 and -20.9 to +40.1 ps (tt, ss, ss_cold, ff, ff_hot); steps 0.11 to 4.86 ps, at most 1.5 ps from code 1 up to codes 56 to 58 (doc/records/65f4c49.clk_rx_trim) |
+| clk_rx over mismatch seeds 1 to 40, ``make clk_rx_seeds`` (every device, driven by the clock lane through the channel) | ss, ff | trimming code 27.81 with sigma 6.03 (ss) and 43.48 with sigma 4.88 (ff); worst seed 15.32 codes from 0 and 23.78 from 63 (ss), 32.49 and 11.71 (ff); LSB at the trimmed codes at most 0.54 ps; every seed has two codes to spare (doc/records/65f4c49.clk_rx_seeds) |
+| duty_det over mismatch seeds in both chop phases, ``make duty_det_seeds`` | ss, ff, both speeds | \|mean\| + 3 sigma of the chopped flip 4.85 ps at ss at 4 GHz (seeds 1 to 20, mean -0.70, sigma 1.38 ps), 5.09 ps at ss (seeds 1 to 20) and 2.22 ps at ff (seeds 1 to 12) at 2 GHz, against 1 ps; without mismatch +0.04 and +0.53 ps at ss, the phases at +5.4 and -5.4 ps; at ff at 4 GHz the run stopped at seed 12, whose operating point failed (doc/records/15e1673.duty_det_seeds) |
 | delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps (commit af95a2d, doc/records/af95a2d.make_trim) |
 | dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the sign-off run of 4ddae7d) | five corners | rise / fall at code 16: +4.98/+3.66, +6.04/+4.57, +4.96/+4.19, +4.48/+2.59 and +4.99/+3.64 ps; at code 48: +2.29/+1.07, +1.93/+1.90, +1.23/+1.11, +2.36/+1.11 and +2.77/+0.92 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
 | delay line races with t7 probed (``dl_race``, five codes around the T/2 code) | five corners | t7 to mid8 at the T/2 code 9.2 to 10.3 ps on the rising race and 10.8 to 12.3 ps on the falling one, against a 16.4 ps stage (doc/records/4ddae7d.dl_race) |
-| tap_mux delay and duty at sixteen positions (``tap_mux_static``)* | five corners | tap-to-ck spread 0.67, 1.50, 1.82, 0.43 and 0.38 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.70 to +1.67 ps |
-| tap_mux select timing at each tree level (``tap_mux_window``)* | ss, ff, ff at half speed | every level inside its window except the p3 complement at ss, 119.2 ps against 116.7 ps for a backward wrap; larger p3 select drivers gave 119.2 to 123.3 ps (ss) |
-| tap_mux reset, ``make mux_reset`` (20 releases, line at code 16)* | ss_cold, ff | every output toggles after every release; shortest pulse 121.25 and 117.8 ps |
-| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the searched code)* | ss_cold, ss, ff | shortest ck and ckb pulse 102.5, 100.2 and 105.9 ps; clkdiv keeps its count |
+| tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.87, 1.72, 1.75, 0.34 and 0.37 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.20 to +2.16 ps, the largest on the complement positions at ss (doc/records/9d21002.tap_mux) |
+| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff | every level inside its window; the p3 complement reaches its leaf 86.4 to 88.2 ps after the edge at ss, against 116.7 ps for a backward wrap |
+| tap_mux reset, ``make mux_reset`` (20 releases, line at the trimmed code) | ss_cold, ff | every output toggles after every release; shortest pulse 115.67 and 114.57 ps |
+| tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the trimmed code) | ss_cold, ss, ff | shortest ck and ckb pulse 105.87, 104.82 and 107.73 ps; clkdiv keeps its count |
+| tap_mux forward wraps, ``make mux_wrap`` (7 to 8 and 15 to 0, the code changed in 1 ps steps through +-5 ps around the mux clock's rising edge) | ss_cold | no pulse under 113.90 ps at any offset, every wrap taken, clkdiv keeps its count (clk2g period 490.3 to 509.7 ps) |
 | duty search with the data mux parked at position 12, ``make duty_parked``* | ss | duty code 6 searched and 8 tracked, delay code 3, and every ring figure equal to the run parked at 0 (duty error 3.11 ps); the deck walks the mux back to 0 during the delay search, so tracking ran at position 0 |
 | duty code forced off its search, ``make trim_offset``* | ss (+3, -3), ff (-3, +3) | step 17.4, 16.9, 16.9 and 16.9 ps, span 118.6, 115.6, 116.6 and 116.7 ps; wraps 9.07/8.02, 1.08/21.81, 6.02/13.02 and 14.50/4.60 ps; duty error 5.61, 12.12, 6.05 and 7.92 ps (ss +3 before the dummy clock loads) |
-| demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps |
+| demux4 stream (``demux4_stream``) | five corners | 0 errors in 280 bits each, hold margin at least 22 ps; at tt on the redrawn schematic the same figures as before |
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
 The crossed corners are ff at 105 °C and 0.665 V (ff_hot_lowv), ss with R and C at 0.85 (ss_rc_low) and ff with R
@@ -250,7 +275,9 @@ generator. `make blocks CORNER=ss` runs the block bench alone, `make mux_reset` 
 tap_mux transistor runs, and `make help` lists every target. `make duty_parked` runs the clock path with the data
 mux parked at position 12 during the duty search, and `make trim_offset OFFSET=3` with the duty code forced
 three codes off its search result. `make trim CORNER=ss WIRE=2` measures all 64 delay codes with the lane's tap
-loads at 1x or 2x wire. `make train`, `make eye` and `make datasheet` are not built yet and exit with
+loads at 1x or 2x wire. `make clk_rx_seeds CORNER=ss` and `make duty_det_seeds CORNER=ss SPEED=half` run clk_rx
+and duty_det over mismatch seeds 1 to 40, and `make mux_wrap CORNER=ss_cold` steps both forward wraps through
+the mux clock's rising edge. `make train`, `make eye` and `make datasheet` are not built yet and exit with
 an error.
 
 Each bench runs its own decks in its own run folder and prints only the figures it made. No bench reads
@@ -274,7 +301,7 @@ build/venv/bin/python -m knitphase.channel check --dir build/channel_check
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells, symbols and xschemrc; cells/gen holds the scripts that draw the generated schematics |
+| cells/ | xschem leaf cells, the symbols of the cells placed in other cells (cells/sym), and xschemrc |
 | spice/ | hand-written levels above the leaf cells |
 | channel/ | the channel subcircuit, generated by `python3 -m knitphase.channel write` |
 | benches/ | ngspice decks of the command benches; benches/dev holds development decks that sign-off never runs |
