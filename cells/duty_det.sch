@@ -23,8 +23,8 @@ C {opin.sym} 3300 250 0 0 {name=p4 lab=dup}
 C {iopin.sym} -200 -150 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -110 0 0 {name=p6 lab=vss}
 T {---- input and chop ----} -40 -120 0 0 0.3 0.3 {}
-C {pfet.sym} 2180 420 2 1 {name=NPC3 model=pmos_lvt L=20n nfin=2}
-C {nfet.sym} 600 900 1 0 {name=NNTD model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 900 470 0 0 {name=CW7}
+C {nfet.sym} 1380 400 0 0 {name=NNW model=nmos_lvt L=20n nfin=2}
 T {1+1 fins: the tap load
 the line's dummies match} -10 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -38,8 +38,8 @@ N 20 30 20 50 {lab=n1}
 N 20 50 20 70 {lab=n1}
 N 20 50 100 50 {lab=n1}
 N 100 50 180 50 {lab=n1}
-C {nfet.sym} 0 1300 0 0 {name=NND1 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 2520 300 2 0 {name=NPLN model=pmos_lvt L=20n nfin=8}
+C {res.sym} 1000 200 0 0 {name=RB value="'20k*rspread'" m=1}
+C {nfet.sym} 380 1350 0 0 {name=NNF2 model=nmos_lvt L=20n nfin=1}
 T {1+1 fins: as I, so n1 and n2
 match; half its asymmetry stays
 in the chopped flip} 190 150 0 0 0.15 0.15 {}
@@ -53,8 +53,8 @@ N 220 30 220 50 {lab=n2}
 N 220 50 220 70 {lab=n2}
 N 220 50 300 50 {lab=n2}
 N 300 50 380 50 {lab=n2}
-C {wire.sym} 1140 250 1 0 {name=CW12}
-C {pfet.sym} 0 0 2 1 {name=NPI model=pmos_lvt L=20n nfin=1}
+C {pfet.sym} 1180 100 2 1 {name=NPR2 model=pmos_lvt L=20n nfin=4}
+C {pfet.sym} 980 1150 2 1 {name=NPG3 model=pmos_lvt L=20n nfin=1}
 T {1+1 fins: dummy gate,
 n2 loaded as n1 is by X} 390 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vdd}
@@ -73,17 +73,17 @@ N 300 50 300 540 {lab=n2}
 N 300 540 300 940 {lab=n2}
 N 300 540 570 540 {lab=n2}
 N 300 940 570 940 {lab=n2}
-C {wire.sym} 820 1380 3 0 {name=CW31}
-C {capa.sym} 1500 450 0 0 {name=CX value="'160f*cspread'" m=1}
+C {pfet.sym} 780 1250 2 1 {name=NPG2 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 1220 130 3 0 {name=CW11}
 T {A: n1 to v, chop low} 660 290 0 0 0.15 0.15 {}
-C {nfet.sym} 600 300 1 0 {name=NNTA model=nmos_lvt L=20n nfin=1}
-C {wire.sym} 620 1180 3 0 {name=CW26}
+C {nfet.sym} 2380 600 0 0 {name=NNT model=nmos_lvt L=20n nfin=16}
+C {nfet.sym} 0 100 0 0 {name=NNI model=nmos_lvt L=20n nfin=1}
 T {B: n2 to v, chop high} 660 490 0 0 0.15 0.15 {}
-C {wire.sym} 1780 200 3 0 {name=CW19}
-C {wire.sym} 2720 340 3 0 {name=CW44}
+C {wire.sym} 420 1380 3 0 {name=CW25}
+C {wire.sym} 2200 560 0 0 {name=CW20}
 T {C: n1 to w, chop high} 660 690 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1700 2 1 {name=NPH1 model=pmos_lvt L=20n nfin=1}
-C {pfet.sym} 600 780 3 0 {name=NPTC model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 600 700 1 0 {name=NNTC model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 2520 500 0 1 {name=NNIN model=nmos_lvt L=20n nfin=48}
 T {D: n2 to w, chop low} 660 890 0 0 0.15 0.15 {}
 T {1 fin each: n1 and n2 each drive
 one open and one closed switch in
@@ -121,8 +121,8 @@ C {lab_pin.sym} 600 720 1 1 {name=l27 lab=vss}
 C {lab_pin.sym} 600 760 3 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 600 920 1 1 {name=l29 lab=vss}
 C {lab_pin.sym} 600 960 3 1 {name=l30 lab=vdd}
-C {wire.sym} 100 760 0 0 {name=CW1}
-C {nfet.sym} 980 1350 0 0 {name=NNG4 model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 2620 450 3 0 {name=CW42}
+C {capa.sym} 1500 450 0 0 {name=CX value="'160f*cspread'" m=1}
 T {2 fins: drives the
 flops' clocks} 840 520 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 1 {name=l31 lab=vdd}
@@ -137,8 +137,8 @@ N 820 430 820 450 {lab=u}
 N 820 450 820 470 {lab=u}
 N 820 450 900 450 {lab=u}
 C {lab_wire.sym} 880 450 0 0 {name=l35 lab=u}
-C {wire.sym} 300 1470 0 0 {name=CW22}
-C {nfet.sym} 200 100 0 0 {name=NNX model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 1020 330 3 0 {name=CW10}
+C {pfet.sym} 1600 1450 2 1 {name=NPK1 model=pmos_lvt L=20n nfin=2}
 T {2 fins: as U, drives
 the pump switches} 840 920 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 770 0 1 {name=l36 lab=vdd}
@@ -153,11 +153,11 @@ N 820 830 820 850 {lab=ub}
 N 820 850 820 870 {lab=ub}
 N 820 850 1250 850 {lab=ub}
 T {---- pump and integrator ----} 960 -120 0 0 0.3 0.3 {}
-C {nfet.sym} 380 1450 0 0 {name=NNF1 model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 580 1450 0 0 {name=NNF3 model=nmos_lvt L=20n nfin=2}
 T {20k: about 12 uA of pump current} 1020 180 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1000 170 3 0 {name=l40 lab=vdd}
-C {pfet.sym} 1280 1150 2 1 {name=NPA2 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 1020 1180 3 0 {name=CW32}
+C {nfet.sym} 980 400 0 0 {name=NNR2 model=nmos_lvt L=20n nfin=4}
+C {wire.sym} 300 960 0 0 {name=CW2}
 T {4+4 fins stacked:
 reference of both
 stacked sources} 860 460 0 0 0.15 0.15 {}
@@ -173,10 +173,10 @@ N 960 400 960 460 {lab=nb}
 N 1000 330 1000 370 {lab=nr}
 N 960 460 1160 460 {lab=nb}
 C {lab_wire.sym} 1060 460 0 0 {name=l44 lab=nb}
-C {wire.sym} 1250 870 0 0 {name=CW8}
+C {pfet.sym} 1380 100 2 1 {name=NPP2 model=pmos_lvt L=20n nfin=4}
 C {nfet.sym} 1180 1250 0 0 {name=NNA1 model=nmos_lvt L=20n nfin=2}
-C {pfet.sym} 1400 1150 2 1 {name=NPA3 model=pmos_lvt L=20n nfin=4}
-C {wire.sym} 1420 530 3 0 {name=CW18}
+C {wire.sym} 1420 430 3 0 {name=CW17}
+C {pfet.sym} 2180 300 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=2}
 T {4+4 fins each: copy the reference
 into the PMOS reference} 1100 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 70 0 1 {name=l45 lab=vdd}
@@ -200,12 +200,12 @@ N 1160 400 1160 460 {lab=nb}
 N 1160 460 1160 550 {lab=nb}
 N 1160 550 1360 550 {lab=nb}
 C {lab_wire.sym} 1260 40 0 0 {name=l51 lab=pb}
-C {pfet.sym} 2880 600 2 1 {name=NPS3 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 700 470 0 0 {name=CW5}
-C {wire.sym} 2920 330 3 0 {name=CW46}
-C {pfet.sym} 1600 580 3 0 {name=NPQ model=pmos_lvt L=20n nfin=6}
-C {wire.sym} 2180 450 1 0 {name=CW41}
-C {nfet.sym} 0 100 0 0 {name=NNI model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 600 380 3 0 {name=NPTA model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 100 760 0 0 {name=CW1}
+C {wire.sym} 3080 460 3 0 {name=CW45}
+C {pfet.sym} 1180 1150 2 1 {name=NPA1 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 2100 340 1 0 {name=CW43}
+C {wire.sym} 960 230 2 0 {name=CW9}
 T {4+4 fins stacked: source,
 twice the output resistance
 of one device} 1440 60 0 0 0.15 0.15 {}
@@ -237,13 +237,13 @@ N 1400 350 1500 350 {lab=x}
 N 1500 350 1500 420 {lab=x}
 N 1500 350 1540 350 {lab=x}
 C {lab_wire.sym} 1480 350 0 0 {name=l61 lab=x}
-C {wire.sym} 2620 450 3 0 {name=CW42}
+C {nfet.sym} 780 1350 0 0 {name=NNG2 model=nmos_lvt L=20n nfin=1}
 T {160 fF: ripple 8 mV
 a half period at 4 GHz} 1420 660 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1500 480 0 0 {name=l62 lab=vss}
 T {---- reference and equaliser ----} 1560 -120 0 0 0.3 0.3 {}
-C {pfet.sym} 200 0 2 1 {name=NPX model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 100 1270 0 0 {name=CW21}
+C {wire.sym} 2920 730 3 0 {name=CW47}
+C {wire.sym} 1700 1520 0 0 {name=CW38}
 T {6k over 4k: vm at 0.4 vdd, where the pump's
 currents match at ss and ff, stiff enough that
 a dump moves it by a few mV} 1620 40 0 0 0.15 0.15 {}
@@ -256,13 +256,13 @@ N 1700 200 1700 220 {lab=vm}
 N 1700 200 1760 200 {lab=vm}
 N 1760 200 1760 540 {lab=vm}
 C {lab_wire.sym} 1740 200 0 0 {name=l65 lab=vm}
-C {pfet.sym} 1380 200 2 1 {name=NPP1 model=pmos_lvt L=20n nfin=4}
+C {pfet.sym} 2280 300 2 1 {name=NPLP model=pmos_lvt L=20n nfin=8}
 T {400 fF: holds vm} 1720 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 280 1 0 {name=l66 lab=vss}
 N 1540 350 1540 540 {lab=x}
 N 1540 540 1570 540 {lab=x}
-C {pfet.sym} 600 380 3 0 {name=NPTA model=pmos_lvt L=20n nfin=1}
-C {pfet.sym} 200 1200 2 1 {name=NPD2 model=pmos_lvt L=20n nfin=1}
+C {pfet.sym} 980 1250 2 1 {name=NPG4 model=pmos_lvt L=20n nfin=1}
+C {pfet.sym} 2620 300 2 0 {name=NPC2 model=pmos_lvt L=20n nfin=2}
 N 1570 520 1570 540 {lab=x}
 N 1570 540 1570 560 {lab=x}
 N 1630 520 1630 540 {lab=vm}
@@ -273,8 +273,8 @@ C {lab_pin.sym} 1600 480 3 0 {name=l67 lab=sh}
 C {lab_pin.sym} 1600 600 1 0 {name=l68 lab=shb}
 C {lab_pin.sym} 1600 520 1 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1600 560 3 1 {name=l70 lab=vdd}
-C {nfet.sym} 1380 500 0 0 {name=NNP1 model=nmos_lvt L=20n nfin=4}
-C {wire.sym} 920 1300 3 0 {name=CW30}
+C {nfet.sym} 2880 300 0 0 {name=NMS1 model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 0 1300 0 0 {name=NND1 model=nmos_lvt L=20n nfin=1}
 T {6+6 fins each: x and y settle to vm within the dump
 and carry the same charge off their switches} 1560 640 0 0 0.15 0.15 {}
 N 1870 520 1870 540 {lab=vm}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1900 480 3 0 {name=l71 lab=sh}
 C {lab_pin.sym} 1900 600 1 0 {name=l72 lab=shb}
 C {lab_pin.sym} 1900 520 1 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1900 560 3 1 {name=l74 lab=vdd}
-C {nfet.sym} 1180 300 0 0 {name=NNM1 model=nmos_lvt L=20n nfin=4}
+C {nfet.sym} 2280 500 0 0 {name=NNIP model=nmos_lvt L=20n nfin=48}
 T {160 fF: as CX} 2020 600 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 630 1 0 {name=l75 lab=vss}
 C {lab_wire.sym} 1980 540 0 0 {name=l76 lab=y}
@@ -299,13 +299,13 @@ N 2650 500 2540 500 {lab=x}
 N 2000 540 2200 540 {lab=y}
 N 2200 540 2200 500 {lab=y}
 N 2200 500 2260 500 {lab=y}
-C {nfet.sym} 1180 1350 0 0 {name=NNA2 model=nmos_lvt L=20n nfin=2}
+C {wire.sym} 1020 1180 3 0 {name=CW32}
 T {16 fins: tail} 2420 610 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2400 630 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 2400 600 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 2360 600 0 0 {name=l79 lab=ckc}
-C {nfet.sym} 2880 400 0 0 {name=NMS2 model=nmos_lvt L=20n nfin=1}
-C {wire.sym} 420 1380 3 0 {name=CW25}
+C {wire.sym} 100 1270 0 0 {name=CW21}
+C {pfet.sym} 1380 300 2 1 {name=NPW model=pmos_lvt L=20n nfin=2}
 T {48 fins: offset 3 sigma 16 mV,
 chopped with the rest} 2300 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2300 500 0 1 {name=l80 lab=vss}
@@ -315,10 +315,10 @@ N 2300 550 2400 550 {lab=ct}
 N 2400 550 2500 550 {lab=ct}
 N 2500 530 2500 550 {lab=ct}
 N 2400 550 2400 570 {lab=ct}
-C {wire.sym} 820 1180 3 0 {name=CW29}
-C {pfet.sym} 2620 300 2 0 {name=NPC2 model=pmos_lvt L=20n nfin=2}
-C {nfet.sym} 580 1350 0 0 {name=NNF4 model=nmos_lvt L=20n nfin=2}
-C {res.sym} 1600 250 0 0 {name=RM2 value="'4k*rspread'" m=1}
+C {nfet.sym} 2880 800 0 0 {name=NMS4 model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 0 1800 0 0 {name=NNH1 model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 600 300 1 0 {name=NNTA model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 380 1250 2 1 {name=NPF2 model=pmos_lvt L=20n nfin=1}
 T {8 fins: latch, offset
 under the inputs'} 2330 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2300 400 0 1 {name=l82 lab=vss}
@@ -343,10 +343,10 @@ N 2260 350 2500 350 {lab=outn}
 N 2540 300 2540 360 {lab=outp}
 N 2540 360 2540 400 {lab=outp}
 N 2300 360 2540 360 {lab=outp}
-C {wire.sym} 1220 330 3 0 {name=CW13}
-C {wire.sym} 720 1300 3 0 {name=CW27}
-C {wire.sym} 900 470 0 0 {name=CW7}
-C {wire.sym} 2920 730 3 0 {name=CW47}
+C {wire.sym} 3100 880 0 0 {name=CW48}
+C {wire.sym} 1120 1300 3 0 {name=CW33}
+C {res.sym} 1600 150 0 0 {name=RM1 value="'6k*rspread'" m=1}
+C {nfet.sym} 1600 500 1 0 {name=NNQ model=nmos_lvt L=20n nfin=6}
 T {2 fins: precharge} 2060 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2200 270 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 2200 300 0 1 {name=l89 lab=vdd}
@@ -376,14 +376,14 @@ N 2700 340 2700 650 {lab=outn}
 N 2700 650 2860 650 {lab=outn}
 C {lab_wire.sym} 2780 650 0 0 {name=l101 lab=outn}
 T {---- hold latch ----} 2820 -120 0 0 0.3 0.3 {}
-C {wire.sym} 1700 1520 0 0 {name=CW38}
-C {pfet.sym} 200 1700 2 1 {name=NPH2 model=pmos_lvt L=20n nfin=1}
-C {pfet.sym} 800 400 2 1 {name=NPU model=pmos_lvt L=20n nfin=2}
-C {pfet.sym} 400 0 2 1 {name=NPY model=pmos_lvt L=20n nfin=1}
-C {pfet.sym} 1380 100 2 1 {name=NPP2 model=pmos_lvt L=20n nfin=4}
+C {nfet.sym} 1380 500 0 0 {name=NNP1 model=nmos_lvt L=20n nfin=4}
 C {wire.sym} 320 1770 0 0 {name=CW4}
-C {capa.sym} 2000 600 0 0 {name=CY value="'160f*cspread'" m=1}
-C {nfet.sym} 1380 400 0 0 {name=NNW model=nmos_lvt L=20n nfin=2}
+C {pfet.sym} 1400 1150 2 1 {name=NPA3 model=pmos_lvt L=20n nfin=4}
+C {pfet.sym} 1180 200 2 1 {name=NPR1 model=pmos_lvt L=20n nfin=4}
+C {pfet.sym} 0 1200 2 1 {name=NPD1 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 700 870 0 0 {name=CW6}
+C {nfet.sym} 200 100 0 0 {name=NNX model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 200 1300 0 0 {name=NND2 model=nmos_lvt L=20n nfin=1}
 T {1 fin: static hold of the
 decision through precharge} 3120 300 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2900 170 0 1 {name=l102 lab=vdd}
@@ -435,10 +435,10 @@ N 3100 860 2820 860 {lab=dup}
 N 2820 860 2820 800 {lab=dup}
 N 2820 800 2860 800 {lab=dup}
 T {---- dump retimed on u ----} -40 1020 0 0 0.3 0.3 {}
-C {pfet.sym} 1800 1450 2 1 {name=NPK2 model=pmos_lvt L=20n nfin=6}
-C {wire.sym} 1300 1220 0 0 {name=CW35}
-C {pfet.sym} 380 1250 2 1 {name=NPF2 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 2280 550 1 0 {name=CW40}
+C {nfet.sym} 1900 500 1 0 {name=NNQY model=nmos_lvt L=20n nfin=6}
+C {wire.sym} 620 1180 3 0 {name=CW26}
+C {wire.sym} 1920 1520 0 0 {name=CW39}
+C {wire.sym} 820 1180 3 0 {name=CW29}
 T {1 fin: dump buffer} 0 1360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1170 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l118 lab=vdd}
@@ -464,14 +464,14 @@ N 300 1250 300 1150 {lab=dmp}
 N 300 1150 360 1150 {lab=dmp}
 N 300 1250 300 1450 {lab=dmp}
 N 300 1450 360 1450 {lab=dmp}
-C {wire.sym} 2200 560 0 0 {name=CW20}
-C {pfet.sym} 1180 1150 2 1 {name=NPA1 model=pmos_lvt L=20n nfin=1}
-C {nfet.sym} 200 1800 0 0 {name=NNH2 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 1180 100 2 1 {name=NPR2 model=pmos_lvt L=20n nfin=4}
-C {wire.sym} 960 230 2 0 {name=CW9}
-C {wire.sym} 1420 130 3 0 {name=CW14}
-C {wire.sym} 1020 1380 3 0 {name=CW34}
+C {wire.sym} 420 1180 3 0 {name=CW23}
 C {pfet.sym} 2620 420 2 0 {name=NPC4 model=pmos_lvt L=20n nfin=2}
+C {pfet.sym} 580 1250 2 1 {name=NPF4 model=pmos_lvt L=20n nfin=2}
+C {wire.sym} 1250 870 0 0 {name=CW8}
+C {pfet.sym} 600 580 3 0 {name=NPTB model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 620 1380 3 0 {name=CW28}
+C {wire.sym} 820 1380 3 0 {name=CW31}
+C {nfet.sym} 1600 1550 0 0 {name=NNK1 model=nmos_lvt L=20n nfin=2}
 T {C2MOS flop on u rising, which does not
 glitch at its clock edge. 1 fin master,
 2 fins slave: q1 drives 8 fins} 300 1500 0 0 0.15 0.15 {}
@@ -511,14 +511,14 @@ N 700 1300 700 1450 {lab=q1}
 N 700 1450 760 1450 {lab=q1}
 N 700 1450 700 1550 {lab=q1}
 C {lab_wire.sym} 660 1300 0 0 {name=l141 lab=q1}
-C {nfet.sym} 780 1350 0 0 {name=NNG2 model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 2520 500 0 1 {name=NNIN model=nmos_lvt L=20n nfin=48}
-C {capa.sym} 1700 250 0 0 {name=CM value="'400f*cspread'" m=1}
-C {wire.sym} 1120 1300 3 0 {name=CW33}
 C {wire.sym} 100 1770 0 0 {name=CW3}
-C {wire.sym} 1020 330 3 0 {name=CW10}
-C {pfet.sym} 1600 1450 2 1 {name=NPK1 model=pmos_lvt L=20n nfin=2}
-C {pfet.sym} 380 1150 2 1 {name=NPF1 model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 580 1350 0 0 {name=NNF4 model=nmos_lvt L=20n nfin=2}
+C {wire.sym} 1140 250 1 0 {name=CW12}
+C {nfet.sym} 1400 1250 0 0 {name=NNA3 model=nmos_lvt L=20n nfin=4}
+C {pfet.sym} 200 0 2 1 {name=NPX model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 800 500 0 0 {name=NNU model=nmos_lvt L=20n nfin=2}
+C {nfet.sym} 2880 400 0 0 {name=NMS2 model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 2880 600 2 1 {name=NPS3 model=pmos_lvt L=20n nfin=1}
 T {1 fin: q2, a period after q1,
 holds the equaliser open until
 the comparator has decided} 780 1500 0 0 0.15 0.15 {}
@@ -559,10 +559,10 @@ N 1100 1100 1240 1100 {lab=q2}
 N 1240 1100 1240 1150 {lab=q2}
 N 1240 1150 1260 1150 {lab=q2}
 C {lab_wire.sym} 1060 1300 0 0 {name=l158 lab=q2}
-C {wire.sym} 1420 430 3 0 {name=CW17}
-C {pfet.sym} 2980 200 2 1 {name=NPS2 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 3080 460 3 0 {name=CW45}
-C {pfet.sym} 980 1250 2 1 {name=NPG4 model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 980 300 0 0 {name=NNR1 model=nmos_lvt L=20n nfin=4}
+C {nfet.sym} 1180 400 0 0 {name=NNM2 model=nmos_lvt L=20n nfin=4}
+C {wire.sym} 2720 340 3 0 {name=CW44}
+C {pfet.sym} 780 1150 2 1 {name=NPG1 model=pmos_lvt L=20n nfin=1}
 T {NAND of q1 and q2: 1 fin up,
 2 fins down, two in series} 1160 1420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 1120 0 1 {name=l159 lab=vdd}
@@ -584,8 +584,8 @@ N 1300 1180 1300 1200 {lab=shb}
 N 1200 1280 1200 1320 {lab=sa}
 N 1300 1200 1380 1200 {lab=shb}
 C {lab_wire.sym} 1340 1200 0 0 {name=l166 lab=shb}
-C {nfet.sym} 2880 800 0 0 {name=NMS4 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 580 1150 2 1 {name=NPF3 model=pmos_lvt L=20n nfin=2}
+C {capa.sym} 2000 600 0 0 {name=CY value="'160f*cspread'" m=1}
+C {pfet.sym} 380 1150 2 1 {name=NPF1 model=pmos_lvt L=20n nfin=1}
 T {4 fins: drives 24 fins
 of equaliser gates} 1440 1260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 1120 0 1 {name=l167 lab=vdd}
@@ -601,10 +601,10 @@ C {lab_pin.sym} 1520 1200 0 1 {name=l171 lab=sh}
 N 1140 1550 1500 1550 {lab=q1}
 N 1500 1550 1500 1500 {lab=q1}
 N 1500 1500 1580 1500 {lab=q1}
-C {pfet.sym} 980 1150 2 1 {name=NPG3 model=pmos_lvt L=20n nfin=1}
-C {nfet.sym} 980 300 0 0 {name=NNR1 model=nmos_lvt L=20n nfin=4}
-C {nfet.sym} 980 1450 0 0 {name=NNG3 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 600 980 3 0 {name=NPTD model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 920 1300 3 0 {name=CW30}
+C {nfet.sym} 380 1450 0 0 {name=NNF1 model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 300 1470 0 0 {name=CW22}
+C {nfet.sym} 1380 600 0 0 {name=NNP2 model=nmos_lvt L=20n nfin=4}
 T {2 then 6 fins: the comparator
 clock, q1 buffered, drives 24 fins} 1600 1610 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1420 0 1 {name=l172 lab=vdd}
@@ -629,9 +629,9 @@ N 1820 1500 1920 1500 {lab=ckc}
 C {lab_pin.sym} 1920 1500 0 1 {name=l180 lab=ckc}
 T {---- chop buffer ----} -40 1640 0 0 0.3 0.3 {}
 C {nfet.sym} 2880 700 0 0 {name=NMS3 model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 2280 400 0 0 {name=NNLP model=nmos_lvt L=20n nfin=8}
-C {nfet.sym} 380 1350 0 0 {name=NNF2 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 600 580 3 0 {name=NPTB model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 800 900 0 0 {name=NND model=nmos_lvt L=20n nfin=2}
+C {pfet.sym} 600 980 3 0 {name=NPTD model=pmos_lvt L=20n nfin=1}
+C {pfet.sym} 2980 200 2 1 {name=NPS2 model=pmos_lvt L=20n nfin=1}
 T {1 fin: static control} 240 1800 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1670 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 20 1700 0 1 {name=l182 lab=vdd}
@@ -655,54 +655,54 @@ N 220 1730 220 1750 {lab=chopt}
 N 220 1750 220 1770 {lab=chopt}
 N 220 1750 320 1750 {lab=chopt}
 C {lab_pin.sym} 320 1750 0 1 {name=l190 lab=chopt}
-C {nfet.sym} 2280 500 0 0 {name=NNIP model=nmos_lvt L=20n nfin=48}
-C {nfet.sym} 400 100 0 0 {name=NNY model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 600 500 1 0 {name=NNTB model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 2380 600 0 0 {name=NNT model=nmos_lvt L=20n nfin=16}
-C {wire.sym} 420 1180 3 0 {name=CW23}
-C {nfet.sym} 2520 400 0 1 {name=NNLN model=nmos_lvt L=20n nfin=8}
-C {res.sym} 1000 200 0 0 {name=RB value="'20k*rspread'" m=1}
-C {pfet.sym} 1180 200 2 1 {name=NPR1 model=pmos_lvt L=20n nfin=4}
-C {nfet.sym} 1400 1250 0 0 {name=NNA3 model=nmos_lvt L=20n nfin=4}
-C {wire.sym} 1560 350 3 0 {name=CW16}
-C {nfet.sym} 1800 1550 0 0 {name=NNK2 model=nmos_lvt L=20n nfin=6}
-C {pfet.sym} 1380 300 2 1 {name=NPW model=pmos_lvt L=20n nfin=2}
-C {wire.sym} 300 960 0 0 {name=CW2}
-C {nfet.sym} 1380 600 0 0 {name=NNP2 model=nmos_lvt L=20n nfin=4}
-C {wire.sym} 700 870 0 0 {name=CW6}
-C {nfet.sym} 1600 1550 0 0 {name=NNK1 model=nmos_lvt L=20n nfin=2}
-C {res.sym} 1600 150 0 0 {name=RM1 value="'6k*rspread'" m=1}
-C {wire.sym} 1520 1220 0 0 {name=CW37}
-C {nfet.sym} 800 900 0 0 {name=NND model=nmos_lvt L=20n nfin=2}
-C {nfet.sym} 200 1300 0 0 {name=NND2 model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 1900 580 3 0 {name=NPQY model=pmos_lvt L=20n nfin=6}
-C {pfet.sym} 2980 600 2 1 {name=NPS4 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 1420 230 3 0 {name=CW15}
-C {pfet.sym} 2180 300 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=2}
-C {nfet.sym} 1900 500 1 0 {name=NNQY model=nmos_lvt L=20n nfin=6}
-C {pfet.sym} 2880 200 2 1 {name=NPS1 model=pmos_lvt L=20n nfin=1}
-C {nfet.sym} 580 1450 0 0 {name=NNF3 model=nmos_lvt L=20n nfin=2}
-C {pfet.sym} 580 1250 2 1 {name=NPF4 model=pmos_lvt L=20n nfin=2}
-C {wire.sym} 520 1300 3 0 {name=CW24}
-C {wire.sym} 1220 1280 3 0 {name=CW36}
-C {nfet.sym} 2880 300 0 0 {name=NMS1 model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 600 700 1 0 {name=NNTC model=nmos_lvt L=20n nfin=1}
-C {pfet.sym} 780 1250 2 1 {name=NPG2 model=pmos_lvt L=20n nfin=1}
-C {nfet.sym} 1180 400 0 0 {name=NNM2 model=nmos_lvt L=20n nfin=4}
-C {nfet.sym} 1600 500 1 0 {name=NNQ model=nmos_lvt L=20n nfin=6}
-C {nfet.sym} 0 1800 0 0 {name=NNH1 model=nmos_lvt L=20n nfin=1}
-C {nfet.sym} 800 500 0 0 {name=NNU model=nmos_lvt L=20n nfin=2}
-C {pfet.sym} 780 1150 2 1 {name=NPG1 model=pmos_lvt L=20n nfin=1}
-C {wire.sym} 2100 340 1 0 {name=CW43}
-C {pfet.sym} 0 1200 2 1 {name=NPD1 model=pmos_lvt L=20n nfin=1}
-C {pfet.sym} 2280 300 2 1 {name=NPLP model=pmos_lvt L=20n nfin=8}
-C {nfet.sym} 980 400 0 0 {name=NNR2 model=nmos_lvt L=20n nfin=4}
-C {wire.sym} 1220 130 3 0 {name=CW11}
-C {wire.sym} 3100 880 0 0 {name=CW48}
-C {wire.sym} 1920 1520 0 0 {name=CW39}
-C {nfet.sym} 780 1450 0 0 {name=NNG1 model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 1420 530 3 0 {name=CW18}
+C {wire.sym} 700 470 0 0 {name=CW5}
+C {nfet.sym} 600 900 1 0 {name=NNTD model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 1600 580 3 0 {name=NPQ model=pmos_lvt L=20n nfin=6}
+C {wire.sym} 1300 1220 0 0 {name=CW35}
+C {res.sym} 1600 250 0 0 {name=RM2 value="'4k*rspread'" m=1}
+C {pfet.sym} 200 1200 2 1 {name=NPD2 model=pmos_lvt L=20n nfin=1}
 C {pfet.sym} 800 800 2 1 {name=NPD model=pmos_lvt L=20n nfin=2}
-C {wire.sym} 620 1380 3 0 {name=CW28}
+C {wire.sym} 2280 550 1 0 {name=CW40}
+C {wire.sym} 1220 1280 3 0 {name=CW36}
+C {wire.sym} 1420 230 3 0 {name=CW15}
+C {pfet.sym} 2980 600 2 1 {name=NPS4 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 1020 1380 3 0 {name=CW34}
+C {pfet.sym} 2180 420 2 1 {name=NPC3 model=pmos_lvt L=20n nfin=2}
+C {nfet.sym} 200 1800 0 0 {name=NNH2 model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 1280 1150 2 1 {name=NPA2 model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 1800 1550 0 0 {name=NNK2 model=nmos_lvt L=20n nfin=6}
+C {nfet.sym} 780 1450 0 0 {name=NNG1 model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 1420 130 3 0 {name=CW14}
+C {pfet.sym} 2880 200 2 1 {name=NPS1 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 2920 330 3 0 {name=CW46}
+C {nfet.sym} 2280 400 0 0 {name=NNLP model=nmos_lvt L=20n nfin=8}
+C {wire.sym} 1780 200 3 0 {name=CW19}
+C {pfet.sym} 800 400 2 1 {name=NPU model=pmos_lvt L=20n nfin=2}
+C {nfet.sym} 400 100 0 0 {name=NNY model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 0 1700 2 1 {name=NPH1 model=pmos_lvt L=20n nfin=1}
+C {capa.sym} 1700 250 0 0 {name=CM value="'400f*cspread'" m=1}
+C {pfet.sym} 1380 200 2 1 {name=NPP1 model=pmos_lvt L=20n nfin=4}
+C {wire.sym} 520 1300 3 0 {name=CW24}
+C {pfet.sym} 580 1150 2 1 {name=NPF3 model=pmos_lvt L=20n nfin=2}
+C {nfet.sym} 600 500 1 0 {name=NNTB model=nmos_lvt L=20n nfin=1}
+C {pfet.sym} 400 0 2 1 {name=NPY model=pmos_lvt L=20n nfin=1}
+C {pfet.sym} 0 0 2 1 {name=NPI model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 980 1450 0 0 {name=NNG3 model=nmos_lvt L=20n nfin=1}
+C {nfet.sym} 1180 300 0 0 {name=NNM1 model=nmos_lvt L=20n nfin=4}
+C {wire.sym} 2180 450 1 0 {name=CW41}
+C {pfet.sym} 1900 580 3 0 {name=NPQY model=pmos_lvt L=20n nfin=6}
+C {pfet.sym} 1800 1450 2 1 {name=NPK2 model=pmos_lvt L=20n nfin=6}
+C {pfet.sym} 600 780 3 0 {name=NPTC model=pmos_lvt L=20n nfin=1}
+C {nfet.sym} 980 1350 0 0 {name=NNG4 model=nmos_lvt L=20n nfin=1}
+C {wire.sym} 1220 330 3 0 {name=CW13}
+C {wire.sym} 720 1300 3 0 {name=CW27}
+C {wire.sym} 1520 1220 0 0 {name=CW37}
+C {pfet.sym} 200 1700 2 1 {name=NPH2 model=pmos_lvt L=20n nfin=1}
+C {wire.sym} 1560 350 3 0 {name=CW16}
+C {nfet.sym} 2520 400 0 1 {name=NNLN model=nmos_lvt L=20n nfin=8}
+C {pfet.sym} 2520 300 2 0 {name=NPLN model=pmos_lvt L=20n nfin=8}
+C {nfet.sym} 1180 1350 0 0 {name=NNA2 model=nmos_lvt L=20n nfin=2}
 C {lab_wire.sym} 60 50 0 0 {name=l201 lab=n1}
 C {lab_wire.sym} 260 50 0 0 {name=l202 lab=n2}
 C {lab_wire.sym} 660 450 0 0 {name=l203 lab=v}

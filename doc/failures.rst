@@ -132,12 +132,13 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    deck at ss_cold (blocks bench, commit 6c5c4f1) and, with the positions the model picks, in the lane deck at ff,
    with singular pivots at the internal drains of dl_stage's trim capacitors and dl_pd's inputs. Neither gmin of
    1e-10 or 1e-9, nor a pivot tolerance of 1e-16 or 1e-18, nor a relative pivot of 1e-5 helped. The failure
-   follows the order in which the netlist creates duty_det's devices: with its devices reversed the
-   characterisation deck solved at ss_cold but the lane failed at ff, and of eight reorderings one solved every
-   deck. The operating-point solve of the characterisation, position and lane decks at the five corners was
-   checked with that order (op-only copies of the decks, the lane at the picked codes at tt, ss and ff and at
-   estimated codes at ss_cold and ff_hot), and duty_det.sch lists its devices in it. The circuit is unchanged.
-   Any later change to a cell must be checked the same way.
+   follows the order in which the netlist creates duty_det's devices. Copies of the decks that stop 2 ps after
+   the operating point, with every code set as the deck sets it before its first run, were solved for 19 orders
+   of duty_det's devices: 11 solved the characterisation deck at ss_cold, and one of them also the lane at ff. That
+   order solves the characterisation, position and lane decks at the five corners (the lane at the picked codes at
+   tt, ss, ff and ff_hot and at estimated codes at ss_cold), and duty_det.sch lists its devices in it. A first
+   check that left the characterisation deck's codes at their netlist values passed an order that then failed in
+   the bench (commit 8d21275). The circuit is unchanged. Any later change to a cell must be checked the same way.
 
 1.19 A start on a node the deck does not have
    The clk_rx seed deck's ``.ic`` named the coupling node under an instance path the deck did not have, and
