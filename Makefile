@@ -23,7 +23,7 @@ help:
 	@echo "make blocks CORNER=ss   build, then run the block bench alone"
 	@echo "make test               build, then run the tests"
 	@echo "make build              Python environment, cell netlists and the channel"
-	@echo "make mux_reset CORNER=  tap_mux reset released at 20 phases of a period"
+	@echo "make mux_reset CORNER= [CODE=]  tap_mux reset released at 20 phases of a period"
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
 	@echo "make mux_wrap CORNER=   tap_mux forward wraps in 1 ps steps around the capturing edge"
 	@echo "make search CORNER=     transistor trim searches beside the clock-path model's pick"
@@ -86,7 +86,8 @@ plots: build
 # tap_mux transistor runs outside sign-off, results recorded in the README. The reset deck steps mux 15
 # from 0 to 15 after each release, a backward wrap that an untrimmed line widens, so it runs at MOVE_CODE.
 mux_reset: build
-	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
+	$(if $(MOVE_CODE),,$(error no delay code for $(CORNER): give the line's T/2 code there as CODE=))
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_reset.sp --corner $(CORNER) --param code=$(MOVE_CODE)
 
 # Positions move only after the trims have converged, so the moves run at the delay code that the
 # clock-path model picked in the blocks bench at each corner.
@@ -96,11 +97,16 @@ MOVE_CODE_ss_cold := 25
 MOVE_CODE_ff      := 49
 MOVE_CODE_ff_hot  := 41
 
+# A crossed corner has no entry, so its code comes from make trim there (CODE=, rounded)
+MOVE_CODE = $(or $(CODE),$(MOVE_CODE_$(CORNER)))
+
 mux_moves: build
-	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE_$(CORNER))
+	$(if $(MOVE_CODE),,$(error no delay code for $(CORNER): give the line's T/2 code there as CODE=))
+	$(PYTHON) -m knitphase.spice benches/dev/tap_mux_moves.sp --corner $(CORNER) --param code=$(MOVE_CODE)
 
 mux_wrap: build
-	$(PYTHON) -m knitphase.muxwrap --corner $(CORNER) --code $(MOVE_CODE_$(CORNER))
+	$(if $(MOVE_CODE),,$(error no delay code for $(CORNER): give the line's T/2 code there as CODE=))
+	$(PYTHON) -m knitphase.muxwrap --corner $(CORNER) --code $(MOVE_CODE)
 
 # transistor trim searches beside the model's pick, outside sign-off, results recorded in the README
 search: build
