@@ -7,12 +7,15 @@ dl_pd decision skew and hysteresis of both races
 * by dstep a period and each vote flips once. The second run walks back, and
 * the two flips give the offset and hysteresis of each race.
 
+* The walks cover +30 to -8 ps, because the gate load on dl_pd's t0 side puts
+* the flips several picoseconds to the positive side with these equal edges,
+* past the +-4 ps that served the detector without it.
 .param per   = 250p
 .param tedge = 15p
 .param dstep = -0.1p
-.param skew0 = 4p
+.param skew0 = 30p
 .param start = 200p
-.param stop  = 22n
+.param stop  = 97n
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -97,7 +100,7 @@ set keep_fall = "$&set_fall"
 
 * mid8 walking later: each vote falls once
 alterparam dstep = 0.1p
-alterparam skew0 = -4p
+alterparam skew0 = -8p
 reset
 run
 let half   = v(vdd)[0] / 2
