@@ -468,6 +468,18 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    now decides with its own code applied. The applied code then alternates between the two phase codes while
    decisions are taken, which moves the data clock's duty by half their distance (section 2 of the README).
 
+4.27 dl_pd_offset walked past the loaded detector
+   With the gate load on dl_pd's t0 side both flips lie at +4.7 to +7.8 ps of skew with equal edges, and the
+   development deck's walk of +-4 ps started with the vote already set, so its measures failed at every corner
+   (``dl_pd_offset``, ff_hot_lowv and ss_rc_low). The walk now runs from +30 to -8 ps.
+
+4.28 Carry step over 3 ps at ss_rc_low, open
+   The delay line's largest code step is 3.04 ps at ss_rc_low, on the falling race at the carry 31 to 32, against
+   2.62 ps at ss (``make trim``, doc/records/5d4df89.make_trim). Each bit's weight includes its node's wire load,
+   which scales with C and is a larger share of the small bits, so at C x 0.85 bit 5 outweighs the lower five by
+   more. One fin off each of bit 5's load devices would take about 0.3 ps off the carry at every corner. It was
+   not run.
+
 5. Tap multiplexer
 ------------------
 
