@@ -68,7 +68,8 @@ The clock deck named in sections 1 to 3 has since been replaced by the character
    0.5 ns with every source held at its t = 0 value. The transient proper then starts from that point, with
    no ``uic``. The lane and position decks hold clk_rx's coupling node at its running bias by an ``.ic``
    through the solve. The pseudo-transient alone (``optran 0 0 0``) did not keep that ``.ic``, and t0's duty
-   was still 3.6 ps off at 3.1 ns (lane, tt); with source stepping first it settled by 1.1 ns.
+   was still 3.6 ps off at 3.1 ns (lane, tt); with source stepping first it settled by 1.1 ns. Where source
+   stepping fails at the found start, the deck moves it by up to 2 mV first (doc/failures.rst 1.18).
    A 100 Mohm shunt on every node (``rshunt=1e8``, 7 nA at vdd) gives the dynamic flops of demux4 and clkdiv
    and the switched trim loads a DC path; with 1 Tohm the operating point came out NaN. The clock deck of the
    new cells solves in 24 CPU s at tt this way, where source stepping had not finished after several minutes.

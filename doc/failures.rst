@@ -138,7 +138,12 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    order solves the characterisation, position and lane decks at the five corners (the lane at the picked codes at
    tt, ss, ff and ff_hot and at estimated codes at ss_cold), and duty_det.sch lists its devices in it. A first
    check that left the characterisation deck's codes at their netlist values passed an order that then failed in
-   the bench (commit 8d21275). The circuit is unchanged. Any later change to a cell must be checked the same way.
+   the bench (commit 8d21275). With that order the position deck at ss_cold still failed at the bench's own codes
+   (blocks bench, commit ef1112f), and the same copy solved with the start 0.5 or 1 mV higher or 1 mV lower. The
+   characterisation, position and lane decks now solve such a copy first (``knitphase.spice.settle_start``), with
+   the start moved by 0, +1, -1, +2 and -2 mV in turn, and run at the first offset that solves; start.sp in the run
+   folder notes the move. The start is found only to within 2 mV of bias error, so the move stays inside its own
+   tolerance. The clock-start trials never move. The cause is still open.
 
 1.19 A start on a node the deck does not have
    The clk_rx seed deck's ``.ic`` named the coupling node under an instance path the deck did not have, and

@@ -184,7 +184,7 @@ def run_deck(deck, folder, point, params, probes, stop, stimulus=None, codes=Non
     written = re.search(rf"(?im)^\s*wrdata\s+{name}\.wave\s+(.*)$", text)
     if not written or written[1].split() != list(probes):
         raise spice.SimulationError(f"{deck} does not write {name}.wave with the probes {' '.join(probes)}")
-    values = spice.run(text, folder, name, point, params, minutes=150)
+    values = spice.run(text, folder, name, point, params, minutes=150, start_nudges=spice.START_NUDGES)
     time, columns = spice.read_wrdata(folder / f"{name}.wave", len(probes), single_scale=True, stop=stop)
     wave = dict(zip(probes, columns))
     for probe, values_of in wave.items():

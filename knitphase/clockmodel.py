@@ -714,7 +714,7 @@ def characterise(point, folder, params=None, rules=RULES, settle=SETTLE, workers
         body = spice.body(spice.ROOT / "benches" / "characterise.sp").replace("$PYTHON", python)
         deck_params = params | {"sweep_end": f"{end:.6e}", "tstop": f"{stop:.6e}",
                                 "delay_bits": rules.delay_bits, "duty_bits": rules.duty_bits}
-        values = pool.submit(spice.run, body, run, "characterise", point, deck_params, 60).result()
+        values = pool.submit(spice.run, body, run, "characterise", point, deck_params, 60, spice.START_NUDGES).result()
     return analyse(point, run, values, rules, sweep, flips, mux, short)
 
 

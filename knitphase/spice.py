@@ -130,12 +130,68 @@ def includes(*levels):
 # Run
 # ----------------------------------------------------------------------------
 
-def run(body, folder, name, point, params=None, minutes=30):
+# The operating point's source stepping fails for some values of clk_rx's coupling-node start and
+# solves a millivolt away (doc/failures.rst 1.18). A deck that may move its start solves a copy
+# stopped 2 ps after its operating point at each of these offsets in turn, and runs at the first
+# that solves. They lie within the 2 mV to which the start itself is found.
+START_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
+START_IC = re.compile(r"(?im)^(\.ic\s+v\([^)]+\)[ \t]*=[ \t]*)(\S+)[ \t]*$")
+
+
+def operating_point_copy(text):
+    """The deck with its control block cut at its first run, which stops 2 ps in."""
+    match = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$", text)
+    if not match:
+        raise SimulationError("the deck has no control block to stop after its operating point")
+    lines = re.split(r"(?m)^\s*run\s*$", match[1], maxsplit=1)
+    if len(lines) < 2:
+        raise SimulationError("the deck's control block has no run")
+    before = re.sub(r"(?im)^\s*stop\s+when\b.*$", "", lines[0])
+    return text[:match.start(1)] + before + "stop when time > 2p\nrun\nquit\n" + text[match.end(1):]
+
+
+def nudged_start(text, offset):
+    """start.sp with its .ic moved by offset volts, and a note of the move."""
+    found = START_IC.search(text)
+    if not found:
+        raise SimulationError("start.sp holds no .ic to move")
+    value = float(found[2]) + offset
+    moved = START_IC.sub(lambda hit: f"{hit[1]}{value:.5f}", text, count=1)
+    return moved if offset == 0 else moved + f"* moved by {offset * 1e3:+.1f} mV: source stepping failed nearer\n"
+
+
+def settle_start(deck, folder, name, nudges, minutes):
+    """Move the start until source stepping solves the deck's operating point; the CPU seconds spent."""
+    start = folder / "start.sp"
+    found = start.read_text()
+    probe = folder / f"{name}_op.sp"
+    probe.write_text(operating_point_copy(deck.read_text()))
+    spent = 0.0
+    for offset in nudges:
+        start.write_text(nudged_start(found, offset))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            done = subprocess.run(["ngspice", "-b", probe.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: the operating point ran past {minutes} minutes") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = done.stdout + done.stderr
+        (folder / f"{name}_op.log").write_text(text)
+        if "source stepping completed" in text.lower() and "source stepping failed" not in text.lower():
+            return spent
+    start.write_text(found)
+    return spent
+
+
+def run(body, folder, name, point, params=None, minutes=30, start_nudges=(0.0,)):
     """Run header + cells + body + parameters in folder with ngspice, and return the measured values.
 
     Parameters come last, so they win over a deck's own defaults. Any error line, failed measure,
     abort or non-zero exit raises SimulationError. Every figure comes from this one run, so a failed
-    run is never repeated with other settings."""
+    run is never repeated with other settings. Only the start of a deck given start_nudges is moved,
+    before the run, by settle_start()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
@@ -154,17 +210,19 @@ def run(body, folder, name, point, params=None, minutes=30):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* knitphase {name} at {point['name']}\n{header(point)}{includes()}{kit}{body}\n"
                     + "".join(f".param {key}={value}\n" for key, value in values.items()) + ".end\n")
+    holds = holds_start(body, folder)
+    settling = settle_start(deck, folder, name, start_nudges, minutes) if holds and len(start_nudges) > 1 else 0.0
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = settling + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    return check(text, name, done.returncode, holds_start(body, folder))
+    return check(text, name, done.returncode, holds)
 
 
 def holds_start(body, folder):

@@ -167,7 +167,7 @@ def bench_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "BENCHES", tmp_path / "benches")
     run = {"end": 10e-9, "values": {}}
 
-    def fake(text, folder, name, point, params=None, minutes=30):
+    def fake(text, folder, name, point, params=None, minutes=30, start_nudges=(0.0,)):
         write_wave(Path(folder) / f"{name}.wave", run["end"])
         return dict(run["values"])
 
@@ -264,3 +264,52 @@ def test_a_start_is_found_in_the_deck_or_its_start_file(tmp_path):
     (tmp_path / "start.sp").write_text(".ic v(xrx.xclk.in)=0.05\n")
     assert spice.holds_start(".include start.sp\n", tmp_path)
     assert not spice.holds_start("* no include\n", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Start moved until the operating point solves
+# ----------------------------------------------------------------------------
+
+DECK = """* deck
+.include start.sp
+.tran 1p 10n 0 1p
+.control
+optran 0 0 1 2p 0.5n 0
+alter vtrim0 dc = 0.7
+stop when time > 3n
+run
+let x = 1
+wrdata out.wave v(a)
+.endc
+.param tstop=10n
+.end
+"""
+
+
+def test_the_operating_point_copy_keeps_the_controls_before_the_first_run():
+    copy = spice.operating_point_copy(DECK)
+    control = copy.split(".control", 1)[1].split(".endc", 1)[0]
+    assert "alter vtrim0 dc = 0.7" in control
+    assert "optran 0 0 1 2p 0.5n 0" in control
+    assert "stop when time > 3n" not in control
+    assert control.rstrip().endswith("stop when time > 2p\nrun\nquit")
+    assert "wrdata" not in copy and ".param tstop=10n" in copy
+
+
+@pytest.mark.parametrize("text", [DECK.replace(".control", "").replace(".endc", ""), DECK.replace("\nrun\n", "\n")])
+def test_a_deck_without_control_or_run_cannot_be_cut(text):
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point_copy(text)
+
+
+def test_the_start_moves_by_the_offset_in_both_directions():
+    text = "* clk_rx coupling node started at its running bias\n.ic v(xrx.xclk.in)=0.00756\n"
+    assert ".ic v(xrx.xclk.in)=0.00856" in spice.nudged_start(text, 1e-3)
+    assert ".ic v(xrx.xclk.in)=0.00556" in spice.nudged_start(text, -2e-3)
+    assert "=0.00556\n* moved by -2.0 mV" in spice.nudged_start(text, -2e-3)
+    assert spice.nudged_start(text, 0.0).strip().endswith("=0.00756")
+
+
+def test_a_start_without_ic_cannot_move():
+    with pytest.raises(spice.SimulationError):
+        spice.nudged_start("* no operating point hints\n", 1e-3)

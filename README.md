@@ -164,8 +164,10 @@ and prints their codes beside the model's. Table 3 gives the runs at the five co
 
 The model's codes lie within one code of the transistor searches at every corner, and its delay code equals
 theirs. At ff duty_det's flip lies between duty codes 12 and 13 (the model puts it at 12.65), and the
-transistor search and tracking ended at 12 where the model's ended at 13. The runs used the cells of the last
-sign-off run, and their figures are in doc/records/4ddae7d.make_search.
+transistor search and tracking ended at 12 where the model's ended at 13. The runs used the cells of commit
+4ddae7d (the four-bit duty code and the H-bridge duty_det), and their figures are in doc/records/4ddae7d.make_search.
+``make search`` was not rerun on this revision, whose search.sp runs one six-bit search in each chop phase and
+eight tracking decisions.
 
 ### 3.3 Block runs and crossed corners
 
