@@ -197,31 +197,37 @@ duty_det and the five-bit line, and were not repeated on this revision.
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
 The crossed corners are ff at 105 °C and 0.665 V (ff_hot_lowv), ss with R and C at 0.85 (ss_rc_low) and ff with R
-and C at 1.15 (ff_rc_high). Table 5 gives what ran there, all on the cells of commit 7c3bec3 (the five-bit line
-and the dl_pd without its t0 load); none of it was repeated on this revision.
+and C at 1.15 (ff_rc_high). Table 5 gives each block's shortest bench there, on the cells of this revision
+(records doc/records/5d4df89.*, whose cells equal this revision's except duty_det, which none of these runs
+holds), and the blocks bench at the three crossings on the final cells (commit ef1112f, doc/records/ef1112f.blocks_crossed, run with ``python -m knitphase.bench blocks --corner``). The tap_mux runs hold
+the line at the T/2 code that ``make trim`` found at each crossing.
 
 | Block and run | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|
-| clk_rx start-up, ck toggling by / duty error at 20 ns | 1.5 ns / 0.09 ps | 2 ns / 0.85 ps | 2 ns / -0.82 ps |
-| duty_det flip point at 4 GHz (H-bridge cell, four phases of t4) | -0.31 ps | +0.07 ps | -0.34 ps |
-| delay line, code for T/2 / span at that code | 16.7 / 111.5 ps | 6.5 / 112.8 ps | 25.1 / 115.4 ps |
-| dl_pd race offsets | -0.05, -0.07 ps | -0.05, -0.05 ps | -0.05, -0.07 ps |
-| tap_mux reset, 10 releases at trim code 16, shortest pulse (multiplexer tree) | 122.05 ps | 120.28 ps | 120.2 ps |
+| clk_rx start-up at code 32, ck toggling by / duty error at 20 ns | 1.5 ns / 1.97 ps | 1.5 ns / 3.38 ps | 1.5 ns / 0.54 ps |
+| clk_rx duty trim, range / steps, monotonic | -19.1 to +37.9 / 0.50 to 3.90 ps, yes | -20.1 to +44.2 / 0.45 to 4.77 ps, yes | -15.9 to +28.4 / 0.24 to 3.26 ps, yes |
+| delay line (``make trim``), T/2 code / codes from each end / largest step (rise, fall) / span | 33.24 / 33.2, 29.8 / 2.34, 2.76 ps / 114.1 ps | 17.04 / 17.0, 46.0 / 2.46, 3.04 ps / 114.9 ps | 47.93 / 47.9, 15.1 / 1.85, 2.10 ps / 113.7 ps |
+| dl_pd race offsets with equal bench edges (rise, fall) | +6.40, +5.50 ps | +7.72, +7.25 ps | +5.78, +4.72 ps |
+| tap_mux reset, 20 releases, shortest pulse | 113.26 ps | 111.92 ps | 113.67 ps |
+| tap_mux forward wraps stepped through the capturing edge, shortest pulse | 111.66 ps | 110.18 ps | 112.09 ps |
 | sampler, 10 mV resolved (rising, falling) | 25.0, 24.1 ps | 32.2, 31.5 ps | 21.5, 19.5 ps |
-| tx_sst output impedance, pad high / low | 44.2 / 47.5 Ω | 55.2 / 75.9 Ω | 49.3 / 49.9 Ω |
+| tx_sst output impedance, pad high / low | 44.2 / 47.4 Ω | 55.2 / 75.3 Ω | 49.3 / 49.8 Ω |
+| tx_ser4, setup (rising, falling) / hold (rising, falling) | -2.7, -3.6 / -18.1, -15.5 ps | -3.1, -4.4 / -21.6, -21.5 ps | -2.6, -3.4 / -16.7, -12.9 ps |
 | clkdiv with four demux4, release points passed | 10 of 10 | 10 of 10 | 10 of 10 |
-| demux4 stream, errors in 280 bits / smallest hold margin | 0 / 26.4 ps | 0 / 33.8 ps | 0 / 23.1 ps |
-| tx_ser4, setup and hold of a data slice (rising, falling) | -2.7, -3.6 / -18.1, -15.5 ps | -3.1, -4.4 / -21.6, -21.5 ps | -2.6, -3.4 / -16.7, -12.9 ps |
+| demux4 stream, errors in 280 bits / smallest hold margin | 0 / 26.5 ps | 0 / 33.9 ps | 0 / 23.1 ps |
+| blocks bench: duty code searched / tracked, delay code | 33 / 33, 35 | 19 / 23, 19 | 45 / 44, 49 |
+| blocks bench: largest tap step / span 0 to 7 | 17.10 / 117.57 ps | 17.28 / 119.30 ps | 16.86 / 116.28 ps |
+| blocks bench: duty error / wrap 7 to 8 / wrap 15 to 0 | 1.65 / 7.89 / 8.02 ps | 1.39 / 5.58 / 6.80 ps | 2.80 / 9.37 / 9.93 ps |
+| blocks bench: duty_det flips, chop low / high / their mean | +3.98 / -4.08 / -0.05 ps | +7.62 / -8.43 / -0.40 ps | +2.50 / -2.13 / +0.19 ps |
 
-No block stopped working at a crossed corner: every mux output toggled after every release, and every run
-reached its end. Two figures are worse there than at the locked corners: tx_sst's pull-down impedance at
-ss_rc_low (75.9 Ω, against 71.4 Ω at ss and 53.6 Ω at tt) and the span at ff_hot_lowv (111.5 ps at the taps,
-1.5 ps above the limit before the mux). The first tap_mux gave an 85.4 ps pulse after release at ss_rc_low;
-the multiplexer tree gives 120.28 ps there, with its tap-to-ck delay spread by 0.43 to 0.91 ps at the three
-crossings. The tx_ser4 figures lie inside those of the locked corners (setup -2.5 to -4.7 ps, hold -12.2 to
--22.5 ps, ``tx_ser4_timing``). The H-bridge duty_det's flip point lies within 0.34 ps of zero at the three
-crossings, with the same value at all four phases of t4 (the first cell gave -1.50, -2.69 and -0.53 ps). The
-blocks and lane benches were not run at the crossed corners.
+No block stopped working at a crossed corner. One figure misses the plan's budget there: the delay line's largest
+code step is 3.04 ps at ss_rc_low (the falling race at the carry 31 to 32), against 3 ps, where ss gives 2.62 ps
+(``make trim``, doc/records/5d4df89.make_trim). Each trim bit's weight includes its node's wire load, which scales
+with C and is a larger share of the small bits, so at C x 0.85 the lower five bits lose more than bit 5. Taking
+one fin off each of bit 5's load devices would take about 0.3 ps off the carry step at every corner; it was not
+run, and signoff/pending lists the case. tx_sst's pull-down impedance at ss_rc_low (75.3 Ω) is again the highest
+of all corners, with no limit on it. The dl_pd offsets are the t0-side load's intended offset (doc/failures.rst
+4.21), not an error. The blocks bench meets every clock-path row of the locked corners at the three crossings: step, span, duty error within 4 ps and both wraps within 8.3 ± 4 ps. The lane bench was not run at the crossed corners.
 
 The channel is the project's own model, and no compliance with a standard is claimed. Its trace is 20 mm of
 50 Ω line at 6.5 ps/mm with 4.01 dB of loss at 4 GHz (4.18 dB with the 150 fF pads), from the exact
