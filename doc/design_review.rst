@@ -399,7 +399,7 @@ covers each case in this tree.
      - 5 bits or more, LSB at most 1.5 ps.
      - Duty error at every corner in the position deck.
      - met for the code: six bits, LSB at most 0.54 ps at the trimmed codes of the clk_rx seeds; the duty error
-       at five corners is in README Table 2 (@BLOCKS@)
+       at five corners is 1.23 to 3.06 ps against 4 ps (README Table 2, sign-off run of f5b757e)
    * - G4
      - The first chop cancels only the switch offset, and "move when both decisions agree" stops in a dead band.
      - high

@@ -12,19 +12,24 @@ clock-path model with its characterisation and short decks, the blocks and lane 
 with their tests. The logic, the lane model, lane_wire2x, half-speed mode, idle and the datasheet are not built
 yet (signoff/pending lists them).
 
-The tables come from `.ci/run` on a clean clone of commit 4ddae7d (8 cores, empty HOME). It ended in SIGNOFF
-OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 36 minutes. Tables
-1, 2 and 6 come from that run, and its values and printed figures are in doc/records/4ddae7d.knitphase. The same
-run on a clean clone of d976ddc, which changes only documents and records, gave every row the same value and took
-35 minutes (2096 s) and 226 CPU minutes on 8 cores with nothing else running (doc/records/d976ddc.knitphase).
+The tables come from `.ci/run` on a clean clone of commit f5b757e (8 cores, empty HOME). It ended in SIGNOFF
+OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 41 minutes (2438 s)
+and 276 CPU minutes with nothing else running. Tables 1, 2 and 6 come from that run, and its values and printed
+figures are in doc/records/f5b757e.knitphase.
 
 The lane carries PRBS7 without error at all five corners, the early and late samplers see no error either, and
 the eye height and both margins are met at ss and ss_cold. In the blocks bench the tap step and the span are met
 at every corner where they are judged, every ring step runs forward, both wraps are within 8.3 ± 4 ps and the
-duty-cycle error is within 4 ps at every corner (section 3.2). Each bench picks its codes on the clock-path model
-and runs its own decks. Both benches are within their CPU budgets and CI took 36 minutes on 8 cores, inside the
-plan's 40, but the lane deck simulates 20.85 to 22.85 ns against its 20 ns budget (section 3.4). The wraps keep
-0.6 ps of margin at ss_cold and 1.0 ps at ff.
+duty-cycle error is within 4 ps at every corner (section 3.2), on the six-bit duty code and the chopped duty_det.
+Each bench picks its codes on the clock-path model and runs its own decks. Both benches are within their CPU
+budgets, but CI took 41 minutes on 8 cores, one over the plan's 40, and the lane deck simulates 20.85 to 22.35 ns
+against its 20 ns budget (section 3.4). The wrap 7 to 8 keeps 0.38 ps of margin at ss.
+
+clk_rx trims every one of 40 mismatch seeds with two codes to spare at ss and ff. duty_det, now integrating t4
+alone and chopped at its input, still misses its 1 ps resolution over mismatch seeds (4.85 ps at ss), and its
+two chop phases flip far apart, so tracking moves the data clock's duty while it decides (section 2). The
+position register's static first stage passes the forward-wrap run at ss_cold. Every cell is now a hand-drawn
+schematic.
 
 ## 2. Block diagram
 
@@ -95,7 +100,7 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of 4ddae7d. Each lane
+Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of f5b757e. Each lane
 bench picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same
 codes from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω
 on both sides of the victim, and the lane compares 134 bits after its last position move.
@@ -105,49 +110,52 @@ on both sides of the victim, and the lane compares 134 bits after its last posit
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
 | Early and late sampler errors, 68 bits each | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Eye height at the picked instant, worse data sampler | 196.2 mV | 171.4 mV | 168.9 mV | 202.4 mV | 207.7 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 61.3 ps | 61.3 ps | 54.2 ps | 54.2 ps | 64.3 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 51.6 ps | 41.3 ps | 53.2 ps | 61.5 ps | 50.9 ps | 19 ps at ss, ss_cold |
-| Delay code, duty code | 36, 10 | 19, 8 | 25, 10 | 49, 13 | 41, 11 | |
-| Positions D, E, L | 12, 10, 14 | 10, 8, 12 | 2, 0, 4 | 5, 3, 7 | 13, 11, 15 | |
+| Eye height at the picked instant, worse data sampler | 192.5 mV | 159.7 mV | 173.1 mV | 198.3 mV | 205.1 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 57.1 ps | 55.5 ps | 64.8 ps | 51.1 ps | 61.2 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 56.4 ps | 46.8 ps | 44.1 ps | 64.6 ps | 54.3 ps | 19 ps at ss, ss_cold |
+| Delay code, duty code | 36, 33 | 19, 25 | 25, 28 | 49, 42 | 41, 38 | |
+| Positions D, E, L | 12, 10, 14 | 2, 0, 4 | 11, 9, 13 | 13, 11, 15 | 13, 11, 15 | |
 | Eye height of the superposed pulse response (model, first-cut pick) | 196.0 mV | 174.7 mV | 182.8 mV | 204.7 mV | 201.9 mV | |
-| Energy | 0.529 pJ/bit | 0.385 pJ/bit | 0.399 pJ/bit | 0.709 pJ/bit | 0.689 pJ/bit | 1.8 pJ/bit at tt (stretch) |
-| Lane deck, simulated | 21.85 ns | 22.85 ns | 20.85 ns | 22.35 ns | 21.35 ns | |
+| Energy | 0.553 pJ/bit | 0.407 pJ/bit | 0.413 pJ/bit | 0.737 pJ/bit | 0.735 pJ/bit | 1.8 pJ/bit at tt (stretch) |
+| Lane deck, simulated | 21.85 ns | 20.85 ns | 22.35 ns | 21.35 ns | 21.35 ns | |
 
 The early and late samplers are compared with the data they must see at the one word offset that the data
-sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.165 pJ/bit in the RX clock path
-(clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and 0.020 pJ/bit for a sixteenth of the
-clock lane. The lane holds 1770 transistors (receiver and data
-transmitter; 1860 in the whole deck) and ran with the trapezoidal rule at a 1 ps maximum step, the setting of
+sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.189 pJ/bit in the RX clock path
+(clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and 0.021 pJ/bit for a sixteenth of the
+clock lane. The lane holds 1761 transistors (receiver and data
+transmitter; 1851 in the whole deck) and ran with the trapezoidal rule at a 1 ps maximum step, the setting of
 doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks bench of the sign-off run of 4ddae7d (schematic,
+Table 2 gives the clock path at each corner, from the blocks bench of the sign-off run of f5b757e (schematic,
 with the model's prediction in parentheses). The codes come from the clock-path model: a characterisation deck
 (the clock lane and channel, clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code
 at zero, each single bit and full scale and the duty code likewise, short decks find both detectors' flip points
-with dl_stage cells driving them and the data mux delay, and the model emulates the trim logic's searches (duty
-first, then the mean of one search on each dl_pd race, then two tracking steps) on its predicted decisions. The
+with dl_stage cells driving them (duty_det in both chop phases) and the data mux delay, and the model emulates the
+trim logic's searches of section 2 (the mean of one duty search in each chop phase, then the mean of one search on
+each dl_pd race, then eight duty tracking decisions) on its predicted decisions. The
 position deck then steps the data mux through its sixteen positions at those codes, with its real output loads
 and the early and late taps loaded by tap_in, and every delay is measured at the data mux output ckd.
 
 | Corner | Duty code, searched / tracked | Delay code (rise, fall) | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Positions D, E, L |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 / 10 | 36 (35, 36) | 17.0 (16.7) ps | 117.3 (116.6) ps | 1.82 (1.56) ps | 8.40 (8.64) ps | 7.58 (8.65) ps | 12, 10, 14 |
-| ss | 6 / 8 | 19 (19, 18) | 17.5 (17.1) ps | 120.2 (119.3) ps | 2.29 (1.77) ps | 5.42 (6.34) ps | 5.19 (6.05) ps | 10, 8, 12 |
-| ss_cold | 8 / 10 | 25 (25, 25) | 17.4 (16.9) ps | 119.1 (118.3) ps | 3.26 (2.65) ps | 7.99 (8.00) ps | 4.91 (6.10) ps | 2, 0, 4 |
-| ff | 13 / 13 | 49 (48, 50) | 16.8 (16.7) ps | 115.8 (115.9) ps | 3.63 (3.55) ps | 11.29 (10.91) ps | 8.76 (9.24) ps | 5, 3, 7 |
-| ff_hot | 11 / 11 | 41 (40, 41) | 17.0 (16.8) ps | 117.4 (116.9) ps | 2.88 (2.79) ps | 9.39 (9.63) ps | 8.01 (8.79) ps | 13, 11, 15 |
+| tt | 33 / 33 | 36 (36, 36) | 17.0 (16.7) ps | 117.2 (116.6) ps | 1.70 (1.52) ps | 7.62 (8.10) ps | 8.70 (9.21) ps | 12, 10, 14 |
+| ss | 21 / 25 | 19 (19, 18) | 17.4 (17.1) ps | 120.1 (119.3) ps | 1.64 (1.67) ps | 4.68 (5.31) ps | 6.27 (7.02) ps | 2, 0, 4 |
+| ss_cold | 26 / 28 | 25 (25, 25) | 17.3 (17.0) ps | 118.9 (118.3) ps | 1.23 (1.24) ps | 5.87 (6.14) ps | 7.29 (7.93) ps | 11, 9, 13 |
+| ff | 43 / 42 | 49 (48, 49) | 16.8 (16.7) ps | 115.7 (115.9) ps | 3.06 (2.77) ps | 9.77 (9.76) ps | 10.68 (10.40) ps | 13, 11, 15 |
+| ff_hot | 38 / 38 | 41 (40, 41) | 17.0 (16.8) ps | 117.3 (116.9) ps | 2.66 (2.44) ps | 8.83 (9.37) ps | 8.88 (9.05) ps | 13, 11, 15 |
 
 The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, every
 ring step runs forward, and the project's own rows are met at every corner: the duty error (at most 4 ps) and
-both wraps (8.3 ± 4 ps). The sampler aperture is 13.8, 18.2, 16.6, 10.5 and 12.1 ps at tt, ss, ss_cold, ff and
-ff_hot, and the shortest ckd pulse over the position run is 120.74 ps (ss_cold).
+both wraps (8.3 ± 4 ps). The wrap 7 to 8 at ss keeps 0.38 ps of margin. The sampler aperture is 13.8, 18.2, 16.6,
+10.5 and 12.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest ckd pulse over the position run is 121.69 ps
+(ss). duty_det's flips in the two chop phases, with dl_stage cells driving t4, lie at +4.18 and -4.23, +5.42 and -5.98, +5.26 and -5.28, +3.37 and -3.22, and +2.98 and -2.99 ps (tt, ss,
+ss_cold, ff, ff_hot), with means of -0.02, -0.28, -0.01, +0.08 and -0.01 ps.
 
 dl_pd is loaded on its t0 side so that the loop sets t0 to mid8 one to five picoseconds longer than T/2
 (doc/failures.rst 4.21, 4.22), because mid8 lies past the middle of its stage. The position deck's t0 to mid8,
-less T/2, is +1.67/+3.10, +4.23/+4.86, +2.87/+3.70, +0.93/+1.08 and +2.40/+1.96 ps (rise, fall) at tt, ss,
+less T/2, is +1.66/+3.05, +4.27/+4.84, +2.90/+3.69, +0.95/+0.99 and +2.42/+1.94 ps (rise, fall) at tt, ss,
 ss_cold, ff and ff_hot.
 
 `make search CORNER=...` runs the same searches on transistors (``benches/dev/search.sp``: the clock path of the
@@ -242,31 +250,32 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
 simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
-deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 4ddae7d, whose
-ten bench runs shared the 8 cores, for most of the run, with five ``make search`` runs and two convergence
-checks.
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of f5b757e, whose
+ten bench runs shared the 8 cores with nothing else.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
 |---|---|---|---|---|---|---|
-| blocks bench, CPU minutes | 16.0 | 14.3 | 15.8 | 15.4 | 14.7 | 25 |
-| lane bench, CPU minutes | 26.0 | 25.2 | 25.6 | 27.9 | 25.2 | 35 |
-| characterisation deck, ns / CPU minutes (898 transistors) | 11.06 / 3.64 | 11.34 / 3.24 | 11.33 / 3.53 | 11.04 / 3.60 | 11.05 / 3.35 | 14 / 6 |
-| short decks (clock start, both flips, mux delay), CPU minutes | 2.93 | 3.09 | 3.24 | 3.03 | 2.94 | |
-| position deck, ns / CPU minutes (1280 transistors) | 15.5 / 8.21 | 15.5 / 6.77 | 15.5 / 7.81 | 15.5 / 7.65 | 15.5 / 7.22 | 16 / 13 |
-| lane deck, ns / CPU minutes (1860 transistors) | 21.85 / 18.35 | 22.85 / 17.62 | 20.85 / 17.51 | 22.35 / 20.18 | 21.35 / 17.84 | 20 / 25 |
-| lane, CPU s per simulated bit | 6.30 | 5.78 | 6.30 | 6.77 | 6.27 | |
+| blocks bench, CPU minutes | 21.6 | 20.4 | 22.8 | 21.5 | 20.8 | 25 |
+| lane bench, CPU minutes | 33.8 | 31.5 | 34.7 | 34.8 | 33.2 | 35 |
+| characterisation deck, ns / CPU minutes (889 transistors) | 12.06 / 4.78 | 12.33 / 4.51 | 12.33 / 4.88 | 12.04 / 4.85 | 12.05 / 4.83 | 14 / 6 |
+| short decks (clock start, both flips, mux delay), CPU minutes | 5.92 | 5.83 | 6.01 | 6.12 | 5.89 | |
+| position deck, ns / CPU minutes (1271 transistors) | 15.5 / 9.28 | 15.5 / 8.40 | 15.5 / 10.27 | 15.5 / 9.09 | 15.5 / 8.56 | 16 / 13 |
+| lane deck, ns / CPU minutes (1851 transistors) | 21.85 / 21.57 | 20.85 / 19.64 | 22.35 / 21.81 | 21.35 / 22.30 | 21.35 / 20.84 | 20 / 25 |
+| lane, CPU s per simulated bit | 7.40 | 7.06 | 7.32 | 7.84 | 7.32 | |
 
 The figures of the blocks bench are from its own run and those of the lane decks from the lane bench. Each bench
 runs its characterisation and short decks beside its pulse and aperture decks, so a bench's wall time is shorter
 than its CPU time.
 
-The whole run took 36 minutes (2179 s) of wall time and 207 CPU minutes (user and system time of the script and
-its children) on 8 cores, against the aim of 40 minutes. The last full run, of d976ddc with nothing beside it, took
-35 minutes (2096 s) and 226 CPU minutes on 8 cores. Both benches are within their budgets at every corner,
-and so are the characterisation and position decks. The lane deck runs 20.85 to 22.85 ns against its 20 ns
-budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six moves
-at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5.5 ns instead of 3 ns; signoff/pending lists it. The
-figures are CPU time on a shared machine, so they move with its load.
+The whole run took 41 minutes (2438 s) of wall time and 276 CPU minutes (user and system time of the script and
+its children) on 8 cores, one minute over the plan's 40. The blocks bench grew by about 6 CPU minutes a corner with
+the two-phase duty_det flip deck (44 ns, 3 CPU minutes), and the lane bench by about 7, as every deck now runs the
+larger clk_rx and duty_det and the lane and position decks first solve a short copy of their operating point
+(doc/failures.rst 1.18). Both benches are within their budgets at every corner, the lane bench by only 0.2 CPU
+minutes at ff, and so are the characterisation and position decks. The lane deck runs 20.85 to 22.35 ns against its
+20 ns budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six
+moves at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5 ns instead of 3 ns; signoff/pending lists it. The
+figures are CPU time, so they move with the machine's load.
 
 ## 4. Use
 
