@@ -260,15 +260,17 @@ The status column names the run that covers each case in this tree.
      - high
      - Integrate and dump over 16 periods, comparator offset referred under 1 ps.
      - duty_det resolution over 40 seeds at ss and ff, both speeds.
-     - open: over 40 seeds the H-bridge cell gives 7.00 ps at ss and 3.65 ps at ff at 4 GHz, and 9.01 and 8.55 ps
-       at 2 GHz, against 1 ps; the first cell gave 14.6 and 6.7 ps (13 and 15 seeds, 4 GHz)
+     - open: the chopped cell on t4 alone gives 4.85 ps at ss at 4 GHz and 5.09 and 2.22 ps at ss and ff at 2 GHz
+       (seeds 1 to 20, 1 to 12 at ff), against 1 ps (F3); the H-bridge cell gave 7.00, 3.65, 9.01 and 8.55 ps over
+       40 seeds and the first cell 14.6 and 6.7 ps
    * - E5
      - Searches and lanes overrun CI.
      - medium
      - Short search steps, budget as simulated ns × transistors.
      - CI time and CPU time in the README.
-     - met against the plan's 40 minutes on 8 cores: the sign-off run of 4ddae7d took 36 minutes and 207 CPU minutes,
-       with every bench running its own decks; the specification's 30 minutes is out of reach (README 3.4)
+     - not met against the plan's 40 minutes on 8 cores: the sign-off run of f5b757e took 41 minutes and 276 CPU
+       minutes, with every bench running its own decks and within its budget; the specification's 30 minutes is
+       out of reach (README 3.4)
 
 4. Review of the lane at five corners
 -------------------------------------

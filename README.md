@@ -159,8 +159,8 @@ less T/2, is +1.66/+3.05, +4.27/+4.84, +2.90/+3.69, +0.95/+0.99 and +2.42/+1.94 
 ss_cold, ff and ff_hot.
 
 `make search CORNER=...` runs the same searches on transistors (``benches/dev/search.sp``: the clock path of the
-characterisation deck with dl_pd's and duty_det's own decisions driving a binary search, then two tracking steps)
-and prints their codes beside the model's. Table 3 gives the runs at the five corners on this revision.
+characterisation deck with dl_pd's and duty_det's own decisions driving the searches and tracking of section 2)
+and prints their codes beside the model's. Table 3 gives the runs at the five corners on the cells of commit 4ddae7d.
 
 | Corner | Duty code searched, transistors (model) | Rise race | Fall race | Delay code | Duty code after tracking | CPU minutes |
 |---|---|---|---|---|---|---|
