@@ -160,6 +160,17 @@ def nudged_start(text, offset):
     return moved if offset == 0 else moved + f"* moved by {offset * 1e3:+.1f} mV: source stepping failed nearer\n"
 
 
+def ngspice(deck, folder, minutes, what):
+    """Run one deck file in folder in batch mode; its log text, exit code and CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{what} ran past {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return done.stdout + done.stderr, done.returncode, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def settle_start(deck, folder, name, nudges, minutes):
     """Move the start until source stepping solves the deck's operating point; the CPU seconds spent."""
     start = folder / "start.sp"
@@ -169,15 +180,8 @@ def settle_start(deck, folder, name, nudges, minutes):
     spent = 0.0
     for offset in nudges:
         start.write_text(nudged_start(found, offset))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            done = subprocess.run(["ngspice", "-b", probe.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: the operating point ran past {minutes} minutes") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = done.stdout + done.stderr
+        text, _, cpu = ngspice(probe, folder, minutes, f"{name}: the operating point")
+        spent += cpu
         (folder / f"{name}_op.log").write_text(text)
         if "source stepping completed" in text.lower() and "source stepping failed" not in text.lower():
             return spent
@@ -212,17 +216,10 @@ def run(body, folder, name, point, params=None, minutes=30, start_nudges=(0.0,))
                     + "".join(f".param {key}={value}\n" for key, value in values.items()) + ".end\n")
     holds = holds_start(body, folder)
     settling = settle_start(deck, folder, name, start_nudges, minutes) if holds and len(start_nudges) > 1 else 0.0
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = settling + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
-    text = done.stdout + done.stderr
+    text, returncode, cpu = ngspice(deck, folder, minutes, f"{name}: ngspice")
+    (folder / f"{name}.cpu").write_text(f"{settling + cpu:.3f}\n")
     (folder / f"{name}.log").write_text(text)
-    return check(text, name, done.returncode, holds)
+    return check(text, name, returncode, holds)
 
 
 def holds_start(body, folder):
