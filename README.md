@@ -15,7 +15,9 @@ yet (signoff/pending lists them).
 The tables come from `.ci/run` on a clean clone of commit f5b757e (8 cores, empty HOME). It ended in SIGNOFF
 OPEN, with 15 of the 39 specification items passed and every other item in signoff/pending, in 41 minutes (2438 s)
 and 276 CPU minutes with nothing else running. Tables 1, 2 and 6 come from that run, and its values and printed
-figures are in doc/records/f5b757e.knitphase.
+figures are in doc/records/f5b757e.knitphase. The same run on a clean clone of ef0d2f3, which changes only how
+knitphase.spice launches ngspice, gave every row the same value and took 40 minutes (2421 s) and 273 CPU minutes
+on 8 cores with nothing else running (doc/records/ef0d2f3.knitphase).
 
 The lane carries PRBS7 without error at all five corners, the early and late samplers see no error either, and
 the eye height and both margins are met at ss and ss_cold. In the blocks bench the tap step and the span are met
@@ -271,7 +273,8 @@ The whole run took 41 minutes (2438 s) of wall time and 276 CPU minutes (user an
 its children) on 8 cores, one minute over the plan's 40. The blocks bench grew by about 6 CPU minutes a corner with
 the two-phase duty_det flip deck (44 ns, 3 CPU minutes), and the lane bench by about 7, as every deck now runs the
 larger clk_rx and duty_det and the lane and position decks first solve a short copy of their operating point
-(doc/failures.rst 1.18). Both benches are within their budgets at every corner, the lane bench by only 0.2 CPU
+(doc/failures.rst 1.18). The last full run, of ef0d2f3, took 40 minutes (2421 s) and 273 CPU minutes on 8 cores
+with the same values. Both benches are within their budgets at every corner, the lane bench by only 0.2 CPU
 minutes at ff, and so are the characterisation and position decks. The lane deck runs 20.85 to 22.35 ns against its
 20 ns budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six
 moves at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5 ns instead of 3 ns; signoff/pending lists it. The
