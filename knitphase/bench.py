@@ -224,6 +224,8 @@ def checked_model(model):
         phases = np.asarray(model["ring"].get(name, []), dtype=float)
         if phases.shape != (17,) or not np.all(np.isfinite(phases)):
             raise spice.SimulationError(f"the clock path model's ring {name} does not hold positions 0 to 15 and 0 again")
+    if model.get("model") is None:
+        raise spice.SimulationError("the clock path model gave no model to predict other codes with")
     if not isinstance(model.get("start"), str):
         raise spice.SimulationError("the clock path model gave no start for the coupling node")
     for name, value in model["figures"].items():
@@ -272,6 +274,63 @@ def plan(point, folder, params=None):
     return model, table
 
 
+# ----------------------------------------------------------------------------
+# Training: the logic under Verilator on the lane model
+# ----------------------------------------------------------------------------
+
+STAGES = ("trim", "acquisition", "coarse", "centring", "alignment", "data")
+
+
+def trained(point, folder, model, table, sampler=None):
+    """Lane model tables from this bench's own decks, and the codes the logic finds on them.
+
+    The first-cut pick stays in table["first_cut"]; table["choice"] becomes the logic's codes, which
+    the position and lane decks then run at."""
+    try:
+        from . import lanemodel, logic
+    except ImportError as error:
+        raise spice.SimulationError(f"the lane model or the logic harness cannot be loaded: {error}") from None
+    progress("lane model tables")
+    tables = lanemodel.tables_from_plan(point, model, table, sampler=sampler)
+    progress("logic under Verilator on the lane model")
+    result = logic.train(tables, Path(folder) / "logic")
+    found = checked_training(result)
+    table["first_cut"] = table["choice"]
+    table["choice"] = {"data": found["d"], "early": found["e"], "late": found["l"], "code": found["trim"],
+                       "duty": found["duty"], "eye_height": table["first_cut"]["eye_height"]}
+    figures = {"model_train_word_clocks": found["train_word_clocks"],
+               "rtl_trained": int(bool(found["trained"])),
+               "rtl_duty_code": found["duty"],
+               "rtl_trim_code": found["trim"],
+               "rtl_data_position": found["d"],
+               "rtl_early_position": found["e"],
+               "rtl_late_position": found["l"],
+               "rtl_word_offset": found["offset"]}
+    for stage in STAGES:
+        figures[f"rtl_{stage}_word_clocks"] = found["stage_word_clocks"].get(stage, 0)
+    return tables, figures
+
+
+def checked_training(result):
+    """The logic's result, refused unless every code and position is there and in range."""
+    if not isinstance(result, dict):
+        raise spice.SimulationError("the logic harness returned no result")
+    ranges = {"d": 16, "e": 16, "l": 16, "duty": 2 ** DUTY_BITS, "trim": 2 ** TRIM_BITS, "offset": 16}
+    for name, size in ranges.items():
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < size:
+            raise spice.SimulationError(f"the logic gave {name} = {value!r}, not one of 0 to {size - 1}")
+    clocks = result.get("train_word_clocks")
+    if isinstance(clocks, bool) or not isinstance(clocks, (int, np.integer)) or clocks <= 0:
+        raise spice.SimulationError(f"the logic gave {clocks!r} word clocks of training")
+    stages = result.get("stage_word_clocks")
+    if not isinstance(stages, dict) or not set(stages) <= set(STAGES):
+        raise spice.SimulationError(f"the logic gave the stages {stages!r}")
+    if "trained" not in result:
+        raise spice.SimulationError("the logic did not say whether it trained")
+    return result
+
+
 def pulse_and_aperture(point, folder):
     folder = Path(folder)
     pulse = pulse_response(point, folder / "pulse")
@@ -296,13 +355,14 @@ def position_steps(chosen, vdd):
     return code_sources(steps, vdd)
 
 
-def positions(point, folder, model, params=None):
-    """The data mux at every position with the clock path at the model's codes, and the line's half period."""
+def positions(point, folder, model, params=None, choice=None):
+    """The data mux at every position with the clock path at the logic's codes, and the line's half period."""
     progress(f"position run at {point['name']}: {POSITIONS_STOP * 1e9:.2f} ns")
     vdd = point["vdd"]
+    codes = model["pick"] if choice is None else {"delay": choice["code"], "duty": choice["duty"]}
     schedule = {"tstop": f"{POSITIONS_STOP:.4e}", "release": f"{RELEASE:.4e}"}
     _, time, wave = run_deck("positions.sp", folder, point, (params or {}) | schedule, POSITION_PROBES, POSITIONS_STOP,
-                             codes=position_steps(model["pick"], vdd), start=model["start"])
+                             codes=position_steps(codes, vdd), start=model["start"])
     rows = position_run(time, wave, vdd, POSITIONS_START, HOLD, POSITIONS_STOP)
     rows["half_period"] = half_periods(time, wave, vdd, (CLOCK_SETTLE, POSITIONS_STOP))
     rows["decks"] = deck_figures(folder, "positions", POSITIONS_STOP)
@@ -460,24 +520,64 @@ def merge(figures, more):
 # ----------------------------------------------------------------------------
 
 def blocks(point, folder, params=None):
-    """Ring of the data mux at the model's codes, beside the model's prediction, and the sampler aperture."""
+    """Sampler rows, then the logic's codes on the lane model, and the ring of the data mux at those codes
+    beside the model's prediction."""
     folder = Path(folder)
-    model, table = plan(point, folder, params)
-    rows = positions(point, folder / "positions", model, params)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(sampler_rows, point, folder)
+        model, table = plan(point, folder, params)
+        sampler = side.result()
+    tables, training = trained(point, folder, model, table, sampler["model"])
+    choice = table["choice"]
+    rows = positions(point, folder / "positions", model, params, choice)
 
     figures = merge({}, model["figures"])
     figures = merge(figures, ring_figures(rows["rise"], rows["bar_rise"]))
     figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
     figures["sch_positions_half_period_error_rise_ps"] = (rows["half_period"]["rise"] - PERIOD / 2) * 1e12
     figures["sch_positions_half_period_error_fall_ps"] = (rows["half_period"]["fall"] - PERIOD / 2) * 1e12
-    predicted = ring_figures(model["ring"]["rise"], model["ring"]["bar_rise"])
+    predicted = ring_figures(*ring_at(model, choice))
     figures = merge(figures, {name.replace("sch_", "model_", 1): value for name, value in predicted.items()})
-    figures = merge(figures, pick_figures(model, table["choice"]))
+    figures = merge(figures, pick_figures(model, table["first_cut"]))
+    figures = merge(figures, training)
+    figures["model_margin_1e12_ui"] = margin_estimate(tables, choice)
     figures["sch_sampler_aperture_ps"] = table["aperture"] * 1e12
     figures["sch_sampler_aperture_spread_ps"] = abs(table["aperture_rise"] - table["aperture_fall"]) * 1e12
+    figures = merge(figures, sampler["figures"])
     figures = merge(figures, model_decks(model, folder / "model"))
     figures = merge(figures, table["decks"])
     return merge(figures, rows["decks"])
+
+
+def sampler_rows(point, folder):
+    """Offset over the fixed mismatch seeds and resolve time of the sampler, and the figures the lane
+    model takes from them."""
+    try:
+        from . import samplerseeds
+    except ImportError as error:
+        raise spice.SimulationError(f"the sampler runs cannot be loaded: {error}") from None
+    progress(f"sampler offset seeds and resolve time at {point['name']}")
+    offset = samplerseeds.offset(point, Path(folder) / "sampler_offset")
+    resolve = samplerseeds.resolve(point, Path(folder) / "sampler_resolve")
+    model = {"offset_sigma": offset["sch_sampler_offset_sigma_mv"] * 1e-3,
+             "resolution": resolve["sch_sampler_resolve_ps"] * 1e-12,
+             "source": f"blocks bench at {point['name']} (schematic)"}
+    return {"figures": merge(dict(offset), resolve), "model": model}
+
+
+def ring_at(model, choice):
+    """The model's ring at the codes the bench runs at."""
+    if (choice["duty"], choice["code"]) == (model["pick"]["duty"], model["pick"]["delay"]):
+        return model["ring"]["rise"], model["ring"]["bar_rise"]
+    from . import clockmodel
+    ring = clockmodel.ring(model["model"], choice["duty"], choice["code"])
+    return ring["rise"], ring["bar_rise"]
+
+
+def margin_estimate(tables, choice):
+    """Timing margin at a bit error rate of 1e-12 from the lane model's statistical eye (an estimate)."""
+    from . import lanemodel
+    return float(lanemodel.statistical_eye(tables, choice))
 
 
 # ----------------------------------------------------------------------------
@@ -538,12 +638,36 @@ def lane(point, folder, table, start, params=None):
 
 
 def lane_bench(point, folder, params=None):
-    """The model's codes and positions, then the lane at them; the blocks figures are left to the blocks bench."""
+    """The logic's codes on the lane model, the lane at them, and the same bits replayed on the model;
+    the blocks figures are left to the blocks bench."""
     folder = Path(folder)
     model, table = plan(point, folder, params)
-    figures = merge(pick_figures(model, table["choice"]), lane(point, folder / "lane", table, model["start"], params))
+    tables, training = trained(point, folder, model, table)
+    figures = merge(pick_figures(model, table["first_cut"]), training)
+    figures = merge(figures, lane(point, folder / "lane", table, model["start"], params))
+    figures = merge(figures, replayed(tables, table["choice"], figures))
     figures = merge(figures, model_decks(model, folder / "model"))
     return merge(figures, table["decks"])
+
+
+def replayed(tables, choice, figures):
+    """The lane's bits and aggressor patterns replayed on the lane model at the lane's codes, and the
+    model's error against the transistors on eye height and on the smaller margin."""
+    from . import lanemodel
+    progress("lane replayed on the model")
+    found = lanemodel.replay(tables, choice, sequence("victim", LANE_BITS),
+                             {name: sequence(name, LANE_BITS) for name in ("aggressor1", "aggressor2")})
+    eye = found["eye_height"] * 1e3
+    early, late = found["margin_early"] * 1e12, found["margin_late"] * 1e12
+    margin = min(early, late)
+    measured = min(figures["sch_margin_early_ps"], figures["sch_margin_late_ps"])
+    if figures["sch_eye_height_mv"] <= 0 or measured <= 0:
+        raise measure.MeasureError("the lane's eye or margin is closed, so the model's error against it has no scale")
+    return {"model_replay_eye_height_mv": eye,
+            "model_replay_margin_early_ps": early,
+            "model_replay_margin_late_ps": late,
+            "model_eye_error_pct": abs(eye - figures["sch_eye_height_mv"]) / figures["sch_eye_height_mv"] * 100,
+            "model_margin_error_pct": abs(margin - measured) / measured * 100}
 
 
 def _read_nibbles(time, wave, prefix, reads, vdd):

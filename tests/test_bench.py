@@ -279,7 +279,7 @@ START = "* clk_rx coupling node started at its running bias\n.ic v(xrx.xclk.in)=
 def model_result(**pick):
     delays, bars = trimmed_ring(duty=1e-12)
     chosen = {"duty": 9, "duty_searched": 8, "delay": 33, "rise": 34, "fall": 32, "tracking": [1]} | pick
-    return {"pick": chosen, "ring": {"rise": delays, "bar_rise": bars}, "start": START,
+    return {"pick": chosen, "ring": {"rise": delays, "bar_rise": bars}, "start": START, "model": "clock model",
             "figures": {"model_t4_duty_error_ps": 0.8, "sch_t4_duty_error_ps": 0.6}}
 
 
@@ -302,6 +302,7 @@ def test_a_whole_model_result_passes():
     lambda model: model["figures"].update(model_span_ps=float("nan")),
     lambda model: model["figures"].update(model_span_ps="115.2"),
     lambda model: model.pop("start"),
+    lambda model: model.pop("model"),
 ])
 def test_a_garbled_model_result_fails(change):
     model = model_result()
@@ -380,6 +381,11 @@ BLOCKS_ONLY = {"sch_tap_step_max_ps", "sch_tap_span_ps", "sch_duty_error_max_ps"
                "sch_t4_duty_error_ps", "deck_positions_ns", "deck_positions_transistors", "deck_positions_cpu_minutes"}
 
 
+# the logic's result in the doubles: the model's codes, positions one later than the first cut
+TRAINED = {"d": 5, "e": 3, "l": 7, "duty": 9, "trim": 33, "offset": 6, "train_word_clocks": 190, "trained": True,
+           "stage_word_clocks": {"trim": 84, "acquisition": 20, "coarse": 16, "centring": 30, "alignment": 38, "data": 2}}
+
+
 @pytest.fixture
 def doubles(tmp_path, monkeypatch):
     """The model, pulse, aperture, pick, decks and lane analysis replaced, every call recorded."""
@@ -410,8 +416,42 @@ def doubles(tmp_path, monkeypatch):
 
     def analyse_lane(time, wave, vdd, aperture_time, pattern, window):
         calls.append(("analyse_lane", aperture_time, window))
-        return {"sch_errors": 0, "sch_bits": 128, "sch_eye_height_mv": 190.0}
+        return {"sch_errors": 0, "sch_bits": 128, "sch_eye_height_mv": 190.0, "sch_margin_early_ps": 50.0,
+                "sch_margin_late_ps": 40.0}
 
+    def tables_from_plan(point, model, table, sampler=None):
+        calls.append(("tables", dict(table["choice"]), sampler))
+        return {"corner": point["name"], "sampler": sampler}
+
+    def train(tables, folder):
+        calls.append(("train", tables, Path(folder)))
+        return dict(TRAINED)
+
+    def statistical_eye(tables, choice):
+        calls.append(("statistical_eye", dict(choice)))
+        return 0.31
+
+    def replay(tables, choice, victim, aggressors):
+        calls.append(("replay", dict(choice), victim, aggressors))
+        return {"eye_height": 0.171, "margin_early": 45e-12, "margin_late": 52e-12}
+
+    def offset(point, folder, workers=2):
+        calls.append(("offset", Path(folder)))
+        return {"sch_sampler_offset_3sigma_mv": 17.5, "sch_sampler_offset_sigma_mv": 5.5,
+                "sch_sampler_offset_pair_3sigma_mv": 16.0}
+
+    def resolve(point, folder):
+        calls.append(("resolve", Path(folder)))
+        return {"sch_sampler_resolve_ps": 31.0}
+
+    import knitphase
+    for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "statistical_eye": statistical_eye,
+                                           "replay": replay}),
+                            ("logic", {"train": train}),
+                            ("samplerseeds", {"offset": offset, "resolve": resolve})):
+        module = SimpleNamespace(**functions)
+        monkeypatch.setitem(sys.modules, f"knitphase.{name}", module)
+        monkeypatch.setattr(knitphase, name, module, raising=False)
     monkeypatch.setattr(bench, "characterise", characterise)
     monkeypatch.setattr(bench, "pulse_and_aperture", pulse_and_aperture)
     monkeypatch.setattr(bench.pick, "positions", positions)
@@ -467,6 +507,14 @@ def test_lane_runs_its_own_model_and_prints_no_blocks_figures(doubles, tmp_path,
     assert BLOCKS_ONLY <= set(blocks)
     assert not BLOCKS_ONLY & set(lane)
     assert (lane["sch_errors"], lane["sch_bits"], lane["model_trim_code"], lane["model_data_position"]) == (0, 128, 33, 4)
+    assert (lane["rtl_data_position"], lane["rtl_early_position"], lane["rtl_late_position"]) == (5, 3, 7)
+    assert (lane["rtl_trim_code"], lane["rtl_duty_code"], lane["model_train_word_clocks"]) == (33, 9, 190)
+    assert lane["rtl_alignment_word_clocks"] == 38 and lane["rtl_trained"] == 1
+
+    # the model's error against the lane, on eye height and on the smaller margin of each
+    assert lane["model_eye_error_pct"] == pytest.approx(100 * 19 / 190)
+    assert lane["model_margin_error_pct"] == pytest.approx(100 * 5 / 40)
+    assert (lane["model_replay_margin_early_ps"], lane["model_replay_margin_late_ps"]) == pytest.approx((45, 52))
     assert lane["deck_lane_transistors"] == 5 and lane["cpu_minutes"] >= 0
 
     # each bench ran the model and the side decks itself, in its own folder
@@ -477,12 +525,17 @@ def test_lane_runs_its_own_model_and_prints_no_blocks_figures(doubles, tmp_path,
 
 def test_lane_runs_to_its_schedule(doubles, tmp_path, monkeypatch, capsys):
     lane = run_bench("lane", tmp_path / "lane", monkeypatch, capsys)
-    schedule = bench.lane_schedule({"data": 4, "early": 2, "late": 6})
+    # the lane runs at the logic's positions, not at the first cut's
+    schedule = bench.lane_schedule({"data": 5, "early": 3, "late": 7})
     deck = next(call for call in doubles if call[0] == "deck")
     assert deck[1] == "lane.sp" and deck[2] == tmp_path / "lane" / "lane"
     assert deck[4] == schedule["stop"] and float(deck[3]["tstop"]) == pytest.approx(schedule["stop"], rel=1e-4)
     assert float(deck[3]["release"]) == pytest.approx(bench.RELEASE)
-    assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 4, "early": 2, "late": 6}, schedule, VDD)
+    assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 5, "early": 3, "late": 7}, schedule, VDD)
+    replay = next(call for call in doubles if call[0] == "replay")
+    assert (replay[1]["data"], replay[1]["early"], replay[1]["late"], replay[1]["code"]) == (5, 3, 7, 33)
+    assert list(replay[2][:127]) == list(prbs7(127)) and set(replay[3]) == {"aggressor1", "aggressor2"}
+    assert [call[2] for call in doubles if call[0] == "train"] == [tmp_path / "lane" / "logic"]
     assert deck[6] == START
     analysis = next(call for call in doubles if call[0] == "analyse_lane")
     assert analysis[1] == 12e-12 and analysis[2] == schedule["window"]
@@ -562,3 +615,68 @@ def test_decks_that_start_the_coupling_node_solve_by_source_stepping_first():
     assert {path.name for path in decks} >= {"lane.sp", "positions.sp", "characterise.sp", "clock_start.sp"}
     for path in decks:
         assert re.search(r"(?m)^optran 0 0 1 ", path.read_text()), path.name
+
+
+# ----------------------------------------------------------------------------
+# Training and sampler rows in the benches
+# ----------------------------------------------------------------------------
+
+def test_blocks_trains_on_tables_with_its_own_sampler_figures(doubles, tmp_path, monkeypatch, capsys):
+    printed = run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    assert printed["sch_sampler_offset_3sigma_mv"] == 17.5 and printed["sch_sampler_resolve_ps"] == 31.0
+    assert printed["model_margin_1e12_ui"] == 0.31 and printed["model_train_word_clocks"] == 190
+    assert printed["rtl_data_position"] == 5 and printed["model_data_position"] == 4
+    tables = next(call for call in doubles if call[0] == "tables")
+    assert tables[2]["offset_sigma"] == pytest.approx(5.5e-3) and tables[2]["resolution"] == pytest.approx(31e-12)
+    # the first cut goes to the model, and the statistical eye is taken at the logic's positions
+    assert tables[1]["data"] == 4
+    assert next(call for call in doubles if call[0] == "statistical_eye")[1]["data"] == 5
+    assert [call[1] for call in doubles if call[0] == "offset"] == [tmp_path / "blocks" / "sampler_offset"]
+
+
+def test_the_lane_bench_takes_the_assumed_sampler_figures(doubles, tmp_path, monkeypatch, capsys):
+    run_bench("lane", tmp_path / "lane", monkeypatch, capsys)
+    assert next(call for call in doubles if call[0] == "tables")[2] is None
+    assert not any(call[0] in ("offset", "resolve") for call in doubles)
+
+
+def test_blocks_runs_the_positions_at_the_logics_codes(doubles, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys.modules["knitphase.logic"], "train", lambda tables, folder: TRAINED | {"trim": 35, "duty": 7})
+    import knitphase.clockmodel as clockmodel
+    asked = []
+
+    def ring(model, duty, delay):
+        asked.append((duty, delay))
+        delays, bars = trimmed_ring(duty=3e-12)
+        return {"rise": delays, "bar_rise": bars}
+
+    monkeypatch.setattr(clockmodel, "ring", ring)
+    printed = run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    deck = next(call for call in doubles if call[0] == "deck")
+    assert deck[5] == bench.position_steps({"delay": 35, "duty": 7}, VDD)
+    assert asked == [(7, 35)] and printed["model_duty_error_max_ps"] == pytest.approx(3, abs=0.01)
+    assert (printed["model_trim_code"], printed["rtl_trim_code"]) == (33, 35)
+
+
+@pytest.mark.parametrize("change", [
+    lambda result: result.update(d=16),
+    lambda result: result.update(e=-1),
+    lambda result: result.update(l=True),
+    lambda result: result.update(trim=64),
+    lambda result: result.update(duty=2.0),
+    lambda result: result.pop("offset"),
+    lambda result: result.update(train_word_clocks=0),
+    lambda result: result.update(stage_word_clocks={"warmup": 3}),
+    lambda result: result.pop("trained"),
+])
+def test_a_garbled_training_result_fails(change):
+    result = dict(TRAINED)
+    change(result)
+    with pytest.raises(spice.SimulationError):
+        bench.checked_training(result)
+
+
+def test_a_closed_lane_eye_gives_no_model_error(doubles):
+    figures = {"sch_eye_height_mv": 0.0, "sch_margin_early_ps": 40.0, "sch_margin_late_ps": 50.0}
+    with pytest.raises(measure.MeasureError):
+        bench.replayed({}, {"data": 5}, figures)
