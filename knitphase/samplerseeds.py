@@ -150,14 +150,11 @@ def offset(point, folder, workers=2, seeds=SEEDS):
     }
 
 
-def resolve(point, folder):
-    """Clock edge to the falling StrongARM output for 10 mV either side of vref, demux4 load."""
-    folder = Path(folder)
-    values = spice.run(spice.body(RESOLVE_DECK), folder, "sampler_resolve", point)
+def resolve_figures(values, vdd):
+    """Resolve figures from what the resolve deck printed, the worse of the two directions."""
     wanted = ("resolve_high_ps", "resolve_low_ps", "clk_q_rise_ps", "clk_q_fall_ps", "q_high", "q_low")
     if missing := [key for key in wanted if key not in values]:
         raise SamplerError(f"the resolve deck printed no {missing[0]}")
-    vdd = point["vdd"]
     if not values["q_high"] > (1 - RESOLVED) * vdd or not values["q_low"] < RESOLVED * vdd:
         raise SamplerError(f"the resolve deck decided wrongly: q {values['q_high']:.3f} V for +10 mV, "
                            f"{values['q_low']:.3f} V for -10 mV")
@@ -168,8 +165,18 @@ def resolve(point, folder):
         "sch_sampler_resolve_high_ps":  values["resolve_high_ps"],
         "sch_sampler_resolve_low_ps":   values["resolve_low_ps"],
         "sch_sampler_clk_q_ps":         max(values["clk_q_rise_ps"], values["clk_q_fall_ps"]),
-        "sch_sampler_resolve_cpu_min":  spice.cpu_seconds(folder, "sampler_resolve") / 60,
     }
+
+
+def resolve(point, folder):
+    """Clock edge to the falling StrongARM output for 10 mV either side of vref, demux4 load."""
+    folder = Path(folder)
+    try:
+        values = spice.run(spice.body(RESOLVE_DECK), folder, "sampler_resolve", point)
+    except spice.SimulationError as error:
+        raise SamplerError(f"resolve: {error}") from None
+    cpu = spice.cpu_seconds(folder, "sampler_resolve")
+    return resolve_figures(values, point["vdd"]) | {"sch_sampler_resolve_cpu_min": cpu / 60}
 
 
 # ----------------------------------------------------------------------------
