@@ -98,7 +98,7 @@ def shifts_of(seed, pair_only=False):
     a seed differ only in the devices that the pair-only run leaves out."""
     if seed == 0:
         return {}
-    found = mismatch.devices((spice.ROOT / "build" / "cells" / f"{CELL}.spice").read_text(), CELL)
+    found = mismatch.devices("\n".join(path.read_text() for path in spice.netlist()), CELL)
     drawn = mismatch.draw(found, seed)
     if pair_only:
         if missing := [name for name in PAIR if name not in drawn]:
@@ -110,12 +110,12 @@ def shifts_of(seed, pair_only=False):
 def offset_run(point, folder, seed, pair_only=False):
     """Trip point, unresolved decisions and CPU seconds of one seed's offset run."""
     body = spice.body(OFFSET_DECK)
-    if shifts := shifts_of(seed, pair_only):
-        body = mismatch.apply(body, mismatch.alters(INSTANCE, shifts))
     try:
+        if shifts := shifts_of(seed, pair_only):
+            body = mismatch.apply(body, mismatch.alters(INSTANCE, shifts))
         values = spice.run(body, folder, "sampler_offset", point)
         found, unresolved = trip(values, point["vdd"])
-    except (spice.SimulationError, SamplerError) as error:
+    except (spice.SimulationError, mismatch.MismatchError, SamplerError) as error:
         kind = "pair-only " if pair_only else ""
         raise SamplerError(f"{kind}seed {seed}: {error}") from None
     return found, unresolved, spice.cpu_seconds(folder, "sampler_offset")

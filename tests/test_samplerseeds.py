@@ -162,7 +162,10 @@ NM4 tail clk_int vss vss nmos_lvt L=20n nfin=4
 @pytest.fixture
 def cells(tmp_path, monkeypatch):
     (tmp_path / "build" / "cells").mkdir(parents=True)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "sampler.sch").write_text("")
     monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     return tmp_path / "build" / "cells" / "sampler.spice"
 
 
@@ -183,6 +186,14 @@ def test_a_quarter_of_the_fins_doubles_the_shift(cells):
     assert narrow["nm5"] == pytest.approx(2 * wide["nm5"])
 
 
+def test_signoff_netlist_is_the_one_drawn_from(cells, tmp_path, monkeypatch):
+    cells.write_text(NETLIST)
+    other = tmp_path / "signoff.spice"
+    other.write_text(NETLIST.replace("NM4 ", "NM14 "))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(other))
+    assert sorted(samplerseeds.shifts_of(2)) == ["nm14", "nm5", "nm6"]
+
+
 def test_a_sampler_without_its_input_pair_fails(cells):
     cells.write_text(NETLIST.replace("NM6", "NM16"))
     with pytest.raises(samplerseeds.SamplerError, match="nm6"):
@@ -190,7 +201,7 @@ def test_a_sampler_without_its_input_pair_fails(cells):
 
 
 def test_a_missing_netlist_fails(cells):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(spice.SimulationError, match="missing"):
         samplerseeds.shifts_of(1)
 
 
