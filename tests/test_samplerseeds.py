@@ -242,3 +242,8 @@ def test_limits_come_from_the_locked_rows():
     assert samplerseeds.limit("sampler_resolve") == 60
     with pytest.raises(samplerseeds.SamplerError):
         samplerseeds.limit("nokit_offset")
+
+
+def test_an_unknown_corner_fails(capsys):
+    assert samplerseeds.main(["offset", "--corner", "nokit"]) == 1
+    assert "failed" in capsys.readouterr().out
