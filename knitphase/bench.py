@@ -557,8 +557,11 @@ def sampler_rows(point, folder):
     except ImportError as error:
         raise spice.SimulationError(f"the sampler runs cannot be loaded: {error}") from None
     progress(f"sampler offset seeds and resolve time at {point['name']}")
-    offset = samplerseeds.offset(point, Path(folder) / "sampler_offset")
-    resolve = samplerseeds.resolve(point, Path(folder) / "sampler_resolve")
+    try:
+        offset = samplerseeds.offset(point, Path(folder) / "sampler_offset")
+        resolve = samplerseeds.resolve(point, Path(folder) / "sampler_resolve")
+    except samplerseeds.SamplerError as error:
+        raise spice.SimulationError(f"sampler: {error}") from None
     model = {"offset_sigma": offset["sch_sampler_offset_sigma_mv"] * 1e-3,
              "resolution": resolve["sch_sampler_resolve_ps"] * 1e-12,
              "source": f"blocks bench at {point['name']} (schematic)"}

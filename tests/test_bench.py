@@ -448,7 +448,7 @@ def doubles(tmp_path, monkeypatch):
     for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "statistical_eye": statistical_eye,
                                            "replay": replay}),
                             ("logic", {"train": train}),
-                            ("samplerseeds", {"offset": offset, "resolve": resolve})):
+                            ("samplerseeds", {"offset": offset, "resolve": resolve, "SamplerError": RuntimeError})):
         module = SimpleNamespace(**functions)
         monkeypatch.setitem(sys.modules, f"knitphase.{name}", module)
         monkeypatch.setattr(knitphase, name, module, raising=False)
@@ -680,3 +680,13 @@ def test_a_closed_lane_eye_gives_no_model_error(doubles):
     figures = {"sch_eye_height_mv": 0.0, "sch_margin_early_ps": 40.0, "sch_margin_late_ps": 50.0}
     with pytest.raises(measure.MeasureError):
         bench.replayed({}, {"data": 5}, figures)
+
+
+def test_a_failing_sampler_run_fails_the_blocks_bench(doubles, tmp_path, monkeypatch, capsys):
+    def offset(point, folder, workers=2):
+        raise RuntimeError("seed 7: timestep too small")
+
+    monkeypatch.setattr(sys.modules["knitphase.samplerseeds"], "offset", offset)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["blocks", "--corner", "tt"]) == 1
+    assert "seed 7" in capsys.readouterr().err
