@@ -56,7 +56,7 @@ module phase (
             || (from == 4'd15 && to == 4'd0) || (from == 4'd0 && to == 4'd15);
     endfunction
 
-    // Two positions, or three where two would span a wrap's half step
+    // In tracking two positions, or three where two would span a wrap's half step
     function automatic logic [3:0] early_target(input logic [3:0] position);
         logic spans;
         spans = position == 4'd8 || position == 4'd9 || position == 4'd0 || position == 4'd1;
@@ -67,6 +67,15 @@ module phase (
         logic spans;
         spans = position == 4'd6 || position == 4'd7 || position == 4'd14 || position == 4'd15;
         return position + (spans ? 4'd3 : 4'd2);
+    endfunction
+
+    // acquisition keeps early and late exactly two positions away
+    function automatic logic [3:0] early_two(input logic [3:0] position);
+        return position - 4'd2;
+    endfunction
+
+    function automatic logic [3:0] late_two(input logic [3:0] position);
+        return position + 4'd2;
     endfunction
 
     // Time in half steps: a step is two, each wrap one, so a period is 30
@@ -124,7 +133,7 @@ module phase (
     logic [2:0] word_count;
     logic       word_later;
     logic [5:0] clean_seen, mixed_seen;
-    logic       any_transition, any_vote, early_differs, late_differs;
+    logic       any_transition, any_later, any_earlier, early_differs, late_differs;
 
     always_comb begin
         logic previous, sample, early_sample, late_sample, transition, later, earlier;
@@ -135,7 +144,8 @@ module phase (
         clean_seen     = 6'd0;
         mixed_seen     = 6'd0;
         any_transition = 1'b0;
-        any_vote       = 1'b0;
+        any_later      = 1'b0;
+        any_earlier    = 1'b0;
         early_differs  = 1'b0;
         late_differs   = 1'b0;
         previous       = last_rise;
@@ -148,7 +158,8 @@ module phase (
             earlier      = late_sample != sample && early_sample == sample;
             previous     = sample;
             any_transition = any_transition | transition;
-            any_vote       = any_vote | later | earlier;
+            any_later      = any_later | later;
+            any_earlier    = any_earlier | earlier;
             early_differs  = early_differs | (early_sample != sample);
             late_differs   = late_differs | (late_sample != sample);
             if (!moved) begin
@@ -222,13 +233,13 @@ module phase (
                     if (!start && wraps(data, stepped))
                         stepped = data;
                     data_next  = stepped;
-                    early_next = toward(early_pos, early_target(stepped));
+                    early_next = toward(early_pos, early_two(stepped));
                     if (!start && wraps(early_pos, early_next))
                         early_next = early_pos;
-                    late_next = toward(late_pos, late_target(stepped));
+                    late_next = toward(late_pos, late_two(stepped));
                     if (!start && wraps(late_pos, late_next))
                         late_next = late_pos;
-                    if (start && data == walk_target && early_pos == early_target(data) && late_pos == late_target(data)) begin
+                    if (start && data == walk_target && early_pos == early_two(data) && late_pos == late_two(data)) begin
                         mode_next        = ACQUIRE;
                         anchor_next      = data;
                         other_valid_next = 1'b0;
@@ -246,8 +257,9 @@ module phase (
                     mixed_next       = mixed_total;
                     if (moved) begin
                         data_next  = move_later ? data + 4'd1 : data - 4'd1;
-                        early_next = toward(early_pos, early_target(data_next));
-                        late_next  = toward(late_pos, late_target(data_next));
+                        early_next = toward(early_pos, early_two(data_next));
+                        late_next  = toward(late_pos, late_two(data_next));
+                        mixed_next = 6'd0;
                         if (data_next == anchor || (other_valid && data_next == other)) begin
                             // still within two adjacent positions
                         end else if (!other_valid) begin
@@ -260,8 +272,8 @@ module phase (
                             mixed_next       = 6'd0;
                         end
                     end else begin
-                        early_next = toward(early_pos, early_target(data));
-                        late_next  = toward(late_pos, late_target(data));
+                        early_next = toward(early_pos, early_two(data));
+                        late_next  = toward(late_pos, late_two(data));
                     end
                     if (clean_next >= LOCK_TRANSITIONS) begin
                         mode_next       = CENTRE_OUT;
@@ -272,19 +284,21 @@ module phase (
                     end
                 end
 
-                // started on the crossing: step later until the votes stop
+                // Started on the crossing: step later until a word's votes are no longer mixed. In a
+                // narrow eye one of early and late always sits in a crossing, so the votes never stop
+                // altogether, but from inside the eye they all point one way.
                 STEP_LATER: begin
-                    if (any_transition && !any_vote) begin
+                    if (any_transition && !(any_later && any_earlier)) begin
                         mode_next        = ACQUIRE;
                         anchor_next      = data;
                         other_valid_next = 1'b0;
                         clean_next       = 6'd0;
                         mixed_next       = 6'd0;
                         count_next       = 3'd0;
-                    end else if (any_vote) begin
+                    end else if (any_later && any_earlier) begin
                         data_next  = data + 4'd1;
-                        early_next = toward(early_pos, early_target(data_next));
-                        late_next  = toward(late_pos, late_target(data_next));
+                        early_next = toward(early_pos, early_two(data_next));
+                        late_next  = toward(late_pos, late_two(data_next));
                     end
                 end
 

@@ -1,0 +1,183 @@
+// ----------------------------------------------------------------------------
+// train_tb.sv    training smoke test on a behavioural lane
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module train_tb;
+
+    // skew of the data against position 0 in thousandths of a UI, closed part of each UI either side
+    // of a crossing in thousandths, trim flips, and the cycle limit
+    parameter int SKEW        = 300;
+    parameter int CLOSED      = 180;
+    parameter int TRANSITIONS = 1;
+    parameter int DUTY_FLIP0  = 37;
+    parameter int DUTY_FLIP1  = 41;
+    parameter int RISE_FLIP   = 28;
+    parameter int FALL_FLIP   = 34;
+    parameter int WORDS       = 600;
+    parameter int RETRAIN_AT  = 0;
+
+    // ------------------------------------------------------------------------
+    // Clocks and the top
+    // ------------------------------------------------------------------------
+
+    logic        tx_clk2g = 1'b0, rx_clk1g = 1'b0;
+    logic        tx_rst_n, rx_rst_n;
+    logic [3:0]  tx_q;
+    logic [3:0]  rx_rise = 4'd0, rx_fall = 4'd0, rx_early = 4'd0, rx_late = 4'd0;
+    logic        up_rise, up_fall, dup;
+    logic        clk_word;
+    logic [5:0]  duty_code, trim_code;
+    logic        chop, dump;
+    logic [3:0]  pos_data, pos_early, pos_late;
+    logic [15:0] rx_word;
+    logic        rx_word_valid;
+    logic [7:0]  reg_addr = 8'h00;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        trained, train_timeout, locked;
+
+    always #250 tx_clk2g = ~tx_clk2g;
+    always #500 rx_clk1g = ~rx_clk1g;
+
+    knitphase_top dut (.*);
+
+    // ------------------------------------------------------------------------
+    // Transmitted bits, in order, from the serialiser nibbles
+    // ------------------------------------------------------------------------
+
+    bit tx_bits [0:65535];
+    int tx_count = 0;
+
+    always @(posedge tx_clk2g) begin
+        for (int lane = 0; lane < 4; lane++) begin
+            tx_bits[tx_count] = (TRANSITIONS != 0) ? tx_q[lane] : 1'b1;
+            tx_count++;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Behavioural samplers
+    // ------------------------------------------------------------------------
+
+    function automatic int binary(input logic [3:0] code);
+        logic [3:0] value;
+        value[3] = code[3];
+        for (int index = 2; index >= 0; index--)
+            value[index] = value[index + 1] ^ code[index];
+        return int'(value);
+    endfunction
+
+    // instant of a position in thousandths of a UI after the period starts (2 UI = 30 half steps)
+    function automatic int instant(input int position);
+        int half;
+        half = (position < 8) ? 2 * position : 2 * position - 1;
+        return half * 2000 / 30;
+    endfunction
+
+    // early and late sample the same bit as the data sampler, so their instants lie within a UI of it
+    function automatic int beside(input int position, input int data);
+        int apart;
+        apart = instant(position) - instant(data);
+        if (apart > 1000) apart -= 2000;
+        if (apart <= -1000) apart += 2000;
+        return apart;
+    endfunction
+
+    function automatic bit sample(input int moment);
+        int shifted, index, fraction;
+        shifted  = moment - SKEW + 500;
+        index    = shifted / 1000;
+        fraction = shifted % 1000;
+        if (index < 0)
+            return 1'b0;
+        if (fraction < CLOSED || fraction >= 1000 - CLOSED)
+            return 1'($urandom % 2);
+        return tx_bits[index];
+    endfunction
+
+    // RX period k samples transmitted bits 2k and 2k+1, a fixed 64 bits behind the TX
+    int rx_period = 0;
+    bit fall_last = 1'b0;
+
+    always @(negedge rx_clk1g) begin
+        int data, early, late, base;
+        data  = binary(pos_data);
+        early = binary(pos_early);
+        late  = binary(pos_late);
+        for (int slot = 0; slot < 4; slot++) begin
+            base = (2 * rx_period - 64) * 1000;
+            if (base < 0) begin
+                rx_rise[3 - slot]  = 1'b0;
+                rx_early[3 - slot] = 1'b0;
+                rx_late[3 - slot]  = 1'b0;
+                rx_fall[3 - slot]  = fall_last;
+                fall_last = 1'b0;
+            end else begin
+                rx_rise[3 - slot]  = sample(base + instant(data));
+                rx_early[3 - slot] = sample(base + instant(data) + beside(early, data));
+                rx_late[3 - slot]  = sample(base + instant(data) + beside(late, data));
+                // the falling stream runs one bit of its own late
+                rx_fall[3 - slot]  = fall_last;
+                fall_last = sample(base + 1000 + instant(data));
+            end
+            rx_period++;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Trim detectors
+    // ------------------------------------------------------------------------
+
+    assign up_rise = trim_code < RISE_FLIP;
+    assign up_fall = trim_code < FALL_FLIP;
+    assign dup     = (duty_code < (chop ? DUTY_FLIP1 : DUTY_FLIP0)) ^ chop;
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    int words = 0, trained_at = -1, locked_at = -1, trim_at = -1, errors_at_end;
+    int stage_seen [0:7];
+
+    initial begin
+        for (int index = 0; index < 8; index++) stage_seen[index] = 0;
+        tx_rst_n = 1'b1;
+        rx_rst_n = 1'b1;
+        #1;
+        tx_rst_n = 1'b0;
+        rx_rst_n = 1'b0;
+        #5000;
+        tx_rst_n = 1'b1;
+        rx_rst_n = 1'b1;
+    end
+
+    always @(posedge clk_word) begin
+        words++;
+        stage_seen[dut.stage]++;
+        if (dut.trim_done && trim_at < 0) trim_at = words;
+        if (locked && locked_at < 0) locked_at = words;
+        if (trained && trained_at < 0) trained_at = words;
+        if (RETRAIN_AT != 0 && words == RETRAIN_AT) begin
+            reg_addr  <= 8'h00;
+            reg_wdata <= 16'h0001;
+            reg_write <= 1'b1;
+        end else begin
+            reg_write <= 1'b0;
+        end
+        if (words == WORDS) begin
+            $display("skew %0d closed %0d trim_at %0d locked_at %0d trained_at %0d timeout %0d",
+                     SKEW, CLOSED, trim_at, locked_at, trained_at, train_timeout);
+            $display("duty %0d trim %0d data %0d early %0d late %0d offset %0d errors %0d valid %0d",
+                     duty_code, trim_code, binary(pos_data), binary(pos_early), binary(pos_late),
+                     dut.offset, dut.errors, rx_word_valid);
+            $display("stages reset %0d trim %0d acquire %0d coarse %0d centre %0d align %0d data %0d",
+                     stage_seen[0], stage_seen[1], stage_seen[2], stage_seen[3], stage_seen[4],
+                     stage_seen[5], stage_seen[6]);
+            $finish;
+        end
+    end
+
+endmodule
