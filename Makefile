@@ -14,14 +14,16 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
+.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds rtl reset
 
 all: build
 
 help:
 	@echo "make lane CORNER=tt     build, then run the transistor lane at one corner (tt ss ss_cold ff ff_hot)"
 	@echo "make blocks CORNER=ss   build, then run the block bench alone"
-	@echo "make test               build, then run the tests"
+	@echo "make test               build, lint and synthesise the RTL, then run the tests"
+	@echo "make rtl                Verilator lint and Yosys synthesis of the logic, with its cell and flop counts"
+	@echo "make reset              Icarus reset test of the logic"
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER= [CODE=]  tap_mux reset released at 20 phases of a period"
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
@@ -151,10 +153,30 @@ duty_det_seeds: build
 	$(PYTHON) -m knitphase.dutyseeds --corner $(CORNER) --speed $(SPEED) --jobs 3
 
 # ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+RTL      := $(sort $(wildcard rtl/*.sv))
+RTL_TOP  := knitphase_top
+RTL_DIR  := build/rtl
+
+# Yosys maps a latch to a $$_DLATCH_ cell, so any such cell after synth fails the run
+rtl:
+	@for tool in verilator yosys; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@mkdir -p $(RTL_DIR)
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+	yosys -q -l $(RTL_DIR)/yosys.txt -p "read_slang $(RTL) --top $(RTL_TOP); synth -top $(RTL_TOP); \
+	    check -assert; select -assert-none t:\$$_DLATCH*; tee -o $(RTL_DIR)/stat.txt stat"
+	@awk '/ cells$$/ {cells = $$1} /_DFF/ {flops += $$1} END {print "cells =", cells; print "flops =", flops}' $(RTL_DIR)/stat.txt
+
+reset: build
+	$(PYTHON) -m knitphase.resettest
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build
+test: build rtl
 	$(PYTHON) -m pytest -q tests
 
 clean:
