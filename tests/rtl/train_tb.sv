@@ -17,6 +17,10 @@ module train_tb;
     parameter int FALL_FLIP   = 34;
     parameter int WORDS       = 600;
     parameter int RETRAIN_AT  = 0;
+    parameter int START       = 4;
+    // skew drift in thousandths of a UI per 100 word clocks, from DRIFT_FROM on
+    parameter int DRIFT       = 0;
+    parameter int DRIFT_FROM  = 300;
 
     // ------------------------------------------------------------------------
     // Clocks and the top
@@ -86,9 +90,11 @@ module train_tb;
         return apart;
     endfunction
 
+    int skew = SKEW;
+
     function automatic bit sample(input int moment);
         int shifted, index, fraction;
-        shifted  = moment - SKEW + 500;
+        shifted  = moment - skew + 500;
         index    = shifted / 1000;
         fraction = shifted % 1000;
         if (index < 0)
@@ -98,17 +104,24 @@ module train_tb;
         return tx_bits[index];
     endfunction
 
-    // RX period k samples transmitted bits 2k and 2k+1, a fixed 64 bits behind the TX
+    // RX period k samples transmitted bits 2k and 2k+1, a fixed 64 bits behind the TX. The wrap 15 to 0
+    // moves the data clock half a step later, and the samplers see no extra or missing edge, so the
+    // instant is unwrapped by a period there.
     int rx_period = 0;
     bit fall_last = 1'b0;
+    int data_last = 0;
+    int unwrapped = 0;
 
     always @(negedge rx_clk1g) begin
         int data, early, late, base;
         data  = binary(pos_data);
         early = binary(pos_early);
         late  = binary(pos_late);
+        if (data_last == 15 && data == 0) unwrapped += 2000;
+        if (data_last == 0 && data == 15) unwrapped -= 2000;
+        data_last = data;
         for (int slot = 0; slot < 4; slot++) begin
-            base = (2 * rx_period - 64) * 1000;
+            base = (2 * rx_period - 64) * 1000 + unwrapped;
             if (base < 0) begin
                 rx_rise[3 - slot]  = 1'b0;
                 rx_early[3 - slot] = 1'b0;
@@ -154,13 +167,71 @@ module train_tb;
         rx_rst_n = 1'b1;
     end
 
+    // ------------------------------------------------------------------------
+    // Rule monitors: single steps at least four word clocks apart, no offset change once aligned
+    // ------------------------------------------------------------------------
+
+    int          violations = 0;
+    logic [3:0]  codes_before [3];
+    int          moved_at [3] = '{-100, -100, -100};
+    logic [3:0]  offset_aligned = 4'bx;
+    int          errors_trained = -1;
+
+    function automatic int ring_distance(input int first, input int second);
+        int apart;
+        apart = (second - first + 16) % 16;
+        return (apart > 8) ? 16 - apart : apart;
+    endfunction
+
+    always @(posedge clk_word) begin
+        logic [3:0] codes [3];
+        logic [3:0] changed;
+        codes[0] = pos_data;
+        codes[1] = pos_early;
+        codes[2] = pos_late;
+        for (int mux = 0; mux < 3; mux++) begin
+            if (words > 1 && codes[mux] !== codes_before[mux]) begin
+                // Icarus miscounts $countones of an expression, so the difference is held first
+                changed = codes[mux] ^ codes_before[mux];
+                if ($countones(changed) != 1
+                    || ring_distance(binary(codes[mux]), binary(codes_before[mux])) != 1) begin
+                    $display("violation mux %0d jumps %0d to %0d at word %0d", mux,
+                             binary(codes_before[mux]), binary(codes[mux]), words);
+                    violations++;
+                end
+                if (words - moved_at[mux] < 4) begin
+                    $display("violation mux %0d moves %0d word clocks after its last move at word %0d", mux,
+                             words - moved_at[mux], words);
+                    violations++;
+                end
+                moved_at[mux] = words;
+            end
+            codes_before[mux] = codes[mux];
+        end
+        if (trained && offset_aligned === 4'bx)
+            offset_aligned = dut.offset;
+        if (trained && dut.offset !== offset_aligned) begin
+            $display("violation offset %0d to %0d at word %0d", offset_aligned, dut.offset, words);
+            violations++;
+            offset_aligned = dut.offset;
+        end
+        if (DRIFT != 0 && words > DRIFT_FROM && words % 10 == 0)
+            skew = SKEW + DRIFT * (words - DRIFT_FROM) / 100;
+        if (trained && errors_trained < 0 && words == trained_at + 40)
+            errors_trained = dut.errors;
+    end
+
     always @(posedge clk_word) begin
         words++;
         stage_seen[dut.stage]++;
         if (dut.trim_done && trim_at < 0) trim_at = words;
         if (locked && locked_at < 0) locked_at = words;
         if (trained && trained_at < 0) trained_at = words;
-        if (RETRAIN_AT != 0 && words == RETRAIN_AT) begin
+        if (START != 4 && words == 2) begin
+            reg_addr  <= 8'h02;
+            reg_wdata <= 16'(START);
+            reg_write <= 1'b1;
+        end else if (RETRAIN_AT != 0 && words == RETRAIN_AT) begin
             reg_addr  <= 8'h00;
             reg_wdata <= 16'h0001;
             reg_write <= 1'b1;
@@ -173,10 +244,11 @@ module train_tb;
             $display("duty %0d trim %0d data %0d early %0d late %0d offset %0d errors %0d valid %0d",
                      duty_code, trim_code, binary(pos_data), binary(pos_early), binary(pos_late),
                      dut.offset, dut.errors, rx_word_valid);
-            $display("stages reset %0d trim %0d acquire %0d coarse %0d centre %0d align %0d data %0d",
+            $display("stage_words reset_%0d trim_%0d acquire_%0d coarse_%0d centre_%0d align_%0d data_%0d",
                      stage_seen[0], stage_seen[1], stage_seen[2], stage_seen[3], stage_seen[4],
                      stage_seen[5], stage_seen[6]);
-            $finish;
+            $display("final skew %0d violations %0d errors_after_40 %0d", skew, violations, errors_trained);
+            $finish(0);
         end
     end
 
