@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from knitphase.clockmodel import binary_search, mean_up
+
 ROOT  = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).parent / "train_tb.sv"
 
@@ -45,6 +47,17 @@ def test_trim_codes_follow_the_searches(tmp_path):
     assert found["trim"] == 30
     assert 36 <= found["duty"] <= 41
     assert found["trim_at"] <= 80
+
+
+@pytest.mark.parametrize("flips", [(37, 41, 28, 34), (41, 37, 34, 28), (0, 64, 1, 63), (64, 0, 63, 1), (32, 33, 32, 32)])
+def test_searches_match_the_model_emulation(tmp_path, flips):
+    # a detector votes up while the code lies below its flip
+    duty0, duty1, rise, fall = flips
+    found = train(tmp_path, SKEW=500, TRANSITIONS=0, WORDS=100,
+                  DUTY_FLIP0=duty0, DUTY_FLIP1=duty1, RISE_FLIP=rise, FALL_FLIP=fall)
+    searched = [binary_search(lambda code, flip=flip: code < flip, 6)["code"] for flip in flips]
+    assert found["searched_duty"] == mean_up(searched[:2])
+    assert found["searched_delay"] == mean_up(searched[2:])
 
 
 def test_no_transitions_times_out_with_the_trims_converged(tmp_path):

@@ -152,7 +152,8 @@ module train_tb;
     // Run
     // ------------------------------------------------------------------------
 
-    int words = 0, trained_at = -1, locked_at = -1, trim_at = -1, errors_at_end;
+    int words = 0, trained_at = -1, locked_at = -1, trim_at = -1;
+    int searched_duty = -1, searched_delay = -1;
     int stage_seen [0:7];
 
     initial begin
@@ -224,7 +225,11 @@ module train_tb;
     always @(posedge clk_word) begin
         words++;
         stage_seen[dut.stage]++;
-        if (dut.trim_done && trim_at < 0) trim_at = words;
+        if (dut.trim_done && trim_at < 0) begin
+            trim_at        = words;
+            searched_duty  = dut.duty_mean;
+            searched_delay = dut.trim_code;
+        end
         if (locked && locked_at < 0) locked_at = words;
         if (trained && trained_at < 0) trained_at = words;
         if (START != 4 && words == 2) begin
@@ -247,7 +252,8 @@ module train_tb;
             $display("stage_words reset_%0d trim_%0d acquire_%0d coarse_%0d centre_%0d align_%0d data_%0d",
                      stage_seen[0], stage_seen[1], stage_seen[2], stage_seen[3], stage_seen[4],
                      stage_seen[5], stage_seen[6]);
-            $display("final skew %0d violations %0d errors_after_40 %0d", skew, violations, errors_trained);
+            $display("final skew %0d violations %0d errors_after_40 %0d searched_duty %0d searched_delay %0d",
+                     skew, violations, errors_trained, searched_duty, searched_delay);
             $finish(0);
         end
     end
