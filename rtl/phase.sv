@@ -128,7 +128,7 @@ module phase (
     // Votes of one word
     // ------------------------------------------------------------------------
 
-    // Bits are taken oldest first; a move ends the word, since the bits after it are stale.
+    // Bits are taken oldest first. A move ends the word, as the loop latency after it would.
     logic       moved, move_later;
     logic [2:0] word_count;
     logic       word_later;
@@ -227,7 +227,8 @@ module phase (
         if (quiet == 2'd0) begin
             case (mode)
 
-                // to the start position, single steps, no wrap until the trims have settled
+                // Walk to the start position in single steps. A step across a wrap waits for the
+                // trims, because a line far from its trimmed delay can run a wrap backwards.
                 WALK: begin
                     stepped = toward(data, walk_target);
                     if (!start && wraps(data, stepped))
@@ -260,16 +261,15 @@ module phase (
                         early_next = toward(early_pos, early_two(data_next));
                         late_next  = toward(late_pos, late_two(data_next));
                         mixed_next = 6'd0;
-                        if (data_next == anchor || (other_valid && data_next == other)) begin
-                            // still within two adjacent positions
-                        end else if (!other_valid) begin
+
+                        // the count restarts once data leaves a pair of adjacent positions
+                        if (!other_valid) begin
                             other_next       = data_next;
                             other_valid_next = 1'b1;
-                        end else begin
+                        end else if (data_next != anchor && data_next != other) begin
                             anchor_next      = data_next;
                             other_valid_next = 1'b0;
                             clean_next       = 6'd0;
-                            mixed_next       = 6'd0;
                         end
                     end else begin
                         early_next = toward(early_pos, early_two(data));
