@@ -83,3 +83,17 @@ def test_retraining_from_position_12_moves_in_single_steps(tmp_path):
     assert found["timeout"] == 0
     assert found["data"] in (11, 12, 13)
     assert found["errors_after_40"] == 0
+
+
+# races flip at 28 and 34, so the delay code rests at 30 with a zone of six codes
+@pytest.mark.parametrize("shift, expected", [(3, 33), (-4, 27), (-3, 30)])
+def test_delay_tracking_steps_half_the_zone(tmp_path, shift, expected):
+    found = train(tmp_path, SKEW=500, TRANSITIONS=0, WORDS=600, RACE_SHIFT=shift, SHIFT_AT=300)
+    assert found["trim"] == expected
+
+
+# the phases flip at 37 and 41, so the mean rests at 38 or 39
+@pytest.mark.parametrize("shift, expected", [(0, (38, 39)), (3, (41, 42)), (-3, (35, 36))])
+def test_duty_tracking_follows_each_phase(tmp_path, shift, expected):
+    found = train(tmp_path, SKEW=500, TRANSITIONS=0, WORDS=600, DUTY_SHIFT=shift, SHIFT_AT=300)
+    assert found["duty_mean"] in expected

@@ -18,6 +18,10 @@ module train_tb;
     parameter int WORDS       = 600;
     parameter int RETRAIN_AT  = 0;
     parameter int START       = 4;
+    // detector flips moved by this many codes from word SHIFT_AT on
+    parameter int RACE_SHIFT  = 0;
+    parameter int DUTY_SHIFT  = 0;
+    parameter int SHIFT_AT    = 400;
     // skew drift in thousandths of a UI per 100 word clocks, from DRIFT_FROM on
     parameter int DRIFT       = 0;
     parameter int DRIFT_FROM  = 300;
@@ -144,9 +148,11 @@ module train_tb;
     // Trim detectors
     // ------------------------------------------------------------------------
 
-    assign up_rise = trim_code < RISE_FLIP;
-    assign up_fall = trim_code < FALL_FLIP;
-    assign dup     = (duty_code < (chop ? DUTY_FLIP1 : DUTY_FLIP0)) ^ chop;
+    int race_shift = 0, duty_shift = 0;
+
+    assign up_rise = trim_code < RISE_FLIP + race_shift;
+    assign up_fall = trim_code < FALL_FLIP + race_shift;
+    assign dup     = (duty_code < (chop ? DUTY_FLIP1 : DUTY_FLIP0) + duty_shift) ^ chop;
 
     // ------------------------------------------------------------------------
     // Run
@@ -216,6 +222,10 @@ module train_tb;
             violations++;
             offset_aligned = dut.offset;
         end
+        if (words == SHIFT_AT) begin
+            race_shift = RACE_SHIFT;
+            duty_shift = DUTY_SHIFT;
+        end
         if (DRIFT != 0 && words > DRIFT_FROM && words % 10 == 0)
             skew = SKEW + DRIFT * (words - DRIFT_FROM) / 100;
         if (trained && errors_trained < 0 && words == trained_at + 40)
@@ -252,8 +262,8 @@ module train_tb;
             $display("stage_words reset_%0d trim_%0d acquire_%0d coarse_%0d centre_%0d align_%0d data_%0d",
                      stage_seen[0], stage_seen[1], stage_seen[2], stage_seen[3], stage_seen[4],
                      stage_seen[5], stage_seen[6]);
-            $display("final skew %0d violations %0d errors_after_40 %0d searched_duty %0d searched_delay %0d",
-                     skew, violations, errors_trained, searched_duty, searched_delay);
+            $display("final skew %0d violations %0d errors_after_40 %0d searched_duty %0d searched_delay %0d duty_mean %0d",
+                     skew, violations, errors_trained, searched_duty, searched_delay, dut.duty_mean);
             $finish(0);
         end
     end
