@@ -160,7 +160,7 @@ RTL      := $(sort $(wildcard rtl/*.sv))
 RTL_TOP  := knitphase_top
 RTL_DIR  := build/rtl
 
-# Yosys maps a latch to a $$_DLATCH_ cell, so any such cell after synth fails the run
+# Yosys maps a latch to a $_DLATCH_ cell, so any such cell after synth fails the run
 rtl:
 	@for tool in verilator yosys; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
 	@mkdir -p $(RTL_DIR)
