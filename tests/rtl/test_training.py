@@ -97,3 +97,11 @@ def test_delay_tracking_steps_half_the_zone(tmp_path, shift, expected):
 def test_duty_tracking_follows_each_phase(tmp_path, shift, expected):
     found = train(tmp_path, SKEW=500, TRANSITIONS=0, WORDS=600, DUTY_SHIFT=shift, SHIFT_AT=300)
     assert found["duty_mean"] in expected
+
+
+def test_fifteen_slips_stay_in_budget(tmp_path):
+    # a receiver 74 bits behind the transmitter needs the last word offset
+    found = train(tmp_path, SKEW=125, CLOSED=CLOSED, LAG=74)
+    assert found["offset"] == 15
+    assert found["trained_at"] <= 256
+    assert found["errors_after_40"] == 0

@@ -18,6 +18,8 @@ module train_tb;
     parameter int WORDS       = 600;
     parameter int RETRAIN_AT  = 0;
     parameter int START       = 4;
+    // bits the receiver runs behind the transmitter
+    parameter int LAG         = 64;
     // detector flips moved by this many codes from word SHIFT_AT on
     parameter int RACE_SHIFT  = 0;
     parameter int DUTY_SHIFT  = 0;
@@ -108,7 +110,7 @@ module train_tb;
         return tx_bits[index];
     endfunction
 
-    // RX period k samples transmitted bits 2k and 2k+1, a fixed 64 bits behind the TX. The wrap 15 to 0
+    // RX period k samples transmitted bits 2k and 2k+1, LAG bits behind the TX. The wrap 15 to 0
     // moves the data clock half a step later, and the samplers see no extra or missing edge, so the
     // instant is unwrapped by a period there.
     int rx_period = 0;
@@ -125,7 +127,7 @@ module train_tb;
         if (data_last == 0 && data == 15) unwrapped -= 2000;
         data_last = data;
         for (int slot = 0; slot < 4; slot++) begin
-            base = (2 * rx_period - 64) * 1000 + unwrapped;
+            base = (2 * rx_period - LAG) * 1000 + unwrapped;
             if (base < 0) begin
                 rx_rise[3 - slot]  = 1'b0;
                 rx_early[3 - slot] = 1'b0;
