@@ -540,7 +540,7 @@ def blocks(point, folder, params=None):
     figures = merge(figures, {name.replace("sch_", "model_", 1): value for name, value in predicted.items()})
     figures = merge(figures, pick_figures(model, table["first_cut"]))
     figures = merge(figures, training)
-    figures["model_margin_1e12_ui"] = margin_estimate(tables, choice)
+    figures = merge(figures, margin_estimate(tables, choice))
     figures["sch_sampler_aperture_ps"] = table["aperture"] * 1e12
     figures["sch_sampler_aperture_spread_ps"] = abs(table["aperture_rise"] - table["aperture_fall"]) * 1e12
     figures = merge(figures, sampler["figures"])
@@ -578,9 +578,9 @@ def ring_at(model, choice):
 
 
 def margin_estimate(tables, choice):
-    """Timing margin at a bit error rate of 1e-12 from the lane model's statistical eye (an estimate)."""
+    """Timing margins at a bit error rate of 1e-12 from the lane model's statistical eye (an estimate)."""
     from . import lanemodel
-    return float(lanemodel.statistical_eye(tables, choice))
+    return lanemodel.eye_figures(tables, choice)
 
 
 # ----------------------------------------------------------------------------
@@ -659,7 +659,7 @@ def replayed(tables, choice, figures):
     from . import lanemodel
     progress("lane replayed on the model")
     found = lanemodel.replay(tables, choice, sequence("victim", LANE_BITS),
-                             {name: sequence(name, LANE_BITS) for name in ("aggressor1", "aggressor2")})
+                             (sequence("aggressor1", LANE_BITS), sequence("aggressor2", LANE_BITS)))
     eye = found["eye_height"] * 1e3
     early, late = found["margin_early"] * 1e12, found["margin_late"] * 1e12
     margin = min(early, late)

@@ -427,9 +427,9 @@ def doubles(tmp_path, monkeypatch):
         calls.append(("train", tables, Path(folder)))
         return dict(TRAINED)
 
-    def statistical_eye(tables, choice):
+    def eye_figures(tables, choice):
         calls.append(("statistical_eye", dict(choice)))
-        return 0.31
+        return {"model_margin_1e12_ui": 0.31, "model_margin_1e12_early_ui": 0.31, "model_margin_1e12_late_ui": 0.36}
 
     def replay(tables, choice, victim, aggressors):
         calls.append(("replay", dict(choice), victim, aggressors))
@@ -445,7 +445,7 @@ def doubles(tmp_path, monkeypatch):
         return {"sch_sampler_resolve_ps": 31.0}
 
     import knitphase
-    for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "statistical_eye": statistical_eye,
+    for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "eye_figures": eye_figures,
                                            "replay": replay}),
                             ("logic", {"train": train}),
                             ("samplerseeds", {"offset": offset, "resolve": resolve, "SamplerError": RuntimeError})):
@@ -534,7 +534,8 @@ def test_lane_runs_to_its_schedule(doubles, tmp_path, monkeypatch, capsys):
     assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 5, "early": 3, "late": 7}, schedule, VDD)
     replay = next(call for call in doubles if call[0] == "replay")
     assert (replay[1]["data"], replay[1]["early"], replay[1]["late"], replay[1]["code"]) == (5, 3, 7, 33)
-    assert list(replay[2][:127]) == list(prbs7(127)) and set(replay[3]) == {"aggressor1", "aggressor2"}
+    assert list(replay[2][:127]) == list(prbs7(127))
+    assert [list(line) for line in replay[3]] == [list(bench.sequence(name, bench.LANE_BITS)) for name in ("aggressor1", "aggressor2")]
     assert [call[2] for call in doubles if call[0] == "train"] == [tmp_path / "lane" / "logic"]
     assert deck[6] == START
     analysis = next(call for call in doubles if call[0] == "analyse_lane")
