@@ -290,10 +290,13 @@ def trained(point, folder, model, table, sampler=None):
         from . import lanemodel, logic
     except ImportError as error:
         raise spice.SimulationError(f"the lane model or the logic harness cannot be loaded: {error}") from None
-    progress("lane model tables")
-    tables = lanemodel.tables_from_plan(point, model, table, sampler=sampler)
-    progress("logic under Verilator on the lane model")
-    result = logic.train(tables, Path(folder) / "logic")
+    try:
+        progress("lane model tables")
+        tables = lanemodel.tables_from_plan(point, model, table, sampler=sampler)
+        progress("logic under Verilator on the lane model")
+        result = logic.train(tables, Path(folder) / "logic")
+    except (lanemodel.LaneModelError, logic.LogicError) as error:
+        raise spice.SimulationError(f"training on the lane model: {error}") from None
     found = checked_training(result)
     table["first_cut"] = table["choice"]
     table["choice"] = {"data": found["d"], "early": found["e"], "late": found["l"], "code": found["trim"],
@@ -658,8 +661,11 @@ def replayed(tables, choice, figures):
     model's error against the transistors on eye height and on the smaller margin."""
     from . import lanemodel
     progress("lane replayed on the model")
-    found = lanemodel.replay(tables, choice, sequence("victim", LANE_BITS),
-                             (sequence("aggressor1", LANE_BITS), sequence("aggressor2", LANE_BITS)))
+    try:
+        found = lanemodel.replay(tables, choice, sequence("victim", LANE_BITS),
+                                 (sequence("aggressor1", LANE_BITS), sequence("aggressor2", LANE_BITS)))
+    except lanemodel.LaneModelError as error:
+        raise spice.SimulationError(f"replay on the lane model: {error}") from None
     eye = found["eye_height"] * 1e3
     early, late = found["margin_early"] * 1e12, found["margin_late"] * 1e12
     margin = min(early, late)

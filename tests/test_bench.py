@@ -446,8 +446,9 @@ def doubles(tmp_path, monkeypatch):
 
     import knitphase
     for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "eye_figures": eye_figures,
+                                           "LaneModelError": ValueError,
                                            "replay": replay}),
-                            ("logic", {"train": train}),
+                            ("logic", {"train": train, "LogicError": RuntimeError}),
                             ("samplerseeds", {"offset": offset, "resolve": resolve, "SamplerError": RuntimeError})):
         module = SimpleNamespace(**functions)
         monkeypatch.setitem(sys.modules, f"knitphase.{name}", module)
@@ -691,3 +692,13 @@ def test_a_failing_sampler_run_fails_the_blocks_bench(doubles, tmp_path, monkeyp
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["blocks", "--corner", "tt"]) == 1
     assert "seed 7" in capsys.readouterr().err
+
+
+def test_a_failing_logic_run_fails_the_bench(doubles, tmp_path, monkeypatch, capsys):
+    def train(tables, folder):
+        raise RuntimeError("verilator build in build/logic is older than rtl/phase.sv")
+
+    monkeypatch.setattr(sys.modules["knitphase.logic"], "train", train)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["lane", "--corner", "tt"]) == 1
+    assert "older than rtl/phase.sv" in capsys.readouterr().err
