@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
+.PHONY: all help build cells channel deps tools lane blocks test plots clean logic_sim logic train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
 
 all: build
 
@@ -33,7 +33,9 @@ help:
 	@echo "make clk_rx_seeds CORNER=ss|ff   clk_rx duty trim code over 40 mismatch seeds"
 	@echo "make duty_det_seeds CORNER= SPEED=full|half   duty_det flips in both chop phases, seeds 1 to 40"
 	@echo "make plots              channel loss plot"
-	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
+	@echo "make logic              the logic bench: the RTL under Verilator against the lane model, every case"
+	@echo "make train CORNER=ss    one cold training on that corner's model tables, and doc/training_trace.png"
+	@echo "make eye, datasheet     not built yet (signoff/pending)"
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -57,7 +59,7 @@ tools:
 # Build
 # ----------------------------------------------------------------------------
 
-build: deps tools cells channel
+build: deps tools cells channel logic_sim
 
 cells: $(NETLIST)
 
@@ -151,6 +153,23 @@ duty_det_seeds: build
 	$(PYTHON) -m knitphase.dutyseeds --corner $(CORNER) --speed $(SPEED) --jobs 3
 
 # ----------------------------------------------------------------------------
+# Logic under Verilator
+# ----------------------------------------------------------------------------
+
+LOGIC_SIM := build/logic/knitphase_top
+
+logic_sim: $(LOGIC_SIM)
+
+$(LOGIC_SIM): $(wildcard rtl/*.sv) knitphase/logic.py $(VENV)/installed
+	$(PYTHON) -m knitphase.logic build
+
+logic: logic_sim
+	signoff sim $(CONFIG) logic
+
+train: logic_sim
+	$(PYTHON) -m knitphase.logicbench train --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -164,6 +183,6 @@ clean:
 # Not built yet
 # ----------------------------------------------------------------------------
 
-train eye datasheet:
+eye datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1

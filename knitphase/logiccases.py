@@ -1,0 +1,383 @@
+# ----------------------------------------------------------------------------
+# logiccases.py    self-checking cases of the logic bench
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import clockmodel, lanemodel, logic, pick
+from .logic import POSITIONS, UNTRAINED, ring_half_steps
+
+CORNERS     = ("tt", "ss", "ss_cold", "ff", "ff_hot")
+TRAIN_LIMIT = 256
+UI          = lanemodel.UI
+PERIOD      = lanemodel.PERIOD
+
+# register addresses and the training stage of the data phase
+REG_CONTROL  = 0
+REG_LATENCY  = 1
+REG_START    = 2
+PHASE_LIMIT  = 128
+DEFAULT      = 4
+
+# Trim codes may sit one code from the model's own emulation of the searches, since tracking
+# dithers about each flip; the delay code may sit half the zone width off, as tracking steps by it.
+DUTY_SLACK  = 1
+DELAY_SLACK = 2
+
+# the delay search's mode in the trim block, for the duty-forcing case
+DELAY_SEARCH = ["trims", "mode", 1]
+
+# drift of 10 C and 2 % supply on the clock path (architecture, section 5)
+WAKE_DRIFT = 10.0
+
+
+@dataclass
+class Case:
+    name:   str
+    review: str
+    rule:   str
+    runs:   list = field(default_factory=list)
+    judge_run: object = None
+    trains: bool = True
+
+    def judge(self, results, tables):
+        faults = []
+        for run, result in zip(self.runs, results):
+            found = [f"{result['name']}: {fault}" for fault in result["move_faults"]]
+            found += [f"{result['name']}: {fault}" for fault in self.judge_run(run, result, tables[run["tables"]])]
+            faults += found
+        return faults
+
+
+def default_run():
+    return {"registers": {}, "skew": 0.0, "seed": 1}
+
+
+# ----------------------------------------------------------------------------
+# Lane facts from the model tables
+# ----------------------------------------------------------------------------
+
+def first_cut(tables):
+    return tables["first_cut"]
+
+
+def instants(tables, duty=None, delay=None):
+    """Rising and falling data sampling instants of every position at the given codes."""
+    lane = lanemodel.checked(tables)
+    cut = lane.first_cut
+    clock = lanemodel.clock_at(lane, cut["duty"] if duty is None else duty, cut["code"] if delay is None else delay)
+    return (np.asarray(clock["ckd"]) + lane.aperture, np.asarray(clock["ckdb"]) + lane.aperture,
+            float(cut["eye_centre"]))
+
+
+def distance(tables, position, skew, duty=None, delay=None):
+    """Worse distance of the position's two sampling instants from the eye centre moved by skew."""
+    rise, fall, centre = instants(tables, duty, delay)
+    return max(abs(pick.wrap(rise[position] - centre - skew, UI)), abs(pick.wrap(fall[position] - centre - skew, UI)))
+
+
+def skew_for(tables, position):
+    """Skew in 0.5 ps steps over one UI that puts the eye centre nearest the position's instants."""
+    skews = np.arange(0.0, UI, 0.5e-12)
+    return float(skews[int(np.argmin([distance(tables, position, skew) for skew in skews]))])
+
+
+def crossing(tables, skew=0.0):
+    """The position whose instants lie nearest the data crossing, half a UI from the eye centre."""
+    return int(np.argmin([distance(tables, position, skew + UI / 2) for position in range(POSITIONS)]))
+
+
+def ring_distance(first, second):
+    steps = (first - second) % POSITIONS
+    return min(steps, POSITIONS - steps)
+
+
+def best_positions(tables, skew, duty, delay):
+    """Every position within a step of the best one for the eye centre at skew (both polarities alike)."""
+    costs = [distance(tables, position, skew, duty, delay) for position in range(POSITIONS)]
+    best = min(costs)
+    step = PERIOD / 15
+    return {position for position in range(POSITIONS) if costs[position] <= best + step + 1e-15}
+
+
+# ----------------------------------------------------------------------------
+# Rules shared by the cases
+# ----------------------------------------------------------------------------
+
+def trained_cleanly(result, limit=TRAIN_LIMIT):
+    faults = []
+    if result["train_word_clocks"] > limit:
+        shown = "no good word" if result["train_word_clocks"] == UNTRAINED else f"{result['train_word_clocks']}"
+        faults.append(f"first good word {shown}, limit {limit}")
+    if result["word_errors"]:
+        faults.append(f"{result['word_errors']} word errors after the first good word")
+    if not result["trained"]:
+        faults.append("not trained at the end")
+    return faults
+
+
+def trims_converged(result, tables):
+    cut = first_cut(tables)
+    faults = []
+    if abs(result["duty"] - cut["duty"]) > DUTY_SLACK:
+        faults.append(f"duty code {result['duty']}, the model's search gives {cut['duty']}")
+    if abs(result["trim"] - cut["code"]) > DELAY_SLACK:
+        faults.append(f"delay code {result['trim']}, the model's search gives {cut['code']}")
+    return faults
+
+
+def spacing(result, latency=logic.LATENCY):
+    """Early and late at least two whole steps (four half steps) from data in time, wherever all
+    three have rested for the loop latency in the data stage."""
+    trace = result["trace"]
+    faults = []
+    for index in range(latency, len(trace["d"])):
+        if trace["stage"][index] != 6:
+            continue
+        window = slice(index - latency, index + 1)
+        if any(len(set(trace[name][window])) > 1 for name in ("d", "e", "l")):
+            continue
+        d, e, l = trace["d"][index], trace["e"][index], trace["l"][index]
+        before, after = ring_half_steps(e, d), ring_half_steps(d, l)
+        if not 4 <= before <= 6 or not 4 <= after <= 6:
+            faults.append(f"word clock {index}: early {e}, data {d}, late {l} lie {before} and {after} half steps apart")
+            break
+    return faults
+
+
+def centred(result, tables, skew):
+    allowed = best_positions(tables, skew, result["duty"], result["trim"])
+    if result["d"] not in allowed:
+        return [f"data position {result['d']} is not within a step of the eye centre ({sorted(allowed)})"]
+    return []
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def cold(tables):
+    """Cold training at every corner's tables from every start position."""
+    case = Case("cold", "R10, train_time", "every run reaches its first good word within 256 word clocks with no "
+                "word error after it, the trims within a code or two of the model's searches and data within a "
+                "step of the eye centre")
+    for corner in CORNERS:
+        for start in range(POSITIONS):
+            case.runs.append({"name": f"cold_{corner}_start{start}", "tables": corner, "skew": 0.0,
+                              "registers": {str(REG_START): start}})
+    case.judge_run = lambda run, result, table: (trained_cleanly(result) + trims_converged(result, table)
+                                                 + centred(result, table, run["skew"]))
+    return case
+
+
+def on_crossing(tables):
+    """Acquisition that starts on the data crossing, at every corner."""
+    case = Case("crossing", "N1", "starting on the data crossing, every run reaches its first good word within 256 "
+                "word clocks with no word error after it and data within a step of the eye centre")
+    for corner in CORNERS:
+        start = crossing(tables[corner])
+        case.runs.append({"name": f"crossing_{corner}_start{start}", "tables": corner, "skew": 0.0,
+                          "registers": {str(REG_START): start}})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + centred(result, table, run["skew"])
+    return case
+
+
+def narrow_eye(tables, corner="ss", width=80e-12, step=3e-12):
+    """An 80 ps eye at the ss tables, skew swept over one UI in 3 ps steps."""
+    case = Case("eye80", "R3", "with the eye narrowed to 80 ps, every skew of a UI in 3 ps steps reaches its first "
+                "good word within 256 word clocks with no word error after it")
+    scale = min(1.0, width / first_cut(tables[corner])["eye_width"])
+    for index, skew in enumerate(np.arange(0.0, UI, step)):
+        start = index % POSITIONS
+        case.runs.append({"name": f"eye80_{corner}_skew{skew * 1e12:.0f}_start{start}", "tables": corner,
+                          "skew": float(skew), "eye_scale": scale, "registers": {str(REG_START): start}})
+    case.judge_run = lambda run, result, table: trained_cleanly(result)
+    return case
+
+
+def skew_sweep(tables, corners=("ss", "tt", "ff"), step=5e-12):
+    """Clock-to-data skew over one UI in 5 ps steps, every start, at the ss, tt and ff tables."""
+    case = Case("skew", "R1, R8", "every skew of a UI in 5 ps steps, the starts taking every position in turn, "
+                "reaches its first good word within 256 word clocks with no word error after it and data within a "
+                "step of the eye centre")
+    for corner in corners:
+        for index, skew in enumerate(np.arange(0.0, UI + 1e-15, step)):
+            start = (index * 5) % POSITIONS
+            case.runs.append({"name": f"skew_{corner}_skew{skew * 1e12:.0f}_start{start}", "tables": corner,
+                              "skew": float(skew), "registers": {str(REG_START): start}})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + centred(result, table, run["skew"])
+    return case
+
+
+def wrap_while_tracking(tables, corners=("ss", "ff")):
+    """A wrap forced while tracking: the clock path drifts until data crosses 7 to 8 or 15 to 0."""
+    case = Case("wrap", "R6", "data rests at 7 or 15, the clock path then drifts 40 ps earlier in 1 ps steps so "
+                "that tracking crosses the forward wrap; the wrap must happen, with no word error and the word "
+                "offset unchanged from alignment to the end")
+    for corner in corners:
+        for rest in (7, 15):
+            skew = skew_for(tables[corner], rest)
+            drift = [[16 + 3 * index, -1.0] for index in range(40)]
+            case.runs.append({"name": f"wrap_{corner}_rest{rest}", "tables": corner, "skew": skew,
+                              "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 3 * 40 + 64,
+                              "wrap": [rest, (rest + 1) % POSITIONS]})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + wrapped(run, result)
+    return case
+
+
+def wrapped(run, result):
+    trace = result["trace"]
+    before, after = run["wrap"]
+    faults = []
+    if not any(trace["d"][index - 1] == before and trace["d"][index] == after for index in range(1, len(trace["d"]))):
+        faults.append(f"data never moved from {before} to {after}")
+    aligned = [trace["offset"][index] for index in range(len(trace["d"])) if trace["aligned"][index]]
+    if len(set(aligned)) > 1:
+        faults.append(f"the word offset changed after alignment ({sorted(set(aligned))})")
+    return faults
+
+
+def retrain_from_twelve(tables, corners=("ss", "tt")):
+    """Retraining while data rests at position 12."""
+    case = Case("retrain", "N4", "data rests at 12 and retraining is requested 32 word clocks after training; every "
+                "position then moves in single steps, data leaves 12 only by a step, and the retrained lane reaches "
+                "a good word within 256 word clocks of the request with no word error after it")
+    for corner in corners:
+        skew = skew_for(tables[corner], 12)
+        case.runs.append({"name": f"retrain_{corner}", "tables": corner, "skew": skew,
+                          "registers": {str(REG_START): 12}, "writes": [[32, REG_CONTROL, 1]], "tracking": 32 + 320,
+                          "retrain_after": 32})
+    case.judge_run = lambda run, result, table: retrained(run, result)
+    return case
+
+
+def retrained(run, result):
+    trace = result["trace"]
+    faults = []
+    trained = trace["trained"]
+    first = next((index for index, value in enumerate(trained) if value), None)
+    if first is None:
+        return ["never trained before the retrain request"]
+    request = first + run["retrain_after"]
+    if trace["d"][request] != 12:
+        faults.append(f"data rests at {trace['d'][request]}, not 12, when retraining is requested")
+    dropped = next((index for index in range(request, len(trained)) if not trained[index]), None)
+    if dropped is None:
+        return faults + ["trained never dropped after the retrain request"]
+    again = next((index for index in range(dropped, len(trained)) if trained[index]), None)
+    if again is None:
+        return faults + ["the lane never retrained"]
+    good, _ = logic.first_good_word(trace["rx_word"][again:], trace["valid"][again:], trace["sent"][again:])
+    if good is None or again + good - request > TRAIN_LIMIT:
+        faults.append(f"no good word within {TRAIN_LIMIT} word clocks of the retrain request")
+    else:
+        errors, _ = logic.word_errors(trace["rx_word"], trace["valid"], trace["sent"], again + good)
+        if errors:
+            faults.append(f"{errors} word errors after retraining")
+    return faults
+
+
+def resting(tables, corner="ss", rests=(0, 7, 8, 15)):
+    """Tracking from the worst resting positions, beside the wraps, through the wake drift and back."""
+    case = Case("resting", "N5", "data rests beside a wrap (0, 7, 8, 15), then the clock path drifts 10 ps later, "
+                "20 ps earlier and 10 ps later again in 1 ps steps; no word error, and wherever all three positions "
+                "rest, early and late lie two or three steps (four to six half steps) from data")
+    for rest in rests:
+        skew = skew_for(tables[corner], rest)
+        drift = [[16 + 4 * index, 1.0 if index < 10 or index >= 30 else -1.0] for index in range(40)]
+        case.runs.append({"name": f"resting_{corner}_rest{rest}", "tables": corner, "skew": skew,
+                          "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 4 * 40 + 32})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + spacing(result)
+    return case
+
+
+def duty_parked(tables, corners=("ss", "ff")):
+    """The duty loop with the data mux parked at 12, on a channel with no transitions."""
+    case = Case("duty_parked", "E1", "data is parked at 12 (no transitions, so no votes); data never leaves 12, and "
+                "the duty code over the last 64 word clocks stays within a code of the model's search", trains=False)
+    for corner in corners:
+        case.runs.append({"name": f"duty_parked_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
+                          "registers": {str(REG_START): 12}})
+    case.judge_run = lambda run, result, table: parked(result, table)
+    return case
+
+
+def parked(result, tables):
+    trace = result["trace"]
+    faults = []
+    trims = [index for index, stage in enumerate(trace["stage"]) if stage not in (0, 1)]
+    if not trims:
+        return ["the trim stage never ended"]
+    if set(trace["d"][trims[0]:]) != {12}:
+        faults.append(f"data left 12 ({sorted(set(trace['d'][trims[0]:]))})")
+    duty = first_cut(tables)["duty"]
+    late = trace["duty"][-logic.TRACKING:]
+    if max(abs(code - duty) for code in late) > DUTY_SLACK:
+        faults.append(f"duty code {min(late)} to {max(late)} over the last word clocks, the model's search gives {duty}")
+    return faults
+
+
+def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
+    """The duty code forced three codes off during the delay search."""
+    case = Case("duty_forced", "E3, G4", "the model sees the duty code three codes off while the delay is searched; "
+                "the delay code found is within a code of the model's search at that forced duty and within "
+                "two of the unforced code, and training still reaches a good word within 256 word clocks")
+    for corner in corners:
+        for offset in offsets:
+            case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
+                              "registers": {}, "duty_force": {"offset": offset, "while": DELAY_SEARCH}})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + forced(run, result, table)
+    return case
+
+
+def forced(run, result, tables):
+    trace = result["trace"]
+    offset = run["duty_force"]["offset"]
+    ends = [index for index in range(1, len(trace["d"]))
+            if trace["applied_duty"][index - 1] - trace["duty"][index - 1] == offset
+            and trace["applied_duty"][index] == trace["duty"][index]]
+    if not ends:
+        return ["the duty code was never forced"]
+    found = trace["trim"][ends[0]]
+    model = lanemodel.checked(tables).clock
+    expected = clockmodel.emulate(model, duty_offset=offset)["delay"]
+    faults = []
+    if abs(found - expected) > 1:
+        faults.append(f"delay code {found} after the forced search, the model's search gives {expected}")
+    if abs(found - first_cut(tables)["code"]) > DELAY_SLACK:
+        faults.append(f"delay code {found} after the forced search, {first_cut(tables)['code']} unforced")
+    return faults
+
+
+def no_transitions(tables, corners=("ss", "tt", "ff")):
+    """A channel with no transitions: training must time out while both trims converge."""
+    case = Case("no_transitions", "calibration that cannot succeed", "with a constant channel the phase stage times "
+                "out within its 128 word clocks with train_timeout set and never trained, and both trim codes end "
+                "within a code or two of the model's searches", trains=False)
+    for corner in corners:
+        case.runs.append({"name": f"no_transitions_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
+                          "registers": {}})
+    case.judge_run = lambda run, result, table: timed_out(result) + trims_converged(result, table)
+    return case
+
+
+def timed_out(result):
+    trace = result["trace"]
+    faults = []
+    if not result["train_timeout"]:
+        faults.append("train_timeout is not set")
+    if any(trace["trained"]):
+        faults.append("trained was set")
+    phase = [index for index, stage in enumerate(trace["stage"]) if stage in (2, 3, 4)]
+    raised = next((index for index, value in enumerate(trace["timeout"]) if value), None)
+    if phase and raised is not None and raised - phase[0] > PHASE_LIMIT + logic.LATENCY:
+        faults.append(f"the time-out came {raised - phase[0]} word clocks into the phase stage")
+    return faults
+
+
+def cases(tables):
+    return [cold(tables), on_crossing(tables), narrow_eye(tables), skew_sweep(tables), wrap_while_tracking(tables),
+            retrain_from_twelve(tables), resting(tables), duty_parked(tables), duty_forced(tables),
+            no_transitions(tables)]
