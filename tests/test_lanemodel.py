@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------
+# test_lanemodel.py    lane model on tables with known answers
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from knitphase import clockmodel, lanemodel
+
+UI = lanemodel.UI
+T = lanemodel.PERIOD
+STEPS = int(round(UI / lanemodel.STEP))
+VDD = 0.7
+VREF = 0.75 * VDD
+HEIGHT = 0.2
+EDGE = 10e-12
+LAG = 300e-12
+
+
+# ----------------------------------------------------------------------------
+# Synthetic tables
+# ----------------------------------------------------------------------------
+
+def trapezoid(offsets, start, height, edge=EDGE):
+    """height from start to start + UI, with linear edges of `edge` centred on the bit boundaries."""
+    return height * np.interp(offsets, [start - edge / 2, start + edge / 2, start + UI - edge / 2, start + UI + edge / 2],
+                              [0.0, 1.0, 1.0, 0.0], left=0.0, right=0.0)
+
+
+def clock(stage_code=32, per_code=0.1e-12):
+    """A uniform line whose stage delay is T/15 at code stage_code, 50 % duty, mux legs of no delay."""
+    stages = np.array([0, 1, 2, 3, 4, 5, 6, 7, 7.5])
+    stage = T / 15 - stage_code * per_code
+    base = np.zeros((9, 2))
+    base[:8, 0] = stages[:8] * stage
+    base[:8, 1] = T / 2 + stages[:8] * stage
+    base[8, 1] = 7.5 * stage
+    base[8, 0] = T / 2 + 7.5 * stage
+    weights = np.zeros((6, 9, 2))
+    for bit in range(6):
+        weights[bit, :, 0] = stages * per_code * (1 << bit)
+        weights[bit, :, 1] = stages * per_code * (1 << bit)
+        weights[bit, 8, :] = 7.5 * per_code * (1 << bit)
+        weights[bit, 0, :] = 0.0
+    legs = {"ckd_rise": 0.0, "ckd_fall": 0.0, "ckdb_rise": 0.0, "ckdb_fall": 0.0}
+    return {"period": T, "rules": {"delay_bits": 6, "duty_bits": 6, "chop_phases": 2, "tracking": 8,
+                                   "race_order": ["rise", "fall"]},
+            "base": base.tolist(), "delay_weights": weights.tolist(), "delay_pairs": np.zeros((9, 2)).tolist(),
+            "duty_strengths": [10.0, 10.0], "duty_coefficients": np.zeros((2, 9, 2)).tolist(),
+            "duty_ref": 32, "delay_ref": 32, "flips": {"rise": 0.0, "fall": 0.0, "duty": [0.0, 0.0]},
+            "mux": {"0": dict(legs), "1": dict(legs)}}
+
+
+def tables(post=0.0, aggressor=0.0, aperture=10e-12, rj=0.0, noise=0.0, sigma=0.0):
+    """A victim pulse of HEIGHT for one UI after LAG (and a post cursor), the eye centre at LAG + UI / 2."""
+    offsets = -2 * UI + np.arange(22 * STEPS) * 1e-12
+    victim = trapezoid(offsets, LAG, HEIGHT) + trapezoid(offsets, LAG + UI, post)
+    other = trapezoid(offsets, LAG, aggressor)
+    return {"format": 2, "generator": "tests/test_lanemodel.py", "corner": {"name": "nokit"},
+            "vdd": VDD, "vref": VREF, "unit": UI, "period": T, "reference": 100e-12, "aperture": aperture,
+            "pulse": {"step": 1e-12, "start": -2 * UI, "baseline": VREF - HEIGHT / 2, "victim": victim.tolist(),
+                      "aggressor1": other.tolist(), "aggressor2": other.tolist()},
+            "clock": clock(),
+            "sampler": {"offset_sigma": sigma, "resolution": 34e-12},
+            "assumed": {"rj_rms": rj, "noise_rms": noise},
+            "first_cut": {"data": 0, "early": 14, "late": 2, "code": 32, "duty": 32, "eye_centre": LAG + UI / 2,
+                          "eye_height": HEIGHT, "eye_width": UI - EDGE}}
+
+
+def centred(found, offset=0.0):
+    """The data position and a skew putting the rising instant offset after the eye centre."""
+    lane = lanemodel.checked(found)
+    ring = lanemodel.clock_at(lane, 32, 32)
+    instant = ring["ckd"][0] + lane.aperture
+    skew = instant - offset - (LAG + UI / 2)
+    return skew - UI * np.floor(skew / UI)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_synthetic_tables_pass_the_check():
+    lane = lanemodel.checked(tables())
+    assert lane.vref == pytest.approx(VREF)
+    assert lanemodel.cursors(lane) == 22
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.pop("pulse"),
+    lambda t: t.pop("clock"),
+    lambda t: t.update(format=1),
+    lambda t: t["pulse"]["victim"].__setitem__(40, float("nan")),
+    lambda t: t["pulse"].update(victim=t["pulse"]["victim"][:-7]),
+    lambda t: t["pulse"].update(victim="garbled"),
+    lambda t: t["clock"].update(base=[[0.0, 0.0]] * 8),
+    lambda t: t["clock"]["mux"].pop("1"),
+    lambda t: t["clock"]["flips"].update(duty=[0.0]),
+    lambda t: t["sampler"].pop("offset_sigma"),
+    lambda t: t["assumed"].update(rj_rms=-1e-12),
+    lambda t: t["first_cut"].update(data=16),
+    lambda t: t.update(unit=2 * UI),
+])
+def test_damaged_tables_fail(damage):
+    found = tables()
+    damage(found)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.checked(found)
+
+
+def test_missing_tables_file_fails(tmp_path):
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.load("nokit", tmp_path)
+
+
+def test_garbled_tables_file_fails(tmp_path):
+    (tmp_path / "nokit.json").write_text("{format: 2")
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.load("nokit", tmp_path)
+
+
+def test_clock_table_round_trips():
+    model = lanemodel.clock_model(clock())
+    again = lanemodel.clock_model(json.loads(json.dumps(lanemodel.clock_table(model))))
+    assert np.array_equal(model.base, again.base)
+    assert clockmodel.emulate(model)["delay"] == clockmodel.emulate(again)["delay"]
+
+
+# ----------------------------------------------------------------------------
+# Superposition and replay
+# ----------------------------------------------------------------------------
+
+def test_single_bit_gives_its_pulse():
+    lane = lanemodel.checked(tables())
+    times = np.array([LAG + UI / 2, LAG + 3 * UI / 2, 5 * UI + LAG + UI / 2])
+    bits = np.zeros(10, dtype=int)
+    bits[5] = 1
+    lines = {"victim": (bits, False), "aggressor1": ([0], True), "aggressor2": ([0], True)}
+    volts = lanemodel.superpose(lane, times, lines)
+    assert volts == pytest.approx([lane.base, lane.base, lane.base + HEIGHT])
+
+
+def test_replay_eye_of_a_single_cursor():
+    found = tables()
+    skew = centred(found)
+    result = lanemodel.replay(found, found["first_cut"], skew=skew)
+    assert result["eye_height"] == pytest.approx(HEIGHT, abs=1e-4)
+    assert result["margin_early"] + result["margin_late"] == pytest.approx(UI, abs=1.5e-12)
+
+
+def test_replay_post_cursor_closes_the_eye_by_its_height():
+    found = tables(post=0.05)
+    result = lanemodel.replay(found, found["first_cut"], skew=centred(found))
+    assert result["eye_height"] == pytest.approx(HEIGHT - 0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("late", [20e-12, -20e-12])
+def test_replay_margins_follow_the_instant(late):
+    found = tables()
+    result = lanemodel.replay(found, found["first_cut"], skew=centred(found, late))
+    assert result["margin_late_rise"] == pytest.approx(UI / 2 - late, abs=1.5e-12)
+    assert result["margin_early_rise"] == pytest.approx(UI / 2 + late, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("duty_shift", [15e-12, -15e-12])
+def test_replay_takes_the_worse_sampler(duty_shift):
+    found = tables()
+    found["clock"]["mux"]["0"]["ckdb_rise"] = duty_shift
+    found["clock"]["mux"]["1"]["ckdb_rise"] = duty_shift
+    result = lanemodel.replay(found, found["first_cut"], skew=centred(found))
+    assert result["margin_early"] == min(result["margin_early_rise"], result["margin_early_fall"])
+    assert result["margin_late"] == min(result["margin_late_rise"], result["margin_late_fall"])
+    assert result["margin_late_fall"] == pytest.approx(UI / 2 - duty_shift, abs=1.5e-12)
+    assert result["margin"] == pytest.approx(UI / 2 - abs(duty_shift), abs=1.5e-12)
+
+
+def test_replay_refuses_a_bad_code():
+    found = tables()
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.replay(found, {"data": 0, "early": 14, "late": 2, "code": 64, "duty": 32})
+
+
+# ----------------------------------------------------------------------------
+# Link
+# ----------------------------------------------------------------------------
+
+def test_link_early_and_late_are_folded_ring_distances():
+    link = lanemodel.Link(tables())
+    found = link.instants(32, 32, 1, 14, 3)
+    assert found["early"] == pytest.approx(-2.5 * T / 15, abs=1e-15)
+    assert found["late"] == pytest.approx(2 * T / 15, abs=1e-15)
+    assert found["fall"] == pytest.approx(T / 2, abs=1e-15)
+
+
+def test_link_reads_the_sent_bits_at_the_eye_centre():
+    found = tables()
+    link = lanemodel.Link(found, skew=centred(found))
+    words = [link.word(32, 32, 0, 0, 14, 2) for _ in range(6)]
+    for word in words[1:]:
+        serial = np.stack([word["rise"], word["fall"]], axis=1).reshape(-1).tolist()
+        assert serial == word["expected"]
+        assert word["early"] == word["rise"] and word["late"] == word["rise"]
+    assert words[0]["sent"] == [(0xF350 >> (15 - bit)) & 1 for bit in range(16)]
+
+
+@pytest.mark.parametrize("early, late, wrong", [(11, 2, "early"), (14, 5, "late")])
+def test_link_sampler_past_an_edge_misses(early, late, wrong):
+    found = tables()
+    link = lanemodel.Link(found, skew=centred(found))
+    link.send_prbs()
+    errors = {"early": 0, "late": 0}
+    for _ in range(12):
+        word = link.word(32, 32, 0, 0, early, late)
+        for name in errors:
+            errors[name] += sum(a != b for a, b in zip(word[name], word["rise"]))
+    assert errors[wrong] > 10
+    assert errors["early" if wrong == "late" else "late"] == 0
+
+
+def test_link_votes_follow_the_delay_code():
+    link = lanemodel.Link(tables())
+    slow = link.word(32, 20, 0, 0, 14, 2)
+    fast = link.word(32, 44, 0, 0, 14, 2)
+    assert (slow["up_rise"], slow["up_fall"]) == (1, 1)
+    assert (fast["up_rise"], fast["up_fall"]) == (0, 0)
+
+
+def test_link_dup_is_inverted_in_chop_phase_one():
+    link = lanemodel.Link(tables())
+    first = link.word(32, 32, 0, 0, 14, 2)
+    second = link.word(32, 32, 1, 0, 14, 2)
+    assert first["duty_up"] == second["duty_up"]
+    assert second["dup"] == 1 - first["dup"]
+
+
+def test_link_forward_turn_moves_two_bits():
+    found = tables()
+    link = lanemodel.Link(found, skew=centred(found))
+    link.send_prbs()
+    link.word(32, 32, 0, 0, 14, 2)
+    start = link.word(32, 32, 0, 0, 14, 2)
+    for position in list(range(1, 16)) + [0]:
+        link.word(32, 32, 0, position, position, position)
+    after = link.word(32, 32, 0, 0, 14, 2)
+
+    def lag(word):
+        first = 16 * word["word"]
+        return [n - first for n in range(max(0, first - 20), first + 20)
+                if link.bits[n:n + 16].tolist() == word["expected"]]
+
+    assert lag(after) == [value + 2 for value in lag(start)]
+
+
+def test_link_without_transitions_sends_a_constant():
+    link = lanemodel.Link(tables(), transitions=False)
+    link.send_prbs()
+    words = [link.word(32, 32, 0, 0, 14, 2) for _ in range(4)]
+    assert all(set(word["sent"]) == {1} for word in words)
+
+
+def test_link_is_repeatable_with_its_seed():
+    found = tables(rj=3e-12, noise=20e-3, sigma=5e-3)
+    first = [lanemodel.Link(found, seed=7).word(32, 32, 0, 3, 1, 5) for _ in range(2)]
+    assert first[0] == first[1]
+
+
+def test_link_narrower_eye_misses_near_the_edge():
+    found = tables()
+    errors = []
+    for scale in (1.0, 0.5):
+        link = lanemodel.Link(found, skew=centred(found, 40e-12), eye_scale=scale)
+        link.send_prbs()
+        count = 0
+        for _ in range(20):
+            word = link.word(32, 32, 0, 0, 14, 2)
+            serial = np.stack([word["rise"], word["fall"]], axis=1).reshape(-1)
+            count += int(np.sum(serial != np.array(word["expected"])))
+        errors.append(count)
+    assert errors[0] == 0 and errors[1] > 0
+
+
+@pytest.mark.parametrize("arguments", [dict(skew=25.0), dict(eye_scale=0.0), dict(eye_scale=1.5)])
+def test_link_refuses_bad_arguments(arguments):
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.Link(tables(), **arguments)
+
+
+def test_link_refuses_a_bad_position():
+    link = lanemodel.Link(tables())
+    with pytest.raises(lanemodel.LaneModelError):
+        link.word(32, 32, 0, 16, 14, 2)
+
+
+def test_drift_moves_the_instants():
+    found = tables()
+    link = lanemodel.Link(found)
+    before = link.instants(32, 32, 0, 14, 2)["target"]
+    link.drift(5.0)
+    assert link.instants(32, 32, 0, 14, 2)["target"] - before == pytest.approx(5e-12, abs=1e-16)
+    with pytest.raises(lanemodel.LaneModelError):
+        link.drift(5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Statistical eye
+# ----------------------------------------------------------------------------
+
+def test_isi_density_of_two_terms():
+    density = lanemodel.isi_density([2e-3, -1e-3], -1e-3, 4, 1e-3)
+    assert density == pytest.approx([0.25, 0.25, 0.25, 0.25])
+
+
+def test_statistical_margin_of_a_clean_pulse():
+    found = tables(rj=1e-12, noise=1e-3)
+    lane = lanemodel.checked(found)
+    shifts, rates = lanemodel.bathtub(lane, LAG + UI / 2, offset=0.0)
+    early, late = lanemodel.tub_margins(shifts, rates)
+    # the crossings lie UI / 2 either side; random jitter takes about 7 sigma of each
+    assert early == pytest.approx(UI / 2 - 7e-12, abs=1.5e-12)
+    assert late == pytest.approx(UI / 2 - 7e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("late", [20e-12, -20e-12])
+def test_statistical_margin_takes_the_smaller_side(late):
+    found = tables(rj=1e-12, noise=1e-3)
+    lane = lanemodel.checked(found)
+    shifts, rates = lanemodel.bathtub(lane, LAG + UI / 2 + late, offset=0.0)
+    early_side, late_side = lanemodel.tub_margins(shifts, rates)
+    assert late_side - early_side == pytest.approx(-2 * late, abs=2e-12)
+
+
+def test_statistical_eye_reports_the_worse_side_in_ui():
+    found = tables(rj=1e-12, noise=1e-3)
+    result = lanemodel.statistical_eye(found, found["first_cut"])
+    assert result["margin"] == min(result["margin_early"], result["margin_late"])
+    assert 0 < result["margin"] < 0.5
+
+
+def test_tub_margins_of_a_closed_instant_are_zero():
+    shifts = np.arange(-5, 6) * 1e-12
+    assert lanemodel.tub_margins(shifts, np.ones(11)) == (0.0, 0.0)
