@@ -30,6 +30,10 @@ STEP   = 1e-12
 BEFORE = 2
 AFTER  = 20
 
+# The aggressors' responses stop 16 unit intervals after launch, because the pulse run starts the
+# victim's run of ones 18 after the second aggressor's bit.
+CROSSTALK = 16
+
 # figures no block run gives yet
 ASSUMED = {"rj_rms": 1e-12, "noise_rms": 1e-3}
 SAMPLER = {"offset_sigma": 5.3e-3, "resolution": 34e-12}
@@ -163,13 +167,16 @@ def clock_model(table):
 
 def pulse_table(pulse):
     """Victim and aggressor responses on a 1 ps grid, the baseline, and the run of ones beside its superposition."""
-    responses = {name: pick.pulse_of(pulse, name, UI, BEFORE, AFTER) for name in ("victim", "aggressor1", "aggressor2")}
+    responses = {name: pick.pulse_of(pulse, name, UI, BEFORE, AFTER if name == "victim" else CROSSTALK)
+                 for name in ("victim", "aggressor1", "aggressor2")}
+    steps = int(round(UI / STEP))
+    # np.arange on a float grid can give one point more than the span holds
+    responses = {name: response[:len(response) - len(response) % steps] for name, response in responses.items()}
     base = pick.baseline(pulse, UI)
     time, pad = pulse["time"], pulse["pad"]
     settled = time > (pulse["bits"]["ones"] + AFTER) * UI
     if np.count_nonzero(settled) < 2:
         raise LaneModelError("the pulse run ends before its run of ones has settled")
-    steps = int(round(UI / STEP))
     return {"step": STEP, "start": -BEFORE * UI, "baseline": base,
             **{name: [round(float(value), 7) for value in response] for name, response in responses.items()},
             "ones_level": float(np.mean(pad[settled])),
