@@ -14,7 +14,7 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
+.PHONY: all help build cells channel deps tools lane blocks test plots clean tables train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
 
 all: build
 
@@ -32,6 +32,7 @@ help:
 	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
 	@echo "make clk_rx_seeds CORNER=ss|ff   clk_rx duty trim code over 40 mismatch seeds"
 	@echo "make duty_det_seeds CORNER= SPEED=full|half   duty_det flips in both chop phases, seeds 1 to 40"
+	@echo "make tables CORNER=     the lane model's tables from the block decks at one corner"
 	@echo "make plots              channel loss plot"
 	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
 
@@ -77,6 +78,9 @@ channel: deps
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+tables: build
+	$(PYTHON) -m knitphase.lanemodel tables --corner $(CORNER)
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)

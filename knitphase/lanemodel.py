@@ -620,17 +620,31 @@ def recorded(corner, path=RECORD):
 
 
 def agreement(tables, record):
-    """Model against the transistor lane at the same codes: |model - schematic| / schematic in percent."""
+    """Model against the transistor lane at the same codes: |model - schematic| / schematic in percent,
+    the margin being the smaller of early and late on each side."""
     found = replay(tables, record["codes"])
     schematic_margin = min(record["margin_early"], record["margin_late"])
-    return {"model_eye_height_mv": found["eye_height"] * 1e3,
+    if record["eye_height"] <= 0 or schematic_margin <= 0:
+        raise LaneModelError("the transistor lane's eye is closed, so no agreement can be formed")
+    return {"model_replay_eye_height_mv": found["eye_height"] * 1e3,
             "sch_eye_height_mv": record["eye_height"] * 1e3,
             "model_eye_error_pct": abs(found["eye_height"] - record["eye_height"]) / record["eye_height"] * 100,
-            "model_margin_early_ps": found["margin_early"] * 1e12,
-            "model_margin_late_ps": found["margin_late"] * 1e12,
-            "model_margin_ps": found["margin"] * 1e12,
-            "sch_margin_ps": schematic_margin * 1e12,
+            "model_replay_margin_early_ps": found["margin_early"] * 1e12,
+            "model_replay_margin_late_ps": found["margin_late"] * 1e12,
+            "sch_margin_early_ps": record["margin_early"] * 1e12,
+            "sch_margin_late_ps": record["margin_late"] * 1e12,
             "model_margin_error_pct": abs(found["margin"] - schematic_margin) / schematic_margin * 100}
+
+
+def compare_lane(tables, codes, figures):
+    """The agreement figures of a lane run, from its own analyse_lane figures at the codes it ran."""
+    names = ("sch_eye_height_mv", "sch_margin_early_ps", "sch_margin_late_ps")
+    if any(name not in figures for name in names):
+        raise LaneModelError("the lane figures lack the eye height or a margin")
+    record = {"codes": codes_of(codes), "eye_height": figures["sch_eye_height_mv"] * 1e-3,
+              "margin_early": figures["sch_margin_early_ps"] * 1e-12,
+              "margin_late": figures["sch_margin_late_ps"] * 1e-12}
+    return {name: value for name, value in agreement(tables, record).items() if not name.startswith("sch_")}
 
 
 # ----------------------------------------------------------------------------
@@ -735,6 +749,13 @@ def statistical_eye(tables, codes, target=TARGET_BER, rj=None, noise=None):
     return found
 
 
+def eye_figures(tables, codes):
+    """The statistical eye's figures at the codes, in UI (an estimate)."""
+    found = statistical_eye(tables, codes)
+    return {"model_margin_1e12_ui": found["margin"], "model_margin_1e12_early_ui": found["margin_early"],
+            "model_margin_1e12_late_ui": found["margin_late"]}
+
+
 def plot_bathtub(found, corner, path=BATHTUB):
     import matplotlib
     matplotlib.use("Agg")
@@ -806,7 +827,7 @@ def skew_sweep(tables, step=1e-12):
     first = lane.first_cut
     clock = clock_at(lane, first["duty"], first["code"])
     rows = []
-    for skew in np.arange(0.0, UI, step):
+    for skew in np.arange(int(round(UI / step))) * step:
         data = picked_position(lane, clock, skew)
         codes = {"data": data, "early": (data - 2) % 16, "late": (data + 2) % 16, "code": first["code"],
                  "duty": first["duty"]}

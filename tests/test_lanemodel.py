@@ -342,3 +342,132 @@ def test_statistical_eye_reports_the_worse_side_in_ui():
 def test_tub_margins_of_a_closed_instant_are_zero():
     shifts = np.arange(-5, 6) * 1e-12
     assert lanemodel.tub_margins(shifts, np.ones(11)) == (0.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Tables from a plan
+# ----------------------------------------------------------------------------
+
+def plan_run(aggressor=0.01):
+    """A pulse run as bench.pulse_response returns it: isolated ones at 24, 48 and 72, ones from 90."""
+    time = np.arange(-100e-12, 112 * UI, 1e-12)
+    base = VREF - HEIGHT / 2
+    pad = np.full(time.shape, base)
+    pad += trapezoid(time, 24 * UI + LAG, HEIGHT) + trapezoid(time, 48 * UI + LAG, aggressor)
+    pad += trapezoid(time, 72 * UI + LAG, aggressor)
+    for bit in range(90, 112):
+        pad += trapezoid(time, bit * UI + LAG, HEIGHT)
+    return {"time": time, "pad": pad, "stop": time[-1], "bits": {"victim": 24, "aggressor1": 48, "aggressor2": 72,
+                                                                "ones": 90}}
+
+
+def test_tables_from_plan_cut_the_responses():
+    model = {"model": lanemodel.clock_model(clock())}
+    table = {"pulse": plan_run(), "aperture": 10e-12, "aperture_rise": 9e-12, "aperture_fall": 11e-12,
+             "choice": {"data": 0, "early": 14, "late": 2, "code": 32, "duty": 32, "eye_centre": LAG + UI / 2,
+                        "eye_height": HEIGHT, "eye_width": UI - EDGE}}
+    point = {"name": "nokit", "process": "tt", "vdd": VDD, "temp": 25, "rspread": 1.0, "cspread": 1.0}
+    found = json.loads(json.dumps(lanemodel.tables_from_plan(point, model, table)))
+    lane = lanemodel.checked(found)
+    assert lane.base == pytest.approx(VREF - HEIGHT / 2)
+    assert lane.reference == pytest.approx(100e-12)
+    assert lanemodel.response_at(lane, "victim", [LAG + UI / 2])[0] == pytest.approx(HEIGHT)
+    # the second aggressor's cut must stop before the victim's run of ones
+    assert np.max(lane.pulses["aggressor2"]) == pytest.approx(0.01)
+    assert found["pulse"]["ones_level"] == pytest.approx(found["pulse"]["ones_superposed"])
+    assert found["sampler"]["source"]["offset_sigma"].startswith("assumed")
+    assert "tables --corner nokit" in found["generator"]
+
+
+def test_tables_from_plan_take_a_measured_sampler():
+    model = {"model": lanemodel.clock_model(clock())}
+    table = {"pulse": plan_run(), "aperture": 10e-12, "aperture_rise": 9e-12, "aperture_fall": 11e-12,
+             "choice": {"data": 0, "early": 14, "late": 2, "code": 32, "duty": 32, "eye_centre": LAG + UI / 2,
+                        "eye_height": HEIGHT, "eye_width": UI - EDGE}}
+    point = {"name": "nokit", "process": "tt", "vdd": VDD, "temp": 25, "rspread": 1.0, "cspread": 1.0}
+    found = lanemodel.tables_from_plan(point, model, table, {"offset_sigma": 4e-3, "resolution": 30e-12})
+    assert found["sampler"]["offset_sigma"] == 4e-3
+    assert found["sampler"]["source"]["resolution"] == "blocks bench"
+
+
+@pytest.mark.parametrize("corner", sorted(path.stem for path in lanemodel.TABLES.glob("*.json")))
+def test_committed_tables_load(corner):
+    found = lanemodel.load(corner)
+    assert found["generator"] == f"python -m knitphase.lanemodel tables --corner {corner}"
+    lane = lanemodel.checked(found)
+    link = lanemodel.Link(found)
+    first = found["first_cut"]
+    word = link.word(first["duty"], first["code"], 0, first["data"], first["early"], first["late"])
+    assert len(word["rise"]) == 8 and len(word["sent"]) == 16
+    assert lane.corner == corner
+
+
+# ----------------------------------------------------------------------------
+# Pulse check, skew sweep, lane comparison
+# ----------------------------------------------------------------------------
+
+def test_pulse_check_finds_gain_and_delay_of_the_fft_pulse():
+    from knitphase import channel
+    network = channel.network(channel.grid().f)
+    time, expected = channel.pulse_response(network, channel.TX + channel.VIC, channel.RX + channel.VIC,
+                                            width=UI, rise=lanemodel.TX_EDGE, start=0.0)
+    found = tables()
+    offsets = -2 * UI + np.arange(22 * STEPS) * 1e-12
+    found["pulse"]["victim"] = (0.5 * np.interp(offsets - 100e-12, time, expected, left=0.0)).tolist()
+    result = lanemodel.pulse_check(found)
+    assert result["model_pulse_fft_error_pct"] < 0.1
+    assert result["model_pulse_fft_gain"] == pytest.approx(0.5, rel=1e-3)
+    assert result["model_pulse_fft_delay_ps"] == pytest.approx(100, abs=0.5)
+
+
+def test_pulse_check_sees_a_wider_pulse():
+    found = tables()
+    result = lanemodel.pulse_check(found)
+    assert result["model_pulse_fft_error_pct"] > 5
+
+
+@pytest.mark.parametrize("post", [0.0, 0.04])
+def test_skew_sweep_keeps_the_eye_at_the_picked_position(post):
+    result = lanemodel.skew_sweep(tables(post=post), step=5e-12)
+    assert len(result["rows"]) == 25
+    assert result["worst"]["eye_height"] == pytest.approx(HEIGHT - post, abs=1e-4)
+
+
+def test_compare_lane_gives_relative_errors():
+    found = tables()
+    codes = found["first_cut"]
+    model = lanemodel.replay(found, codes)
+    figures = {"sch_eye_height_mv": model["eye_height"] * 2e3, "sch_margin_early_ps": model["margin"] * 0.5e12,
+               "sch_margin_late_ps": 1e3}
+    result = lanemodel.compare_lane(found, codes, figures)
+    assert result["model_eye_error_pct"] == pytest.approx(50)
+    assert result["model_margin_error_pct"] == pytest.approx(100)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.compare_lane(found, codes, {"sch_eye_height_mv": 100.0})
+
+
+def test_record_rows_are_read(tmp_path):
+    path = tmp_path / "figures.csv"
+    rows = ["bench,corner,figure,value"] + [f"lane,nokit,{name},{value}" for name, value in (
+        ("model_data_position", 2), ("model_early_position", 0), ("model_late_position", 4), ("model_trim_code", 19),
+        ("model_duty_code", 25), ("sch_eye_height_mv", 150.0), ("sch_margin_early_ps", 50.0),
+        ("sch_margin_late_ps", 40.0))]
+    path.write_text("\n".join(rows) + "\n")
+    found = lanemodel.recorded("nokit", path)
+    assert found["codes"] == {"data": 2, "early": 0, "late": 4, "code": 19, "duty": 25}
+    assert found["margin_late"] == pytest.approx(40e-12)
+    path.write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.recorded("nokit", path)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_bathtub_takes_the_worse_offset_side(shift):
+    found = tables(rj=0.0, noise=2e-3)
+    found["pulse"]["baseline"] = VREF - HEIGHT / 2 + shift
+    lane = lanemodel.checked(found)
+    shifts, rates = lanemodel.bathtub(lane, LAG + UI / 2, span=2e-12, offset=0.09)
+    one_side = [lanemodel.error_rate(lane, LAG + UI / 2, VREF + sign * 0.09, 2e-3) for sign in (1, -1)]
+    middle = int(np.argmin(np.abs(shifts)))
+    assert rates[middle] == pytest.approx(max(one_side))
+    assert max(one_side) > 100 * min(one_side)
