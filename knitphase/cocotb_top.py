@@ -18,14 +18,18 @@ TX_PERIOD_PS = 500
 READ_SETTLE  = 50
 MAX_WORDS    = 1024
 
+# the word-clock reset leaves its two synchronising flops after this many word clocks
+FIRST_WRITE  = 4
+
 REG_CONTROL   = 0x00
+REG_TRIM      = 0x10
 REG_POSITIONS = 0x11
 REG_WORD      = 0x12
 REG_ERRORS    = 0x13
 REG_STAGE     = 0x14
 STAGE_DATA    = 6
 
-TRACE = ("stage", "d", "e", "l", "duty", "trim", "chop", "dump", "offset", "aligned", "rx_word", "valid",
+TRACE = ("stage", "d", "e", "l", "duty", "duty_code", "trim", "chop", "dump", "offset", "aligned", "rx_word", "valid",
          "sent", "trained", "timeout", "locked", "errors", "up_rise", "up_fall", "dup", "applied_duty")
 
 
@@ -72,7 +76,9 @@ class Schedule:
     Writes and drifts after training are keyed by word clocks after the first one with trained set."""
 
     def __init__(self, case):
-        self.writes = [(0, int(address), int(data)) for address, data in case.get("registers", {}).items()]
+        self.writes = [(FIRST_WRITE + index, int(address), int(data))
+                       for index, (address, data) in enumerate(case.get("registers", {}).items())]
+        self.readback = []
         self.later = sorted((int(after), int(address), int(data)) for after, address, data in case.get("writes", []))
         self.drifts = sorted((int(after), float(ps)) for after, ps in case.get("drift", []))
         self.force = case.get("duty_force")
@@ -120,7 +126,7 @@ async def run_case(dut, tables, case):
         await ReadOnly()
         outputs = {
             "d": gray_to_binary(value(dut.pos_data)), "e": gray_to_binary(value(dut.pos_early)),
-            "l": gray_to_binary(value(dut.pos_late)), "duty": value(dut.duty_code), "trim": value(dut.trim_code),
+            "l": gray_to_binary(value(dut.pos_late)), "duty_code": value(dut.duty_code), "trim": value(dut.trim_code),
             "chop": value(dut.chop), "dump": value(dut.dump), "rx_word": value(dut.rx_word),
             "valid": value(dut.rx_word_valid), "trained": value(dut.trained), "timeout": value(dut.train_timeout),
             "locked": value(dut.locked),
@@ -134,7 +140,7 @@ async def run_case(dut, tables, case):
         if moved:
             link.drift(moved)
         offset = schedule.duty_offset(dut)
-        applied = outputs["duty"] + offset
+        applied = min(63, max(0, outputs["duty_code"] + offset))
         word = link.word(applied, outputs["trim"], outputs["chop"], outputs["d"], outputs["e"], outputs["l"])
         rise, early, late = list(word["rise"]), list(word["early"]), list(word["late"])
         fall = [fall_last] + list(word["fall"][:-1])
@@ -150,10 +156,17 @@ async def run_case(dut, tables, case):
         dut.up_fall.value = int(word["up_fall"])
         dut.dup.value = int(word["dup"])
         dut.reg_write.value = 0
+        trims = await read_register(dut, REG_TRIM)
         positions = await read_register(dut, REG_POSITIONS)
         status = await read_register(dut, REG_WORD)
         stage = await read_register(dut, REG_STAGE)
         errors = await read_register(dut, REG_ERRORS)
+        if trims & 0x3F != outputs["trim"]:
+            raise AssertionError(f"word clock {index}: status_trim {trims:#06x} disagrees with trim_code {outputs['trim']}")
+        if schedule.readback:
+            address, data = schedule.readback.pop()
+            if await read_register(dut, address) != data:
+                raise AssertionError(f"word clock {index}: register {address:#04x} did not take {data:#x}")
         if (positions & 0xF, positions >> 4 & 0xF, positions >> 8 & 0xF) != (outputs["d"], outputs["e"], outputs["l"]):
             raise AssertionError(f"word clock {index}: status_positions {positions:#05x} disagrees with the Gray "
                                  f"codes {outputs['d']} {outputs['e']} {outputs['l']}")
@@ -164,21 +177,28 @@ async def run_case(dut, tables, case):
             getattr(dut, name).value = values[1]
         if schedule.writes and schedule.writes[0][0] <= index:
             _, address, data = schedule.writes.pop(0)
+            if address != REG_CONTROL:
+                schedule.readback.append((address, data))
             dut.reg_addr.value = address
             dut.reg_wdata.value = data
             dut.reg_write.value = 1
 
         # record
-        outputs.update({"stage": stage, "offset": status & 0xF, "aligned": status >> 8 & 1, "errors": errors,
+        outputs.update({"duty": trims >> 8 & 0x3F, "stage": stage, "offset": status & 0xF, "aligned": status >> 8 & 1,
+                        "errors": errors,
                         "sent": word_of([int(bit) for bit in word["sent"]]), "up_rise": int(word["up_rise"]),
                         "up_fall": int(word["up_fall"]), "dup": int(word["dup"]), "applied_duty": applied})
         for name in TRACE:
             trace[name].append(outputs[name])
 
-        # the TX leaves the preamble once the RX side is aligned
+        # The TX sends PRBS7 while the RX side is aligned and the preamble otherwise. Link has no call
+        # back to the preamble, so a retrain clears its PRBS flag directly.
         if not prbs and outputs["aligned"]:
             link.send_prbs()
             prbs = True
+        elif prbs and not outputs["aligned"]:
+            link.prbs_on = False
+            prbs = False
 
         if finished is None and (outputs["trained"] or outputs["timeout"]):
             finished = index

@@ -50,9 +50,9 @@ def run_all(tables, folder, runs, jobs=JOBS):
     return results
 
 
-def bench(folder):
-    tables = {corner: logic.load_tables(corner) for corner in logiccases.CORNERS}
-    cases = logiccases.cases(tables)
+def bench(folder, corners=logiccases.CORNERS, only=None):
+    tables = {corner: logic.load_tables(corner) for corner in corners}
+    cases = [case for case in logiccases.cases(tables) if case.runs and (not only or case.name in only)]
     runs = [run for case in cases for run in case.runs]
     progress(f"{len(cases)} cases, {len(runs)} training runs")
     results = run_all(tables, folder, runs)
@@ -151,14 +151,17 @@ def plot(result, corner, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="knitphase logic bench")
     parser.add_argument("action", nargs="?", default="bench", choices=["bench", "train"])
-    parser.add_argument("--corner", default="ss")
+    parser.add_argument("--corner", default="ss", help="make train's corner")
+    parser.add_argument("--corners", nargs="+", default=list(logiccases.CORNERS),
+                        help="tables the bench loads, every corner unless narrowed by hand")
+    parser.add_argument("--cases", nargs="+", help="run only these cases, by hand")
     args = parser.parse_args(argv)
     try:
         if args.action == "train":
             return train(args.corner, logic.ROOT / "build" / "train" / args.corner)
         folder = Path(os.environ.get("SIGNOFF_DIR") or logic.ROOT / "build" / "bench" / "logic")
         progress(f"logic bench in {folder}")
-        figures = bench(folder)
+        figures = bench(folder, args.corners, args.cases)
     except LogicError as error:
         print(f"logic {args.action} failed: {error}", file=sys.stderr)
         return 1

@@ -51,6 +51,11 @@ class Case:
         return faults
 
 
+def present(tables, corners):
+    """The corners of a case that the run holds tables for; the bench itself loads every corner."""
+    return [corner for corner in corners if corner in tables]
+
+
 def default_run():
     return {"registers": {}, "skew": 0.0, "seed": 1}
 
@@ -163,7 +168,7 @@ def cold(tables):
     case = Case("cold", "R10, train_time", "every run reaches its first good word within 256 word clocks with no "
                 "word error after it, the trims within a code or two of the model's searches and data within a "
                 "step of the eye centre")
-    for corner in CORNERS:
+    for corner in present(tables, CORNERS):
         for start in range(POSITIONS):
             case.runs.append({"name": f"cold_{corner}_start{start}", "tables": corner, "skew": 0.0,
                               "registers": {str(REG_START): start}})
@@ -176,7 +181,7 @@ def on_crossing(tables):
     """Acquisition that starts on the data crossing, at every corner."""
     case = Case("crossing", "N1", "starting on the data crossing, every run reaches its first good word within 256 "
                 "word clocks with no word error after it and data within a step of the eye centre")
-    for corner in CORNERS:
+    for corner in present(tables, CORNERS):
         start = crossing(tables[corner])
         case.runs.append({"name": f"crossing_{corner}_start{start}", "tables": corner, "skew": 0.0,
                           "registers": {str(REG_START): start}})
@@ -188,6 +193,8 @@ def narrow_eye(tables, corner="ss", width=80e-12, step=3e-12):
     """An 80 ps eye at the ss tables, skew swept over one UI in 3 ps steps."""
     case = Case("eye80", "R3", "with the eye narrowed to 80 ps, every skew of a UI in 3 ps steps reaches its first "
                 "good word within 256 word clocks with no word error after it")
+    if corner not in tables:
+        return case
     scale = min(1.0, width / first_cut(tables[corner])["eye_width"])
     for index, skew in enumerate(np.arange(0.0, UI, step)):
         start = index % POSITIONS
@@ -202,7 +209,7 @@ def skew_sweep(tables, corners=("ss", "tt", "ff"), step=5e-12):
     case = Case("skew", "R1, R8", "every skew of a UI in 5 ps steps, the starts taking every position in turn, "
                 "reaches its first good word within 256 word clocks with no word error after it and data within a "
                 "step of the eye centre")
-    for corner in corners:
+    for corner in present(tables, corners):
         for index, skew in enumerate(np.arange(0.0, UI + 1e-15, step)):
             start = (index * 5) % POSITIONS
             case.runs.append({"name": f"skew_{corner}_skew{skew * 1e12:.0f}_start{start}", "tables": corner,
@@ -216,7 +223,7 @@ def wrap_while_tracking(tables, corners=("ss", "ff")):
     case = Case("wrap", "R6", "data rests at 7 or 15, the clock path then drifts 40 ps earlier in 1 ps steps so "
                 "that tracking crosses the forward wrap; the wrap must happen, with no word error and the word "
                 "offset unchanged from alignment to the end")
-    for corner in corners:
+    for corner in present(tables, corners):
         for rest in (7, 15):
             skew = skew_for(tables[corner], rest)
             drift = [[16 + 3 * index, -1.0] for index in range(40)]
@@ -244,7 +251,7 @@ def retrain_from_twelve(tables, corners=("ss", "tt")):
     case = Case("retrain", "N4", "data rests at 12 and retraining is requested 32 word clocks after training; every "
                 "position then moves in single steps, data leaves 12 only by a step, and the retrained lane reaches "
                 "a good word within 256 word clocks of the request with no word error after it")
-    for corner in corners:
+    for corner in present(tables, corners):
         skew = skew_for(tables[corner], 12)
         case.runs.append({"name": f"retrain_{corner}", "tables": corner, "skew": skew,
                           "registers": {str(REG_START): 12}, "writes": [[32, REG_CONTROL, 1]], "tracking": 32 + 320,
@@ -284,7 +291,7 @@ def resting(tables, corner="ss", rests=(0, 7, 8, 15)):
     case = Case("resting", "N5", "data rests beside a wrap (0, 7, 8, 15), then the clock path drifts 10 ps later, "
                 "20 ps earlier and 10 ps later again in 1 ps steps; no word error, and wherever all three positions "
                 "rest, early and late lie two or three steps (four to six half steps) from data")
-    for rest in rests:
+    for rest in rests if corner in tables else ():
         skew = skew_for(tables[corner], rest)
         drift = [[16 + 4 * index, 1.0 if index < 10 or index >= 30 else -1.0] for index in range(40)]
         case.runs.append({"name": f"resting_{corner}_rest{rest}", "tables": corner, "skew": skew,
@@ -297,7 +304,7 @@ def duty_parked(tables, corners=("ss", "ff")):
     """The duty loop with the data mux parked at 12, on a channel with no transitions."""
     case = Case("duty_parked", "E1", "data is parked at 12 (no transitions, so no votes); data never leaves 12, and "
                 "the duty code over the last 64 word clocks stays within a code of the model's search", trains=False)
-    for corner in corners:
+    for corner in present(tables, corners):
         case.runs.append({"name": f"duty_parked_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {str(REG_START): 12}})
     case.judge_run = lambda run, result, table: parked(result, table)
@@ -307,11 +314,11 @@ def duty_parked(tables, corners=("ss", "ff")):
 def parked(result, tables):
     trace = result["trace"]
     faults = []
-    trims = [index for index, stage in enumerate(trace["stage"]) if stage not in (0, 1)]
-    if not trims:
-        return ["the trim stage never ended"]
-    if set(trace["d"][trims[0]:]) != {12}:
-        faults.append(f"data left 12 ({sorted(set(trace['d'][trims[0]:]))})")
+    arrived = next((index for index, position in enumerate(trace["d"]) if position == 12), None)
+    if arrived is None:
+        return ["data never reached 12"]
+    if set(trace["d"][arrived:]) != {12}:
+        faults.append(f"data left 12 ({sorted(set(trace['d'][arrived:]))})")
     duty = first_cut(tables)["duty"]
     late = trace["duty"][-logic.TRACKING:]
     if max(abs(code - duty) for code in late) > DUTY_SLACK:
@@ -324,7 +331,7 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
     case = Case("duty_forced", "E3, G4", "the model sees the duty code three codes off while the delay is searched; "
                 "the delay code found is within a code of the model's search at that forced duty and within "
                 "two of the unforced code, and training still reaches a good word within 256 word clocks")
-    for corner in corners:
+    for corner in present(tables, corners):
         for offset in offsets:
             case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
                               "registers": {}, "duty_force": {"offset": offset, "while": DELAY_SEARCH}})
@@ -336,8 +343,8 @@ def forced(run, result, tables):
     trace = result["trace"]
     offset = run["duty_force"]["offset"]
     ends = [index for index in range(1, len(trace["d"]))
-            if trace["applied_duty"][index - 1] - trace["duty"][index - 1] == offset
-            and trace["applied_duty"][index] == trace["duty"][index]]
+            if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
+            and trace["applied_duty"][index] == trace["duty_code"][index]]
     if not ends:
         return ["the duty code was never forced"]
     found = trace["trim"][ends[0]]
@@ -356,7 +363,7 @@ def no_transitions(tables, corners=("ss", "tt", "ff")):
     case = Case("no_transitions", "calibration that cannot succeed", "with a constant channel the phase stage times "
                 "out within its 128 word clocks with train_timeout set and never trained, and both trim codes end "
                 "within a code or two of the model's searches", trains=False)
-    for corner in corners:
+    for corner in present(tables, corners):
         case.runs.append({"name": f"no_transitions_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {}})
     case.judge_run = lambda run, result, table: timed_out(result) + trims_converged(result, table)
