@@ -79,8 +79,10 @@ class Schedule:
         self.writes = [(FIRST_WRITE + index, int(address), int(data))
                        for index, (address, data) in enumerate(case.get("registers", {}).items())]
         self.readback = []
+        self.armed = False
         self.later = sorted((int(after), int(address), int(data)) for after, address, data in case.get("writes", []))
         self.drifts = sorted((int(after), float(ps)) for after, ps in case.get("drift", []))
+        self.votes = [(int(after), int(words), str(pattern)) for after, words, pattern in case.get("votes", [])]
         self.force = case.get("duty_force")
 
     def arm(self, index):
@@ -88,7 +90,9 @@ class Schedule:
         self.writes += [(index + after, address, data) for after, address, data in self.later]
         self.writes.sort(key=lambda write: write[0])
         self.drifts = [(index + after, ps) for after, ps in self.drifts]
+        self.votes = [(index + after, words, pattern) for after, words, pattern in self.votes]
         self.later = []
+        self.armed = True
 
     def drift(self, index, trained):
         """Picoseconds to move the clock path by at this word clock."""
@@ -96,6 +100,15 @@ class Schedule:
         while trained is not None and self.drifts and self.drifts[0][0] <= index:
             total += self.drifts.pop(0)[1]
         return total
+
+    def pattern(self, index):
+        """The vote pattern forced on the early and late bits of this word clock, if any."""
+        if not self.armed:
+            return None
+        for start, words, pattern in self.votes:
+            if start <= index < start + words:
+                return pattern
+        return None
 
     def duty_offset(self, dut):
         """Codes added to the logic's duty code before the model sees it, while the named
@@ -106,6 +119,16 @@ class Schedule:
         for name in self.force["while"][:-1]:
             signal = getattr(signal, name)
         return self.force["offset"] if value(signal) == self.force["while"][-1] else 0
+
+
+def forced_votes(rise, pattern):
+    """Early and late bits that give the phase logic the votes of pattern, one letter a rising bit:
+    L (later: early differs from data), E (earlier: late differs) and . (no vote)."""
+    if len(pattern) != len(rise) or set(pattern) - set("LE."):
+        raise ValueError(f"vote pattern {pattern!r} is not {len(rise)} of L, E and .")
+    early = [1 - bit if vote == "L" else bit for bit, vote in zip(rise, pattern)]
+    late = [1 - bit if vote == "E" else bit for bit, vote in zip(rise, pattern)]
+    return early, late
 
 
 async def run_case(dut, tables, case):
@@ -143,6 +166,9 @@ async def run_case(dut, tables, case):
         applied = min(63, max(0, outputs["duty_code"] + offset))
         word = link.word(applied, outputs["trim"], outputs["chop"], outputs["d"], outputs["e"], outputs["l"])
         rise, early, late = list(word["rise"]), list(word["early"]), list(word["late"])
+        pattern = schedule.pattern(index)
+        if pattern:
+            early, late = forced_votes(rise, pattern)
         fall = [fall_last] + list(word["fall"][:-1])
         fall_last = int(word["fall"][-1])
         streams = {name: nibbles([int(bit) for bit in bits])

@@ -384,7 +384,37 @@ def timed_out(result):
     return faults
 
 
+def confidence(tables, corners=("ss", "ff")):
+    """The confidence counter while tracking, on forced early and late bits."""
+    case = Case("confidence", "spec: four equal decisions", "while tracking, 24 word clocks of votes repeating three "
+                "later and one earlier must leave data where it is; four later votes in a row must then move it one "
+                "step later within eight word clocks")
+    for corner in present(tables, corners):
+        case.runs.append({"name": f"confidence_{corner}", "tables": corner, "skew": 0.0, "registers": {},
+                          "votes": [[16, 24, "LLLELLLE"], [56, 1, "LLLL...."]], "tracking": 96})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + counted(run, result)
+    return case
+
+
+def counted(run, result):
+    trace = result["trace"]
+    trained = next((index for index, value in enumerate(trace["trained"]) if value), None)
+    if trained is None:
+        return ["never trained"]
+    (first, words, _), (second, _, _) = run["votes"]
+    start, end = trained + first, trained + first + words + 4
+    faults = []
+    if len(set(trace["d"][start:end])) > 1:
+        faults.append(f"data moved on votes that never ran to four equal ({trace['d'][start:end]})")
+    before = trace["d"][trained + second]
+    after = next((position for position in trace["d"][trained + second:trained + second + 8] if position != before),
+                 None)
+    if after != (before + 1) % POSITIONS:
+        faults.append(f"four later votes moved data from {before} to {after}")
+    return faults
+
+
 def cases(tables):
     return [cold(tables), on_crossing(tables), narrow_eye(tables), skew_sweep(tables), wrap_while_tracking(tables),
             retrain_from_twelve(tables), resting(tables), duty_parked(tables), duty_forced(tables),
-            no_transitions(tables)]
+            no_transitions(tables), confidence(tables)]
