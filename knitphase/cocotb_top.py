@@ -11,7 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from knitphase import lanemodel
-from knitphase.logic import TRACKING, gray_to_binary, nibbles, word_of
+from knitphase.logic import TRACKING, forced_votes, gray_to_binary, nibbles, word_of
 
 RX_PERIOD_PS = 1000
 TX_PERIOD_PS = 500
@@ -119,16 +119,6 @@ class Schedule:
         for name in self.force["while"][:-1]:
             signal = getattr(signal, name)
         return self.force["offset"] if value(signal) == self.force["while"][-1] else 0
-
-
-def forced_votes(rise, pattern):
-    """Early and late bits that give the phase logic the votes of pattern, one letter a rising bit:
-    L (later: early differs from data), E (earlier: late differs) and . (no vote)."""
-    if len(pattern) != len(rise) or set(pattern) - set("LE."):
-        raise ValueError(f"vote pattern {pattern!r} is not {len(rise)} of L, E and .")
-    early = [1 - bit if vote == "L" else bit for bit, vote in zip(rise, pattern)]
-    late = [1 - bit if vote == "E" else bit for bit, vote in zip(rise, pattern)]
-    return early, late
 
 
 async def run_case(dut, tables, case):

@@ -167,6 +167,16 @@ def word_of(bits):
     return value
 
 
+def forced_votes(rise, pattern):
+    """Early and late bits that give the phase logic the votes of pattern, one letter a rising bit:
+    L (later: early differs from data), E (earlier: late differs) and . (no vote)."""
+    if len(pattern) != len(rise) or set(pattern) - set("LE."):
+        raise LogicError(f"vote pattern {pattern!r} is not {len(rise)} of L, E and .")
+    early = [1 - bit if vote == "L" else bit for bit, vote in zip(rise, pattern)]
+    late = [1 - bit if vote == "E" else bit for bit, vote in zip(rise, pattern)]
+    return early, late
+
+
 def first_good_word(received, valid, sent, window=8):
     """(index, lag) of the first valid word that equals a word sent up to window word clocks earlier.
 

@@ -83,7 +83,10 @@ def report(case, results, faults, trained):
     print(f"case {case.name} ({case.review}): {verdict}, {len(results)} runs", file=sys.stderr)
     print(f"  rule: {case.rule}", file=sys.stderr)
     longest = max(results, key=lambda result: result["train_word_clocks"])
-    stages = ", ".join(f"{stage} {count}" for stage, count in longest["stage_word_clocks"].items())
+    first = longest["train_word_clocks"]
+    spent = logic.stage_word_clocks(longest["trace"]["stage"][:first]) if first != logic.UNTRAINED else \
+        longest["stage_word_clocks"]
+    stages = ", ".join(f"{stage} {count}" for stage, count in spent.items())
     shown = "none trained" if not trained else f"{min(trained)} to {max(trained)}"
     print(f"  word clocks to the first good word: {shown}; longest run {longest['name']}: {stages}", file=sys.stderr)
     for fault in faults[:12]:
@@ -99,17 +102,21 @@ def report(case, results, faults, trained):
 def train(corner, folder):
     tables = logic.load_tables(corner)
     result = logic.train(tables, folder, name=f"train_{corner}", **logiccases.default_run())
-    stages = result["stage_word_clocks"]
+    first = result["train_word_clocks"]
+    stages = logic.stage_word_clocks(result["trace"]["stage"][:first]) if first != logic.UNTRAINED else {}
     print(f"corner                  {corner}")
     print(f"positions               data {result['d']}, early {result['e']}, late {result['l']}")
     print(f"duty code               {result['duty']}")
     print(f"delay code              {result['trim']}")
     print(f"word offset             {result['offset']}")
+    print("word clocks to the first good word, by stage:")
     for stage in logic.STAGES.values():
         if stage in stages:
-            print(f"{stage + ' word clocks':<24}{stages[stage]}")
-    print(f"first good word         {result['train_word_clocks']} word clocks after reset release")
-    print(f"word errors after it    {result['word_errors']}")
+            print(f"  {stage:<22}{stages[stage]}")
+    shown = "none, no good word" if first == logic.UNTRAINED else f"{first}, reset release to the first good word"
+    print(f"word clocks in all      {shown}")
+    print(f"word errors             {result['word_errors']} in the {len(result['trace']['d']) - first - 1} word "
+          f"clocks of tracking after it" if first != logic.UNTRAINED else "word errors             not counted")
     if result["move_faults"]:
         print(f"position moves          {'; '.join(result['move_faults'])}")
     plot(result, corner, TRACE)

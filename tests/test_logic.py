@@ -161,3 +161,30 @@ def test_summarise_without_a_good_word_is_untrained():
                                             "locked")}
     trace.update({"rx_word": [0xDEAD] * count, "valid": [1] * count, "sent": SENT[:count]})
     assert logic.summarise({}, trace)["train_word_clocks"] == logic.UNTRAINED
+
+
+# ----------------------------------------------------------------------------
+# Forced votes
+# ----------------------------------------------------------------------------
+
+def vote(data, early, late):
+    """The phase logic's rule for one rising bit."""
+    if early != data and late == data:
+        return "L"
+    if late != data and early == data:
+        return "E"
+    return "."
+
+
+def test_forced_votes_give_the_pattern_under_the_vote_rule():
+    rise = [0, 1, 1, 0, 1, 0, 0, 1]
+    for pattern in ("LLLELLLE", "LLLL....", "EEEE....", "........"):
+        early, late = logic.forced_votes(rise, pattern)
+        assert "".join(vote(*bits) for bits in zip(rise, early, late)) == pattern
+
+
+def test_forced_votes_reject_a_garbled_pattern():
+    with pytest.raises(LogicError):
+        logic.forced_votes([0] * 8, "LLL")
+    with pytest.raises(LogicError):
+        logic.forced_votes([0] * 8, "LLLXLLLE")
