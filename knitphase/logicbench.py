@@ -57,42 +57,60 @@ def bench(folder, corners=logiccases.CORNERS, only=None):
     progress(f"{len(cases)} cases, {len(runs)} training runs")
     results = run_all(tables, folder, runs)
 
-    failures, worst, lines = 0, 0, []
+    failures, listed, worst, lines = 0, 0, 0, []
     start = 0
     for case in cases:
         own = results[start:start + len(case.runs)]
         start += len(case.runs)
         faults = case.judge(own, tables)
-        failures += bool(faults)
+        notes = case.notes(own, tables)
+        if case.name in logiccases.LISTED:
+            listed += bool(faults)
+            failures += not faults
+            if not faults:
+                faults = [f"listed as a miss ({logiccases.LISTED[case.name]}) but passes"]
+        else:
+            failures += bool(faults)
         trained = [result["train_word_clocks"] for result in own if result["train_word_clocks"] != logic.UNTRAINED]
         if case.trains:
             worst = max([worst] + [result["train_word_clocks"] for result in own])
         lines.append((case, own, faults))
-        report(case, own, faults, trained)
+        report(case, own, faults, trained, notes)
     return {
         "rtl_cases": len(cases),
         "rtl_failures": failures,
+        "rtl_listed_misses": listed,
         "rtl_worst_train_word_clocks": worst,
         **{f"rtl_failed_{case.name}": len(faults) for case, _, faults in lines},
     }
 
 
-def report(case, results, faults, trained):
-    """A case's verdict, its rule and the stage word clocks of its longest run, on stderr."""
-    verdict = "FAIL" if faults else "pass"
-    print(f"case {case.name} ({case.review}): {verdict}, {len(results)} runs", file=sys.stderr)
-    print(f"  rule: {case.rule}", file=sys.stderr)
-    longest = max(results, key=lambda result: result["train_word_clocks"])
-    first = longest["train_word_clocks"]
-    spent = logic.stage_word_clocks(longest["trace"]["stage"][:first]) if first != logic.UNTRAINED else \
-        longest["stage_word_clocks"]
-    stages = ", ".join(f"{stage} {count}" for stage, count in spent.items())
+def report(case, results, faults, trained, notes=()):
+    """A case's verdict, its rule and, for each table, the stage word clocks of its longest run, on stderr."""
+    verdict = ("listed miss" if case.name in logiccases.LISTED else "FAIL") if faults else "pass"
     shown = "none trained" if not trained else f"{min(trained)} to {max(trained)}"
-    print(f"  word clocks to the first good word: {shown}; longest run {longest['name']}: {stages}", file=sys.stderr)
+    print(f"case {case.name} ({case.review}): {verdict}, {len(results)} runs, first good word after {shown} "
+          f"word clocks", file=sys.stderr)
+    print(f"  rule: {case.rule}", file=sys.stderr)
+    for corner in dict.fromkeys(run["tables"] for run in case.runs):
+        own = [result for run, result in zip(case.runs, results) if run["tables"] == corner]
+        longest = max(own, key=lambda result: result["train_word_clocks"])
+        print(f"  longest at {corner}: {longest['name']}, {stage_line(longest)}", file=sys.stderr)
+    for note in notes:
+        print(f"  {note}", file=sys.stderr)
     for fault in faults[:12]:
         print(f"  miss: {fault}", file=sys.stderr)
     if len(faults) > 12:
         print(f"  ... and {len(faults) - 12} more", file=sys.stderr)
+
+
+def stage_line(result):
+    """Word clocks of each stage up to the first good word, or of the whole run without one."""
+    first = result["train_word_clocks"]
+    spent = result["stage_word_clocks"] if first == logic.UNTRAINED else \
+        logic.stage_word_clocks(result["trace"]["stage"][:first])
+    total = "no good word" if first == logic.UNTRAINED else f"{first} in all"
+    return ", ".join(f"{stage} {count}" for stage, count in spent.items()) + f" ({total})"
 
 
 # ----------------------------------------------------------------------------

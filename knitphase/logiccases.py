@@ -29,6 +29,9 @@ DELAY_SLACK = 2
 # the delay search's mode in the trim block, for the duty-forcing case
 DELAY_SEARCH = ["trims", "mode", 1]
 
+# duty-cycle error budget at the data mux outputs
+DUTY_LIMIT = 4e-12
+
 # drift of 10 C and 2 % supply on the clock path (architecture, section 5)
 WAKE_DRIFT = 10.0
 
@@ -41,6 +44,7 @@ class Case:
     runs:   list = field(default_factory=list)
     judge_run: object = None
     trains: bool = True
+    note_run: object = None
 
     def judge(self, results, tables):
         faults = []
@@ -49,6 +53,12 @@ class Case:
             found += [f"{result['name']}: {fault}" for fault in self.judge_run(run, result, tables[run["tables"]])]
             faults += found
         return faults
+
+    def notes(self, results, tables):
+        if not self.note_run:
+            return []
+        return [f"{result['name']}: {self.note_run(run, result, tables[run['tables']])}"
+                for run, result in zip(self.runs, results)]
 
 
 def present(tables, corners):
@@ -257,7 +267,21 @@ def retrain_from_twelve(tables, corners=("ss", "tt")):
                           "registers": {str(REG_START): 12}, "writes": [[32, REG_CONTROL, 1]], "tracking": 32 + 320,
                           "retrain_after": 32})
     case.judge_run = lambda run, result, table: retrained(run, result)
+    case.note_run = lambda run, result, table: retrain_note(run, result)
     return case
+
+
+def retrain_note(run, result):
+    trace = result["trace"]
+    first = next((index for index, value in enumerate(trace["trained"]) if value), None)
+    if first is None:
+        return "never trained"
+    request = first + run["retrain_after"]
+    again = [index for index in range(request + 1, len(trace["trained"]))
+             if trace["trained"][index] and not trace["trained"][index - 1]]
+    if not again:
+        return "not retrained"
+    return f"trained again {again[0] - request} word clocks after the request, data {trace['d'][request]} at the request"
 
 
 def retrained(run, result):
@@ -303,11 +327,17 @@ def resting(tables, corner="ss", rests=(0, 7, 8, 15)):
 def duty_parked(tables, corners=("ss", "ff")):
     """The duty loop with the data mux parked at 12, on a channel with no transitions."""
     case = Case("duty_parked", "E1", "data is parked at 12 (no transitions, so no votes); data never leaves 12, and "
-                "the duty code over the last 64 word clocks stays within a code of the model's search", trains=False)
+                "the duty code over the last 64 word clocks stays within a code of the model's search, where the model's duty "
+                "error at position 12 stays within 4 ps", trains=False)
     for corner in present(tables, corners):
         case.runs.append({"name": f"duty_parked_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {str(REG_START): 12}})
     case.judge_run = lambda run, result, table: parked(result, table)
+    case.note_run = lambda run, result, table: (f"duty code {min(result['trace']['duty'][-logic.TRACKING:])} to "
+                                                f"{max(result['trace']['duty'][-logic.TRACKING:])} over the last "
+                                                f"{logic.TRACKING} word clocks, model {first_cut(table)['duty']}, "
+                                                f"model duty error at 12 up to "
+                                                f"{duty_error(table, result['trace']['duty'][-logic.TRACKING:], result['trim']) * 1e12:.2f} ps")
     return case
 
 
@@ -323,7 +353,56 @@ def parked(result, tables):
     late = trace["duty"][-logic.TRACKING:]
     if max(abs(code - duty) for code in late) > DUTY_SLACK:
         faults.append(f"duty code {min(late)} to {max(late)} over the last word clocks, the model's search gives {duty}")
+    error = duty_error(tables, late, result["trim"])
+    if error > DUTY_LIMIT:
+        faults.append(f"the model's duty error at position 12 reaches {error * 1e12:.2f} ps over the last word clocks")
     return faults
+
+
+def duty_error(tables, codes, delay, positions=(12,)):
+    """Largest |ckd rise to ckdb rise - T/2| at the positions over the duty codes, from the model."""
+    lane = lanemodel.checked(tables)
+    worst = 0.0
+    for code in set(codes):
+        clock = lanemodel.clock_at(lane, code, delay)
+        for position in positions:
+            high = float(np.mod(clock["ckdb"][position] - clock["ckd"][position], PERIOD))
+            worst = max(worst, abs(high - PERIOD / 2))
+    return worst
+
+
+def duty_swing(tables, corners=("ss", "ff")):
+    """The duty code that duty tracking applies, phase by phase, against the duty budget."""
+    case = Case("duty_swing", "duty tracking", "over the 64 word clocks of tracking after training, the duty codes "
+                "applied to clk_rx keep the model's duty error within 4 ps at every position")
+    for corner in present(tables, corners):
+        case.runs.append({"name": f"duty_swing_{corner}", "tables": corner, "skew": 0.0, "registers": {}})
+    case.judge_run = lambda run, result, table: trained_cleanly(result) + swing(result, table)
+    case.note_run = lambda run, result, table: swing_note(result, table)
+    return case
+
+
+def applied(result):
+    trace = result["trace"]
+    first = next((index for index, value in enumerate(trace["trained"]) if value), len(trace["d"]))
+    return trace["applied_duty"][first:]
+
+
+def swing(result, tables):
+    codes = applied(result)
+    error = duty_error(tables, codes, result["trim"], range(POSITIONS)) if codes else 0.0
+    if error > DUTY_LIMIT:
+        return [f"applied duty codes {min(codes)} to {max(codes)} give a duty error of {error * 1e12:.2f} ps"]
+    return []
+
+
+def swing_note(result, tables):
+    codes = applied(result)
+    if not codes:
+        return "never trained"
+    error = duty_error(tables, codes, result["trim"], range(POSITIONS))
+    return (f"applied duty codes {sorted(set(codes))}, mean code {result['duty']}, model duty error up to "
+            f"{error * 1e12:.2f} ps")
 
 
 def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
@@ -336,18 +415,25 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
             case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
                               "registers": {}, "duty_force": {"offset": offset, "while": DELAY_SEARCH}})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + forced(run, result, table)
+    case.note_run = lambda run, result, table: (f"delay code {searched(run, result)} after the forced search, model "
+                                                f"{clockmodel.emulate(lanemodel.checked(table).clock, duty_offset=run['duty_force']['offset'])['delay']}"
+                                                f" forced and {first_cut(table)['code']} unforced")
     return case
 
 
-def forced(run, result, tables):
+def searched(run, result):
     trace = result["trace"]
-    offset = run["duty_force"]["offset"]
     ends = [index for index in range(1, len(trace["d"]))
             if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
             and trace["applied_duty"][index] == trace["duty_code"][index]]
-    if not ends:
+    return trace["trim"][ends[0]] if ends else None
+
+
+def forced(run, result, tables):
+    offset = run["duty_force"]["offset"]
+    found = searched(run, result)
+    if found is None:
         return ["the duty code was never forced"]
-    found = trace["trim"][ends[0]]
     model = lanemodel.checked(tables).clock
     expected = clockmodel.emulate(model, duty_offset=offset)["delay"]
     faults = []
@@ -367,6 +453,10 @@ def no_transitions(tables, corners=("ss", "tt", "ff")):
         case.runs.append({"name": f"no_transitions_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {}})
     case.judge_run = lambda run, result, table: timed_out(result) + trims_converged(result, table)
+    case.note_run = lambda run, result, table: (f"train_timeout from word clock "
+                                                f"{next((i for i, v in enumerate(result['trace']['timeout']) if v), None)}, "
+                                                f"duty {result['duty']} and delay {result['trim']} against the model's "
+                                                f"{first_cut(table)['duty']} and {first_cut(table)['code']}")
     return case
 
 
@@ -417,4 +507,13 @@ def counted(run, result):
 def cases(tables):
     return [cold(tables), on_crossing(tables), narrow_eye(tables), skew_sweep(tables), wrap_while_tracking(tables),
             retrain_from_twelve(tables), resting(tables), duty_parked(tables), duty_forced(tables),
-            no_transitions(tables), confidence(tables)]
+            no_transitions(tables), confidence(tables), duty_swing(tables)]
+
+
+# Cases that fail for a known and recorded reason. They run and print their misses, and count
+# in rtl_listed_misses instead of rtl_failures; a listed case that passes counts as a failure, so
+# that the list is kept true.
+LISTED = {
+    "duty_swing": "duty tracking decides each chop phase at its own code, so the applied code swings between the "
+                  "two phase codes (the open item duty_tracking_duty_swing)",
+}
