@@ -42,6 +42,7 @@ PREAMBLE = 0xF350
 WORD     = 16
 PERIODS  = 8
 SAMPLERS = ("rise", "fall", "early", "late")
+LINES    = ("victim", "aggressor1", "aggressor2")
 
 # statistical eye: error rate, sampler offset taken at this many sigma, voltage bin
 TARGET_BER     = 1e-12
@@ -148,7 +149,6 @@ def clock_model(table):
             any(not isinstance(mux[leg], dict) or set(mux[leg]) != legs for leg in mux):
         raise LaneModelError("the clock table's mux needs legs 0 and 1 with ckd and ckdb rise and fall")
     for leg in mux:
-        _array(mux[leg], "ckd_rise", (), "mux leg")
         for name in legs:
             _array(mux[leg], name, (), "mux leg")
     period = table.get("period")
@@ -231,6 +231,7 @@ class Lane:
     start:     float
     step:      float
     pulses:    dict
+    stack:     np.ndarray
     clock:     clockmodel.Model
     sampler:   dict
     assumed:   dict
@@ -295,9 +296,19 @@ def checked(tables):
     return Lane(corner=str(tables["corner"].get("name") if isinstance(tables["corner"], dict) else tables["corner"]),
                 vdd=float(numbers["vdd"]), vref=float(numbers["vref"]), aperture=float(numbers["aperture"]),
                 reference=float(numbers["reference"]), base=base, start=start, step=step, pulses=pulses,
+                stack=stacked(pulses),
                 clock=clock_model(tables["clock"]),
                 sampler={name: float(sampler[name]) for name in ("offset_sigma", "resolution")},
                 assumed={name: float(assumed[name]) for name in ("rj_rms", "noise_rms")}, first_cut=dict(first))
+
+
+def stacked(pulses):
+    """The lines' responses in LINES order, each padded with zeros to the longest."""
+    width = max(len(response) for response in pulses.values())
+    table = np.zeros((len(LINES), width))
+    for row, name in enumerate(LINES):
+        table[row, :len(pulses[name])] = pulses[name]
+    return table
 
 
 def load(corner, folder=TABLES):
@@ -326,7 +337,7 @@ def response_at(lane, name, offsets):
 
 
 def cursors(lane):
-    return (len(lane.pulses["victim"]) - 1) // int(round(UI / lane.step))
+    return (lane.stack.shape[1] - 1) // int(round(UI / lane.step))
 
 
 def superpose(lane, times, lines, skew=0.0):
@@ -338,16 +349,21 @@ def superpose(lane, times, lines, skew=0.0):
     count = cursors(lane)
     newest = np.floor((times - lane.start) / UI).astype(np.int64)
     index = newest[..., None] - np.arange(count)
-    offsets = times[..., None] - index * UI
-    values = np.full(times.shape, lane.base)
-    for name, (bits, periodic) in lines.items():
+    position = (times[..., None] - index * UI - lane.start) / lane.step
+    cell = np.floor(position).astype(np.int64)
+    fraction = position - cell
+    inside = (cell >= 0) & (cell < lane.stack.shape[1] - 1)
+    cell = np.clip(cell, 0, lane.stack.shape[1] - 2)
+    table = lane.stack[[LINES.index(name) for name in lines]]
+    responses = np.where(inside, table[:, cell] * (1 - fraction) + table[:, cell + 1] * fraction, 0.0)
+    chosen = []
+    for bits, periodic in lines.values():
         bits = np.asarray(bits)
         if periodic:
-            chosen = bits[index % len(bits)]
+            chosen.append(bits[index % len(bits)])
         else:
-            chosen = np.where((index >= 0) & (index < len(bits)), bits[np.clip(index, 0, len(bits) - 1)], 0)
-        values = values + np.sum(chosen * response_at(lane, name, offsets), axis=-1)
-    return values
+            chosen.append(np.where((index >= 0) & (index < len(bits)), bits[np.clip(index, 0, len(bits) - 1)], 0))
+    return lane.base + np.sum(np.stack(chosen) * responses, axis=(0, -1))
 
 
 # ----------------------------------------------------------------------------
@@ -404,7 +420,7 @@ class Link:
     ring moves the samplers two bits later in the stream."""
 
     def __init__(self, tables, skew=0.0, seed=1, eye_scale=1.0, transitions=True, preamble=PREAMBLE):
-        self.lane = checked(tables)
+        self.lane = checked(load(tables) if isinstance(tables, str) else tables)
         if not abs(skew) <= 1e-9:
             raise LaneModelError(f"skew {skew!r} is not a time in seconds within 1 ns")
         if not 0 < eye_scale <= 1:
@@ -431,8 +447,7 @@ class Link:
         self.shift = 0.0
         self.line = 0.0
         self.cache = {}
-        steps = np.arange(PERIODS) * PERIOD
-        self.ladder = steps
+        self.ladder = np.arange(PERIODS) * PERIOD
 
     # bit source
 
@@ -486,6 +501,10 @@ class Link:
     # one word clock
 
     def word(self, duty_code, delay_code, chop, data, early, late):
+        """Samples, votes and sent bits of the next word clock at binary positions and the applied codes.
+
+        dup is the port value before the logic's chop inversion, duty_up its meaning (1 = a longer
+        high time). expected holds the bits an open eye gives in serial order (rise[0], fall[0], ...)."""
         data, early, late = (_position(value, name) for value, name in ((data, "data"), (early, "early"), (late, "late")))
         if chop not in (0, 1, False, True):
             raise LaneModelError(f"chop {chop!r} is not 0 or 1")
@@ -821,9 +840,11 @@ def picked_position(lane, clock, skew):
     return int(np.argmin(costs))
 
 
-def skew_sweep(tables, step=1e-12):
+def skew_sweep(tables, corner=None, step=1e-12):
     """Eye height at the picked data position over one UI of clock-to-data skew, noise-free, on the lane's bits."""
     lane = checked(tables) if isinstance(tables, dict) else tables
+    if corner is not None and corner != lane.corner:
+        raise LaneModelError(f"the tables are those of {lane.corner}, not {corner}")
     first = lane.first_cut
     clock = clock_at(lane, first["duty"], first["code"])
     rows = []
@@ -886,7 +907,7 @@ def main(argv=None):
                 plot_bathtub(found, args.corner)
                 print(f"# bathtub written to {BATHTUB.relative_to(spice.ROOT)}")
         elif args.command == "skew":
-            found = skew_sweep(tables)
+            found = skew_sweep(tables, args.corner)
             for row in found["rows"][::5]:
                 print(f"# skew {row['skew'] * 1e12:5.1f} ps  data {row['data']:2d}  eye {row['eye_height'] * 1e3:6.1f} mV  "
                       f"margin {row['margin'] * 1e12:5.1f} ps")

@@ -428,9 +428,11 @@ def test_pulse_check_sees_a_wider_pulse():
 
 @pytest.mark.parametrize("post", [0.0, 0.04])
 def test_skew_sweep_keeps_the_eye_at_the_picked_position(post):
-    result = lanemodel.skew_sweep(tables(post=post), step=5e-12)
+    result = lanemodel.skew_sweep(tables(post=post), "nokit", step=5e-12)
     assert len(result["rows"]) == 25
     assert result["worst"]["eye_height"] == pytest.approx(HEIGHT - post, abs=1e-4)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.skew_sweep(tables(), "ss")
 
 
 def test_compare_lane_gives_relative_errors():
