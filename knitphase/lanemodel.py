@@ -18,7 +18,6 @@ from . import bench, clockmodel, measure, pick, prbs, spice
 
 FORMAT  = 2
 TABLES  = spice.ROOT / "tests" / "cases" / "tables"
-CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot")
 BATHTUB = spice.ROOT / "doc" / "lanemodel_bathtub_ss.png"
 RECORD  = spice.ROOT / "doc" / "records" / "f5b757e.knitphase" / "figures.csv"
 
