@@ -188,3 +188,36 @@ def test_forced_votes_reject_a_garbled_pattern():
         logic.forced_votes([0] * 8, "LLL")
     with pytest.raises(LogicError):
         logic.forced_votes([0] * 8, "LLLXLLLE")
+
+
+# ----------------------------------------------------------------------------
+# Build check
+# ----------------------------------------------------------------------------
+
+def test_check_build_fails_without_a_model(tmp_path):
+    with pytest.raises(LogicError):
+        logic.check_build(tmp_path)
+
+
+def test_check_build_fails_on_a_stale_model(tmp_path):
+    (tmp_path / logic.TOP).write_text("")
+    (tmp_path / logic.DIGEST).write_text("0" * 64 + "\n")
+    with pytest.raises(LogicError):
+        logic.check_build(tmp_path)
+
+
+def test_digest_follows_content_and_name(tmp_path):
+    first = tmp_path / "a.sv"
+    first.write_text("module a; endmodule\n")
+    before = logic.digest([first])
+    first.write_text("module a; wire w; endmodule\n")
+    assert logic.digest([first]) != before
+    second = tmp_path / "b.sv"
+    second.write_text("module a; wire w; endmodule\n")
+    assert logic.digest([second]) != logic.digest([first])
+
+
+def test_sources_need_the_top(tmp_path):
+    (tmp_path / "other.sv").write_text("module other; endmodule\n")
+    with pytest.raises(LogicError):
+        logic.sources(tmp_path)
