@@ -405,6 +405,16 @@ def phases(clock, data, early, late):
 # Link
 # ----------------------------------------------------------------------------
 
+def eye_scale_for(tables, width):
+    """The Link eye_scale that narrows the tables' first-cut eye to width seconds."""
+    lane = checked(load(tables) if isinstance(tables, str) else tables)
+    scale = width / lane.first_cut["eye_width"]
+    if not 0 < scale <= 1:
+        raise LaneModelError(f"an eye of {width * 1e12:.1f} ps is not within the first cut's "
+                             f"{lane.first_cut['eye_width'] * 1e12:.1f} ps")
+    return scale
+
+
 def _position(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 16:
         raise LaneModelError(f"{name} position {value!r} is not one of 0 to 15")

@@ -282,6 +282,13 @@ def test_link_narrower_eye_misses_near_the_edge():
     assert errors[0] == 0 and errors[1] > 0
 
 
+def test_eye_scale_for_a_width():
+    found = tables()
+    assert lanemodel.eye_scale_for(found, (UI - EDGE) / 2) == pytest.approx(0.5)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.eye_scale_for(found, 2 * UI)
+
+
 @pytest.mark.parametrize("arguments", [dict(skew=25.0), dict(eye_scale=0.0), dict(eye_scale=1.5)])
 def test_link_refuses_bad_arguments(arguments):
     with pytest.raises(lanemodel.LaneModelError):
