@@ -205,7 +205,7 @@ def narrow_eye(tables, corner="ss", width=80e-12, step=3e-12):
                 "good word within 256 word clocks with no word error after it")
     if corner not in tables:
         return case
-    scale = min(1.0, width / first_cut(tables[corner])["eye_width"])
+    scale = lanemodel.eye_scale_for(tables[corner], width)
     for index, skew in enumerate(np.arange(0.0, UI, step)):
         start = index % POSITIONS
         case.runs.append({"name": f"eye80_{corner}_skew{skew * 1e12:.0f}_start{start}", "tables": corner,
