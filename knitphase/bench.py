@@ -278,7 +278,7 @@ def plan(point, folder, params=None):
 # Training: the logic under Verilator on the lane model
 # ----------------------------------------------------------------------------
 
-STAGES = ("trim", "acquisition", "coarse", "centring", "alignment", "data")
+STAGES = ("reset", "trim", "acquisition", "coarse_lock", "centring", "alignment", "data")
 
 
 def trained(point, folder, model, table, sampler=None):

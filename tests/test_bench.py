@@ -383,7 +383,7 @@ BLOCKS_ONLY = {"sch_tap_step_max_ps", "sch_tap_span_ps", "sch_duty_error_max_ps"
 
 # the logic's result in the doubles: the model's codes, positions one later than the first cut
 TRAINED = {"d": 5, "e": 3, "l": 7, "duty": 9, "trim": 33, "offset": 6, "train_word_clocks": 190, "trained": True,
-           "stage_word_clocks": {"trim": 84, "acquisition": 20, "coarse": 16, "centring": 30, "alignment": 38, "data": 2}}
+           "stage_word_clocks": {"trim": 84, "acquisition": 20, "coarse_lock": 16, "centring": 30, "alignment": 38, "data": 2}}
 
 
 @pytest.fixture
