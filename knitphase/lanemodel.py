@@ -685,7 +685,9 @@ def _q(x):
 
 
 def isi_density(amplitudes, low, bins, width):
-    """Probability of each voltage bin for a sum of terms each present with probability 1/2."""
+    """Probability of each voltage bin for a sum of terms each present with probability 1/2.
+
+    Each term is rounded to a whole bin, so a sum of many carries up to half a bin of error per term."""
     density = np.zeros(bins)
     density[int(round(-low / width))] = 1.0
     for amplitude in amplitudes:
