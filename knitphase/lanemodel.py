@@ -343,7 +343,11 @@ def superpose(lane, times, lines, skew=0.0):
     """Pad voltage at the given times (against ph0) from every line's bits.
 
     lines maps victim, aggressor1 and aggressor2 to (bits, periodic): bit n launches at n UI, bits
-    before the first are zeros, and a periodic line repeats its bits."""
+    before the first are zeros, and a periodic line repeats its bits. skew delays every line, or
+    each line by its own where it maps line names to skews."""
+    if isinstance(skew, dict):
+        return lane.base + sum(superpose(lane, times, {name: line}, skew.get(name, 0.0)) - lane.base
+                               for name, line in lines.items())
     times = np.asarray(times, dtype=float) - skew
     count = cursors(lane)
     newest = np.floor((times - lane.start) / UI).astype(np.int64)
@@ -584,7 +588,8 @@ def replay(tables, codes, victim_bits=None, aggressor_bits=None, skew=0.0, windo
     """Eye height and margins of the lane run on the model, measured as analyse_lane measures the transistors.
 
     The bits default to the lane run's own (victim PRBS7 and both aggressors); the window is that of
-    the lane run's schedule at the same positions, against ph0. No noise or jitter is added."""
+    the lane run's schedule at the same positions, against ph0. skew delays the data against the
+    clock, every line alike or each by its own (a mapping of line names). No noise or jitter is added."""
     lane = checked(tables) if isinstance(tables, dict) else tables
     codes = codes_of(codes)
     bits = lane_bits()
@@ -607,12 +612,12 @@ def replay(tables, codes, victim_bits=None, aggressor_bits=None, skew=0.0, windo
     crossings = crossings[(crossings >= window[0] - UI) & (crossings <= window[1] + UI)]
     if len(crossings) == 0:
         raise LaneModelError("the replayed pad never crosses vref in the window")
-    centre = lane.first_cut["eye_centre"]
+    centre = lane.first_cut["eye_centre"] + (skew.get("victim", 0.0) if isinstance(skew, dict) else skew)
     found = {}
     for name, moments in instants.items():
         if len(moments) == 0:
             raise LaneModelError(f"no {name} sampling instant in the window")
-        index = np.floor((moments - skew - centre) / UI + 0.5).astype(np.int64)
+        index = np.floor((moments - centre) / UI + 0.5).astype(np.int64)
         if index.min() < 0 or index.max() >= len(bits["victim"]):
             raise LaneModelError("the window samples bits outside the victim's pattern")
         volts = superpose(lane, moments, lines, skew)

@@ -2,7 +2,6 @@
 # test_lanemodel.py    lane model on tables with known answers
 # ----------------------------------------------------------------------------
 
-import copy
 import json
 
 import numpy as np
@@ -141,6 +140,16 @@ def test_single_bit_gives_its_pulse():
     lines = {"victim": (bits, False), "aggressor1": ([0], True), "aggressor2": ([0], True)}
     volts = lanemodel.superpose(lane, times, lines)
     assert volts == pytest.approx([lane.base, lane.base, lane.base + HEIGHT])
+
+
+def test_skew_of_one_line_moves_that_line_alone():
+    lane = lanemodel.checked(tables(aggressor=0.03))
+    times = np.array([LAG + UI / 2, LAG + 3 * UI / 2])
+    lines = {"victim": ([1], False), "aggressor1": ([1, 0], False), "aggressor2": ([0], False)}
+    alike = lanemodel.superpose(lane, times, lines, UI)
+    apart = lanemodel.superpose(lane, times, lines, {"aggressor1": UI})
+    assert alike == pytest.approx([lane.base, lane.base + HEIGHT + 0.03])
+    assert apart == pytest.approx([lane.base + HEIGHT, lane.base + 0.03])
 
 
 def test_replay_eye_of_a_single_cursor():
