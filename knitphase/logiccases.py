@@ -333,12 +333,15 @@ def duty_parked(tables, corners=("ss", "ff")):
         case.runs.append({"name": f"duty_parked_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {str(REG_START): 12}})
     case.judge_run = lambda run, result, table: parked(result, table)
-    case.note_run = lambda run, result, table: (f"duty code {min(result['trace']['duty'][-logic.TRACKING:])} to "
-                                                f"{max(result['trace']['duty'][-logic.TRACKING:])} over the last "
-                                                f"{logic.TRACKING} word clocks, model {first_cut(table)['duty']}, "
-                                                f"model duty error at 12 up to "
-                                                f"{duty_error(table, result['trace']['duty'][-logic.TRACKING:], result['trim']) * 1e12:.2f} ps")
+    case.note_run = lambda run, result, table: parked_note(result, table)
     return case
+
+
+def parked_note(result, tables):
+    late = result["trace"]["duty"][-logic.TRACKING:]
+    error = duty_error(tables, late, result["trim"])
+    return (f"duty code {min(late)} to {max(late)} over the last {logic.TRACKING} word clocks, the model's search "
+            f"gives {first_cut(tables)['duty']}, model duty error at 12 up to {error * 1e12:.2f} ps")
 
 
 def parked(result, tables):
@@ -415,10 +418,15 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
             case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
                               "registers": {}, "duty_force": {"offset": offset, "while": DELAY_SEARCH}})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + forced(run, result, table)
-    case.note_run = lambda run, result, table: (f"delay code {searched(run, result)} after the forced search, model "
-                                                f"{clockmodel.emulate(lanemodel.checked(table).clock, duty_offset=run['duty_force']['offset'])['delay']}"
-                                                f" forced and {first_cut(table)['code']} unforced")
+    case.note_run = forced_note
     return case
+
+
+def forced_note(run, result, tables):
+    model = lanemodel.checked(tables).clock
+    expected = clockmodel.emulate(model, duty_offset=run["duty_force"]["offset"])["delay"]
+    return (f"delay code {searched(run, result)} after the forced search, the model's search gives {expected} forced "
+            f"and {first_cut(tables)['code']} unforced")
 
 
 def searched(run, result):
@@ -453,11 +461,15 @@ def no_transitions(tables, corners=("ss", "tt", "ff")):
         case.runs.append({"name": f"no_transitions_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {}})
     case.judge_run = lambda run, result, table: timed_out(result) + trims_converged(result, table)
-    case.note_run = lambda run, result, table: (f"train_timeout from word clock "
-                                                f"{next((i for i, v in enumerate(result['trace']['timeout']) if v), None)}, "
-                                                f"duty {result['duty']} and delay {result['trim']} against the model's "
-                                                f"{first_cut(table)['duty']} and {first_cut(table)['code']}")
+    case.note_run = lambda run, result, table: timeout_note(result, table)
     return case
+
+
+def timeout_note(result, tables):
+    raised = next((index for index, value in enumerate(result["trace"]["timeout"]) if value), None)
+    cut = first_cut(tables)
+    return (f"train_timeout from word clock {raised}, duty {result['duty']} and delay {result['trim']} against the "
+            f"model's {cut['duty']} and {cut['code']}")
 
 
 def timed_out(result):
