@@ -153,6 +153,8 @@ async def run_case(dut, tables, case):
         if moved:
             link.drift(moved)
         offset = schedule.duty_offset(dut)
+        if schedule.force:
+            outputs["rise_code"] = value(dut.trims.rise_code)
         applied = min(63, max(0, outputs["duty_code"] + offset))
         word = link.word(applied, outputs["trim"], outputs["chop"], outputs["d"], outputs["e"], outputs["l"])
         rise, early, late = list(word["rise"]), list(word["early"]), list(word["late"])
@@ -204,8 +206,9 @@ async def run_case(dut, tables, case):
                         "errors": errors,
                         "sent": word_of([int(bit) for bit in word["sent"]]), "up_rise": int(word["up_rise"]),
                         "up_fall": int(word["up_fall"]), "dup": int(word["dup"]), "applied_duty": applied})
-        for name in TRACE:
-            trace[name].append(outputs[name])
+        for name in TRACE + ("rise_code",):
+            if name in outputs:
+                trace.setdefault(name, []).append(outputs[name])
 
         # The TX sends PRBS7 while the RX side is aligned and the preamble otherwise. Link has no call
         # back to the preamble, so a retrain clears its PRBS flag directly.

@@ -412,7 +412,8 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
     """The duty code forced three codes off during the delay search."""
     case = Case("duty_forced", "E3, G4", "the model sees the duty code three codes off while the delay is searched; "
                 "the delay code found is within a code of the model's search at that forced duty and within "
-                "two of the unforced code, and training still reaches a good word within 256 word clocks")
+                "two of the unforced code, its rising race code equals the model's, and training still reaches a good "
+                "word within 256 word clocks")
     for corner in present(tables, corners):
         for offset in offsets:
             case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
@@ -424,17 +425,23 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
 
 def forced_note(run, result, tables):
     model = lanemodel.checked(tables).clock
-    expected = clockmodel.emulate(model, duty_offset=run["duty_force"]["offset"])["delay"]
-    return (f"delay code {searched(run, result)} after the forced search, the model's search gives {expected} forced "
-            f"and {first_cut(tables)['code']} unforced")
+    expected = clockmodel.emulate(model, duty_offset=run["duty_force"]["offset"])
+    rise = result["trace"]["rise_code"][search_end(result)] if search_end(result) is not None else None
+    return (f"delay code {searched(run, result)} (rising race {rise}) after the forced search, the model's search "
+            f"gives {expected['delay']} (rising race {expected['rise']}) forced and {first_cut(tables)['code']} unforced")
+
+
+def search_end(result):
+    """The first word clock after the forced delay search."""
+    trace = result["trace"]
+    return next((index for index in range(1, len(trace["d"]))
+                 if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
+                 and trace["applied_duty"][index] == trace["duty_code"][index]), None)
 
 
 def searched(run, result):
-    trace = result["trace"]
-    ends = [index for index in range(1, len(trace["d"]))
-            if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
-            and trace["applied_duty"][index] == trace["duty_code"][index]]
-    return trace["trim"][ends[0]] if ends else None
+    end = search_end(result)
+    return None if end is None else result["trace"]["trim"][end]
 
 
 def forced(run, result, tables):
@@ -443,10 +450,14 @@ def forced(run, result, tables):
     if found is None:
         return ["the duty code was never forced"]
     model = lanemodel.checked(tables).clock
-    expected = clockmodel.emulate(model, duty_offset=offset)["delay"]
+    reference = clockmodel.emulate(model, duty_offset=offset)
+    expected = reference["delay"]
     faults = []
     if abs(found - expected) > 1:
         faults.append(f"delay code {found} after the forced search, the model's search gives {expected}")
+    rise = result["trace"]["rise_code"][search_end(result)]
+    if rise != reference["rise"]:
+        faults.append(f"rising race code {rise} in the forced search, the model's search gives {reference['rise']}")
     if abs(found - first_cut(tables)["code"]) > DELAY_SLACK:
         faults.append(f"delay code {found} after the forced search, {first_cut(tables)['code']} unforced")
     return faults

@@ -112,3 +112,9 @@ def test_retrained_reads_the_second_training():
     assert len(logiccases.retrained(run, result_of(moved))) == 1
     never = dict(trace, trained=[0] * 5 + [1] * 55)
     assert len(logiccases.retrained(run, result_of(never))) == 1
+
+
+def test_search_end_is_the_first_unforced_word_after_the_force():
+    trace = {"d": [0] * 6, "duty_code": [30] * 6, "applied_duty": [30, 33, 33, 33, 30, 30]}
+    assert logiccases.search_end(result_of(trace)) == 4
+    assert logiccases.search_end(result_of(dict(trace, applied_duty=[30] * 6))) is None
