@@ -27,7 +27,6 @@ REG_POSITIONS = 0x11
 REG_WORD      = 0x12
 REG_ERRORS    = 0x13
 REG_STAGE     = 0x14
-STAGE_DATA    = 6
 
 TRACE = ("stage", "d", "e", "l", "duty", "duty_code", "trim", "chop", "dump", "offset", "aligned", "rx_word", "valid",
          "sent", "trained", "timeout", "locked", "errors", "up_rise", "up_fall", "dup", "applied_duty")

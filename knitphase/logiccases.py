@@ -14,12 +14,10 @@ TRAIN_LIMIT = 256
 UI          = lanemodel.UI
 PERIOD      = lanemodel.PERIOD
 
-# register addresses and the training stage of the data phase
-REG_CONTROL  = 0
-REG_LATENCY  = 1
-REG_START    = 2
-PHASE_LIMIT  = 128
-DEFAULT      = 4
+# registers, and the phase stage's time-out in word clocks
+REG_CONTROL = 0
+REG_START   = 2
+PHASE_LIMIT = 128
 
 # Trim codes may sit one code from the model's own emulation of the searches, since tracking
 # dithers about each flip; the delay code may sit half the zone width off, as tracking steps by it.
@@ -32,19 +30,16 @@ DELAY_SEARCH = ["trims", "mode", 1]
 # duty-cycle error budget at the data mux outputs
 DUTY_LIMIT = 4e-12
 
-# drift of 10 C and 2 % supply on the clock path (architecture, section 5)
-WAKE_DRIFT = 10.0
-
 
 @dataclass
 class Case:
-    name:   str
-    review: str
-    rule:   str
-    runs:   list = field(default_factory=list)
+    name:      str
+    review:    str
+    rule:      str
+    runs:      list = field(default_factory=list)
     judge_run: object = None
-    trains: bool = True
-    note_run: object = None
+    trains:    bool = True
+    note_run:  object = None
 
     def judge(self, results, tables):
         faults = []
@@ -102,11 +97,6 @@ def skew_for(tables, position):
 def crossing(tables, skew=0.0):
     """The position whose instants lie nearest the data crossing, half a UI from the eye centre."""
     return int(np.argmin([distance(tables, position, skew + UI / 2) for position in range(POSITIONS)]))
-
-
-def ring_distance(first, second):
-    steps = (first - second) % POSITIONS
-    return min(steps, POSITIONS - steps)
 
 
 def best_positions(tables, skew, duty, delay):
