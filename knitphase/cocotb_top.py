@@ -83,12 +83,22 @@ class Schedule:
         self.drifts = sorted((int(after), float(ps)) for after, ps in case.get("drift", []))
         self.votes = [(int(after), int(words), str(pattern)) for after, words, pattern in case.get("votes", [])]
         self.force = case.get("duty_force")
+        self.across = case.get("wrap")
 
-    def arm(self, index):
-        """Place the writes and drifts after training once training is first seen."""
+    def arm(self, index, data):
+        """Place the writes and drifts after training once training is first seen.
+
+        A case that asks for a wrap names the two positions beside it, and its drifts are then
+        turned so that data, from where training left it, moves towards that wrap."""
         self.writes += [(index + after, address, data) for after, address, data in self.later]
         self.writes.sort(key=lambda write: write[0])
-        self.drifts = [(index + after, ps) for after, ps in self.drifts]
+        sign = 1.0
+        if self.across:
+            below, above = self.across
+            # A clock path moved later moves data to earlier positions, so data at or past the wrap
+            # needs a later clock and data before it an earlier one.
+            sign = 1.0 if (data - above) % 16 < 8 else -1.0
+        self.drifts = [(index + after, sign * ps) for after, ps in self.drifts]
         self.votes = [(index + after, words, pattern) for after, words, pattern in self.votes]
         self.later = []
         self.armed = True
@@ -147,7 +157,7 @@ async def run_case(dut, tables, case):
         # lane model for this word clock
         if trained_at is None and outputs["trained"]:
             trained_at = index
-            schedule.arm(index)
+            schedule.arm(index, outputs["d"])
         moved = schedule.drift(index, trained_at)
         if moved:
             link.drift(moved)

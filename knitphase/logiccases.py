@@ -220,26 +220,39 @@ def skew_sweep(tables, corners=("ss", "tt", "ff"), step=5e-12):
 
 def wrap_while_tracking(tables, corners=("ss", "ff")):
     """A wrap forced while tracking: the clock path drifts until data crosses 7 to 8 or 15 to 0."""
-    case = Case("wrap", "R6", "data rests at 7 or 15, the clock path then drifts 40 ps earlier in 1 ps steps so "
-                "that tracking crosses the forward wrap; the wrap must happen, with no word error and the word "
-                "offset unchanged from alignment to the end")
+    case = Case("wrap", "R6", "data trains near a wrap (7 and 8, or 15 and 0), the clock path then drifts 50 ps "
+                "in 1 ps steps in the direction that takes data across it; tracking must cross the wrap after the "
+                "first good word, with no word error and the word offset unchanged from alignment to the end")
     for corner in present(tables, corners):
-        for rest in (7, 15):
+        for rest in (6, 7, 14, 15):
             skew = skew_for(tables[corner], rest)
-            drift = [[16 + 3 * index, -1.0] for index in range(40)]
+            below = 7 if rest in (6, 7) else 15
+            drift = [[16 + 3 * index, 1.0] for index in range(50)]
             case.runs.append({"name": f"wrap_{corner}_rest{rest}", "tables": corner, "skew": skew,
-                              "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 3 * 40 + 64,
-                              "wrap": [rest, (rest + 1) % POSITIONS]})
+                              "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 3 * 50 + 64,
+                              "wrap": [below, (below + 1) % POSITIONS]})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + wrapped(run, result)
+    case.note_run = lambda run, result, table: wrap_note(run, result)
     return case
+
+
+def wrap_note(run, result):
+    trace = result["trace"]
+    start = max(1, result["train_word_clocks"])
+    moves = [f"{trace['d'][index - 1]} to {trace['d'][index]}" for index in range(start, len(trace["d"]))
+             if trace["d"][index] != trace["d"][index - 1]]
+    return f"data moves after the first good word: {', '.join(moves) or 'none'}"
 
 
 def wrapped(run, result):
     trace = result["trace"]
-    before, after = run["wrap"]
+    below, above = run["wrap"]
+    start = max(1, result["train_word_clocks"])
     faults = []
-    if not any(trace["d"][index - 1] == before and trace["d"][index] == after for index in range(1, len(trace["d"]))):
-        faults.append(f"data never moved from {before} to {after}")
+    crossed = [(trace["d"][index - 1], trace["d"][index]) for index in range(start, len(trace["d"]))
+               if {trace["d"][index - 1], trace["d"][index]} == {below, above}]
+    if not crossed:
+        faults.append(f"data never crossed the wrap between {below} and {above} after the first good word")
     aligned = [trace["offset"][index] for index in range(len(trace["d"])) if trace["aligned"][index]]
     if len(set(aligned)) > 1:
         faults.append(f"the word offset changed after alignment ({sorted(set(aligned))})")
@@ -311,7 +324,15 @@ def resting(tables, corner="ss", rests=(0, 7, 8, 15)):
         case.runs.append({"name": f"resting_{corner}_rest{rest}", "tables": corner, "skew": skew,
                           "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 4 * 40 + 32})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + spacing(result)
+    case.note_run = lambda run, result, table: rest_note(result)
     return case
+
+
+def rest_note(result):
+    trace = result["trace"]
+    held = sorted({(trace["e"][index], trace["d"][index], trace["l"][index])
+                   for index in range(len(trace["d"])) if trace["stage"][index] == 6})
+    return "early, data, late in the data stage: " + ", ".join(f"{e} {d} {l}" for e, d, l in held)
 
 
 def duty_parked(tables, corners=("ss", "ff")):

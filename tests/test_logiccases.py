@@ -54,14 +54,17 @@ def test_spacing_ignores_other_stages_and_moving_positions():
 # Wrap, confidence, time-out, retrain
 # ----------------------------------------------------------------------------
 
-def test_wrapped_needs_the_forward_move_and_a_steady_offset():
+def test_wrapped_needs_a_crossing_after_the_first_good_word_and_a_steady_offset():
     run = {"wrap": [7, 8]}
     trace = {"d": [6, 7, 7, 8, 8], "offset": [3] * 5, "aligned": [0, 1, 1, 1, 1]}
-    assert logiccases.wrapped(run, result_of(trace)) == []
-    backward = dict(trace, d=[8, 8, 7, 7, 6])
-    assert len(logiccases.wrapped(run, result_of(backward))) == 1
+    assert logiccases.wrapped(run, result_of(trace, train_word_clocks=1)) == []
+    backward = dict(trace, d=[8, 8, 8, 7, 7])
+    assert logiccases.wrapped(run, result_of(backward, train_word_clocks=1)) == []
+    assert len(logiccases.wrapped(run, result_of(trace, train_word_clocks=4))) == 1
+    elsewhere = dict(trace, d=[4, 5, 5, 6, 6])
+    assert len(logiccases.wrapped(run, result_of(elsewhere, train_word_clocks=1))) == 1
     shifted = dict(trace, offset=[3, 3, 3, 4, 4])
-    assert len(logiccases.wrapped(run, result_of(shifted))) == 1
+    assert len(logiccases.wrapped(run, result_of(shifted, train_word_clocks=1))) == 1
 
 
 def confidence_trace(moves_early, moves_late):
