@@ -27,7 +27,6 @@ REG_POSITIONS = 0x11
 REG_WORD      = 0x12
 REG_ERRORS    = 0x13
 REG_STAGE     = 0x14
-STAGE_DATA    = 6
 
 TRACE = ("stage", "d", "e", "l", "duty", "duty_code", "trim", "chop", "dump", "offset", "aligned", "rx_word", "valid",
          "sent", "trained", "timeout", "locked", "errors", "up_rise", "up_fall", "dup", "applied_duty")
@@ -84,12 +83,22 @@ class Schedule:
         self.drifts = sorted((int(after), float(ps)) for after, ps in case.get("drift", []))
         self.votes = [(int(after), int(words), str(pattern)) for after, words, pattern in case.get("votes", [])]
         self.force = case.get("duty_force")
+        self.across = case.get("wrap")
 
-    def arm(self, index):
-        """Place the writes and drifts after training once training is first seen."""
+    def arm(self, index, data):
+        """Place the writes and drifts after training once training is first seen.
+
+        A case that asks for a wrap names the two positions beside it, and its drifts are then
+        turned so that data, from where training left it, moves towards that wrap."""
         self.writes += [(index + after, address, data) for after, address, data in self.later]
         self.writes.sort(key=lambda write: write[0])
-        self.drifts = [(index + after, ps) for after, ps in self.drifts]
+        sign = 1.0
+        if self.across:
+            below, above = self.across
+            # A clock path moved later moves data to earlier positions, so data at or past the wrap
+            # needs a later clock and data before it an earlier one.
+            sign = 1.0 if (data - above) % 16 < 8 else -1.0
+        self.drifts = [(index + after, sign * ps) for after, ps in self.drifts]
         self.votes = [(index + after, words, pattern) for after, words, pattern in self.votes]
         self.later = []
         self.armed = True
@@ -148,11 +157,13 @@ async def run_case(dut, tables, case):
         # lane model for this word clock
         if trained_at is None and outputs["trained"]:
             trained_at = index
-            schedule.arm(index)
+            schedule.arm(index, outputs["d"])
         moved = schedule.drift(index, trained_at)
         if moved:
             link.drift(moved)
         offset = schedule.duty_offset(dut)
+        if schedule.force:
+            outputs["rise_code"] = value(dut.trims.rise_code)
         applied = min(63, max(0, outputs["duty_code"] + offset))
         word = link.word(applied, outputs["trim"], outputs["chop"], outputs["d"], outputs["e"], outputs["l"])
         rise, early, late = list(word["rise"]), list(word["early"]), list(word["late"])
@@ -204,8 +215,9 @@ async def run_case(dut, tables, case):
                         "errors": errors,
                         "sent": word_of([int(bit) for bit in word["sent"]]), "up_rise": int(word["up_rise"]),
                         "up_fall": int(word["up_fall"]), "dup": int(word["dup"]), "applied_duty": applied})
-        for name in TRACE:
-            trace[name].append(outputs[name])
+        for name in TRACE + ("rise_code",):
+            if name in outputs:
+                trace.setdefault(name, []).append(outputs[name])
 
         # The TX sends PRBS7 while the RX side is aligned and the preamble otherwise. Link has no call
         # back to the preamble, so a retrain clears its PRBS flag directly.

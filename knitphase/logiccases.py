@@ -14,12 +14,10 @@ TRAIN_LIMIT = 256
 UI          = lanemodel.UI
 PERIOD      = lanemodel.PERIOD
 
-# register addresses and the training stage of the data phase
-REG_CONTROL  = 0
-REG_LATENCY  = 1
-REG_START    = 2
-PHASE_LIMIT  = 128
-DEFAULT      = 4
+# registers, and the phase stage's time-out in word clocks
+REG_CONTROL = 0
+REG_START   = 2
+PHASE_LIMIT = 128
 
 # Trim codes may sit one code from the model's own emulation of the searches, since tracking
 # dithers about each flip; the delay code may sit half the zone width off, as tracking steps by it.
@@ -32,19 +30,16 @@ DELAY_SEARCH = ["trims", "mode", 1]
 # duty-cycle error budget at the data mux outputs
 DUTY_LIMIT = 4e-12
 
-# drift of 10 C and 2 % supply on the clock path (architecture, section 5)
-WAKE_DRIFT = 10.0
-
 
 @dataclass
 class Case:
-    name:   str
-    review: str
-    rule:   str
-    runs:   list = field(default_factory=list)
+    name:      str
+    review:    str
+    rule:      str
+    runs:      list = field(default_factory=list)
     judge_run: object = None
-    trains: bool = True
-    note_run: object = None
+    trains:    bool = True
+    note_run:  object = None
 
     def judge(self, results, tables):
         faults = []
@@ -102,11 +97,6 @@ def skew_for(tables, position):
 def crossing(tables, skew=0.0):
     """The position whose instants lie nearest the data crossing, half a UI from the eye centre."""
     return int(np.argmin([distance(tables, position, skew + UI / 2) for position in range(POSITIONS)]))
-
-
-def ring_distance(first, second):
-    steps = (first - second) % POSITIONS
-    return min(steps, POSITIONS - steps)
 
 
 def best_positions(tables, skew, duty, delay):
@@ -230,26 +220,39 @@ def skew_sweep(tables, corners=("ss", "tt", "ff"), step=5e-12):
 
 def wrap_while_tracking(tables, corners=("ss", "ff")):
     """A wrap forced while tracking: the clock path drifts until data crosses 7 to 8 or 15 to 0."""
-    case = Case("wrap", "R6", "data rests at 7 or 15, the clock path then drifts 40 ps earlier in 1 ps steps so "
-                "that tracking crosses the forward wrap; the wrap must happen, with no word error and the word "
-                "offset unchanged from alignment to the end")
+    case = Case("wrap", "R6", "data trains near a wrap (7 and 8, or 15 and 0), the clock path then drifts 50 ps "
+                "in 1 ps steps in the direction that takes data across it; tracking must cross the wrap after the "
+                "first good word, with no word error and the word offset unchanged from alignment to the end")
     for corner in present(tables, corners):
-        for rest in (7, 15):
+        for rest in (6, 7, 14, 15):
             skew = skew_for(tables[corner], rest)
-            drift = [[16 + 3 * index, -1.0] for index in range(40)]
+            below = 7 if rest in (6, 7) else 15
+            drift = [[16 + 3 * index, 1.0] for index in range(50)]
             case.runs.append({"name": f"wrap_{corner}_rest{rest}", "tables": corner, "skew": skew,
-                              "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 3 * 40 + 64,
-                              "wrap": [rest, (rest + 1) % POSITIONS]})
+                              "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 3 * 50 + 64,
+                              "wrap": [below, (below + 1) % POSITIONS]})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + wrapped(run, result)
+    case.note_run = lambda run, result, table: wrap_note(run, result)
     return case
+
+
+def wrap_note(run, result):
+    trace = result["trace"]
+    start = max(1, result["train_word_clocks"])
+    moves = [f"{trace['d'][index - 1]} to {trace['d'][index]}" for index in range(start, len(trace["d"]))
+             if trace["d"][index] != trace["d"][index - 1]]
+    return f"data moves after the first good word: {', '.join(moves) or 'none'}"
 
 
 def wrapped(run, result):
     trace = result["trace"]
-    before, after = run["wrap"]
+    below, above = run["wrap"]
+    start = max(1, result["train_word_clocks"])
     faults = []
-    if not any(trace["d"][index - 1] == before and trace["d"][index] == after for index in range(1, len(trace["d"]))):
-        faults.append(f"data never moved from {before} to {after}")
+    crossed = [(trace["d"][index - 1], trace["d"][index]) for index in range(start, len(trace["d"]))
+               if {trace["d"][index - 1], trace["d"][index]} == {below, above}]
+    if not crossed:
+        faults.append(f"data never crossed the wrap between {below} and {above} after the first good word")
     aligned = [trace["offset"][index] for index in range(len(trace["d"])) if trace["aligned"][index]]
     if len(set(aligned)) > 1:
         faults.append(f"the word offset changed after alignment ({sorted(set(aligned))})")
@@ -321,7 +324,15 @@ def resting(tables, corner="ss", rests=(0, 7, 8, 15)):
         case.runs.append({"name": f"resting_{corner}_rest{rest}", "tables": corner, "skew": skew,
                           "registers": {str(REG_START): rest}, "drift": drift, "tracking": 16 + 4 * 40 + 32})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + spacing(result)
+    case.note_run = lambda run, result, table: rest_note(result)
     return case
+
+
+def rest_note(result):
+    trace = result["trace"]
+    held = sorted({(trace["e"][index], trace["d"][index], trace["l"][index])
+                   for index in range(len(trace["d"])) if trace["stage"][index] == 6})
+    return "early, data, late in the data stage: " + ", ".join(f"{e} {d} {l}" for e, d, l in held)
 
 
 def duty_parked(tables, corners=("ss", "ff")):
@@ -333,12 +344,15 @@ def duty_parked(tables, corners=("ss", "ff")):
         case.runs.append({"name": f"duty_parked_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {str(REG_START): 12}})
     case.judge_run = lambda run, result, table: parked(result, table)
-    case.note_run = lambda run, result, table: (f"duty code {min(result['trace']['duty'][-logic.TRACKING:])} to "
-                                                f"{max(result['trace']['duty'][-logic.TRACKING:])} over the last "
-                                                f"{logic.TRACKING} word clocks, model {first_cut(table)['duty']}, "
-                                                f"model duty error at 12 up to "
-                                                f"{duty_error(table, result['trace']['duty'][-logic.TRACKING:], result['trim']) * 1e12:.2f} ps")
+    case.note_run = lambda run, result, table: parked_note(result, table)
     return case
+
+
+def parked_note(result, tables):
+    late = result["trace"]["duty"][-logic.TRACKING:]
+    error = duty_error(tables, late, result["trim"])
+    return (f"duty code {min(late)} to {max(late)} over the last {logic.TRACKING} word clocks, the model's search "
+            f"gives {first_cut(tables)['duty']}, model duty error at 12 up to {error * 1e12:.2f} ps")
 
 
 def parked(result, tables):
@@ -409,24 +423,36 @@ def duty_forced(tables, corners=("ss", "ff"), offsets=(3, -3)):
     """The duty code forced three codes off during the delay search."""
     case = Case("duty_forced", "E3, G4", "the model sees the duty code three codes off while the delay is searched; "
                 "the delay code found is within a code of the model's search at that forced duty and within "
-                "two of the unforced code, and training still reaches a good word within 256 word clocks")
+                "two of the unforced code, its rising race code equals the model's, and training still reaches a good "
+                "word within 256 word clocks")
     for corner in present(tables, corners):
         for offset in offsets:
             case.runs.append({"name": f"duty_forced_{corner}_{offset:+d}", "tables": corner, "skew": 0.0,
                               "registers": {}, "duty_force": {"offset": offset, "while": DELAY_SEARCH}})
     case.judge_run = lambda run, result, table: trained_cleanly(result) + forced(run, result, table)
-    case.note_run = lambda run, result, table: (f"delay code {searched(run, result)} after the forced search, model "
-                                                f"{clockmodel.emulate(lanemodel.checked(table).clock, duty_offset=run['duty_force']['offset'])['delay']}"
-                                                f" forced and {first_cut(table)['code']} unforced")
+    case.note_run = forced_note
     return case
 
 
-def searched(run, result):
+def forced_note(run, result, tables):
+    model = lanemodel.checked(tables).clock
+    expected = clockmodel.emulate(model, duty_offset=run["duty_force"]["offset"])
+    rise = result["trace"]["rise_code"][search_end(result)] if search_end(result) is not None else None
+    return (f"delay code {searched(run, result)} (rising race {rise}) after the forced search, the model's search "
+            f"gives {expected['delay']} (rising race {expected['rise']}) forced and {first_cut(tables)['code']} unforced")
+
+
+def search_end(result):
+    """The first word clock after the forced delay search."""
     trace = result["trace"]
-    ends = [index for index in range(1, len(trace["d"]))
-            if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
-            and trace["applied_duty"][index] == trace["duty_code"][index]]
-    return trace["trim"][ends[0]] if ends else None
+    return next((index for index in range(1, len(trace["d"]))
+                 if trace["applied_duty"][index - 1] != trace["duty_code"][index - 1]
+                 and trace["applied_duty"][index] == trace["duty_code"][index]), None)
+
+
+def searched(run, result):
+    end = search_end(result)
+    return None if end is None else result["trace"]["trim"][end]
 
 
 def forced(run, result, tables):
@@ -435,10 +461,14 @@ def forced(run, result, tables):
     if found is None:
         return ["the duty code was never forced"]
     model = lanemodel.checked(tables).clock
-    expected = clockmodel.emulate(model, duty_offset=offset)["delay"]
+    reference = clockmodel.emulate(model, duty_offset=offset)
+    expected = reference["delay"]
     faults = []
     if abs(found - expected) > 1:
         faults.append(f"delay code {found} after the forced search, the model's search gives {expected}")
+    rise = result["trace"]["rise_code"][search_end(result)]
+    if rise != reference["rise"]:
+        faults.append(f"rising race code {rise} in the forced search, the model's search gives {reference['rise']}")
     if abs(found - first_cut(tables)["code"]) > DELAY_SLACK:
         faults.append(f"delay code {found} after the forced search, {first_cut(tables)['code']} unforced")
     return faults
@@ -453,11 +483,15 @@ def no_transitions(tables, corners=("ss", "tt", "ff")):
         case.runs.append({"name": f"no_transitions_{corner}", "tables": corner, "skew": 0.0, "transitions": False,
                           "registers": {}})
     case.judge_run = lambda run, result, table: timed_out(result) + trims_converged(result, table)
-    case.note_run = lambda run, result, table: (f"train_timeout from word clock "
-                                                f"{next((i for i, v in enumerate(result['trace']['timeout']) if v), None)}, "
-                                                f"duty {result['duty']} and delay {result['trim']} against the model's "
-                                                f"{first_cut(table)['duty']} and {first_cut(table)['code']}")
+    case.note_run = lambda run, result, table: timeout_note(result, table)
     return case
+
+
+def timeout_note(result, tables):
+    raised = next((index for index, value in enumerate(result["trace"]["timeout"]) if value), None)
+    cut = first_cut(tables)
+    return (f"train_timeout from word clock {raised}, duty {result['duty']} and delay {result['trim']} against the "
+            f"model's {cut['duty']} and {cut['code']}")
 
 
 def timed_out(result):
