@@ -620,6 +620,17 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    The SR-latch NAND had the StrongARM outputs on its top NMOS, whose gate capacitance depends on the latch
    state. Moving them to the NMOS next to vss gives 0.2 to 0.7 mV.
 
+6.3 Offset deck too slow
+   The first offset deck solved a fresh operating point and lead period for each of the eight search trials,
+   2.8 to 2.9 CPU minutes a corner. One transient a seed now pauses after each decision, moves the input and
+   resumes (1.33 to 1.61 CPU minutes). Deciding back to back moved the result by at most one search step of
+   0.5 mV (tt, no mismatch: 0.75 to 1.25 mV).
+
+6.4 Offset search without new clock edges
+   ngspice's ``stop when time > t`` stays true after the first pause, so each resume stopped after one time
+   step, no clock edge arrived and every trial gave the same decision. ``stop when time = t`` sets an exact
+   breakpoint and fixed it.
+
 7. Demultiplexer and divider
 ----------------------------
 
@@ -641,3 +652,57 @@ Each failure met while building the lane, with its cause and the fix. Figures na
 7.3 Release sweep inside one deck
    After ``reset`` in a control loop, the fifth release point at ss came out NaN at the bench clock driver.
    ``clkdiv_reset`` runs one ngspice process per release point.
+
+8. Logic
+--------
+
+8.1 Centring by position count
+   Centring set D to the middle of the last clean early and late pair counted in positions. Across a wrap,
+   whose step is half a step, that middle lies a quarter step early: at ss the logic placed D at 1 where the
+   eye's centre is nearer 2, tracking then put early three positions away across the wrap (N5), 41.7 ps
+   before D and 3 ps past the eye edge, and the transistor lane's early sampler erred on 5 bits. The middle is
+   now taken in time, counting each wrap as one half step and every other step as two, with a tie going to
+   the later position. The logic then picks 2, 0 and 4 at ss.
+
+8.2 The crossing walk never stopped in a narrow eye
+   With an 80 ps eye early or late always sits in a crossing, so mixed votes never stop, and a start near
+   position 0 timed out. The walk now steps later only until a word clock's votes stop pointing both ways,
+   and the mixed-vote count restarts at every data move, so a dither between two positions does not start it.
+
+8.3 The wrap rule during acquisition
+   Three positions across a wrap during acquisition pushed early or late out of an 80 ps eye near the 15 to 0
+   wrap, and lock never came. Acquisition keeps two positions; the three-position rule holds in centring and
+   tracking only.
+
+8.4 Register writes lost after reset
+   The logic bench wrote registers in the first word clock after the release, while the word clock's reset
+   synchroniser still held them, so every start-position case ran from position 4. Writes now start at word
+   clock 4 and are read back.
+
+8.5 Retraining never realigned
+   After a retrain the lane model kept sending PRBS7 while the logic's transmitter returns to the preamble, so
+   alignment never matched. The bench returns the model to the preamble when aligned falls.
+
+8.6 Icarus quirks
+   Icarus 13 needs a cast on an enum in a ternary, miscounts ``$countones`` of an expression (11 for a one-bit
+   difference), and gives no asynchronous edge to a reset that is low from time 0. The reset bench drives the
+   reset high and then low at time 0, and the training bench counts from a held variable.
+
+9. Lane model
+-------------
+
+9.1 An aggressor's pulse held the victim's run of ones
+   ``pick.pulse_of`` cuts 20 UI after a launch, and the pulse run starts the victim's ones 18 UI after
+   aggressor 2's bit, so that response read 0.233 V where it is 11 mV. Both aggressor responses are cut at
+   16 UI.
+
+9.2 Forked workers and the pulse deck
+   The table command ran the pulse deck in a thread beside the clock characterisation's forked process pool,
+   whose workers can inherit the pulse deck's output pipe and leave it waiting. The command now runs the pulse
+   and aperture decks before the characterisation.
+
+9.3 A skew run that moved only the aggressors
+   Moving ``TPHASE`` to skew the data against the clock moved only the aggressors, because the serialiser
+   retimes its inputs on the TX phases. A skewed transistor lane needs the data serialiser's phases delayed
+   against the clock lane's, which the lane deck does not offer yet, so the lanes at the worst skew of R8 were
+   not run.
