@@ -30,7 +30,9 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - ``make ring`` (every step of the 16-position ring, wrap included) at every corner. Logic bench with the
        corner tap tables and a skew sweep.
      - met on transistors: in the blocks bench of the sign-off run of 4ddae7d every ring step runs forward at every
-       corner (smallest 4.91 ps, ss_cold) with both wraps within 8.3 +- 4 ps; the logic bench is open
+       corner (smallest 4.91 ps, ss_cold) with both wraps within 8.3 +- 4 ps. In the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) every cold
+       training from each of the sixteen start positions locks at all five corners' tables, and the skew
+       sweep over one UI in 5 ps steps at the ss, tt and ff tables trains in 129 to 220 word clocks
    * - R2
      - Four demux4 dividers released by one reset start on unrelated edges, so nibbles interleave out of order.
      - high
@@ -45,7 +47,8 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - high
      - Coarse lock accepts a data position within two adjacent positions; centring walks early and late out.
      - Logic bench with an 80 ps eye at the ss tap table.
-     - open (logic not built)
+     - met: in the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) the 80 ps eye at the ss tables trains at each of 42 skews in 3 ps steps, in 129 to 216 word
+       clocks
    * - R4
      - The falling-edge data sampler loses the duty-cycle error on top of a first-clean-pair pick.
      - high
@@ -66,7 +69,9 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - The logic changes only the position code at a wrap.
      - Logic bench case forcing a wrap while tracking; transistor run of the clock and sampler path stepped
        7 to 8 and back.
-     - open (logic not built); the blocks position sweep steps 7 to 8 and 15 to 0 on transistors
+     - met in the logic: in the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) data crosses both wraps in both directions while tracking, after the first good
+       word, with no word error and the word offset unchanged; the blocks position sweep steps 7 to 8 and 15
+       to 0 on transistors
    * - R7
      - No single retiming instant switches the slow-corner wrap cleanly in both directions.
      - high
@@ -80,19 +85,25 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - medium
      - Centred pick; vertical budget stated at the picked instant.
      - Model skew sweep at ss, then the ss and ss_cold lane at the worst skew.
-     - open (model skew sweep not built)
+     - partly met: the lane model's skew sweep over one UI in 1 ps steps (``python -m knitphase.lanemodel skew``,
+       model, commit d3ee051) gives a worst eye height of 153.4 mV at ss and 165.1 mV at ss_cold at the picked
+       position; the lanes at the worst skew were not run, because the lane deck cannot yet delay the data
+       serialiser's phases against the clock lane's (doc/failures.rst 9.3)
    * - R9
      - A 24-fin input pair gives 22.5 mV at 3 sigma alone.
      - medium
      - Input pair of 48 fins a side; budget as the root-sum-square of every pair.
      - Blocks figure sampler_offset over 40 seeds at every corner, and a run with mismatch on the input pair only.
-     - open (40-seed run not built); the sampler's sensitivity run gives 21.4 mV at ss, an estimate
+     - met: |mean| + 3 sigma over seeds 1 to 40 is 16.72 to 19.33 mV at the five corners, and 16.23 to 17.50 mV
+       with mismatch on the input pair alone, so the rest of the sampler adds 1.50 to 2.93 mV sigma
+       (``make sampler_offset``, schematic, commit 60742a6; the blocks bench prints the same figures)
    * - R10
      - The training budget undercounted slips and moves.
      - medium
      - Budget recounted (197 word clocks) with a loop latency of 3 word clocks.
      - Logic bench printing the word clocks of each stage for the worst start and skew.
-     - open (logic not built)
+     - met: the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) prints each stage of every run; the worst cold training is 224 word clocks (ff, start 10: trim
+       72, acquisition 42, coarse lock 7, centring 30, alignment 71)
 
 2. Second review
 ----------------
@@ -117,7 +128,7 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
      - Count towards coarse lock only transitions with E = D = L; after 32 transitions of mixed votes, step
        later one position at a time until they stop.
      - Logic bench case starting on the crossing at every corner's tap table.
-     - open (logic not built)
+     - met: in the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) a start on the data crossing trains in 127 to 211 word clocks
    * - N2
      - The wrap 7 to 8 flips the polarity select while tap 7 is low and raw tap 0 is high; a 15 ps path
        mismatch puts a runt on the data clock, and clkdiv counting it shifts every later word by two bits.
@@ -143,14 +154,17 @@ The second reading of the plan found the cases N1 to N5. Nothing had been simula
      - Retrain from the held position, and move the data position in single steps separated by the loop
        latency.
      - Logic bench case retraining from position 12.
-     - open (logic not built)
+     - met: in the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) retraining from position 12 moves in single steps only and trains 102 word clocks after the
+       request at ss and 110 at tt
    * - N5
      - Tracking at D = 8 keeps early 25 ps away, and after drift the margin falls under 19 ps; wake can fail.
      - medium
      - Place early or late three positions from D where its offset spans the wrap's half step; run margin and
        wake cases from the worst resting position.
      - Model wake case from the worst resting position; lane at the corresponding codes.
-     - open (logic and model not built)
+     - partly met: in the logic bench of commit 2787abf (``make logic``, RTL under Verilator against the lane model) the resting case keeps early and late three positions from data across a wrap, at
+       data 0, 8 and 15 on the ss tables, through a drift of +-10 ps with no word error; the model's wake case and
+       the lane at those codes are not run
 
 3. Review of the first transistor lane
 --------------------------------------
@@ -236,7 +250,9 @@ The status column names the run that covers each case in this tree.
      - met: with the data mux parked at 12 through the duty search (``make duty_parked``, ss, five-bit line of commit 7c3bec3, not repeated on the six-bit line)
        the codes and every ring figure equal those of the run parked at 0 (duty code 6 searched and 8 tracked,
        delay code 3), and the duty error is 3.11 ps against 4 ps. The deck walks the mux back to position 0
-       during the delay search, so the two tracking decisions ran at position 0, not 12
+       during the delay search, so the two tracking decisions ran at position 0, not 12. In the logic bench of commit 2787abf the duty loop with
+       the data mux parked at 12 keeps the duty code within one of the model's search (24 to 25 at ss, 42 to 43
+       at ff), where the model's duty error at position 12 is 1.90 ps at ss and 1.39 ps at ff
    * - E2
      - Polarity as a stage after the 8:1 select puts an extra edge on the clock at a wrap.
      - high
@@ -254,7 +270,9 @@ The status column names the run that covers each case in this tree.
        at ss -3 the races moved to 4 and 0 and at ff -3 to 22 and 19, and their mean held the line at T/2. The
        wraps follow the forced duty error itself: 9.07 and 8.02 ps at ss +3, 1.08 and 21.81 ps at ss -3, 6.02
        and 13.02 ps at ff -3 and 14.50 and 4.60 ps at ff +3, against 8.3 ± 4 ps. ss +3 predates the dummy clock
-       loads (doc/failures.rst 5.12); the other three ran with them. A forced code is held, not tracked
+       loads (doc/failures.rst 5.12); the other three ran with them. A forced code is held, not tracked. In
+       the logic bench of commit 2787abf the duty code forced three codes off through the delay search gives the same delay code as the
+       model's forced search (19 at ss, 49 at ff)
    * - E4
      - A low-pass duty detector leaves 5 to 14 ps of error.
      - high
@@ -409,7 +427,8 @@ covers each case in this tree.
      - duty_det seeds with the chop; logic case with the duty code forced three codes off.
      - built: t4 alone, chopped at the input, one search per phase and the mean; each phase is tracked at its own
        code, which moves the data clock's duty while a decision is taken (doc/failures.rst 4.26). The seeds miss
-       1 ps (F3), and the logic case waits for the logic
+       1 ps (F3). The logic case with the duty code forced three codes off gives the model's forced search codes
+       (the logic bench of commit 2787abf)
    * - G5
      - The budget table did not add up, and half speed inside the blocks bench made it the longest job.
      - medium
