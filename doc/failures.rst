@@ -157,6 +157,15 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    device by device with the old one after flattening (same devices and nets for the sampler, demux4, clkdiv,
    dl_pd, dl_stage, tx_ser4, tx_sst and tap_in).
 
+1.21 Source stepping failed in the lane at ff on the logic's codes
+   With the codes the logic found at ff (duty 43 where the clock-path model's emulation gives 42, delay 49,
+   positions 5, 3 and 7), source stepping failed in the lane deck's operating point at every start offset of
+   0, +-1 and +-2 mV (lane bench, commit 31a3bfc), again with singular pivots at the internal drains of the
+   trim capacitors. Copies of that operating point with the start moved by -3 to +3 mV solved only at -2.5 mV,
+   and 10 to 100 source steps, 40 gmin steps, ``itl1`` of 500 and ``itl6`` of 200 at the unmoved start did
+   not solve. The decks now try the start moved by 0.5 mV steps out to +-3 mV after the first five offsets,
+   which costs about 1.5 CPU minutes a failed try. The cause is still open (1.18).
+
 2. Channel
 ----------
 

@@ -534,13 +534,14 @@ def blocks(point, folder, params=None):
     choice = table["choice"]
     rows = positions(point, folder / "positions", model, params, choice)
 
-    figures = merge({}, model["figures"])
+    # the model's ring at the codes the logic found stands in for its ring at the emulated pick
+    predicted = {name.replace("sch_", "model_", 1): value for name, value in ring_figures(*ring_at(model, choice)).items()}
+    figures = merge({}, {name: value for name, value in model["figures"].items() if name not in predicted})
     figures = merge(figures, ring_figures(rows["rise"], rows["bar_rise"]))
     figures["sch_shortest_ckd_pulse_ps"] = rows["shortest"] * 1e12
     figures["sch_positions_half_period_error_rise_ps"] = (rows["half_period"]["rise"] - PERIOD / 2) * 1e12
     figures["sch_positions_half_period_error_fall_ps"] = (rows["half_period"]["fall"] - PERIOD / 2) * 1e12
-    predicted = ring_figures(*ring_at(model, choice))
-    figures = merge(figures, {name.replace("sch_", "model_", 1): value for name, value in predicted.items()})
+    figures = merge(figures, predicted)
     figures = merge(figures, pick_figures(model, table["first_cut"]))
     figures = merge(figures, training)
     figures = merge(figures, margin_estimate(tables, choice))

@@ -653,7 +653,12 @@ def test_blocks_runs_the_positions_at_the_logics_codes(doubles, tmp_path, monkey
         return {"rise": delays, "bar_rise": bars}
 
     monkeypatch.setattr(clockmodel, "ring", ring)
+    # the model's figures at its own pick hold the ring there, which the ring at the logic's codes replaces
+    at_pick = model_result()
+    at_pick["figures"] |= {"model_tap_step_max_ps": 99.0, "model_duty_error_max_ps": 1.0}
+    monkeypatch.setattr(bench, "characterise", lambda point, folder, params=None: at_pick)
     printed = run_bench("blocks", tmp_path / "blocks", monkeypatch, capsys)
+    assert printed["model_tap_step_max_ps"] == pytest.approx(STEP * 1e12, abs=0.15)
     deck = next(call for call in doubles if call[0] == "deck")
     assert deck[5] == bench.position_steps({"delay": 35, "duty": 7}, VDD)
     assert asked == [(7, 35)] and printed["model_duty_error_max_ps"] == pytest.approx(3, abs=0.01)
