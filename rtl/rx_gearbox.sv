@@ -22,18 +22,9 @@ module rx_gearbox (
     // Reset release and word clock
     // ------------------------------------------------------------------------
 
-    logic [1:0] release1g;
-    logic       rst1g_n;
-    logic [1:0] release_word;
+    logic rst1g_n;
 
-    always_ff @(posedge clk1g or negedge rst_n) begin
-        if (!rst_n)
-            release1g <= 2'b00;
-        else
-            release1g <= {release1g[0], 1'b1};
-    end
-
-    assign rst1g_n = release1g[1];
+    reset_sync release1g (.clk(clk1g), .rst_n(rst_n), .rst_sync_n(rst1g_n));
 
     always_ff @(posedge clk1g or negedge rst1g_n) begin
         if (!rst1g_n)
@@ -42,14 +33,7 @@ module rx_gearbox (
             clk_word <= ~clk_word;
     end
 
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n)
-            release_word <= 2'b00;
-        else
-            release_word <= {release_word[0], 1'b1};
-    end
-
-    assign rst_word_n = release_word[1];
+    reset_sync release_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
 
     // ------------------------------------------------------------------------
     // Serial order at 1 GHz

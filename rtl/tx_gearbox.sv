@@ -14,21 +14,12 @@ module tx_gearbox (
     // Reset release and word clock
     // ------------------------------------------------------------------------
 
-    logic [1:0]  release2g;
     logic        rst2g_n;
     logic [1:0]  count;
     logic        clk_word;
-    logic [1:0]  release_word;
     logic        rst_word_n;
 
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n)
-            release2g <= 2'b00;
-        else
-            release2g <= {release2g[0], 1'b1};
-    end
-
-    assign rst2g_n = release2g[1];
+    reset_sync release2g (.clk(clk2g), .rst_n(rst_n), .rst_sync_n(rst2g_n));
 
     always_ff @(posedge clk2g or negedge rst2g_n) begin
         if (!rst2g_n)
@@ -39,14 +30,7 @@ module tx_gearbox (
 
     assign clk_word = count[1];
 
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n)
-            release_word <= 2'b00;
-        else
-            release_word <= {release_word[0], 1'b1};
-    end
-
-    assign rst_word_n = release_word[1];
+    reset_sync release_word (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
 
     // ------------------------------------------------------------------------
     // Word source

@@ -42,7 +42,7 @@ def find(stream, window):
 # ----------------------------------------------------------------------------
 
 def tx_lanes(folder, **parameters):
-    lines = simulate(folder, "tx_gearbox_tb", ["tx_gearbox.sv", "prbs.sv"], parameters.items())
+    lines = simulate(folder, "tx_gearbox_tb", ["tx_gearbox.sv", "prbs.sv", "reset_sync.sv"], parameters.items())
     nibbles = [int(line.split()[1], 16) for line in lines if line.startswith("q ")]
     assert len(nibbles) == len(lines)
     return np.array([[(nibble >> lane) & 1 for lane in range(4)] for nibble in nibbles], dtype=np.int8)
@@ -100,7 +100,7 @@ def rx_stimulus(folder):
 
 def rx_words(folder, offset):
     path, serial, rise, fall, early, late = rx_stimulus(folder)
-    lines = simulate(folder, "rx_gearbox_tb", ["rx_gearbox.sv"], [("OFFSET", offset), ("NIBBLES", NIBBLES)],
+    lines = simulate(folder, "rx_gearbox_tb", ["rx_gearbox.sv", "reset_sync.sv"], [("OFFSET", offset), ("NIBBLES", NIBBLES)],
                      [f"+stimulus={path}"])
     words = []
     for line in lines:

@@ -80,7 +80,7 @@ one step at a time.
 
 The logic is synthesisable SystemVerilog in rtl/, one block a file. Every block but the gearboxes runs on the
 500 MHz word clock, which rx_gearbox divides from clkdiv's 1 GHz output. Each clock domain asserts its reset
-asynchronously and releases it through two flops. Yosys synthesises the top to 3839 cells with 429 flops and no
+asynchronously and releases it through two flops. Yosys synthesises the top to 3792 cells with 429 flops and no
 latch, and Verilator lints it clean with ``-Wall`` (two waivers, each with its reason in the source).
 
 | Block | Function |
