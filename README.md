@@ -160,27 +160,33 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane bench of the sign-off run of f5b757e. Each lane
-bench picks its own codes on the clock-path model and its positions on the model's eye (Table 2 gives the same
-codes from the blocks bench), then runs the lane deck at them. The aggressors run PRBS9 and PRBS11 through 50 Ω
-on both sides of the victim, and the lane compares 134 bits after its last position move.
+Table 1 gives the transistor lane at every corner, from the lane benches of section 1. Each lane bench builds
+the lane model from its own decks, trains the logic on it under Verilator, and runs the lane deck at the
+positions and codes the logic found (Table 2 gives the same codes from the blocks bench). The aggressors run
+PRBS9 and PRBS11 through 50 Ω on both sides of the victim, and the lane compares 134 bits after its last
+position move.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
 | Early and late sampler errors, 68 bits each | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Eye height at the picked instant, worse data sampler | 192.5 mV | 159.7 mV | 173.1 mV | 198.3 mV | 205.1 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 57.1 ps | 55.5 ps | 64.8 ps | 51.1 ps | 61.2 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 56.4 ps | 46.8 ps | 44.1 ps | 64.6 ps | 54.3 ps | 19 ps at ss, ss_cold |
-| Delay code, duty code | 36, 33 | 19, 25 | 25, 28 | 49, 42 | 41, 38 | |
-| Positions D, E, L | 12, 10, 14 | 2, 0, 4 | 11, 9, 13 | 13, 11, 15 | 13, 11, 15 | |
-| Eye height of the superposed pulse response (model, first-cut pick) | 196.0 mV | 174.7 mV | 182.8 mV | 204.7 mV | 201.9 mV | |
-| Energy | 0.553 pJ/bit | 0.407 pJ/bit | 0.413 pJ/bit | 0.737 pJ/bit | 0.735 pJ/bit | 1.8 pJ/bit at tt (stretch) |
-| Lane deck, simulated | 21.85 ns | 20.85 ns | 22.35 ns | 21.35 ns | 21.35 ns | |
+| Eye height at the picked instant, worse data sampler | 194.3 mV | 159.7 mV | 164.7 mV | 198.8 mV | 184.6 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 57.8 ps | 55.5 ps | 48.7 ps | 50.4 ps | 44.3 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 54.9 ps | 46.8 ps | 60.5 ps | 64.0 ps | 70.6 ps | 19 ps at ss, ss_cold |
+| Delay code, duty code found by the logic | 37, 32 | 19, 25 | 25, 29 | 49, 43 | 41, 38 | |
+| Positions D, E, L found by the logic | 4, 2, 6 | 2, 0, 4 | 2, 0, 4 | 5, 3, 7 | 4, 2, 6 | |
+| Positions D, E, L of the first-cut pick on the superposed pulse response (model) | 12, 10, 14 | 2, 0, 4 | 11, 9, 13 | 13, 11, 15 | 13, 11, 15 | |
+| Energy | 0.555 pJ/bit | 0.407 pJ/bit | 0.412 pJ/bit | 0.744 pJ/bit | 0.744 pJ/bit | 1.8 pJ/bit at tt (stretch) |
+| Lane deck, simulated | 21.85 ns | 20.85 ns | 20.85 ns | 22.35 ns | 21.85 ns | |
+
+Positions p and p + 8 sample the same instant of the eye with the two data samplers swapped, so the logic's 4 at
+tt and the first cut's 12, and its 5 at ff and the first cut's 13, are the same picks. At ss_cold and ff_hot
+the logic's data position lies one position from the first cut's equivalent, since the first cut takes the
+middle of the superposed eye on a 1 ps grid and the logic the middle of the last clean early and late pair.
 
 The early and late samplers are compared with the data they must see at the one word offset that the data
-sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.189 pJ/bit in the RX clock path
+sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.191 pJ/bit in the RX clock path
 (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and 0.021 pJ/bit for a sixteenth of the
 clock lane. The lane holds 1761 transistors (receiver and data
 transmitter; 1851 in the whole deck) and ran with the trapezoidal rule at a 1 ps maximum step, the setting of
@@ -383,14 +389,14 @@ linear superposition of the pulse responses.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Word clocks to the first good word (model) | 185 | 189 | 186 | FF_TRAIN | 185 | 256 |
-| Positions D, E, L found by the logic | 4, 2, 6 | 2, 0, 4 | 2, 0, 4 | FF_POS | 4, 2, 6 | |
-| Delay code, duty code found by the logic | 37, 32 | 19, 25 | 25, 29 | FF_CODES | 41, 38 | |
-| Eye height, model against transistors | 194.2 / 194.3 mV | 158.4 / 159.7 mV | 164.6 / 164.7 mV | FF_EYE | 183.9 / 184.6 mV | |
-| Eye height error | 0.02 % | 0.80 % | 0.02 % | FF_EYEERR | 0.34 % | 20 % |
-| Margins early / late, model | 57.5 / 57.0 ps | 55.1 / 53.1 ps | 49.7 / 65.5 ps | FF_MARGINS | 43.9 / 72.5 ps | |
-| Smaller margin error | 3.7 % | 13.5 % | 1.9 % | FF_MARGINERR | 0.9 % | 20 % |
-| Timing margin at 1e-12 (model, estimate) | BLK_TT_UI | 0.312 UI | BLK_SSC_UI | BLK_FF_UI | BLK_FFH_UI | 0.1 UI (stretch) |
+| Word clocks to the first good word (model) | 185 | 189 | 186 | 189 | 185 | 256 |
+| Positions D, E, L found by the logic | 4, 2, 6 | 2, 0, 4 | 2, 0, 4 | 5, 3, 7 | 4, 2, 6 | |
+| Delay code, duty code found by the logic | 37, 32 | 19, 25 | 25, 29 | 49, 43 | 41, 38 | |
+| Eye height, model against transistors | 194.2 / 194.3 mV | 158.4 / 159.7 mV | 164.6 / 164.7 mV | 200.0 / 198.8 mV | 183.9 / 184.6 mV | |
+| Eye height error | 0.02 % | 0.80 % | 0.02 % | 0.59 % | 0.34 % | 20 % |
+| Margins early / late, model | 57.5 / 57.0 ps | 55.1 / 53.1 ps | 49.7 / 65.5 ps | 51.1 / 62.5 ps | 43.9 / 72.5 ps | |
+| Smaller margin error | 3.7 % | 13.5 % | 1.9 % | 1.3 % | 0.9 % | 20 % |
+| Timing margin at 1e-12 (model, estimate) | 0.376 UI | 0.312 UI | 0.288 UI | 0.336 UI | 0.256 UI | 0.1 UI (stretch) |
 
 The model reads the late margin at ss and ss_cold 5 to 6 ps wider than the transistors. Its superposition is
 linear, while the transistor lane's settled run of ones sits -6 to +15 mV from the superposed level; the tail of
