@@ -14,14 +14,16 @@ TOOLS    := ngspice xschem signoff
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp/knitphase-home)
 
 .DELETE_ON_ERROR:
-.PHONY: all help build cells channel deps tools lane blocks test plots clean train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds
+.PHONY: all help build cells channel deps tools lane blocks test plots clean tables logic_sim logic train eye datasheet mux_reset mux_moves mux_wrap search duty_parked trim_offset trim clk_rx_seeds duty_det_seeds sampler_offset rtl reset
 
 all: build
 
 help:
 	@echo "make lane CORNER=tt     build, then run the transistor lane at one corner (tt ss ss_cold ff ff_hot)"
 	@echo "make blocks CORNER=ss   build, then run the block bench alone"
-	@echo "make test               build, then run the tests"
+	@echo "make test               build, lint and synthesise the RTL, then run the tests"
+	@echo "make rtl                Verilator lint and Yosys synthesis of the logic, with its cell and flop counts"
+	@echo "make reset              Icarus reset test of the logic"
 	@echo "make build              Python environment, cell netlists and the channel"
 	@echo "make mux_reset CORNER= [CODE=]  tap_mux reset released at 20 phases of a period"
 	@echo "make mux_moves CORNER=  tap_mux one-step moves, both wraps, clkdiv attached"
@@ -32,8 +34,12 @@ help:
 	@echo "make trim CORNER= WIRE=1|2       delay line at all 64 trim codes with the lane's tap loads"
 	@echo "make clk_rx_seeds CORNER=ss|ff   clk_rx duty trim code over 40 mismatch seeds"
 	@echo "make duty_det_seeds CORNER= SPEED=full|half   duty_det flips in both chop phases, seeds 1 to 40"
+	@echo "make sampler_offset CORNER=  sampler offset over seeds 1 to 40, and with the input pair alone"
+	@echo "make tables CORNER=     the lane model's tables from the block decks at one corner"
 	@echo "make plots              channel loss plot"
-	@echo "make train, eye, datasheet   not built yet (signoff/pending)"
+	@echo "make logic              the logic bench: the RTL under Verilator against the lane model, every case"
+	@echo "make train CORNER=ss    one cold training on that corner's model tables, and doc/training_trace.png"
+	@echo "make eye, datasheet     not built yet (signoff/pending)"
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -57,7 +63,7 @@ tools:
 # Build
 # ----------------------------------------------------------------------------
 
-build: deps tools cells channel
+build: deps tools cells channel logic_sim
 
 cells: $(NETLIST)
 
@@ -77,6 +83,9 @@ channel: deps
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+tables: build
+	$(PYTHON) -m knitphase.lanemodel tables --corner $(CORNER)
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
@@ -150,11 +159,52 @@ SPEED ?= full
 duty_det_seeds: build
 	$(PYTHON) -m knitphase.dutyseeds --corner $(CORNER) --speed $(SPEED) --jobs 3
 
+# sampler offset over mismatch seeds 1 to 40 at one corner, the same runs as the blocks bench's
+sampler_offset: build
+	$(PYTHON) -m knitphase.samplerseeds offset --corner $(CORNER) --jobs 2
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+RTL      := $(sort $(wildcard rtl/*.sv))
+RTL_TOP  := knitphase_top
+RTL_DIR  := build/rtl
+
+# Yosys maps a latch to a $_DLATCH_ cell, so any such cell after synth fails the run
+rtl:
+	@for tool in verilator yosys; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@mkdir -p $(RTL_DIR)
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+	yosys -q -l $(RTL_DIR)/yosys.txt -p "read_slang $(RTL) --top $(RTL_TOP); synth -top $(RTL_TOP); \
+	    check -assert; select -assert-none t:\$$_DLATCH*; tee -o $(RTL_DIR)/stat.txt stat"
+	@awk '/ cells$$/ {cells = $$1} /_DFF/ {flops += $$1} END {print "cells =", cells; print "flops =", flops}' $(RTL_DIR)/stat.txt
+
+reset: build
+	$(PYTHON) -m knitphase.resettest
+
+# ----------------------------------------------------------------------------
+# Logic under Verilator
+# ----------------------------------------------------------------------------
+
+LOGIC_SIM := build/logic/knitphase_top
+
+logic_sim: $(LOGIC_SIM)
+
+$(LOGIC_SIM): $(wildcard rtl/*.sv) knitphase/logic.py $(VENV)/installed
+	$(PYTHON) -m knitphase.logic build
+
+logic: logic_sim
+	signoff sim $(CONFIG) logic
+
+train: logic_sim
+	$(PYTHON) -m knitphase.logicbench train --corner $(CORNER)
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build
+test: build rtl
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -164,6 +214,6 @@ clean:
 # Not built yet
 # ----------------------------------------------------------------------------
 
-train eye datasheet:
+eye datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
