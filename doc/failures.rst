@@ -665,13 +665,15 @@ Each failure met while building the lane, with its cause and the fix. Figures na
 8. Logic
 --------
 
-8.1 Centring by position count
-   Centring set D to the middle of the last clean early and late pair counted in positions. Across a wrap,
-   whose step is half a step, that middle lies a quarter step early: at ss the logic placed D at 1 where the
-   eye's centre is nearer 2, tracking then put early three positions away across the wrap (N5), 41.7 ps
-   before D and 3 ps past the eye edge, and the transistor lane's early sampler erred on 5 bits. The middle is
-   now taken in time, counting each wrap as one half step and every other step as two, with a tie going to
-   the later position. The logic then picks 2, 0 and 4 at ss.
+8.1 Early sampler past the eye edge at ss
+   An earlier version of the logic set data to the middle of the last clean early and late pair counted in
+   positions, and the benches took the codes at the first good word. At ss centring ended at data 1 with early
+   three positions away across the wrap (N5), 41.7 ps before data and 3 ps past the transistor eye's edge, and
+   the transistor lane's early sampler erred on 5 bits (positions 1, 14 and 3). Two changes followed. The middle
+   is taken in time, each wrap counting one half step and every other step two, a tie going to the later
+   position; at ss the last clean pair (14, 4) still puts data at 1. The benches now take the codes after 64
+   word clocks of tracking, in which the early sampler's votes move data to 2 and early to 0 (word clock 199 of
+   ``make train CORNER=ss``), and the lane at 2, 0 and 4 sees no early error.
 
 8.2 The crossing walk never stopped in a narrow eye
    With an 80 ps eye early or late always sits in a crossing, so mixed votes never stop, and a start near

@@ -102,7 +102,7 @@ start position with early and late two positions away and acquires. Coarse lock 
 early, late and data agree while data stays within two adjacent positions; after 32 transitions of mixed votes
 the positions step later one at a time until the votes stop pointing both ways, so a start on the data crossing
 still locks. Centring walks early and late out until each first disagrees with data and puts data at the middle
-of the last clean pair, taken in time: every step counts two half steps and each wrap one (doc/failures.rst 8.1).
+of the last clean pair, taken in time: every step counts two half steps and each wrap one.
 In tracking early and late sit two positions from data, or three where two would span a wrap's half step. Word
 alignment slips one bit after two failed preambles in a row. A channel without transitions gives no votes, and
 the phase stage times out after 128 word clocks with train_timeout set while both trims still converge.
