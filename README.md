@@ -449,7 +449,7 @@ another's results, and nothing is cached between runs. The blocks bench runs the
 short decks of the detectors and the data mux, the pulse response, the sampler aperture and the sampler's offset
 seeds and resolve deck, builds the clock-path model (``knitphase.clockmodel``) and the lane model
 (``knitphase.lanemodel``) from them, trains the logic under Verilator on the lane model, and runs the position
-deck at the codes the logic found. The lane bench runs the same decks up to the training, with the sampler's
+deck at the codes the logic holds 64 word clocks after its first good word, once tracking has settled. The lane bench runs the same decks up to the training, with the sampler's
 offset and resolution taken as stated in its tables, then the transistor lane at the logic's codes, and replays
 the lane's bits on the lane model. `make search CORNER=ss` runs
 the trim searches on transistors (``benches/dev/search.sp``) and prints their codes beside the model's.
