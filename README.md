@@ -382,7 +382,7 @@ The other cases are listed in the following table, each with its result on the s
 | duty swing while tracking (listed miss) | the applied code swings between the phase codes (12 to 37 at ss), so the model's duty error reaches 8.23 ps at ss and 6.62 ps at ff against 4 ps |
 
 In the benches the logic trains on the lane model built from the bench's own decks at its corner. Table 8 gives
-what it found and the lane model against the transistor lane, which replays the lane's own 188 bits and both
+what it found and the lane model against the transistor lane, which replays the lane's own bits and both
 aggressors at the same codes with no noise. The 1e-12 margin is a model estimate: it assumes 1 ps rms random
 jitter, 1 mV rms input noise, the sampler offset at 3 sigma on its worse side, random bits on every line and
 linear superposition of the pulse responses.
