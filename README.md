@@ -24,9 +24,14 @@ tables, and in at most 224 over every start position in the logic bench (limit 2
 
 In the blocks bench the tap step and the span are met at every corner where they are judged, every ring step
 runs forward, both wraps are within 8.3 ± 4 ps and the duty-cycle error is within 4 ps at every corner
-(section 3.2). The wrap 7 to 8 keeps 0.38 ps of margin at ss. The figures of sections 3.1, 3.2 and 3.5 come from
-the benches run one corner at a time with ``signoff sim`` on commits 31a3bfc, cc3ef29 and cb86e45, which hold the
-same circuits, logic and model (doc/records/cb86e45.benches names the commit of each run).
+(section 3.2). The wrap 7 to 8 keeps 0.38 ps of margin at ss.
+
+The bench figures of sections 3.1, 3.2, 3.4 and 3.5 come from `.ci/run` on a clean clone of commit 532c9ec
+(8 cores, empty HOME), whose values and printed figures are in doc/records/532c9ec.knitphase. It ended in SIGNOFF
+OPEN, with 24 of the 39 specification items passed, both planted faults caught and every other item in
+signoff/pending, in 39 minutes (2344 s) and 231 CPU minutes with nothing else running. The same benches run one
+corner at a time with ``signoff sim`` on the commits before it printed the same values
+(doc/records/cb86e45.benches).
 
 clk_rx trims every one of 40 mismatch seeds with two codes to spare at ss and ff. duty_det still misses its 1 ps
 resolution over mismatch seeds (4.85 ps at ss), and its two chop phases flip far apart, so duty tracking moves
@@ -160,7 +165,7 @@ is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane benches of section 1. Each lane bench builds
+Table 1 gives the transistor lane at every corner, from the lane benches of the sign-off run of 532c9ec. Each lane bench builds
 the lane model from its own decks, trains the logic on it under Verilator, and runs the lane deck at the
 positions and codes the logic found (Table 2 gives the same codes from the blocks bench). The aggressors run
 PRBS9 and PRBS11 through 50 Ω on both sides of the victim, and the lane compares 134 bits after its last
@@ -194,7 +199,7 @@ doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks benches of section 1 (schematic, with the
+Table 2 gives the clock path at each corner, from the blocks benches of the sign-off run of 532c9ec (schematic, with the
 model's prediction at the same codes in parentheses). A characterisation deck (the clock lane and channel,
 clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code at zero, each single bit and
 full scale and the duty code likewise, and short decks find both detectors' flip points with dl_stage cells
@@ -321,103 +326,31 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
 simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
-deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of f5b757e, whose
-ten bench runs shared the 8 cores with nothing else.
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 532c9ec, whose
+twelve bench runs shared the 8 cores with nothing else.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
 |---|---|---|---|---|---|---|
-| blocks bench, CPU minutes | 21.6 | 20.4 | 22.8 | 21.5 | 20.8 | 25 |
-| lane bench, CPU minutes | 33.8 | 31.5 | 34.7 | 34.8 | 33.2 | 35 |
-| characterisation deck, ns / CPU minutes (889 transistors) | 12.06 / 4.78 | 12.33 / 4.51 | 12.33 / 4.88 | 12.04 / 4.85 | 12.05 / 4.83 | 14 / 6 |
-| short decks (clock start, both flips, mux delay), CPU minutes | 5.92 | 5.83 | 6.01 | 6.12 | 5.89 | |
-| position deck, ns / CPU minutes (1271 transistors) | 15.5 / 9.28 | 15.5 / 8.40 | 15.5 / 10.27 | 15.5 / 9.09 | 15.5 / 8.56 | 16 / 13 |
-| lane deck, ns / CPU minutes (1851 transistors) | 21.85 / 21.57 | 20.85 / 19.64 | 22.35 / 21.81 | 21.35 / 22.30 | 21.35 / 20.84 | 20 / 25 |
-| lane, CPU s per simulated bit | 7.40 | 7.06 | 7.32 | 7.84 | 7.32 | |
+| blocks bench, CPU minutes | 18.1 | 17.3 | 18.3 | 18.3 | 17.8 | 25 |
+| lane bench, CPU minutes | 27.4 | 23.8 | 26.1 | 31.2 | 26.0 | 35 |
+| characterisation deck, ns / CPU minutes (889 transistors) | 12.06 / 3.53 | 12.33 / 3.37 | 12.33 / 3.68 | 12.04 / 3.71 | 12.05 / 3.50 | 14 / 6 |
+| short decks (clock start, both flips, mux delay), CPU minutes | 4.96 | 4.84 | 5.05 | 5.15 | 4.95 | |
+| position deck, ns / CPU minutes (1271 transistors) | 15.5 / 6.85 | 15.5 / 6.28 | 15.5 / 6.76 | 15.5 / 6.82 | 15.5 / 6.61 | 16 / 13 |
+| lane deck, ns / CPU minutes (1851 transistors) | 21.85 / 17.59 | 20.85 / 14.31 | 20.85 / 16.01 | 22.35 / 21.35 | 21.85 / 16.37 | 20 / 25 |
+| lane, CPU s per simulated bit | 6.04 | 5.15 | 5.76 | 7.16 | 5.62 | |
 
-The figures of the blocks bench are from its own run and those of the lane decks from the lane bench. Each bench
-runs its characterisation and short decks beside its pulse and aperture decks, so a bench's wall time is shorter
-than its CPU time.
+The logic bench took 0.85 CPU minutes and the reset test 0.01 (budget 20 in all). The blocks bench now also runs
+the sampler's 81 offset runs (1.4 CPU minutes) and resolve deck, and the logic under Verilator (about 2 CPU s).
+The lane deck at ff includes eleven tries of its operating point before one solved (doc/failures.rst 1.21),
+which is most of its lead over the other corners. Each bench runs its characterisation and short decks beside
+its pulse, aperture and sampler decks, so a bench's wall time is shorter than its CPU time.
 
-The whole run took 41 minutes (2438 s) of wall time and 276 CPU minutes (user and system time of the script and
-its children) on 8 cores, one minute over the plan's 40. The blocks bench grew by about 6 CPU minutes a corner with
-the two-phase duty_det flip deck (44 ns, 3 CPU minutes), and the lane bench by about 7, as every deck now runs the
-larger clk_rx and duty_det and the lane and position decks first solve a short copy of their operating point
-(doc/failures.rst 1.18). The last full run, of ef0d2f3, took 40 minutes (2421 s) and 273 CPU minutes on 8 cores
-with the same values. Both benches are within their budgets at every corner, the lane bench by only 0.2 CPU
-minutes at ff, and so are the characterisation and position decks. The lane deck runs 20.85 to 22.35 ns against its
-20 ns budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to six
+The whole run took 39 minutes (2344 s) of wall time and 231 CPU minutes (user and system time of the script and
+its children) on 8 cores, within the plan's 40. The lane deck still runs 20.85 to 22.35 ns against its 20 ns
+budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to seven
 moves at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5 ns instead of 3 ns; signoff/pending lists it. The
-figures are CPU time, so they move with the machine's load.
-
-### 3.5 Training, lane model and sampler
-
-The logic bench (``make logic``, RTL under Verilator through cocotb 2.1.0, against the lane model at each
-corner's tables in tests/cases/tables) runs 12 self-checking cases and 228 trainings, on commit 2787abf. No case
-fails, and one listed miss stands (below). Every case checks that each position moves by one step only and no
-sooner than the loop latency after the last. Table 7 gives the cold training from every start position at each
-corner's tables, with the word clocks of each stage for the worst start.
-
-| Corner | Worst start | Word clocks to the first good word | Trim | Acquisition | Coarse lock | Centring | Alignment |
-|---|---|---|---|---|---|---|---|
-| tt | 10 | 220 | 72 | 38 | 7 | 30 | 71 |
-| ss | 14 | 215 | 72 | 22 | 13 | 30 | 76 |
-| ss_cold | 14 | 221 | 72 | 22 | 19 | 30 | 76 |
-| ff | 10 | 224 | 72 | 42 | 7 | 30 | 71 |
-| ff_hot | 10 | 218 | 72 | 42 | 9 | 22 | 71 |
-
-The other cases are listed in the following table, each with its result on the same run.
-
-| Case | Result |
-|---|---|
-| start on the data crossing, every corner | trains in 127 to 211 word clocks |
-| 80 ps eye at the ss tables, skew in 3 ps steps over a period | trains at all 42 skews in 129 to 216 word clocks |
-| clock-to-data skew over one UI in 5 ps steps from every start, ss, tt and ff tables | trains in 129 to 220 word clocks in all 78 runs |
-| data crossing both wraps in both directions while tracking | no word error, word offset unchanged |
-| retraining from position 12 | single steps only; trained 102 (ss) and 110 (tt) word clocks after the request |
-| resting beside a wrap at data 0, 8 and 15, drift of ±10 ps | early and late three positions away across the wrap, no word error |
-| duty loop with the data mux parked at position 12 | duty code within one of the model's search (24 to 25 at ss, 42 to 43 at ff) |
-| duty code forced three codes off during the delay search | the model's forced search codes (19 at ss, 49 at ff) |
-| channel without transitions | train_timeout at word clock 202, both trims on the model's codes |
-| confidence counter (the planted fault ``confidence_three`` fails here) | four equal votes move, three do not |
-| duty swing while tracking (listed miss) | the applied code swings between the phase codes (12 to 37 at ss), so the model's duty error reaches 8.23 ps at ss and 6.62 ps at ff against 4 ps |
-
-In the benches the logic trains on the lane model built from the bench's own decks at its corner. Table 8 gives
-what it found and the lane model against the transistor lane, which replays the lane's own bits and both
-aggressors at the same codes with no noise. The 1e-12 margin is a model estimate: it assumes 1 ps rms random
-jitter, 1 mV rms input noise, the sampler offset at 3 sigma on its worse side, random bits on every line and
-linear superposition of the pulse responses.
-
-| Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Word clocks to the first good word (model) | 185 | 189 | 186 | 189 | 185 | 256 |
-| Positions D, E, L found by the logic | 4, 2, 6 | 2, 0, 4 | 2, 0, 4 | 5, 3, 7 | 4, 2, 6 | |
-| Delay code, duty code found by the logic | 37, 32 | 19, 25 | 25, 29 | 49, 43 | 41, 38 | |
-| Eye height, model against transistors | 194.2 / 194.3 mV | 158.4 / 159.7 mV | 164.6 / 164.7 mV | 200.0 / 198.8 mV | 183.9 / 184.6 mV | |
-| Eye height error | 0.02 % | 0.80 % | 0.02 % | 0.59 % | 0.34 % | 20 % |
-| Margins early / late, model | 57.5 / 57.0 ps | 55.1 / 53.1 ps | 49.7 / 65.5 ps | 51.1 / 62.5 ps | 43.9 / 72.5 ps | |
-| Smaller margin error | 3.7 % | 13.5 % | 1.9 % | 1.3 % | 0.9 % | 20 % |
-| Timing margin at 1e-12 (model, estimate) | 0.376 UI | 0.312 UI | 0.288 UI | 0.336 UI | 0.256 UI | 0.1 UI (stretch) |
-
-The model reads the late margin at ss and ss_cold 5 to 6 ps wider than the transistors. Its superposition is
-linear, while the transistor lane's settled run of ones sits -6 to +15 mV from the superposed level; the tail of
-the pulse beyond 20 UI may add to it. Neither cause was checked further. The lane model's pulse agrees with an
-FFT of the channel's S21 within 1.0 to 1.9 % rms of the peak at the five corners (``python -m knitphase.lanemodel
-pulse``, gain and delay fitted, because the transistor pulse carries the driver's and termination's impedance).
-Its skew sweep over one UI in 1 ps steps at the picked position gives a worst eye height of 153.4 mV at ss and
-165.1 mV at ss_cold (``python -m knitphase.lanemodel skew``). The ss and ss_cold lanes at those skews were not
-run, because the lane deck cannot yet delay the data serialiser's phases against the clock lane's.
-
-The sampler's offset comes from its own deck with its real input drive, vref and clock, loaded by its demux4
-flop, at seeds 1 to 40 with every transistor's threshold drawn with a sigma of 26 mV over the square root of its
-fins; a binary search of eight steps finds each seed's trip point to 0.5 mV. Table 9 gives the blocks bench's
-figures at each corner.
-
-| Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Offset, \|mean\| + 3 sigma | 17.47 mV | 18.18 mV | 16.72 mV | 17.90 mV | 19.33 mV | 30 mV |
-| Offset, input pair mismatched alone | 16.61 mV | 16.23 mV | 16.33 mV | 17.32 mV | 17.50 mV | |
-| Sigma left to the latch and the rest | 2.01 mV | 2.93 mV | 1.50 mV | 1.73 mV | 2.91 mV | |
-| 10 mV resolved, clock to output at vdd/2, demux4 load | 26.75 ps | 34.94 ps | 31.78 ps | 22.10 ps | 24.57 ps | 60 ps at ss, ss_cold |
+figures are CPU time, so they move with the machine's load: the same decks took 10 to 30 % more CPU time in the
+sign-off run of f5b757e.
 
 ## 4. Use
 
