@@ -661,23 +661,14 @@ def replayed(tables, choice, figures):
     """The lane's bits and aggressor patterns replayed on the lane model at the lane's codes, and the
     model's error against the transistors on eye height and on the smaller margin."""
     from . import lanemodel
-    progress("lane replayed on the model")
-    try:
-        found = lanemodel.replay(tables, choice, sequence("victim", LANE_BITS),
-                                 (sequence("aggressor1", LANE_BITS), sequence("aggressor2", LANE_BITS)))
-    except lanemodel.LaneModelError as error:
-        raise spice.SimulationError(f"replay on the lane model: {error}") from None
-    eye = found["eye_height"] * 1e3
-    early, late = found["margin_early"] * 1e12, found["margin_late"] * 1e12
-    margin = min(early, late)
     measured = min(figures["sch_margin_early_ps"], figures["sch_margin_late_ps"])
     if figures["sch_eye_height_mv"] <= 0 or measured <= 0:
         raise measure.MeasureError("the lane's eye or margin is closed, so the model's error against it has no scale")
-    return {"model_replay_eye_height_mv": eye,
-            "model_replay_margin_early_ps": early,
-            "model_replay_margin_late_ps": late,
-            "model_eye_error_pct": abs(eye - figures["sch_eye_height_mv"]) / figures["sch_eye_height_mv"] * 100,
-            "model_margin_error_pct": abs(margin - measured) / measured * 100}
+    progress("lane replayed on the model")
+    try:
+        return lanemodel.compare_lane(tables, choice, figures)
+    except lanemodel.LaneModelError as error:
+        raise spice.SimulationError(f"replay on the lane model: {error}") from None
 
 
 def _read_nibbles(time, wave, prefix, reads, vdd):

@@ -6,7 +6,6 @@ import argparse
 import csv
 import json
 import math
-import pickle
 import resource
 import sys
 from dataclasses import asdict, dataclass
@@ -897,7 +896,6 @@ def main(argv=None):
     make = commands.add_parser("tables", help="run the block decks at one corner and write its tables")
     make.add_argument("--corner", default="ss")
     make.add_argument("--dir", default=None)
-    make.add_argument("--cached", action="store_true", help="reuse the decks' results of an earlier run in --dir")
     for name, text in (("replay", "the lane replayed at the recorded picks, against the transistor lane"),
                        ("bathtub", "the statistical eye at the first-cut picks, and its bathtub plot"),
                        ("skew", "eye height at the picked position over one UI of skew"),
@@ -942,23 +940,17 @@ def make_tables(args):
     point = spice.corner(args.corner)
     folder = Path(args.dir or spice.ROOT / "build" / "lanemodel" / point["name"])
     folder.mkdir(parents=True, exist_ok=True)
-    saved = folder / "plan.pickle"
-    if not args.cached:
-        try:
-            model, table = run_plan(point, folder)
-        except (spice.SimulationError, measure.MeasureError, pick.PickError, clockmodel.ModelError) as error:
-            print(f"lanemodel tables failed: {error}", file=sys.stderr)
-            return 1
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        minutes = (usage.ru_utime + usage.ru_stime) / 60
-        saved.write_bytes(pickle.dumps({"model": model, "table": table, "cpu_minutes": minutes}))
-    if not saved.exists():
-        raise LaneModelError(f"no earlier run in {folder}")
-    plan = pickle.loads(saved.read_bytes())
-    found = tables_from_plan(point, plan["model"], plan["table"], cpu_minutes=plan["cpu_minutes"])
+    try:
+        model, table = run_plan(point, folder)
+    except (spice.SimulationError, measure.MeasureError, pick.PickError, clockmodel.ModelError) as error:
+        print(f"lanemodel tables failed: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    found = tables_from_plan(point, model, table, cpu_minutes=minutes)
     path = TABLES / f"{point['name']}.json"
     write_tables(found, path)
-    print(f"# tables written to {path.relative_to(spice.ROOT)}, decks {plan['cpu_minutes']:.1f} CPU minutes")
+    print(f"# tables written to {path.relative_to(spice.ROOT)}, decks {minutes:.1f} CPU minutes")
     return 0
 
 

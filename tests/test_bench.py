@@ -431,9 +431,9 @@ def doubles(tmp_path, monkeypatch):
         calls.append(("statistical_eye", dict(choice)))
         return {"model_margin_1e12_ui": 0.31, "model_margin_1e12_early_ui": 0.31, "model_margin_1e12_late_ui": 0.36}
 
-    def replay(tables, choice, victim, aggressors):
-        calls.append(("replay", dict(choice), victim, aggressors))
-        return {"eye_height": 0.171, "margin_early": 45e-12, "margin_late": 52e-12}
+    def replay(tables, choice, victim_bits=None, aggressor_bits=None):
+        calls.append(("replay", dict(choice), victim_bits, aggressor_bits))
+        return {"eye_height": 0.171, "margin_early": 45e-12, "margin_late": 52e-12, "margin": 45e-12}
 
     def offset(point, folder, workers=2):
         calls.append(("offset", Path(folder)))
@@ -444,11 +444,13 @@ def doubles(tmp_path, monkeypatch):
         calls.append(("resolve", Path(folder)))
         return {"sch_sampler_resolve_ps": 31.0}
 
+    # the lane model's own agreement figures run on a replay double
+    from knitphase import lanemodel
+    for name, function in (("tables_from_plan", tables_from_plan), ("eye_figures", eye_figures), ("replay", replay)):
+        monkeypatch.setattr(lanemodel, name, function)
+
     import knitphase
-    for name, functions in (("lanemodel", {"tables_from_plan": tables_from_plan, "eye_figures": eye_figures,
-                                           "LaneModelError": ValueError,
-                                           "replay": replay}),
-                            ("logic", {"train": train, "LogicError": RuntimeError}),
+    for name, functions in (("logic", {"train": train, "LogicError": RuntimeError}),
                             ("samplerseeds", {"offset": offset, "resolve": resolve, "SamplerError": RuntimeError})):
         module = SimpleNamespace(**functions)
         monkeypatch.setitem(sys.modules, f"knitphase.{name}", module)
@@ -535,8 +537,8 @@ def test_lane_runs_to_its_schedule(doubles, tmp_path, monkeypatch, capsys):
     assert deck[5] == bench.lane_codes({"code": 33, "duty": 9, "data": 5, "early": 3, "late": 7}, schedule, VDD)
     replay = next(call for call in doubles if call[0] == "replay")
     assert (replay[1]["data"], replay[1]["early"], replay[1]["late"], replay[1]["code"]) == (5, 3, 7, 33)
-    assert list(replay[2][:127]) == list(prbs7(127))
-    assert [list(line) for line in replay[3]] == [list(bench.sequence(name, bench.LANE_BITS)) for name in ("aggressor1", "aggressor2")]
+    # no bits given: the replay takes the lane's own (test_lanemodel checks that they are the lane's sequences)
+    assert replay[2] is None and replay[3] is None
     assert [call[2] for call in doubles if call[0] == "train"] == [tmp_path / "lane" / "logic"]
     assert deck[6] == START
     analysis = next(call for call in doubles if call[0] == "analyse_lane")

@@ -489,3 +489,12 @@ def test_bathtub_takes_the_worse_offset_side(shift):
     middle = int(np.argmin(np.abs(shifts)))
     assert rates[middle] == pytest.approx(max(one_side))
     assert max(one_side) > 100 * min(one_side)
+
+
+def test_the_replay_takes_the_lane_runs_own_bits():
+    from knitphase import bench
+    from knitphase.prbs import prbs7
+    bits = lanemodel.lane_bits()
+    assert list(bits["victim"][:127]) == list(prbs7(127))
+    for name in ("victim", "aggressor1", "aggressor2"):
+        assert list(bits[name]) == list(bench.sequence(name, bench.LANE_BITS))
