@@ -134,7 +134,7 @@ def includes(*levels):
 # solves a millivolt away (doc/failures.rst 1.18, 1.21). A deck that may move its start solves a copy
 # stopped 2 ps after its operating point at each of these offsets in turn, and runs at the first
 # that solves. The first five lie within the 2 mV to which the start itself is found; the last
-# reach 3 mV, where the clock settles a little later but well inside the lane's settling time.
+# reach 3 mV, beyond that tolerance, and the lane's settling at such a start was not measured.
 START_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3, 0.5e-3, -0.5e-3, 1.5e-3, -1.5e-3, 2.5e-3, -2.5e-3, 3e-3, -3e-3)
 START_IC = re.compile(r"(?im)^(\.ic\s+v\([^)]+\)[ \t]*=[ \t]*)(\S+)[ \t]*$")
 

@@ -31,7 +31,9 @@ The bench figures of sections 3.1, 3.2, 3.4 and 3.5 come from `.ci/run` on a cle
 OPEN, with 24 of the 39 specification items passed, both planted faults caught and every other item in
 signoff/pending, in 39 minutes (2344 s) and 231 CPU minutes with nothing else running. The same benches run one
 corner at a time with ``signoff sim`` on the commits before it printed the same values
-(doc/records/cb86e45.benches).
+(doc/records/cb86e45.benches). The last full run, `.ci/run` on a clean clone of commit 14225d4 (8 cores, empty
+HOME), gave every row the same value and took 44 minutes (2621 s) and 254 CPU minutes with nothing else running
+(doc/records/14225d4.knitphase); section 3.4 gives its bench times.
 
 clk_rx trims every one of 40 mismatch seeds with two codes to spare at ss and ff. duty_det still misses its 1 ps
 resolution over mismatch seeds (4.85 ps at ss), and its two chop phases flip far apart, so duty tracking moves
@@ -351,6 +353,11 @@ budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and th
 moves at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5 ns instead of 3 ns; signoff/pending lists it. The
 figures are CPU time, so they move with the machine's load: the same decks took 10 to 30 % more CPU time in the
 sign-off run of f5b757e.
+
+The last full run, of 14225d4, which changes only how the lane bench forms the model's agreement figures, gave
+the same values in 44 minutes (2621 s) and 254 CPU minutes on 8 cores, over the plan's 40 minutes. Its blocks
+benches took 18.5 to 20.1 CPU minutes, its lane benches 27.2 to 35.3, the lane bench at ff 0.3 over its budget of
+35 with the eleven tries of its operating point, the logic bench 0.85 and the reset test 0.01.
 
 ## 4. Use
 
