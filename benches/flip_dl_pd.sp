@@ -20,8 +20,8 @@ knitphase dl_pd flip points: line stages drive t0 and mid8, mid8 walks against t
 * ----------------------------------------------------------------------------
 
 .subckt bench_inv a y vdd vss fins=4
-NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
-NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
@@ -66,10 +66,10 @@ xstage8  t7    t8  mid8  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
 +        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt7   t7    vdd_tap 0  tap_share  copies=3
 xtapt8   t8    vdd_tap 0  tap_share  copies=3
-Ndum7n   0     t7  0     0     nmos_lvt  L=20n  nfin=1
-Ndum7p   vddr  t7  vddr  vddr  pmos_lvt  L=20n  nfin=1
-Ndum8n   0     t8  0     0     nmos_lvt  L=20n  nfin=1
-Ndum8p   vddr  t8  vddr  vddr  pmos_lvt  L=20n  nfin=1
+Ndum7n   0     t7  0     0     nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Ndum7p   vddr  t7  vddr  vddr  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Ndum8n   0     t8  0     0     nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Ndum8p   vddr  t8  vddr  vddr  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
 cw_t7    t7    0  'wire_clk*cspread'
 cw_t8    t8    0  'wire_clk*cspread'
 cw_mid8  mid8  0  'wire_clk*cspread'

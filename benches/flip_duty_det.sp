@@ -21,8 +21,8 @@ knitphase duty_det flip point: line stages drive t4, two decisions either side o
 * ----------------------------------------------------------------------------
 
 .subckt bench_inv a y vdd vss fins=4
-NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
-NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
@@ -50,8 +50,8 @@ xstage5  t4  t5  mid5  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
 +        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt3   t3  vdd_tap 0  tap_share  copies=3
 xtapt4   t4  vdd_tap 0  tap_share  copies=3
-Ndum3n   0     t3  0     0     nmos_lvt  L=20n  nfin=1
-Ndum3p   vddr  t3  vddr  vddr  pmos_lvt  L=20n  nfin=1
+Ndum3n   0     t3  0     0     nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Ndum3p   vddr  t3  vddr  vddr  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
 cw_t2    t2  0  'wire_clk*cspread'
 cw_t3    t3  0  'wire_clk*cspread'
 cw_t4    t4  0  'wire_clk*cspread'

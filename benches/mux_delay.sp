@@ -26,8 +26,8 @@ knitphase data mux delay: a line stage drives t0, the mux at position 0 and then
 * ----------------------------------------------------------------------------
 
 .subckt bench_inv a y vdd vss fins=4
-NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
-NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
 .ends bench_inv
 
 * ----------------------------------------------------------------------------
@@ -52,8 +52,8 @@ xstage0  ck  t0  mid0  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
 xstage1  t0  t1  mid1  half halfb  trim0 trim1 trim2 trim3 trim4 trim5
 +        trimb0 trimb1 trimb2 trimb3 trimb4 trimb5  vddr 0  dl_stage
 xtapt0   t0  vdd 0  tap_share  copies=2
-Ndpdn    0     t0  0     0     nmos_lvt  L=20n  nfin=1
-Ndpdp    vddr  t0  vddr  vddr  pmos_lvt  L=20n  nfin=1
+Ndpdn    0     t0  0     0     nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Ndpdp    vddr  t0  vddr  vddr  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
 cw_ck    ck  0  'wire_clk*cspread'
 cw_t0    t0  0  'wire_clk*cspread'
 
@@ -89,8 +89,8 @@ xsampf  dpad  vref  ckdb  en  sf  vdd 0  sampler
 xdemr   sr  ckd  clk2g  qr0 qr1 qr2 qr3  vdd 0  demux4
 xdemf   sf  ckd  clk2g  qf0 qf1 qf2 qf3  vdd 0  demux4
 xdiv    ckd  rst_n  clk2g clk1g  vdd 0  clkdiv
-Ndumdn  0    ckdb  0    0    nmos_lvt  L=20n  nfin=20
-Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20
+Ndumdn  0    ckdb  0    0    nmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
 cw_ckd   ckd   0  'wire_clk*cspread'
 cw_ckdb  ckdb  0  'wire_clk*cspread'
 cw_sr    sr    0  'wire*cspread'

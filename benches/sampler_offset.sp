@@ -44,8 +44,8 @@ xdut  in vref clk en q vdd 0  sampler
 
 * The sampler output drives nothing in demux4 but its first flop, so that flop
 * with demux4's clock inverter and the lane's wire load stands in for it.
-nclkp  clkb  clk  vdd  vdd  pmos_lvt  L=20n  nfin=2
-nclkn  clkb  clk  0    0    nmos_lvt  L=20n  nfin=2
+nclkp  clkb  clk  vdd  vdd  pmos_lvt  L=20n  nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
+nclkn  clkb  clk  0    0    nmos_lvt  L=20n  nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
 xflop  q clk clkb slave flop_out vdd 0  dyn_flop4g
 cwq    q     0  'wire*cspread'
 cwclkb clkb  0  'wire*cspread'

@@ -23,11 +23,11 @@ the slew compensation. A falling edge at t0 or mid8 is a rising edge at its buff
 race reads the first buffers and the rise race the second.} 100 -390 0 0 0.2 0.2 {}
 T {Slew compensation on t0_b} 1700 -440 0 0 0.3 0.3 {}
 L 4 1700 -405 1500 -405 {}
-T {mid8 carries the trim load, so its edges are two to three times slower than t0's, and the first buffer
-then reads mid8 about 3.5 ps late at the operating code of every corner. Gate load on t0_b delays t0's side
-by that and one or two picoseconds more. mid8 lies past the middle of its stage, whose first inverter carries
-the trim load, so the extra line brings the ring's two wraps back toward half a step. The N gates load the
-upper half of t0_b's swing and so act mostly on the rise race, the P gates the lower half and the fall race.} 1700 -390 0 0 0.2 0.2 {}
+T {mid8 carries the trim load, so its edges are slower than t0's, and the first buffer reads mid8 late.
+Gate load on t0_b delays t0's side by about as much, and more at the low codes of the slow corners, where
+the loop sets the line a few picoseconds past T/2. mid8 lies past the middle of its stage, whose first inverter
+carries the trim load, so that extra line brings the ring's two wraps back toward half a step. The N gates load
+the upper half of t0_b's swing and so act mostly on the rise race, the P gates the lower half and the fall race.} 1700 -390 0 0 0.2 0.2 {}
 T {Input buffers} -300 -150 0 0 0.3 0.3 {}
 L 4 -300 -115 800 -115 {}
 C {pfet.sym} 0 0 2 1 {name=NPB1 model=pmos_lvt L=20n nfin=1}
@@ -98,10 +98,10 @@ C {lab_wire.sym} 320 45 0 0 {name=l21 sig_type=std_logic lab=t0_b}
 C {lab_wire.sym} 600 45 0 0 {name=l22 sig_type=std_logic lab=t0_d}
 C {lab_wire.sym} 320 445 0 0 {name=l23 sig_type=std_logic lab=mid8_b}
 C {lab_wire.sym} 600 445 0 0 {name=l24 sig_type=std_logic lab=mid8_d}
-C {pfet.sym} 220 150 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=5}
-T {5 fins: fall race: mid8 slew offset} 265 145 0 0 0.2 0.2 {}
-C {nfet.sym} 220 260 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=6}
-T {6 fins: rise race: mid8 slew offset} 265 255 0 0 0.2 0.2 {}
+C {pfet.sym} 220 150 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=3}
+T {3 fins: fall race: mid8 slew offset} 265 145 0 0 0.2 0.2 {}
+C {nfet.sym} 220 260 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=5}
+T {5 fins: rise race: mid8 slew offset} 265 255 0 0 0.2 0.2 {}
 N 200 45 200 150 {}
 N 200 150 200 260 {}
 N 240 120 290 120 {}

@@ -39,8 +39,8 @@ L 4 -150 -115 500 -115 {}
 C {pfet.sym} 0 90 2 1 {name=NP1 model=pmos_lvt L=20n nfin=27}
 T {27 fins: drives alone at half speed, P/N sets the race balance} -130 15 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 90 0 1 {name=l1 lab=vdd}
-C {nfet.sym} 0 180 0 0 {name=NM1 model=nmos_lvt L=20n nfin=27}
-T {27 fins: drives alone at half speed} -130 240 0 0 0.2 0.2 {}
+C {nfet.sym} 0 180 0 0 {name=NM1 model=nmos_lvt L=20n nfin=28}
+T {28 fins: drives alone at half speed} -130 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 180 0 1 {name=l2 lab=vss}
 C {pfet.sym} 250 0 2 1 {name=NPE1 model=pmos_lvt L=20n nfin=47}
 T {47 fins: leg enable, off at half = 1} 295 -5 0 0 0.2 0.2 {}
@@ -82,8 +82,8 @@ C {lab_wire.sym} 300 45 0 0 {name=l13 sig_type=std_logic lab=mid_up}
 C {lab_wire.sym} 300 225 0 0 {name=l14 sig_type=std_logic lab=mid_down}
 T {Inverter mid to out, split drive} 750 -150 0 0 0.3 0.3 {}
 L 4 750 -115 1400 -115 {}
-C {pfet.sym} 900 90 2 1 {name=NP2 model=pmos_lvt L=20n nfin=24}
-T {24 fins: drives alone at half speed, P/N sets the race balance} 770 15 0 0 0.2 0.2 {}
+C {pfet.sym} 900 90 2 1 {name=NP2 model=pmos_lvt L=20n nfin=25}
+T {25 fins: drives alone at half speed, P/N sets the race balance} 770 15 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 90 0 1 {name=l15 lab=vdd}
 C {nfet.sym} 900 180 0 0 {name=NM2 model=nmos_lvt L=20n nfin=31}
 T {31 fins: drives alone at half speed} 770 240 0 0 0.2 0.2 {}
@@ -137,20 +137,21 @@ N 500 135 500 60 {}
 C {lab_pin.sym} 500 60 0 1 {name=l31 lab=mid}
 T {Trim bits 0 to 5, switched gate capacitors on mid} -150 370 0 0 0.3 0.3 {}
 L 4 -150 405 2050 405 {}
-T {The N gate capacitor loads the upper half of the swing and the P one the lower half. The second inverter's 82:64 N:P fins even the
+T {The N gate capacitor loads the upper half of the swing and the P one the lower half. The second inverter's 82:65 N:P fins even the
 two edge races at the T/2 code, and the capacitor ratio (52:48) with the switch ratio (3:2 N:P) keeps that balance from ss to ff.
 An unused bit's node floats between its off switch and the capacitor gates, where its level does not matter. The decks' rshunt
 gives it a DC path for the operating point. Every bit is switched, because a varactor bit's weight against the switched bits moved
-by a quarter over the corners. Each switch pair has as many fins as its capacitors, so a bit's weight barely depends on the edge
-rate of mid. Each switched node carries its own wire load, so doubled wire shortens the carry into bit k by k - 1 wire loads. Bits
+by a quarter over the corners. Each switch pair has a third of its capacitors' fins, because the switches' junctions and overlap
+load mid at every code. Larger switches add more to mid at code 0 than to a bit's weight, and smaller ones leave the bits
+convex in the code. Each switched node carries its own wire load, so doubled wire shortens the carry into bit k by k - 1 wire loads. Bits
 0 and 5 are sized to keep every step inside 0 to 3 ps over the corners at both wire loads.} -150 410 0 0 0.2 0.2 {}
 N 500 135 500 640 {}
 N 150 640 2050 640 {}
-C {nfet.sym} 100 720 0 0 {name=NMS0 model=nmos_lvt L=20n nfin=5}
-T {5 fins: switch, 3:2 N:P evens the races} -50 660 0 0 0.2 0.2 {}
+C {nfet.sym} 100 720 0 0 {name=NMS0 model=nmos_lvt L=20n nfin=2}
+T {2 fins: smallest switch, about a third of its capacitor} -50 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 720 0 1 {name=l32 lab=vss}
-C {pfet.sym} 200 720 0 1 {name=NPS0 model=pmos_lvt L=20n nfin=3}
-T {3 fins: switch, 3:2 N:P evens the races} 250 655 0 0 0.2 0.2 {}
+C {pfet.sym} 200 720 0 1 {name=NPS0 model=pmos_lvt L=20n nfin=1}
+T {1 fin: smallest switch} 250 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 720 0 0 {name=l33 lab=vdd}
 N 120 690 180 690 {}
 N 150 690 150 640 {}
@@ -162,10 +163,10 @@ N 80 720 50 720 {}
 C {lab_pin.sym} 50 720 0 0 {name=l34 lab=trim0}
 N 220 720 250 720 {}
 C {lab_pin.sym} 250 720 0 1 {name=l35 lab=trimb0}
-C {nfet.sym} 190 870 0 0 {name=NMC0 model=nmos_lvt L=20n nfin=5}
-T {5 fins: 1 LSB with wire and switch, N part} 235 865 0 0 0.2 0.2 {}
-C {pfet.sym} 190 980 2 1 {name=NPC0 model=pmos_lvt L=20n nfin=5}
-T {5 fins: 1 LSB with wire and switch, P part} 235 975 0 0 0.2 0.2 {}
+C {nfet.sym} 190 870 0 0 {name=NMC0 model=nmos_lvt L=20n nfin=9}
+T {9 fins: 1 LSB with wire and switch, N part} 235 865 0 0 0.2 0.2 {}
+C {pfet.sym} 190 980 2 1 {name=NPC0 model=pmos_lvt L=20n nfin=9}
+T {9 fins: 1 LSB with wire and switch, P part} 235 975 0 0 0.2 0.2 {}
 N 210 840 210 900 {}
 C {lab_pin.sym} 210 900 0 1 {name=l36 lab=vss}
 N 210 950 210 1010 {}
@@ -173,11 +174,11 @@ C {lab_pin.sym} 210 1010 0 1 {name=l37 lab=vdd}
 N 150 800 100 800 {}
 C {wire_clk.sym} 100 820 0 0 {name=CW5}
 C {lab_wire.sym} 150 820 0 0 {name=l38 sig_type=std_logic lab=mid_trim0}
-C {nfet.sym} 480 720 0 0 {name=NMS1 model=nmos_lvt L=20n nfin=11}
-T {11 fins: switch, 3:2 N:P evens the races} 330 660 0 0 0.2 0.2 {}
+C {nfet.sym} 480 720 0 0 {name=NMS1 model=nmos_lvt L=20n nfin=4}
+T {4 fins: switch, a third of its capacitor, 3:2 N:P} 330 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 720 0 1 {name=l39 lab=vss}
-C {pfet.sym} 580 720 0 1 {name=NPS1 model=pmos_lvt L=20n nfin=7}
-T {7 fins: switch, 3:2 N:P evens the races} 630 655 0 0 0.2 0.2 {}
+C {pfet.sym} 580 720 0 1 {name=NPS1 model=pmos_lvt L=20n nfin=3}
+T {3 fins: switch, a third of its capacitor, 3:2 N:P} 630 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 720 0 0 {name=l40 lab=vdd}
 N 500 690 560 690 {}
 N 530 690 530 640 {}
@@ -189,10 +190,10 @@ N 460 720 430 720 {}
 C {lab_pin.sym} 430 720 0 0 {name=l41 lab=trim1}
 N 600 720 630 720 {}
 C {lab_pin.sym} 630 720 0 1 {name=l42 lab=trimb1}
-C {nfet.sym} 570 870 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=10}
-T {10 fins: 2 LSB with wire and switch, N part} 615 865 0 0 0.2 0.2 {}
-C {pfet.sym} 570 980 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=9}
-T {9 fins: 2 LSB with wire and switch, P part} 615 975 0 0 0.2 0.2 {}
+C {nfet.sym} 570 870 0 0 {name=NMC1 model=nmos_lvt L=20n nfin=18}
+T {18 fins: 2 LSB with wire and switch, N part} 615 865 0 0 0.2 0.2 {}
+C {pfet.sym} 570 980 2 1 {name=NPC1 model=pmos_lvt L=20n nfin=16}
+T {16 fins: 2 LSB with wire and switch, P part} 615 975 0 0 0.2 0.2 {}
 N 590 840 590 900 {}
 C {lab_pin.sym} 590 900 0 1 {name=l43 lab=vss}
 N 590 950 590 1010 {}
@@ -200,11 +201,11 @@ C {lab_pin.sym} 590 1010 0 1 {name=l44 lab=vdd}
 N 530 800 480 800 {}
 C {wire_clk.sym} 480 820 0 0 {name=CW6}
 C {lab_wire.sym} 530 820 0 0 {name=l45 sig_type=std_logic lab=mid_trim1}
-C {nfet.sym} 860 720 0 0 {name=NMS2 model=nmos_lvt L=20n nfin=24}
-T {24 fins: switch, 3:2 N:P evens the races} 710 660 0 0 0.2 0.2 {}
+C {nfet.sym} 860 720 0 0 {name=NMS2 model=nmos_lvt L=20n nfin=8}
+T {8 fins: switch, a third of its capacitor, 3:2 N:P} 710 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 720 0 1 {name=l46 lab=vss}
-C {pfet.sym} 960 720 0 1 {name=NPS2 model=pmos_lvt L=20n nfin=16}
-T {16 fins: switch, 3:2 N:P evens the races} 1010 655 0 0 0.2 0.2 {}
+C {pfet.sym} 960 720 0 1 {name=NPS2 model=pmos_lvt L=20n nfin=5}
+T {5 fins: switch, a third of its capacitor, 3:2 N:P} 1010 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 720 0 0 {name=l47 lab=vdd}
 N 880 690 940 690 {}
 N 910 690 910 640 {}
@@ -216,10 +217,10 @@ N 840 720 810 720 {}
 C {lab_pin.sym} 810 720 0 0 {name=l48 lab=trim2}
 N 980 720 1010 720 {}
 C {lab_pin.sym} 1010 720 0 1 {name=l49 lab=trimb2}
-C {nfet.sym} 950 870 0 0 {name=NMC2 model=nmos_lvt L=20n nfin=21}
-T {21 fins: 4 LSB with wire and switch, N part} 995 865 0 0 0.2 0.2 {}
-C {pfet.sym} 950 980 2 1 {name=NPC2 model=pmos_lvt L=20n nfin=19}
-T {19 fins: 4 LSB with wire and switch, P part} 995 975 0 0 0.2 0.2 {}
+C {nfet.sym} 950 870 0 0 {name=NMC2 model=nmos_lvt L=20n nfin=38}
+T {38 fins: 4 LSB with wire and switch, N part} 995 865 0 0 0.2 0.2 {}
+C {pfet.sym} 950 980 2 1 {name=NPC2 model=pmos_lvt L=20n nfin=34}
+T {34 fins: 4 LSB with wire and switch, P part} 995 975 0 0 0.2 0.2 {}
 N 970 840 970 900 {}
 C {lab_pin.sym} 970 900 0 1 {name=l50 lab=vss}
 N 970 950 970 1010 {}
@@ -227,11 +228,11 @@ C {lab_pin.sym} 970 1010 0 1 {name=l51 lab=vdd}
 N 910 800 860 800 {}
 C {wire_clk.sym} 860 820 0 0 {name=CW7}
 C {lab_wire.sym} 910 820 0 0 {name=l52 sig_type=std_logic lab=mid_trim2}
-C {nfet.sym} 1240 720 0 0 {name=NMS3 model=nmos_lvt L=20n nfin=49}
-T {49 fins: switch, 3:2 N:P evens the races} 1090 660 0 0 0.2 0.2 {}
+C {nfet.sym} 1240 720 0 0 {name=NMS3 model=nmos_lvt L=20n nfin=16}
+T {16 fins: switch, a third of its capacitor, 3:2 N:P} 1090 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 720 0 1 {name=l53 lab=vss}
-C {pfet.sym} 1340 720 0 1 {name=NPS3 model=pmos_lvt L=20n nfin=33}
-T {33 fins: switch, 3:2 N:P evens the races} 1390 655 0 0 0.2 0.2 {}
+C {pfet.sym} 1340 720 0 1 {name=NPS3 model=pmos_lvt L=20n nfin=11}
+T {11 fins: switch, a third of its capacitor, 3:2 N:P} 1390 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 720 0 0 {name=l54 lab=vdd}
 N 1260 690 1320 690 {}
 N 1290 690 1290 640 {}
@@ -243,10 +244,10 @@ N 1220 720 1190 720 {}
 C {lab_pin.sym} 1190 720 0 0 {name=l55 lab=trim3}
 N 1360 720 1390 720 {}
 C {lab_pin.sym} 1390 720 0 1 {name=l56 lab=trimb3}
-C {nfet.sym} 1330 870 0 0 {name=NMC3 model=nmos_lvt L=20n nfin=43}
-T {43 fins: 8 LSB with wire and switch, N part} 1375 865 0 0 0.2 0.2 {}
-C {pfet.sym} 1330 980 2 1 {name=NPC3 model=pmos_lvt L=20n nfin=40}
-T {40 fins: 8 LSB with wire and switch, P part} 1375 975 0 0 0.2 0.2 {}
+C {nfet.sym} 1330 870 0 0 {name=NMC3 model=nmos_lvt L=20n nfin=77}
+T {77 fins: 8 LSB with wire and switch, N part} 1375 865 0 0 0.2 0.2 {}
+C {pfet.sym} 1330 980 2 1 {name=NPC3 model=pmos_lvt L=20n nfin=72}
+T {72 fins: 8 LSB with wire and switch, P part} 1375 975 0 0 0.2 0.2 {}
 N 1350 840 1350 900 {}
 C {lab_pin.sym} 1350 900 0 1 {name=l57 lab=vss}
 N 1350 950 1350 1010 {}
@@ -254,11 +255,11 @@ C {lab_pin.sym} 1350 1010 0 1 {name=l58 lab=vdd}
 N 1290 800 1240 800 {}
 C {wire_clk.sym} 1240 820 0 0 {name=CW8}
 C {lab_wire.sym} 1290 820 0 0 {name=l59 sig_type=std_logic lab=mid_trim3}
-C {nfet.sym} 1620 720 0 0 {name=NMS4 model=nmos_lvt L=20n nfin=101}
-T {101 fins: switch, 3:2 N:P evens the races} 1470 660 0 0 0.2 0.2 {}
+C {nfet.sym} 1620 720 0 0 {name=NMS4 model=nmos_lvt L=20n nfin=34}
+T {34 fins: switch, a third of its capacitor, 3:2 N:P} 1470 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1640 720 0 1 {name=l60 lab=vss}
-C {pfet.sym} 1720 720 0 1 {name=NPS4 model=pmos_lvt L=20n nfin=67}
-T {67 fins: switch, 3:2 N:P evens the races} 1770 655 0 0 0.2 0.2 {}
+C {pfet.sym} 1720 720 0 1 {name=NPS4 model=pmos_lvt L=20n nfin=22}
+T {22 fins: switch, a third of its capacitor, 3:2 N:P} 1770 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 720 0 0 {name=l61 lab=vdd}
 N 1640 690 1700 690 {}
 N 1670 690 1670 640 {}
@@ -270,10 +271,10 @@ N 1600 720 1570 720 {}
 C {lab_pin.sym} 1570 720 0 0 {name=l62 lab=trim4}
 N 1740 720 1770 720 {}
 C {lab_pin.sym} 1770 720 0 1 {name=l63 lab=trimb4}
-C {nfet.sym} 1710 870 0 0 {name=NMC4 model=nmos_lvt L=20n nfin=87}
-T {87 fins: 16 LSB with wire and switch, N part} 1755 865 0 0 0.2 0.2 {}
-C {pfet.sym} 1710 980 2 1 {name=NPC4 model=pmos_lvt L=20n nfin=81}
-T {81 fins: 16 LSB with wire and switch, P part} 1755 975 0 0 0.2 0.2 {}
+C {nfet.sym} 1710 870 0 0 {name=NMC4 model=nmos_lvt L=20n nfin=152}
+T {152 fins: 16 LSB with wire and switch, N part} 1755 865 0 0 0.2 0.2 {}
+C {pfet.sym} 1710 980 2 1 {name=NPC4 model=pmos_lvt L=20n nfin=141}
+T {141 fins: 16 LSB with wire and switch, P part} 1755 975 0 0 0.2 0.2 {}
 N 1730 840 1730 900 {}
 C {lab_pin.sym} 1730 900 0 1 {name=l64 lab=vss}
 N 1730 950 1730 1010 {}
@@ -281,11 +282,11 @@ C {lab_pin.sym} 1730 1010 0 1 {name=l65 lab=vdd}
 N 1670 800 1620 800 {}
 C {wire_clk.sym} 1620 820 0 0 {name=CW9}
 C {lab_wire.sym} 1670 820 0 0 {name=l66 sig_type=std_logic lab=mid_trim4}
-C {nfet.sym} 2000 720 0 0 {name=NMS5 model=nmos_lvt L=20n nfin=204}
-T {204 fins: switch, 3:2 N:P evens the races} 1850 660 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 720 0 0 {name=NMS5 model=nmos_lvt L=20n nfin=68}
+T {68 fins: switch, a third of its capacitor, 3:2 N:P} 1850 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 720 0 1 {name=l67 lab=vss}
-C {pfet.sym} 2100 720 0 1 {name=NPS5 model=pmos_lvt L=20n nfin=136}
-T {136 fins: switch, 3:2 N:P evens the races} 2150 655 0 0 0.2 0.2 {}
+C {pfet.sym} 2100 720 0 1 {name=NPS5 model=pmos_lvt L=20n nfin=45}
+T {45 fins: switch, a third of its capacitor, 3:2 N:P} 2150 655 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2080 720 0 0 {name=l68 lab=vdd}
 N 2020 690 2080 690 {}
 N 2050 690 2050 640 {}
@@ -297,10 +298,10 @@ N 1980 720 1950 720 {}
 C {lab_pin.sym} 1950 720 0 0 {name=l69 lab=trim5}
 N 2120 720 2150 720 {}
 C {lab_pin.sym} 2150 720 0 1 {name=l70 lab=trimb5}
-C {nfet.sym} 2090 870 0 0 {name=NMC5 model=nmos_lvt L=20n nfin=175}
-T {175 fins: 32 LSB with wire and switch, N part} 2135 865 0 0 0.2 0.2 {}
-C {pfet.sym} 2090 980 2 1 {name=NPC5 model=pmos_lvt L=20n nfin=164}
-T {164 fins: 32 LSB with wire and switch, P part} 2135 975 0 0 0.2 0.2 {}
+C {nfet.sym} 2090 870 0 0 {name=NMC5 model=nmos_lvt L=20n nfin=304}
+T {304 fins: 32 LSB with wire and switch, N part} 2135 865 0 0 0.2 0.2 {}
+C {pfet.sym} 2090 980 2 1 {name=NPC5 model=pmos_lvt L=20n nfin=285}
+T {285 fins: 32 LSB with wire and switch, P part} 2135 975 0 0 0.2 0.2 {}
 N 2110 840 2110 900 {}
 C {lab_pin.sym} 2110 900 0 1 {name=l71 lab=vss}
 N 2110 950 2110 1010 {}

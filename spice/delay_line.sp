@@ -13,34 +13,34 @@
 * at least), so a new code settles within 100 ps at ss. The switch channels
 * couple every clock edge onto the code lines, which are therefore always
 * driven.
-Npcode0a  trim_off0  trim0      vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nncode0a  trim_off0  trim0      vss  vss  nmos_lvt  L=20n  nfin=4
-Npcode0b  trim_on0   trim_off0  vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nncode0b  trim_on0   trim_off0  vss  vss  nmos_lvt  L=20n  nfin=4
-Npcode1a  trim_off1  trim1      vdd  vdd  pmos_lvt  L=20n  nfin=6
-Nncode1a  trim_off1  trim1      vss  vss  nmos_lvt  L=20n  nfin=6
-Npcode1b  trim_on1   trim_off1  vdd  vdd  pmos_lvt  L=20n  nfin=6
-Nncode1b  trim_on1   trim_off1  vss  vss  nmos_lvt  L=20n  nfin=6
-Npcode2a  trim_off2  trim2      vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nncode2a  trim_off2  trim2      vss  vss  nmos_lvt  L=20n  nfin=10
-Npcode2b  trim_on2   trim_off2  vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nncode2b  trim_on2   trim_off2  vss  vss  nmos_lvt  L=20n  nfin=10
-Npcode3a  trim_off3  trim3      vdd  vdd  pmos_lvt  L=20n  nfin=20
-Nncode3a  trim_off3  trim3      vss  vss  nmos_lvt  L=20n  nfin=20
-Npcode3b  trim_on3   trim_off3  vdd  vdd  pmos_lvt  L=20n  nfin=20
-Nncode3b  trim_on3   trim_off3  vss  vss  nmos_lvt  L=20n  nfin=20
-Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=40
-Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=40
-Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=40
-Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=40
-Npcode5a  trim_off5  trim5      vdd  vdd  pmos_lvt  L=20n  nfin=80
-Nncode5a  trim_off5  trim5      vss  vss  nmos_lvt  L=20n  nfin=80
-Npcode5b  trim_on5   trim_off5  vdd  vdd  pmos_lvt  L=20n  nfin=80
-Nncode5b  trim_on5   trim_off5  vss  vss  nmos_lvt  L=20n  nfin=80
-Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=48
-Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=48
-Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=48
-Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=48
+Npcode0a  trim_off0  trim0      vdd  vdd  pmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nncode0a  trim_off0  trim0      vss  vss  nmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Npcode0b  trim_on0   trim_off0  vdd  vdd  pmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nncode0b  trim_on0   trim_off0  vss  vss  nmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Npcode1a  trim_off1  trim1      vdd  vdd  pmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Nncode1a  trim_off1  trim1      vss  vss  nmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Npcode1b  trim_on1   trim_off1  vdd  vdd  pmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Nncode1b  trim_on1   trim_off1  vss  vss  nmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Npcode2a  trim_off2  trim2      vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Nncode2a  trim_off2  trim2      vss  vss  nmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Npcode2b  trim_on2   trim_off2  vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Nncode2b  trim_on2   trim_off2  vss  vss  nmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Npcode3a  trim_off3  trim3      vdd  vdd  pmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Nncode3a  trim_off3  trim3      vss  vss  nmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Npcode3b  trim_on3   trim_off3  vdd  vdd  pmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Nncode3b  trim_on3   trim_off3  vss  vss  nmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Npcode4a  trim_off4  trim4      vdd  vdd  pmos_lvt  L=20n  nfin=40  asej='40 * 459e-18' adej='40 * 459e-18' psej='40 * 27n' pdej='40 * 27n'
+Nncode4a  trim_off4  trim4      vss  vss  nmos_lvt  L=20n  nfin=40  asej='40 * 459e-18' adej='40 * 459e-18' psej='40 * 27n' pdej='40 * 27n'
+Npcode4b  trim_on4   trim_off4  vdd  vdd  pmos_lvt  L=20n  nfin=40  asej='40 * 459e-18' adej='40 * 459e-18' psej='40 * 27n' pdej='40 * 27n'
+Nncode4b  trim_on4   trim_off4  vss  vss  nmos_lvt  L=20n  nfin=40  asej='40 * 459e-18' adej='40 * 459e-18' psej='40 * 27n' pdej='40 * 27n'
+Npcode5a  trim_off5  trim5      vdd  vdd  pmos_lvt  L=20n  nfin=80  asej='80 * 459e-18' adej='80 * 459e-18' psej='80 * 27n' pdej='80 * 27n'
+Nncode5a  trim_off5  trim5      vss  vss  nmos_lvt  L=20n  nfin=80  asej='80 * 459e-18' adej='80 * 459e-18' psej='80 * 27n' pdej='80 * 27n'
+Npcode5b  trim_on5   trim_off5  vdd  vdd  pmos_lvt  L=20n  nfin=80  asej='80 * 459e-18' adej='80 * 459e-18' psej='80 * 27n' pdej='80 * 27n'
+Nncode5b  trim_on5   trim_off5  vss  vss  nmos_lvt  L=20n  nfin=80  asej='80 * 459e-18' adej='80 * 459e-18' psej='80 * 27n' pdej='80 * 27n'
+Npmodea    half_off  half      vdd  vdd  pmos_lvt  L=20n  nfin=48  asej='48 * 459e-18' adej='48 * 459e-18' psej='48 * 27n' pdej='48 * 27n'
+Nnmodea    half_off  half      vss  vss  nmos_lvt  L=20n  nfin=48  asej='48 * 459e-18' adej='48 * 459e-18' psej='48 * 27n' pdej='48 * 27n'
+Npmodeb    half_on   half_off  vdd  vdd  pmos_lvt  L=20n  nfin=48  asej='48 * 459e-18' adej='48 * 459e-18' psej='48 * 27n' pdej='48 * 27n'
+Nnmodeb    half_on   half_off  vss  vss  nmos_lvt  L=20n  nfin=48  asej='48 * 459e-18' adej='48 * 459e-18' psej='48 * 27n' pdej='48 * 27n'
 
 * ----------------------------------------------------------------------------
 * Stages
@@ -62,37 +62,37 @@ xstage8  t7  t8  mid8  half_on half_off  trim_on0 trim_on1 trim_on2 trim_on3 tri
 
 * t4 feeds duty_det and t0 feeds dl_pd, each one fin of N and P gate, so
 * every other tap carries the same dummy.
-Nduty1n  vss  t1  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty1p  vdd  t1  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty2n  vss  t2  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty2p  vdd  t2  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty3n  vss  t3  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty3p  vdd  t3  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty5n  vss  t5  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty5p  vdd  t5  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty6n  vss  t6  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty6p  vdd  t6  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty7n  vss  t7  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty7p  vdd  t7  vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty8n  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty8p  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=1
+Nduty1n  vss  t1  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty1p  vdd  t1  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty2n  vss  t2  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty2p  vdd  t2  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty3n  vss  t3  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty3p  vdd  t3  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty5n  vss  t5  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty5p  vdd  t5  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty6n  vss  t6  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty6p  vdd  t6  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty7n  vss  t7  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty7p  vdd  t7  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty8n  vss  t8  vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty8p  vdd  t8  vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
 
 * t8 carries what three tap_in put on every other tap, one device for the
 * three copies of each (nfin scales exactly): the splitter, the always-on
 * pass gate, and the data devices of a true and a complement leaf input.
 * The enable devices are held off with their leaf side on the gate's rail.
-Nsplit8p  comp8       t8     vdd        vdd  pmos_lvt  L=20n  nfin=6
-Nsplit8n  comp8       t8     vss        vss  nmos_lvt  L=20n  nfin=6
-Npass8n   true8       vdd    t8         vss  nmos_lvt  L=20n  nfin=3
-Npass8p   true8       vss    t8         vdd  pmos_lvt  L=20n  nfin=3
-Ntrue8p   true8_up    true8  vdd        vdd  pmos_lvt  L=20n  nfin=9
-Ntrue8pe  vdd         vdd    true8_up   vdd  pmos_lvt  L=20n  nfin=9
-Ntrue8ne  vss         vss    true8_down vss  nmos_lvt  L=20n  nfin=9
-Ntrue8n   true8_down  true8  vss        vss  nmos_lvt  L=20n  nfin=9
-Ncomp8p   comp8_up    comp8  vdd        vdd  pmos_lvt  L=20n  nfin=9
-Ncomp8pe  vdd         vdd    comp8_up   vdd  pmos_lvt  L=20n  nfin=9
-Ncomp8ne  vss         vss    comp8_down vss  nmos_lvt  L=20n  nfin=9
-Ncomp8n   comp8_down  comp8  vss        vss  nmos_lvt  L=20n  nfin=9
+Nsplit8p  comp8       t8     vdd        vdd  pmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Nsplit8n  comp8       t8     vss        vss  nmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Npass8n   true8       vdd    t8         vss  nmos_lvt  L=20n  nfin=3  asej='3 * 459e-18' adej='3 * 459e-18' psej='3 * 27n' pdej='3 * 27n'
+Npass8p   true8       vss    t8         vdd  pmos_lvt  L=20n  nfin=3  asej='3 * 459e-18' adej='3 * 459e-18' psej='3 * 27n' pdej='3 * 27n'
+Ntrue8p   true8_up    true8  vdd        vdd  pmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ntrue8pe  vdd         vdd    true8_up   vdd  pmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ntrue8ne  vss         vss    true8_down vss  nmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ntrue8n   true8_down  true8  vss        vss  nmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ncomp8p   comp8_up    comp8  vdd        vdd  pmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ncomp8pe  vdd         vdd    comp8_up   vdd  pmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ncomp8ne  vss         vss    comp8_down vss  nmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
+Ncomp8n   comp8_down  comp8  vss        vss  nmos_lvt  L=20n  nfin=9  asej='9 * 459e-18' adej='9 * 459e-18' psej='9 * 27n' pdej='9 * 27n'
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -57,18 +57,18 @@ cw_ck  ck  vss  'wire_clk*cspread'
 * carry seven idle taps.
 
 .subckt tap_share t vdd vss copies=3
-Nsplitp  comp       t      vdd        vdd  pmos_lvt  L=20n  nfin={2*copies}
-Nsplitn  comp       t      vss        vss  nmos_lvt  L=20n  nfin={2*copies}
-Npassn   true       vdd    t          vss  nmos_lvt  L=20n  nfin={1*copies}
-Npassp   true       vss    t          vdd  pmos_lvt  L=20n  nfin={1*copies}
-Ntruep   true_up    true   vdd        vdd  pmos_lvt  L=20n  nfin={3*copies}
-Ntruepe  leaf_true  vss    true_up    vdd  pmos_lvt  L=20n  nfin={3*copies}
-Ntruene  leaf_true  vdd    true_down  vss  nmos_lvt  L=20n  nfin={3*copies}
-Ntruen   true_down  true   vss        vss  nmos_lvt  L=20n  nfin={3*copies}
-Ncompp   comp_up    comp   vdd        vdd  pmos_lvt  L=20n  nfin={3*copies}
-Ncomppe  leaf_comp  vdd    comp_up    vdd  pmos_lvt  L=20n  nfin={3*copies}
-Ncompne  leaf_comp  vss    comp_down  vss  nmos_lvt  L=20n  nfin={3*copies}
-Ncompn   comp_down  comp   vss        vss  nmos_lvt  L=20n  nfin={3*copies}
+Nsplitp  comp       t      vdd        vdd  pmos_lvt  L=20n  nfin={2*copies}  asej='2*copies * 459e-18' adej='2*copies * 459e-18' psej='2*copies * 27n' pdej='2*copies * 27n'
+Nsplitn  comp       t      vss        vss  nmos_lvt  L=20n  nfin={2*copies}  asej='2*copies * 459e-18' adej='2*copies * 459e-18' psej='2*copies * 27n' pdej='2*copies * 27n'
+Npassn   true       vdd    t          vss  nmos_lvt  L=20n  nfin={1*copies}  asej='1*copies * 459e-18' adej='1*copies * 459e-18' psej='1*copies * 27n' pdej='1*copies * 27n'
+Npassp   true       vss    t          vdd  pmos_lvt  L=20n  nfin={1*copies}  asej='1*copies * 459e-18' adej='1*copies * 459e-18' psej='1*copies * 27n' pdej='1*copies * 27n'
+Ntruep   true_up    true   vdd        vdd  pmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ntruepe  leaf_true  vss    true_up    vdd  pmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ntruene  leaf_true  vdd    true_down  vss  nmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ntruen   true_down  true   vss        vss  nmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ncompp   comp_up    comp   vdd        vdd  pmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ncomppe  leaf_comp  vdd    comp_up    vdd  pmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ncompne  leaf_comp  vss    comp_down  vss  nmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
+Ncompn   comp_down  comp   vss        vss  nmos_lvt  L=20n  nfin={3*copies}  asej='3*copies * 459e-18' adej='3*copies * 459e-18' psej='3*copies * 27n' pdej='3*copies * 27n'
 cw_comp       comp       vss  'copies*wire_clk*cspread'
 cw_true       true       vss  'copies*wire_clk*cspread'
 cw_true_up    true_up    vss  'copies*wire_clk*cspread'
@@ -119,6 +119,6 @@ xhalfb half    halfb   vdd vss  line_inv
 .ends code_lines
 
 .subckt line_inv a y vdd vss
-NP1 y a vdd vdd pmos_lvt L=20n nfin=4
-NM1 y a vss vss nmos_lvt L=20n nfin=4
+NP1 y a vdd vdd pmos_lvt L=20n nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
 .ends line_inv

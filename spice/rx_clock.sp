@@ -41,8 +41,8 @@ xdiv    ckd  rst_n  clk2g clk1g  vdd vss  clkdiv
 
 * ckdb carries a dummy of the clock inputs that ckd alone drives (both data
 * demux4 and clkdiv), as in rx_lane.sp.
-Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20
-Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20
+Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
 
 * ----------------------------------------------------------------------------
 * Early and late multiplexers: input networks only

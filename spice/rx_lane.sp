@@ -74,12 +74,12 @@ cw_cklb  cklb  vss  'wire_clk*cspread'
 * both, and the data clock's duty need. ckd alone clocks both data demux4 and
 * clkdiv (6+6 fins each demux4, 8+8 clkdiv), cke and ckl one demux4 each.
 * Gates tied as capacitors to the rail they leave off stand in for them.
-Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20
-Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20
-Ndumen  vss  ckeb  vss  vss  nmos_lvt  L=20n  nfin=6
-Ndumep  vdd  ckeb  vdd  vdd  pmos_lvt  L=20n  nfin=6
-Ndumln  vss  cklb  vss  vss  nmos_lvt  L=20n  nfin=6
-Ndumlp  vdd  cklb  vdd  vdd  pmos_lvt  L=20n  nfin=6
+Ndumdn  vss  ckdb  vss  vss  nmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Ndumdp  vdd  ckdb  vdd  vdd  pmos_lvt  L=20n  nfin=20  asej='20 * 459e-18' adej='20 * 459e-18' psej='20 * 27n' pdej='20 * 27n'
+Ndumen  vss  ckeb  vss  vss  nmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Ndumep  vdd  ckeb  vdd  vdd  pmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Ndumln  vss  cklb  vss  vss  nmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
+Ndumlp  vdd  cklb  vdd  vdd  pmos_lvt  L=20n  nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
 
 * Wire loads of the sampler outputs
 cw_sr    sr    vss  'wire*cspread'

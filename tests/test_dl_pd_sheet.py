@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-SLEW_N = 6
-SLEW_P = 5
+SLEW_N = 5
+SLEW_P = 3
 
 
 def netlist(sheet, folder):

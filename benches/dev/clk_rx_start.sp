@@ -15,8 +15,8 @@ clk_rx start-up from zero volts
 * ----------------------------------------------------------------------------
 
 .subckt dl_input a y vdd vss
-NP1 y a vdd vdd pmos_lvt L=20n nfin=7
-NM1 y a vss vss nmos_lvt L=20n nfin=6
+NP1 y a vdd vdd pmos_lvt L=20n nfin=7  asej='7 * 459e-18' adej='7 * 459e-18' psej='7 * 27n' pdej='7 * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin=6  asej='6 * 459e-18' adej='6 * 459e-18' psej='6 * 27n' pdej='6 * 27n'
 .ends
 
 * ----------------------------------------------------------------------------

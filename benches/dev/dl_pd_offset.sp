@@ -22,8 +22,8 @@ dl_pd decision skew and hysteresis of both races
 * ----------------------------------------------------------------------------
 
 .subckt bench_inv a y vdd vss fins=6
-NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
-NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
 .ends bench_inv
 
 * ----------------------------------------------------------------------------

@@ -18,10 +18,10 @@ vsupply   vdd        0  {vdd}
 vground   vss        0  0
 vclock    clock_src  0  pulse(0 {vdd} 20p 15p 15p {period/2-15p} {period})
 rclock    clock_src  clock_in   '100*rspread'
-Nclock1n  ckb        clock_in   vss  vss  nmos_lvt  L=20n  nfin=4
-Nclock1p  ckb        clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nclock2n  ck         ckb        vss  vss  nmos_lvt  L=20n  nfin=16
-Nclock2p  ck         ckb        vdd  vdd  pmos_lvt  L=20n  nfin=16
+Nclock1n  ckb        clock_in   vss  vss  nmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nclock1p  ckb        clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nclock2n  ck         ckb        vss  vss  nmos_lvt  L=20n  nfin=16  asej='16 * 459e-18' adej='16 * 459e-18' psej='16 * 27n' pdej='16 * 27n'
+Nclock2p  ck         ckb        vdd  vdd  pmos_lvt  L=20n  nfin=16  asej='16 * 459e-18' adej='16 * 459e-18' psej='16 * 27n' pdej='16 * 27n'
 cwire_ckb ckb        vss        'wire*cspread'
 cwire_ck  ck         vss        'wire_clk*cspread'
 
@@ -61,10 +61,10 @@ xine  t0 t1 t2 t3 t4 t5 t6 t7  vss vdd  eleaf0 eleaf1 eleaf2 eleaf3 eleaf4 eleaf
 xinl  t0 t1 t2 t3 t4 t5 t6 t7  vss vdd  lleaf0 lleaf1 lleaf2 lleaf3 lleaf4 lleaf5 lleaf6 lleaf7  vdd vss  tap_in
 
 * duty_det's input inverter and the gate behind it
-Nduty_p   duty1  t4     vdd  vdd  pmos_lvt  L=20n  nfin=1
-Nduty_n   duty1  t4     vss  vss  nmos_lvt  L=20n  nfin=1
-Nduty2_p  duty2  duty1  vdd  vdd  pmos_lvt  L=20n  nfin=3
-Nduty2_n  duty2  duty1  vss  vss  nmos_lvt  L=20n  nfin=3
+Nduty_p   duty1  t4     vdd  vdd  pmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty_n   duty1  t4     vss  vss  nmos_lvt  L=20n  nfin=1  asej='1 * 459e-18' adej='1 * 459e-18' psej='1 * 27n' pdej='1 * 27n'
+Nduty2_p  duty2  duty1  vdd  vdd  pmos_lvt  L=20n  nfin=3  asej='3 * 459e-18' adej='3 * 459e-18' psej='3 * 27n' pdej='3 * 27n'
+Nduty2_n  duty2  duty1  vss  vss  nmos_lvt  L=20n  nfin=3  asej='3 * 459e-18' adej='3 * 459e-18' psej='3 * 27n' pdej='3 * 27n'
 cwire_d1  duty1  vss  'wire*cspread'
 cwire_d2  duty2  vss  'wire*cspread'
 

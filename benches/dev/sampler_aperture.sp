@@ -21,8 +21,8 @@ vdut    vdd_dut    0  {vdd}
 * The kit's cell netlists use M devices, which the OSDI BSIM-CMG rejects, so
 * the drivers copy the fin counts of INVx2 and INVx4 with N devices.
 .subckt bench_inverter a y vdd vss nfin=6
-nn y a vss vss nmos_lvt L=20n nfin={nfin}
-np y a vdd vdd pmos_lvt L=20n nfin={nfin}
+nn y a vss vss nmos_lvt L=20n nfin={nfin}  asej='nfin * 459e-18' adej='nfin * 459e-18' psej='nfin * 27n' pdej='nfin * 27n'
+np y a vdd vdd pmos_lvt L=20n nfin={nfin}  asej='nfin * 459e-18' adej='nfin * 459e-18' psej='nfin * 27n' pdej='nfin * 27n'
 .ends
 
 vclk       clk_source  0          pulse(0 {vdd} 100p 15p 15p 110p 250p)
@@ -57,12 +57,12 @@ cref_fall    vref_fall         0          '100f*cspread'
 xrise       in_rise vref_rise clk vdd_dut q_rise vdd_dut 0  sampler
 xfall       in_fall vref_fall clk vdd_dut q_fall vdd_dut 0  sampler
 
-nrise_n     rise_load q_rise 0         0         nmos_lvt L=20n nfin=2
-nrise_p     rise_load q_rise vdd_bench vdd_bench pmos_lvt L=20n nfin=2
+nrise_n     rise_load q_rise 0         0         nmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
+nrise_p     rise_load q_rise vdd_bench vdd_bench pmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
 crise       q_rise    0  '1f*cspread'
 crise_out   rise_load 0  '0.5f*cspread'
-nfall_n     fall_load q_fall 0         0         nmos_lvt L=20n nfin=2
-nfall_p     fall_load q_fall vdd_bench vdd_bench pmos_lvt L=20n nfin=2
+nfall_n     fall_load q_fall 0         0         nmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
+nfall_p     fall_load q_fall vdd_bench vdd_bench pmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
 cfall       q_fall    0  '1f*cspread'
 cfall_out   fall_load 0  '0.5f*cspread'
 

@@ -22,8 +22,8 @@ vdut    vdd_dut    0  {vdd}
 * The kit's cell netlists use M devices, which the OSDI BSIM-CMG rejects, so
 * the drivers copy the fin counts of INVx2 and INVx4 with N devices.
 .subckt bench_inverter a y vdd vss nfin=6
-nn y a vss vss nmos_lvt L=20n nfin={nfin}
-np y a vdd vdd pmos_lvt L=20n nfin={nfin}
+nn y a vss vss nmos_lvt L=20n nfin={nfin}  asej='nfin * 459e-18' adej='nfin * 459e-18' psej='nfin * 27n' pdej='nfin * 27n'
+np y a vdd vdd pmos_lvt L=20n nfin={nfin}  asej='nfin * 459e-18' adej='nfin * 459e-18' psej='nfin * 27n' pdej='nfin * 27n'
 .ends
 
 vclk       clk_source  0          pulse(0 {vdd} 100p 15p 15p 110p 250p)
@@ -49,8 +49,8 @@ rin   in_source  in  '50*rspread'
 * ----------------------------------------------------------------------------
 
 xs        in vref clk vdd_dut q vdd_dut 0  sampler
-nload_n   q_load q 0         0         nmos_lvt L=20n nfin=2
-nload_p   q_load q vdd_bench vdd_bench pmos_lvt L=20n nfin=2
+nload_n   q_load q 0         0         nmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
+nload_p   q_load q vdd_bench vdd_bench pmos_lvt L=20n nfin=2  asej='2 * 459e-18' adej='2 * 459e-18' psej='2 * 27n' pdej='2 * 27n'
 cload     q      0  '1f*cspread'
 cload_out q_load 0  '0.5f*cspread'
 

@@ -68,10 +68,10 @@ xmux12  t0 t1 t2 t3 t4 t5 t6 t7  bit0  bit1_dn  low   high  rst_n  ck12 ckb12  v
 
 * gate loads of clkdiv's clock input on ck and on ckb
 .subckt clock_load ck ckb vdd vss
-Nckn      vss  ck   vss  vss  nmos_lvt  L=20n  nfin=11
-Nckp      vdd  ck   vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nckbn     vss  ckb  vss  vss  nmos_lvt  L=20n  nfin=11
-Nckbp     vdd  ckb  vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nckn      vss  ck   vss  vss  nmos_lvt  L=20n  nfin=11  asej='11 * 459e-18' adej='11 * 459e-18' psej='11 * 27n' pdej='11 * 27n'
+Nckp      vdd  ck   vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Nckbn     vss  ckb  vss  vss  nmos_lvt  L=20n  nfin=11  asej='11 * 459e-18' adej='11 * 459e-18' psej='11 * 27n' pdej='11 * 27n'
+Nckbp     vdd  ckb  vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
 cwire_ck  ck   vss  'wire_clk*cspread'
 cwire_ckb ckb  vss  'wire_clk*cspread'
 .ends clock_load

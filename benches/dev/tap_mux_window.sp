@@ -27,10 +27,10 @@ vground  vss  0  0
 * Two inverters sized as clk_rx's output buffer (4 and 16 fins) stand in for it.
 vclock    clock_source  vss  pulse(0 {vdd} 20p 15p 15p {period/2-15p} {period})
 rclock    clock_source  clock_in  '100*rspread'
-Nclock1n  clock_mid  clock_in   vss  vss  nmos_lvt  L=20n  nfin=4
-Nclock1p  clock_mid  clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=4
-Nclock2n  ck_line    clock_mid  vss  vss  nmos_lvt  L=20n  nfin=16
-Nclock2p  ck_line    clock_mid  vdd  vdd  pmos_lvt  L=20n  nfin=16
+Nclock1n  clock_mid  clock_in   vss  vss  nmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nclock1p  clock_mid  clock_in   vdd  vdd  pmos_lvt  L=20n  nfin=4  asej='4 * 459e-18' adej='4 * 459e-18' psej='4 * 27n' pdej='4 * 27n'
+Nclock2n  ck_line    clock_mid  vss  vss  nmos_lvt  L=20n  nfin=16  asej='16 * 459e-18' adej='16 * 459e-18' psej='16 * 27n' pdej='16 * 27n'
+Nclock2p  ck_line    clock_mid  vdd  vdd  pmos_lvt  L=20n  nfin=16  asej='16 * 459e-18' adej='16 * 459e-18' psej='16 * 27n' pdej='16 * 27n'
 
 vtrim0  trim0_source  vss  {vdd*(floor(code/1) - 2*floor(code/2))}
 vtrim1  trim1_source  vss  {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -71,10 +71,10 @@ rreset  reset_source  rst_n  '1k*rspread'
 xmux  t0 t1 t2 t3 t4 t5 t6 t7  p0 p1 p2 p3  rst_n  ck ckb  vdd vss  tap_mux
 
 * gate loads of clkdiv's clock input on ck and on ckb
-Nckn      vss  ck   vss  vss  nmos_lvt  L=20n  nfin=11
-Nckp      vdd  ck   vdd  vdd  pmos_lvt  L=20n  nfin=10
-Nckbn     vss  ckb  vss  vss  nmos_lvt  L=20n  nfin=11
-Nckbp     vdd  ckb  vdd  vdd  pmos_lvt  L=20n  nfin=10
+Nckn      vss  ck   vss  vss  nmos_lvt  L=20n  nfin=11  asej='11 * 459e-18' adej='11 * 459e-18' psej='11 * 27n' pdej='11 * 27n'
+Nckp      vdd  ck   vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
+Nckbn     vss  ckb  vss  vss  nmos_lvt  L=20n  nfin=11  asej='11 * 459e-18' adej='11 * 459e-18' psej='11 * 27n' pdej='11 * 27n'
+Nckbp     vdd  ckb  vdd  vdd  pmos_lvt  L=20n  nfin=10  asej='10 * 459e-18' adej='10 * 459e-18' psej='10 * 27n' pdej='10 * 27n'
 cwire_ck  ck   vss  'wire_clk*cspread'
 cwire_ckb ckb  vss  'wire_clk*cspread'
 

@@ -10,8 +10,8 @@ tx_ser4 and tx_sst into a 50 ohm line and rx_term, PRBS7 and 1010
 * Same fins as the kit's INVx2 (3 fins, two fingers). The kit's cell netlist names its
 * devices M, which the OSDI models refuse, so the bench keeps its own copy.
 .subckt bench_inv a y vdd vss fins=6
-NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}
-NM1 y a vss vss nmos_lvt L=20n nfin={fins}
+NP1 y a vdd vdd pmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
+NM1 y a vss vss nmos_lvt L=20n nfin={fins}  asej='fins * 459e-18' adej='fins * 459e-18' psej='fins * 27n' pdej='fins * 27n'
 .ends
 
 * ----------------------------------------------------------------------------

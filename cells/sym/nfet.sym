@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model L=@L nfin=@nfin"
+format="@name @pinlist @model L=@L nfin=@nfin asej='@nfin * 459e-18' adej='@nfin * 459e-18' psej='@nfin * 27n' pdej='@nfin * 27n'"
 template="name=NM1 model=nmos_lvt L=20n nfin=2"}
 V {}
 S {}
