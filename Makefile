@@ -102,7 +102,7 @@ mux_reset: build
 # Positions move only after the trims have converged, so the moves run at the delay code that the
 # clock-path model picked in the blocks bench at each corner.
 MOVE_CODE_tt      := 36
-MOVE_CODE_ss      := 19
+MOVE_CODE_ss      := 18
 MOVE_CODE_ss_cold := 25
 MOVE_CODE_ff      := 49
 MOVE_CODE_ff_hot  := 41
@@ -145,8 +145,8 @@ trim: build
 # duty error that the nominal clk_rx shows at the nominal lane's duty code, which carries the
 # systematic error: the model's flip code of t4 (model_flip_code_duty) from
 # python -m knitphase.clockmodel characterise at the corner.
-SEED_CODE_ss := 27.9
-SEED_CODE_ff := 43.8
+SEED_CODE_ss := 23.5
+SEED_CODE_ff := 42.6
 SEED_JOBS    ?= 2
 
 clk_rx_seeds: build

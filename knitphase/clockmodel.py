@@ -42,9 +42,10 @@ class Rules:
     delay_bits:  int   = 6
     duty_bits:   int   = 6
     chop_phases: int   = 2
-    # The delay search moves t4's duty by up to 3 ps at ss after the duty search, six codes of
-    # 0.5 ps, so tracking takes eight decisions to settle on the flips.
-    tracking:    int   = 8
+    # The delay search moves t4's duty by up to five codes at ss after the duty search, and each
+    # decision moves one phase's code by one, so tracking takes sixteen decisions to settle on
+    # the flips.
+    tracking:    int   = 16
     race_order:  tuple = ("rise", "fall")
 
     @property

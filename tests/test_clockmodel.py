@@ -225,11 +225,11 @@ def test_duty_tracking_steps_one_code_per_decision_at_the_final_delay_code():
     model, rules = single_phase(linear_model(t4_bit0=2.0 * PS))
     pick = clockmodel.emulate(model, rules)
     assert (pick["duty_searched"], pick["delay"]) == (34, 33)
-    assert pick["tracking"]["decisions"] == [0, 1] * 4
-    assert pick["tracking"]["codes"] == [33, 34] * 4
+    assert pick["tracking"]["decisions"] == [0, 1] * 8
+    assert pick["tracking"]["codes"] == [33, 34] * 8
     assert pick["duty"] == 34
     model, rules = single_phase(linear_model(t4_bit0=-2.0 * PS))
-    assert clockmodel.emulate(model, rules)["tracking"]["codes"] == [35, 36, 37, 36, 37, 36, 37, 36]
+    assert clockmodel.emulate(model, rules)["tracking"]["codes"] == [35, 36] + [37, 36] * 7
     model, rules = single_phase(linear_model())
     assert clockmodel.emulate(model, clockmodel.Rules(chop_phases=1, tracking=0))["duty"] == 34
 
@@ -650,7 +650,7 @@ def test_a_mux_output_that_never_toggles_fails():
 
 def printout(duty=(((32, 1), (48, 0), (40, 0), (36, 0), (34, 0), (33, 1)),
                    ((32, 1), (48, 0), (40, 0), (36, 0), (34, 1), (35, 0))),
-             rise=34, fall=31, track=((1, 34), (0, 34), (0, 33), (1, 34)) * 2):
+             rise=34, fall=31, track=((1, 34), (0, 34), (0, 33), (1, 34)) * 4):
     """The values search.sp prints for searches that end at the given codes, the duty search in
     both chop phases (codes 33 and 34, mean 34)."""
     values = {}
@@ -679,7 +679,7 @@ def test_the_transistor_searches_are_read_from_their_decisions():
     assert (found["duty_searched"], found["rise"], found["fall"], found["delay"], found["duty"]) == (34, 34, 31, 33, 34)
     assert [found["searches"]["duty0"]["code"], found["searches"]["duty1"]["code"]] == [33, 34]
     # each phase decides at its own code: phase 0 moves 33 to 34, phase 1 34 to 33, and back
-    assert found["tracking"] == {"decisions": [1, 0, 0, 1] * 2, "codes": [34, 34, 33, 34] * 2, "applied": 34}
+    assert found["tracking"] == {"decisions": [1, 0, 0, 1] * 4, "codes": [34, 34, 33, 34] * 4, "applied": 34}
     assert found["searches"]["rise"]["trials"] == [32, 48, 40, 36, 34, 35]
 
 

@@ -29,7 +29,7 @@ knitphase clock path: the trim logic's searches on dl_pd's and duty_det's own de
 .param delay_step  = {4*period}
 .param park        = 0
 .param duty_offset = 0
-.param duty_track  = 8
+.param duty_track  = 16
 .param tstop       = {search + 12*duty_step + ceil(12*delay_step/duty_step)*duty_step + duty_track*duty_step
 +                      + 2*period}
 
