@@ -171,7 +171,7 @@ Table 1 gives the transistor lane at every corner, from the lane benches of the 
 the lane model from its own decks, trains the logic on it under Verilator, and runs the lane deck at the
 positions and codes the logic found (Table 2 gives the same codes from the blocks bench). The aggressors run
 PRBS9 and PRBS11 through 50 Ω on both sides of the victim, and the lane compares 134 bits after its last
-position move.
+position move. The samplers' reference vref is held at 0.75 × vdd through 1 kΩ, with 200 fF at the pin.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Limit |
 |---|---|---|---|---|---|---|
