@@ -86,7 +86,7 @@ The first review's findings are R1 to R10. Their fixes are in the plan and in th
      - Centred pick; vertical budget stated at the picked instant.
      - Model skew sweep at ss, then the ss and ss_cold lane at the worst skew.
      - partly met: the lane model's skew sweep over one UI in 1 ps steps (``python -m knitphase.lanemodel skew``,
-       model, commit d3ee051) gives a worst eye height of 153.4 mV at ss and 165.1 mV at ss_cold at the picked
+       model, on the tables of commit 03936fb) gives a worst eye height of 148.5 mV at ss and 156.2 mV at ss_cold at the picked
        position; the lanes at the worst skew were not run, because the lane deck cannot yet delay the data
        serialiser's phases against the clock lane's (doc/failures.rst 9.3)
    * - R9
@@ -435,3 +435,26 @@ covers each case in this tree.
      - tap_in as tap loads in the short decks, half speed as a bench of its own, budgets restated.
      - CPU minutes printed by every bench, CI time recorded.
      - built for the full-speed benches (README section 3.4); the half-speed bench is not built
+
+5. Review of the trained lane
+-----------------------------
+
+The trained lane was read for its circuits, its logic and model, and its records. The table holds the finding
+of that reading acted on in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - J1
+     - No device carried junction areas, so every junction capacitance was zero.
+     - high
+     - Junctions per fin on every device; trim re-centred.
+     - tests/test_junctions.py; ``make trim``; every bench.
+     - met (doc/failures.rst 4.29)

@@ -492,7 +492,62 @@ Each failure met while building the lane, with its cause and the fix. Figures na
    2.62 ps at ss (``make trim``, doc/records/5d4df89.make_trim). Each bit's weight includes its node's wire load,
    which scales with C and is a larger share of the small bits, so at C x 0.85 bit 5 outweighs the lower five by
    more. One fin off each of bit 5's load devices would take about 0.3 ps off the carry at every corner. It was
-   not run.
+   not run. The figures are from the cells before junction areas (4.29), which changed every bit, and the
+   crossed corners were not run again.
+
+4.29 No junction capacitance on any device
+   The kit's cards set bulkmod = 1 and leave the source and drain junctions to the instance parameters asej,
+   adej, psej and pdej, which default to zero, and no device of the tree set them. Every junction capacitance
+   was zero and every transistor figure optimistic. Fix: the device symbols and the SPICE levels give every
+   device a source and a drain per fin (section 2 of the README), 0.0137 fF a fin at zero bias against the
+   0.0129 fF a fin of the kit's extracted INVx1, and tests/test_junctions.py fails on a device without them.
+
+   With the junctions alone, t0 to mid8 at code 0 was 127.8 ps at ss against T/2 = 125 ps, so no code reached
+   T/2 there, and the T/2 code at ff fell from 48 to 32 (``dl_race`` at codes 0, 21, 42 and 63). The trim
+   switches' junctions and overlap load mid at every code. Attempts, each run with ``dl_race`` at ss and ff on a
+   copy of the cells, not recorded:
+
+   - Switches at a half, a third and a quarter of their fins, the capacitors kept: code 0 at ss fell to 105.8,
+     97.8 and 93.8 ps, but each bit lost its switches' far-side capacitance and more of its capacitor behind
+     the switch's resistance, so ff reached T/2 only with half (T/2 codes 11.7 at ss and 53.9 at ff), and with
+     a third or a quarter t0 to mid8 at code 63 was 120.3 and 111.3 ps at ff.
+   - Half switches with capacitors 1.3 and 1.5 times as large: T/2 codes 10.2 and 9.4 at ss.
+   - A quarter with capacitors 1.8 and 2.0 times as large: 20.7 and 19.8 at ss, 55.7 and 52.7 at ff.
+   - A third with capacitors 1.6 and 2.0 times as large: 16.1 and 14.4 at ss, 51.3 and 45.1 at ff, with the rise
+     race 1.8 to 3.7 ps behind the fall race at the T/2 codes.
+   - A third with capacitors 1.8 times as large and one more fin on the first inverter's N and the second
+     inverter's P: T/2 codes 15.9, 22.6, 48.7 and 40.0 at ss, ss_cold, ff and ff_hot, races within -0.90 to
+     +0.10 ps. Two more fins on each overshot, to -2.8 and -3.7 ps at ff and ss.
+
+   The last was kept. ``make trim`` then gave carry steps of 2.98 ps (15 to 16) and 3.16 ps (31 to 32) on the
+   fall race at ss, and bits 4 and 5 lost 3 % of their capacitor fins.
+
+   Elsewhere the junctions slow every block. The sampler resolves 10 mV in 46.1 ps at ss, against 34.9 ps before
+   and the plan's 45 ps (limit 60), and the p3 complement select reaches its leaf 102.7 to 104.8 ps after the
+   edge at ss, against 86.4 to 88.2 ps before and the 116.7 ps window. The listed miss of duty tracking (4.26)
+   went from 8.23 to 9.06 ps at ss, a tenth more, and from 6.62 to 6.31 ps at ff. The applied codes now swing
+   over 14 to 34 at ss, against 12 to 37 before, and each code moves the duty more. The re-centring touched only
+   dl_stage and dl_pd, and whether the increase comes from the junctions of clk_rx and duty_det or from the
+   re-centred line was not separated.
+
+4.30 Ring wraps short at the slow corners after the junction areas
+   With the line of 4.29, the blocks bench gave the wrap 7 to 8 as 2.54 ps at ss and 3.10 ps at ss_cold against
+   4.3 ps, and the wrap 15 to 0 4.34 and 4.81 ps, while ff gave 8.32 and 9.55 ps (blocks bench on a copy of the
+   cells, ss, ss_cold, tt, ff, ff_hot, not recorded). dl_pd's slew load of 6 N and 5 P fins on t0_b now delayed
+   t0's side more than mid8's edge costs, and the loop set t0 to mid8 4.6 to 7.1 ps longer than T/2 at ss and
+   ss_cold. dl_pd's flips at codes 16 and 48 (``dl_pd_flip`` at ss and ff) were measured with loads of 3+3, 4+3,
+   4+4 and 5+3 fins. With 4 N and 3 P fins the wraps were 5.27 and 5.84 ps at ss but 11.12 and 12.17 ps at ff,
+   against 12.3 ps. The N gates set the rise race, which moves mostly the wrap 15 to 0. With 5 N and 3 P fins the
+   logic's delay code at ff rose from 48 to 49 and the wraps lie at 5.27 to 10.79 ps over the five corners
+   (blocks bench on a copy of the cells of commit 8041783, not recorded; the sign-off run in the README).
+
+4.31 The model's duty tracking stopped short of the flips
+   On the tables of the cells of 4.30 the logic bench failed its cold case at ss (duty code 25 where the model's
+   search gave 23) and its parked case (24 to 25 against 23). The delay search now moves t4's duty by about five
+   codes at ss after the duty search, from 19 to 24, and the model's emulation tracked for eight decisions, four
+   a phase, so it stopped at 23 while the logic tracks on. With twelve decisions or more the emulation settles
+   at 24 to 25 at ss and is unchanged at the other corners. Fix: the emulation and ``benches/dev/search.sp``
+   track for sixteen decisions.
 
 5. Tap multiplexer
 ------------------

@@ -17,26 +17,24 @@ Every blocks and lane bench trains the logic on its own corner. It runs its deck
 them, runs the logic under Verilator on that model, and runs the position deck and the transistor lane at the
 positions and codes the logic found. The lane then carries PRBS7 without error at all five corners, the early
 and late samplers see no error either, and the eye height and both margins are met at ss and ss_cold. The lane
-model replays the lane's own bits within 0.8 % of the transistors on eye height and 13.5 % on the smaller margin
-(limit 20 %). Cold training reaches the first good word in 185 to 189 word clocks at the five corners' own
-tables, and in at most 224 over every start position in the logic bench (limit 256). The sampler's offset is
-16.7 to 19.3 mV at 3 sigma over 40 mismatch seeds (limit 30), and it resolves 10 mV in 34.9 ps at ss (limit 60).
+model replays the lane's own bits within 0.94 % of the transistors on eye height and 11.4 % on the smaller margin
+(limit 20 %). Cold training reaches the first good word in 185 to 198 word clocks at the five corners' own
+tables, and in at most 225 over every start position in the logic bench (limit 256). The sampler's offset is
+15.9 to 17.8 mV at 3 sigma over 40 mismatch seeds (limit 30), and it resolves 10 mV in 46.1 ps at ss (limit 60).
 
 In the blocks bench the tap step and the span are met at every corner where they are judged, every ring step
 runs forward, both wraps are within 8.3 ± 4 ps and the duty-cycle error is within 4 ps at every corner
-(section 3.2). The wrap 7 to 8 keeps 0.38 ps of margin at ss.
+(section 3.2). The wrap 7 to 8 keeps 0.97 ps of margin at ss and the wrap 15 to 0 1.51 ps at ff.
 
-The bench figures of sections 3.1, 3.2, 3.4 and 3.5 come from `.ci/run` on a clean clone of commit 532c9ec
-(8 cores, empty HOME), whose values and printed figures are in doc/records/532c9ec.knitphase. It ended in SIGNOFF
-OPEN, with 24 of the 39 specification items passed, both planted faults caught and every other item in
-signoff/pending, in 39 minutes (2344 s) and 231 CPU minutes with nothing else running. The same benches run one
-corner at a time with ``signoff sim`` on the commits before it printed the same values
-(doc/records/cb86e45.benches). The last full run, `.ci/run` on a clean clone of commit 14225d4 (8 cores, empty
-HOME), gave every row the same value and took 44 minutes (2621 s) and 254 CPU minutes with nothing else running
-(doc/records/14225d4.knitphase); section 3.4 gives its bench times.
+The bench figures of sections 3.1, 3.2 and 3.4 come from `.ci/run` on a clean clone of commit df19d0b (8 cores,
+empty HOME), the last full run, whose values and printed figures are in doc/records/df19d0b.knitphase. Every
+device of that commit carries junction areas. It ended in SIGNOFF OPEN, with 24 of the 39 specification items
+passed, both planted faults caught and every other item in signoff/pending, in 41 minutes (2441 s) and 255 CPU
+minutes, with one model run of under a CPU minute beside it.
 
-clk_rx trims every one of 40 mismatch seeds with two codes to spare at ss and ff. duty_det still misses its 1 ps
-resolution over mismatch seeds (4.85 ps at ss), and its two chop phases flip far apart, so duty tracking moves
+clk_rx trimmed every one of 40 mismatch seeds with two codes to spare at ss and ff, and duty_det missed its 1 ps
+resolution over mismatch seeds (4.85 ps at ss), in runs on cells without junction areas that were not repeated
+with them (section 3.3). duty_det's two chop phases flip far apart, so duty tracking moves
 the data clock's duty while it decides (section 2.2). The operating point of the decks that hold the clock start
 still fails for some codes and start values (doc/failures.rst 1.18, 1.21), and the decks move the start by up to
 3 mV until it solves.
@@ -78,6 +76,15 @@ and latch cells placed in them.
 | mux_select, mux_pass, mux_latch, mux_flop, mux_polarity_flop | xschem leaf | select drivers, tree pass pair and the position register's latch and flops, placed in tap_tree | 8, 4, 8, 13, 14 |
 | dyn_flop4g, dyn_flop2g | xschem leaf | dynamic flops of demux4's first and second stage | 10, 10 |
 | tspc_fall_set, tspc_fall_clear, tspc_rise_pre, tspc_rise_clear | xschem leaf | true single-phase flops of clkdiv | 11 each |
+
+Every transistor carries its source and drain junctions, set per fin in the device symbols and the SPICE
+levels. Each fin's source and drain is one fin pitch (27 nm) wide and 17 nm long, half the gap between two
+gates at the 54 nm gate pitch, with one fin pitch of perimeter away from the gate (asej = adej = 459e-18 m² and
+psej = pdej = 27 nm a fin). With the model's default junction coefficients, which the kit's cards leave in
+force, that is 0.0137 fF a fin at zero bias, against 0.0129 fF a fin on the 3-fin drain of the kit's extracted
+INVx1_ASAP7_75t_L. The drain-to-gate fringe, which the cards leave to extraction (cfs = cfd = 0), is not
+modelled. Every local net carries 0.15 fF of estimated wire load. The kit's standard cells that the benches use
+as drivers and loads are the kit's extracted netlists and carry its own diffusion capacitance.
 
 Position n of a tap_mux is the reflected Gray code n ^ (n >> 1) on p[3:0], with p3 the polarity: positions 0 to 7
 select taps 0 to 7 and positions 8 to 15 their complements. The reset forces position 0, and the code then moves
@@ -161,13 +168,13 @@ plan gives it, and signoff/pending lists the item.
 
 ## 3. Results
 
-The figures below come from the schematic (transistors with estimated wire loads), except where a row says
-model. A lane run compares 134 bits of PRBS7 after settling, so it proves no low error rate, and no error rate
-is claimed.
+The figures below come from the schematic (transistors with junction areas and estimated wire loads), except
+where a row says model. A lane run compares 134 bits of PRBS7 after settling, so it proves no low error rate,
+and no error rate is claimed.
 
 ### 3.1 Lane
 
-Table 1 gives the transistor lane at every corner, from the lane benches of the sign-off run of 532c9ec. Each lane bench builds
+Table 1 gives the transistor lane at every corner, from the lane benches of the sign-off run of df19d0b. Each lane bench builds
 the lane model from its own decks, trains the logic on it under Verilator, and runs the lane deck at the
 positions and codes the logic found (Table 2 gives the same codes from the blocks bench). The aggressors run
 PRBS9 and PRBS11 through 50 Ω on both sides of the victim, and the lane compares 134 bits after its last
@@ -178,22 +185,23 @@ position move. The samplers' reference vref is held at 0.75 × vdd through 1 kΩ
 | PRBS7 errors, received against sent | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 134 | 134 | 134 | 134 | 134 | 127 or more |
 | Early and late sampler errors, 68 bits each | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Eye height at the picked instant, worse data sampler | 194.3 mV | 159.7 mV | 164.7 mV | 198.8 mV | 184.6 mV | 90 mV at ss, ss_cold |
-| Margin to the earlier eye edge | 57.8 ps | 55.5 ps | 48.7 ps | 50.4 ps | 44.3 ps | 19 ps at ss, ss_cold |
-| Margin to the later eye edge | 54.9 ps | 46.8 ps | 60.5 ps | 64.0 ps | 70.6 ps | 19 ps at ss, ss_cold |
-| Delay code, duty code found by the logic | 37, 32 | 19, 25 | 25, 29 | 49, 43 | 41, 38 | |
-| Positions D, E, L found by the logic | 4, 2, 6 | 2, 0, 4 | 2, 0, 4 | 5, 3, 7 | 4, 2, 6 | |
-| Positions D, E, L of the first-cut pick on the superposed pulse response (model) | 12, 10, 14 | 2, 0, 4 | 11, 9, 13 | 13, 11, 15 | 13, 11, 15 | |
-| Energy | 0.555 pJ/bit | 0.407 pJ/bit | 0.412 pJ/bit | 0.744 pJ/bit | 0.744 pJ/bit | 1.8 pJ/bit at tt (stretch) |
-| Lane deck, simulated | 21.85 ns | 20.85 ns | 20.85 ns | 22.35 ns | 21.85 ns | |
+| Eye height at the picked instant, worse data sampler | 189.5 mV | 153.8 mV | 168.1 mV | 195.5 mV | 201.5 mV | 90 mV at ss, ss_cold |
+| Margin to the earlier eye edge | 58.9 ps | 45.3 ps | 56.0 ps | 46.7 ps | 57.5 ps | 19 ps at ss, ss_cold |
+| Margin to the later eye edge | 53.1 ps | 52.0 ps | 50.8 ps | 65.9 ps | 56.9 ps | 19 ps at ss, ss_cold |
+| Delay code, duty code found by the logic | 37, 31 | 18, 25 | 24, 27 | 49, 42 | 41, 38 | |
+| Positions D, E, L found by the logic | 3, 1, 5 | 0, 13, 2 | 1, 14, 3 | 4, 2, 6 | 4, 2, 6 | |
+| Positions D, E, L of the first-cut pick on the superposed pulse response (model) | 11, 9, 13 | 0, 14, 2 | 9, 7, 11 | 13, 11, 15 | 12, 10, 14 | |
+| Energy | 0.575 pJ/bit | 0.426 pJ/bit | 0.434 pJ/bit | 0.783 pJ/bit | 0.778 pJ/bit | 1.8 pJ/bit at tt (stretch) |
+| Lane deck, simulated | 21.35 ns | 20.35 ns | 20.35 ns | 21.85 ns | 21.85 ns | |
 
-Positions p and p + 8 sample the same instant of the eye with the two data samplers swapped, so the logic's 4 at
-tt and the first cut's 12, and its 5 at ff and the first cut's 13, are the same picks. At ss_cold and ff_hot
-the logic's data position lies one position from the first cut's equivalent, since the first cut takes the
-middle of the superposed eye on a 1 ps grid and the logic the middle of the last clean early and late pair.
+Positions p and p + 8 sample the same instant of the eye with the two data samplers swapped, so the logic's 3 at
+tt and the first cut's 11, its 1 at ss_cold and 9, and its 4 at ff_hot and 12 are the same picks. At ff the
+logic's data position lies one position from the first cut's equivalent, since the first cut takes the middle
+of the superposed eye on a 1 ps grid and the logic the middle of the last clean early and late pair. At ss and
+ss_cold the early sampler sits three positions from data across the wrap 15 to 0.
 
 The early and late samplers are compared with the data they must see at the one word offset that the data
-sampler's latency fixes. The energy at tt is 0.344 pJ/bit in the data path, 0.191 pJ/bit in the RX clock path
+sampler's latency fixes. The energy at tt is 0.346 pJ/bit in the data path, 0.208 pJ/bit in the RX clock path
 (clk_rx, delay line, dl_pd and duty_det, counted with the data lane) and 0.021 pJ/bit for a sixteenth of the
 clock lane. The lane holds 1761 transistors (receiver and data
 transmitter; 1851 in the whole deck) and ran with the trapezoidal rule at a 1 ps maximum step, the setting of
@@ -201,7 +209,7 @@ doc/convergence.rst, section 4.
 
 ### 3.2 Clock path
 
-Table 2 gives the clock path at each corner, from the blocks benches of the sign-off run of 532c9ec (schematic, with the
+Table 2 gives the clock path at each corner, from the blocks benches of the sign-off run of df19d0b (schematic, with the
 model's prediction at the same codes in parentheses). A characterisation deck (the clock lane and channel,
 clk_rx, the delay line with three tap_in, dl_pd and duty_det) holds the delay code at zero, each single bit and
 full scale and the duty code likewise, and short decks find both detectors' flip points with dl_stage cells
@@ -214,27 +222,29 @@ model's own emulation of the searches (duty searched and tracked, delay) is give
 
 | Corner | Duty code, model searched / tracked, logic | Delay code, model (rise, fall), logic | Largest tap step | Span 0 to 7 | Duty error | Wrap 7 to 8 | Wrap 15 to 0 | Positions D, E, L |
 |---|---|---|---|---|---|---|---|---|
-| tt | 33 / 33, 32 | 36 (36, 36), 37 | 17.2 (16.9) ps | 118.5 (117.9) ps | 1.92 (1.83) ps | 5.93 (6.45) ps | 7.55 (8.20) ps | 4, 2, 6 |
-| ss | 21 / 25, 25 | 19 (19, 18), 19 | 17.4 (17.1) ps | 120.1 (119.3) ps | 1.64 (1.67) ps | 4.68 (5.31) ps | 6.27 (7.02) ps | 2, 0, 4 |
-| ss_cold | 26 / 28, 29 | 25 (25, 25), 25 | 17.3 (17.0) ps | 119.0 (118.3) ps | 1.25 (0.94) ps | 6.25 (6.48) ps | 6.91 (7.59) ps | 2, 0, 4 |
-| ff | 43 / 42, 43 | 49 (48, 49), 49 | 16.8 (16.7) ps | 115.7 (115.9) ps | 2.67 (2.66) ps | 10.15 (10.15) ps | 10.30 (10.00) ps | 5, 3, 7 |
-| ff_hot | 38 / 38, 38 | 41 (40, 41), 41 | 17.0 (16.8) ps | 117.3 (116.9) ps | 2.66 (2.44) ps | 8.83 (9.37) ps | 8.88 (9.05) ps | 4, 2, 6 |
+| tt | 31 / 31, 31 | 36 (36, 36), 37 | 17.1 (16.7) ps | 118.0 (116.7) ps | 0.77 (1.16) ps | 6.48 (7.55) ps | 7.23 (8.77) ps | 3, 1, 5 |
+| ss | 19 / 24, 25 | 18 (19, 16), 18 | 17.8 (17.0) ps | 119.6 (118.8) ps | 2.47 (2.32) ps | 5.27 (6.31) ps | 5.84 (6.66) ps | 0, 13, 2 |
+| ss_cold | 25 / 27, 27 | 25 (25, 24), 24 | 17.2 (16.7) ps | 118.3 (116.7) ps | 1.41 (1.39) ps | 6.05 (7.63) ps | 8.20 (9.69) ps | 1, 14, 3 |
+| ff | 41 / 41, 42 | 49 (49, 49), 49 | 16.8 (16.6) ps | 116.1 (115.8) ps | 3.40 (2.81) ps | 9.77 (10.47) ps | 10.79 (10.62) ps | 4, 2, 6 |
+| ff_hot | 37 / 37, 38 | 41 (41, 41), 41 | 17.0 (16.5) ps | 117.3 (115.4) ps | 2.27 (2.58) ps | 9.45 (11.49) ps | 8.67 (10.00) ps | 4, 2, 6 |
 
-The logic's delay code equals the model's emulation at four corners and is one code higher at tt, and its duty
-code lies within one code of the emulation's tracked code at every corner; the logic tracks each chop phase on
-its own for as long as the bench runs, where the emulation stops after eight decisions.
+The logic's delay code equals the model's emulation at ss, ff and ff_hot, is one code higher at tt and one lower
+at ss_cold, and its duty code lies within one code of the emulation's tracked code at every corner; the logic tracks each chop phase on
+its own for as long as the bench runs, where the emulation stops after sixteen decisions.
 
 The tap step (at most 41 ps at ss and ss_cold) and the span (at least 110 ps at ff and ff_hot) are met, every
 ring step runs forward, and the project's own rows are met at every corner: the duty error (at most 4 ps) and
-both wraps (8.3 ± 4 ps). The wrap 7 to 8 at ss keeps 0.38 ps of margin. The sampler aperture is 13.8, 18.2, 16.6,
-10.5 and 12.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest ckd pulse over the position run is 121.69 ps
-(ss). duty_det's flips in the two chop phases, with dl_stage cells driving t4, lie at +4.18 and -4.23, +5.42 and -5.98, +5.26 and -5.28, +3.37 and -3.22, and +2.98 and -2.99 ps (tt, ss,
-ss_cold, ff, ff_hot), with means of -0.02, -0.28, -0.01, +0.08 and -0.01 ps.
+both wraps (8.3 ± 4 ps). The wrap 7 to 8 at ss keeps 0.97 ps of margin and the wrap 15 to 0 at ff 1.51 ps. The
+model's wraps lie up to 2.04 ps above the transistors' (ff_hot). The sampler aperture is 18.8, 25.2, 23.7, 14.5
+and 15.1 ps at tt, ss, ss_cold, ff and ff_hot, and the shortest ckd pulse over the position run is 121.19 ps
+(ss). duty_det's flips in the two chop phases, with dl_stage cells driving t4, lie at +4.17 and -4.02, +5.39 and
+-5.91, +5.31 and -5.20, +3.32 and -2.99, and +2.95 and -2.77 ps (tt, ss, ss_cold, ff, ff_hot), with means of
++0.07, -0.26, +0.06, +0.16 and +0.09 ps.
 
-dl_pd is loaded on its t0 side so that the loop sets t0 to mid8 one to five picoseconds longer than T/2
-(doc/failures.rst 4.21, 4.22), because mid8 lies past the middle of its stage. The position deck's t0 to mid8,
-less T/2, is +3.22/+4.70, +4.27/+4.84, +2.89/+3.69, +0.94/+1.00 and +2.42/+1.94 ps (rise, fall) at tt, ss,
-ss_cold, ff and ff_hot.
+dl_pd is loaded on its t0 side so that the loop sets t0 to mid8 longer than T/2 at the low codes of the slow
+corners (doc/failures.rst 4.21, 4.22, 4.30), because mid8 lies past the middle of its stage. The position deck's
+t0 to mid8, less T/2, is +1.20/+4.12, +2.77/+4.22, +1.22/+2.35, -0.44/-0.57 and +0.71/+0.66 ps (rise, fall) at
+tt, ss, ss_cold, ff and ff_hot.
 
 `make search CORNER=...` runs the same searches on transistors (``benches/dev/search.sp``: the clock path of the
 characterisation deck with dl_pd's and duty_det's own decisions driving the searches and tracking of section 2)
@@ -253,15 +263,16 @@ theirs. At ff duty_det's flip lies between duty codes 12 and 13 (the model puts 
 transistor search and tracking ended at 12 where the model's ended at 13. The runs used the cells of commit
 4ddae7d (the four-bit duty code and the H-bridge duty_det), and their figures are in doc/records/4ddae7d.make_search.
 ``make search`` was not rerun on this revision, whose search.sp runs one six-bit search in each chop phase and
-eight tracking decisions.
+sixteen tracking decisions, and whose devices carry junction areas.
 
 ### 3.3 Block runs and crossed corners
 
 Table 4 gives the block runs outside sign-off. Each is a development deck in benches/dev or a make target, run
-once on the schematic at the corners named. The clk_rx, duty_det and tap_mux rows ran on the cells of this
-revision (clk_rx of commit 65f4c49, duty_det of 15e1673, tap_mux of 9d21002, which the merge left unchanged).
-The rows marked with an asterisk ran on the cells of commit 7c3bec3, with the four-bit duty code, the first
-duty_det and the five-bit line, and were not repeated on this revision.
+once on the schematic at the corners named. The rows marked with a dagger ran on the cells of commit 8041783,
+whose devices carry junction areas. Every other row ran on cells without junction areas and was not repeated:
+clk_rx of commit 65f4c49, duty_det of 15e1673 and tap_mux of 9d21002, and in the rows marked with an asterisk
+the cells of commit 7c3bec3, with the four-bit duty code, the first duty_det and the five-bit line. The
+junctions slow every node, so those rows do not describe the present cells.
 
 | Run | Corners | Result |
 |---|---|---|
@@ -269,11 +280,11 @@ duty_det and the five-bit line, and were not repeated on this revision.
 | clk_rx duty trim (``clk_rx_trim``, 64 codes, sine at the pad) | five corners | monotonic; range -16.5 to +32.1, -20.5 to +44.5, -15.6 to +34.2, -15.7 to +28.3 and -20.9 to +40.1 ps (tt, ss, ss_cold, ff, ff_hot); steps 0.11 to 4.86 ps, at most 1.5 ps from code 1 up to codes 56 to 58 (doc/records/65f4c49.clk_rx_trim) |
 | clk_rx over mismatch seeds 1 to 40, ``make clk_rx_seeds`` (every device, driven by the clock lane through the channel) | ss, ff | trimming code 27.81 with sigma 6.03 (ss) and 43.48 with sigma 4.88 (ff); worst seed 15.32 codes from 0 and 23.78 from 63 (ss), 32.49 and 11.71 (ff); LSB at the trimmed codes at most 0.54 ps; every seed has two codes to spare (doc/records/65f4c49.clk_rx_seeds) |
 | duty_det over mismatch seeds in both chop phases, ``make duty_det_seeds`` | ss, ff, both speeds | \|mean\| + 3 sigma of the chopped flip 4.85 ps at ss at 4 GHz (seeds 1 to 20, mean -0.70, sigma 1.38 ps), 5.09 ps at ss (seeds 1 to 20) and 2.22 ps at ff (seeds 1 to 12) at 2 GHz, against 1 ps; without mismatch +0.04 and +0.53 ps at ss, the phases at +5.4 and -5.4 ps; at ff at 4 GHz the run stopped at seed 12, whose operating point failed (doc/records/15e1673.duty_det_seeds) |
-| delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire) | five corners | code for T/2 at 34.51, 16.70, 23.22, 48.24 and 39.61 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 14.76 or more codes from each end at both wire loads; largest step 2.67 ps, monotonic; rise less fall race -1.17 to +0.97 ps (commit af95a2d, doc/records/af95a2d.make_trim) |
-| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the sign-off run of 4ddae7d) | five corners | rise / fall at code 16: +4.98/+3.66, +6.04/+4.57, +4.96/+4.19, +4.48/+2.59 and +4.99/+3.64 ps; at code 48: +2.29/+1.07, +1.93/+1.90, +1.23/+1.11, +2.36/+1.11 and +2.77/+0.92 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
+| delay line trim, ``make trim`` (64 codes, three tap_in on every tap, 1x and 2x wire)† | five corners | code for T/2 at 35.33, 16.19, 23.02, 49.34 and 40.57 (tt, ss, ss_cold, ff, ff_hot, 1x wire), 13.66 or more codes from each end at both wire loads; every step at most 2.85 ps, monotonic; LSB at the T/2 code 1.47 to 1.89 ps at 1x wire; rise less fall race -2.62 to +0.35 ps (doc/records/8041783.make_trim) |
+| dl_pd flip points with dl_stage cells driving both inputs (``flip_dl_pd``, 1 ps walk, in the blocks bench of the sign-off run of df19d0b)† | five corners | rise / fall at code 16: +3.02/+1.89, +4.02/+2.37, +4.03/+1.95, +3.02/+1.88 and +2.98/+1.83 ps; at code 48: +0.87/-1.82, +0.96/-1.88, +0.55/-2.59, +1.28/-0.90 and +1.78/-0.95 ps (tt, ss, ss_cold, ff, ff_hot); positive means the line is set longer than t0 to mid8 = T/2 |
 | delay line races with t7 probed (``dl_race``, five codes around the T/2 code) | five corners | t7 to mid8 at the T/2 code 9.2 to 10.3 ps on the rising race and 10.8 to 12.3 ps on the falling one, against a 16.4 ps stage (doc/records/4ddae7d.dl_race) |
 | tap_mux delay and duty at sixteen positions (``tap_mux_static``) | five corners | tap-to-ck spread 0.87, 1.72, 1.75, 0.34 and 0.37 ps (tt, ss, ss_cold, ff, ff_hot); the mux's own duty error -1.20 to +2.16 ps, the largest on the complement positions at ss (doc/records/9d21002.tap_mux) |
-| tap_mux select timing at each tree level (``tap_mux_window``) | ss, ff | every level inside its window; the p3 complement reaches its leaf 86.4 to 88.2 ps after the edge at ss, against 116.7 ps for a backward wrap |
+| tap_mux select timing at each tree level (``tap_mux_window``, delay code 18)† | ss | the tree's levels switch 62.5 to 104.8 ps after the capturing edge, the p3 complement's leaf last at 102.7 to 104.8 ps, against 116.7 ps for a backward wrap (doc/records/8041783.tap_mux); at ff it was not repeated |
 | tap_mux reset, ``make mux_reset`` (20 releases, line at the trimmed code) | ss_cold, ff | every output toggles after every release; shortest pulse 115.67 and 114.57 ps |
 | tap_mux moves, ``make mux_moves`` (60 moves at 10 phases, both wraps, line at the trimmed code) | ss_cold, ss, ff | shortest ck and ckb pulse 105.87, 104.82 and 107.73 ps; clkdiv keeps its count |
 | tap_mux forward wraps, ``make mux_wrap`` (7 to 8 and 15 to 0, the code changed in 1 ps steps through +-5 ps around the mux clock's rising edge) | ss_cold | no pulse under 113.90 ps at any offset, every wrap taken, clkdiv keeps its count (clk2g period 490.3 to 509.7 ps) |
@@ -283,10 +294,10 @@ duty_det and the five-bit line, and were not repeated on this revision.
 | clkdiv reset release (``clkdiv_reset``, 10 points over 250 ps) | ss, ff | every nibble in its bit slot at every release point |
 
 The crossed corners are ff at 105 °C and 0.665 V (ff_hot_lowv), ss with R and C at 0.85 (ss_rc_low) and ff with R
-and C at 1.15 (ff_rc_high). Table 5 gives each block's shortest bench there, on the cells of this revision
-(records doc/records/5d4df89.*, whose cells equal this revision's except duty_det, which none of these runs
-holds), and the blocks bench at the three crossings on the final cells (commit ef1112f, doc/records/ef1112f.blocks_crossed, run with ``python -m knitphase.bench blocks --corner``). The tap_mux runs hold
-the line at the T/2 code that ``make trim`` found at each crossing.
+and C at 1.15 (ff_rc_high). Table 5 gives each block's shortest bench there (records doc/records/5d4df89.*), and
+the blocks bench at the three crossings (commit ef1112f, doc/records/ef1112f.blocks_crossed, run with ``python -m
+knitphase.bench blocks --corner``). Every run of Table 5 was made on cells without junction areas and was not
+repeated with them. The tap_mux runs hold the line at the T/2 code that ``make trim`` found at each crossing.
 
 | Block and run | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|
@@ -328,36 +339,29 @@ pulse peak (channel check, tt). Near- and far-end crosstalk at 4 GHz are -33.4 d
 
 Every BSIM-CMG instance is evaluated at every Newton iteration, so a deck costs about its transistors times its
 simulated nanoseconds. Each bench prints its CPU minutes (user and system time of its simulations) and each
-deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of 532c9ec, whose
-twelve bench runs shared the 8 cores with nothing else.
+deck's transistors, nanoseconds and CPU minutes. Table 6 gives the figures of the sign-off run of df19d0b, whose
+twelve bench runs shared the 8 cores with one model run of under a CPU minute.
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | Budget |
 |---|---|---|---|---|---|---|
-| blocks bench, CPU minutes | 18.1 | 17.3 | 18.3 | 18.3 | 17.8 | 25 |
-| lane bench, CPU minutes | 27.4 | 23.8 | 26.1 | 31.2 | 26.0 | 35 |
-| characterisation deck, ns / CPU minutes (889 transistors) | 12.06 / 3.53 | 12.33 / 3.37 | 12.33 / 3.68 | 12.04 / 3.71 | 12.05 / 3.50 | 14 / 6 |
-| short decks (clock start, both flips, mux delay), CPU minutes | 4.96 | 4.84 | 5.05 | 5.15 | 4.95 | |
-| position deck, ns / CPU minutes (1271 transistors) | 15.5 / 6.85 | 15.5 / 6.28 | 15.5 / 6.76 | 15.5 / 6.82 | 15.5 / 6.61 | 16 / 13 |
-| lane deck, ns / CPU minutes (1851 transistors) | 21.85 / 17.59 | 20.85 / 14.31 | 20.85 / 16.01 | 22.35 / 21.35 | 21.85 / 16.37 | 20 / 25 |
-| lane, CPU s per simulated bit | 6.04 | 5.15 | 5.76 | 7.16 | 5.62 | |
+| blocks bench, CPU minutes | 20.9 | 19.7 | 21.9 | 21.0 | 20.2 | 25 |
+| lane bench, CPU minutes | 29.0 | 25.9 | 29.4 | 32.4 | 28.8 | 35 |
+| characterisation deck, ns / CPU minutes (889 transistors) | 12.32 / 4.29 | 12.35 / 3.86 | 12.34 / 3.99 | 12.05 / 4.13 | 12.05 / 3.98 | 14 / 6 |
+| short decks (clock start, both flips, mux delay), CPU minutes | 5.91 | 5.74 | 5.96 | 5.99 | 5.80 | |
+| position deck, ns / CPU minutes (1271 transistors) | 15.5 / 7.54 | 15.5 / 6.81 | 15.5 / 8.61 | 15.5 / 7.71 | 15.5 / 7.19 | 16 / 13 |
+| lane deck, ns / CPU minutes (1851 transistors) | 21.35 / 17.30 | 20.35 / 14.84 | 20.35 / 17.93 | 21.85 / 20.80 | 21.85 / 17.59 | 20 / 25 |
+| lane, CPU s per simulated bit | 6.08 | 5.47 | 6.61 | 7.14 | 6.04 | |
 
-The logic bench took 0.85 CPU minutes and the reset test 0.01 (budget 20 in all). The blocks bench now also runs
-the sampler's 81 offset runs (1.4 CPU minutes) and resolve deck, and the logic under Verilator (about 2 CPU s).
-The lane deck at ff includes eleven tries of its operating point before one solved (doc/failures.rst 1.21),
-which is most of its lead over the other corners. Each bench runs its characterisation and short decks beside
-its pulse, aperture and sampler decks, so a bench's wall time is shorter than its CPU time.
+The logic bench took 0.90 CPU minutes and the reset test 0.01 (budget 20 in all). The blocks bench also runs the
+sampler's 81 offset runs (1.7 CPU minutes) and resolve deck, and the logic under Verilator (about 2 CPU s). The
+lane decks at ss_cold and ff solved their operating point at the second and the seventh start offset
+(doc/failures.rst 1.21). Each bench runs its characterisation and short decks beside its pulse, aperture and
+sampler decks, so a bench's wall time is shorter than its CPU time.
 
-The whole run took 39 minutes (2344 s) of wall time and 231 CPU minutes (user and system time of the script and
-its children) on 8 cores, within the plan's 40. The lane deck still runs 20.85 to 22.35 ns against its 20 ns
-budget, because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and the positions take up to seven
-moves at 0.5 ns from 1.5 ns, so the window opens at 3.5 to 5 ns instead of 3 ns; signoff/pending lists it. The
-figures are CPU time, so they move with the machine's load: the same decks took 10 to 30 % more CPU time in the
-sign-off run of f5b757e.
-
-The last full run, of 14225d4, which changes only how the lane bench forms the model's agreement figures, gave
-the same values in 44 minutes (2621 s) and 254 CPU minutes on 8 cores, over the plan's 40 minutes. Its blocks
-benches took 18.5 to 20.1 CPU minutes, its lane benches 27.2 to 35.3, the lane bench at ff 0.3 over its budget of
-35 with the eleven tries of its operating point, the logic bench 0.85 and the reset test 0.01.
+The whole run took 41 minutes (2441 s) of wall time and 255 CPU minutes (user and system time of the script and
+its children) on 8 cores, over the plan's 40. The lane deck runs 20.35 to 21.85 ns against its 20 ns budget,
+because the window holds 134 UI, not 129 (doc/failures.rst 1.17), and opens at 3 to 4.5 ns, after the last
+position move; signoff/pending lists it. The figures are CPU time, so they move with the machine's load.
 
 ## 4. Use
 
